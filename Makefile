@@ -1,0 +1,47 @@
+# Powcal: the commands of the README.
+#   make lock     the whole transistor loop locking at 3.2 GHz at the typical corner, with its figures
+#   make test     the project's tests, then the sign-off on every configuration, then the pending list
+# Other targets: make blocks (the ring sweep and range rows at typ), make benches (the block benches at
+# typ, results under build/benches), make behav (the behavioural loop and its swaps), make plots.
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: deps lock blocks test unit signoff pending benches behav plots clean
+
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+
+lock: deps
+	signoff sim signoff/powcal.toml loop --corner typ
+
+blocks: deps
+	signoff sim signoff/powcal.toml blocks --corner typ
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+test: deps
+	$(MAKE) --no-print-directory unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
+
+benches: deps
+	$(PYTHON) benches/blockbench.py --out build/benches
+
+behav: deps
+	$(PYTHON) benches/behav.py --out build/behav
+
+plots: deps
+	$(PYTHON) docs/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""The behavioural loop and its block-by-block swaps (make behav).
+
+At one corner: the ring's tuning sweep and the pump's bench on transistors, the behavioural views
+fitted from them (benches/ringfit.py, benches/cpfit.py), then the 3.2 GHz loop of benches/loop_behav.sp
+from preset code and control voltage with the reference edge 1 ns off, in three steps that each swap one
+more block for its transistors:
+
+    1. behavioural ring, dividers and pump (detector, filter and bias on transistors)
+    2. the transistor pump in place of cp_bv
+    3. the transistor divider chain in place of div_bv
+
+The fourth step, the ring too, is the whole transistor loop: the sign-off's `loop` bench
+(benches/pll.py loop). Step 2 is the settling run that serves if a transistor run ever takes over 30
+minutes a corner. Figures are printed as `name = value`, and each names its step.
+The divider chain's delay in step 1 and 2 (div_bv's `delay`) is 300 ps, the sum of the chain's stage
+delays that benches/div_chain.sp measures at typical (first div2 about 65 ps, second about 32 ps,
+cml2cmos about 200 ps); it sets only the loop's extra delay, not the phase error's scale.
+"""
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpfit  # noqa: E402
+import measure  # noqa: E402
+import pll  # noqa: E402
+import ringfit  # noqa: E402
+import run_deck  # noqa: E402
+
+ROOT = pll.ROOT
+BEHAV = ["benches/behav/ring_bv.spice", "benches/behav/div_bv.spice", "benches/behav/cp_bv.spice"]
+STEPS = [("behav_all", 0, 0), ("behav_cp_t", 1, 0), ("behav_cp_div_t", 1, 1)]
+
+
+def pump_fit(out):
+    log = run_deck.run(ROOT / "benches/cp_sweep.sp", Path(out, "cp"), params={"code": 8})
+    v, iup, idn, figs = cpfit.parse(log)
+    return cpfit.fit(v, iup, idn, figs)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/behav"))
+    parser.add_argument("--steps", default="1,2,3", help="which of the three steps to run")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        bands = pll.ring_sweep(out)
+        pick = ringfit.pick_band(bands, pll.F_LOOP, pll.LOCK_RANGE)
+        if pick is None:
+            raise measure.MeasureError("no band reaches 3.2 GHz inside the lock range")
+        code, v0 = pick
+        ring = ringfit.fit_band(bands[code]["v"], bands[code]["f"], bands[code]["cap"])
+        pump = pump_fit(out)
+        (out / "behav_fit.json").write_text(json.dumps({"band": code, "ring": ring, "pump": pump}, indent=1))
+        print(f"behav_band = {code}")
+        for name, value in {**ring, **pump}.items():
+            print(f"fit_{name} = {value:.6g}")
+        params = {k: f"{ring[k]:.6g}" for k in ("f0", "vf0", "kv", "kvv", "kvvv", "fmin", "fmax", "cin")}
+        params.update({k: f"{pump[k]:.6g}" for k in ("ip", "in", "rdsp", "rdsn", "tr")})
+        params["tdiv"] = "300p"
+        kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
+        tstop = float(os.environ.get("POWCAL_LOOP_NS", "1000")) * 1e-9
+        for index, (tag, cpt, divt) in enumerate(STEPS, 1):
+            if str(index) not in args.steps.split(","):
+                continue
+            deck = pll.LoopDeck("benches/loop_behav.sp", BEHAV, {**params, "cpt": cpt, "divt": divt})
+            figures, ref_edges, err, cpu = pll.settle_run(deck, out, code, v0, kv, tag, tstop)
+            for name in ("phase_err_ps", "settle_ns", "freq_err_ppm", "vctrl_end_v"):
+                value = figures[name]
+                print(f"{tag}_{name} = {value:.4g}" if value is not None else f"{tag}_{name}: not settled")
+            with open(out / f"{tag}_cycles.txt", "w") as fh:
+                for t, e in zip(ref_edges, err):
+                    fh.write(f"{t:.6e} {e:.6e}\n")
+            for line in cpu:
+                print(f"{tag}_cpu: {line}")
+    except (RuntimeError, measure.MeasureError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+* Powcal whole transistor loop at 3.2 GHz: powcal_core from preset codes and control voltage
+*
+* Parameters (given by benches/pll.py as .param lines):
+*   b3 b2 b1 b0   band code bits (0 or 1), chosen from the ring's tuning sweep at this corner
+*   v0            starting control voltage on every filter node (the preset value)
+*   cpen          1 = pump on (the loop), 0 = pump off (the open-loop run that times the divider)
+*   tref          time of the first reference rising edge
+*   tstop         end of the run
+* Codes are static bench inputs: counter /8 (n = 100), pump code 8 (384 uA), preset low.
+* The supplies come through 0.5 ohm (bond and grid) with 2 nF of on-chip decoupling at the core.
+* The reference is a 100 MHz pulse with 50 ps edges behind 100 ohm; the clock output drives the
+* tile clock tree, taken as 50 fF a side.
+
+.csparam tstop={tstop}
+
+Vdda vdda_s 0 {vdd}
+Rdda vdda_s vdda 0.5
+Cdda vdda 0 2n
+Vddd vddd_s 0 {vdig}
+Rddd vddd_s vddd 0.5
+Cddd vddd 0 2n
+
+* static codes, each through 1 kohm
+Vb3 b3s 0 {b3*vdig}
+Vb2 b2s 0 {b2*vdig}
+Vb1 b1s 0 {b1*vdig}
+Vb0 b0s 0 {b0*vdig}
+Rb3 b3s b3 1k
+Rb2 b2s b2 1k
+Rb1 b1s b1 1k
+Rb0 b0s b0 1k
+Vn2 n2s 0 {vdig}
+Rn2 n2s n2 1k
+Rn1 n1 0 1k
+Rn0 n0 0 1k
+Vi3 i3s 0 {vdig}
+Ri3 i3s i3 1k
+Ri2 i2 0 1k
+Ri1 i1 0 1k
+Ri0 i0 0 1k
+Ven ens 0 {vdig}
+Ren ens en 1k
+Vcpen cpens 0 {cpen*vdig}
+Rcpen cpens cpen 1k
+Rpreset preset 0 1k
+
+* reference: 100 MHz, first rising edge at tref (mid-edge), 50 ps edges, behind 100 ohm
+Vref refs 0 pulse(0 {vdig} {tref-25p} 50p 50p {5n-50p} 10n)
+Rref refs ref 100
+
+xcore vdda 0 vddd 0 ref b3 b2 b1 b0 n2 n1 n0 i3 i2 i1 i0 en cpen preset outp outn fb vctrl inwin powcal_core
+
+* tile clock tree load
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+
+.ic v(xcore.vctrl)={v0} v(xcore.vctrl_r)={v0} v(xcore.icp_f)={v0} v(xcore.icp)={v0} v(xcore.xlpf.n1)={v0}
+* a kick that starts the ring from its balanced operating point
+.ic v(xcore.ro_p)={vdd} v(xcore.ro_n)={vdd-0.3}
+.options method=trap
+
+.control
+save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin)
+tran 6.25p $&tstop 0 6.25p
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin)
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,94 @@
+"""The ring's behavioural view, calibrated from its transistor bench at the corner.
+
+After "Automatic Behavioural Model Calibration for Efficient PLL System Verification" (sections 4 and
+5): each band's frequency against control voltage is a third-order polynomial about (Vf0, f0),
+
+    f(v) = f0 + Kv dv + Kvv dv^2 + Kvvv dv^3,   dv = v - Vf0,   clamped to [fmin, fmax],
+
+with fmin and fmax the band's frequencies at the control window's ends, and the control input seen as a
+capacitance Cin (and a leakage, as Rin) at Vf0. The bench benches/ring_tune.sp holds vctrl at vmid until
+HOLD_END (start-up and leakage), steps it to VLO, then ramps it from VLO to VHI between RAMP_T0 and
+RAMP_T1, slowly enough that the ring follows (quasi-static). These times are the deck's.
+"""
+import numpy as np
+
+import measure
+
+VF0 = 0.75               # vmid: the polynomial's centre
+WINDOW = (0.3, 1.2)
+HOLD_END = 10e-9         # hold at vmid from 0
+RAMP_T0, RAMP_T1 = 15e-9, 135e-9   # ramp from VLO to VHI
+VLO, VHI = 0.25, 1.25
+RAMP_START = RAMP_T0 + 1e-9   # the first ns of the ramp is left for the ring to follow
+
+
+def ramp_voltage(t):
+    """The control voltage that the bench applies (before its source resistance)."""
+    t = np.asarray(t, float)
+    ramp = VLO + (VHI - VLO) * np.clip((t - RAMP_T0) / (RAMP_T1 - RAMP_T0), 0, 1)
+    step = VF0 + (VLO - VF0) * np.clip((t - HOLD_END) / 2e-9, 0, 1)
+    return np.where(t < RAMP_T0, step, ramp)
+
+
+def capacitance_curve(t, i, v, step=0.05):
+    """Capacitance into the control pin against its voltage over the ramp, in bins of `step` volts:
+    a list of (v, C). Current i flows from the bench's source into the pin."""
+    t, i, v = np.asarray(t, float), np.asarray(i, float), np.asarray(v, float)
+    ramp = (t >= RAMP_START) & (t <= RAMP_T1)
+    if ramp.sum() < 10:
+        raise measure.MeasureError("the capacitance window holds too few samples")
+    tr, vr = t[ramp], v[ramp]
+    out = []
+    for lo in np.arange(WINDOW[0], WINDOW[1] - 1e-9, step):
+        inside = np.nonzero((vr >= lo) & (vr <= lo + step))[0]
+        if len(inside) < 4:
+            continue
+        t0, t1 = tr[inside[0]], tr[inside[-1]]
+        out.append((float(lo + step / 2), measure.ramp_capacitance(t, i, v, t0, t1)))
+    if not out:
+        raise measure.MeasureError("the ramp never crossed the control window")
+    return out
+
+
+def hold_current(t, i):
+    """Mean current into the control pin over the last 40 % of the hold at vmid (leakage)."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    hold = (t >= HOLD_END * 0.6) & (t < HOLD_END)
+    if hold.sum() < 4:
+        raise measure.MeasureError("the hold window holds too few samples")
+    return float(np.trapezoid(i[hold], t[hold]) / (t[hold][-1] - t[hold][0]))
+
+
+def fit_band(v, f, cap=None):
+    """The band's behavioural parameters from its tuning curve (v, f) and its capacitance curve."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    inside = (v >= WINDOW[0] - 0.02) & (v <= WINDOW[1] + 0.02)
+    if inside.sum() < 8:
+        raise measure.MeasureError("too few tuning points inside the window to fit a cubic")
+    dv = v[inside] - VF0
+    c3, c2, c1, c0 = np.polyfit(dv, f[inside], 3)
+    fmin, fmax = measure.span_in_window(v, f, *WINDOW)
+    cin = float(np.interp(VF0, *zip(*cap))) if cap else float("nan")
+    resid = f[inside] - np.polyval([c3, c2, c1, c0], dv)
+    return {"vf0": VF0, "f0": float(c0), "kv": float(c1), "kvv": float(c2), "kvvv": float(c3),
+            "fmin": min(fmin, fmax), "fmax": max(fmin, fmax), "cin": cin,
+            "fit_rms_hz": float(np.sqrt(np.mean(resid ** 2)))}
+
+
+def evaluate(fit, v):
+    """The behavioural view's frequency at v (clamped to the band's span)."""
+    dv = np.asarray(v, float) - fit["vf0"]
+    f = fit["f0"] + fit["kv"] * dv + fit["kvv"] * dv ** 2 + fit["kvvv"] * dv ** 3
+    return np.clip(f, fit["fmin"], fit["fmax"])
+
+
+def pick_band(bands, target, lock_range):
+    """The band, and its voltage, that reach target nearest vmid within lock_range: (code, v) or None."""
+    best = None
+    for b in bands:
+        vlock = measure.lock_voltage(b["v"], b["f"], target)
+        if vlock is None or not lock_range[0] <= vlock <= lock_range[1]:
+            continue
+        if best is None or abs(vlock - VF0) < abs(best[1] - VF0):
+            best = (b["code"], vlock)
+    return best

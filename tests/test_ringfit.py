@@ -1,0 +1,66 @@
+"""Known answers for the ring's behavioural fit (benches/ringfit.py)."""
+import numpy as np
+import pytest
+
+import measure
+import ringfit as rf
+
+
+def cubic(v, f0=2.4e9, kv=5e8, kvv=-1e8, kvvv=4e7):
+    dv = v - 0.75
+    return f0 + kv * dv + kvv * dv ** 2 + kvvv * dv ** 3
+
+
+def test_fit_recovers_a_known_cubic():
+    v = np.linspace(0.25, 1.25, 200)
+    fit = rf.fit_band(v, cubic(v), [(0.75, 0.4e-12)])
+    assert fit["f0"] == pytest.approx(2.4e9, rel=1e-9)
+    assert fit["kv"] == pytest.approx(5e8, rel=1e-6)
+    assert fit["kvv"] == pytest.approx(-1e8, rel=1e-5)
+    assert fit["kvvv"] == pytest.approx(4e7, rel=1e-4)
+    assert fit["fmin"] == pytest.approx(cubic(0.3), rel=1e-6)
+    assert fit["fmax"] == pytest.approx(cubic(1.2), rel=1e-6)
+    assert fit["cin"] == pytest.approx(0.4e-12)
+    assert rf.evaluate(fit, 2.0) == pytest.approx(fit["fmax"])
+
+
+def test_fit_keeps_a_falling_curve_falling():
+    v = np.linspace(0.25, 1.25, 200)
+    fit = rf.fit_band(v, cubic(v, kv=-5e8, kvv=0, kvvv=0))
+    assert fit["kv"] == pytest.approx(-5e8, rel=1e-6)
+    assert fit["fmin"] < fit["fmax"]
+
+
+def test_pick_band_takes_the_lock_voltage_nearest_vmid_in_either_order():
+    v = np.linspace(0.25, 1.25, 101)
+    bands = [{"code": c, "v": v, "f": 3.6e9 - 0.14e9 * c + 5e8 * (v - 0.75)} for c in range(16)]
+    code, vlock = rf.pick_band(bands, 3.2e9, (0.4, 1.1))
+    # band c reaches 3.2 GHz at 0.75 + (0.14c - 0.4)/0.5: c = 3 gives 0.79 V, the nearest vmid
+    assert code == 3 and vlock == pytest.approx(0.79, abs=1e-3)
+    code2, _ = rf.pick_band(bands[::-1], 3.2e9, (0.4, 1.1))
+    assert code2 == 3
+
+
+def test_pick_band_none_when_out_of_reach():
+    v = np.linspace(0.25, 1.25, 101)
+    bands = [{"code": 0, "v": v, "f": 2e9 + 1e8 * v}]
+    assert rf.pick_band(bands, 3.2e9, (0.4, 1.1)) is None
+
+
+def test_capacitance_curve_of_a_known_capacitor():
+    t = np.linspace(0, rf.RAMP_T1, 20001)
+    v = rf.ramp_voltage(t)
+    c = 0.6e-12
+    i = c * np.gradient(v, t)
+    curve = rf.capacitance_curve(t, i, v)
+    assert len(curve) >= 15
+    assert all(cap == pytest.approx(c, rel=0.01) for _, cap in curve)
+
+
+def test_hold_current_and_too_short_input():
+    t = np.linspace(0, rf.HOLD_END, 1000)
+    assert rf.hold_current(t, np.full(1000, 2e-9)) == pytest.approx(2e-9)
+    with pytest.raises(measure.MeasureError):
+        rf.hold_current(t[:3], np.zeros(3))
+    with pytest.raises(measure.MeasureError):
+        rf.fit_band([0.5, 0.6], [1e9, 1.1e9])

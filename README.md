@@ -1,0 +1,64 @@
+# Powcal
+
+Powcal is a per-tile clock PLL for a many-tile accelerator on IHP SG13G2. It makes 1.6, 2.0, 2.4, 2.8
+or 3.2 GHz from a 100 MHz reference (integer ratios 16 to 32), hops between these five operating
+points, and calibrates its own band. It is a charge-pump loop: a tri-state phase-frequency detector,
+a current-steering charge pump, a passive third-order filter, a three-stage npn13G2 CML ring with
+sixteen switched-varactor bands, two CML divide-by-2 stages, a CML-to-CMOS converter, a TSPC counter
+dividing by 4 to 8, a bandgap-referenced bias cell and a CML output buffer. Every analog block is a
+hand-written transistor subcircuit on the kit's devices (`spice/`). The control logic (SystemVerilog),
+the z-domain model and the ring's layout are still to come (see *Not built yet*).
+
+```
+ ref 100M ──►┌─────┐ up,dn ┌──────┐ icp  ┌───────┐ vctrl ┌────────────┐ outp/n ┌────────┐──► tile clock
+   (1.2 V)   │ pfd ├──────►│  cp  ├─────►│  lpf  ├──────►│ ring 3-st. ├───┬───►│ outbuf │   50 fF a side
+        fb ─►└──┬──┘ (LS)  └──▲───┘      └──▲────┘       │ 4-bit band │   │    └────────┘
+             inwin            │ i[3:0]       │ preset     └─────▲──────┘   ▼
+ ┌────────────────────────┐   │ cpen         │            b[3:0]       ┌───────┐  ┌───────┐  ┌──────────┐  ┌──────────┐
+ │ powcal_ctrl (SV, ref)  ├───┴──────────────┴───────────────┘         │ div2  ├─►│ div2  ├─►│ cml2cmos ├─►│ tspc_div ├─► fb
+ │ (not built yet)        │◄─── fb, inwin                              └───────┘  └───────┘  └──────────┘  │ ÷4..8    │
+ │                        ├──── n[2:0] = ratio − 4 ─────────────────────────────────────────────────────────►└──────────┘
+ └────────────────────────┘     bias (bandgap): tail biases, the pump's reference current and vmid; en
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Set-up and runs are two commands (each installs the Python packages it needs):
+
+- `make lock` runs the whole transistor loop locking at 3.2 GHz at the typical corner and prints its
+  figures (`signoff sim signoff/powcal.toml loop --corner typ`).
+- `make test` passes the tests: the measurement tests (`pytest`), then `signoff run` on every
+  configuration in `signoff/`, then it prints `signoff/pending`.
+
+CI (`.ci/run`) installs what the project uses and runs `make test`.
+
+Other targets: `make blocks` (the ring's sweep and the range rows at typical), `make benches` (every
+block bench, figures in `build/benches/figures.md`), `make behav` (the behavioural loop and its
+block-by-block swaps), `make plots` (the PNGs in `docs/`).
+
+## Tools this project needs
+
+- **`signoff`**, the sign-off command installed on the project's machines. It judges every figure
+  against the locked limits (`signoff/powcal.limits.toml`, a copy of the locked file, never edited).
+  Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
+  failed stands in `signoff/pending`, with its reason.
+- ngspice 45 (one thread a run), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
+  matplotlib and pytest (`requirements.txt`).
+
+## Repository
+
+`spice/` the blocks, one a file, and `powcal_core.spice` joining them with estimated wire loads ·
+`benches/` the decks, the bench scripts and the measurement code, with `benches/behav/` the
+behavioural views · `signoff/` the configuration, the locked limits and `pending` · `tests/` the
+measurement tests (`cases/`, `fixtures/`, `faults/`) · `docs/` datasheet, review table, failure notes,
+the logic's description and plots · `Makefile` · `.ci/run`.
+
+## Not built yet
+
+The z-domain model (`model/`), the control logic (`rtl/`, described in `docs/logic.md`) and its
+cocotb bench (`tb/`), the logic's OpenROAD flow (`flow/`), the ring's layout (`layout/`), the spur
+bench and the four planted faults. Each is a row of `signoff/pending`.
