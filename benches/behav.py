@@ -64,7 +64,7 @@ def main():
         params.update({k: f"{pump[k]:.6g}" for k in ("ip", "in", "rdsp", "rdsn", "tr")})
         params["tdiv"] = "300p"
         kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
-        tstop = float(os.environ.get("POWCAL_LOOP_NS", "1000")) * 1e-9
+        tstop = float(os.environ.get("POWCAL_LOOP_NS", "500")) * 1e-9
         for index, (tag, cpt, divt) in enumerate(STEPS, 1):
             if str(index) not in args.steps.split(","):
                 continue

@@ -1,7 +1,7 @@
 bias_start: bias cell start-up from en, settling, output values, supply current
 * en (1.2 V logic) rises at 10 ns with a 50 ps edge behind 200 ohm. Each vb_* carries the gate load of
 * the tails it feeds (l=1u, w = 2u x I/50uA: ring 2.4 mA, dividers 2.0 mA, buffer 1.8 mA, with the
-* core's 150 um of wire, 30 fF); iref_cp feeds a copy of the pump's reference diode (w=4u l=1u ng=2)
+* core's 150 um of wire, 30 fF); iref_cp feeds a copy of the pump's reference diode (w=8u l=2u ng=8)
 * behind its 100 um of wire. The tails' drain current comes from a separate supply, so i(vsup) is the
 * bias cell alone.
 vsup vdda 0 {vdd}
@@ -19,7 +19,7 @@ cwb vb_buf 0 30f
 cwi iref_cp 0 20f
 rwi iref_cp icp_w 50
 vsi icp_w icp_d 0
-xcpd icp_d icp_d 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
+xcpd icp_d icp_d 0 0 sg13_lv_nmos w=8u l=2u ng=8 m=1
 cwm vmid 0 20f
 .option method=trap
 .tran 20p 400n
@@ -27,13 +27,13 @@ cwm vmid 0 20f
 run
 let vf = v(vb_ring)[length(v(vb_ring))-1]
 let bad = abs(v(vb_ring)-vf) gt 0.01*vf
-let tsr = vecmax(time*bad) - 10n
+let tsr = (vecmax(time*bad) - 10n)*1e9
 let if = i(vsi)[length(time)-1]
 let badi = abs(i(vsi)-if) gt 0.01*abs(if)
-let tsi = vecmax(time*badi) - 10n
+let tsi = (vecmax(time*badi) - 10n)*1e9
 let vfm = v(vmid)[length(time)-1]
 let badm = abs(v(vmid)-vfm) gt 0.01*vfm
-let tsm = vecmax(time*badm) - 10n
+let tsm = (vecmax(time*badm) - 10n)*1e9
 meas tran isup_avg avg i(vsup) from=350n to=400n
 meas tran vbdiv_end find v(vb_div) at=399n
 meas tran vbbuf_end find v(vb_buf) at=399n
@@ -41,7 +41,8 @@ echo "settle_vb_ring_ns = $&tsr"
 echo "settle_iref_cp_ns = $&tsi"
 echo "settle_vmid_ns = $&tsm"
 echo "vb_ring_v = $&vf"
-echo "iref_cp_ua = $&if"
+let ifu = if*1e6
+echo "iref_cp_ua = $&ifu"
 echo "vmid_v = $&vfm"
 let itot = -isup_avg*1e6
 echo "itotal_ua = $&itot"

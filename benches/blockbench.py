@@ -22,12 +22,14 @@ CELLS = ["bias", "ring", "div2", "cml2cmos", "tspc_div", "pfd", "cp", "lpf", "ou
 
 # deck, corners, list of parameter sets
 RUNS = [
-    ("benches/tspc_codes.sp", ["typ"], [{"code": c, "fclk": "800e6"} for c in range(8)]),
-    ("benches/tspc_codes.sp", ["slow", "fast"], [{"code": 4, "fclk": "1.3e9"}]),
+    ("benches/tspc_codes.sp", ["typ"], [{"code": c, "fclk": "800e6", "pat": 0} for c in range(8)]),
+    ("benches/tspc_codes.sp", ["slow", "fast"], [{"code": c, "fclk": "1.3e9", "pat": 0} for c in (0, 4)]),
     ("benches/pfd_gain.sp", ["typ"], [{"dt": dt} for dt in ("-200p", "-50p", "-5p", "0", "5p", "50p", "200p")]),
     ("benches/cp_sweep.sp", ["typ", "slow", "fast"], [{"code": 8}]),
     ("benches/bias_start.sp", ["typ", "slow", "fast"], [{}]),
     ("benches/lpf_preset.sp", ["typ", "slow", "fast"], [{"v0": 0.3}, {"v0": 1.2}]),
+    ("benches/lpf_leak.sp", ["slow"], [{}]),
+    ("benches/div_cin.sp", ["typ"], [{}]),
     ("benches/outbuf_drive.sp", ["typ", "slow", "fast"], [{}]),
     ("benches/div_chain.sp", ["typ", "slow", "fast"], [{"fin": f} for f in ("1.2e9", "1.6e9", "3.2e9", "4.0e9", "5.0e9")]),
     ("benches/div_ring.sp", ["typ", "slow", "fast"], [{"code": 0, "vc": 1.2}, {"code": 15, "vc": 0.3}]),

@@ -33,7 +33,8 @@ Cop op 0 50f
 Con on 0 50f
 .ic v(rp)=1.5 v(rn)=1.2
 .csparam vdig={vdig}
-.option method=trap
+* rshunt: 1 Tohm from every node to ground lets the operating point converge (1 pA a volt)
+.option method=trap rshunt=1e12
 .control
 tran 5p 130n 0 5p
 let mid = vdig / 2

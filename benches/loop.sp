@@ -54,10 +54,12 @@ xcore vdda 0 vddd 0 ref b3 b2 b1 b0 n2 n1 n0 i3 i2 i1 i0 en cpen preset outp out
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 
-.ic v(xcore.vctrl)={v0} v(xcore.vctrl_r)={v0} v(xcore.icp_f)={v0} v(xcore.icp)={v0} v(xcore.xlpf.n1)={v0}
+.ic v(vctrl)={v0} v(xcore.vctrl_r)={v0} v(xcore.icp_f)={v0} v(xcore.icp)={v0} v(xcore.xlpf.n1)={v0}
 * a kick that starts the ring from its balanced operating point
 .ic v(xcore.ro_p)={vdd} v(xcore.ro_n)={vdd-0.3}
-.options method=trap
+* rshunt: 1 Tohm from every node to ground (1 pA a volt) lets the operating point of the
+* dynamic and capacitor-coupled nodes converge
+.options method=trap rshunt=1e12
 
 .control
 save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin)

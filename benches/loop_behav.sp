@@ -54,7 +54,9 @@ xcpb vddd 0 up dn cpen icp cp_bv ip={ip} in={in} rdsp={rdsp} rdsn={rdsn} tr={tr}
 xlpf vdda 0 icp vctrl preset vmid lpf
 
 .ic v(vctrl)={v0} v(icp)={v0} v(xlpf.n1)={v0} v(ph)=0
-.options method=trap
+* rshunt: 1 Tohm from every node to ground (1 pA a volt) lets the operating point of the
+* dynamic and capacitor-coupled nodes converge
+.options method=trap rshunt=1e12
 
 .control
 save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(ro_p) v(ro_n) v(inwin)

@@ -32,6 +32,7 @@ LOCK_RANGE = (0.4, 1.1)    # where the search keeps the lock voltage
 F_LOOP = 3.2e9
 N_LOOP = 32
 F_REF = 100e6
+OPEN_NS = 32               # the open-loop run: three divider edges at 3.2 GHz
 
 
 def say(name, value, fmt="{:.4g}"):
@@ -119,10 +120,11 @@ def supplies():
 
 def open_loop(deck, folder, code, v0):
     """The loop with the pump off: the divider's edges and the ring's frequency at v0."""
-    _, t, w = deck.run(folder, code, v0, 0, 500e-9, 45e-9)
+    _, t, w = deck.run(folder, code, v0, 0, 500e-9, OPEN_NS * 1e-9)
     fb_edges = measure.crossings(t, w[1], supplies()[1] / 2)
     if len(fb_edges) < 3:
-        raise measure.MeasureError(f"{folder}: the divider gave {len(fb_edges)} edges in 45 ns")
+        raise measure.MeasureError(f"{folder}: the divider gave {len(fb_edges)} edges in {OPEN_NS} ns")
+    # the first divider period still holds the ring's start: the frequency is taken after it
     f_ring = N_LOOP * (len(fb_edges) - 2) / (fb_edges[-1] - fb_edges[1])
     return fb_edges, f_ring
 
@@ -171,7 +173,7 @@ def closed_loop(out, bands):
     code, v0 = pick
     print(f"loop_band = {code}")
     kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
-    tstop = float(os.environ.get("POWCAL_LOOP_NS", "1000")) * 1e-9
+    tstop = float(os.environ.get("POWCAL_LOOP_NS", "500")) * 1e-9
     figures, ref_edges, err, cpu = settle_run(TRANSISTOR_LOOP, out, code, v0, kv, "loop", tstop)
     for k, (tr, e) in enumerate(zip(ref_edges, err)):
         print(f"loop_cycle_{k:03d}: t = {tr*1e9:.2f} ns, ref - fb = {e*1e12:.2f} ps")

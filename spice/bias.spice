@@ -15,7 +15,7 @@
 * Q1 carries its 3.3 uA, XQsd holds su low and the start-up device is off. en low: vpg is held at vdda
 * (every copy off), the amplifier's tail and the start-up are off.
 * en is 1.2 V logic: a ratioed NMOS stage at vdda (weak PMOS load) makes enb_h at full 1.5 V swing.
-* About 240 uA from vdda at typ; devices: sg13_lv_nmos/pmos, npn13G2, rppd, cap_cmim.
+* About 245 uA from vdda at typ; devices: sg13_lv_nmos/pmos, npn13G2, rppd, rhigh (tail reference), cap_cmim.
 
 .subckt bias vdda vssa en vb_ring vb_div vb_buf iref_cp vmid
 * ---------- bandgap core ----------

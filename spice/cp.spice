@@ -1,11 +1,11 @@
 * cp: current-steering charge pump, 48 uA x code i[3:0] into the filter, 1.5 V, inputs 1.2 V logic.
 *
-* Sink: binary legs of the reference diode's unit (w=4u l=1u, 4 fingers, 48 uA at iref) on node ns,
+* Sink: binary legs of the reference diode's unit (w=8u l=2u, 8 fingers, 48 uA at iref) on node ns,
 * steered by XNdn to out (dn) or by XNdd to the dummy node vd (dnb). Source: one PMOS XPm on node ps,
 * steered by XPup to out (up) or XPud to vd (upb). The legs never switch off, so the currents are
 * settled when a pulse starts; only the steering switches move.
 * Replica loop (amplifier A1): a quarter-size copy of the whole path (XPr, XPrs, XNrs and the legs
-* XNr0..3, which share the code's gate lines) is always on; A1 sets vbp so that the copy's node vrep
+* XNr0..3, on their own copies of the code's gate lines) is always on; A1 sets vbp so that the copy's node vrep
 * sits at v(out), that is so that the PMOS source delivers exactly what the NMOS legs sink at the
 * present output voltage. Iup = Idn then holds over the output range and over the codes.
 * Dummy buffer (amplifier A2): a unity-gain follower holds vd at v(out), so the steered current sees
@@ -17,13 +17,13 @@
 * vdda (source off) and holds both output switches off whatever up/dn do: out is high impedance.
 * Level shifters: up/upb and dn/dnb are complementary, so each pair drives one cross-coupled shifter
 * to vdda. Both switches turn on from the shifters' fast (falling) edge through three stages of equal
-* loads (see the drivers below), so the up and dn paths' delays match. en gets its own shifter (enh) for the vbp
-* pull-up; the code bits only need NMOS passes, driven at 1.2 V from vddd inverters.
+* loads (see the drivers below), so the up and dn paths' delays match. en gets its own shifter (enh)
+* for the vbp pull-up; the code bits only need NMOS passes, driven at 1.2 V from vddd inverters.
 * Devices: sg13_lv_nmos / sg13_lv_pmos, cap_cmim, rppd.
 
 .subckt cp vdda vssa vddd up upb dn dnb en i3 i2 i1 i0 iref out
 * ---------- reference and enable ----------
-XNref iref iref vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1     ; 48 uA reference diode (~0.55 V); the legs' unit; l=2u for ro
+XNref iref iref vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1     ; 48 uA reference diode (~0.5 V typ); the legs' unit; l=2u for ro
 XIenp enb en vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; enb at 1.2 V (static)
 XIenn enb en vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; enb pull-down
 XNen vbn en iref vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1      ; en high: reference gate onto the bus vbn (static, no current)
@@ -142,13 +142,13 @@ XUa1p ua1 ubh vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1     ; up: ubh falls -
 XUa1n ua1 ubh vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   ;   small inverter: light load on the shifter node
 XUaTn ua2 vdda ua1 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   ;   pass gate, sized for the delay of the dn side's middle inverter
 XUaTp ua2 vssa ua1 vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1     ;   pass gate PMOS half
-XUa3p gup ua2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1     ;   driver of the 8u PMOS switch: gup falls, switch on
+XUa3p gup ua2 vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 m=1     ;   driver of the 8u PMOS switch; wide PMOS: a fast off edge at low codes
 XUa3n gup ua2 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1     ;   driver pull-down
 XUb1p ub1 uh vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1      ; up dummy: uh -> gud (low while up is low), as the up path
 XUb1n ub1 uh vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1    ;   as XUa1n
 XUbTn ub2 vdda ub1 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1     ;   as XUaTn
 XUbTp ub2 vssa ub1 vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1     ;   as XUaTp
-XUb3p gud ub2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1     ;   as XUa3p
+XUb3p gud ub2 vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 m=1     ;   as XUa3p
 XUb3n gud ub2 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1     ;   as XUa3n
 XDa1p da1 dbh vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1     ; dn: dbh falls -> da1 rises
 XDa1n da1 dbh vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   ;   small inverter, as XUa1

@@ -5,7 +5,8 @@
 * armed; up = not bu. Reset discharges a, so b rises and up falls, and a stays low (floating) until
 * the input goes low again: a reset that ends while the input is still high does not set the output
 * again. Reset = up.dn, a NOR of bu, bd driving the arm nodes directly: the minimum pulse on up and dn
-* (the reset delay) is about 150 ps, which the pump's switches need to turn fully on (no dead zone).
+* (the reset delay) is about 140 ps at typ (102-196 ps over the corners): the pump's switches turn
+* fully on in it, so there is no dead zone.
 * upb, dnb come from b through an always-on transmission gate that matches the output inverter's
 * delay, so the pump's switches see aligned complementary edges.
 *

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Make the PNG plots of docs/ (generated files; this script is their generator).
+
+    python3 docs/plots.py [RUN]
+
+RUN is the folder of a `loop` run at the typical corner (default: the one that `make lock` leaves,
+build/signoff/powcal.sim.loop/spec/loop/typ). It writes:
+    docs/tuning_typ.png   the ring's 16 tuning curves (schematic, benches/ring_tune.sp in that run)
+    docs/lock_typ.png     the lock transient: reference minus divider edge per cycle, and vctrl
+                          (schematic, the whole transistor loop of that run)
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import ringfit  # noqa: E402
+
+DEFAULT = ROOT / "build/signoff/powcal.sim.loop/spec/loop/typ"
+
+
+def tuning(run, png):
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    for code in range(16):
+        t, (vp, vn, vc, _) = measure.read_wrdata(run / "ring" / f"code{code:02d}" / "ring_tune.txt", 4)
+        ramp = t >= ringfit.RAMP_START
+        v, f = measure.freq_vs_control(t[ramp], vp[ramp], vn[ramp], vc[ramp])
+        ax.plot(v, f / 1e9, lw=1, label=f"{code}" if code % 3 == 0 else None)
+    for point in (1.6, 2.0, 2.4, 2.8, 3.2):
+        ax.axhline(point, color="grey", lw=0.5, ls=":")
+    ax.axvspan(0.3, 1.2, color="0.93", zorder=0)
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("ring frequency (GHz)")
+    ax.set_title("Ring tuning, 16 bands, typical (schematic, benches/ring_tune.sp)", fontsize=9)
+    ax.legend(title="band", fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def lock(run, png):
+    t, (ref, fb, vctrl, *_rest) = measure.read_wrdata(run / "loop" / "closed" / "loop.txt", 8)
+    ref_edges = measure.crossings(t, ref, 0.5 * ref.max())
+    fb_edges = measure.crossings(t, fb, 0.5 * fb.max())
+    ref_edges = ref_edges[ref_edges > fb_edges[0] - 5e-9]
+    err = measure.edge_errors(ref_edges, fb_edges)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=90, sharex=True)
+    a1.plot(ref_edges * 1e9, err * 1e12, ".-", ms=3)
+    a1.axhspan(-50, 50, color="0.9", zorder=0)
+    a1.set_ylabel("ref - fb (ps)")
+    a1.set_title("3.2 GHz lock from a 1 ns phase error, typical (schematic, whole transistor loop)", fontsize=9)
+    a2.plot(t * 1e9, vctrl, lw=0.6)
+    a2.set_ylabel("vctrl (V)")
+    a2.set_xlabel("time (ns)")
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else DEFAULT
+    tuning(run, ROOT / "docs/tuning_typ.png")
+    lock(run, ROOT / "docs/lock_typ.png")
+    print(f"wrote docs/tuning_typ.png and docs/lock_typ.png from {run}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,14 +8,14 @@ corner named. "Open" means the part that the test needs is not built yet; it sta
 | finding | test or run | status |
 |---|---|---|
 | DR-1 band search could pick a band short of its target and livelock | the model's search over target placements at every corner; the logic bench's livelock case | open: the model and the logic are not built yet (`signoff/pending`: model, logic). The rule is in `docs/logic.md`. The ring's band step at typical is measured by `make blocks` (see below). |
-| DR-2 the ring's vctrl capacitance broke the phase margin | `make blocks` prints Cin per band (`ring_band_NN` lines); `make benches` runs `benches/lpf_preset.sp`, which prints the filter's values as built | FILLED BELOW |
-| DR-3 Kvco flat at typical is not flat at the corners | `make blocks` prints Kvco at the five points (`kvco_NN` lines) | FILLED BELOW |
+| DR-2 the ring's vctrl capacitance broke the phase margin | `make blocks` prints Cin per band (`ring_band_NN` lines, from benches/ring_tune.sp's ramp current); `make benches` runs benches/lpf_preset.sp, which prints the filter's values as built | partly: the filter is built as planned (typ: R1 4.31 kΩ, C1 70.1 pF, C2 1.20 pF, R3 1.05 kΩ, C3 0.10 pF; schematic, lpf_preset.sp). The ring's vctrl capacitance is 1.0–1.2 pF at typ (ring_tune.sp, all bands), above the planned 0.2–0.7 pF. The margin with it is the model's row, not built yet: open (`signoff/pending`: model). |
+| DR-3 Kvco flat at typical is not flat at the corners | `make blocks` prints Kvco at the five points (`kvco_NN` lines) | typical met: Kvco at 1.6/2.0/2.4/2.8/3.2 GHz is 446/472/490/485/497 MHz/V, 0.89–0.99 × 500 (schematic, ring_tune.sp, typ). Slow and fast: the `blocks` bench prints the same lines at each corner in CI; the flatness there is judged by the model's bandwidth row, not built yet: open. |
 | DR-4 five-point start-up cannot meet 4 µs | the model and logic from reset to lock | open: model and logic not built (`docs/logic.md` holds the rule) |
-| DR-5 counter ratio not writable; registers took breaking values | `benches/tspc_codes.sp` at all eight codes; the logic bench's illegal writes | FILLED BELOW |
+| DR-5 counter ratio not writable; registers took breaking values | benches/tspc_codes.sp at all eight codes (`make benches`); the logic bench's illegal writes | counter: fixed, n = ratio − 4, codes 0–4 give /4–/8 and 5–7 give /8 at 800 MHz, typ, and at 1.3 GHz at slow and fast (schematic, tspc_codes.sp). Registers: open (logic not built). |
 | DR-6 hops, searches and loss of lock had no hand-over | the logic bench's hop-during-search and worst-hop cases; the model's hop row | open: model and logic not built |
 | DR-7 cal_fail was judged at vmid | the logic bench's unreachable and end-band cases | open: logic not built |
-| DR-8 the preset had no driver in the budget | `benches/lpf_preset.sp` at the slow corner | FILLED BELOW |
-| DR-9 the pump had no headroom at the top of the window | `benches/cp_sweep.sp` over 0.4–1.1 V at all three corners | FILLED BELOW |
+| DR-8 the preset had no driver in the budget | benches/lpf_preset.sp at the slow corner | open: the class-AB driver is built and settles all nodes to 1 mV in 55.7 ns (from 0.3 V) and 45.1 ns (from 1.2 V) at typ, but at slow and fast a static offset of −1.2 / +1.2 mV leaves it outside 1 mV; the slow peak is 1.77 mA against 2 mA, and it stands at 76–166 µA against about 20 µA (schematic, lpf_preset.sp). Listed in `signoff/pending` (lpf_preset_settle). |
+| DR-9 the pump had no headroom at the top of the window | benches/cp_sweep.sp over 0.4–1.1 V at all three corners | fixed: over 0.4–1.1 V, code 8, Iup/Idn within 0.59 / 1.89 / 1.02 % (typ / slow / fast) against 3 %, each within 7.6 % of its value at 0.75 V against 10 %; idle leakage 0.78 nA at 125 °C (schematic, cp_sweep.sp). |
 | DR-10 the ring's common mode put div2's clock devices in triode | `benches/div_ring.sp`: the divider chain driven by the ring, at -40 and 125 °C | FILLED BELOW |
 
 ## Second review of the plan (cases found by reading)

@@ -1,0 +1,273 @@
+# Design failures
+
+Each design failure met while building Powcal's first cut: what failed, its cause, its fix (or that it
+is still open). Figures are from the schematic, at the corner and bench named in each entry.
+
+## Bench runner (benches/run_deck.py)
+
+- **A deck's own `.param NAME=...` overrode the runner's NAME=VALUE.** Met in the ring, pump,
+  counter and divider benches: every band ran as code 0, every counter code as /4, a swept common mode
+  gave identical results. Cause: the runner writes its `.param` lines after the title, before the
+  deck's body, and the later definition wins. Fix: a deck sets no default for a parameter that the
+  runner gives; the parameter is required.
+
+## Whole loop (benches/loop.sp, benches/loop_behav.sp)
+
+- **`.ic` on a subcircuit port failed the deck (`.ic syntax error`).** Cause: `v(xcore.vctrl)` names a
+  port of powcal_core, which takes the top-level net's name (`vctrl`); ngspice treats an `.ic` on a
+  node that does not exist as a syntax error. Fix: `.ic v(vctrl)`.
+- **The loop's operating point did not converge (gmin and source stepping failed, "timestep too
+  small" in the bias cell's npn).** Cause: dynamic nodes of the counter and detector and the ring's
+  capacitor-coupled nodes have no DC path. Fix: `.options rshunt=1e12` (1 pA a volt on every node).
+- **The behavioural loop settled to a 72 ps static phase offset (typ, behavioural ring, dividers
+  and pump).** Cause: the behavioural divider's output edge was about 200 ps wide (tanh of a sine,
+  sharpness 8), and the detector's input threshold turned its slope into a delay. Fix: sharpness 40
+  (about 40 ps edges, like the counter's); the offset went to under 2 ps.
+
+## Ring (spice/ring.spice)
+
+- **Bench ran every band as code 0.** Cause: ring_tune.sp carried its own `.param code=0`, which came
+  after the runner's `.param code=N` and overrode it. Fix: the deck has no default for `code`.
+- **Upper bands never switched in (code 15 ran at band 0's frequency).** Cause: the decoder's code
+  mirror used the small matched unit PMOS (w=0.5u l=10u); at 15 uA its diode needed Vsg ~1.15 V, the
+  DAC switches and sources went into triode and I_code saturated below the upper thresholds. Fix: the
+  code mirror (XPD/XPM, XND/XCN) uses wide devices (8u/2u, 4u/2u); only the reference PMOS and the vb
+  unit NMOS are the small matched units.
+- **Fixed band steps missing: band 15 reached band 0's frequency at vctrl = 1.2 V.** Cause: the
+  MIM-switch-MIM unit left the switch's source and drain floating; the switch's gate current charged
+  them up until the switch turned off. Fix: rhigh ~55 kohm from one switch terminal to vssa.
+- **Kvco peaked at vctrl ~1.0 V, not at vmid.** Cause: with the varactor gate biased at vdda (1.5 V) and
+  its channel at vctrl, the C-V step sits where 1.5 - vctrl = Vth(vctrl), about 1.0 V, and is only
+  ~0.2 V wide. Fix: three gate rails (about 1.06 / 1.21 / 1.37 V, one per stage) from one rhigh divider,
+  which put the three stages' steps below, at and above vmid; each unit's enable inverter is supplied
+  from its stage's rail.
+- **Ring too slow to simulate (22.6 s CPU per 30 ns at 6.25 ps, 129 MOS).** Cause: two varactors per
+  unit and per base node; the static decoder alone was ~35 % of the time. Fix: one varactor per unit,
+  connected between the two sides of its stage through a MIM on each side (gate on one side, channel
+  on the other, orientation alternating by unit): 109 MOS.
+- **vctrl capacitance ~1.1 pF (above the filter's 0.2-0.8 pF range).** Cause: with the differential
+  varactor, vctrl reaches the channel-side coupling MIMs through the bias resistors. Fix: coupling MIM
+  cut from 20 to 13 um2 per um of varactor width (C ~0.75-0.9 pF); still above the planned range.
+
+## Dividers (spice/div2.spice, spice/cml2cmos.spice)
+
+Each entry: what failed, its cause, its fix. Figures are from the schematic, bench
+benches/div_chain.sp (unless said), at the corner named.
+
+1. **Tail in triode, swing 0.23 V instead of 0.3 V (typ, first cut).**
+   Cause: clock gates biased at vdda - 0.71 V with 8 um clock switches left the tail node at
+   0.16 V; the l=1u tail (Vdsat ~0.2 V typ, ~0.3 V slow) gave 78 % of its current.
+   Fix: clock switches widened to 24 um (Vgs nearer Vth), and the clock bias taken from a
+   replica (one clock switch over a 7.5 kohm rppd), so the tail node sits at 0.30-0.35 V.
+
+2. **Divider free-runs at ~1.8 GHz out with a 1.2 GHz sine in (slow corner).**
+   Cause: 0.24 V peak-to-peak reached the 8 um clock gates (150 fF MIM against their ~35 fF),
+   so the clock pair never steered fully; both latches stayed half transparent and the loop
+   oscillated at its own frequency, locking only near it (ILFD behaviour, 2.4-5 GHz).
+   Fix: MIM 14x14 um (~290 fF, keeps 87 % of the swing) and clock switches 24 um (Vov about
+   0.1 V): full steering from 1.2 GHz up.
+
+3. **Clock gate bias fixed below vdda broke the fast corner (cold, 1.575 V).**
+   Cause: vbc = vdda - 0.54 V sat 0.43 V above the emitter node (vdda - Vbe, Vbe 0.95 V cold):
+   the clock switches went into triode and steered weakly; the first stage miscounted at
+   1.2-1.6 GHz.
+   Fix: vbc from the replica stack (Vgs of a clock switch + a tail-like drop), which follows
+   Vth and not vdda.
+
+4. **Race through both latches with a slow clock (fast corner, 1.2 GHz sine).**
+   Cause: near each clock crossing both latches are partly transparent for ~100 ps; the
+   fast corner's latch delay (~25 ps) is shorter, so the master flipped, the slave copied it
+   and the master flipped back: no division.
+   Fix: a keeper current (mk x 50 uA) under each regeneration pair, so a latch only yields
+   when its clock is well past the crossing; mk=3 of 11 units (first stage), 2 of 7 (second).
+   With mk=1 the first stage passed at 0.3 V in but glitched its output at 0.2 V in (slow,
+   1.2 GHz), and the glitches clocked the second stage wrongly; mk=3 passes 0.15 V in.
+
+5. **Second stage miscounted at the fast corner, 1.2 GHz in, once the loads were set for
+   0.3 V with the keeper current included.** Cause: as 4, at the second stage (mk=1 of 7).
+   Fix: second stage mt=5 mk=2 (same 0.75 mA).
+
+6. **ngspice "Timestep too small ... npn13g2" at 1.2-1.6 GHz in (typ and fast).**
+   Cause: with a maximum step of 1/(50 fin) (12-17 ps) the kit's VBIC with self-heating
+   (selft=1) hits "The temperature limiting function received NaN" and aborts; gear fails too
+   (a known kit/ngspice limitation, IHP-Open-PDK issues 674 and 765).
+   Fix: the bench limits the step to min(5 ps, 1/(50 fin)); 6.25 ps (the loop deck's step)
+   also runs at fast 1.2 GHz and typ 3.2 GHz. Not fixed in the models: a loop deck with a
+   longer step will abort.
+
+7. **Bench parameters given on the command line did not take effect.**
+   Cause: the runner puts NAME=VALUE .param lines after the title, and a .param of the same
+   name in the deck comes later and wins (a vcm sweep returned identical results).
+   Fix: the deck sets no default for fin (it must be given); vcm, vsw, rsrc are set in the
+   deck's source block and changed there (copies for the CM and swing checks).
+
+8. **Output period drifted by up to 9 ps over the first ~25 ns (all corners).**
+   Cause: cml2cmos's self-biased inverters settle their bias through rhigh x MIM (~16 ns);
+   the first measurement window started at 4 ns, so fin/fout read 3.997-4.004.
+   Fix: the bench measures from 40 ns. Kept in the circuit (a start-up transient only).
+
+## Counter and detector (spice/tspc_div.spice, spice/pfd.spice)
+
+Each entry: what failed, its cause, its fix. Figures are from the schematic, at the corner named,
+from benches/tspc_codes.sp or benches/pfd_gain.sp.
+
+1. **Twisted-ring counter with a plain inverting tap locks in a wrong cycle (logic check, before
+   any transistor).** Cause: a Johnson counter (D1 = not Q3 for /6, not Q4 for /8) has a second,
+   disjoint cycle of the same length with two or more rising edges of Q1 per cycle (010/101 for
+   three flip-flops); a counter with no reset can power up in it. No two-input NAND of taps on four
+   flip-flops gives a clean /6 or /8. Fix: five flip-flops and D1 = NAND of consecutive taps
+   (/4: Q2, /5: Q2 Q3, /6: Q2 Q3 Q4, /7: Q3 Q4, /8: Q3 Q4 Q5); an exhaustive check of all 32 start
+   states shows one cycle of the right length with one rising Q1 edge for every code. Confirmed on
+   transistors from several forced start states (pat parameter of tspc_codes.sp).
+
+2. **Code sweep printed /4 for every code (typ).** Cause: the deck set `.param code=0` after the
+   runner's `.param code=N` lines, and the later one wins. Fix: the deck sets no default for code,
+   fclk, pat (or dt in pfd_gain.sp); they are required NAME=VALUE arguments.
+
+3. **Every bench ran its transient twice (typ).** Cause: with `.tran` in the deck and `run` in the
+   .control block, `ngspice -b` runs the control block and then the batch analysis again (the
+   second pass prints `failed` for param measures). Fix: `quit` at the end of the .control block.
+
+4. **Reset pulse 327 ps, 265 ps, then 200 ps (typ) instead of 100-200 ps.** Cause: the reset path
+   (NOR of bu, bd, then two inverters, one of them long-channel) added ~150 ps, and the arm-node and
+   NAND pull-ups were too weak for their loads (bu rose in 72 ps). Fix: the NOR drives the arm nodes
+   directly (no inverters), arm pull-down 0.6 um, NAND reset pull-up 1.2 um, arm pull-ups 0.2 um
+   (they have the whole 5 ns input-low half): 131-152 ps at typ.
+
+5. **inwin sampled the wrong moment: low at dt = 0, high at dt = 300 ps (typ).** Cause 1: the
+   sampling clock was up+dn delayed by ~300 ps through slow inverters; at small dt that pulse is only
+   ~150 ps wide and the slow line swallowed it, so the flip-flop never clocked. Cause 2: the XOR fed
+   to the flip-flop was NOR(up.dn, not(up+dn)), which glitched high for ~60 ps at the end of every
+   reset (up.dn falls before up+dn does). Fix: two flip-flops, clocked by ref and by fb each
+   delayed ~450 ps (5 ns wide pulses pass any slow line), each storing "my output still alone"
+   (stage 1 = NAND(up, not dn) with bd standing for not dn); inwin = AND of the two "not alone".
+
+6. **upb led up by 10-16 ps (typ).** Cause: the always-on pass gate from b to upb is faster than
+   the output inverter, and the window flip-flops added load on up, dn. Fix: pass gates at
+   l = 0.25 um (n 0.15 um, p 0.2 um), output inverters 1.2/0.6 um: skew 1.2 ps.
+
+7. **Timestep too small at dt = 5 ps (typ).** Cause: ref and fb pulse breakpoints 5 ps apart with
+   a 2 ps maximum step; ngspice cut the step to 2.5e-24 s at a falling edge. Fix: maximum step 5 ps
+   (still 2000 points a reference period, trapezoidal).
+
+## Pump and bias (spice/cp.spice, spice/bias.spice)
+
+Each entry: what failed, its cause, its fix. Figures are from the schematic, benches
+benches/cp_sweep.sp (code 8 unless said) and benches/bias_start.sp, at the corner named.
+
+## bias
+
+1. **Core current 19 % high and PTAT (+6 % over -40..125 C), first cut.**
+   Cause: the amplifier's tail resistor was 52 kohm instead of ~270 kohm (rppd taken for rhigh),
+   so the pair ran at 23 uA and its PMOS load sat far denser than the core PMOS: vpg and the
+   load's diode differed by 0.4 V, which the finite gain turned into 10-17 mV of offset between
+   nodes a and b, added to VT*ln8. Fix: the load is sized at the core's current density
+   (vpg ~ d1 at balance), then R0 and R2 were set for 10 uA a branch and zero TC
+   (R2/R0 ~ 6.4): 50.5 / 50.2 / 49.7 uA at -40 / 27 / 125 C.
+
+2. **Zero-Vbe state at -40 C: 17 uA instead of 50 uA in vb_ring (operating point, en high).**
+   Cause: the loop also balances with both npn off (a = b = I*R2 below a Vbe); the start-up
+   sensed vb_ring, which at 17 uA was already above the sensing NMOS's threshold, so it
+   released. Fix: the start-up senses Q1's own current with an npn copy (XQsd, base on a):
+   ~0 in the zero-Vbe state, 6.6 uA when running. All three corners then start.
+
+3. **Settling 330-370 ns after en (slow), limit 150 ns.**
+   Cause: the core amplifier (4 uA tail) slewed vpg, which carried ~2.4 pF of PMOS gates
+   (113 units of w=1u l=2u) plus 0.6 pF; the start-up released early and the rest was slew.
+   Fix: unit PMOS w=0.5u l=1u (a quarter of the gate area), tail 12 uA, a faster start-up
+   pull-up: settling 68 / 117 / 54 ns (typ / slow / fast) to 1 %.
+
+## cp
+
+4. **Iup 25 % low during a 20 ns up pulse although Iup = Idn within 0.3 % at DC (typ).**
+   Cause: the dummy node vd is held by a class-A follower (6 uA of output), so on a one-sided
+   pulse the steered current pulled vd to a rail; ns / ps followed, the sink legs went into
+   triode and their gate-drain capacitance kicked the shared code gate lines; the replica legs
+   on the same lines changed current and the replica amplifier moved vbp for ~15 ns.
+   Fix: class-AB dummy buffer (Monticelli stage, > 0.5 mA either way at ~35 uA standing);
+   the replica's gate lines get their own passes, fed from the reference bus through 50 kohm /
+   0.5 pF; 1 pF on the bus. Mismatch over 0.4-1.1 V: 0.57 % typ, 1.9 % slow.
+
+5. **Idle leakage into out 2.3 nA at 125 C (limit 1 nA).**
+   Cause: the drain junction of the 24 um PMOS output switch (8 fingers) to its n-well at
+   vdda, reverse biased by ~1 V. Fix: output switches 8 um, 2 fingers (the switch acts as a
+   cascode at the low end anyway): 0.78 nA at 0.4 V, slow.
+
+6. **up and dn on-delays 27-65 ps apart.**
+   Cause: on the up side an always-on pass gate passed the shifter node straight to the
+   24 um PMOS switch gate, so the shifter drove the switch; the dn side's shifter drove only an
+   inverter. Fix: every switch gate gets three stages with the same loads (small inverter,
+   pass gate or inverter, driver), and the up driver's PMOS widened to 6 um: on-delays now
+   within 5 ps everywhere. Left: the off edges, dn off 5-34 ps before up at code 8 and 79 ps at
+   typ code 4 (the PMOS switch's turn-off point follows ps, which is lower at low codes).
+
+7. **Replica loop rang at code 1 (Iup +68 % mid-pulse, typ).**
+   Cause: with the replica at 12 uA its PMOS gm is low; the Miller loop's right-half-plane zero
+   and output pole came near the unity-gain frequency. Fix: 5 kohm rppd in series with the
+   Miller capacitor: code 1 mismatch 1.8 %, code 8 unchanged.
+
+8. **Mismatch offset from unequal finger widths.**
+   Cause: the replica's NMOS switch was w=3u in 3 fingers against 2 um fingers in the main
+   switch. Fix: replica devices are whole fingers (or a stated fraction) of the main ones.
+
+## benches
+
+9. **Idle leakage read 35-185 nA from the transient.**
+   Cause: the average over the idle window caught coupling from vd and ps / ns still settling
+   after the pulses (~1 uA through the off switches' capacitances), not leakage.
+   Fix: leakage from operating points with up = dn = 0 (and with en = 0).
+
+10. **The .control loop with alter and tran lost its vectors.**
+   Cause: vectors made before an op / tran live in the previous plot and are no longer found.
+   Fix: one transient with out stepped by a PWL source, measures with indexed names.
+
+11. **A default `.param code=8` in the deck overrides code=N from the command line.**
+   Cause: the runner writes its .param lines before the deck's; the last definition wins.
+   Fix: the deck has no default; code is always given (the tables use code=8).
+
+## Filter and output buffer (spice/lpf.spice, spice/outbuf.spice)
+
+- outbuf, slow rise 39.6 ps against 40 ps with Nx=1: the pair ran past its fT peak when hot at
+  1.4 mA. Fix: Nx=2 (slow rise 36.4 ps; input capacitance 16 fF a side).
+- outbuf bench, negative rise time: the 20 % and 80 % crossings were counted separately from the same
+  start and the 80 % one came first. Fix: the 80 % crossing is searched from the 20 % one (td).
+- outbuf bench, current read 50 uA high: the bench's reference current came from the same supply.
+  Fix: the reference has its own source.
+- lpf bench, settling never measured: deck parameters are not visible inside .control, and `tran uic`
+  started vmid at 0 V (150 ns to recover). Fix: reference values carried by sources; no uic.
+- lpf bench, sink peak read from the ground return: the capacitors' bottom plates return on vssa, so
+  the supply currents do not show the driver's. Fix: the MP and MN drain currents are read.
+- lpf driver, 1 mV settling impossible with the driver sensing its own output: the n1 switch
+  resistance sat in series with C1 outside the loop (needed < 50 ohm, an 80 um switch). Fix: the
+  driver senses n1 and acts as a current source into C1; the switch costs only headroom (~200 ohm).
+- lpf driver, vmid kicked by 7.9 mV (50 kohm / 3 pF source, 150 ns to recover): the 6u x 1u input
+  gate on vmid went into triode as its drain was pulled low. Tried: cascodes biased from the replica
+  (0.9 V) - they clamped the tail when n1 = 1.2 V and the driver could not sink (n1 stuck 0.3 V high).
+  Fix: matched always-on source followers on vmid and n1, 100 fF on each follower output; 0.2-0.8 mV.
+- lpf driver, 60 ns slow drift after the slew: shunts on P and N built as R in series with C held the
+  slew's charge and pinned the gate nodes. Fix: resistive shunts.
+- lpf driver, no sink drive (1.2 V start): the shunts ended on the replica diodes that set the floating
+  pair's gate voltages, so a large swing on P moved vbp and starved the pull-up of N. Fix: the shunts
+  end on their own replica diodes.
+- lpf driver, slow tail after the slew: the start-up kick capacitor overdrove the PMOS master gate
+  by ~0.3 V and the mirrors crept back over ~50 ns. Fix: smaller kick capacitor, 2x bias current.
+- lpf driver, offsets of 2-10 mV: drain-voltage differences on short-channel pairs and mirrors (DIBL)
+  and I1/I2 mirrors at different Vds. Partly fixed by sizing the mirror diode to the output node's
+  level and trimming I1 (static offset +0.3 / -1.2 / +1.2 mV typ / slow / fast). Still off at slow
+  and fast.
+- lpf driver, ringing after the input pair was widened 3x and the shunts doubled: phase margin fell
+  to 27-43 deg (loop-gain check with a broken follower gate). Reverted; 68-77 deg now.
+- lpf driver, crossover 5.3 MHz at slow against 20 MHz at fast: the PMOS-reference bias falls hot and
+  slow while gm/I falls with temperature. A PTAT beta-multiplier bias flattened it (10-18 MHz) only at
+  ~1.5x the standing current, and with the other changes of that try the driver rang in large signal;
+  reverted. A second try on the kept circuit (PTAT bias at ~230 uA standing) gave 22 / 13 / 29 MHz
+  with 58-61 deg, but its static offset spread to -1.5 / +4 / +8 mV (slow / typ / fast): the first
+  stage's mirror diode moved 110 mV against the output node over corners (L=1u mirror, ~3 % current
+  error per 80 mV). A longer mirror (4u) cost 12 deg of margin and left the spread. Not kept. Still off:
+  the first-stage mirror needs its drains held equal (a cascode with headroom at 1.425 V).
+- lpf driver, 1.8 mA peak at slow: MP 12u / MN 5u at full gate drive, hot and slow. Wider output
+  devices (15u / 7u) reach 2.1 / 2.4 mA but move the static offset by -1.3 mV and make typ ring
+  (63 ns from 1.2 V). Not kept; still off.
+- lpf, leakage into the held filter 2.8 nA at 125 C (0.4 V): longer output devices (l=0.2u) changed
+  it little (2.3 nA), so it is mostly junction leakage of the transmission gates' PMOS diffusions
+  (n-well at vdda) into the filter. Still off.
