@@ -24,6 +24,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockbench  # noqa: E402
 import cpfit  # noqa: E402
 import measure  # noqa: E402
 import pll  # noqa: E402
@@ -36,18 +37,30 @@ STEPS = [("behav_all", 0, 0), ("behav_cp_t", 1, 0), ("behav_cp_div_t", 1, 1)]
 
 
 def pump_fit(out):
-    log = run_deck.run(ROOT / "benches/cp_sweep.sp", Path(out, "cp"), params={"code": 8})
+    folder = Path(out, "cp")
+    log = run_deck.run(ROOT / "benches/cp_sweep.sp", folder, params={"code": 8})
     v, iup, idn, figs = cpfit.parse(log)
-    return cpfit.fit(v, iup, idn, figs)
+    # the up pulse of the 0.75 V segment starts at 185 ns (benches/cp_sweep.sp)
+    t, waves = measure.read_wrdata(folder / "cp_sweep_tran.txt", 7)
+    return cpfit.fit(v, iup, idn, figs, tr=cpfit.rise_time(t, waves[3], 184e-9, 195e-9))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/behav"))
     parser.add_argument("--steps", default="1,2,3", help="which of the three steps to run")
+    parser.add_argument("--corner", default="typ", help="outside the sign-off: the corner whose header to use")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SIGNOFF_HEADER"):
+        blockbench.ensure_spiceinit()
+        hdr = blockbench.ensure_headers()
+        if args.corner not in hdr:
+            print(f"error: no header for corner {args.corner}", file=sys.stderr)
+            return 1
+        os.environ["SIGNOFF_HEADER"] = str(Path(hdr[args.corner]).resolve())
+        os.environ["SIGNOFF_NETLIST"] = str(blockbench.netlist(out).resolve())
     try:
         bands = pll.ring_sweep(out)
         pick = ringfit.pick_band(bands, pll.F_LOOP, pll.LOCK_RANGE)
@@ -64,7 +77,7 @@ def main():
         params.update({k: f"{pump[k]:.6g}" for k in ("ip", "in", "rdsp", "rdsn", "tr")})
         params["tdiv"] = "300p"
         kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
-        tstop = float(os.environ.get("POWCAL_LOOP_NS", "500")) * 1e-9
+        tstop = float(os.environ.get("POWCAL_LOOP_NS", "800")) * 1e-9
         for index, (tag, cpt, divt) in enumerate(STEPS, 1):
             if str(index) not in args.steps.split(","):
                 continue

@@ -8,6 +8,7 @@ or from --headers DIR holding header_typ.spice, header_slow.spice, header_fast.s
 A run that fails is listed as failed, and the command exits non-zero.
 """
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -55,6 +56,37 @@ def headers(where):
     return found
 
 
+def ensure_spiceinit(where="build/benches/spiceinit"):
+    """Outside the sign-off, ngspice needs the kit's compiled device models and one thread: a start-up
+    file with them, pointed to by SPICE_USERINIT_DIR (the sign-off makes its own for its runs)."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise RuntimeError("no compiled device models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    Path(where).mkdir(parents=True, exist_ok=True)
+    Path(where, ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck"] +
+                                                   [f"osdi {path}" for path in osdi]) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(Path(where).resolve())
+
+
+def ensure_headers(where="build/benches/headers"):
+    """The three corners' headers, made by one `signoff sim` of the `blocks` bench each if missing."""
+    hdr = headers(where)
+    if len(hdr) < 3:
+        for corner in ("typ", "slow", "fast"):
+            if corner in hdr:
+                continue
+            subprocess.run(["signoff", "sim", "signoff/powcal.toml", "blocks", "--corner", corner],
+                           cwd=ROOT, capture_output=True)
+            src = ROOT / f"build/signoff/powcal.sim.blocks/spec/blocks/{corner}/header.spice"
+            if src.is_file():
+                Path(where).mkdir(parents=True, exist_ok=True)
+                (Path(where) / f"header_{corner}.spice").write_text(src.read_text())
+        hdr = headers(where)
+    return hdr
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="build/benches")
@@ -63,16 +95,8 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    hdr = headers(args.headers)
-    if len(hdr) < 3:
-        for corner in ("typ", "slow", "fast"):
-            subprocess.run(["signoff", "sim", "signoff/powcal.toml", "blocks", "--corner", corner],
-                           cwd=ROOT, capture_output=True)
-            src = ROOT / f"build/signoff/powcal.sim.blocks/spec/blocks/{corner}/header.spice"
-            if src.is_file():
-                Path(args.headers).mkdir(parents=True, exist_ok=True)
-                (Path(args.headers) / f"header_{corner}.spice").write_text(src.read_text())
-        hdr = headers(args.headers)
+    ensure_spiceinit()
+    hdr = ensure_headers(args.headers)
     if len(hdr) < 3:
         print("error: no corner headers", file=sys.stderr)
         return 1

@@ -65,6 +65,6 @@ Cloadn outn 0 50f
 save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin)
 tran 6.25p $&tstop 0 6.25p
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin)
-rusage totcputime
+rusage time
 .endc
 .end

@@ -54,8 +54,10 @@ def ring_band(code, out):
     ramp = t >= ringfit.RAMP_START
     v, f = measure.freq_vs_control(t[ramp], vp[ramp], vn[ramp], vc[ramp])
     cap = ringfit.capacitance_curve(t, ic, vc)
-    leak = ringfit.hold_current(t, ic)
-    return {"code": code, "v": v.tolist(), "f": f.tolist(), "cap": cap, "leak_a": leak}
+    # the pin's current over the end of the start-up hold: still the varactor nodes settling, so an
+    # upper bound of the leakage, not the leakage itself
+    hold = ringfit.hold_current(t, ic)
+    return {"code": code, "v": v.tolist(), "f": f.tolist(), "cap": cap, "i_hold_a": hold}
 
 
 def ring_sweep(out):
@@ -77,7 +79,7 @@ def report_ring(bands, out):
         c = b["code"]
         print(f"ring_band_{c:02d}: f(0.3V) = {spans[c][0]/1e9:.4f} GHz, f(0.75V) = {fit['f0']/1e9:.4f} GHz, "
               f"f(1.2V) = {spans[c][1]/1e9:.4f} GHz, Kv(vmid) = {fit['kv']/1e6:.1f} MHz/V, "
-              f"Cin(vmid) = {fit['cin']*1e15:.1f} fF, leak = {b['leak_a']*1e9:.3g} nA")
+              f"Cin(vmid) = {fit['cin']*1e15:.1f} fF, i_hold = {b['i_hold_a']*1e9:.3g} nA")
     steps = np.diff([fit["f0"] for fit in fits])
     say("band_step_max_mhz", float(np.max(np.abs(steps))) / 1e6)
     for point in POINTS_GHZ:
@@ -136,7 +138,7 @@ def trim_start(deck, out, code, v0, kv, tag):
         fb_edges, f_ring = open_loop(deck, Path(out, tag, f"open{attempt}"), code, v0)
         err = f_ring - F_LOOP
         print(f"{tag}_open_{attempt}: v0 = {v0:.4f} V, ring = {f_ring/1e9:.5f} GHz ({err/F_LOOP*1e6:.0f} ppm)")
-        if abs(err) < 1e-3 * F_LOOP or attempt == 3:
+        if abs(err) < 2e-4 * F_LOOP or attempt == 3:
             return v0, fb_edges
         v0 = v0 - err / kv
 
@@ -162,7 +164,7 @@ def settle_run(deck, out, code, v0, kv, tag, tstop):
     }
     if figures["settle_ns"] is not None:
         figures["settle_ns"] *= 1e9
-    cpu = [line.strip() for line in log.split("\n") if "cpu time" in line.lower()]
+    cpu = [line.strip() for line in log.split("\n") if line.strip().startswith(("Total analysis time", "Total elapsed time"))]
     return figures, ref_edges, err, cpu
 
 
@@ -173,7 +175,7 @@ def closed_loop(out, bands):
     code, v0 = pick
     print(f"loop_band = {code}")
     kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
-    tstop = float(os.environ.get("POWCAL_LOOP_NS", "500")) * 1e-9
+    tstop = float(os.environ.get("POWCAL_LOOP_NS", "800")) * 1e-9
     figures, ref_edges, err, cpu = settle_run(TRANSISTOR_LOOP, out, code, v0, kv, "loop", tstop)
     for k, (tr, e) in enumerate(zip(ref_edges, err)):
         print(f"loop_cycle_{k:03d}: t = {tr*1e9:.2f} ns, ref - fb = {e*1e12:.2f} ps")

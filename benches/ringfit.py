@@ -51,7 +51,8 @@ def capacitance_curve(t, i, v, step=0.05):
 
 
 def hold_current(t, i):
-    """Mean current into the control pin over the last 40 % of the hold at vmid (leakage)."""
+    """Mean current into the control pin over the last 40 % of the hold at vmid. Soon after start-up
+    this still holds the varactor nodes' settling: it bounds the leakage, it is not the leakage."""
     t, i = np.asarray(t, float), np.asarray(i, float)
     hold = (t >= HOLD_END * 0.6) & (t < HOLD_END)
     if hold.sum() < 4:

@@ -6,11 +6,11 @@
 * A NAND of taps i..j gives a twisted ring of period i+j. For each of these five tap sets every one of
 * the 32 power-up states falls into the one main cycle within a few clocks, and Q1 has a single rising
 * edge per cycle, so the counter needs no reset and cannot lock in a wrong cycle.
-* out is Q1 through its own inverter: its rising edge is one flip-flop delay after a clk rising edge,
+* out is Q1 through three inverters: its rising edge is one flip-flop delay after a clk rising edge,
 * the same for every code. The taps' gate is an OAI: dis_i high forces tap i true (tap unused).
 * The code decoder is static and sits outside the timing path.
-* 1.2 V domain: vddd/vssd. Devices: sg13_lv_nmos / sg13_lv_pmos only: 93 (5 x 11 in the flip-flops,
-* 20 in the decoder, 16 in the tap gate, 2 at the output).
+* 1.2 V domain: vddd/vssd. Devices: sg13_lv_nmos / sg13_lv_pmos only: 97 (5 x 11 in the flip-flops,
+* 20 in the decoder, 16 in the tap gate, 6 at the output).
 
 * Positive-edge TSPC flip-flop (Yuan-Svensson, 9 devices) with a static output inverter.
 * qb = not D sampled at the clk rising edge (dynamic while clk is low); q = D (static, drives the loads).
@@ -86,7 +86,13 @@ XF3 vddd vssd q2 clk qb3 q3 tspc_div_dff
 XF4 vddd vssd q3 clk qb4 q4 tspc_div_dff
 XF5 vddd vssd q4 clk qb5 q5 tspc_div_dff
 
-* --- output: Q1 through its own inverter, so the port load does not slow the shift path ---
-XOP out qb1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=1     ; ~30 ps edges into the detector's fb input and wire
-XON out qb1 vssd vssd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1   ; P/N ~1.7
+* --- output: Q1 through three inverters (1x, 2x, 5x), so the port load does not slow the shift path and
+*     the detector's fb input sees an edge as sharp as its ref input's (one 1x inverter gave a 100 ps
+*     20-80 % edge through the 80 um wire, which the detector's threshold turned into a phase offset)
+XOP ob1 qb1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=1     ; 1x: the only load on the dynamic qb1
+XON ob1 qb1 vssd vssd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1   ; P/N ~1.7
+XOP2 ob2 ob1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 m=1    ; 2x: fan-out of about 2.5
+XON2 ob2 ob1 vssd vssd sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1  ; P/N ~1.7
+XOP3 out ob2 vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 m=1    ; 5x: ~30 ps edges into the detector's fb input, its 80 um wire and the logic
+XON3 out ob2 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=2 m=1    ; P/N ~1.7
 .ends tspc_div

@@ -23,7 +23,35 @@ the z-domain model and the ring's layout are still to come (see *Not built yet*)
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (`signoff/powcal.limits.toml`), with its limit, the figure, the corner,
+where the figure comes from and the run that made it. "schematic" means the transistor netlists of
+`spice/` with estimated wire loads; no layout is drawn yet, so no figure is from an extracted layout.
+The `blocks` and `loop` runs are `signoff sim signoff/powcal.toml BENCH --corner CORNER` (the same
+benches that `make test` signs off); a row met at one corner and not yet run at the others says so.
+
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| range_low: lowest band's fmin | ≤ 1.6 GHz | 1.273 / 1.063 / 1.558 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
+| range_high: highest band's fmax | ≥ 3.2 GHz | 4.043 / 3.332 / 4.96 GHz | typ / slow / fast | schematic | `blocks` |
+| band_overlap: adjacent bands | ≥ 10 % | 51 / 47.1 / 48.4 % (worst pair) | typ / slow / fast | schematic | `blocks` |
+| bandwidth | 2.5–8 MHz | pending: the z-domain model is not built | all | model | — |
+| phase_margin | ≥ 55° | pending: the model is not built | all | model | — |
+| hop_settle | ≤ 2 µs | pending: the model and the logic are not built | all | model | — |
+| search_lock | ≤ 4 µs | pending: the model and the logic are not built | all | model | — |
+| jitter (10 kHz–10 MHz, 3.2 GHz) | ≤ 8 ps rms | pending: the model's noise estimate is not built | slow | model (estimate) | — |
+| jitter_stretch | ≤ 6 ps rms | pending, as jitter (stretch: gates nothing) | slow | model (estimate) | — |
+| ref_spur at 3.2 GHz | ≤ −35 dBc | pending: the spur bench is not built | slow | schematic | — |
+| lock_typ: phase error, last 20 cycles | ≤ 50 ps | LOCK_TYP ps | typ | schematic (whole transistor loop) | `loop` |
+| lock: the same at every corner | ≤ 50 ps | LOCK_ALL | typ / slow / fast | schematic | `loop` |
+| power at 3.2 GHz in lock | ≤ 16 mW | POWER mW | typ | schematic | `loop` |
+| model_agreement | ≤ 20 % | pending: the model is not built | all | model vs schematic | — |
+| logic_bench, logic_reset | 0 | pending: the logic is not built (`docs/logic.md`) | — | RTL | — |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | pending: the logic's flow is not built | — | routed logic | — |
+
+LOOP_NOTES
+
+What stands open, and why, is `signoff/pending` (printed by `make test`); the review findings and
+their runs are `docs/review.md`; the blocks' own figures are `docs/datasheet.md`.
 
 ## Commands
 

@@ -8,24 +8,62 @@ made it; `make benches` reruns every block bench (`benches/blockbench.py`, figur
 (`signoff sim signoff/powcal.toml loop --corner typ`). Noise is not simulated yet: no figure here is a
 random jitter.
 
-LOOP_SECTION
+## The whole loop at 3.2 GHz (schematic)
+
+`make lock` (`signoff sim signoff/powcal.toml loop --corner typ`, benches/pll.py): the ring's sweep picks
+the band and vctrl for 3.2 GHz; up to three open-loop runs of the whole core (pump off, 32 ns each) trim
+the starting vctrl to within 200 ppm of 3.2 GHz, since the ring in the core is loaded by the real dividers
+and buffer; then the whole transistor loop (powcal_core: bias, ring, two div2, cml2cmos, counter /8,
+detector, pump code 8, filter, output buffer into 50 fF a side; codes as static bench inputs, preset
+low) runs 800 ns from that vctrl on every filter node with the reference edge 1 ns after the divider's.
+
+| figure | typ |
+|---|---|
+LOOP_TABLE
+
+Phase error = reference edge minus divider edge at the detector's inputs, at vdig/2. Power = mean
+power from both supplies over the last 200 ns. No noise is simulated: nothing here is a random jitter.
+
+At slow and fast the loop's operating point fails in ngspice (NaN in the npn13G2 self-heating network);
+the `lock` row stands in `signoff/pending` there.
+
+### Behavioural loop and the swaps (`make behav`, benches/behav.py, typ)
+
+The behavioural views are fitted at the corner from the ring's sweep (third-order polynomial per band
+about vmid, fmin, fmax, Cin; benches/ringfit.py) and the pump's bench (source and sink lines about
+0.75 V, output resistances, rise time; benches/cpfit.py). These runs were made with the ring before its
+re-sizing for the range rows and the counter before its output buffer, and with the pump's rise time
+then taken from its delay (159 ps; now the output current's 10-90 % time, 67 ps):
+
+| step | blocks on transistors | phase error, last 20 cycles | settled within 50 ps after |
+|---|---|---|---|
+| 1 | detector, filter, bias (behavioural ring, dividers, pump) | 61.1 ps | 340 ns |
+| 2 | + pump | 25.9 ps | 80 ns |
+| 3 | + dividers | 34.9 ps | 90 ns |
+| 4 | + ring: the whole transistor loop (`make lock`) | see above | |
+
+Step 1 settles more slowly than the steps with the transistor pump; its behavioural pump then lagged
+each switch by 159 ps (the delay taken as a rise time), which the fit no longer does, and the step has
+not been rerun since, so the cause is not shown. Step 2 is the settling run that stands in if a
+transistor run ever takes over 30 minutes a corner.
+
 
 ## ring: three-stage npn13G2 CML ring oscillator with 16 switched-varactor bands
 
 Cell `spice/ring.spice`, ports `vdda vssa vctrl b3 b2 b1 b0 vb outp outn`. All figures below are from the
-transistor schematic (no layout), bench `benches/ring_tune.sp` run by `benches/ring_curves.py`, at the
+transistor schematic (no layout), bench `benches/ring_tune.sp` (all 16 codes: the `blocks` bench), at the
 corner named beside each table; bias from an ideal 50 uA into the bench's diode (w=2u l=1u).
 
 ### Topology
 - **Core**: three differential npn13G2 pairs (Nx=1), rppd loads 417 ohm (w=2u l=2.95u), NMOS tails
   0.72 mA each (w=28.8u l=1u, mirrored 14.4:1 from vb). IR drop 0.3 V, so the outputs' common mode is
-  vdda - 0.15 V. Stage 2 is the tap (outp/outn); stages 0 and 1 carry a ~30 fF MIM replica of the tap's load.
+  vdda - 0.15 V. Stage 2 is the tap (outp/outn); stages 0 and 1 carry an 89-93 fF MIM replica of the tap's load (the first div2, the output buffer and their wires).
 - **Band units** (15, graded, unit k on stage (k-1) mod 3):
   fixed step = MIM - NMOS switch (l=0.13u, 0 V DC, rhigh to vssa) - MIM across the stage's two outputs;
   Kvco step = one lv NMOS varactor (rfmode=1, l=0.5u) between the two outputs, each terminal through a
   coupling MIM (13 um2 per um of width); gate biased through rhigh from the unit's enable m_k, channel
   from vctrl through rhigh. On: m_k = the stage's rail; off: m_k = 0 V, the channel never inverts.
-- **Base** (band 0): 114 fF-class MIM per node and one always-on varactor per stage.
+- **Base** (band 0): 24 fF MIM per node and one always-on varactor (2.19 um) per stage.
 - **Gate rails**: rhigh divider 0.98 / 1.21 / 1.44 V (stage 0 / 1 / 2), ~5 uA, 0.2 pF MIM each. The three
   stages' C-V steps fall near 0.62 / 0.83 / 1.03 V of vctrl, which spreads Kvco over 0.6-1.1 V.
 - **Decoder** (static, no 1.2 V supply in the cell; b[3:0] only drive NMOS gates): binary current DAC
@@ -33,67 +71,52 @@ corner named beside each table; bias from an ideal 50 uA into the bench's diode 
   against (2k-1) h -> inverter from the stage's rail -> m_k.
 - Kvco is positive (higher vctrl, higher f). vctrl draws no DC current (junction and gate leakage only).
 
-### Typical (tt, 27 C, vdd 1.5 V) - benches/ring_tune.sp, all 16 codes (the `blocks` bench's sweep, made before the ramp was shortened from 120 to 80 ns)
-Per band: f at vctrl 0.3 / 0.75 / 1.2 V, Kvco at vmid (central difference +-0.05 V), vctrl capacitance
-C at vmid (mean pin current / ramp slope 8.33 V/us), supply current at vmid.
-
-| band | f(0.3) GHz | f(0.75) GHz | f(1.2) GHz | Kvco@0.75 MHz/V | C@0.75 fF | Idd mA |
+### Typical, all 16 bands (tt, 27 C, 1.5 V; benches/ring_tune.sp on the real div2 and buffer load, ideal 50 uA bias)
+| band | f(0.3) | f(0.75) | f(1.2) GHz | Kvco@0.75 MHz/V | C@0.75 fF | Idd mA |
 |---|---|---|---|---|---|---|
-| 0 | 3.454 | 3.600 | 3.829 | 544 | 1018 | 2.294 |
-| 1 | 3.325 | 3.466 | 3.690 | 512 | 1020 | 2.305 |
-| 2 | 3.197 | 3.332 | 3.550 | 505 | 1023 | 2.315 |
-| 3 | 3.065 | 3.194 | 3.405 | 487 | 1027 | 2.323 |
-| 4 | 2.932 | 3.057 | 3.261 | 457 | 1028 | 2.330 |
-| 5 | 2.792 | 2.925 | 3.118 | 510 | 1030 | 2.339 |
-| 6 | 2.670 | 2.785 | 3.002 | 462 | 1043 | 2.343 |
-| 7 | 2.531 | 2.658 | 2.867 | 465 | 1046 | 2.348 |
-| 8 | 2.392 | 2.528 | 2.732 | 556 | 1048 | 2.356 |
-| 9 | 2.274 | 2.388 | 2.630 | 461 | 1074 | 2.357 |
-| 10 | 2.138 | 2.263 | 2.495 | 486 | 1072 | 2.361 |
-| 11 | 1.998 | 2.134 | 2.361 | 556 | 1081 | 2.367 |
-| 12 | 1.879 | 1.989 | 2.255 | 452 | 1117 | 2.365 |
-| 13 | 1.745 | 1.861 | 2.118 | 521 | 1127 | 2.367 |
-| 14 | 1.609 | 1.733 | 1.979 | 477 | 1139 | 2.372 |
-| 15 | 1.483 | 1.581 | 1.846 | 427 | 1189 | 2.370 |
+| 0 | 3.681 | 3.828 | 4.043 | 503 | 1246 | 2.293 |
+| 1 | 3.518 | 3.668 | 3.877 | 483 | 1288 | 2.305 |
+| 2 | 3.353 | 3.500 | 3.713 | 512 | 1300 | 2.314 |
+| 3 | 3.193 | 3.332 | 3.554 | 498 | 1324 | 2.322 |
+| 4 | 3.027 | 3.171 | 3.386 | 484 | 1328 | 2.329 |
+| 5 | 2.853 | 3.002 | 3.209 | 537 | 1264 | 2.339 |
+| 6 | 2.704 | 2.834 | 3.065 | 482 | 1327 | 2.342 |
+| 7 | 2.536 | 2.673 | 2.895 | 496 | 1294 | 2.348 |
+| 8 | 2.362 | 2.506 | 2.718 | 530 | 1270 | 2.356 |
+| 9 | 2.218 | 2.337 | 2.583 | 454 | 1328 | 2.357 |
+| 10 | 2.050 | 2.177 | 2.410 | 503 | 1365 | 2.361 |
+| 11 | 1.878 | 2.010 | 2.237 | 499 | 1340 | 2.367 |
+| 12 | 1.746 | 1.851 | 2.116 | 438 | 1376 | 2.365 |
+| 13 | 1.586 | 1.682 | 1.955 | 546 | 1465 | 2.366 |
+| 14 | 1.417 | 1.523 | 1.776 | 504 | 1393 | 2.371 |
+| 15 | 1.273 | 1.351 | 1.580 | 423 | 1459 | 2.369 |
+- Steps at vmid (MHz, 0->1 ... 14->15): 160 168 168 160 169 168 161 167 168 161 166 159 170 158 172 (all <= 175).
+- Overlap of adjacent bands (%): 54 54 56 54 51 60 53 51 62 53 52 66 57 53 53 (all > 40).
+- Kvco at the five points (lock voltage in the band whose vmid frequency is nearest):
+  1.6 GHz band 14 at 0.892 V: 583; 2.0 GHz band 11 at 0.728 V: 488; 2.4 GHz band 9 at 0.873 V: 580;
+  2.8 GHz band 6 at 0.680 V: 513; 3.2 GHz band 4 at 0.810 V: 519 MHz/V (0.98-1.17 x 500).
+- vctrl capacitance at vmid: 1.25-1.47 pF. This is up from 1.04-1.20 pF, because there is 25 % more varactor and coupling MIM.
+- Supply: 2.29-2.37 mA typ; 2.45 mA at fast, band 15 (the bench's fixed 50 uA, as before).
+- Output: common mode 1.342 V, single-ended swing 151 mV (band 0) to 167 mV (band 15), typ.
+- Simulation cost: the ring alone, 100 ns at 6.25 ps max step, vctrl at vmid, ~3.2-3.5 GHz band (a speed deck not kept): 66 s user CPU.
 
-- Adjacent bands' vmid frequencies: 126-152 MHz apart (13 of 15 steps <= 140 MHz; 11->12 is 145 and
-  14->15 is 152 MHz). Overlap of adjacent bands (span both reach / narrower span): 0.57-0.71.
-- Kvco at the five points, at the lock voltage of the band whose vmid frequency is nearest:
-
-| point | band | vlock V | Kvco MHz/V |
-|---|---|---|---|
-| 1.6 GHz | 15 | 0.796 | 446 |
-| 2.0 GHz | 12 | 0.776 | 472 |
-| 2.4 GHz | 9 | 0.778 | 490 |
-| 2.8 GHz | 6 | 0.782 | 485 |
-| 3.2 GHz | 3 | 0.762 | 497 |
-
-- Kvco(v): 450-650 MHz/V over about 0.6-1.0 V in every band (humps at the three rails), falling
-  below 0.55 V and above 1.15 V; it rises to ~800 MHz/V near 1.1 V in the lowest bands.
-- Range: fmin (band 15, 0.3 V) 1.483 GHz, fmax (band 0, 1.2 V) 3.829 GHz.
-- vctrl capacitance 1.0-1.2 pF (band 0 to 15), no DC current (leakage only). Above the 0.2-0.8 pF that
-  the filter was planned for: it is mostly the channel-side coupling MIMs seen through the bias rhigh.
-- Supply: 2.29 mA (band 0) to 2.37 mA (band 15): tails 3 x 0.72 mA, decoder up to ~80 uA, rails 5 uA.
-- Output: common mode 1.342 V; single-ended swing 160-168 mV peak-to-peak (the ring is RC-limited: its
-  IR drop is 0.3 V but the nodes do not settle within a half period).
-
-### Corners, bands 0 and 15 only (fmin/fmax) - benches/ring_tune.sp at codes 0 and 15
-| corner | band 0: f(0.3) / f(0.75) / f(1.2) GHz | band 15: f(0.3) / f(0.75) / f(1.2) GHz | Kvco@vmid b0 / b15 | Idd mA b0 / b15 |
+### Range at the corners (codes 0 and 15; benches/ring_tune.sp, ideal 50 uA bias), f at vctrl 0.3 / 0.75 / 1.2 V, GHz
+| corner | band 0 | band 15 | Kvco@vmid b0 / b15 MHz/V | Idd b0 / b15 mA |
 |---|---|---|---|---|
-| slow (ss, 125 C, 1.425 V, res/cap/hbt wcs) | 2.825 / 2.946 / 3.103 | 1.227 / 1.317 / 1.518 | 448 / 381 | 2.216 / 2.287 |
-| fast (ff, -40 C, 1.575 V, bcs) | 4.273 / 4.445 / 4.770 | 1.830 / 1.928 / 2.267 | 727 / 619 | 2.366 / 2.449 |
+| typ  | 3.681 / 3.828 / 4.043 | 1.273 / 1.351 / 1.580 | 503 / 423 | 2.293 / 2.369 |
+| slow | 3.056 / 3.181 / 3.332 | 1.063 / 1.138 / 1.329 | 417 / 368 | 2.211 / 2.283 |
+| fast | 4.492 / 4.664 / 4.960 | 1.558 / 1.632 / 1.903 | 669 / 539 | 2.368 / 2.453 |
+Met at all three corners: slow fmax 3.332 >= 3.2 GHz (+4.1 %), fast fmin 1.558 <= 1.6 GHz (-2.6 %).
+Speed against typ: slow 0.824 (band 0, 1.2 V), fast 1.224 (band 15, 0.3 V). The spread itself is unchanged.
 
-Not met: slow fmax 3.103 GHz < 3.2 GHz; fast fmin 1.830 GHz > 1.6 GHz. The ring's speed scales by
-0.82 (slow) and 1.22-1.24 (fast) against typical, wider than the 0.85-1.15 the band plan assumed: rppd
-and MIM each move 10 % in the same direction at a corner, so R x C moves ~21 %. With steps <= 140 MHz
-and 16 bands the typical range cannot span 1.6/0.82 ... 3.2/1.22 GHz at vmid plus tuning.
+The band plan spans 3:1 at typ because the ring's speed moves by 0.82 (slow) and 1.22 (fast): rppd and
+MIM each move 10 % the same way at a corner. Its steps (158-172 MHz) are above the plan's 140 MHz: a
+budget traded for the range rows; the band search's window grows by half the difference (about 15 MHz).
 The decoder (DC sweep of all 16 codes) gives the right thermometer at typ, slow and fast (no mismatch).
 
 ### Simulation cost
-benches/ring_speed.sp (typ, code 3 = 3.207 GHz at vctrl 0.75 V, 100 ns, 6.25 ps max step, one thread):
-58.4 s of CPU (whole ngspice run, /usr/bin/time user time). The whole 1.2 us loop run would spend
-~12 min in the ring alone. The static decoder is about a third of that (measured on an earlier netlist:
-22.6 s against 14.4 s per 30 ns without it).
+The ring alone, 100 ns at a 6.25 ps maximum step at vmid near 3.2 GHz, one thread: about 60-66 s of CPU
+(a speed deck run while sizing, not kept). The static decoder is about a third of that.
 Device count: 109 MOS (76 NMOS of which 18 varactors, 33 PMOS), 6 npn13G2, 61 resistors (6 rppd,
 55 rhigh), 79 MIM (~3000 um2 of MIM).
 
@@ -101,20 +124,15 @@ Device count: 109 MOS (76 NMOS of which 18 varactors, 33 PMOS), 6 npn13G2, 61 re
 `docs/tuning_typ.png`: the 16 tuning curves at typical (generated by docs/plots.py from a `make lock` run).
 
 ### Open
-- Corner coverage (above): needs either more range per band at corners (5-bit bands or larger
-  steps than 140 MHz), or a ring whose R x C spread is smaller (e.g. MOS-oxide fixed capacitors, whose
-  spread partly cancels rppd's), or a band plan re-centred per corner with wider steps.
-- vctrl capacitance 1.0-1.2 pF against a planned 0.2-0.8 pF: smaller channel-side coupling MIMs cut
-  it at the cost of Kvco per um of varactor.
-- Single-ended swing ~0.16 V (RC-limited), not 0.3 V; common mode 1.34 V is as specified.
-- Decoder margins: the top comparator decides on 29 h against 28 h / 30 h (3.5 %); checked with no
-  mismatch only (typ/slow/fast DC sweeps decode correctly). Its output at code k-1 sits ~0.8 V (the
-  inverter threshold is below it); a Monte-Carlo or a segmented decoder (b3 handled as a logic level,
-  7 % margins) is the next step.
-- Supply at the fast corner, band 15: 2.45 mA (> 2.4 mA): the bench's fixed 50 uA bias; with the
-  bias block's 1/R current it will differ. Tails can drop to 0.70 mA.
-- Kvco at the fast corner, band 0: 727 MHz/V at vmid (> 650).
-- Steps 11->12 (145 MHz) and 14->15 (152 MHz) are over 140 MHz; one more sizing pass would trim them.
+- vctrl capacitance 1.25-1.47 pF against a planned 0.2-0.7 pF: the filter's C3 and the model's margin
+  must take it (smaller channel-side coupling MIMs cut it at the cost of Kvco per um of varactor).
+- Single-ended swing ~0.16 V (RC-limited at these speeds), not 0.3 V; common mode 1.34 V as planned.
+- The fast-corner margin at the low end is 2.6 % (1.558 GHz); the corners were run with an ideal 50 uA
+  bias, not the bias cell's 1/R current, and without mismatch; only bands 0 and 15 at the corners.
+- Kvco at vmid falls to 368 MHz/V (slow, band 15) and rises to 669 MHz/V (fast, band 0).
+- Decoder margins: the top comparator decides on 29 h against 28 h / 30 h (3.5 %), checked without
+  mismatch only.
+- Supply at the fast corner, band 15: 2.45 mA (> 2.4 mA) with the bench's fixed 50 uA bias.
 
 ## div2 (CML divide-by-2) and cml2cmos (CML to 1.2 V CMOS)
 
@@ -260,6 +278,11 @@ step) takes about 4 s on one thread here, i.e. ~1 ms a step; at the loop deck's 
 block edited, not kept as benches. benches/div_cin.sp gives the input capacitance.
 
 ## tspc_div (programmable counter /4../8) and pfd (phase-frequency detector)
+
+After the runs below, the counter's output stage grew from one inverter to three (1x, 2x, 5x), because
+the one inverter's 100 ps edge into the detector's fb input and wire showed as a 58 ps static phase
+offset in the whole loop (docs/failures.md). The delay and power figures below predate that change: the
+clock-to-out delay grows by two inverter delays (about 25 ps at typ), the power by a few uW.
 
 Files: `spice/tspc_div.spice`, `spice/pfd.spice`; benches `benches/tspc_codes.sp` (counter at one
 code and clock, loaded by the real detector's fb input) and `benches/pfd_gain.sp` (detector at

@@ -13,6 +13,22 @@ is still open). Figures are from the schematic, at the corner and bench named in
 
 ## Whole loop (benches/loop.sp, benches/loop_behav.sp)
 
+- **The ring ran 4.5 % slower in the whole core than on its bench (typ).** Cause: the ring's bench
+  loaded its tap with a 30 fF stand-in, while in powcal_core the tap drives the first div2 (54 fF a
+  side), the output buffer (15 fF) and 2 x 12 fF of wire; the band picked from the bench needed 1.07 V
+  instead of 0.78 V. Fix: the bench loads the tap with the real div2 and buffer through the same wires,
+  the ring's inner stages carry a replica of that load (89-93 fF), and the base capacitance was cut
+  to keep band 0's speed.
+- **The whole loop locked with a 58 ps static phase offset (typ; lock_typ missed: 58.5 ps against
+  50).** Cause: the counter drove the detector's fb input and its 80 um wire through one 1u/0.6u
+  inverter: a 100 ps (20-80 %) edge against the reference's 30 ps. The detector fires high on that
+  edge, so at vdig/2 the divider's edge read 58 ps early (25 ps at 0.9 V, 82 ps at 0.3 V). Fix: the
+  counter's output goes through three inverters (1x, 2x, 5x).
+- **The npn13G2's self-heating network returns NaN in ngspice's operating point (div_ring.sp at slow
+  and typ; "The temperature limiting function received NaN").** Gmin and source stepping, `noopiter`,
+  `gmin=1e-10` did not help; a netlist copy with selft=0 converges. Still open: DR-10's hot run stands
+  on that copy (signoff/pending: div_ring_op).
+
 - **`.ic` on a subcircuit port failed the deck (`.ic syntax error`).** Cause: `v(xcore.vctrl)` names a
   port of powcal_core, which takes the top-level net's name (`vctrl`); ngspice treats an `.ic` on a
   node that does not exist as a syntax error. Fix: `.ic v(vctrl)`.
@@ -48,6 +64,53 @@ is still open). Figures are from the schematic, at the corner and bench named in
 - **vctrl capacitance ~1.1 pF (above the filter's 0.2-0.8 pF range).** Cause: with the differential
   varactor, vctrl reaches the channel-side coupling MIMs through the bias resistors. Fix: coupling MIM
   cut from 20 to 13 um2 per um of varactor width (C ~0.75-0.9 pF); still above the planned range.
+
+### The range rows at the corners (three recorded attempts)
+
+The first ring covered 1.48-3.83 GHz at typ, 1.22-3.10 at slow and 1.83-4.76 at fast (schematic,
+benches/ring_tune.sp through the `blocks` bench): range_high missed at slow, range_low at fast.
+Frame: the ring's speed moves by 0.81 (slow, band 0 at 1.2 V) and 1.23 (fast, band 15 at 0.3 V) against
+typ, because rppd and MIM both move 10 % the same way. Chosen route: widen the typical span to ~3:1
+(band 0 f(1.2) >= 3.97 GHz, band 15 f(0.3) <= 1.28 GHz) with the same 109-MOS topology, steps ~160 MHz.
+Sizing aid: a linear model fitted on the 109-MOS ring's 16 bands (2 % rms): a unit on stage s moves
+1/f at vmid by A*cf + G[s]*wv (A = 3.65e-13 s/fF, G = 0.96 / 0.60 / 5.7 e-12 s/um for stages 0/1/2: the
+stage-2 varactors sit on the 1.44 V rail and are fully on at vmid), and the window's 1/f span by
+B*wv (B = 2.56e-12 s/um). 
+
+#### Attempt 1
+- Tried: targets f(vmid) = 3.76 - 0.16 k GHz, mean Kvco over the window 380 MHz/V in every band
+  (1/f span = 0.9 V x 380 MHz/V / f^2); base MIM 100.7 -> 89.5 fF a node, base varactor 3.0 -> 2.46 um;
+  unit MIMs 30-156 fF (sum 849 fF), unit varactors 0.62-14.4 um (sum 57.7 um against 36 um).
+- Gave: band 0 3.400 / 3.531 / 3.737 GHz at 0.3 / 0.75 / 1.2 V: SLOWER than before (3.600 at vmid)
+  although its base MIM shrank by 11 fF; steps 131-147 MHz (target 160).
+- Why: the off units load band 0. A unit that is off still shows its varactor's Cmin in series with its
+  two coupling MIMs (13 um2 each per um of width), and its switch's junctions; with 22 um more varactor
+  (unit 15 alone 14.4 um, needed to hold 380 MHz/V down to 1.36 GHz because the slope needed grows as
+  1/f^2) that added ~16 fF a node, more than the base MIM saved. Kvco held constant in Hz/V over a 3:1
+  span costs band 0 its speed.
+- Attempt 1 ran on the bench's old 30 fF load stand-in. Then the bench took the real div2 and
+  buffer as the tap's load (see "Whole loop"), the inner-stage replica went from 29 to 89 fF a node
+  and the base MIM from 101 to 37 fF a node. The ring with only that change covered 1.507-4.025 GHz
+  at typ: its band 15 would reach only ~1.85 GHz at the fast corner (x1.23), so the low end still
+  failed there (the second recorded attempt). Later runs use the real load.
+
+#### Attempt 3 (the first of the wide plan that met the range)
+- Tried: attempt 1's targets (3.76 - 0.16 k GHz at vmid), but bands 14-15 keep band 13's varactor step
+  (varactors 7.3 / 7.9 um, not 14.4) and the base MIM cut to 21.5 fF a node (the replica load grew
+  by 60 fF a node, and the off units' Cmin needs ~12 fF more than attempt 1's 89.5 fF allowed for).
+- Gave (typ): band 0 3.692 / 3.849 / 4.087 GHz, band 15 1.275 / 1.356 / 1.588 GHz (0.3 / 0.75 / 1.2 V);
+  slow band 0 f(1.2) 3.369, fast band 15 f(0.3) 1.562 (range met); overlap 51-66 %; Kvco at the five
+  points 514-573 MHz/V. Failed on the steps: 153-183 MHz, two over 175 (8->9 178, 14->15 183 MHz).
+- Why: the linear model was fitted on the 140 MHz ring; a unit's share of 1/f is not exactly linear
+  in its MIM (stage 2's varactors, fully on at vmid, weigh more) and the first pass was not corrected.
+  Fix: one damped (0.7) per-unit correction from the measured 16 bands.
+
+#### Result (spice/ring.spice as committed)
+The corrected sizes give, at typ, 3.828 GHz (band 0) to 1.351 GHz (band 15) at vmid in steps of
+158-172 MHz, overlap 51-66 %, and at the corners: slow band 0 reaches 3.332 GHz at 1.2 V, fast band 15
+goes down to 1.558 GHz at 0.3 V (schematic, benches/ring_tune.sp on the real load). The steps are above
+the plan's 140 MHz: the search's window (half a step plus one count over Kvco) grows accordingly; this
+is a budget traded, noted in the datasheet. The vctrl capacitance grew to 1.25-1.47 pF.
 
 ## Dividers (spice/div2.spice, spice/cml2cmos.spice)
 
