@@ -14,6 +14,7 @@ $SIGNOFF_NETLIST, in $SIGNOFF_DIR (or --out). A failed simulation or measurement
 import argparse
 import json
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -116,8 +117,15 @@ class LoopDeck:
 TRANSISTOR_LOOP = LoopDeck("benches/loop.sp", ["spice/powcal_core.spice"])
 
 
-def supplies():
-    return float(os.environ.get("SIGNOFF_VDD", "1.5")), float(os.environ.get("SIGNOFF_VDIG", "1.2"))
+def supplies(header=None):
+    """The corner's supplies (vdd, vdig) in volts, from its header's .param lines."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise measure.MeasureError(f"no corner header to read the supplies from: {header!r}")
+    found = dict(re.findall(r"(?im)^\.param\s+(vdd|vdig)\s*=\s*([-+0-9.eE]+)\s*$", Path(header).read_text()))
+    if set(found) != {"vdd", "vdig"}:
+        raise measure.MeasureError(f"{header}: no .param vdd and vdig")
+    return float(found["vdd"]), float(found["vdig"])
 
 
 def open_loop(deck, folder, code, v0):
@@ -132,7 +140,7 @@ def open_loop(deck, folder, code, v0):
 
 
 def trim_start(deck, out, code, v0, kv, tag):
-    """Start voltage for 3.2 GHz on this deck, whose ring loads differ from the ring bench's: up to three
+    """Start voltage for 3.2 GHz on this deck, whose ring loads differ from the ring bench's: up to four
     open-loop runs, each stepping v0 by the frequency error over the band's Kvco."""
     for attempt in range(4):
         fb_edges, f_ring = open_loop(deck, Path(out, tag, f"open{attempt}"), code, v0)
@@ -203,7 +211,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     try:
         bands = ring_sweep(out)
-        fits = report_ring(bands, out)
+        report_ring(bands, out)
         if args.bench == "loop":
             closed_loop(out, bands)
     except (RuntimeError, measure.MeasureError) as exc:
