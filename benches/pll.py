@@ -34,6 +34,7 @@ F_LOOP = 3.2e9
 N_LOOP = 32
 F_REF = 100e6
 OPEN_NS = 32               # the open-loop run: three divider edges at 3.2 GHz
+REF_OFFSET = -1e-9         # the start's phase error: the reference edge 1 ns before the divider's
 
 
 def say(name, value, fmt="{:.4g}"):
@@ -152,10 +153,10 @@ def trim_start(deck, out, code, v0, kv, tag):
 
 
 def settle_run(deck, out, code, v0, kv, tag, tstop):
-    """From preset code and control voltage, with the reference edge 1 ns after the divider's, run the
-    loop for tstop. Returns the figures and the per-cycle errors."""
+    """From preset code and control voltage, with the reference edge REF_OFFSET from the divider's (1 ns),
+    run the loop for tstop. Returns the figures and the per-cycle errors."""
     v0, fb_edges = trim_start(deck, out, code, v0, kv, tag)
-    tref = fb_edges[1] + 1e-9  # the reference edge 1 ns after the divider's: a 1 ns phase error
+    tref = fb_edges[1] + REF_OFFSET
     log, t, (ref, fb, vctrl, ia, idd, op, on, inwin) = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop)
     vdd, vdig = supplies()
     ref_edges = measure.crossings(t, ref, vdig / 2)

@@ -31,22 +31,18 @@ the `lock` row stands in `signoff/pending` there.
 
 The behavioural views are fitted at the corner from the ring's sweep (third-order polynomial per band
 about vmid, fmin, fmax, Cin; benches/ringfit.py) and the pump's bench (source and sink lines about
-0.75 V, output resistances, rise time; benches/cpfit.py). These runs were made with the ring before its
-re-sizing for the range rows and the counter before its output buffer, and with the pump's rise time
-then taken from its delay (159 ps; now the output current's 10-90 % time, 67 ps):
+0.75 V, output resistances, the output current's 10-90 % rise time, 67 ps; benches/cpfit.py). Each step
+starts like the transistor loop (band 4, trimmed vctrl, 1 ns phase error) and runs 800 ns:
 
-| step | blocks on transistors | phase error, last 20 cycles | settled within 50 ps after |
-|---|---|---|---|
-| 1 | detector, filter, bias (behavioural ring, dividers, pump) | 61.1 ps | 340 ns |
-| 2 | + pump | 25.9 ps | 80 ns |
-| 3 | + dividers | 34.9 ps | 90 ns |
-| 4 | + ring: the whole transistor loop (`make lock`) | see above | |
+| step | blocks on transistors | phase error, last 20 cycles | settled within 50 ps after | run |
+|---|---|---|---|---|
+| 1 | detector, filter, bias (behavioural ring, dividers, pump) | 8.5 ps | 160 ns | `make behav`, final blocks |
+| 2 | + pump | 6.4 ps | 80 ns | `make behav`, final blocks |
+| 3 | + dividers | 34.9 ps | 90 ns | an earlier `make behav`, before the ring's re-sizing and the counter's output buffer (the final run was stopped for time) |
+| 4 | + ring: the whole transistor loop | see above | | `make lock` |
 
-Step 1 settles more slowly than the steps with the transistor pump; its behavioural pump then lagged
-each switch by 159 ps (the delay taken as a rise time), which the fit no longer does, and the step has
-not been rerun since, so the cause is not shown. Step 2 is the settling run that stands in if a
-transistor run ever takes over 30 minutes a corner.
-
+Step 2 is the settling run that stands in if a transistor run ever takes over 30 minutes a corner.
+The static offset appears with the transistor dividers (step 3) and stays in the whole loop.
 
 ## ring: three-stage npn13G2 CML ring oscillator with 16 switched-varactor bands
 

@@ -24,6 +24,20 @@ is still open). Figures are from the schematic, at the corner and bench named in
   inverter: a 100 ps (20-80 %) edge against the reference's 30 ps. The detector fires high on that
   edge, so at vdig/2 the divider's edge read 58 ps early (25 ps at 0.9 V, 82 ps at 0.3 V). Fix: the
   counter's output goes through three inverters (1x, 2x, 5x).
+- **The transistor loop at typ does not finish within 30 minutes on one thread.** The closed-loop run
+  of 800 ns at a 6.25 ps step (128,000 steps) takes about 40 minutes of CPU, on top of the ring's sweep
+  and the open-loop trims. Cause: about 460 MOS devices, each a PSP model compiled through OSDI, and
+  the kit's VBIC bipolars with self-heating make a step cost about 15-20 ms (matrix load is 75 % of the
+  time); and the loop needs 800 ns: the 1 ns start settles within 50 ps in about 350 ns, but a static
+  phase offset of about 40 ps (detector and pump) leaves a slow tail (the filter's zero, about 200 ns)
+  that still moved 1 ps every 10 ns at 500 ns. A 500 ns run gave 52 ps over its last 20 cycles. Not
+  fixed: the run is not shortened or its step loosened; the cures are fewer devices in the static parts
+  (the ring's decoder, the pump's code lines) and a smaller static offset.
+- **The `loop` bench timed out in the sign-off run (typ, 60 minutes).** Cause: the bench's `minutes`
+  was 60, while its sweep (16 bands, beside five other benches' sweeps on 8 cores), up to four open-loop
+  trims and an 800 ns closed loop need 60-75 minutes. Fix: `minutes = 100`, and the start's phase error
+  taken with the reference 1 ns before the divider's, whose slow tail approaches the loop's static offset
+  from inside (see below), so a shorter run settles.
 - **The npn13G2's self-heating network returns NaN in ngspice's operating point (div_ring.sp at slow
   and typ; "The temperature limiting function received NaN").** Gmin and source stepping, `noopiter`,
   `gmin=1e-10` did not help; a netlist copy with selft=0 converges. Still open: DR-10's hot run stands
