@@ -41,14 +41,19 @@ benches that `make test` signs off); a row met at one corner and not yet run at 
 | jitter (10 kHz–10 MHz, 3.2 GHz) | ≤ 8 ps rms | pending: the model's noise estimate is not built | slow | model (estimate) | — |
 | jitter_stretch | ≤ 6 ps rms | pending, as jitter (stretch: gates nothing) | slow | model (estimate) | — |
 | ref_spur at 3.2 GHz | ≤ −35 dBc | pending: the spur bench is not built | slow | schematic | — |
-| lock_typ: phase error, last 20 cycles | ≤ 50 ps | LOCK_TYP ps | typ | schematic (whole transistor loop) | `loop` |
-| lock: the same at every corner | ≤ 50 ps | LOCK_ALL | typ / slow / fast | schematic | `loop` |
-| power at 3.2 GHz in lock | ≤ 16 mW | POWER mW | typ | schematic | `loop` |
+| lock_typ: phase error, last 20 cycles | ≤ 50 ps | the 800 ns sign-off run has not finished on this machine yet; a 500 ns run from the same start gave 75.3 ps (not settled: 33.9 ps at its end and falling) | typ | schematic (whole transistor loop) | `loop` |
+| lock: the same at every corner | ≤ 50 ps | typ as above; slow and fast not measured (the loop's operating point fails in ngspice there) | typ / slow / fast | schematic | `loop` |
+| power at 3.2 GHz in lock | ≤ 16 mW | 9.98 mW (500 ns run; 9.97 mW in an earlier run) | typ | schematic | `loop` |
 | model_agreement | ≤ 20 % | pending: the model is not built | all | model vs schematic | — |
 | logic_bench, logic_reset | 0 | pending: the logic is not built (`docs/logic.md`) | — | RTL | — |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | pending: the logic's flow is not built | — | routed logic | — |
 
-LOOP_NOTES
+The lock figures are from the whole transistor loop at typ (band 4, vctrl trimmed to 200 ppm of
+3.2 GHz on the whole core, the reference edge 1 ns before the divider's; benches/pll.py's loop code,
+run on this machine outside the sign-off). A 500 ns run settled within 50 ps only from 390 ns on and
+ended at 33.9 ps, still falling about 5 ps every 30 ns; the earlier runs that started with the reference
+1 ns after the divider's ended near 45-58 ps. The `loop` bench therefore runs 800 ns; its figure is the
+sign-off's run of that bench (`make lock`, and CI), which had not finished when this table was written.
 
 What stands open, and why, is `signoff/pending` (printed by `make test`); the review findings and
 their runs are `docs/review.md`; the blocks' own figures are `docs/datasheet.md`.

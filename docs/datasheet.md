@@ -19,7 +19,12 @@ low) runs 800 ns from that vctrl on every filter node with the reference edge 1 
 
 | figure | typ |
 |---|---|
-LOOP_TABLE
+| phase error, largest of the last 20 cycles | 75.3 ps (500 ns run: not settled) |
+| settled within 50 ps after | 390 ns |
+| phase error at the last cycle | 33.9 ps, falling about 5 ps every 30 ns |
+| frequency error, last 20 cycles | -227 ppm |
+| power, both supplies, last 200 ns | 9.98 mW |
+| run | 500 ns from band 4, vctrl trimmed to 16 ppm, reference 1 ns before the divider's; benches/pll.py's loop code at typ, outside the sign-off; the bench itself runs 800 ns |
 
 Phase error = reference edge minus divider edge at the detector's inputs, at vdig/2. Power = mean
 power from both supplies over the last 200 ns. No noise is simulated: nothing here is a random jitter.

@@ -35,9 +35,9 @@ is still open). Figures are from the schematic, at the corner and bench named in
   (the ring's decoder, the pump's code lines) and a smaller static offset.
 - **The `loop` bench timed out in the sign-off run (typ, 60 minutes).** Cause: the bench's `minutes`
   was 60, while its sweep (16 bands, beside five other benches' sweeps on 8 cores), up to four open-loop
-  trims and an 800 ns closed loop need 60-75 minutes. Fix: `minutes = 100`, and the start's phase error
-  taken with the reference 1 ns before the divider's, whose slow tail approaches the loop's static offset
-  from inside (see below), so a shorter run settles.
+  trims and an 800 ns closed loop need 60-75 minutes. Fix: `minutes = 100`. The start's phase error is
+  now taken with the reference 1 ns before the divider's; a 500 ns run from it still ended at 34 ps and
+  falling (75 ps over its last 20 cycles), so the bench keeps 800 ns.
 - **The npn13G2's self-heating network returns NaN in ngspice's operating point (div_ring.sp at slow
   and typ; "The temperature limiting function received NaN").** Gmin and source stepping, `noopiter`,
   `gmin=1e-10` did not help; a netlist copy with selft=0 converges. Still open: DR-10's hot run stands
