@@ -47,7 +47,7 @@ starts like the transistor loop (band 4, trimmed vctrl, 1 ns phase error) and ru
 | 4 | + ring: the whole transistor loop | see above | | `make lock` |
 
 Step 2 is the settling run that stands in if a transistor run ever takes over 30 minutes a corner.
-The static offset appears with the transistor dividers (step 3) and stays in the whole loop.
+The larger error of step 3 appears with the transistor dividers; its cause is not shown yet.
 
 ## ring: three-stage npn13G2 CML ring oscillator with 16 switched-varactor bands
 

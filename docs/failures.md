@@ -28,9 +28,9 @@ is still open). Figures are from the schematic, at the corner and bench named in
   of 800 ns at a 6.25 ps step (128,000 steps) takes about 40 minutes of CPU, on top of the ring's sweep
   and the open-loop trims. Cause: about 460 MOS devices, each a PSP model compiled through OSDI, and
   the kit's VBIC bipolars with self-heating make a step cost about 15-20 ms (matrix load is 75 % of the
-  time); and the loop needs 800 ns: the 1 ns start settles within 50 ps in about 350 ns, but a static
-  phase offset of about 40 ps (detector and pump) leaves a slow tail (the filter's zero, about 200 ns)
-  that still moved 1 ps every 10 ns at 500 ns. A 500 ns run gave 52 ps over its last 20 cycles. Not
+  time); and the loop needs 800 ns: the 1 ns start comes within 50 ps in 340-390 ns, but a slow tail (the
+  filter's zero, about 200 ns) still moved 1-2 ps every 10 ns at 500 ns; 500 ns runs gave 52 ps (start
+  with the reference late) and 75 ps (reference early) over their last 20 cycles. Not
   fixed: the run is not shortened or its step loosened; the cures are fewer devices in the static parts
   (the ring's decoder, the pump's code lines) and a smaller static offset.
 - **The `loop` bench timed out in the sign-off run (typ, 60 minutes).** Cause: the bench's `minutes`
