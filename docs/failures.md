@@ -32,7 +32,7 @@ is still open). Figures are from the schematic, at the corner and bench named in
   filter's zero, about 200 ns) still moved 1-2 ps every 10 ns at 500 ns; 500 ns runs gave 52 ps (start
   with the reference late) and 75 ps (reference early) over their last 20 cycles. Not
   fixed: the run is not shortened or its step loosened; the cures are fewer devices in the static parts
-  (the ring's decoder, the pump's code lines) and a smaller static offset.
+  (the ring's decoder, the pump's code lines) and a faster tail.
 - **The `loop` bench timed out in the sign-off run (typ, 60 minutes).** Cause: the bench's `minutes`
   was 60, while its sweep (16 bands, beside five other benches' sweeps on 8 cores), up to four open-loop
   trims and an 800 ns closed loop need 60-75 minutes. Fix: `minutes = 100`. The start's phase error is
