@@ -55,7 +55,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SIGNOFF_HEADER"):
         blockbench.ensure_spiceinit()
-        hdr = blockbench.ensure_headers()
+        hdr = blockbench.ensure_headers(corners=(args.corner,))
         if args.corner not in hdr:
             print(f"error: no header for corner {args.corner}", file=sys.stderr)
             return 1
@@ -77,7 +77,7 @@ def main():
         params.update({k: f"{pump[k]:.6g}" for k in ("ip", "in", "rdsp", "rdsn", "tr")})
         params["tdiv"] = "300p"
         kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
-        tstop = float(os.environ.get("POWCAL_LOOP_NS", "800")) * 1e-9
+        tstop = pll.LOOP_NS * 1e-9
         for index, (tag, cpt, divt) in enumerate(STEPS, 1):
             if str(index) not in args.steps.split(","):
                 continue

@@ -70,11 +70,11 @@ def ensure_spiceinit(where="build/benches/spiceinit"):
     os.environ["SPICE_USERINIT_DIR"] = str(Path(where).resolve())
 
 
-def ensure_headers(where="build/benches/headers"):
-    """The three corners' headers, made by one `signoff sim` of the `blocks` bench each if missing."""
+def ensure_headers(where="build/benches/headers", corners=("typ", "slow", "fast")):
+    """The corners' headers, made by one `signoff sim` of the `blocks` bench each if missing."""
     hdr = headers(where)
-    if len(hdr) < 3:
-        for corner in ("typ", "slow", "fast"):
+    if any(corner not in hdr for corner in corners):
+        for corner in corners:
             if corner in hdr:
                 continue
             subprocess.run(["signoff", "sim", "signoff/powcal.toml", "blocks", "--corner", corner],

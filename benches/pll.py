@@ -35,6 +35,7 @@ N_LOOP = 32
 F_REF = 100e6
 OPEN_NS = 32               # the open-loop run: three divider edges at 3.2 GHz
 REF_OFFSET = -1e-9         # the start's phase error: the reference edge 1 ns before the divider's
+LOOP_NS = float(os.environ.get("POWCAL_LOOP_NS", "800"))   # the closed loop's length
 
 
 def say(name, value, fmt="{:.4g}"):
@@ -184,7 +185,7 @@ def closed_loop(out, bands):
     code, v0 = pick
     print(f"loop_band = {code}")
     kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
-    tstop = float(os.environ.get("POWCAL_LOOP_NS", "800")) * 1e-9
+    tstop = LOOP_NS * 1e-9
     figures, ref_edges, err, cpu = settle_run(TRANSISTOR_LOOP, out, code, v0, kv, "loop", tstop)
     for k, (tr, e) in enumerate(zip(ref_edges, err)):
         print(f"loop_cycle_{k:03d}: t = {tr*1e9:.2f} ns, ref - fb = {e*1e12:.2f} ps")
