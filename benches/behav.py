@@ -2,7 +2,7 @@
 """The behavioural loop and its block-by-block swaps (make behav).
 
 At one corner: the ring's tuning sweep and the pump's bench on transistors, the behavioural views
-fitted from them (benches/ringfit.py, benches/cpfit.py), then the 3.2 GHz loop of benches/loop_behav.sp
+fitted from them (model/ringfit.py, model/cpfit.py), then the 3.2 GHz loop of benches/loop_behav.sp
 from preset code and control voltage with the reference edge 1 ns off, in three steps that each swap one
 more block for its transistors:
 
@@ -24,11 +24,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blockbench  # noqa: E402
-import cpfit  # noqa: E402
+from model import cpfit  # noqa: E402
 import measure  # noqa: E402
 import pll  # noqa: E402
-import ringfit  # noqa: E402
+from model import ringfit  # noqa: E402
 import run_deck  # noqa: E402
 
 ROOT = pll.ROOT

@@ -22,9 +22,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import run_deck  # noqa: E402
-import ringfit  # noqa: E402
+from model import ringfit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS_GHZ = (1.6, 2.0, 2.4, 2.8, 3.2)

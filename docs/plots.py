@@ -20,8 +20,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
-import ringfit  # noqa: E402
+from model import ringfit  # noqa: E402
 
 DEFAULT = ROOT / "build/signoff/powcal.sim.loop/spec/loop/typ"
 

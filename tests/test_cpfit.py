@@ -1,8 +1,8 @@
-"""Known answers for the pump's behavioural fit (benches/cpfit.py)."""
+"""Known answers for the pump's behavioural fit (model/cpfit.py)."""
 import numpy as np
 import pytest
 
-import cpfit
+from model import cpfit
 import measure
 
 LOG = """ngspice says

@@ -1,9 +1,9 @@
-"""Known answers for the ring's behavioural fit (benches/ringfit.py)."""
+"""Known answers for the ring's behavioural fit (model/ringfit.py)."""
 import numpy as np
 import pytest
 
 import measure
-import ringfit as rf
+from model import ringfit as rf
 
 
 def cubic(v, f0=2.4e9, kv=5e8, kvv=-1e8, kvvv=4e7):

@@ -1,5 +1,5 @@
 * ring_bv: behavioural view of the ring for one band, calibrated from benches/ring_tune.sp at the corner
-* (benches/ringfit.py writes the parameters). Not part of the IP: it stands in for the ring in the
+* (model/ringfit.py writes the parameters). Not part of the IP: it stands in for the ring in the
 * behavioural loop (benches/loop_behav.sp) only.
 *
 *   f(v) = f0 + kv dv + kvv dv^2 + kvvv dv^3, dv = v(vctrl) - vf0, clamped to [fmin, fmax]

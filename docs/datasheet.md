@@ -35,8 +35,8 @@ the `lock` row stands in `signoff/pending` there.
 ### Behavioural loop and the swaps (`make behav`, benches/behav.py, typ)
 
 The behavioural views are fitted at the corner from the ring's sweep (third-order polynomial per band
-about vmid, fmin, fmax, Cin; benches/ringfit.py) and the pump's bench (source and sink lines about
-0.75 V, output resistances, the output current's 10-90 % rise time, 67 ps; benches/cpfit.py). Each step
+about vmid, fmin, fmax, Cin; model/ringfit.py) and the pump's bench (source and sink lines about
+0.75 V, output resistances, the output current's 10-90 % rise time, 67 ps; model/cpfit.py). Each step
 starts like the transistor loop (band 4, trimmed vctrl, 1 ns phase error) and runs 800 ns:
 
 | step | blocks on transistors | phase error, last 20 cycles | settled within 50 ps after | run |
