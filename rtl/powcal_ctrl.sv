@@ -1,0 +1,488 @@
+// ------------------------------------------------------------------------------------------------
+// powcal_ctrl.sv  Powcal sequencer, band search, lock detect, registers
+// ------------------------------------------------------------------------------------------------
+module powcal_ctrl (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        fb,
+    input  logic        inwin,
+    input  logic        wr,
+    input  logic [1:0]  addr,
+    input  logic [3:0]  wdata,
+    output logic [31:0] rdata,
+    output logic [3:0]  b,
+    output logic [2:0]  n,
+    output logic [3:0]  i,
+    output logic        cpen,
+    output logic        preset,
+    output logic        en,
+    output logic        ready,
+    output logic        locked,
+    output logic        cal_fail,
+    output logic        err
+);
+
+    // ============================================================================================
+    // States and timing
+    // ============================================================================================
+    localparam logic [2:0] RESET   = 3'd0;
+    localparam logic [2:0] BIAS    = 3'd1;
+    localparam logic [2:0] SEARCH  = 3'd2;
+    localparam logic [2:0] ACQUIRE = 3'd3;
+    localparam logic [2:0] LOCKED  = 3'd4;
+    localparam logic [2:0] PARK    = 3'd5;
+
+    localparam int BIAS_CYCLES    = 16;
+    localparam int SETTLE_CYCLES  = 8;
+    localparam int COUNT_CYCLES   = 32;
+    localparam int STEP_CYCLES    = SETTLE_CYCLES + COUNT_CYCLES;
+    localparam int PRESET_CYCLES  = 8;
+    localparam int ACQUIRE_LIMIT  = 150;
+    localparam int LOCK_RUN       = 16;
+    localparam int LOSS_RUN       = 4;
+    localparam int LOSS_COUNT     = 2;
+    // Stay locked on the selected point this long before storing the other points, so that its
+    // lock is seen settled before the sequencer moves on.
+    localparam int DWELL_CYCLES   = 128;
+
+    localparam logic [1:0] ADDR_POINT  = 2'd0;
+    localparam logic [1:0] ADDR_TRIM   = 2'd1;
+    localparam logic [1:0] ADDR_BAND   = 2'd2;
+    localparam logic [1:0] ADDR_STATUS = 2'd3;
+
+    // ============================================================================================
+    // Resets
+    // ============================================================================================
+
+    // reference domain
+    logic [1:0] ref_rst_pipe;
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) ref_rst_pipe <= 2'b00;
+        else        ref_rst_pipe <= {ref_rst_pipe[0], 1'b1};
+    wire rst_ref_n = ref_rst_pipe[1];
+
+    // fb domain
+    logic [1:0] fb_rst_pipe;
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n) fb_rst_pipe <= 2'b00;
+        else        fb_rst_pipe <= {fb_rst_pipe[0], 1'b1};
+    wire rst_fb_n = fb_rst_pipe[1];
+
+    // ============================================================================================
+    // fb edge count, Gray-coded across the domains
+    // ============================================================================================
+
+    // fb domain: binary count and its registered Gray image
+    logic [7:0] fb_binary, fb_gray;
+    wire  [7:0] fb_binary_next = fb_binary + 8'd1;
+    always_ff @(posedge fb or negedge rst_fb_n)
+        if (!rst_fb_n) begin
+            fb_binary <= '0;
+            fb_gray   <= '0;
+        end else begin
+            fb_binary <= fb_binary_next;
+            fb_gray   <= fb_binary_next ^ (fb_binary_next >> 1);
+        end
+
+    // reference domain: two-flop synchroniser, then back to binary
+    logic [7:0] gray_meta, gray_sync, fb_total;
+    logic [7:0] gray_binary;
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+            fb_total  <= '0;
+        end else begin
+            gray_meta <= fb_gray;
+            gray_sync <= gray_meta;
+            fb_total  <= gray_binary;
+        end
+
+    always_comb
+        for (int k = 0; k < 8; k++)
+            gray_binary[k] = ^(gray_sync >> k);
+
+    // ============================================================================================
+    // Free-running 32-cycle window: fb count against 32 in ACQUIRE and LOCKED
+    // ============================================================================================
+    logic [4:0] window_cycle;
+    logic [7:0] window_mark, window_count;
+    logic       window_armed, window_checked;
+
+    // ============================================================================================
+    // Sequencer registers
+    // ============================================================================================
+    logic [2:0]  state;
+    logic [2:0]  point_sel;
+    logic [2:0]  target;
+    logic        pending;
+    logic [3:0]  code;
+    logic [19:0] codes;
+    logic [4:0]  valid;
+    logic        from_hop;
+    logic        stepped;
+    logic        presetting;
+    logic [7:0]  timer;
+    logic [4:0]  inwin_run;
+    logic [2:0]  outwin_run;
+    logic        inwin_q;
+    logic        fail_flag;
+    logic        err_flag;
+    logic        trim_on;
+    logic        trim_down;
+
+    // search
+    logic [2:0]  search_step;
+    logic [5:0]  step_cycle;
+    logic [3:0]  sar;
+    logic [3:0]  trial;
+    logic [7:0]  search_mark;
+    logic [3:0]  last_trial;
+    logic [7:0]  last_count;
+
+    // ============================================================================================
+    // Point arithmetic
+    // ============================================================================================
+    wire [7:0] target_twice_n = 8'd32 + {2'd0, target, 3'd0};
+    wire [7:0] step_count     = fb_total - search_mark;
+    wire       step_fast      = step_count >= target_twice_n;
+
+    function automatic logic [7:0] distance(input logic [7:0] a, input logic [7:0] c);
+        distance = (a >= c) ? a - c : c - a;
+    endfunction
+
+    wire [4:0] valid_stored = valid | (5'b00001 << target);
+
+    logic [2:0] first_missing;
+    logic       any_missing;
+    always_comb begin
+        first_missing = 3'd0;
+        any_missing   = 1'b0;
+        for (int k = 4; k >= 0; k--)
+            if (!valid_stored[k]) begin
+                first_missing = 3'(k);
+                any_missing   = 1'b1;
+            end
+    end
+
+    // The fifth step keeps the nearer of the two bracketing codes. Within one count of a tie it keeps
+    // the slower band, which locks above vmid: below vmid the bands flatten and Kvco falls.
+    wire       fifth_faster = step_count > last_count;
+    wire [7:0] fast_count   = fifth_faster ? step_count : last_count;
+    wire [7:0] slow_count   = fifth_faster ? last_count : step_count;
+    wire       keep_fast    = distance(fast_count, target_twice_n) + 8'd1 < distance(slow_count, target_twice_n);
+    wire [3:0] chosen_code  = (keep_fast == fifth_faster) ? trial : last_trial;
+
+    // ACQUIRE's one step goes toward the live count's side: a slow ring needs a faster (lower) band
+    wire       step_up       = window_count >= 8'd32;
+    wire       step_possible = step_up ? (code != 4'd15) : (code != 4'd0);
+
+    // ============================================================================================
+    // Register writes
+    // ============================================================================================
+    wire write_point  = wr && (addr == ADDR_POINT);
+    wire write_trim   = wr && (addr == ADDR_TRIM);
+    wire write_band   = wr && (addr == ADDR_BAND);
+    wire write_status = wr && (addr == ADDR_STATUS);
+
+    wire point_legal  = wdata <= 4'd4;
+    wire trim_legal   = !wdata[3] && (!wdata[2] || wdata[1:0] == 2'b01 || wdata[1:0] == 2'b11);
+    wire band_legal   = (state == ACQUIRE) || (state == LOCKED) || (state == PARK);
+
+    // ============================================================================================
+    // Sequencer
+    // ============================================================================================
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            state        <= RESET;
+            point_sel    <= 3'd0;
+            target       <= 3'd0;
+            pending      <= 1'b0;
+            code         <= 4'd0;
+            codes        <= '0;
+            valid        <= '0;
+            from_hop     <= 1'b0;
+            stepped      <= 1'b0;
+            presetting   <= 1'b0;
+            timer        <= '0;
+            inwin_run    <= '0;
+            outwin_run   <= '0;
+            inwin_q      <= 1'b0;
+            fail_flag    <= 1'b0;
+            err_flag     <= 1'b0;
+            trim_on      <= 1'b0;
+            trim_down    <= 1'b0;
+            search_step  <= '0;
+            step_cycle   <= '0;
+            sar          <= '0;
+            trial        <= 4'd8;
+            search_mark  <= '0;
+            last_trial   <= '0;
+            last_count   <= '0;
+            window_cycle   <= '0;
+            window_mark    <= '0;
+            window_count   <= '0;
+            window_armed   <= 1'b0;
+            window_checked <= 1'b0;
+        end else begin
+            inwin_q <= inwin;
+            timer   <= (timer == 8'hff) ? timer : timer + 8'd1;
+
+            // 32-cycle window
+            window_cycle   <= window_cycle + 5'd1;
+            window_checked <= 1'b0;
+            if (window_cycle == 5'd31) begin
+                window_count   <= fb_total - window_mark;
+                window_mark    <= fb_total;
+                window_checked <= window_armed;
+                window_armed   <= (state == LOCKED);
+            end
+            if (state != LOCKED)
+                window_armed <= 1'b0;
+
+            // trim and status writes
+            if (write_trim) begin
+                if (trim_legal) begin
+                    trim_on   <= wdata[2];
+                    trim_down <= wdata[1];
+                end else
+                    err_flag <= 1'b1;
+            end
+            if (write_status)
+                err_flag <= 1'b0;
+            if (write_point && !point_legal)
+                err_flag <= 1'b1;
+            if (write_band && !band_legal)
+                err_flag <= 1'b1;
+
+            case (state)
+
+                // ---- reset released: bias on
+                RESET: begin
+                    state <= BIAS;
+                    timer <= '0;
+                end
+
+                // ---- bias settling; the selected point may still be chosen
+                BIAS: begin
+                    if (write_point && point_legal)
+                        point_sel <= wdata[2:0];
+                    if (timer == 8'(BIAS_CYCLES - 1))
+                        start_search(write_point && point_legal ? wdata[2:0] : point_sel);
+                end
+
+                // ---- band search of target: four binary steps, then the other bracketing code
+                SEARCH: begin
+                    if (write_point && point_legal) begin
+                        point_sel <= wdata[2:0];
+                        pending   <= 1'b1;
+                    end
+
+                    step_cycle <= step_cycle + 6'd1;
+                    if (step_cycle == 6'(SETTLE_CYCLES - 1))
+                        search_mark <= fb_total;
+
+                    if (step_cycle == 6'(STEP_CYCLES - 1)) begin
+                        step_cycle <= '0;
+                        if (search_step < 3'd3) begin
+                            if (step_fast)
+                                sar <= trial;
+                            trial       <= (step_fast ? trial : sar) | (4'd4 >> search_step);
+                            search_step <= search_step + 3'd1;
+                        end else if (search_step == 3'd3) begin
+                            last_trial  <= trial;
+                            last_count  <= step_count;
+                            if (step_fast)
+                                trial <= (trial == 4'd15) ? 4'd15 : trial + 4'd1;
+                            else
+                                trial <= trial - 4'd1;
+                            search_step <= 3'd4;
+                        end else begin
+                            code                   <= chosen_code;
+                            codes[4 * target +: 4] <= chosen_code;
+                            valid[target]          <= 1'b1;
+                            after_store(write_point && point_legal, write_point && point_legal ? wdata[2:0] : point_sel);
+                        end
+                    end
+                end
+
+                // ---- acquisition: preset (hops and retries), then the pump on until 16 cycles in window
+                ACQUIRE: begin
+                    if (presetting) begin
+                        inwin_run <= '0;
+                        if (timer == 8'(PRESET_CYCLES - 1)) begin
+                            presetting <= 1'b0;
+                            timer      <= '0;
+                        end
+                    end else begin
+                        inwin_run <= inwin_q ? inwin_run + 5'd1 : 5'd0;
+                        if (inwin_q && inwin_run == 5'(LOCK_RUN - 1)) begin
+                            state      <= LOCKED;
+                            timer      <= '0;
+                            outwin_run <= '0;
+                            codes[4 * target +: 4] <= code;
+                            valid[target]          <= 1'b1;
+                        end else if (timer == 8'(ACQUIRE_LIMIT - 1)) begin
+                            if (!stepped && step_possible) begin
+                                code       <= step_up ? code + 4'd1 : code - 4'd1;
+                                stepped    <= 1'b1;
+                                presetting <= 1'b1;
+                                timer      <= '0;
+                            end else if (from_hop)
+                                start_search(target);
+                            else begin
+                                fail_flag <= 1'b1;
+                                state     <= PARK;
+                                timer     <= '0;
+                            end
+                        end
+                    end
+                    if (write_point && point_legal && wdata[2:0] != target) begin
+                        point_sel <= wdata[2:0];
+                        go_point(wdata[2:0]);
+                    end else if (write_point && point_legal)
+                        point_sel <= wdata[2:0];
+                    if (write_band)
+                        override_band(wdata[3:0]);
+                end
+
+                // ---- locked: loss of lock armed here only
+                LOCKED: begin
+                    outwin_run <= inwin_q ? 3'd0 : (outwin_run == 3'd7 ? outwin_run : outwin_run + 3'd1);
+                    if ((!inwin_q && outwin_run == 3'(LOSS_RUN - 1)) ||
+                        (window_checked && distance(window_count, 8'd32) >= 8'(LOSS_COUNT)))
+                        start_search(target);
+                    else if (target == point_sel && valid != 5'b11111 && timer == 8'(DWELL_CYCLES - 1))
+                        start_search(first_missing);
+
+                    if (write_point && point_legal) begin
+                        point_sel <= wdata[2:0];
+                        if (wdata[2:0] != target)
+                            go_point(wdata[2:0]);
+                    end
+                    if (write_band)
+                        override_band(wdata[3:0]);
+                end
+
+                // ---- parked after cal_fail: pump off, vctrl at vmid, until a write
+                PARK: begin
+                    if (write_point && point_legal) begin
+                        point_sel <= wdata[2:0];
+                        fail_flag <= 1'b0;
+                        start_search(wdata[2:0]);
+                    end else if (write_band) begin
+                        fail_flag <= 1'b0;
+                        override_band(wdata[3:0]);
+                    end
+                end
+
+                default: state <= RESET;
+            endcase
+        end
+    end
+
+    // ============================================================================================
+    // Sequencer steps
+    // ============================================================================================
+    task automatic start_search(input logic [2:0] point);
+        state       <= SEARCH;
+        target      <= point;
+        pending     <= 1'b0;
+        from_hop    <= 1'b0;
+        stepped     <= 1'b0;
+        presetting  <= 1'b0;
+        search_step <= '0;
+        step_cycle  <= '0;
+        sar         <= '0;
+        trial       <= 4'd8;
+        timer       <= '0;
+    endtask
+
+    task automatic start_acquire(input logic [2:0] point, input logic [3:0] band, input logic hop);
+        state      <= ACQUIRE;
+        target     <= point;
+        code       <= band;
+        from_hop   <= hop;
+        stepped    <= 1'b0;
+        presetting <= hop;
+        inwin_run  <= '0;
+        timer      <= '0;
+    endtask
+
+    // a selected point with a stored code is hopped to; one without is searched
+    task automatic go_point(input logic [2:0] point);
+        if (valid[point])
+            start_acquire(point, codes[4 * point +: 4], 1'b1);
+        else
+            start_search(point);
+    endtask
+
+    // after a search has stored the target's code
+    task automatic after_store(input logic write_now, input logic [2:0] selected);
+        if (pending || write_now) begin
+            if (selected == target)
+                start_acquire(target, chosen_code, 1'b0);
+            else if (valid_stored[selected])
+                start_acquire(selected, codes[4 * selected +: 4], 1'b1);
+            else
+                start_search(selected);
+        end else if (target == point_sel)
+            start_acquire(target, chosen_code, 1'b0);
+        else if (any_missing)
+            start_search(first_missing);
+        else
+            start_acquire(point_sel, codes[4 * point_sel +: 4], 1'b1);
+    endtask
+
+    task automatic override_band(input logic [3:0] band);
+        if (band_legal) begin
+            codes[4 * point_sel +: 4] <= band;
+            valid[point_sel]          <= 1'b1;
+            start_acquire(point_sel, band, 1'b1);
+        end
+    endtask
+
+    // ============================================================================================
+    // Outputs, registered
+    // ============================================================================================
+    wire [3:0] pump_code = 4'd4 + {1'b0, target} + ((trim_on && state != SEARCH) ? (trim_down ? 4'hf : 4'h1) : 4'h0);
+    wire       searching = (state == SEARCH);
+    wire       pumping   = (state == LOCKED) || (state == ACQUIRE && !presetting);
+
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            b        <= 4'd0;
+            n        <= 3'd0;
+            i        <= 4'd4;
+            cpen     <= 1'b0;
+            preset   <= 1'b1;
+            en       <= 1'b0;
+            ready    <= 1'b0;
+            locked   <= 1'b0;
+            cal_fail <= 1'b0;
+            err      <= 1'b0;
+        end else begin
+            b        <= searching ? trial : code;
+            n        <= (state == ACQUIRE || state == LOCKED || state == PARK) ? target : 3'd0;
+            i        <= pump_code;
+            cpen     <= pumping;
+            preset   <= !pumping;
+            en       <= (state != RESET);
+            ready    <= (state == LOCKED) && (valid == 5'b11111) && (target == point_sel);
+            locked   <= (state == LOCKED);
+            cal_fail <= fail_flag;
+            err      <= err_flag;
+        end
+
+    // ============================================================================================
+    // Read data
+    // ============================================================================================
+    always_comb
+        case (addr)
+            ADDR_POINT:  rdata = {29'd0, point_sel};
+            ADDR_TRIM:   rdata = {29'd0, trim_on, trim_down, trim_on};
+            ADDR_BAND:   rdata = {28'd0, code};
+            default:     rdata = {codes, valid, state, err, cal_fail, locked, ready};
+        endcase
+
+endmodule

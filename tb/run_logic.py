@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# run_logic.py  powcal_ctrl bench: cocotb cases and the reset test
+# ------------------------------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "powcal_ctrl.sv"
+FITS = ROOT / "tests" / "cases" / "fits_typ.json"
+CASES = ["startup_point0", "startup_point1", "startup_point2", "startup_point3", "startup_point4",
+         "hops", "loss_of_lock", "illegal_writes", "unreachable_point", "livelock", "end_band",
+         "hop_during_search", "stale_code", "write_in_park", "unset_code", "unset_code_after_park"]
+SHOWN = re.compile(r"^(PASS |MISS |  [@\w])")
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_cases(work):
+    """The cocotb cases; returns the failed checks."""
+    from cocotb_tools.runner import get_runner
+
+    results = work / "results.jsonl"
+    results.unlink(missing_ok=True)
+    os.environ["POWCAL_RESULTS"] = str(results)
+    os.environ["PYTHONPATH"] = os.pathsep.join([str(ROOT / "tb"), str(ROOT)] +
+                                               ([os.environ["PYTHONPATH"]] if os.environ.get("PYTHONPATH") else []))
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL], hdl_toplevel="powcal_ctrl", build_dir=work / "sim",
+                     timescale=("1ps", "1ps"), always=True, log_file=work / "build.log")
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        raise BenchError(f"the RTL did not build ({error}); see {work / 'build.log'}")
+
+    log_file = work / "cases.log"
+    try:
+        xml = runner.test(test_module="test_powcal_ctrl", hdl_toplevel="powcal_ctrl",
+                          build_dir=work / "sim", test_dir=work / "sim", log_file=log_file,
+                          results_xml=str(work / "results.xml"))
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        raise BenchError(f"the simulation did not run ({error}); see {log_file}")
+    finally:
+        if log_file.exists():
+            for line in log_file.read_text().splitlines():
+                if SHOWN.match(line):
+                    print(line)
+
+    crashed = [case.get("name") for case in ElementTree.parse(xml).iter("testcase")
+               if case.find("failure") is not None or case.find("error") is not None]
+    reported = {}
+    if results.exists():
+        for line in results.read_text().splitlines():
+            entry = json.loads(line)
+            reported[entry["case"]] = entry["misses"]
+    missing = [name for name in CASES if name not in reported]
+    if crashed or missing:
+        raise BenchError(f"cases crashed {crashed}, cases not reported {missing}; see {log_file}")
+    return sum(len(misses) for misses in reported.values())
+
+
+def run_reset(work):
+    """The Icarus reset test; returns the outputs still unknown after reset."""
+    image = work / "reset.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tb" / "reset_tb.sv"), str(RTL)],
+                           capture_output=True, text=True)
+    if built.returncode:
+        raise BenchError(f"the reset test did not build:\n{built.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    found = re.search(r"^reset_unknown = (\d+)$", ran.stdout, re.M)
+    if ran.returncode or not found:
+        raise BenchError(f"the reset test did not run:\n{ran.stdout}{ran.stderr}")
+    for line in ran.stdout.splitlines():
+        if line.startswith("unknown after reset"):
+            print(f"  {line}")
+    return int(found.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="powcal_ctrl cases around the loop model, and the reset test")
+    parser.add_argument("--fits", default=str(FITS), help="the loop model's fits (default: typ)")
+    args = parser.parse_args()
+    fits = Path(args.fits).resolve()
+    if not fits.is_file():
+        print(f"error: no fits at {fits}", file=sys.stderr)
+        return 2
+    os.environ["POWCAL_FITS"] = str(fits)
+    print(f"  model fits {fits.relative_to(ROOT) if fits.is_relative_to(ROOT) else fits}")
+
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench").resolve() / "logic"
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"error: {tool} is not on PATH", file=sys.stderr)
+            return 2
+    try:
+        failures = run_cases(work)
+        unknown = run_reset(work)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    print(f"reset_unknown = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

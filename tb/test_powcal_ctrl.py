@@ -1,0 +1,465 @@
+# ------------------------------------------------------------------------------------------------
+# test_powcal_ctrl.py  powcal_ctrl's cases around the loop model
+# ------------------------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+
+from harness import (ACQUIRE, ADDR_BAND, ADDR_POINT, ADDR_STATUS, ADDR_TRIM, LOCKED, PARK, SEARCH, STATES,
+                     T_REF_PS, Case, Harness, log, target_hz)
+from measures import hop_order
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+START_LOCK_US = 4.0
+READY_LIMIT_US = 30.0
+HOP_WINDOW_US = 3.0
+HOP_SETTLE_PS = 2_000_000
+SLOW_RING = 0.7           # band 0 then misses 3.2 GHz at the top of the window
+WINDOW_TOP = 1.2
+
+
+def new_model():
+    import model.fits
+    from model.loop import LoopModel
+    return LoopModel(model.fits.load(os.environ["POWCAL_FITS"]))
+
+
+def band_hz(loop, band, v):
+    """The ring's frequency in a band at v, before ring_scale."""
+    return float(loop.frequency(band, v)) / loop.ring_scale
+
+
+async def bring_up(dut, select=None, scale=1.0):
+    loop = new_model()
+    loop.ring_scale = scale
+    bench = Harness(dut, loop)
+    await bench.reset(select)
+    return bench
+
+
+def locked_at(point):
+    return lambda s: s.state == LOCKED and s.target == point
+
+
+def ready_at(point):
+    return lambda s: s.ready and s.target == point
+
+
+def parked(s):
+    return s.state == PARK
+
+
+def codes_of(status):
+    return [(status >> (12 + 4 * p)) & 0xF for p in range(5)]
+
+
+def in_ppm(bench, point, cycles=20):
+    goal = target_hz(point)
+    return all(abs(s.f_ring - goal) <= 100e-6 * goal for s in bench.samples[-cycles:])
+
+
+async def start_up(case, bench, point):
+    """Start-up to ready at point, with its checks; returns True when ready."""
+    first = await bench.wait_until(locked_at(point), START_LOCK_US + 1.0)
+    if case.check(first is not None, f"point {point} not locked within {START_LOCK_US + 1.0:.1f} us"):
+        lock_us = bench.us(first.t_ps)
+        case.figure(f"point {point}: locked {lock_us:.3f} us after the sequencer's start")
+        case.check(lock_us <= START_LOCK_US, f"point {point} locked at {lock_us:.3f} us, over {START_LOCK_US} us")
+        left = await bench.wait_until(lambda s: s.state != LOCKED, READY_LIMIT_US)
+        if left is not None:
+            settle = bench.settle_time_ps(point, bench.start_ps, left.t_ps)
+            text = "not within 100 ppm" if settle is None else f"{settle / 1e6:.3f} us"
+            case.figure(f"point {point}: within 100 ppm from {text} until the sequencer moves on at "
+                        f"{bench.us(left.t_ps):.3f} us")
+    ready = await bench.wait_until(ready_at(point), READY_LIMIT_US)
+    if not case.check(ready is not None, f"ready did not rise within {READY_LIMIT_US} us"):
+        return False
+    case.figure(f"point {point}: ready at {bench.us(ready.t_ps):.3f} us")
+    status = await bench.read(ADDR_STATUS)
+    case.check((status >> 7) & 0x1F == 0x1F, f"valid bits {(status >> 7) & 0x1F:05b} at ready")
+    case.figure(f"point {point}: stored codes {codes_of(status)}")
+    return True
+
+
+# ================================================================================================
+# Start-up of each point
+# ================================================================================================
+async def start_up_case(dut, point):
+    case = Case(f"startup_point{point}")
+    bench = await bring_up(dut, select=point if point else None)
+    if await start_up(case, bench, point):
+        await bench.cycles(200)
+        case.check(in_ppm(bench, point), "ring not within 100 ppm after ready")
+    case.check(not bench.samples[-1].cal_fail, "cal_fail set")
+    case.close()
+
+
+@cocotb.test()
+async def startup_point0(dut):
+    await start_up_case(dut, 0)
+
+
+@cocotb.test()
+async def startup_point1(dut):
+    await start_up_case(dut, 1)
+
+
+@cocotb.test()
+async def startup_point2(dut):
+    await start_up_case(dut, 2)
+
+
+@cocotb.test()
+async def startup_point3(dut):
+    await start_up_case(dut, 3)
+
+
+@cocotb.test()
+async def startup_point4(dut):
+    await start_up_case(dut, 4)
+
+
+# ================================================================================================
+# Every hop between stored points
+# ================================================================================================
+@cocotb.test()
+async def hops(dut):
+    case = Case("hops")
+    bench = await bring_up(dut)
+    if not await start_up(case, bench, 0):
+        case.close()
+        return
+
+    order = hop_order()
+    worst = 0.0
+    for source, point in zip(order, order[1:]):
+        await bench.cycles(20)
+        written = await bench.write(ADDR_POINT, point)
+        end = written + int(HOP_WINDOW_US * 1e6)
+        await bench.wait_until(lambda s: s.t_ps >= end, HOP_WINDOW_US + 0.1)
+        reruns = bench.searches_since(written)
+        settle = bench.settle_time_ps(point, written, end)
+        last = bench.samples[-1]
+        name = f"hop {source}->{point}"
+        case.check(not reruns, f"{name}: search rerun for {reruns}")
+        case.check(last.ready and last.target == point, f"{name}: not ready on point {point}")
+        if case.check(settle is not None, f"{name}: not within 100 ppm by {HOP_WINDOW_US} us"):
+            worst = max(worst, settle / 1e6)
+            case.figure(f"{name}: settled {settle / 1e6:.3f} us, code {last.code}")
+            case.check(settle <= HOP_SETTLE_PS, f"{name}: settled {settle / 1e6:.3f} us, over 2 us")
+    case.figure(f"hops: slowest settling {worst:.3f} us over {len(order) - 1} hops")
+    case.check(len(order) - 1 == 20, f"{len(order) - 1} hops instead of 20")
+    case.close()
+
+
+# ================================================================================================
+# Loss of lock
+# ================================================================================================
+@cocotb.test()
+async def loss_of_lock(dut):
+    case = Case("loss_of_lock")
+    point = 2
+    bench = await bring_up(dut, select=point)
+    if not await start_up(case, bench, point):
+        case.close()
+        return
+
+    bench.model.ring_scale = 0.85
+    changed = bench.now_ps()
+    log(f"@ {bench.us(changed):8.3f} us  ring scaled by 0.85")
+    search = await bench.wait_until(lambda s: s.state == SEARCH, 2.0)
+    if case.check(search is not None, "no search after the ring moved"):
+        case.check(search.target == point, f"search of point {search.target}, not {point}")
+        case.figure(f"loss of lock: search {(search.t_ps - changed) / 1e3:.0f} ns after the ring moved")
+    relocked = await bench.wait_until(locked_at(point), 5.0)
+    if case.check(relocked is not None, "not locked again within 5 us"):
+        await bench.cycles(300)
+        case.check(bench.searches_since(changed) == [point], f"searches {bench.searches_since(changed)}")
+        case.check(in_ppm(bench, point), "ring not within 100 ppm after the new lock")
+    case.check(not bench.samples[-1].cal_fail, "cal_fail set")
+    case.close()
+
+
+# ================================================================================================
+# Illegal writes
+# ================================================================================================
+@cocotb.test()
+async def illegal_writes(dut):
+    case = Case("illegal_writes")
+    point = 1
+    bench = await bring_up(dut, select=point)
+
+    # band override during a search
+    await bench.wait_until(lambda s: s.state == SEARCH, 1.0)
+    await bench.write(ADDR_BAND, 0x3)
+    await bench.cycles(2)
+    s = bench.samples[-1]
+    case.check(s.err, "band write during a search: err not set")
+    case.check(s.state == SEARCH, "band write during a search: search left")
+    await bench.write(ADDR_STATUS, 0)
+    await bench.cycles(2)
+    case.check(not bench.samples[-1].err, "err not cleared by a status write")
+
+    # the writes are checked in a steady state: ready, or parked when start-up fails
+    steady = await bench.wait_until(lambda s: s.ready or s.state == PARK, READY_LIMIT_US)
+    if not case.check(steady is not None, "neither ready nor parked"):
+        case.close()
+        return
+    before = bench.samples[-1]
+    trim_before = await bench.read(ADDR_TRIM)
+
+    for value, what in [(5, "point 5"), (6, "point 6"), (7, "point 7"), (15, "point 15"),
+                        (0x4, "trim 0"), (0x6, "trim -2")]:
+        address = ADDR_POINT if what.startswith("point") else ADDR_TRIM
+        written = await bench.write(address, value)
+        await bench.cycles(20)
+        s = bench.samples[-1]
+        case.check(s.err, f"{what}: err not set")
+        case.check((s.state, s.target, s.ready) == (before.state, before.target, before.ready),
+                   f"{what}: state {STATES[s.state]} on point {s.target}, was {STATES[before.state]} on {before.target}")
+        case.check(s.point_sel == point, f"{what}: point select now {s.point_sel}")
+        case.check(s.i == before.i, f"{what}: pump code {s.i}, was {before.i}")
+        case.check(not bench.searches_since(written), f"{what}: a search ran")
+        trim = await bench.read(ADDR_TRIM)
+        case.check(trim == trim_before, f"{what}: trim reads {trim:#x}, was {trim_before:#x}")
+        await bench.write(ADDR_STATUS, 0)
+        await bench.cycles(2)
+        case.check(not bench.samples[-1].err, f"{what}: err not cleared")
+
+    # a legal trim still goes through
+    await bench.write(ADDR_TRIM, 0x5)
+    await bench.cycles(4)
+    s = bench.samples[-1]
+    case.check(s.i == before.i + 1 and not s.err, f"trim +1: pump code {s.i}, err {s.err}")
+    case.figure(f"writes checked in {STATES[before.state]}: pump code {before.i} untrimmed, {s.i} with trim +1")
+    case.close()
+
+
+# ================================================================================================
+# A point that no band reaches (DR-7)
+# ================================================================================================
+async def park_at_four(case, dut, scale=SLOW_RING):
+    bench = await bring_up(dut, select=4, scale=scale)
+    log(f"ring scaled by {scale}")
+    park = await bench.wait_until(parked, 8.0)
+    case.check(park is not None, "not parked within 8 us")
+    return bench, park
+
+
+@cocotb.test()
+async def unreachable_point(dut):
+    case = Case("unreachable_point")
+    bench, park = await park_at_four(case, dut)
+    if park is not None:
+        case.figure(f"parked {bench.us(park.t_ps):.3f} us after the sequencer's start, code {park.code}")
+        await bench.cycles(1000)
+        later = bench.since(park.t_ps + 2 * T_REF_PS)
+        case.check(all(s.state == PARK for s in later), "left PARK by itself")
+        case.check(all(s.cal_fail and not s.cpen and s.preset and not s.locked for s in later),
+                   "cal_fail, pump off, preset on and locked low not held in PARK")
+        case.check(bench.searches_since(park.t_ps) == [], "a search reran")
+        case.check(abs(later[-1].vctrl - 0.75) < 0.02, f"vctrl {later[-1].vctrl:.3f} V in PARK, not vmid")
+    case.close()
+
+
+# ================================================================================================
+# DR-1: the searched band and its one step both fall short
+# ================================================================================================
+@cocotb.test()
+async def livelock(dut):
+    case = Case("livelock")
+    bench = await bring_up(dut, select=4)
+    stored = await bench.wait_until(lambda s: s.valid & 0x10, 3.0)
+    if not case.check(stored is not None, "point 4 not stored"):
+        case.close()
+        return
+    await bench.cycles(1)
+    code = bench.samples[-1].code
+    if code == 0:
+        case.check(False, "search stored band 0, so no step is left to take")
+        case.close()
+        return
+
+    # band code and code - 1 then top out below the point; code - 2 still reaches it
+    reach = band_hz(bench.model, code - 1, WINDOW_TOP)
+    scale = 0.99 * target_hz(4) / reach
+    bench.model.ring_scale = scale
+    log(f"@ {bench.us(bench.now_ps()):8.3f} us  ring scaled by {scale:.4f}: band {code - 1} tops out at "
+        f"{scale * reach / 1e9:.4f} GHz")
+    park = await bench.wait_until(parked, 6.0)
+    if case.check(park is not None, "not parked within 6 us"):
+        tried = []
+        for s in bench.since(stored.t_ps):
+            if s.state == ACQUIRE and (not tried or tried[-1] != s.code):
+                tried.append(s.code)
+        case.figure(f"acquired on codes {tried}, then parked at {bench.us(park.t_ps):.3f} us")
+        case.check(tried == [code, code - 1], f"codes tried {tried}, not [{code}, {code - 1}]")
+        await bench.cycles(1000)
+        case.check(bench.samples[-1].state == PARK and bench.samples[-1].cal_fail, "not held in PARK with cal_fail")
+    case.check(len(bench.searches) == 1, f"{len(bench.searches)} searches, one expected")
+    case.close()
+
+
+# ================================================================================================
+# DR-7: the point reachable only on the end band, above vmid
+# ================================================================================================
+@cocotb.test()
+async def end_band(dut):
+    case = Case("end_band")
+    loop = new_model()
+    scale = target_hz(4) / band_hz(loop, 0, 1.0)
+    bench = await bring_up(dut, select=4, scale=scale)
+    log(f"ring scaled by {scale:.4f}: band 0 gives {scale * band_hz(loop, 0, 0.75) / 1e9:.4f} GHz at vmid")
+    lock = await bench.wait_until(locked_at(4), 6.0)
+    if case.check(lock is not None, "not locked within 6 us"):
+        left = await bench.wait_until(lambda s: s.state != LOCKED, 3.0)
+        held = [s for s in bench.since(lock.t_ps) if s.state == LOCKED]
+        settle = bench.settle_time_ps(4, lock.t_ps, held[-1].t_ps)
+        case.figure(f"locked on band {lock.code} at {bench.us(lock.t_ps):.3f} us, vctrl {held[-1].vctrl:.3f} V "
+                    f"when the sequencer moves on")
+        case.check(lock.code == 0, f"locked on band {lock.code}, not the end band 0")
+        case.check(left is not None and settle is not None, "ring not within 100 ppm while locked")
+    case.check(not any(s.cal_fail for s in bench.samples), "cal_fail set")
+    case.close()
+
+
+# ================================================================================================
+# DR-6: a point-select write during a start-up search waits for the store
+# ================================================================================================
+@cocotb.test()
+async def hop_during_search(dut):
+    case = Case("hop_during_search")
+    bench = await bring_up(dut)
+    searching = await bench.wait_until(lambda s: s.state == SEARCH and s.target == 2, 12.0)
+    if not case.check(searching is not None, "no start-up search of point 2"):
+        case.close()
+        return
+    await bench.cycles(100)
+    written = await bench.write(ADDR_POINT, 1)
+    after = bench.since(written)
+    hop = await bench.wait_until(lambda s: s.state == ACQUIRE, 3.0)
+    after = bench.since(written)
+    if case.check(hop is not None, "no hop after the write"):
+        stored = next((s for s in after if s.valid & 0x4), None)
+        case.check(stored is not None and stored.t_ps <= hop.t_ps, "hop before point 2's code was stored")
+        case.check(all(s.state == SEARCH for s in after if s.t_ps < hop.t_ps), "search left before its store")
+        case.check(hop.target == 1, f"hop to point {hop.target}, not 1")
+        case.figure(f"write at {bench.us(written):.3f} us, point 2 stored and hop at {bench.us(hop.t_ps):.3f} us")
+    ready = await bench.wait_until(ready_at(1), READY_LIMIT_US)
+    if case.check(ready is not None, "ready did not rise on point 1"):
+        case.figure(f"ready on point 1 at {bench.us(ready.t_ps):.3f} us")
+    case.check(1 not in bench.searches_since(written), "point 1 searched again instead of hopped to")
+    case.close()
+
+
+# ================================================================================================
+# Second review, case 1: a stale code after a hop
+# ================================================================================================
+@cocotb.test()
+async def stale_code(dut):
+    case = Case("stale_code")
+    bench = await bring_up(dut)
+    if not await start_up(case, bench, 0):
+        case.close()
+        return
+    stored = codes_of(await bench.read(ADDR_STATUS))[4]
+
+    # the ring slows 10 % while locked on point 0, as it warms
+    for k in range(1, 401):
+        bench.model.ring_scale = 1.0 - 0.10 * k / 400
+        await bench.cycles(1)
+    log(f"@ {bench.us(bench.now_ps()):8.3f} us  ring slowed to 0.90")
+    await bench.cycles(300)
+    if not case.check(await bench.wait_until(ready_at(0), 6.0) is not None, "point 0 not ready after the ring slowed"):
+        case.close()
+        return
+
+    written = await bench.write(ADDR_POINT, 4)
+    lock = await bench.wait_until(locked_at(4), 8.0)
+    if case.check(lock is not None, "point 4 not locked within 8 us"):
+        await bench.cycles(100)
+        tried = []
+        for s in bench.since(written):
+            if s.state == SEARCH:
+                break
+            if s.state == ACQUIRE and (not tried or tried[-1] != s.code):
+                tried.append(s.code)
+        case.check(tried and tried[0] == stored, f"hop did not load the stored code {stored}")
+        case.check(4 in bench.searches_since(written), "no fresh search of point 4")
+        case.check(in_ppm(bench, 4), "ring not within 100 ppm")
+        case.figure(f"point 4: stored code {stored}, tried {tried} before the search, locked on "
+                    f"{bench.samples[-1].code} {(lock.t_ps - written) / 1e6:.3f} us after the write")
+    case.check(not any(s.cal_fail for s in bench.since(written)), "cal_fail set")
+    case.close()
+
+
+# ================================================================================================
+# Second review, case 1: a point-select write in PARK searches
+# ================================================================================================
+@cocotb.test()
+async def write_in_park(dut):
+    case = Case("write_in_park")
+    bench, park = await park_at_four(case, dut)
+    if park is None:
+        case.close()
+        return
+    await bench.cycles(50)
+    bench.model.ring_scale = 1.0
+    written = await bench.write(ADDR_POINT, 4)
+    search = await bench.wait_until(lambda s: s.state == SEARCH, 0.1)
+    case.check(search is not None and search.target == 4, "no search of point 4 after the write")
+    lock = await bench.wait_until(locked_at(4), 5.0)
+    if case.check(lock is not None, "point 4 not locked after the write"):
+        case.figure(f"locked {(lock.t_ps - written) / 1e6:.3f} us after the write, code {lock.code}")
+        case.check(not lock.cal_fail, "cal_fail still set")
+    case.close()
+
+
+# ================================================================================================
+# Second review, case 2: a point selected before its code is stored
+# ================================================================================================
+@cocotb.test()
+async def unset_code(dut):
+    case = Case("unset_code")
+    bench = await bring_up(dut)
+    await bench.wait_until(lambda s: s.t_ps >= bench.start_ps + 1_000_000 - T_REF_PS, 1.1)
+    written = await bench.write(ADDR_POINT, 4)
+    case.check(bench.samples[-1].state == SEARCH and bench.samples[-1].target == 0,
+               "write not during point 0's search")
+    lock = await bench.wait_until(locked_at(4), 6.0)
+    after = bench.since(written)
+    if case.check(lock is not None, "point 4 not locked"):
+        first = next((s for s in after if s.target == 4), None)
+        case.check(first is not None and first.state == SEARCH, "point 4 hopped to, not searched")
+        case.check(not any(s.state == ACQUIRE and s.target == 0 for s in after), "point 0 acquired after the write")
+        case.figure(f"point 4 locked {(lock.t_ps - written) / 1e6:.3f} us after the write, code {lock.code}")
+    ready = await bench.wait_until(ready_at(4), READY_LIMIT_US)
+    if case.check(ready is not None, "ready did not rise on point 4"):
+        case.figure(f"ready at {bench.us(ready.t_ps):.3f} us, searches {bench.searches_since(bench.start_ps)}")
+    case.check(not any(s.cal_fail for s in bench.samples), "cal_fail set")
+    case.close()
+
+
+@cocotb.test()
+async def unset_code_after_park(dut):
+    case = Case("unset_code_after_park")
+    bench, park = await park_at_four(case, dut)
+    if park is None:
+        case.close()
+        return
+    await bench.cycles(50)
+    written = await bench.write(ADDR_POINT, 0)
+    after = await bench.wait_until(lambda s: s.state != PARK, 0.1)
+    case.check(after is not None and after.state == SEARCH and after.target == 0,
+               "point 0 not searched after the write")
+    lock = await bench.wait_until(locked_at(0), 5.0)
+    if case.check(lock is not None, "point 0 not locked"):
+        case.figure(f"point 0 locked {(lock.t_ps - written) / 1e6:.3f} us after the write, code {lock.code}, "
+                    f"ring scaled by {SLOW_RING}")
+        case.check(not lock.cal_fail, "cal_fail still set")
+    case.close()

@@ -1,63 +1,188 @@
-# powcal_ctrl: the logic's description (not built yet)
+# powcal_ctrl: control logic
 
-The control logic is SystemVerilog under `rtl/`, clocked by the 100 MHz reference. It is not written
-yet: it stands in `signoff/pending` (key `logic`), and so do its bench's cases. This page is the rule
-that the RTL and its self-checking bench will be written to; each rule names the review finding
-(`docs/review.md`) that it answers.
+## 1 Description
 
-## States
+powcal_ctrl is the PLL's control logic, written in SystemVerilog (`rtl/powcal_ctrl.sv`) and clocked by
+the 100 MHz reference. It brings the bias up, searches a band code for each of the five operating
+points, acquires and holds lock, hops between stored points and parks the loop when calibration cannot
+succeed. Divider edges are counted in the fb clock domain and read into the reference domain as a
+Gray-coded count (section 8).
 
-RESET → BIAS (16 cycles) → SEARCH → ACQUIRE → LOCKED, and PARK.
+Yosys (`read_slang rtl/powcal_ctrl.sv; synth -top powcal_ctrl`) maps the module to 1655 generic cells,
+184 of them flip-flops with asynchronous reset. It contains no latch and no initial block.
 
-- **SEARCH of one point.** Sets the point's pump code, presets vctrl to vmid (pump off), holds the
-  counter at ÷4 (n = 000, fb = ring/16) and compares the fb count over 32 reference cycles with 2N (one
-  count = 50 MHz at every point). Four binary steps, MSB first, then a fifth on the other bracketing
-  code; keeps the nearer. Each step waits 8 cycles and counts 32: 200 cycles, 2.0 µs. (DR-1)
-- **ACQUIRE.** Loads n and the code, releases the preset, enables the pump; LOCKED after inwin for 16
-  consecutive cycles. A timeout of 150 cycles, or an end code (0 or 15) whose lock fails, steps the code
-  once toward the count's side and retries. (DR-6, DR-7)
-- **ACQUIRE failing after a hop.** When the retry after a hop fails too, the stored code is taken as
-  stale (the ring has drifted with temperature since it was stored): the point is searched afresh, and
-  the new code stored. Only when that fresh search's acquisition (with its one step) fails too is
-  cal_fail set and the logic parked. (second review, case 1)
-- **PARK.** cal_fail: pump off, vctrl at vmid, locked low. Nothing reruns by itself. A point-select
-  write in PARK starts a new search of the selected point (not a hop with the stored code). (DR-7;
-  second review, case 1)
-- **LOCKED.** Loss of lock (inwin low 4 cycles running, or a 32-cycle count off by 2 or more) is armed
-  only here, and reruns the search for that point. An identical search (same point, same start, same
-  result expected) is never rerun in a loop. (DR-1, DR-6)
+## 2 Ports
 
-## Start-up and hops
+The ports are listed below. Every output except `rdata` comes from a flip-flop on `ref_clk`, one cycle
+after the state that sets it. The register interface is kept small: one write strobe, a two-bit address,
+four bits of write data and a 32-bit read port.
 
-- **Start-up.** The selected point is searched and locked first (0.16 + 2.0 + about 1.3 µs, the 4 µs
-  row), then the other four are searched and stored while ready stays low, then a hop back to the
-  selected point; ready = all five stored and locked. (DR-4)
-- **A valid flag for each point's code.** Each stored code has a valid bit, cleared at reset and set
-  when its search stores a code. (second review, case 2)
-- **Hop.** A point-select write waits until a running search has stored its code. Then, if the new
-  point's code is valid: load n, i and the stored code, preset 8 cycles, ACQUIRE (about 0.08 + 1.3 µs,
-  the 2 µs row). If it is not valid: search the new point instead of hopping, lock it, and afterwards
-  resume start-up for the points still missing. (DR-6; second review, case 2)
+| port | direction | width | function |
+|---|---|---|---|
+| `ref_clk` | in | 1 | reference clock, 100 MHz (`ref` in the block diagram; `ref` is a SystemVerilog keyword) |
+| `rst_n` | in | 1 | reset, active low, asserted asynchronously and released through two `ref_clk` flip-flops |
+| `fb` | in | 1 | divider output; clocks the fb edge counter (up to about 292 MHz during a search) |
+| `inwin` | in | 1 | detector's in-window flag, valid before the next reference edge, sampled on it |
+| `wr` | in | 1 | write strobe, sampled on the reference edge |
+| `addr` | in | 2 | register address |
+| `wdata` | in | 4 | write data |
+| `rdata` | out | 32 | read data of the register at `addr`, combinational |
+| `b` | out | 4 | ring band code (0 is the fastest band) |
+| `n` | out | 3 | counter code, ratio − 4 |
+| `i` | out | 4 | pump code, N/4 plus the trim |
+| `cpen` | out | 1 | pump enable |
+| `preset` | out | 1 | holds every filter node at vmid |
+| `en` | out | 1 | bias enable |
+| `ready` | out | 1 | all five codes stored, locked on the selected point |
+| `locked` | out | 1 | lock declared (state LOCKED) |
+| `cal_fail` | out | 1 | calibration failed; the loop is parked |
+| `err` | out | 1 | an illegal register write was refused (sticky) |
 
-## Registers
+## 3 Registers
 
-Point select (a write above 4 is ignored and sets err), pump trim (±1 code on N/4, never 0), band
-override (taken only outside a search), status (ready, locked, cal_fail, err, the codes and their valid
-bits). fb is counted in its own clock domain and read through a synchroniser with a held, qualified
-value. (DR-5)
+The four registers are listed below. A write takes effect on the reference edge that samples `wr`.
+Refused writes leave every register unchanged and set `err`, which a write to STATUS clears.
 
-## Bench cases to be written with the RTL
+| address | name | bits | reset | write | read |
+|---|---|---|---|---|---|
+| 0 | POINT | [3:0] | 0 | selects the operating point; 5 to 15 are refused | selected point |
+| 1 | TRIM | [2] enable, [1:0] trim | 0 | enable with 01 (+1) or 11 (−1) sets the trim; enable clear removes it; enable with 00 (trim 0) or 10 (−2), or bit 3 set, is refused | as written |
+| 2 | BAND | [3:0] | — | band override for the selected point, taken in ACQUIRE, LOCKED and PARK; refused in BIAS and SEARCH | working band code |
+| 3 | STATUS | [31:0] | 0 | clears `err` | see below |
 
-Each is a case of the self-checking bench around the model (`signoff/pending` lists them until then):
+STATUS holds the following fields.
 
-| case | what the bench does | passes when |
-|---|---|---|
-| livelock (DR-1) | a point whose bands fall short by one step | one step, then cal_fail and PARK; no search rerun |
-| unreachable point (DR-7) | no band reaches the point | PARK with cal_fail, pump off, vctrl at vmid |
-| end band (DR-7) | the point reachable only on code 15 near 1.0 V | locks, no cal_fail |
-| hop during search (DR-6) | point-select write during the start-up search | the write waits; the hop follows the store |
-| stale code after a hop (case 1) | codes stored cold; ring slowed 10 %; hop to point 4 | fresh search of point 4, locks, no cal_fail |
-| write in PARK (case 1) | a point-select write while parked | a new search of that point runs |
-| unset code (case 2) | write point 4 at 1 µs after reset, during point 0's search | point 4 is searched, not hopped to with code 0; start-up resumes; ready rises |
-| unset code after a park (case 2) | first point parks, user selects another | the other point is searched |
-| illegal writes (DR-5) | point 5-7, trim 0 | ignored, err set |
+| bits | field |
+|---|---|
+| [0] | ready |
+| [1] | locked |
+| [2] | cal_fail |
+| [3] | err |
+| [6:4] | state (table of section 4) |
+| [11:7] | valid bit of each point's code, point 0 in bit 7 |
+| [31:12] | stored codes, point p in bits 12 + 4p to 15 + 4p |
+
+A band override stores the written code for the selected point, sets its valid bit and acquires with it
+as a hop does (section 6).
+
+## 4 States
+
+The sequencer's states and the outputs that each drives are given below. The pump code `i` is
+4 + point (N/4) in every state, with the trim added outside SEARCH.
+
+| state | value | b | n | cpen | preset | en | leaves |
+|---|---|---|---|---|---|---|---|
+| RESET | 0 | working | 0 | 0 | 1 | 0 | on the first cycle after reset release |
+| BIAS | 1 | working | 0 | 0 | 1 | 1 | after 16 cycles, to SEARCH of the selected point |
+| SEARCH | 2 | trial code | 0 (÷4) | 0 | 1 | 1 | when the code is stored (section 5) |
+| ACQUIRE | 3 | working | point | 1 | 1 for 8 cycles after a hop or a step, then 0 | 1 | to LOCKED after 16 cycles in window; on failure as in section 6 |
+| LOCKED | 4 | working | point | 1 | 0 | 1 | on loss of lock, a hop, or to store the other points at start-up |
+| PARK | 5 | working | point | 0 | 1 | 1 | only on a POINT or BAND write |
+
+## 5 Band search
+
+A search holds the counter at ÷4 (fb is the ring over 16), presets vctrl to vmid with the pump off,
+and compares the fb count over 32 reference cycles with 2N. One count is then 50 MHz of ring
+frequency at every point. Each step sets a trial code, waits 8 cycles and counts 32, so that five steps
+take 200 cycles (2.0 µs).
+
+The first four steps are a binary search, MSB first, that keeps a trial bit when its count is at or
+above 2N (the band is fast enough). The fifth step counts the other code that brackets the target: the
+next slower code when the fourth trial counted at or above 2N, the next faster one otherwise. The
+nearer of the two is stored with its valid bit. Within one count of a tie the slower band is kept,
+because it locks above vmid, while below vmid the bands flatten and their Kvco falls (DR-21). A search
+always stores a code, even when no band reaches the point; acquisition decides whether it locks.
+
+## 6 Acquisition, lock and loss of lock
+
+ACQUIRE loads n = point, the pump code and the working code, releases the preset and enables the pump.
+Lock is declared after 16 consecutive cycles with `inwin` high, and the working code is stored as the
+point's code. When 150 cycles pass without lock, the code steps once toward the live count's side
+(the last 32-cycle fb count below 32 means a slow ring and a lower code) and the acquisition restarts
+with an 8-cycle preset. When that fails too, or no code is left on that side:
+
+- an acquisition that began with a stored code (a hop or a band override) searches the point afresh,
+  since the stored code is taken as stale;
+- an acquisition that followed a search sets cal_fail and parks.
+
+Loss of lock is armed in LOCKED only: `inwin` low for 4 cycles running, or a 32-cycle fb count that
+lies wholly inside LOCKED and differs from 32 by 2 or more. It reruns the search of that point; if that
+search's acquisition fails, the logic parks, so no identical search is repeated in a loop.
+
+In PARK the pump is off, vctrl is held at vmid and `locked` is low. Nothing reruns by itself. A POINT
+write clears cal_fail and searches the selected point afresh, whether or not its code is valid.
+
+## 7 Start-up and hops
+
+After reset release the sequencer runs BIAS for 16 cycles, then searches and acquires the selected
+point (POINT may be written during BIAS). Once locked it holds the point for 128 cycles (1.28 µs), then searches
+and stores each point whose valid bit is still clear, with `ready` low, and hops back to the selected
+point. `ready` rises when all five codes are valid and the selected point is locked.
+
+A POINT write during a search waits until that search has stored its code. Then, if the selected
+point's code is valid, the logic hops: it loads n, i and the stored code, presets for 8 cycles and
+acquires. If the code is not valid, the point is searched instead, and start-up resumes afterwards for
+the points still missing. A write in ACQUIRE or LOCKED is handled at once in the same way.
+
+## 8 Clock domains
+
+fb clocks an 8-bit binary counter and a registered Gray-coded copy of it. The Gray value is taken into
+the reference domain by two flip-flops, converted back to binary and registered, and counts are
+differences of this value 32 cycles apart. Because one bit changes for each fb edge, a value caught
+while it changes reads as the old or the new count, never a mix of the two. The fb domain's reset is asserted with `rst_n` and released through two fb
+flip-flops. For timing, fb is a clock of 3.1 ns or less (292 MHz in band 0 at the fast corner, DR-24),
+asynchronous to `ref_clk`, and the skew of the Gray bus into the first synchroniser stage must stay
+below one fb period.
+
+## 9 Verification
+
+`make logic` runs `signoff sim signoff/powcal.toml logic --corner typ`, which runs `tb/run_logic.py`.
+It builds the RTL in Icarus and runs the cocotb cases of `tb/test_powcal_ctrl.py`. Each case closes the
+loop around the cycle-stepped model (`model/loop.py` with `tests/cases/fits_typ.json`): every reference
+cycle the bench samples the outputs, steps the model one cycle and drives fb with the model's divider
+edges and `inwin` 8 ns into the cycle. Each case prints its states, codes and counts, then `PASS name`
+or `MISS name: why` for each failed check; the bench prints `failures` (failed checks) and
+`reset_unknown`. The reset test (`tb/reset_tb.sv`) holds reset for 8 cycles with fb running, releases
+it and counts outputs still X or Z four cycles later, `rdata` at each address included.
+
+The cases and their results with the typical fits are listed below (section 10).
+
+| case | what the bench does | passes when | result |
+|---|---|---|---|
+| startup_point0 to 4 | start-up with each point selected | selected point locked within 4 µs of the sequencer's start, ready rises, all codes valid, no cal_fail | miss at points 1, 2, 3; pass at 0 and 4 |
+| hops | all 20 ordered hops between stored points | each settles within 100 ppm in 2 µs, ready on the new point, no search rerun | miss (7 of 20 hops) |
+| loss_of_lock | ring scaled by 0.85 while locked on point 2 | a search of point 2 runs once, locks again within 100 ppm | miss (point 2 never locks) |
+| illegal_writes (DR-5) | POINT 5, 6, 7 and 15, TRIM 0 and −2, BAND during a search | ignored, err set, err cleared by STATUS; a legal trim still moves `i` | pass (checked in PARK) |
+| unreachable_point (DR-7) | ring scaled by 0.7, point 4 selected | PARK with cal_fail, pump off, preset on, vctrl at vmid, nothing reruns for 10 µs | pass |
+| livelock (DR-1) | after point 4's search stores code c, the ring slows until bands c and c − 1 top out just below 3.2 GHz | codes c and c − 1 tried, then cal_fail and PARK, one search in all | pass |
+| end_band (DR-7) | ring scaled so that band 0 reaches 3.2 GHz only at 1.0 V | locks on band 0 within 100 ppm, no cal_fail | miss (parks) |
+| hop_during_search (DR-6) | POINT 1 written during the start-up search of point 2 | the search stores first, then a hop to point 1 with its stored code; ready on point 1 | miss (the hop fails and point 1 is searched) |
+| stale_code (case 1) | codes stored, ring slowed 10 % over 4 µs, hop to point 4 | the stored code is tried, then point 4 is searched afresh and locks, no cal_fail | miss (point 0 not ready) |
+| write_in_park (case 1) | point 4 parked, ring restored, POINT 4 written | a new search of point 4 runs and locks | pass |
+| unset_code (case 2) | POINT 4 written 1 µs after reset, during point 0's search | point 4 searched after point 0's store, not hopped to; start-up resumes; ready on point 4 | pass |
+| unset_code_after_park (case 2) | point 4 parked at ring scale 0.7, POINT 0 written | point 0 is searched and locks | miss (point 0 never locks) |
+
+## 10 Results
+
+`signoff sim signoff/powcal.toml logic --corner typ` (model with `tests/cases/fits_typ.json`, RTL in
+Icarus 13) gives failures 30 and reset_unknown 0. Every miss has one cause: the typical fits give the
+detector an in-window threshold of 12.5 ps (`pfd.window_s`), against about 300 ps in the architecture.
+The detector's window bench at typ shows inwin high at dt = 0, low from 25 to 200 ps and high again
+from 225 ps. The loop then reaches frequency lock (the 32-cycle count reads 32) but rarely holds 16
+cycles inside 12.5 ps within the 150-cycle limit, so acquisitions time out, step and park.
+
+The same bench with a copy of the typical fits whose window alone is set to 300 ps
+(`python3 tb/run_logic.py --fits FILE`, a build copy that is not committed) passes every case, with
+failures 0 and reset_unknown 0. Its figures are listed below.
+
+| figure | value |
+|---|---|
+| selected point locked after the sequencer's start, points 0 to 4 | 2.76 / 3.15 / 2.89 / 2.96 / 2.61 µs |
+| selected point within 100 ppm until the sequencer moves on, points 0 to 4 | from 3.23 / 3.62 / 3.36 / 3.42 / 3.08 µs |
+| time to ready, points 0 to 4 | 12.92 / 12.78 / 12.90 / 13.03 / 12.25 µs |
+| slowest of the 20 hops to 100 ppm | 1.18 µs (hops to 1.6 GHz) |
+| loss of lock to search, ring scaled by 0.85 | 64 ns |
+| stale code: stored code, codes tried, code locked | 4, then 3, then 2 after a fresh search |
+
+The planted fault `tests/faults/logic_loss_armed_in_acquire.patch` (loss of lock armed in ACQUIRE)
+raises the failures of that run from 0 to 75.
