@@ -45,3 +45,8 @@ plots: deps
 
 clean:
 	rm -rf build
+
+# The control logic's bench: the cocotb cases around the loop model, then the Icarus reset test.
+.PHONY: logic
+logic: deps
+	signoff sim signoff/powcal.toml logic --corner typ

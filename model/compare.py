@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------------------------
+# compare.py  model against transistors after a phase step
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+
+import measure
+from model import zdomain
+from model.loop import LoopModel
+
+
+def agreement_pct(model_err, transistor_err, step):
+    """The largest difference between the model's and the transistors' phase error, cycle by cycle
+    from the same step, as a share of the step (%). The model must cover every transistor cycle."""
+    model_err = np.asarray(model_err, float)
+    transistor_err = np.asarray(transistor_err, float)
+    if transistor_err.ndim != 1 or len(transistor_err) == 0:
+        raise measure.MeasureError("no transistor cycles to compare")
+    if model_err.ndim != 1 or len(model_err) < len(transistor_err):
+        raise measure.MeasureError(f"the model gives {model_err.size} cycles, the transistors {len(transistor_err)}")
+    if not (np.all(np.isfinite(model_err)) and np.all(np.isfinite(transistor_err))):
+        raise measure.MeasureError("a phase error that is not finite")
+    if not np.isfinite(step) or step == 0:
+        raise measure.MeasureError(f"the step must be a finite, non-zero time, got {step!r}")
+    difference = model_err[:len(transistor_err)] - transistor_err
+    return float(100.0 * np.max(np.abs(difference)) / abs(step))
+
+
+def _point(fits, band, v0):
+    """(ratio, pump code) of the point nearest the band's frequency at v0."""
+    bands = fits["ring"]["bands"]
+    if not 0 <= band < len(bands):
+        raise measure.MeasureError(f"no band {band}")
+    ratio = int(round(float(zdomain.band_frequency(bands[band], v0)) / zdomain.FREF))
+    codes = dict(zdomain.POINTS)
+    if ratio not in codes:
+        raise measure.MeasureError(f"band {band} at {v0:.3f} V runs at ratio {ratio}, not an operating point")
+    return ratio, codes[ratio]
+
+
+def phase_step_run(fits, band, v0, step_s, cycles):
+    """Per-cycle phase error (reference minus divider, s) of the cycle-stepped loop (model/loop.py),
+    started at control voltage v0 in `band` with error step_s. The point is the one whose frequency
+    lies nearest the band's at v0."""
+    ratio, code = _point(fits, band, v0)
+    counter = ratio // 4 - 4
+    model = LoopModel(fits, vctrl=v0)
+    model.align(band, counter, offset_s=-step_s)
+    error = []
+    for k in range(cycles):
+        cycle = model.cycle(band, counter, code, cpen=True, preset=False)
+        if len(cycle.errors) != 1:
+            raise measure.MeasureError(f"cycle {k} paired {len(cycle.errors)} edge pairs: the loop slipped")
+        error.append(-cycle.errors[0])
+    return np.array(error)
+
+
+def linear_phase_step(fits, band, v0, step_s, cycles):
+    """The same start in the linear sampled loop (model/zdomain.py), at the point's lock voltage."""
+    ratio, code = _point(fits, band, v0)
+    case = zdomain.point_case(fits, ratio, code, fits["ring"]["bands"][band])
+    if case["vlock"] is None:
+        raise measure.MeasureError(f"band {band} does not reach {ratio * zdomain.FREF / 1e9:.1f} GHz in the window")
+    return case["loop"].phase_step(step_s, cycles)

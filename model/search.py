@@ -1,0 +1,294 @@
+# ------------------------------------------------------------------------------------------------
+# search.py  the logic's sequencer over the cycle-stepped loop
+# ------------------------------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from model.loop import T_REF
+
+# The states, counters and decisions of rtl/powcal_ctrl.sv. This sequencer decides at the end of the
+# cycle whose result it uses, and its outputs act in the next cycle; the RTL's inwin register, fb
+# synchroniser and output registers make it act one to three cycles later. A search step counts the
+# divider's edges in its cycles 8 to 39.
+RATIOS         = (16, 20, 24, 28, 32)
+BIAS_CYCLES    = 16
+SETTLE_CYCLES  = 8
+COUNT_CYCLES   = 32
+STEP_CYCLES    = SETTLE_CYCLES + COUNT_CYCLES
+PRESET_CYCLES  = 8
+ACQUIRE_LIMIT  = 150
+LOCK_RUN       = 16
+LOSS_RUN       = 4
+LOSS_COUNT     = 2
+DWELL_CYCLES   = 64
+WINDOW_CYCLES  = 32
+TOLERANCE      = 100e-6
+F_REF          = 100e6
+
+
+def target_hz(point):
+    return RATIOS[point] * F_REF
+
+
+@dataclass
+class Record:
+    state: str
+    target: int
+    band: int
+    f_ring: float
+    inwin: bool
+    vctrl: float
+    count: int
+
+
+@dataclass
+class Sequencer:
+    model: object
+    selected: int = 0
+    state: str = "RESET"
+    target: int = 0
+    code: int = 0
+    codes: list = field(default_factory=lambda: [None] * 5)
+    from_hop: bool = False
+    stepped: bool = False
+    presetting: bool = False
+    pending: bool = False
+    timer: int = 0
+    inwin_run: int = 0
+    outwin_run: int = 0
+    cal_fail: bool = False
+    err: bool = False
+
+    # search
+    search_step: int = 0
+    step_cycle: int = 0
+    step_count: int = 0
+    sar: int = 0
+    trial: int = 8
+    last_trial: int = 0
+    last_count: int = 0
+
+    # free-running 32-cycle fb count
+    window_cycle: int = 0
+    window_edges: int = 0
+    window_count: int = 0
+    window_armed: bool = False
+
+    log: list = field(default_factory=list)
+    events: list = field(default_factory=list)
+    write: int = None
+
+    def __post_init__(self):
+        self.target = self.selected
+
+    # --------------------------------------------------------------------------------------------
+    # outputs and one cycle
+    # --------------------------------------------------------------------------------------------
+
+    def outputs(self):
+        pumping = self.state == "LOCKED" or (self.state == "ACQUIRE" and not self.presetting)
+        return {"band": self.trial if self.state == "SEARCH" else self.code,
+                "n": self.target if self.state in ("ACQUIRE", "LOCKED", "PARK") else 0,
+                "pump_code": 4 + self.target, "cpen": pumping, "preset": not pumping}
+
+    @property
+    def locked(self):
+        return self.state == "LOCKED"
+
+    @property
+    def ready(self):
+        return self.locked and all(c is not None for c in self.codes) and self.target == self.selected
+
+    def write_point(self, point):
+        """A point-select write, taken at the end of the next cycle."""
+        self.write = point
+
+    def step(self):
+        inputs = self.outputs()
+        result = self.model.cycle(**inputs)
+        self.log.append(Record(self.state, self.target, inputs["band"], result.f_ring, result.inwin, result.vctrl,
+                               len(result.fb_edges)))
+        self._update(result)
+        return result
+
+    def run(self, cycles, until=None):
+        for _ in range(cycles):
+            self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    def _event(self, text):
+        self.events.append((len(self.log) * T_REF, text))
+
+    # --------------------------------------------------------------------------------------------
+    # the state machine, at the end of each cycle
+    # --------------------------------------------------------------------------------------------
+
+    def _update(self, result):
+        write, self.write = self.write, None
+        legal = write is not None and 0 <= write <= 4
+        if write is not None and not legal:
+            self.err = True
+        count = len(result.fb_edges)
+
+        # 32-cycle window
+        self.window_edges += count
+        self.window_cycle += 1
+        checked = False
+        if self.window_cycle == WINDOW_CYCLES:
+            self.window_count, self.window_edges, self.window_cycle = self.window_edges, 0, 0
+            checked = self.window_armed
+            self.window_armed = self.state == "LOCKED"
+        if self.state != "LOCKED":
+            self.window_armed = False
+
+        if self.state == "RESET":
+            self.state, self.timer = "BIAS", 0
+
+        elif self.state == "BIAS":
+            if legal:
+                self.selected = write
+            self.timer += 1
+            if self.timer == BIAS_CYCLES:
+                self._start_search(self.selected)
+
+        elif self.state == "SEARCH":
+            if legal:
+                self.selected, self.pending = write, True
+            self._search_cycle(count, legal)
+
+        elif self.state == "ACQUIRE":
+            self._acquire_cycle(result.inwin)
+            if legal:
+                self.selected = write
+                if write != self.target:
+                    self._go_point(write)
+
+        elif self.state == "LOCKED":
+            self.timer += 1
+            self.outwin_run = 0 if result.inwin else self.outwin_run + 1
+            if self.outwin_run == LOSS_RUN or (checked and abs(self.window_count - WINDOW_CYCLES) >= LOSS_COUNT):
+                self._event(f"loss of lock at point {self.target}")
+                self._start_search(self.target)
+            elif self.target == self.selected and None in self.codes and self.timer == DWELL_CYCLES:
+                self._start_search(self.codes.index(None))
+            if legal:
+                self.selected = write
+                if write != self.target:
+                    self._go_point(write)
+
+        elif self.state == "PARK":
+            if legal:
+                self.selected, self.cal_fail = write, False
+                self._start_search(write)
+
+    def _search_cycle(self, count, write_now):
+        if self.step_cycle >= SETTLE_CYCLES:
+            self.step_count += count
+        self.step_cycle += 1
+        if self.step_cycle < STEP_CYCLES:
+            return
+        fast = self.step_count >= 2 * RATIOS[self.target]
+        if self.search_step < 3:
+            if fast:
+                self.sar = self.trial
+            self.trial = (self.trial if fast else self.sar) | (4 >> self.search_step)
+            self.search_step += 1
+        elif self.search_step == 3:
+            self.last_trial, self.last_count = self.trial, self.step_count
+            self.trial = min(self.trial + 1, 15) if fast else self.trial - 1
+            self.search_step = 4
+        else:
+            # keep the nearer bracketing code (the fourth step's on a tie)
+            twice_n = 2 * RATIOS[self.target]
+            if abs(self.step_count - twice_n) < abs(self.last_count - twice_n):
+                self.code = self.trial
+            else:
+                self.code = self.last_trial
+            self.codes[self.target] = self.code
+            self._event(f"point {self.target} stores band {self.code}")
+            self._after_store(write_now)
+            return
+        self.step_cycle = self.step_count = 0
+
+    def _acquire_cycle(self, inwin):
+        if self.presetting:
+            self.inwin_run = 0
+            self.timer += 1
+            if self.timer == PRESET_CYCLES:
+                self.presetting, self.timer = False, 0
+            return
+        self.inwin_run = self.inwin_run + 1 if inwin else 0
+        self.timer += 1
+        if self.inwin_run == LOCK_RUN:
+            self.state, self.timer, self.outwin_run = "LOCKED", 0, 0
+            self.codes[self.target] = self.code
+            self._event(f"lock at point {self.target} in band {self.code}")
+        elif self.timer == ACQUIRE_LIMIT:
+            # one step toward the live count's side: a fast ring needs a slower (higher) band
+            up = self.window_count >= WINDOW_CYCLES
+            if not self.stepped and (self.code != 15 if up else self.code != 0):
+                self.code += 1 if up else -1
+                self.stepped, self.presetting, self.timer = True, True, 0
+                self._event(f"acquisition timed out: point {self.target} steps to band {self.code}")
+            elif self.from_hop:
+                self._event(f"acquisition after a hop failed: point {self.target} searched afresh")
+                self._start_search(self.target)
+            else:
+                self.cal_fail, self.state, self.timer = True, "PARK", 0
+                self._event(f"cal_fail at point {self.target}")
+
+    # --------------------------------------------------------------------------------------------
+    # steps between states
+    # --------------------------------------------------------------------------------------------
+
+    def _start_search(self, point):
+        self.state, self.target = "SEARCH", point
+        self.pending = self.from_hop = self.stepped = self.presetting = False
+        self.search_step = self.step_cycle = self.step_count = self.sar = self.timer = 0
+        self.trial = 8
+
+    def _start_acquire(self, point, band, hop):
+        self.state, self.target, self.code = "ACQUIRE", point, band
+        self.from_hop, self.stepped, self.presetting = hop, False, hop
+        self.inwin_run = self.timer = 0
+
+    def _go_point(self, point):
+        if self.codes[point] is not None:
+            self._start_acquire(point, self.codes[point], True)
+        else:
+            self._start_search(point)
+
+    def _after_store(self, write_now):
+        if self.pending or write_now:
+            if self.selected == self.target:
+                self._start_acquire(self.target, self.code, False)
+            elif self.codes[self.selected] is not None:
+                self._start_acquire(self.selected, self.codes[self.selected], True)
+            else:
+                self._start_search(self.selected)
+        elif self.target == self.selected:
+            self._start_acquire(self.target, self.code, False)
+        elif None in self.codes:
+            self._start_search(self.codes.index(None))
+        else:
+            self._start_acquire(self.selected, self.codes[self.selected], True)
+
+
+# ------------------------------------------------------------------------------------------------
+# timing the records
+# ------------------------------------------------------------------------------------------------
+
+def settled_from(records, first, last, target):
+    """Index of the first cycle in [first, last] from which every cycle through `last` runs within
+    100 ppm of target, or None when cycle `last` itself does not."""
+    j = None
+    for k in range(last, first - 1, -1):
+        if abs(records[k].f_ring - target) > TOLERANCE * target:
+            break
+        j = k
+    return j
+
+
+def first_cycle(records, start, test):
+    return next((k for k in range(start, len(records)) if test(records[k])), None)

@@ -1,0 +1,180 @@
+"""Known answers for the sequencer, the band search and the hop and lock timing (model/search.py,
+model/report.py)."""
+import sys
+from pathlib import Path
+
+import pytest
+
+import measure
+from model.loop import T_REF, Cycle, LoopModel
+from model.report import (blocks_figures, hop, placement, placement_scales, start_up, start_up_times,
+                          worst)
+from model.search import Sequencer, settled_from
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+from line_fits import line_fits  # noqa: E402
+
+ACQUIRE_START = 1 + 16 + 200     # reset, bias, five search steps of 40 cycles
+
+
+def search(fits, point, cycles=ACQUIRE_START, stored=False):
+    """Run from reset; with stored, the other points' codes are taken as stored, so that the sequencer
+    stays on the point once locked."""
+    seq = Sequencer(LoopModel(fits), selected=point)
+    if stored:
+        seq.codes = [None if p == point else 0 for p in range(5)]
+    seq.run(cycles)
+    return seq
+
+
+# ------------------------------------------------------------------------------------------------
+# band search on straight-line bands
+# ------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("top, point, band", [
+    # band c at vmid runs at top - 160 MHz c; one count is 50 MHz
+    (3.80e9, 2, 9),    # 2.52 / 2.36 GHz bracket 2.4: band 9 is 40 MHz low, band 8 120 MHz high
+    (3.80e9, 4, 4),    # 3.32 / 3.16 GHz bracket 3.2
+    (3.80e9, 0, 14),   # 1.72 / 1.56 GHz bracket 1.6
+    (3.70e9, 2, 8),    # the fourth step ends on band 9 (2.26 GHz); the fifth counts band 8 (2.42 GHz), nearer
+    (3.85e9, 2, 9),    # the fourth step ends on band 9 (2.41 GHz); the fifth counts band 10 (2.25 GHz), farther
+])
+def test_search_lands_on_the_hand_band(top, point, band):
+    seq = search(line_fits(top=top), point)
+    assert seq.state == "ACQUIRE" and seq.codes[point] == band
+    assert [r.state for r in seq.log[:ACQUIRE_START]].count("SEARCH") == 200
+    assert all(r.band == 8 for r in seq.log[17:57])
+
+
+def test_search_locks_at_the_hand_voltage():
+    seq = search(line_fits(top=3.8e9), 2, ACQUIRE_START + 600, stored=True)
+    assert seq.locked and seq.code == 9
+    # band 9: 2.36 GHz + 500 MHz/V (v - 0.75) = 2.4 GHz
+    assert seq.log[-1].vctrl == pytest.approx(0.83, abs=3e-3)
+    assert seq.log[-1].f_ring == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_every_band_too_fast_parks_with_cal_fail():
+    seq = search(line_fits(top=5.0e9), 0, ACQUIRE_START + 200)
+    assert seq.codes[0] == 15
+    assert seq.state == "PARK" and seq.cal_fail
+    assert seq.outputs()["preset"] and not seq.outputs()["cpen"]
+    # band 15 at 2.6 GHz counts 52 against 32: no step is left, so the timeout parks at once
+    assert seq.log.index(next(r for r in seq.log if r.state == "PARK")) == ACQUIRE_START + 150
+
+
+def test_a_band_that_falls_short_steps_toward_the_count():
+    # band 9 stops at 2.30 GHz: the ring counts 30 or 31 edges of /24 in 32 cycles, short of 32
+    fits = line_fits(top=3.8e9)
+    fits["ring"]["bands"][9]["fmax"] = 2.30e9
+    seq = search(fits, 2, ACQUIRE_START + 700, stored=True)
+    assert any("steps to band 8" in text for _, text in seq.events)
+    assert seq.locked and seq.codes[2] == 8
+    # band 8: 2.52 GHz + 500 MHz/V (v - 0.75) = 2.4 GHz
+    assert seq.log[-1].vctrl == pytest.approx(0.51, abs=5e-3)
+
+
+# ------------------------------------------------------------------------------------------------
+# hop and lock timing
+# ------------------------------------------------------------------------------------------------
+
+class TailLoop:
+    """Stands in for the loop: the ring runs at N x 100 MHz, and from the first cycle at a new ratio
+    its mean frequency approaches the new target as (1 + a r^k)."""
+
+    def __init__(self, a, r, n):
+        self.a, self.r, self.n, self.k = a, r, n, 0
+
+    def cycle(self, band, n, pump_code, cpen, preset):
+        if n != self.n:
+            self.n, self.k = n, 0
+        f = 4 * (n + 4) * 100e6 * (1 + self.a * self.r ** self.k)
+        self.k += 1
+        return Cycle(fb_edges=[0.0], inwin=True, f_ring=f, vctrl=0.75)
+
+
+def locked_on(loop, point):
+    seq = Sequencer(loop, selected=point)
+    seq.state, seq.code, seq.codes = "LOCKED", 4, [14, 11, 9, 6, 4]
+    return seq
+
+
+@pytest.mark.parametrize("a, r, cycles", [(0.05, 0.9, 59), (-0.02, 0.8, 24)])
+def test_hop_settles_as_its_first_order_tail(a, r, cycles):
+    # first k with |a| r^k <= 100 ppm: 0.05 x 0.9^59 = 99.8 ppm; 0.02 x 0.8^24 = 94.4 ppm
+    settle_s, after = hop(locked_on(TailLoop(a, r, 4), 4), 0)
+    assert settle_s == pytest.approx(cycles * T_REF)
+    states = [rec.state for rec in after.log[-400:]]
+    assert states[:8] == ["ACQUIRE"] * 8 and "LOCKED" in states
+
+
+@pytest.mark.parametrize("a, r, search_lock_cycle", [
+    (0.05, 0.9, ACQUIRE_START + 59),      # settles 59 cycles into ACQUIRE, after the lock at 16
+    (0.001, 0.5, ACQUIRE_START + 16),     # settles in 4 cycles: the lock comes later
+])
+def test_search_and_lock_is_the_later_of_lock_and_settling(a, r, search_lock_cycle):
+    seq = Sequencer(TailLoop(a, r, 0), selected=2)
+    seq.run(3000, until=lambda s: s.ready)
+    run = start_up_times(seq)
+    assert run.lock_s == pytest.approx((ACQUIRE_START + 16) * T_REF)
+    assert run.search_lock_s == pytest.approx(search_lock_cycle * T_REF)
+    assert run.ready_s == pytest.approx(len(seq.log) * T_REF) and seq.ready
+
+
+def test_hop_that_never_settles_is_none():
+    settle_s, _ = hop(locked_on(TailLoop(0.05, 0.999, 4), 4), 0)
+    assert settle_s is None
+
+
+def test_settled_from_needs_the_last_cycle_within():
+    records = [Cycle(fb_edges=[], inwin=True, f_ring=f, vctrl=0.75) for f in (2.0e9, 1.6001e9, 1.6e9, 1.6002e9)]
+    assert settled_from(records, 0, 2, 1.6e9) == 1
+    assert settled_from(records, 0, 3, 1.6e9) is None
+
+
+def test_hop_on_the_loop_lands_on_the_stored_band():
+    fits = line_fits(top=3.8e9)
+    run = start_up(fits, 4)
+    assert run.ready_s is not None and run.seq.codes == [14, 11, 9, 6, 4]
+    assert run.lock_s <= run.search_lock_s < run.ready_s
+    settle_s, after = hop(run.seq, 0)
+    assert after.code == 14 and after.locked
+    assert 0.1e-6 < settle_s < 2e-6
+    assert after.log[-1].vctrl == pytest.approx(0.75 + (1.6e9 - 1.56e9) / 500e6, abs=3e-3)
+
+
+# ------------------------------------------------------------------------------------------------
+# worst case and placements
+# ------------------------------------------------------------------------------------------------
+
+def test_worst_in_both_orders_and_unsettled_first():
+    rows = [("a", 0.7), ("b", 1.3), ("c", 0.9)]
+    assert worst(rows) == ("b", 1.3)
+    assert worst(rows[::-1]) == ("b", 1.3)
+    assert worst(rows + [("d", None)]) == ("d", None)
+    assert worst([("d", None)] + rows[::-1]) == ("d", None)
+    with pytest.raises(measure.MeasureError):
+        worst([])
+
+
+def test_placements_cover_one_band_step_and_lock_inside_the_range():
+    fits = line_fits(top=3.8e9)
+    scales = placement_scales(fits, 2)
+    assert len(scales) == 21
+    assert scales[0] == pytest.approx(2.4 / 2.52) and scales[-1] == pytest.approx(2.4 / 2.36)
+    for scale in scales[::5]:
+        band, vlock, state = placement(fits, 2, scale)
+        assert state == "LOCKED" and band in (8, 9)
+        assert vlock == pytest.approx(0.75 + (2.4e9 / scale - (3.8e9 - 160e6 * band)) / 500e6, abs=1e-3)
+        assert 0.4 <= vlock <= 1.1
+
+
+def test_figures_fail_on_garbled_fits():
+    fits = line_fits()
+    del fits["lpf"]["c1"]
+    with pytest.raises(measure.MeasureError):
+        blocks_figures(fits)
+    fits = line_fits()
+    fits["ring"]["bands"][7]["kv"] = "fast"
+    with pytest.raises(measure.MeasureError):
+        blocks_figures(fits)
