@@ -25,8 +25,8 @@ class BenchError(Exception):
     pass
 
 
-def run_cases(work):
-    """The cocotb cases; returns the failed checks."""
+def run_cases(work, cases):
+    """The cocotb cases named; returns the failed checks."""
     from cocotb_tools.runner import get_runner
 
     results = work / "results.jsonl"
@@ -44,7 +44,7 @@ def run_cases(work):
     log_file = work / "cases.log"
     try:
         xml = runner.test(test_module="test_powcal_ctrl", hdl_toplevel="powcal_ctrl",
-                          build_dir=work / "sim", test_dir=work / "sim", log_file=log_file,
+                          testcase=cases, build_dir=work / "sim", test_dir=work / "sim", log_file=log_file,
                           results_xml=str(work / "results.xml"))
     except (subprocess.CalledProcessError, SystemExit) as error:
         raise BenchError(f"the simulation did not run ({error}); see {log_file}")
@@ -61,7 +61,7 @@ def run_cases(work):
         for line in results.read_text().splitlines():
             entry = json.loads(line)
             reported[entry["case"]] = entry["misses"]
-    missing = [name for name in CASES if name not in reported]
+    missing = [name for name in cases if name not in reported]
     if crashed or missing:
         raise BenchError(f"cases crashed {crashed}, cases not reported {missing}; see {log_file}")
     return sum(len(misses) for misses in reported.values())
@@ -87,7 +87,14 @@ def run_reset(work):
 def main():
     parser = argparse.ArgumentParser(description="powcal_ctrl cases around the loop model, and the reset test")
     parser.add_argument("--fits", default=str(FITS), help="the loop model's fits (default: typ)")
+    parser.add_argument("--cases", default=",".join(CASES), help="comma-separated cases (default: all)")
+    parser.add_argument("--strict", action="store_true", help="exit 3 when any check misses")
     args = parser.parse_args()
+    cases = [name for name in args.cases.split(",") if name]
+    unknown_cases = sorted(set(cases) - set(CASES))
+    if unknown_cases or not cases:
+        print(f"error: no such case {unknown_cases}" if unknown_cases else "error: no case named", file=sys.stderr)
+        return 2
     fits = Path(args.fits).resolve()
     if not fits.is_file():
         print(f"error: no fits at {fits}", file=sys.stderr)
@@ -102,13 +109,16 @@ def main():
             print(f"error: {tool} is not on PATH", file=sys.stderr)
             return 2
     try:
-        failures = run_cases(work)
+        failures = run_cases(work, cases)
         unknown = run_reset(work)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")
     print(f"reset_unknown = {unknown}")
+    if args.strict and (failures or unknown):
+        print("logic bench: checks missed")
+        return 3
     return 0
 
 

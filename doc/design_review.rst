@@ -1,0 +1,215 @@
+.. ------------------------------------------------------------------------------------------------
+.. design_review.rst  review findings, their fixes and covering runs
+.. ------------------------------------------------------------------------------------------------
+
+==========================
+Powcal design review table
+==========================
+
+1 Scope
+=======
+
+The plan was reviewed before design work (DR-1 to DR-10), the first transistor loop and the work orders
+after it were reviewed again (DR-11 to DR-25), and two cases were found against the logic's hand-over
+rules by reading the plan (section 3). Each row gives the failing case, its severity, the fix or the
+reason for none, the test or run that covers it and its status on this commit. Figures are from the
+schematic at the corner named, by the run named. "Open" rows stand in ``signoff/pending`` under the key
+given.
+
+Severity is **high** where the loop would fail a locked row or not lock, **medium** where a row's margin
+or a bench's honesty is at stake, and **low** for bookkeeping.
+
+2 Findings
+==========
+
+The table below lists every finding with its covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - The band search could keep a band that cannot reach its target, then livelock.
+     - high
+     - Search rule in ``docs/logic.md``: the count decides at the band's top, ties keep the slower band,
+       a failed acquisition tries the neighbour once, then parks.
+     - ``tb/`` cases ``livelock`` and ``end_band`` (bench ``logic``); the model's search over target
+       placements at every corner.
+     - Logic cases run (``logic``, typ fits). Placements at every corner: open (``dr_open``).
+   * - DR-2
+     - The ring's vctrl capacitance broke the phase margin.
+     - high
+     - Filter sized with the ring's measured input; ring input to be cut (DR-14).
+     - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
+     - Open: Cin 1.25-1.47 pF at typ (``ring_vctrl_cap``); margin row not printed yet (``model``).
+   * - DR-3
+     - Kvco flat at typ is not flat at the corners.
+     - high
+     - Band units re-sized; Kvco printed at the five points at every corner.
+     - ``blocks`` (``kvco_NN`` lines) at slow, typ and fast.
+     - Open at fast: 718 / 662 / 794 MHz/V at 2.4 / 2.8 / 3.2 GHz (``ring_kvco_fast``).
+   * - DR-4
+     - A five-point start-up cannot meet 4 µs search and lock.
+     - high
+     - The selected point is searched first and timed alone (DR-25).
+     - ``tb/`` cases ``startup_point0`` to ``4`` (bench ``logic``); the model's ``search_lock_us``.
+     - Logic cases pass on the typ fits; the model row is not printed by ``blocks`` yet (``model``).
+   * - DR-5
+     - The counter's ratio could not be written; registers took breaking values.
+     - high
+     - Counter code n = ratio - 4; illegal writes ignored with ``err`` set.
+     - ``benches/tspc_codes.sp`` (``make benches``); ``tb/`` case ``illegal_writes``.
+     - Fixed: codes 0-4 give ÷4 to ÷8 at typ, slow and fast; the logic case passes.
+   * - DR-6
+     - Hops, searches and loss of lock had no hand-over.
+     - high
+     - Hand-over rules in ``docs/logic.md`` (a write during a search waits for its store).
+     - ``tb/`` cases ``hops``, ``hop_during_search``, ``loss_of_lock``; the model's ``hop_settle_us``.
+     - Logic cases pass on the typ fits; the model row is not printed yet (``model``).
+   * - DR-7
+     - cal_fail was judged at vmid.
+     - medium
+     - cal_fail only after the search and one neighbour fail to lock.
+     - ``tb/`` cases ``unreachable_point`` and ``end_band``.
+     - Logic cases pass on the typ fits.
+   * - DR-8
+     - The preset had no driver in the budget.
+     - medium
+     - Class-AB preset driver.
+     - ``benches/lpf_preset.sp`` at every corner.
+     - Open: 1 mV reached at typ only; slow and fast keep about 1.2 mV (``lpf_preset_settle``).
+   * - DR-9
+     - The pump had no headroom at the top of the window.
+     - high
+     - Cascodes re-biased for 0.4-1.1 V at 1.425 V.
+     - ``benches/cp_sweep.sp`` at every corner.
+     - Fixed: match within 0.59 / 1.89 / 1.02 % (typ / slow / fast) against 3 %.
+   * - DR-10
+     - The ring's common mode put div2's clock pair in triode.
+     - high
+     - div2 clock pair level-shifted.
+     - ``benches/div_ring.sp`` at fast (-40 °C) and slow (125 °C).
+     - Cold met. Hot: the run's operating point fails without thermal nodesets (``div_ring_op``).
+   * - DR-11
+     - The loop's first divider edge reaches the detector 10.6 ns before the first reference edge.
+     - high
+     - The counter starts from a state whose first edge follows the reference.
+     - The loop bench prints the first three cycles' errors; a test holds the start.
+     - Open: built but not yet run whole in the loop (``dr11_dr12_corners``).
+   * - DR-12
+     - Detector into the real pump: no net charge from -15 to +45 ps (typ).
+     - high
+     - Drivers sized for the pump's shifters; reset taken from the loaded outputs.
+     - Detector-into-pump charge against dt at every corner, judged for slope and monotony.
+     - Open: built and linear at typ, slow and fast on its bench, not yet run in the loop
+       (``dr11_dr12_corners``).
+   * - DR-13
+     - The ring swings 160 mV; the output buffer misses 40 ps (42.8 ps typ, 51.6 ps slow).
+     - medium
+     - A pre-driver in the output buffer.
+     - ``benches/outbuf_drive.sp`` driven by the ring at every corner.
+     - Open: built beside the loop (``ring_swing``).
+   * - DR-14
+     - Ring input 1.2-1.5 pF and Kvco 794 MHz/V at fast leave about 55° of margin.
+     - high
+     - Ring input toward 0.5 pF, Kvco within 0.7-1.3 × 500 MHz/V, filter re-sized with the model.
+     - The model's ``bw_mhz`` and ``pm_deg`` at every point and corner.
+     - Open: a ring on a copy with PMOS varactors gave 0.52-0.85 pF but lost Kvco at 1.1 V (three
+       attempts, ``docs/failures.md``); ``ring_vctrl_cap``, ``ring_kvco_fast``.
+   * - DR-15
+     - The loop's zero at 0.53 MHz leaves a 260 ns tail in the lock run and the hop.
+     - medium
+     - Zero and C1 chosen with the model for hop and margin together.
+     - The model's ``hop_settle_us`` and ``pm_deg``; the lock run's length from its settling.
+     - Open (``model``).
+   * - DR-16
+     - The whole loop costs 15-18 ms of CPU a step (32-39 minutes for 800 ns).
+     - medium
+     - Fewer devices in static parts; the run's length from its settling; two shorter runs.
+     - The loop bench prints CPU per step and in total.
+     - Open (``dr11_dr12_corners``).
+   * - DR-17
+     - The whole core does not converge at slow and fast (NaN from the npn13G2 thermal node).
+     - high
+     - Thermal nodesets in every deck with npn13G2; a start that each run makes at its corner.
+     - ``div_ring`` and the loop at every corner; DR-10 at -40 and 125 °C.
+     - Open (``div_ring_op``, ``powcal:spec:lock``).
+   * - DR-18
+     - Benches drive or load their block with stand-ins (bias, preset, dividers, buffer).
+     - medium
+     - The real neighbour in each bench.
+     - The benches as changed.
+     - Open: changed beside the loop, not landed (``dr11_dr12_corners``).
+   * - DR-19
+     - At slow, 3.2 GHz sits in band 0 with 4 % to spare.
+     - high
+     - Bands re-centred on the extracted curve.
+     - ``ring_reach`` (``signoff/ring.toml``) on the drawn ring at every corner.
+     - Schematic meets it: 4.06 / 3.35 / 4.99 GHz (typ / slow / fast, ``benches/ring_reach.sp``). The
+       ring is not drawn (``ring:spec:ring_reach``).
+   * - DR-20
+     - Published figures without a run in the repository.
+     - low
+     - Each figure names its run or goes.
+     - Reading the README and the datasheet.
+     - Partly: figures name their runs; the datasheet is not brought up to the corner runs.
+   * - DR-21
+     - The search can leave 1.6 GHz in band 13 at 0.53 V (Kvco 237 MHz/V): bandwidth 2.2 MHz.
+     - high
+     - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
+     - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
+     - Open: the tie rule is in the logic; Kvco at 0.4 V is 16-169 MHz/V (typ) (``ring_vctrl_cap``).
+   * - DR-22
+     - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
+     - high
+     - Estimated wiring loads in the schematic; speed to spare at band 0 at slow.
+     - The extracted curve against the schematic's with its estimated loads.
+     - Open (``ring_layout``).
+   * - DR-23
+     - Rows at slow and fast and seven block items had no order to close them.
+     - low
+     - Each stands in ``signoff/pending`` with figure and reason.
+     - ``signoff/pending``.
+     - Listed.
+   * - DR-24
+     - The flow would time only the reference clock.
+     - medium
+     - fb defined at 3.1 ns or less, asynchronous to ref.
+     - The flow bench's slack per domain at each corner.
+     - Open (``flow``).
+   * - DR-25
+     - Start-up leaves the selected point before search and lock is timed.
+     - medium
+     - The selected point is timed until the sequencer moves on; time to ready beside it.
+     - ``tb/`` start-up cases; the model's ``search_lock_us``.
+     - Logic cases pass; the model row is not printed yet (``model``).
+
+3 Cases against the hand-over rules
+===================================
+
+Two cases were worked through the logic's rules as first written. The table gives each rule as now
+built and its bench case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Failing case
+     - Rule now
+     - Test
+     - Status
+   * - A stored code gone stale (ring 10 % slower hot) parks after a hop, and a second write hops again
+       with the same code.
+     - A failed acquisition after a hop searches the point afresh; a point write in PARK starts a search.
+     - ``tb/`` cases ``stale_code`` and ``write_in_park``.
+     - ``write_in_park`` passes; ``stale_code`` is a listed miss (``logic_case_stale_code``).
+   * - A point selected before its code is stored is hopped to with an unset code.
+     - A valid flag per point; a point without a valid code is searched, not hopped to.
+     - ``tb/`` cases ``unset_code`` and ``unset_code_after_park``.
+     - Both pass.

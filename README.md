@@ -6,8 +6,9 @@ points, and calibrates its own band. It is a charge-pump loop: a tri-state phase
 a current-steering charge pump, a passive third-order filter, a three-stage npn13G2 CML ring with
 sixteen switched-varactor bands, two CML divide-by-2 stages, a CML-to-CMOS converter, a TSPC counter
 dividing by 4 to 8, a bandgap-referenced bias cell and a CML output buffer. Every analog block is a
-hand-written transistor subcircuit on the kit's devices (`spice/`). The control logic (SystemVerilog),
-the z-domain model and the ring's layout are still to come (see *Not built yet*).
+hand-written transistor subcircuit on the kit's devices (`spice/`). The control logic is
+SystemVerilog (`rtl/`), checked by a cocotb bench around the z-domain model (`model/`); the model's
+rows and the ring's layout are still to come (see *Not built yet*).
 
 ```
  ref 100M ──►┌─────┐ up,dn ┌──────┐ icp  ┌───────┐ vctrl ┌────────────┐ outp/n ┌────────┐──► tile clock
@@ -16,7 +17,7 @@ the z-domain model and the ring's layout are still to come (see *Not built yet*)
              inwin            │ i[3:0]       │ preset     └─────▲──────┘   ▼
  ┌────────────────────────┐   │ cpen         │            b[3:0]       ┌───────┐  ┌───────┐  ┌──────────┐  ┌──────────┐
  │ powcal_ctrl (SV, ref)  ├───┴──────────────┴───────────────┘         │ div2  ├─►│ div2  ├─►│ cml2cmos ├─►│ tspc_div ├─► fb
- │ (not built yet)        │◄─── fb, inwin                              └───────┘  └───────┘  └──────────┘  │ ÷4..8    │
+ │                        │◄─── fb, inwin                              └───────┘  └───────┘  └──────────┘  │ ÷4..8    │
  │                        ├──── n[2:0] = ratio − 4 ─────────────────────────────────────────────────────────►└──────────┘
  └────────────────────────┘     bias (bandgap): tail biases, the pump's reference current and vmid; en
 ```
@@ -45,7 +46,8 @@ benches that `make test` signs off); a row met at one corner and not yet run at 
 | lock: the same at every corner | ≤ 50 ps | typ as above; slow and fast not measured (the loop's operating point fails in ngspice there) | typ / slow / fast | schematic | `loop` |
 | power at 3.2 GHz in lock | ≤ 16 mW | 9.98 mW (500 ns run; 9.97 mW in an earlier run) | typ | schematic | `loop` |
 | model_agreement | ≤ 20 % | pending: the model is not built | all | model vs schematic | — |
-| logic_bench, logic_reset | 0 | pending: the logic is not built (`docs/logic.md`) | — | RTL | — |
+| logic_bench | 0 | 1 (the stale-code case, a listed miss; 15 of 16 cases pass) | — | RTL with the model (typ fits) | `logic` |
+| logic_reset | 0 | 0 | — | RTL (Icarus) | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | pending: the logic's flow is not built | — | routed logic | — |
 
 The lock figures are from the whole transistor loop at typ (band 4, vctrl trimmed to 200 ppm of
@@ -56,7 +58,7 @@ ended at 33.9 ps, still falling about 5 ps every 30 ns; the earlier runs that st
 sign-off's run of that bench (`make lock`, and CI), which had not finished when this table was written.
 
 What stands open, and why, is `signoff/pending` (printed by `make test`); the review findings and
-their runs are `docs/review.md`; the blocks' own figures are `docs/datasheet.md`.
+their runs are `doc/design_review.rst`; the blocks' own figures are `docs/datasheet.md`.
 
 ## Commands
 
@@ -93,8 +95,8 @@ the logic's description and plots · `Makefile` · `.ci/run`.
 ## Not built yet
 
 The model's rows (`model/` is written and tested but not yet run by the benches), the logic's
-OpenROAD flow (`flow/`), the ring's layout (`layout/`), the spur
-bench and the four planted faults. Each is a row of `signoff/pending`.
+OpenROAD flow (`flow/`), the ring's layout (`layout/`), the spur bench and three of the four planted
+faults (the logic's is listed in `signoff/powcal.toml`). Each is a row of `signoff/pending`.
 
 ## Logic
 

@@ -149,40 +149,34 @@ The cases and their results with the typical fits are listed below (section 10).
 
 | case | what the bench does | passes when | result |
 |---|---|---|---|
-| startup_point0 to 4 | start-up with each point selected | selected point locked within 4 µs of the sequencer's start, ready rises, all codes valid, no cal_fail | miss at points 1, 2, 3; pass at 0 and 4 |
-| hops | all 20 ordered hops between stored points | each settles within 100 ppm in 2 µs, ready on the new point, no search rerun | miss (7 of 20 hops) |
-| loss_of_lock | ring scaled by 0.85 while locked on point 2 | a search of point 2 runs once, locks again within 100 ppm | miss (point 2 never locks) |
+| startup_point0 to 4 | start-up with each point selected | selected point locked within 4 µs of the sequencer's start, ready rises, all codes valid, no cal_fail | pass at every point |
+| hops | all 20 ordered hops between stored points | each settles within 100 ppm in 2 µs, ready on the new point, no search rerun | pass (slowest 1.19 µs) |
+| loss_of_lock | ring scaled by 0.85 while locked on point 2 | a search of point 2 runs once, locks again within 100 ppm | pass |
 | illegal_writes (DR-5) | POINT 5, 6, 7 and 15, TRIM 0 and −2, BAND during a search | ignored, err set, err cleared by STATUS; a legal trim still moves `i` | pass (checked in PARK) |
 | unreachable_point (DR-7) | ring scaled by 0.7, point 4 selected | PARK with cal_fail, pump off, preset on, vctrl at vmid, nothing reruns for 10 µs | pass |
 | livelock (DR-1) | after point 4's search stores code c, the ring slows until bands c and c − 1 top out just below 3.2 GHz | codes c and c − 1 tried, then cal_fail and PARK, one search in all | pass |
-| end_band (DR-7) | ring scaled so that band 0 reaches 3.2 GHz only at 1.0 V | locks on band 0 within 100 ppm, no cal_fail | miss (parks) |
-| hop_during_search (DR-6) | POINT 1 written during the start-up search of point 2 | the search stores first, then a hop to point 1 with its stored code; ready on point 1 | miss (the hop fails and point 1 is searched) |
+| end_band (DR-7) | ring scaled so that band 0 reaches 3.2 GHz only at 1.0 V | locks on band 0 within 100 ppm, no cal_fail | pass |
+| hop_during_search (DR-6) | POINT 1 written during the start-up search of point 2 | the search stores first, then a hop to point 1 with its stored code; ready on point 1 | pass |
 | stale_code (case 1) | codes stored, ring slowed 10 % over 4 µs, hop to point 4 | the stored code is tried, then point 4 is searched afresh and locks, no cal_fail | miss (point 0 not ready) |
 | write_in_park (case 1) | point 4 parked, ring restored, POINT 4 written | a new search of point 4 runs and locks | pass |
 | unset_code (case 2) | POINT 4 written 1 µs after reset, during point 0's search | point 4 searched after point 0's store, not hopped to; start-up resumes; ready on point 4 | pass |
-| unset_code_after_park (case 2) | point 4 parked at ring scale 0.7, POINT 0 written | point 0 is searched and locks | miss (point 0 never locks) |
+| unset_code_after_park (case 2) | point 4 parked at ring scale 0.7, POINT 0 written | point 0 is searched and locks | pass |
 
 ## 10 Results
 
-`signoff sim signoff/powcal.toml logic --corner typ` (model with `tests/cases/fits_typ.json`, RTL in
-Icarus 13) gives failures 30 and reset_unknown 0. Every miss has one cause: the typical fits give the
-detector an in-window threshold of 12.5 ps (`pfd.window_s`), against about 300 ps in the architecture.
-The detector's window bench at typ shows inwin high at dt = 0, low from 25 to 200 ps and high again
-from 225 ps. The loop then reaches frequency lock (the 32-cycle count reads 32) but rarely holds 16
-cycles inside 12.5 ps within the 150-cycle limit, so acquisitions time out, step and park.
-
-The same bench with a copy of the typical fits whose window alone is set to 300 ps
-(`python3 tb/run_logic.py --fits FILE`, a build copy that is not committed) passes every case, with
-failures 0 and reset_unknown 0. Its figures are listed below.
+`python3 tb/run_logic.py` (the command of bench `logic`; model with `tests/cases/fits_typ.json`, whose
+detector window is 237 ps, RTL in Icarus 13) gives failures 1 and reset_unknown 0. The one miss is the
+stale-code case: after the ring slows by 10 %, the stored code of point 4 is tried and the point is
+searched afresh, but point 0 is not ready by the end of the case. Its figures are listed below.
 
 | figure | value |
 |---|---|
-| selected point locked after the sequencer's start, points 0 to 4 | 2.76 / 3.15 / 2.89 / 2.96 / 2.61 µs |
-| selected point within 100 ppm until the sequencer moves on, points 0 to 4 | from 3.23 / 3.62 / 3.36 / 3.42 / 3.08 µs |
-| time to ready, points 0 to 4 | 12.92 / 12.78 / 12.90 / 13.03 / 12.25 µs |
-| slowest of the 20 hops to 100 ppm | 1.18 µs (hops to 1.6 GHz) |
-| loss of lock to search, ring scaled by 0.85 | 64 ns |
-| stale code: stored code, codes tried, code locked | 4, then 3, then 2 after a fresh search |
+| selected point locked after the sequencer's start, points 0 to 4 | 2.94 / 2.45 / 3.03 / 2.49 / 2.91 µs |
+| time to ready, points 0 to 4 | 13.15 / 12.39 / 13.13 / 12.17 / 12.85 µs |
+| slowest of the 20 hops to 100 ppm | 1.19 µs (hops to 1.6 GHz) |
+| point 4 locked after its write during point 0's start-up (unset code) | 3.76 µs |
 
 The planted fault `tests/faults/logic_loss_armed_in_acquire.patch` (loss of lock armed in ACQUIRE)
-raises the failures of that run from 0 to 75.
+raises the failures of the whole run from 1 to 65. Its `[[fault]]` entry runs the hops and loss-of-lock
+cases alone with `--strict` (`python3 tb/run_logic.py --cases hops,loss_of_lock --strict`), which pass
+on the product (failures 0) and give failures 48 with the patch.
