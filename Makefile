@@ -7,7 +7,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps lock blocks test unit signoff pending benches behav plots clean
+.PHONY: deps lock blocks test unit signoff deadzone pending benches behav plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -26,13 +26,22 @@ unit:
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# The detector-into-pump dead-zone bench at each corner, one after another (the runs share a folder).
+deadzone: deps
+	@for corner in typ slow fast; do \
+	  signoff sim signoff/powcal.toml deadzone --corner $$corner; status=$$?; \
+	  grep -E "^(slope|monotonic|dead|deadzone)" build/signoff/powcal.sim.deadzone/spec/deadzone/$$corner/command.log; \
+	  [ $$status -eq 0 ] || exit 1; \
+	done
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
 test: deps
 	$(MAKE) --no-print-directory unit
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory deadzone || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 benches: deps
 	$(PYTHON) benches/blockbench.py --out build/benches
