@@ -13,9 +13,8 @@ more block for its transistors:
 The fourth step, the ring too, is the whole transistor loop: the sign-off's `loop` bench
 (benches/pll.py loop). Step 2 is the settling run that serves if a transistor run ever takes over 30
 minutes a corner. Figures are printed as `name = value`, and each names its step.
-The divider chain's delay in step 1 and 2 (div_bv's `delay`) is 300 ps, the sum of the chain's stage
-delays that benches/div_chain.sp measures at typical (first div2 about 65 ps, second about 32 ps,
-cml2cmos about 200 ps); it sets only the loop's extra delay, not the phase error's scale.
+The divider chain's delay in steps 1 and 2 (div_bv's `delay`) is measured in this run at the corner:
+the chain driven by the ring at the band and its lock voltage (benches/div_ring.sp), stage by stage.
 """
 import argparse
 import json
@@ -26,24 +25,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blockbench  # noqa: E402
-from model import cpfit  # noqa: E402
 import measure  # noqa: E402
 import pll  # noqa: E402
 from model import ringfit  # noqa: E402
 import run_deck  # noqa: E402
 
 ROOT = pll.ROOT
-BEHAV = ["benches/behav/ring_bv.spice", "benches/behav/div_bv.spice", "benches/behav/cp_bv.spice"]
+BEHAV = pll.BEHAV
 STEPS = [("behav_all", 0, 0), ("behav_cp_t", 1, 0), ("behav_cp_div_t", 1, 1)]
-
-
-def pump_fit(out):
-    folder = Path(out, "cp")
-    log = run_deck.run(ROOT / "benches/cp_sweep.sp", folder, params={"code": 8})
-    v, iup, idn, figs = cpfit.parse(log)
-    # the up pulse of the 0.75 V segment starts at 185 ns (benches/cp_sweep.sp)
-    t, waves = measure.read_wrdata(folder / "cp_sweep_tran.txt", 7)
-    return cpfit.fit(v, iup, idn, figs, tr=cpfit.rise_time(t, waves[3], 184e-9, 195e-9))
 
 
 def main():
@@ -69,29 +58,34 @@ def main():
             raise measure.MeasureError("no band reaches 3.2 GHz inside the lock range")
         code, v0 = pick
         ring = ringfit.fit_band(bands[code]["v"], bands[code]["f"], bands[code]["cap"])
-        pump = pump_fit(out)
+        pump = pll.pump_fit(out)
+        tdiv, _ = pll.divider_delay(out, code, v0)
+        _, seed = pll.core_seed(out)
         (out / "behav_fit.json").write_text(json.dumps({"band": code, "ring": ring, "pump": pump}, indent=1))
         print(f"behav_band = {code}")
         for name, value in {**ring, **pump}.items():
             print(f"fit_{name} = {value:.6g}")
         params = {k: f"{ring[k]:.6g}" for k in ("f0", "vf0", "kv", "kvv", "kvvv", "fmin", "fmax", "cin")}
         params.update({k: f"{pump[k]:.6g}" for k in ("ip", "in", "rdsp", "rdsn", "tr")})
-        params["tdiv"] = "300p"
+        params["tdiv"] = f"{tdiv:.4e}"
+        print(f"fit_tdiv = {tdiv:.4g}")
         kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
         tstop = pll.LOOP_NS * 1e-9
         for index, (tag, cpt, divt) in enumerate(STEPS, 1):
             if str(index) not in args.steps.split(","):
                 continue
-            deck = pll.LoopDeck("benches/loop_behav.sp", BEHAV, {**params, "cpt": cpt, "divt": divt})
-            figures, ref_edges, err, cpu = pll.settle_run(deck, out, code, v0, kv, tag, tstop)
+            deck = pll.LoopDeck("benches/loop_behav.sp", BEHAV, {**params, "cpt": cpt, "divt": divt},
+                                starts=([], [str(seed)]))
+            v_start, fb_edges = pll.trim_start(deck, out, code, v0, kv, tag)
+            (figures, ref_edges, err, cpu), wall = pll.timed(pll.settle_run, deck, out, code, v_start, fb_edges[0],
+                                                             tag, tstop)
             for name in ("phase_err_ps", "settle_ns", "freq_err_ppm", "vctrl_end_v"):
                 value = figures[name]
                 print(f"{tag}_{name} = {value:.4g}" if value is not None else f"{tag}_{name}: not settled")
             with open(out / f"{tag}_cycles.txt", "w") as fh:
                 for t, e in zip(ref_edges, err):
                     fh.write(f"{t:.6e} {e:.6e}\n")
-            for line in cpu:
-                print(f"{tag}_cpu: {line}")
+            pll.say_cpu(tag, cpu, wall)
     except (RuntimeError, measure.MeasureError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

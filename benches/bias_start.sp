@@ -1,7 +1,8 @@
 bias_start: bias cell start-up from en, settling, output values, supply current
 * en (1.2 V logic) rises at 10 ns with a 50 ps edge behind 200 ohm. Each vb_* carries the gate load of
 * the tails it feeds (l=1u, w = 2u x I/50uA: ring 2.4 mA, dividers 2.0 mA, buffer 1.8 mA, with the
-* core's 150 um of wire, 30 fF); iref_cp feeds a copy of the pump's reference diode (w=8u l=2u ng=8)
+* core's 150 um of wire, 30 fF), vb_ring also the ring's band decoder; iref_cp feeds a copy of the
+* pump's reference diode (w=8u l=2u ng=8)
 * behind its 100 um of wire. The tails' drain current comes from a separate supply, so i(vsup) is the
 * bias cell alone.
 vsup vdda 0 {vdd}
@@ -13,6 +14,12 @@ xdut vdda 0 en vb_ring vb_div vb_buf iref_cp vmid bias
 xtr vddl vb_ring 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=24
 xtd vddl vb_div 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=20
 xtb vddl vb_buf 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=18
+* the ring's band decoder on vb_ring: its reference into its PMOS diode and its DAC's 30 units (372 um2 of
+* gate, the kit's devices at the ring's sizes). The units' drains sit at 0 V as at code 0 (switches off):
+* a gate in triode carries its whole channel charge, the decoder's largest load on vb_ring.
+xdr dref vb_ring 0 0 sg13_lv_nmos w=0.3u l=40u
+xdp dref dref vddl vddl sg13_lv_pmos w=0.5u l=8u
+xdu 0 vb_ring 0 0 sg13_lv_nmos w=0.3u l=40u m=30
 cwr vb_ring 0 30f
 cwd vb_div 0 30f
 cwb vb_buf 0 30f

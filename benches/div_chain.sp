@@ -1,27 +1,21 @@
-div_chain: div2 (mt=8 mk=3) -> div2 (mt=5 mk=2) -> cml2cmos -> TSPC clock-input replica
-* Needs: --netlist spice/div2.spice --include spice/cml2cmos.spice, and fin=<Hz> (1.2e9 ... 5e9).
-* Run: python3 benches/run_deck.py benches/div_chain.sp fin=3.2e9 --out RUN --header HEADER
-*      --netlist spice/div2.spice --include spice/cml2cmos.spice   (NAME=VALUE before the options)
-* The source's own values (vcm, vsw, rsrc) are set in its block below: a .param in the deck
-* overrides one given on the command line, so change them there.
-* Prints: fout_hz, ratio (fin/fout, 4 is correct), ratio1 (first stage, 2 is correct), duty (high
-* time over 11 output periods; duty_first: the first period alone),
+div_chain: the ring's tap -> div2 (mt=8 mk=3) -> div2 (mt=5 mk=2) -> cml2cmos -> counter at /4
+* Needs the cells ring, div2, cml2cmos, tspc_div and outbuf, and code=<0..15> and vc=<volts>: the band
+* and vctrl that give the frequency under test at the corner, and fnom=<Hz>, that frequency, which sets
+* the run's length and time step only (fin_hz is what the ring gave).
+* The ring's tap drives the first div2 and the output buffer (50 fF a side) through 60 um of wire each,
+* as in powcal_core; the chain ends in the counter's clock input, the counter dividing by 4.
+* Prints: fin_hz (the ring), fout_hz, ratio (fin/fout, 4 is correct), ratio1 (first stage, 2 is
+* correct), duty (high time over the measured output periods; duty_first: the first period alone),
 * each stage's delay (t_div1_s, t_div2_s: output crossing after the input's falling crossing;
 * t_c2c_s), out's 20-80 % edges and levels, the supply current of each block
 * (i_*_a, negative = drawn), cml2cmos's power, and the CML levels of each div2 output.
-
-* ---------------- source: stands for the ring (swap here for the real ring) ----------------
-* Differential sine, CM 1.35 V, 0.3 V peak-to-peak a side, behind 350 ohm (the ring's rppd load).
-* The chain reads rinp/rinn; t_div1_s is timed from the source's own crossing, v(sp) - v(sn)
-* (redefine vind in .control when this block becomes the ring).
-.param vcm=1.35 vsw=0.3 rsrc=350
-Vsp sp 0 dc {vcm} sin({vcm} {vsw/2} {fin} 0 0 0)
-Vsn sn 0 dc {vcm} sin({vcm} {vsw/2} {fin} 0 0 180)
-Rsp sp rinp {rsrc}
-Rsn sn rinn {rsrc}
-* ---------------------------------------------------------------------------------------------
+.param b3v={vdig*floor(code/8)}
+.param b2v={vdig*(floor(code/4)-2*floor(code/8))}
+.param b1v={vdig*(floor(code/2)-2*floor(code/4))}
+.param b0v={vdig*(code-2*floor(code/2))}
 
 * Supplies: one source a block, to read each block's current.
+Vdda vdda 0 {vdd}
 Vdd1 vdd1 0 {vdd}
 Vddb vddb 0 {vdd}
 Vdd2 vdd2 0 {vdd}
@@ -29,35 +23,62 @@ Vdd3 vdd3 0 {vdd}
 Vdg3 vdg3 0 {vdig}
 Vdg4 vdg4 0 {vdig}
 
-* Bias: the bias cell's mirror diode (w=2u l=1u), its current proportional to 1/R of rppd as the
-* bias cell makes it (50 uA at 260 ohm/sq).
+* band code and vctrl
+Vb3 b3s 0 {b3v}
+Vb2 b2s 0 {b2v}
+Vb1 b1s 0 {b1v}
+Vb0 b0s 0 {b0v}
+Rb3 b3s b3 100
+Rb2 b2s b2 100
+Rb1 b1s b1 100
+Rb0 b0s b0 100
+Vctl vcs 0 {vc}
+Rctl vcs vctrl 1k
+
+* Bias: the bias cell's mirror diodes (w=2u l=1u), 50 uA x 260/Rsh as the bias cell makes them.
+Ibr vdda vbr {50u*260/rsh_rppd}
+XMbr vbr vbr 0 0 sg13_lv_nmos w=2u l=1u
 Ib vddb vbd {50u*260/rsh_rppd}
 XMbd vbd vbd 0 0 sg13_lv_nmos w=2u l=1u
+Ibb vddb vbb {50u*260/rsh_rppd}
+XMbb vbb vbb 0 0 sg13_lv_nmos w=2u l=1u
+
+* The ring and its tap's wires.
+Xring vdda 0 vctrl b3 b2 b1 b0 vbr rp rn ring
+Rwdp rp rinp 30
+Rwdn rn rinn 30
+Cwdp rinp 0 12f
+Cwdn rinn 0 12f
+Rwbp rp lbp 30
+Rwbn rn lbn 30
+Cwbp lbp 0 12f
+Cwbn lbn 0 12f
+Xbuf vddb 0 vbb lbp lbn bop bon outbuf
+Cbop bop 0 50f
+Cbon bon 0 50f
 
 * The chain.
 X1 vdd1 0 vbd rinp rinn d1p d1n div2 mt=8 mk=3
 X2 vdd2 0 vbd d1p d1n d2p d2n div2 mt=5 mk=2
 X3 vdd3 0 vdg3 0 d2p d2n ck cml2cmos
+X4 vdg4 0 ck 0 0 0 fb tspc_div
 
-* Load: the TSPC counter's clock input, three minimum gates (stand-in until the counter is in).
-XLn1 l1 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XLp1 l1 ck vdg4 vdg4 sg13_lv_pmos w=1u l=0.13u
-XLn2 l2 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XLp2 l2 ck vdg4 vdg4 sg13_lv_pmos w=1u l=0.13u
-XLn3 l3 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XLp3 l3 ck vdg4 vdg4 sg13_lv_pmos w=1u l=0.13u
-
-.csparam fin={fin}
+.ic v(rp)={vdd} v(rn)={vdd-0.3}
+.csparam fnom={fnom}
 .csparam vdig={vdig}
 .csparam vdd={vdd}
 .option method=trap
 .control
 * cml2cmos's self-bias settles with ~16 ns (rhigh x MIM): measure from 40 ns on
 let tstart = 40e-9
-let nper = 12
-let tstop = tstart + (nper + 3) * 4 / fin
-let tmax = min(5e-12, 1 / (50 * fin))
+let nper = 8
+let tstop = tstart + (nper + 3) * 4 / fnom
+let tmax = min(5e-12, 1 / (50 * fnom))
 tran $&tmax $&tstop 0 $&tmax
+let rd = v(rp) - v(rn)
+meas tran ra when rd=0 rise=1 td=$&tstart
+meas tran rb when rd=0 rise=25 td=$&tstart
+let fin = 24 / (rb - ra)
 let mid = vdig / 2
 meas tran tr_a when v(ck)=$&mid rise=1 td=$&tstart
 meas tran tr_b when v(ck)=$&mid rise=$&nper td=$&tstart
@@ -74,8 +95,8 @@ meas tran t1_a when d1d=0 rise=1 td=$&tstart
 meas tran t1_b when d1d=0 rise=$&nper td=$&tstart
 let ratio1 = fin * (t1_b - t1_a) / (nper - 1)
 * stage delays: a div2's output changes when its slave opens, on inp - inn falling through zero
-* (the source's own crossing, before its 350 ohm: kick-back from the clock gates wiggles rinp - rinn)
-let vind = v(sp) - v(sn)
+* (the ring's own crossing, before the wire: kick-back from the clock gates wiggles rinp - rinn)
+let vind = v(rp) - v(rn)
 let tw1 = t1_a - 1 / fin
 meas tran tin_f when vind=0 fall=1 td=$&tw1
 let t_div1_s = t1_a - tin_f
@@ -130,6 +151,6 @@ echo "d1_cm_v = $&d1_cm"
 echo "d2_hi_v = $&d2_hi"
 echo "d2_lo_v = $&d2_lo"
 echo "d2_cm_v = $&d2_cm"
-wrdata div_chain.dat v(rinp) v(rinn) v(d1p) v(d1n) v(d2p) v(d2n) v(ck)
+wrdata div_chain.dat v(rinp) v(rinn) v(d1p) v(d1n) v(d2p) v(d2n) v(ck) v(fb)
 .endc
 .end

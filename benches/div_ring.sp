@@ -3,7 +3,8 @@ div_ring: the divider chain driven by the ring itself (DR-10), at a band and a c
 * The ring runs at band `code` with vctrl held at vc through 1 kohm; its tap drives the first div2 and
 * the output buffer (into 50 fF a side) as in powcal_core; the chain ends in the counter at /4 (n=000).
 * Prints: fring_hz (from the ring's tap), fclk_hz (cml2cmos out), ratio (fring/fclk, 4 is correct),
-* fb_ratio (fring/counter out, 16 is correct), and the chain's supply currents.
+* fb_ratio (fring/counter out, 16 is correct), and the chain's supply currents. div_ring.txt holds the
+* tap, both div2 outputs, the clock and fb, from which benches/pll.py takes the chain's delay.
 .param b3v={vdig*floor(code/8)}
 .param b2v={vdig*(floor(code/4)-2*floor(code/8))}
 .param b1v={vdig*(floor(code/2)-2*floor(code/4))}
@@ -39,6 +40,9 @@ Con on 0 50f
 tran 5p 130n 0 5p
 let mid = vdig / 2
 let rd = v(rp) - v(rn)
+let d1d = v(d1p) - v(d1n)
+let d2d = v(d2p) - v(d2n)
+wrdata div_ring.txt rd d1d d2d v(ck) v(fb)
 meas tran ra when rd=0 rise=20 td=40n
 meas tran rb when rd=0 rise=80 td=40n
 let fring_hz = 60 / (rb - ra)

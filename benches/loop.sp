@@ -1,7 +1,7 @@
 * Powcal whole transistor loop at 3.2 GHz: powcal_core from preset codes and control voltage
 *
 * Parameters (given by benches/pll.py as .param lines):
-*   b3 b2 b1 b0   band code bits (0 or 1), chosen from the ring's tuning sweep at this corner
+*   b3 b2 b1 b0   band code bits (0 or 1), found on the ring's bench at this corner
 *   v0            starting control voltage on every filter node (the preset value)
 *   cpen          1 = pump on (the loop), 0 = pump off (the open-loop run that times the divider)
 *   tref          time of the first reference rising edge
@@ -10,6 +10,8 @@
 * The supplies come through 0.5 ohm (bond and grid) with 2 nF of on-chip decoupling at the core.
 * The reference is a 100 MHz pulse with 50 ps edges behind 100 ohm; the clock output drives the
 * tile clock tree, taken as 50 fF a side.
+* loop.txt holds ref, fb, vctrl, both supply currents, the clock output, inwin, the ring's tap and both
+* ends of the pump's 25 ohm wire rw_icp_50u (the pump's output current).
 
 .csparam tstop={tstop}
 
@@ -40,7 +42,9 @@ Ri1 i1 0 1k
 Ri0 i0 0 1k
 Ven ens 0 {vdig}
 Ren ens en 1k
-Vcpen cpens 0 {cpen*vdig}
+* The pump is enabled 1 ns into the run, before the first reference edge, because the operating point
+* with the pump on fails at fast (NaN in the bias cell's npn) and with it off converges.
+Vcpen cpens 0 pwl(0 0 1n 0 1.05n {cpen*vdig})
 Rcpen cpens cpen 1k
 Rpreset preset 0 1k
 
@@ -57,14 +61,19 @@ Cloadn outn 0 50f
 .ic v(vctrl)={v0} v(xcore.vctrl_r)={v0} v(xcore.icp_f)={v0} v(xcore.icp)={v0} v(xcore.xlpf.n1)={v0}
 * a kick that starts the ring from its balanced operating point
 .ic v(xcore.ro_p)={vdd} v(xcore.ro_n)={vdd-0.3}
+* counter start state Q1..Q5 = 1 0 0 0 1, the state right after Q1 rises at /8, so the first fb edge
+* comes eight clk800 cycles late and not within the first ns (DR-11)
+.ic v(xcore.xcnt.q1)={vdig} v(xcore.xcnt.qb1)=0 v(xcore.xcnt.q2)=0 v(xcore.xcnt.qb2)={vdig}
+.ic v(xcore.xcnt.q3)=0 v(xcore.xcnt.qb3)={vdig} v(xcore.xcnt.q4)=0 v(xcore.xcnt.qb4)={vdig}
+.ic v(xcore.xcnt.q5)={vdig} v(xcore.xcnt.qb5)=0
 * rshunt: 1 Tohm from every node to ground (1 pA a volt) lets the operating point of the
 * dynamic and capacitor-coupled nodes converge
 .options method=trap rshunt=1e12
 
 .control
-save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin)
+save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin) v(xcore.ro_p) v(xcore.ro_n) v(xcore.icp) v(xcore.icp_f)
 tran 6.25p $&tstop 0 6.25p
-wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin)
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin) v(xcore.ro_p) v(xcore.ro_n) v(xcore.icp) v(xcore.icp_f)
 rusage time
 .endc
 .end

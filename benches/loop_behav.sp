@@ -2,7 +2,8 @@
 * transistor detector, filter and bias
 *
 * The behavioural views are fitted at the corner from the blocks' own transistor benches
-* (benches/ringfit.py, benches/cpfit.py); benches/behav.py writes their parameters as .param lines.
+* (model/ringfit.py, model/cpfit.py), and div_bv's delay is the chain's, measured on benches/div_ring.sp
+* at the corner; benches/pll.py and benches/behav.py write them as .param lines.
 * Switches: cpt = 1 puts the transistor pump in place of cp_bv; divt = 1 the transistor divider chain
 * (div2, div2, cml2cmos, tspc_div, driven by the behavioural ring's CML outputs) in place of div_bv.
 * Codes, supplies, reference and loads as in benches/loop.sp. The runner includes benches/behav/*.spice.
@@ -27,7 +28,9 @@ Ri1 i1 0 1k
 Ri0 i0 0 1k
 Ven ens 0 {vdig}
 Ren ens en 1k
-Vcpen cpens 0 {cpen*vdig}
+* The pump is enabled 1 ns into the run, before the first reference edge, because the operating point
+* with the pump on fails at fast (NaN in the bias cell's npn) and with it off converges.
+Vcpen cpens 0 pwl(0 0 1n 0 1.05n {cpen*vdig})
 Rcpen cpens cpen 1k
 Rpreset preset 0 1k
 
@@ -62,5 +65,6 @@ xlpf vdda 0 icp vctrl preset vmid lpf
 save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(ro_p) v(ro_n) v(inwin)
 tran 6.25p $&tstop 0 6.25p
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(ro_p) v(ro_n) v(inwin)
+rusage time
 .endc
 .end

@@ -214,3 +214,148 @@ def _numeric(word):
         return True
     except ValueError:
         return False
+
+
+# ---------------------------------------------------------------- detector and pump dead zone
+
+def charge(t, i, t0, t1):
+    """Charge carried by current i over [t0, t1] (trapezoid over the samples, ends interpolated)."""
+    t, i = _arrays(t, i)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"the window {t0:.4g}..{t1:.4g} s lies outside the waveform {t[0]:.4g}..{t[-1]:.4g} s")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return float(np.interp(t1, t, q) - np.interp(t0, t, q))
+
+
+def pulse_width(t, v, level, t0, t1):
+    """Width of the one pulse of v above level inside [t0, t1]; 0 when v stays below level. A pulse
+    that is high at either end of the window, or a second pulse, is an error."""
+    t, v = _arrays(t, v)
+    inside = (t >= t0) & (t <= t1)
+    if inside.sum() < 2:
+        raise MeasureError("the pulse window holds fewer than two samples")
+    t, v = t[inside], v[inside]
+    if v[0] > level or v[-1] > level:
+        raise MeasureError(f"the signal is above {level} V at an end of the window")
+    rise, fall = crossings(t, v, level, True), crossings(t, v, level, False)
+    if len(rise) == 0:
+        return 0.0
+    if len(rise) > 1 or len(fall) != 1:
+        raise MeasureError(f"{len(rise)} rising and {len(fall)} falling crossings in the window, one pulse expected")
+    return float(fall[0] - rise[0])
+
+
+def pump_currents(dts, charges, inner=200e-12, outer=500e-12):
+    """Up and dn currents from the charge curve's outer points, where every pulse is whole:
+    (Q(+outer) - Q(+inner)) / (outer - inner) and the same on the negative side (A, both positive
+    for a pump of the right sign)."""
+    curve = dict(zip(np.round(np.asarray(dts, float) / 1e-15).astype(int), np.asarray(charges, float)))
+    keys = [int(round(x / 1e-15)) for x in (-outer, -inner, inner, outer)]
+    missing = [k * 1e-15 for k in keys if k not in curve]
+    if missing:
+        raise MeasureError(f"the charge curve has no point at dt = {missing} s")
+    iup = (curve[keys[3]] - curve[keys[2]]) / (outer - inner)
+    idn = (curve[keys[1]] - curve[keys[0]]) / (outer - inner)
+    return float(iup), float(idn)
+
+
+def deadzone(dts, charges, icp, span=50e-12, tolerance=0.2):
+    """Judge a detector-and-pump charge curve Q(dt). The curve must rise at every step, and every
+    slope between adjacent points inside +-span must lie within tolerance of icp. Returns a dict:
+    offset (Q at dt = 0, C), slopes [(dt_a, dt_b, dQ/ddt)], worst (largest |slope/icp - 1|), rising,
+    flat (the pairs outside tolerance) and passed."""
+    dts, charges = np.asarray(dts, float), np.asarray(charges, float)
+    if dts.ndim != 1 or len(dts) != len(charges) or len(dts) < 3:
+        raise MeasureError("a charge curve needs three or more (dt, Q) points of equal length")
+    if not (np.all(np.isfinite(dts)) and np.all(np.isfinite(charges))):
+        raise MeasureError("the charge curve holds a value that is not finite")
+    if not np.isfinite(icp) or icp <= 0:
+        raise MeasureError(f"the pump current {icp!r} is not a positive number")
+    order = np.argsort(dts)
+    dts, charges = dts[order], charges[order]
+    if np.any(np.diff(dts) <= 0):
+        raise MeasureError("the charge curve holds the same dt twice")
+    zero = np.nonzero(np.abs(dts) < 1e-15)[0]
+    if len(zero) != 1:
+        raise MeasureError("the charge curve has no point at dt = 0")
+    near = np.nonzero(np.abs(dts) <= span * (1 + 1e-9))[0]
+    if len(near) < 3 or dts[near[0]] > -span * (1 - 1e-9) or dts[near[-1]] < span * (1 - 1e-9):
+        raise MeasureError(f"the charge curve does not reach +-{span:.3g} s")
+
+    # slopes of adjacent pairs
+    slopes = [(dts[k], dts[k + 1], (charges[k + 1] - charges[k]) / (dts[k + 1] - dts[k]))
+              for k in range(near[0], near[-1])]
+    errors = [abs(slope / icp - 1.0) for _, _, slope in slopes]
+    flat = [pair for pair, error in zip(slopes, errors) if error > tolerance]
+    rising = bool(np.all(np.diff(charges) > 0))
+    return {"offset": float(charges[zero[0]]), "slopes": slopes, "worst": float(max(errors)),
+            "rising": rising, "flat": flat, "passed": rising and not flat}
+
+
+# ---------------------------------------------------------------- loop start and short runs
+
+def start_lead(ref_edges, fb_edges, min_lead=0.0):
+    """How far the first reference edge leads the first divider edge (s). A divider edge first, or a
+    lead under min_lead, is an error: the detector would start on the divider alone."""
+    ref, fb = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if len(ref) < 1 or len(fb) < 1:
+        raise MeasureError(f"the start needs a reference and a divider edge, got {len(ref)} and {len(fb)}")
+    lead = float(fb[0] - ref[0])
+    if lead <= 0:
+        raise MeasureError(f"the divider's first edge comes {-lead*1e12:.1f} ps before the reference's")
+    if lead < min_lead:
+        raise MeasureError(f"the reference leads the divider by {lead*1e12:.1f} ps, under {min_lead*1e12:.1f} ps")
+    return lead
+
+
+def stage_delay(t, vin, level_in, vout, level_out, both=True):
+    """Mean delay of a clocked stage: each output crossing of level_out (both directions, or rising
+    only) less the latest input crossing of level_in before it, in either direction. The stage's delay
+    must be under half its input period, or the wrong input edge is taken."""
+    t, vin, vout = _arrays(t, vin, vout)
+    inputs = np.sort(np.concatenate([crossings(t, vin, level_in, True), crossings(t, vin, level_in, False)]))
+    outputs = crossings(t, vout, level_out, True)
+    if both:
+        outputs = np.sort(np.concatenate([outputs, crossings(t, vout, level_out, False)]))
+    if len(inputs) < 2:
+        raise MeasureError("the stage's input does not switch")
+    outputs = outputs[outputs > inputs[0]]
+    if len(outputs) < 2:
+        raise MeasureError("the stage's output does not switch")
+    before = inputs[np.searchsorted(inputs, outputs) - 1]
+    return float(np.mean(outputs - before))
+
+
+def ring_counts(fb_edges, tap_edges):
+    """The ring's rising edges at the tap counted in each divider period [fb_k, fb_k+1)."""
+    fb, tap = np.asarray(fb_edges, float), np.asarray(tap_edges, float)
+    if len(fb) < 2:
+        raise MeasureError(f"need two or more divider edges, got {len(fb)}")
+    if len(tap) < 2 or tap[0] > fb[0] or tap[-1] < fb[-1]:
+        raise MeasureError("the ring's edges do not cover the divider periods")
+    return np.diff(np.searchsorted(tap, fb))
+
+
+def cycle_charges(t, i, ref_edges, period):
+    """Net charge of current i in each reference cycle, the window centred on its reference edge
+    (half a period either side); edges whose window leaves the waveform are an error."""
+    t, i = _arrays(t, i)
+    ref = np.asarray(ref_edges, float)
+    if len(ref) < 1:
+        raise MeasureError("no reference edge")
+    if ref[0] - period / 2 < t[0] or ref[-1] + period / 2 > t[-1]:
+        raise MeasureError("a reference cycle's window leaves the waveform")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return np.interp(ref + period / 2, t, q) - np.interp(ref - period / 2, t, q)
+
+
+def wrong_sign_cycles(errors, charges):
+    """Cycles whose net charge moves the control voltage against the phase error. errors are
+    reference minus divider edge (positive: the ring is ahead), charges positive into the filter
+    (raises vctrl and the ring's frequency), so a cycle is wrong when both have the same sign."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if len(errors) == 0 or len(errors) != len(charges):
+        raise MeasureError(f"errors and charges must pair one to one, got {len(errors)} and {len(charges)}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an error or a charge is not finite")
+    return int(np.sum(errors * charges > 0))

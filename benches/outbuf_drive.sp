@@ -1,58 +1,145 @@
-outbuf_drive: CML output buffer driven like the ring (3.2 GHz, CM 1.35 V, 300 mV a side, 350 ohm) into 50 fF a side
+outbuf_drive: output buffer driven by the ring at a band and control voltage, into 50 fF a side
+* Needs the cells ring, div2 and outbuf, and code=<0..15> and vc=<volts> (the band and vctrl that give
+* the frequency under test at the corner; fring_hz says what they gave).
+* The ring's tap drives the first div2 and the buffer through 60 um of wire each, as in powcal_core.
+* The buffer has its own supply and its own 1/R bias diode, so outbuf_current_ma is the buffer alone.
+* Prints the ring's frequency and tap levels, the buffer's swing, common mode and 20-80 % edges (worst
+* of four periods on each side), its current, and outbuf_cin_ff, the input capacitance a side that the
+* ring drives (the least-squares C of i = C dv/dt over whole periods).
+.param b3v={vdig*floor(code/8)}
+.param b2v={vdig*(floor(code/4)-2*floor(code/8))}
+.param b1v={vdig*(floor(code/2)-2*floor(code/4))}
+.param b0v={vdig*(code-2*floor(code/2))}
+
 * supplies
-VDDA vdda 0 {vdd}
-VSSA vssa 0 0
-* tail reference: the bias cell's diode (sg13_lv_nmos w=2u l=1u) carrying 50 uA
-* (its own supply, so the buffer's current is read alone on VDDA)
-VDDR vddr 0 {vdd}
-IREF vddr vb 50u
-XMREF vb vb vssa vssa sg13_lv_nmos w=2u l=1u
-* ring-like drive: CM 1.35 V (high = vdda - 0 .. low = vdda - 0.3 V seen as 1.35 +- 0.15), 3.2 GHz, 350 ohm a side
-.param fin=3.2e9
-VIP sp 0 dc 1.35 sin(1.35 0.15 {fin} 0 0 0)
-VIN sn 0 dc 1.35 sin(1.35 0.15 {fin} 0 0 180)
-* small-signal probe in series with inp (0 V in transient, 1 V ac) for the input capacitance
-VAC sp2 sp dc 0 ac 1
-RSP sp2 inp 350
-RSN sn inn 350
-* the tile clock tree: 50 fF a side as the kit's MIM (5.7 um square ~ 49 fF + edge)
-XCLP outp vssa cap_cmim w=5.7u l=5.7u
-XCLN outn vssa cap_cmim w=5.7u l=5.7u
-XDUT vdda vssa vb inp inn outp outn outbuf
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Vddr vddr 0 {vdd}
+
+* band code and vctrl
+Vb3 b3s 0 {b3v}
+Vb2 b2s 0 {b2v}
+Vb1 b1s 0 {b1v}
+Vb0 b0s 0 {b0v}
+Rb3 b3s b3 100
+Rb2 b2s b2 100
+Rb1 b1s b1 100
+Rb0 b0s b0 100
+Vctl vcs 0 {vc}
+Rctl vcs vctrl 1k
+
+* bias: the bias cell's diodes at 50 uA x 260/Rsh
+Ibr vdda vbr {50u*260/rsh_rppd}
+XMbr vbr vbr 0 0 sg13_lv_nmos w=2u l=1u
+Ibb vddr vbb {50u*260/rsh_rppd}
+XMbb vbb vbb 0 0 sg13_lv_nmos w=2u l=1u
+
+* ring and its tap's load
+Xring vdda 0 vctrl b3 b2 b1 b0 vbr rp rn ring
+Rwdp rp ldp 30
+Rwdn rn ldn 30
+Cwdp ldp 0 12f
+Cwdn ldn 0 12f
+Xdiv vdda 0 vbr ldp ldn d1p d1n div2 mt=8 mk=3
+Cd1p d1p 0 54f
+Cd1n d1n 0 54f
+Rwbp rp lbp 30
+Rwbn rn lbn 30
+Cwbp lbp 0 12f
+Cwbn lbn 0 12f
+
+* buffer into the tile clock tree (kit MIM, 5.7 um square ~ 49 fF + edge)
+Vip lbp bip 0
+Vin lbn bin 0
+XDUT vddb 0 vbb bip bin outp outn outbuf
+XCLP outp 0 cap_cmim w=5.7u l=5.7u
+XCLN outn 0 cap_cmim w=5.7u l=5.7u
+
+.ic v(rp)=1.5 v(rn)=1.2
+.csparam tmax=2e-12
 .option method=trap
 .control
-tran 1e-12 6.25e-9 0 1e-12
-meas tran vhi_p max v(outp) from=3.125e-9 to=6.25e-9
-meas tran vlo_p min v(outp) from=3.125e-9 to=6.25e-9
-meas tran vhi_n max v(outn) from=3.125e-9 to=6.25e-9
-meas tran vlo_n min v(outn) from=3.125e-9 to=6.25e-9
-let swing_p = vhi_p - vlo_p
-let swing_n = vhi_n - vlo_n
-let p20 = vlo_p + 0.2*swing_p
-let p80 = vlo_p + 0.8*swing_p
-meas tran tr_a when v(outp)=p20 rise=1 td=3.125e-9
-meas tran tr_b when v(outp)=p80 rise=1 td=$&tr_a
-meas tran tf_a when v(outp)=p80 fall=1 td=3.125e-9
-meas tran tf_b when v(outp)=p20 fall=1 td=$&tf_a
-meas tran iavg avg i(VDDA) from=3.125e-9 to=6.25e-9
-let rise_ps = (tr_b - tr_a)*1e12
-let fall_ps = (tf_b - tf_a)*1e12
-let swing_p_mv = swing_p*1000
-let swing_n_mv = swing_n*1000
-let cm_out_v = (vhi_p + vlo_p)/2
-let i_ma = -iavg*1000
+tran $&tmax 24n 0 $&tmax
+
+* ring: frequency and tap levels from 16 ns on
+let rd = v(rp) - v(rn)
+meas tran ra when rd=0 rise=1 td=16n
+meas tran rb when rd=0 rise=9 td=16n
+let period = (rb - ra) / 8
+let fring_hz = 1 / period
+meas tran tap_hi max v(rp) from=$&ra to=$&rb
+meas tran tap_lo min v(rp) from=$&ra to=$&rb
+meas tran tap_cm avg v(rp) from=$&ra to=$&rb
+let tap_swing_mv = (tap_hi - tap_lo) * 1000
+
+* buffer levels over the same periods
+meas tran php max v(outp) from=$&ra to=$&rb
+meas tran plo min v(outp) from=$&ra to=$&rb
+meas tran nhi max v(outn) from=$&ra to=$&rb
+meas tran nlo min v(outn) from=$&ra to=$&rb
+meas tran iavg avg i(Vddb) from=$&ra to=$&rb
+let swing_p = php - plo
+let swing_n = nhi - nlo
+
+* edges: the 80 % crossing is searched from its own 20 % crossing
+let rise_ps = 0
+let fall_ps = 0
+let p20 = plo + 0.2 * swing_p
+let p80 = plo + 0.8 * swing_p
+let n20 = nlo + 0.2 * swing_n
+let n80 = nlo + 0.8 * swing_n
+let k = 1
+repeat 4
+  let edge_a = -1
+  meas tran edge_a when v(outp)=$&p20 rise=$&k td=$&ra
+  let edge_b = 1
+  meas tran edge_b when v(outp)=$&p80 rise=1 td=$&edge_a
+  let rise_ps = max(rise_ps, (edge_b - edge_a) * 1e12)
+  let edge_a = -1
+  meas tran edge_a when v(outp)=$&p80 fall=$&k td=$&ra
+  let edge_b = 1
+  meas tran edge_b when v(outp)=$&p20 fall=1 td=$&edge_a
+  let fall_ps = max(fall_ps, (edge_b - edge_a) * 1e12)
+  let edge_a = -1
+  meas tran edge_a when v(outn)=$&n20 rise=$&k td=$&ra
+  let edge_b = 1
+  meas tran edge_b when v(outn)=$&n80 rise=1 td=$&edge_a
+  let rise_ps = max(rise_ps, (edge_b - edge_a) * 1e12)
+  let edge_a = -1
+  meas tran edge_a when v(outn)=$&n80 fall=$&k td=$&ra
+  let edge_b = 1
+  meas tran edge_b when v(outn)=$&n20 fall=1 td=$&edge_a
+  let fall_ps = max(fall_ps, (edge_b - edge_a) * 1e12)
+  let k = k + 1
+end
+
+* input capacitance a side: least squares of i = C dv/dt
+let dvp = deriv(v(bip))
+let dvn = deriv(v(bin))
+let ivp = i(Vip) * dvp
+let ivn = i(Vin) * dvn
+let vvp = dvp * dvp
+let vvn = dvn * dvn
+meas tran sip integ ivp from=$&ra to=$&rb
+meas tran svp integ vvp from=$&ra to=$&rb
+meas tran snn integ ivn from=$&ra to=$&rb
+meas tran svn integ vvn from=$&ra to=$&rb
+let cin_ff = max(sip / svp, snn / svn) * 1e15
+
+let swing_p_mv = swing_p * 1000
+let swing_n_mv = swing_n * 1000
+let out_cm_v = (php + plo + nhi + nlo) / 4
+let i_ma = -iavg * 1000
+echo "fring_hz = $&fring_hz"
+echo "tap_swing_mv = $&tap_swing_mv"
+echo "tap_cm_v = $&tap_cm"
 echo "outbuf_swing_p_mv = $&swing_p_mv"
 echo "outbuf_swing_n_mv = $&swing_n_mv"
-echo "outbuf_out_cm_v = $&cm_out_v"
+echo "outbuf_out_cm_v = $&out_cm_v"
 echo "outbuf_rise_ps = $&rise_ps"
 echo "outbuf_fall_ps = $&fall_ps"
 echo "outbuf_current_ma = $&i_ma"
-wrdata outbuf_drive_tran.txt v(outp) v(outn) v(inp) v(inn)
-* input capacitance at 3.2 GHz, from the admittance seen behind the 350 ohm at the operating point
-ac lin 1 3.2e9 3.2e9
-let yin = -i(VAC)/(1 - v(inp))
-let zin = 1/(-i(VAC)) - 350
-let cin_ff = -1e15/(2*pi*3.2e9*imag(zin))
 echo "outbuf_cin_ff = $&cin_ff"
+wrdata outbuf_drive_tran.txt v(rp) v(rn) v(outp) v(outn)
 .endc
 .end

@@ -1,8 +1,8 @@
 * pfd_gain: detector at 100 MHz with fb offset by dt; reset width, up-dn on-time, edge alignment, inwin
 * Parameter (required): dt (s), the fb edge after the ref edge (negative: fb first); e.g. dt=20p.
 * ref and fb: 40 ps pulses behind 100 ohm into two CMOS inverters each (own supply, not counted).
-* Loads: up, upb, dn, dnb each drive a stand-in for a pump level-shifter input (an inverter
-* pmos 0.6u / nmos 0.3u).
+* Loads: up, upb, dn, dnb each drive the core's 10 fF wire and a stand-in for the pump's level-shifter
+* input (its 3 um NMOS, drain held up by a 0.5 um PMOS at 1.5 V); inwin drives a small inverter.
 .param tr=10n td0=5n
 .param vh={vdig/2}
 
@@ -24,15 +24,20 @@ XF2N fb f1 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 Xdut vddd 0 ref fb up upb dn dnb inwin pfd
 
-* level-shifter input stand-ins
-XL1P l1 up vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
-XL1N l1 up 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XL2P l2 upb vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
-XL2N l2 upb 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XL3P l3 dn vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
-XL3N l3 dn 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XL4P l4 dnb vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
-XL4N l4 dnb 0 0 sg13_lv_nmos w=0.3u l=0.13u
+* level-shifter input stand-ins and the core's wires
+Vsh vsh 0 {vdd}
+XL1N l1 up 0 0 sg13_lv_nmos w=3u l=0.13u
+XL1P l1 0 vsh vsh sg13_lv_pmos w=0.5u l=0.13u
+XL2N l2 upb 0 0 sg13_lv_nmos w=3u l=0.13u
+XL2P l2 0 vsh vsh sg13_lv_pmos w=0.5u l=0.13u
+XL3N l3 dn 0 0 sg13_lv_nmos w=3u l=0.13u
+XL3P l3 0 vsh vsh sg13_lv_pmos w=0.5u l=0.13u
+XL4N l4 dnb 0 0 sg13_lv_nmos w=3u l=0.13u
+XL4P l4 0 vsh vsh sg13_lv_pmos w=0.5u l=0.13u
+Cw1 up 0 10f
+Cw2 upb 0 10f
+Cw3 dn 0 10f
+Cw4 dnb 0 10f
 XL5P l5 inwin vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
 XL5N l5 inwin 0 0 sg13_lv_nmos w=0.3u l=0.13u
 

@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
 """Powcal's benches `blocks` and `loop`: one script, two command benches of the sign-off.
 
-    python3 benches/pll.py blocks   the ring's tuning sweep of all 16 bands at the corner, the fit of its
-                                    behavioural view, and the range rows (fmin_ghz, fmax_ghz,
-                                    band_overlap_pct)
-    python3 benches/pll.py loop     the same, then the whole transistor loop at 3.2 GHz from the band and
-                                    control voltage that the sweep gives: phase_err_ps, power_mw, the
-                                    settling time and the frequency error
+    python3 benches/pll.py blocks   the ring's tuning sweep of all 16 bands at the corner and the model's
+                                    block benches beside it (model/fits.py, written to fits.json), the
+                                    range rows (fmin_ghz, fmax_ghz, band_overlap_pct), and the sampled
+                                    loop's bw_mhz and pm_deg (cl_bw_mhz beside them) at every point in
+                                    both bands that bracket it
+    python3 benches/pll.py loop     the 3.2 GHz band found on a few bands of the ring bench, the pump's
+                                    fit and the divider's delay, then side by side the settling run
+                                    (settle_phase_err_ps), two ten-cycle runs of the whole core started
+                                    in lock (cycles_count_err, cycles_wrong_sign) and the whole
+                                    transistor loop (phase_err_ps, power_mw), each with its CPU time,
+                                    and the model's agreement with the whole loop (model_err_pct)
+    python3 benches/pll.py loop --short   the same without the whole loop and the model's fits
 
 Every figure comes from a simulation that this run makes at this corner, through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, in $SIGNOFF_DIR (or --out). A failed simulation or measurement exits non-zero.
@@ -16,6 +22,7 @@ import json
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,18 +32,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import run_deck  # noqa: E402
+from model import compare  # noqa: E402
+from model import fits as modelfits  # noqa: E402
 from model import ringfit  # noqa: E402
+from model import zdomain  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS_GHZ = (1.6, 2.0, 2.4, 2.8, 3.2)
 WINDOW = (0.3, 1.2)        # the control window of the range rows
 LOCK_RANGE = (0.4, 1.1)    # where the search keeps the lock voltage
+LOCK_WINDOW_VOLTS = (0.4, 0.75, 1.1)
+BLOCK_JOBS = int(os.environ.get("POWCAL_BLOCK_JOBS", "0"))   # the blocks bench's runs side by side, if not jobs()
 F_LOOP = 3.2e9
 N_LOOP = 32
 F_REF = 100e6
-OPEN_NS = 32               # the open-loop run: three divider edges at 3.2 GHz
-REF_OFFSET = -1e-9         # the start's phase error: the reference edge 1 ns before the divider's
-LOOP_NS = float(os.environ.get("POWCAL_LOOP_NS", "800"))   # the closed loop's length
+OPEN_NS = 24               # the open-loop run: the first divider edge, then the ring's frequency
+OPEN_SETTLE = 12e-9        # the ring's start is left out of the open-loop frequency
+REF_OFFSET = -1.02e-9      # the start's phase error: the reference edge 1.02 ns before the divider's first
+PUMP_ON = 1.05e-9          # the loop decks enable the pump here, after the operating point
+# The whole loop's length: a 1 ns start settles within 50 ps by about 400 ns at typ, and the last 20
+# cycles must follow the settling.
+LOOP_NS = float(os.environ.get("POWCAL_LOOP_NS", "800"))
 
 
 def say(name, value, fmt="{:.4g}"):
@@ -51,17 +67,11 @@ def jobs():
 # ---------------------------------------------------------------- ring sweep
 
 def ring_band(code, out):
-    """One band's quasi-static tuning curve: (v, f) and the vctrl capacitance against v."""
+    """One band's quasi-static tuning curve (v, f), the vctrl capacitance against v, the pin's current
+    at the end of the start-up hold and the ring's lag behind its pin (model/fits.py reads them)."""
     folder = Path(out, "ring", f"code{code:02d}")
     run_deck.run(ROOT / "benches/ring_tune.sp", folder, params={"code": code})
-    t, (vp, vn, vc, ic) = measure.read_wrdata(folder / "ring_tune.txt", 4)
-    ramp = t >= ringfit.RAMP_START
-    v, f = measure.freq_vs_control(t[ramp], vp[ramp], vn[ramp], vc[ramp])
-    cap = ringfit.capacitance_curve(t, ic, vc)
-    # the pin's current over the end of the start-up hold: still the varactor nodes settling, so an
-    # upper bound of the leakage, not the leakage itself
-    hold = ringfit.hold_current(t, ic)
-    return {"code": code, "v": v.tolist(), "f": f.tolist(), "cap": cap, "i_hold_a": hold}
+    return modelfits.read_ring_band(folder, code)
 
 
 def ring_sweep(out):
@@ -81,9 +91,10 @@ def report_ring(bands, out):
     fits = [ringfit.fit_band(b["v"], b["f"], b["cap"]) for b in bands]
     for b, fit in zip(bands, fits):
         c = b["code"]
+        window = ", ".join(f"Kvco({v}V) = {measure.slope_at(b['v'], b['f'], v)/1e6:.1f} MHz/V, "
+                           f"Cin({v}V) = {np.interp(v, *zip(*b['cap']))*1e15:.1f} fF" for v in LOCK_WINDOW_VOLTS)
         print(f"ring_band_{c:02d}: f(0.3V) = {spans[c][0]/1e9:.4f} GHz, f(0.75V) = {fit['f0']/1e9:.4f} GHz, "
-              f"f(1.2V) = {spans[c][1]/1e9:.4f} GHz, Kv(vmid) = {fit['kv']/1e6:.1f} MHz/V, "
-              f"Cin(vmid) = {fit['cin']*1e15:.1f} fF, i_hold = {b['i_hold_a']*1e9:.3g} nA")
+              f"f(1.2V) = {spans[c][1]/1e9:.4f} GHz, {window}, i_hold = {b['i_hold_a']*1e9:.3g} nA")
     steps = np.diff([fit["f0"] for fit in fits])
     say("band_step_max_mhz", float(np.max(np.abs(steps))) / 1e6)
     for point in POINTS_GHZ:
@@ -100,24 +111,111 @@ def report_ring(bands, out):
     return fits
 
 
+# ---------------------------------------------------------------- the model's fits and sampled loop
+
+def block_sweep(out):
+    """The ring's 16 bands and the model's block benches side by side: (bands, fit dictionary)."""
+    ring_jobs = [(f"ring{c:02d}", lambda c=c: ring_band(c, out)) for c in range(16)]
+    results = modelfits.run_jobs(modelfits.block_jobs(out) + ring_jobs, BLOCK_JOBS or jobs())
+    bands = [results[f"ring{c:02d}"] for c in range(16)]
+    results.update(modelfits.run_jobs([modelfits.div_job(out, bands)], 1))
+    fits = modelfits.assemble(os.environ.get("SIGNOFF_CORNER") or corner_name(), bands, results)
+    Path(out, "fits.json").write_text(json.dumps(fits, indent=1))
+    return bands, fits
+
+
+def report_fits(fits):
+    pfd, lpf = fits["pfd"], fits["lpf"]
+    print(f"fit_pfd: gain = {pfd['gain']:.4f}, offset = {pfd['offset_s']*1e12:.2f} ps, "
+          f"reset = {pfd['reset_s']*1e12:.1f} ps, window = {pfd['window_s']*1e12:.0f} ps")
+    for code, pump in fits["pump"]["codes"].items():
+        print(f"fit_pump_{code}: ip = {pump['ip']*1e6:.1f} uA, in = {pump['in']*1e6:.1f} uA, "
+              f"rdsp = {pump['rdsp']/1e3:.4g} kohm, rdsn = {pump['rdsn']/1e3:.4g} kohm, tr = {pump['tr']*1e12:.1f} ps")
+    print(f"fit_div: delay = {fits['div']['delay_s']*1e12:.1f} ps; fit_lpf: R1 = {lpf['r1']/1e3:.3f} kohm, "
+          f"C1 = {lpf['c1']*1e12:.2f} pF, C2 = {lpf['c2']*1e12:.3f} pF, R3 = {lpf['r3']/1e3:.3f} kohm, "
+          f"C3 = {lpf['c3']*1e15:.1f} fF")
+
+
+def report_model(fits):
+    """Bandwidth and phase margin of the sampled loop at every point, in both bands that bracket it.
+    A band that cannot reach its point inside the control window fails the bench after the others."""
+    unreached = []
+    for case in zdomain.point_cases(fits):
+        point = f"{case['target']/1e9:.1f} GHz"
+        if case["vlock"] is None:
+            print(f"model_{case['ratio']}_band_{case['band']:02d}: {point} out of reach of band {case['band']} "
+                  f"inside {fits['window']} V")
+            unreached.append(f"{point} in band {case['band']}")
+            continue
+        outside = "" if LOCK_RANGE[0] <= case["vlock"] <= LOCK_RANGE[1] else f" (outside the lock range {LOCK_RANGE} V)"
+        print(f"model_{case['ratio']}_band_{case['band']:02d}: {point}, band {case['band']}, "
+              f"vlock = {case['vlock']:.3f} V{outside}, Kvco = {case['kvco']/1e6:.1f} MHz/V, "
+              f"Cin = {case['cin']*1e15:.1f} fF, Icp = {case['icp']*1e6:.1f} uA, delay = {case['delay']*1e12:.0f} ps: "
+              f"bw {case['bw']/1e6:.3f} MHz, pm {case['pm']:.2f} deg, closed-loop -3 dB {case['cl_bw']/1e6:.3f} MHz")
+        say("bw_mhz", case["bw"] / 1e6)
+        say("pm_deg", case["pm"])
+        say("cl_bw_mhz", case["cl_bw"] / 1e6)
+    if unreached:
+        raise measure.MeasureError(f"the loop cannot lock {', '.join(unreached)}")
+
+
 # ---------------------------------------------------------------- the whole loop
 
+CYCLES = 10                # the short transistor runs, started in lock
+# The whole transistor loop takes over 30 minutes of one thread a corner (about 40 at typ), so at slow
+# and fast the settling run and the ten-cycle runs serve in its place; typ keeps it for lock_typ and power.
+WHOLE_CORNERS = ("typ",)
+CYCLE_SKEW = 30e-12        # their reference offset, early in one and late in the other
+RW_ICP = 25.0              # powcal_core's wire rw_icp_50u from the pump to the filter
+LOOP_JOBS = int(os.environ.get("POWCAL_LOOP_JOBS", "4"))   # the loop bench's runs side by side
+BEHAV = ["benches/behav/ring_bv.spice", "benches/behav/div_bv.spice", "benches/behav/cp_bv.spice"]
+NODE = re.compile(r"^(\S+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|initial timepoint")
+
+
 class LoopDeck:
-    """A loop deck (benches/loop.sp, or the behavioural benches/loop_behav.sp) and what it needs."""
+    """A loop deck (benches/loop.sp, or the behavioural benches/loop_behav.sp) and what it needs.
 
-    def __init__(self, deck, extra, params=None):
-        self.deck, self.extra, self.params = ROOT / deck, list(extra), dict(params or {})
+    starts are the operating point's starts to try, each a list of nodeset files: the thermal nodesets
+    alone, then the bias cell's seed. The first that converges is kept for the deck's later runs."""
 
-    def run(self, folder, code, v0, cpen, tref, tstop, timeout=3600):
+    def __init__(self, deck, extra, params=None, columns=8, starts=((),)):
+        self.deck, self.extra, self.params, self.columns = ROOT / deck, list(extra), dict(params or {}), columns
+        self.starts = [list(start) for start in starts]
+
+    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200):
         bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
         params = {**self.params, **bits, "v0": f"{v0:.5f}", "cpen": cpen, "tref": f"{tref:.6e}",
                   "tstop": f"{tstop:.6e}"}
-        log = run_deck.run(self.deck, folder, params=params, extra=self.extra, timeout=timeout)
-        t, waves = measure.read_wrdata(Path(folder) / "loop.txt", 8)
+        for start in list(self.starts):
+            try:
+                log = run_deck.run(self.deck, folder, params=params, extra=self.extra + start, timeout=timeout)
+                break
+            except RuntimeError:
+                failed = Path(folder, "run.log")
+                if start is self.starts[-1] or not failed.is_file() or not OP_FAILED.search(failed.read_text()):
+                    raise
+                print(f"{Path(folder).name}: the operating point failed from start {start or 'thermal'}; next start")
+                failed.rename(Path(folder, f"run_op_failed{self.starts.index(start)}.log"))
+        self.starts = [start] + [other for other in self.starts if other is not start]
+        t, waves = measure.read_wrdata(Path(folder) / "loop.txt", self.columns)
         return log, t, waves
 
 
-TRANSISTOR_LOOP = LoopDeck("benches/loop.sp", ["spice/powcal_core.spice"])
+def transistor_loop(seed):
+    """The whole core's deck: its operating point from the thermal nodesets, or from the seed's too."""
+    return LoopDeck("benches/loop.sp", ["spice/powcal_core.spice"], columns=12, starts=([], [str(seed)]))
+
+
+def behavioural_loop(ring, pump, tdiv, seed):
+    """The settling run's deck: ring and dividers behavioural, the pump on transistors; its operating
+    point as the whole core's."""
+    params = {k: f"{ring[k]:.6g}" for k in ("f0", "vf0", "kv", "kvv", "kvvv", "fmin", "fmax", "cin")}
+    params.update({k: f"{pump[k]:.6g}" for k in ("ip", "in", "rdsp", "rdsn", "tr")})
+    params.update({"tdiv": f"{tdiv:.4e}", "cpt": 1, "divt": 0})
+    return LoopDeck("benches/loop_behav.sp", BEHAV, params, starts=([], [str(seed)]))
 
 
 def supplies(header=None):
@@ -131,39 +229,136 @@ def supplies(header=None):
     return float(found["vdd"]), float(found["vdig"])
 
 
-def open_loop(deck, folder, code, v0):
-    """The loop with the pump off: the divider's edges and the ring's frequency at v0."""
-    _, t, w = deck.run(folder, code, v0, 0, 500e-9, OPEN_NS * 1e-9)
-    fb_edges = measure.crossings(t, w[1], supplies()[1] / 2)
-    if len(fb_edges) < 3:
-        raise measure.MeasureError(f"{folder}: the divider gave {len(fb_edges)} edges in {OPEN_NS} ns")
-    # the first divider period still holds the ring's start: the frequency is taken after it
-    f_ring = N_LOOP * (len(fb_edges) - 2) / (fb_edges[-1] - fb_edges[1])
-    return fb_edges, f_ring
+# ---------------------------------------------------------------- the start at the corner
+
+def core_seed(out):
+    """Nodesets for the loop decks' operating points from the bias cell's own at this corner: a file
+    for the whole core (xcore.) and one for the behavioural loop (top level).
+
+    It is the decks' second start, after the thermal nodesets alone: with the pump on, the whole core's
+    operating point failed from the thermal nodesets at slow and converged from these, while at typ these
+    failed where the thermal ones converged. Thermal nodes are left to the runner's nodesets of 0."""
+    folder = Path(out, "seed")
+    log = run_deck.run(ROOT / "benches/bias_op.sp", folder)
+    nodes = [(name, float(value)) for name, value in NODE.findall(log)
+             if "#" not in name and name not in ("vdda", "en") and not name.endswith(".t")]
+    if not any(name.startswith("xbias.") for name, _ in nodes):
+        raise measure.MeasureError(f"{folder}: the bias cell's operating point printed no node")
+    folder.mkdir(parents=True, exist_ok=True)
+    for prefix, name in (("xcore.", "core_seed.spice"), ("", "behav_seed.spice")):
+        Path(folder, name).write_text("\n".join(f".nodeset v({prefix}{node})={value:.6g}" for node, value in nodes) + "\n")
+    return folder / "core_seed.spice", folder / "behav_seed.spice"
+
+
+def vmid_frequency(band):
+    order = np.argsort(band["v"])
+    return float(np.interp(ringfit.VF0, np.asarray(band["v"])[order], np.asarray(band["f"])[order]))
+
+
+def search_band(out, pool):
+    """The 3.2 GHz band and its lock voltage from the ring bench on a few bands: higher codes are
+    slower, so three bands a round narrow the codes to the pair around 3.2 GHz at vmid, and of these
+    the one locking nearest vmid inside the lock range is kept. Returns (curve, code, vlock)."""
+    curves, low, high = {}, -1, 16
+    while high - low > 1:
+        probes = sorted({low + round((high - low) * k / 4) for k in (1, 2, 3)} - {low, high})
+        for band in pool.map(lambda code: ring_band(code, out), probes):
+            curves[band["code"]] = band
+            print(f"loop_search: band {band['code']}, f(vmid) = {vmid_frequency(band)/1e9:.4f} GHz")
+        for code in probes:
+            if vmid_frequency(curves[code]) >= F_LOOP:
+                low = max(low, code)
+            else:
+                high = min(high, code)
+        if low >= high:
+            raise measure.MeasureError(f"the bands' frequencies at vmid do not fall with the code ({low}, {high})")
+    pick = ringfit.pick_band([curves[c] for c in (low, high) if c in curves], F_LOOP, LOCK_RANGE)
+    if pick is None:
+        raise measure.MeasureError("no band reaches 3.2 GHz inside the lock range")
+    code, vlock = pick
+    return curves, code, vlock
+
+
+def pump_fit(out):
+    """The pump's behavioural fit at code 8 from its bench (benches/cp_sweep.sp) at the corner."""
+    return modelfits.pump_run(out, 8)[1]
+
+
+def divider_delay(out, code, vlock):
+    """The divider chain's delay from the ring's tap to the counter's rising edge, stage by stage, on
+    the ring itself at the band and lock voltage (benches/div_ring.sp). The chain must divide by 4
+    and the counter by 4 more, or the run fails."""
+    folder = Path(out, "div_ring")
+    log = run_deck.run(ROOT / "benches/div_ring.sp", folder, params={"code": code, "vc": f"{vlock:.4f}"})
+    found = dict(NODE.findall(log))
+    for name, want in (("ratio", 4), ("fb_ratio", 16)):
+        if name not in found or abs(float(found[name]) - want) > 0.01:
+            raise measure.MeasureError(f"{folder}: the chain gives {name} = {found.get(name)}, not {want}")
+    t, (tap, d1, d2, clk, fb) = measure.read_wrdata(folder / "div_ring.txt", 5)
+    late = t >= 40e-9
+    t, tap, d1, d2, clk, fb = (w[late] for w in (t, tap, d1, d2, clk, fb))
+    mid = supplies()[1] / 2
+    stages = [measure.stage_delay(t, tap, 0.0, d1, 0.0),
+              measure.stage_delay(t, d1, 0.0, d2, 0.0),
+              measure.stage_delay(t, d2, 0.0, clk, mid),
+              measure.stage_delay(t, clk, mid, fb, mid, both=False)]
+    return sum(stages), stages
 
 
 def trim_start(deck, out, code, v0, kv, tag):
     """Start voltage for 3.2 GHz on this deck, whose ring loads differ from the ring bench's: up to four
     open-loop runs, each stepping v0 by the frequency error over the band's Kvco."""
+    previous = None
     for attempt in range(4):
         fb_edges, f_ring = open_loop(deck, Path(out, tag, f"open{attempt}"), code, v0)
         err = f_ring - F_LOOP
         print(f"{tag}_open_{attempt}: v0 = {v0:.4f} V, ring = {f_ring/1e9:.5f} GHz ({err/F_LOOP*1e6:.0f} ppm)")
         if abs(err) < 2e-4 * F_LOOP or attempt == 3:
             return v0, fb_edges
+
+        # After two runs the deck's own slope replaces the bench's, which differs by up to 2x at fast.
+        if previous and abs(v0 - previous[0]) > 1e-4:
+            slope = (f_ring - previous[1]) / (v0 - previous[0])
+            kv = slope if slope * kv > 0 else kv
+        previous = (v0, f_ring)
         v0 = v0 - err / kv
 
 
-def settle_run(deck, out, code, v0, kv, tag, tstop):
-    """From preset code and control voltage, with the reference edge REF_OFFSET from the divider's (1 ns),
-    run the loop for tstop. Returns the figures and the per-cycle errors."""
-    v0, fb_edges = trim_start(deck, out, code, v0, kv, tag)
-    tref = fb_edges[1] + REF_OFFSET
-    log, t, (ref, fb, vctrl, ia, idd, op, on, inwin) = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop)
+def open_loop(deck, folder, code, v0):
+    """The loop with the pump off: the divider's edges, and the ring's frequency at v0 from the clock
+    output after the ring's start."""
+    _, t, w = deck.run(folder, code, v0, 0, 500e-9, OPEN_NS * 1e-9)
+    fb_edges = measure.crossings(t, w[1], supplies()[1] / 2)
+    if len(fb_edges) < 1:
+        raise measure.MeasureError(f"{folder}: the divider gave no edge in {OPEN_NS} ns")
+    late = t >= OPEN_SETTLE
+    f_ring = measure.frequency(t[late], w[5][late] - w[6][late], 0.0, skip=1)
+    return fb_edges, f_ring
+
+
+# ---------------------------------------------------------------- runs
+
+def settle_run(deck, out, code, v0, fb_first, tag, tstop):
+    """From preset code and control voltage, with the reference edge REF_OFFSET from the divider's first
+    (1.02 ns early, so that the start's error is 1 ns or more), run the loop for tstop. Returns the figures and the per-cycle errors."""
+    # Start the reference before the divider's first edge, because a divider edge alone sets the
+    # detector's dn until the reference comes.
+    tref = fb_first + REF_OFFSET
+    if tref < PUMP_ON + 0.5e-9:
+        raise measure.MeasureError(f"{tag}: the divider's first edge at {fb_first*1e9:.2f} ns leaves no room for the reference")
+    log, t, waves = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop)
+    figures, ref_edges, err = settle_figures(t, waves)
+    figures.update({"band": code, "v0": v0, "tref": tref})
+    return figures, ref_edges, err, cpu_time(log, len(t))
+
+
+def settle_figures(t, waves):
+    """The settling figures of a closed-loop run's waveforms: (figures, reference edges, errors)."""
+    ref, fb, vctrl, ia, idd = waves[:5]
     vdd, vdig = supplies()
     ref_edges = measure.crossings(t, ref, vdig / 2)
     fb_edges = measure.crossings(t, fb, vdig / 2)
-    ref_edges = ref_edges[ref_edges > fb_edges[0] - 5e-9]
+    measure.start_lead(ref_edges, fb_edges, 1e-9)
     err = measure.edge_errors(ref_edges, fb_edges)
     last = fb_edges[-21:]
     figures = {
@@ -172,40 +367,177 @@ def settle_run(deck, out, code, v0, kv, tag, tstop):
         "freq_err_ppm": (N_LOOP * 20 / (last[-1] - last[0]) - F_LOOP) / F_LOOP * 1e6,
         "power_mw": measure.mean_power(t, [(vdd, -ia), (vdig, -idd)], t[-1] - 200e-9, t[-1]) * 1e3,
         "vctrl_end_v": float(np.mean(vctrl[t > t[-1] - 200e-9])),
+        "step_s": float(err[0]),
     }
     if figures["settle_ns"] is not None:
         figures["settle_ns"] *= 1e9
-    cpu = [line.strip() for line in log.split("\n") if line.strip().startswith(("Total analysis time", "Total elapsed time"))]
-    return figures, ref_edges, err, cpu
+    return figures, ref_edges, err
 
 
-def closed_loop(out, bands):
-    pick = ringfit.pick_band(bands, F_LOOP, LOCK_RANGE)
-    if pick is None:
-        raise measure.MeasureError("no band reaches 3.2 GHz inside the lock range")
-    code, v0 = pick
-    print(f"loop_band = {code}")
-    kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
+def cycles_run(deck, out, code, v0, fb_first, skew, tag):
+    """Ten reference cycles of the whole core from the lock voltage, the reference edge `skew` off the
+    divider's first. Returns the ring periods counted in each divider period, the phase errors and the
+    net pump charge of each reference cycle (positive into the filter)."""
+    tref = fb_first + skew
+    tstop = tref + (CYCLES + 0.6) / F_REF
+    log, t, waves = deck.run(Path(out, tag), code, v0, 1, tref, tstop)
+    cycles = cycle_figures(t, waves, skew, tag)
+    cycles["tref"] = tref
+    return cycles, cpu_time(log, len(t))
+
+
+def cycle_figures(t, waves, skew, tag):
+    """The ten-cycle figures of a run's waveforms (loop.sp's twelve columns)."""
+    ref, fb, rp, rn, icp, icp_f = (waves[k] for k in (0, 1, 8, 9, 10, 11))
+    mid = supplies()[1] / 2
+    ref_edges = measure.crossings(t, ref, mid)[:CYCLES]
+    fb_edges = measure.crossings(t, fb, mid)
+    if len(ref_edges) < CYCLES or len(fb_edges) < CYCLES + 1:
+        raise measure.MeasureError(f"{tag}: {len(ref_edges)} reference and {len(fb_edges)} divider edges in {CYCLES} cycles")
+    fb_edges = fb_edges[:CYCLES + 1]
+    if skew < 0:
+        measure.start_lead(ref_edges, fb_edges)
+    counts = measure.ring_counts(fb_edges, measure.crossings(t, rp - rn, 0.0))
+    err = measure.edge_errors(ref_edges, fb_edges)
+    charges = measure.cycle_charges(t, (icp - icp_f) / RW_ICP, ref_edges, 1 / F_REF)
+    return {"counts": counts, "err": err, "charges": charges}
+
+
+def cpu_time(log, steps):
+    """The run's CPU seconds (the runner's rusage of ngspice) and per time step."""
+    found = re.findall(r"ngspice CPU time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found or steps < 2:
+        raise measure.MeasureError("the run's log holds no CPU time")
+    total = sum(float(value) for value in found)
+    return {"cpu_s": total, "steps": steps, "cpu_ms_per_step": 1e3 * total / steps}
+
+
+def say_cpu(tag, cpu, wall):
+    print(f"{tag}_cpu: {cpu['cpu_s']:.0f} s CPU, {cpu['steps']} steps, {cpu['cpu_ms_per_step']:.2f} ms a step, "
+          f"{wall:.0f} s wall")
+
+
+def timed(function, *args):
+    start = time.time()
+    result = function(*args)
+    return result, time.time() - start
+
+
+def behavioural_settle(out, curve, code, vlock, pump, tdiv, seed, tstop):
+    """The settling run: trimmed on its own deck, then from the whole loop's start."""
+    ring = ringfit.fit_band(curve["v"], curve["f"], curve["cap"])
+    deck = behavioural_loop(ring, pump, tdiv, seed)
+    kv = measure.slope_at(curve["v"], curve["f"], vlock)
+    v0, fb_edges = trim_start(deck, out, code, vlock, kv, "settle")
+    return settle_run(deck, out, code, v0, fb_edges[0], "settle", tstop)
+
+
+def closed_loop(out, whole=True):
     tstop = LOOP_NS * 1e-9
-    figures, ref_edges, err, cpu = settle_run(TRANSISTOR_LOOP, out, code, v0, kv, "loop", tstop)
+    with ThreadPoolExecutor(LOOP_JOBS) as pool:
+        seed = pool.submit(core_seed, out)
+        curves, code, vlock = search_band(out, pool)
+        curve = curves[code]
+        cp8 = pool.submit(modelfits.pump_run, out, 8)
+        delay = pool.submit(divider_delay, out, code, vlock)
+        print(f"loop_band = {code}")
+        say("loop_vlock_bench_v", vlock)
+        core, behav = seed.result()
+        deck = transistor_loop(core)
+        kv = measure.slope_at(curve["v"], curve["f"], vlock)
+        v0, fb_edges = trim_start(deck, out, code, vlock, kv, "loop")
+        tdiv, stages = delay.result()
+        print("divider_delay: " + ", ".join(f"{s*1e12:.1f}" for s in stages) + f" ps, total {tdiv*1e12:.1f} ps")
+        say("divider_delay_ps", tdiv * 1e12)
+        pump = cp8.result()[1]
+
+        runs = {"settle": pool.submit(timed, behavioural_settle, out, curve, code, vlock, pump, tdiv, behav, tstop),
+                "cycles_early": pool.submit(timed, cycles_run, deck, out, code, v0, fb_edges[0], -CYCLE_SKEW, "cycles_early"),
+                "cycles_late": pool.submit(timed, cycles_run, deck, out, code, v0, fb_edges[0], CYCLE_SKEW, "cycles_late")}
+        if whole:
+            runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_edges[0], "loop", tstop)
+
+        # The model's fits fill the slots that the shorter runs leave while the whole loop runs.
+        for band in range(16 if whole else 0):
+            if band not in curves:
+                runs[f"band{band}"] = pool.submit(ring_band, band, out)
+        for name, call in modelfits.block_jobs(out) if whole else []:
+            if name != "cp8":
+                runs[name] = pool.submit(call)
+        failed = {name: run.exception() for name, run in runs.items() if run.exception()}
+        results = {name: run.result() for name, run in runs.items() if name not in failed}
+
+    # settling run
+    if "settle" in results:
+        (figures, ref_edges, err, cpu), wall = results["settle"]
+        report_settle("settle", figures, ref_edges, err)
+        say("settle_phase_err_ps", figures["phase_err_ps"])
+        say_cpu("settle", cpu, wall)
+
+    # ten cycles, early and late
+    if "cycles_early" in results and "cycles_late" in results:
+        worst, wrong = 0, 0
+        for tag in ("cycles_early", "cycles_late"):
+            (cycles, cpu), wall = results[tag]
+            for k, (count, e, q) in enumerate(zip(cycles["counts"], cycles["err"], cycles["charges"])):
+                print(f"{tag}_{k}: ring periods = {count}, ref - fb = {e*1e12:.2f} ps, charge = {q*1e15:.2f} fC")
+            worst = max(worst, int(np.max(np.abs(cycles["counts"] - N_LOOP))))
+            wrong += measure.wrong_sign_cycles(cycles["err"], cycles["charges"])
+            say_cpu(tag, cpu, wall)
+        say("cycles_count_err", worst)
+        say("cycles_wrong_sign", wrong)
+
+    # whole loop
+    if "loop" in results:
+        (figures, ref_edges, err, cpu), wall = results["loop"]
+        report_settle("loop", figures, ref_edges, err)
+        say("phase_err_ps", figures["phase_err_ps"])
+        say("power_mw", figures["power_mw"])
+        say_cpu("loop", cpu, wall)
+        Path(out, "loop_cycles.json").write_text(json.dumps({
+            "band": code, "v0": v0, "step_s": figures["step_s"], "ref_edges_s": [float(x) for x in ref_edges],
+            "errors_s": [float(x) for x in err], "ring": ringfit.fit_band(curve["v"], curve["f"], curve["cap"]),
+            "pump": pump, "divider_delay_s": tdiv}, indent=1, default=float))
+        bands = [curves[band] if band in curves else results.get(f"band{band}") for band in range(16)]
+        blocks = {name: results.get(name) for name, _ in modelfits.block_jobs(out)}
+        blocks["cp8"] = cp8.result()
+        if None in bands or None in blocks.values():
+            print("model_err_pct: the model's fits did not finish (see the failures below)")
+        else:
+            fits = modelfits.assemble(corner_name(), bands, blocks)
+            Path(out, "fits.json").write_text(json.dumps(fits, indent=1, default=float))
+            model_err = compare.phase_step_run(fits, code, v0, figures["step_s"], len(err))
+            say("model_err_pct", compare.agreement_pct(model_err, err, figures["step_s"]))
+
+    if failed:
+        raise measure.MeasureError("; ".join(f"{name}: {error}" for name, error in failed.items()))
+
+
+def report_settle(tag, figures, ref_edges, err):
     for k, (tr, e) in enumerate(zip(ref_edges, err)):
-        print(f"loop_cycle_{k:03d}: t = {tr*1e9:.2f} ns, ref - fb = {e*1e12:.2f} ps")
-    say("phase_err_ps", figures["phase_err_ps"])
+        print(f"{tag}_cycle_{k:03d}: t = {tr*1e9:.2f} ns, ref - fb = {e*1e12:.2f} ps")
+    for k in range(min(3, len(err))):
+        print(f"{tag}_start_cycle_{k}: ref - fb = {err[k]*1e12:.1f} ps")
     if figures["settle_ns"] is None:
-        print("settle: the phase error did not stay within 50 ps")
+        print(f"{tag}_settle: the phase error did not stay within 50 ps")
     else:
-        say("settle_ns", figures["settle_ns"])
-    say("freq_err_ppm", figures["freq_err_ppm"])
-    say("power_mw", figures["power_mw"])
-    say("vctrl_lock_v", figures["vctrl_end_v"])
-    for line in cpu:
-        print(f"loop_cpu: {line}")
+        say(f"{tag}_settle_ns", figures["settle_ns"])
+    for name in ("freq_err_ppm", "vctrl_end_v"):
+        say(f"{tag}_{name}", figures[name])
+
+
+def corner_name():
+    """The corner's name, the first comment of its header."""
+    first = Path(os.environ.get("SIGNOFF_HEADER", "")).read_text().split("\n")[0]
+    return first.lstrip("* ").strip() or "unnamed"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=["blocks", "loop"])
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--short", action="store_true",
+                        help="loop: the settling and ten-cycle runs only, without the whole loop and the model")
     args = parser.parse_args()
     if not args.out:
         print("error: no run folder (set SIGNOFF_DIR or give --out)", file=sys.stderr)
@@ -213,10 +545,13 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        bands = ring_sweep(out)
-        report_ring(bands, out)
-        if args.bench == "loop":
-            closed_loop(out, bands)
+        if args.bench == "blocks":
+            bands, fits = block_sweep(out)
+            report_ring(bands, out)
+            report_fits(fits)
+            report_model(fits)
+        else:
+            closed_loop(out, whole=not args.short and os.environ.get("SIGNOFF_CORNER", "typ") in WHOLE_CORNERS)
     except (RuntimeError, measure.MeasureError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +24,95 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) abo
                    r"unknown subckt|Undefined parameter", re.M)
 
 
+# ---------------------------------------------------------------- thermal nodesets
+
+# The kit's HBT subcircuits with an internal thermal node `t`
+THERMAL = {"npn13g2", "npn13g2l", "npn13g2v"}
+
+
+def statements(text):
+    """A netlist's statements: continuation lines joined, comments dropped, in lower case."""
+    out = []
+    for line in text.split("\n"):
+        line = line.split(";")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def instance(statement):
+    """(name, subcircuit) of an X line, or None."""
+    words = re.sub(r"\s*=\s*", "=", statement).split()
+    if not words[0].startswith("x"):
+        return None
+    cells = [word for word in words[1:] if "=" not in word]
+    if not cells:
+        raise RuntimeError(f"an instance without a subcircuit: {statement!r}")
+    return words[0], cells[-1]
+
+
+def subcircuits(texts):
+    """Every subcircuit defined in texts: name -> list of (instance, subcircuit) inside it."""
+    found, inside = {}, None
+    for text in texts:
+        for statement in statements(text):
+            words = statement.split()
+            if words[0] == ".subckt":
+                inside = found.setdefault(words[1], [])
+            elif words[0] == ".ends":
+                inside = None
+            elif inside is not None and (pair := instance(statement)):
+                inside.append(pair)
+    return found
+
+
+def thermal_nodes(name, cell, library):
+    """The thermal nodes below one instance, as ngspice names them (xa.xb.t)."""
+    if cell in THERMAL:
+        return [f"{name}.t"]
+    return [node for child, sub in library.get(cell, []) for node in thermal_nodes(f"{name}.{child}", sub, library)]
+
+
+def with_thermal_nodesets(deck_text, netlist_texts):
+    """The deck with a `.nodeset v(...)=0` line on every HBT thermal node below each of its instances,
+    placed right after the instance so that the deck's .if blocks hold them too. VBIC's operating point
+    starts every junction at Vcrit, whose heat throws the thermal node far enough to return NaN."""
+    library = subcircuits(list(netlist_texts) + [deck_text])
+    lines = deck_text.split("\n")
+    out, pending, depth, control = lines[:1], [], 0, False
+    for index, line in enumerate(lines[1:], 1):
+        word = line.strip().lower()
+        if pending and not word.startswith("+"):
+            out += pending
+            pending = []
+        out.append(line)
+        if word.startswith(".subckt"):
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
+        elif word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif not depth and not control and word.startswith("x"):
+            whole = [line]
+            for following in lines[index + 1:]:
+                if not following.strip().startswith("+"):
+                    break
+                whole.append(following)
+            name, cell = instance(statements("\n".join(whole))[0])
+            pending = [f".nodeset v({node})=0" for node in thermal_nodes(name, cell, library)]
+    return "\n".join(out + pending)
+
+
 def compose(deck_text, header, netlists, params):
-    """The deck with the header, the netlists and the parameters after its title line."""
+    """The deck with the header, the netlists and the parameters after its title line, and the thermal
+    nodesets of every HBT it holds."""
+    deck_text = with_thermal_nodesets(deck_text, [Path(path).read_text() for path in netlists])
     lines = deck_text.split("\n")
     head = [f'.include "{header}"'] + [f'.include "{path}"' for path in netlists]
     head += [f".param {name}={value}" for name, value in params.items()]
@@ -44,17 +132,35 @@ def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=
     netlists = [Path(netlist).resolve()] + [Path(ROOT, path).resolve() for path in extra]
     text = compose(Path(deck).read_text(), Path(header).resolve(), netlists, params or {})
     (folder / "run.sp").write_text(text)
-    try:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise RuntimeError(f"{deck}: ngspice ran past {timeout} s in {folder}") from exc
-    log = proc.stdout + proc.stderr
+    returncode, cpu, out = ngspice(folder, deck, timeout)
+    log = out + f"\nngspice CPU time (seconds) = {cpu:.2f}\n"
     (folder / "run.log").write_text(log)
     bad = [m.group(0) for m in ERROR.finditer(log)]
-    if proc.returncode != 0 or bad:
-        raise RuntimeError(f"{deck}: ngspice failed in {folder} (exit {proc.returncode}): {bad[:3]}")
+    if returncode != 0 or bad:
+        raise RuntimeError(f"{deck}: ngspice failed in {folder} (exit {returncode}): {bad[:3]}")
     return log
+
+
+def ngspice(folder, deck, timeout):
+    """ngspice -b run.sp in folder: (exit status, CPU seconds, output). ngspice's own "analysis time"
+    is elapsed time, so the CPU time is the child's own rusage, taken when it is reaped."""
+    with open(folder / "ngspice.out", "w+") as out:
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        end = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > end:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                raise RuntimeError(f"{deck}: ngspice ran past {timeout} s in {folder}")
+            time.sleep(0.2)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        text = out.read()
+    (folder / "ngspice.out").unlink()
+    return proc.returncode, usage.ru_utime + usage.ru_stime, text
 
 
 def main():
@@ -65,7 +171,7 @@ def main():
     parser.add_argument("--netlist")
     parser.add_argument("--include", action="append", default=[], help="a level above the cells, e.g. spice/powcal_core.spice")
     parser.add_argument("params", nargs="*", help="NAME=VALUE")
-    args = parser.parse_args()
+    args = parser.parse_intermixed_args()
     params = dict(item.split("=", 1) for item in args.params)
     try:
         log = run(args.deck, args.out, args.header, args.netlist, params, args.include)

@@ -4,16 +4,20 @@
 * reset is low, and is discharged by reset. b = NAND(input, a) falls on the input's rising edge when
 * armed; up = not bu. Reset discharges a, so b rises and up falls, and a stays low (floating) until
 * the input goes low again: a reset that ends while the input is still high does not set the output
-* again. Reset = up.dn, a NOR of bu, bd driving the arm nodes directly: the minimum pulse on up and dn
-* (the reset delay) is about 140 ps at typ (102-196 ps over the corners): the pump's switches turn
-* fully on in it, so there is no dead zone.
-* upb, dnb come from b through an always-on transmission gate that matches the output inverter's
-* delay, so the pump's switches see aligned complementary edges.
+* again. Reset = up.dn, a NOR of upb, dnb (the loaded outputs themselves) driving the arm nodes
+* directly. The reset therefore starts only once the pump's inputs have switched, whatever their load,
+* and the minimum pulse on up and dn lasts the whole loop behind it: about 260 ps at typ. A 190 ps
+* reset gave a charge slope of 1.45 x the pump current near dt = 0; this one gives 1.07 x.
+* Outputs: b drives one buffer inverter (x), which feeds two drivers: up from an inverter, upb from
+* an inverter and an always-on transmission gate that matches the up driver's delay, so the pump's
+* shifters see aligned complementary edges. Each output drives a pump shifter input and 10 fF of wire.
 *
 * inwin: about 450 ps after each ref edge a TSPC flip-flop samples "up high and dn low"; the same after
-* each fb edge for dn. Either one still alone then means the other edge is > ~300 ps behind: inwin is
-* low until that flip-flop samples again (once per reference cycle) and finds the window met.
-* 1.2 V domain: vddd/vssd. Devices: sg13_lv_nmos / sg13_lv_pmos only: 70 (22 in the two halves, 4 in the
+* each fb edge for dn. Either one still alone then means the other edge is behind by more than about
+* 175 ps at typ (150-200 ps; 300-400 ps at slow, 100-150 ps at fast, pfd_gain.sp), since the output
+* stages delay up and dn by about 130 ps: inwin is low until that flip-flop samples again (once per
+* reference cycle) and finds the window met.
+* 1.2 V domain: vddd/vssd. Devices: sg13_lv_nmos / sg13_lv_pmos only: 82 (34 in the two halves, 4 in the
 * reset, 16 in the two delay lines, 22 in the two window flip-flops, 6 at the inwin output).
 
 .subckt pfd vddd vssd ref fb up upb dn dnb inwin
@@ -25,10 +29,16 @@ XUPb1 bu ref vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1    ; NAND pull-up: r
 XUPb2 bu au vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1     ; NAND pull-up on reset: sets the fall of up (reset loop)
 XUNb1 bu ref nub vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1     ; ref (late input) nearest bu: the set edge, 2-stack
 XUNb2 nub au vssd vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1    ; armed input of the 2-stack
-XUPo up bu vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1      ; up driver: a few fF of pump level-shifter input in ~25 ps
-XUNo up bu vssd vssd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1      ; P/N 2 for equal edges
-XUTn upb vddd bu vssd sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1     ; always-on pass gate: upb = bu, delay matched to XUPo/XUNo
-XUTp upb vssd bu vddd sg13_lv_pmos w=0.2u l=0.25u ng=1 m=1     ; pmos half of the pass gate
+XUIp ux bu vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 m=1       ; output buffer: light load on bu
+XUIn ux bu vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XUJp ubx ux vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 m=1        ; up pre-driver
+XUJn ubx ux vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XUPo up ubx vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 m=1        ; up driver: the pump's shifter input and 10 fF of wire
+XUNo up ubx vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XUKp ubt ux vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 m=1        ; upb driver, through the pass gate
+XUKn ubt ux vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XUTn upb vddd ubt vssd sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1     ; pass gate: upb = ubt, delayed to align with up (skew < 4 ps)
+XUTp upb vssd ubt vddd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 * ---------- dn half (fb), the same ----------
 XDPa1 nda rst vddd vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1   ; as XUPa1
 XDPa2 ad fb nda vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1      ; as XUPa2
@@ -37,19 +47,26 @@ XDPb1 bd fb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1     ; as XUPb1
 XDPb2 bd ad vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1     ; as XUPb2
 XDNb1 bd fb ndb vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1      ; as XUNb1
 XDNb2 ndb ad vssd vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1    ; as XUNb2
-XDPo dn bd vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1      ; as XUPo
-XDNo dn bd vssd vssd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1      ; as XUNo
-XDTn dnb vddd bd vssd sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1     ; as XUTn
-XDTp dnb vssd bd vddd sg13_lv_pmos w=0.2u l=0.25u ng=1 m=1     ; as XUTp
+XDIp dx bd vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 m=1       ; as XUIp
+XDIn dx bd vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XDJp dbx dx vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 m=1        ; as XUJp
+XDJn dbx dx vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XDPo dn dbx vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 m=1        ; as XUPo
+XDNo dn dbx vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XDKp dbt dx vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 m=1        ; as XUKp
+XDKn dbt dx vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XDTn dnb vddd dbt vssd sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1     ; as XUTn
+XDTp dnb vssd dbt vddd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 * ---------- reset: rst = up.dn delayed ----------
-XRP1 nr bu vddd vddd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1        ; rst = NOR(bu, bd) = up.dn; 2-stack pull-up drives the four reset gates
-XRP2 rst bd nr vddd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1         ; 2-stack pull-up; its rise is the first third of the reset delay
-XRN1 rst bu vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1     ; NOR pull-down, small (the fall ends the reset)
-XRN2 rst bd vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1     ; NOR pull-down, small
+XRP1 nr upb vddd vddd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1       ; rst = NOR(upb, dnb) = up.dn; 2-stack pull-up drives the four reset gates
+XRP2 rst dnb nr vddd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1        ; 2-stack pull-up
+XRN1 rst upb vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1     ; NOR pull-down, small (the fall ends the reset)
+XRN2 rst dnb vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1     ; NOR pull-down, small
 * ---------- lock window ----------
 * Flip-flop A, clocked ~450 ps after each ref edge, stores fa = up.(not dn): "up still alone";
-* flip-flop B, clocked the same after each fb edge, stores fb' = dn.(not up). bd, bu stand for not dn,
-* not up (they lead dn, up by an inverter). inwin = not(fa + fb'). Each half is updated once per cycle.
+* flip-flop B, clocked the same after each fb edge, stores fb' = dn.(not up). dnb, upb stand for not dn,
+* not up: they are aligned with dn, up, whereas bd, bu lead them by the three output stages and would
+* show "up alone" in the tail of every reset. inwin = not(fa + fb'). Each half is updated once per cycle.
 * delay lines: ref and fb are 5 ns wide, so a slow line passes them whole
 XAP1 ra1 ref vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1    ; delay A 1: one small gate load on ref
 XAN1 ra1 ref vssd vssd sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1    ; delay A 1
@@ -67,24 +84,24 @@ XBP3 rb3 rb2 vddd vddd sg13_lv_pmos w=0.3u l=0.65u ng=1 m=1    ; delay B 3
 XBN3 rb3 rb2 vssd vssd sg13_lv_nmos w=0.2u l=0.65u ng=1 m=1    ; delay B 3
 XBP4 ckb rb3 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1    ; delay B 4
 XBN4 ckb rb3 vssd vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1    ; delay B 4
-* flip-flop A: TSPC, stage 1 is NAND(up, bd) = not fa while cka is low; qa = not fa after the edge
+* flip-flop A: TSPC, stage 1 is NAND(up, dnb) = not fa while cka is low; qa = not fa after the edge
 XFAP1 fan1 up vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; stage 1 NAND pull-up (one gate load on up, as B on dn)
-XFAP2 fan1 bd vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; stage 1 NAND pull-up
+XFAP2 fan1 dnb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; stage 1 NAND pull-up
 XFAP3 fax cka fan1 vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1   ; stage 1 clock gate
 XFAN1 fax up fan2 vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1    ; stage 1 NAND pull-down, 2-stack
-XFAN2 fan2 bd vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; stage 1 NAND pull-down
+XFAN2 fan2 dnb vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; stage 1 NAND pull-down
 XFAP4 fay cka vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; stage 2 precharge
 XFAN3 fay fax fan3 vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1   ; stage 2 evaluate, 2-stack
 XFAN4 fan3 cka vssd vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  ; stage 2 evaluate
 XFAP5 qa fay vddd vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1    ; stage 3; qa held 5 ns while cka is low
 XFAN5 qa cka fan4 vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1    ; stage 3, 2-stack
 XFAN6 fan4 fay vssd vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  ; stage 3
-* flip-flop B: the same on dn, bu, ckb
+* flip-flop B: the same on dn, upb, ckb
 XFBP1 fbn1 dn vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; as XFAP1
-XFBP2 fbn1 bu vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; as XFAP2
+XFBP2 fbn1 upb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; as XFAP2
 XFBP3 fbx ckb fbn1 vddd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1   ; as XFAP3
 XFBN1 fbx dn fbn2 vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1    ; as XFAN1
-XFBN2 fbn2 bu vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; as XFAN2
+XFBN2 fbn2 upb vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; as XFAN2
 XFBP4 fby ckb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; as XFAP4
 XFBN3 fby fbx fbn3 vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1   ; as XFAN3
 XFBN4 fbn3 ckb vssd vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  ; as XFAN4

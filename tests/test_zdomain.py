@@ -201,3 +201,23 @@ def test_point_cases_of_the_typical_fits():
 def test_fits_case_is_generated():
     data = json.loads((CASES / "fits_typ.json").read_text())
     assert data["generated_by"].startswith(("python3 -m model.fits", "python3 benches/pll.py blocks"))
+
+
+def test_blocks_bench_prints_every_case(capsys):
+    import pll
+    fits = fitsmod.load(CASES / "fits_typ.json")
+    pll.report_model(fits)
+    out = capsys.readouterr().out
+    figures = [line.split(" = ")[0] for line in out.split("\n") if " = " in line and ":" not in line]
+    assert figures.count("bw_mhz") == figures.count("pm_deg") == figures.count("cl_bw_mhz") == 10
+    assert sum(line.startswith("model_") for line in out.split("\n")) == 10
+
+
+def test_blocks_bench_fails_on_a_band_out_of_reach(capsys):
+    import pll
+    fits = fitsmod.load(CASES / "fits_typ.json")
+    # a band that brackets 3.2 GHz at vmid but tunes no further than its vmid frequency
+    for band in fits["ring"]["bands"]:
+        band["kv"], band["kvv"], band["kvvv"] = 1e3, 0.0, 0.0
+    with pytest.raises(measure.MeasureError):
+        pll.report_model(fits)

@@ -92,13 +92,6 @@ the logic's description and plots · `Makefile` · `.ci/run`.
 
 ## Not built yet
 
-The model's rows (`model/` is written and tested but not yet run by the benches), the logic's
-OpenROAD flow (`flow/`), the ring's layout (`layout/`), the spur
+The z-domain model (`model/`), the control logic (`rtl/`, described in `docs/logic.md`) and its
+cocotb bench (`tb/`), the logic's OpenROAD flow (`flow/`), the ring's layout (`layout/`), the spur
 bench and the four planted faults. Each is a row of `signoff/pending`.
-
-## Logic
-
-`rtl/powcal_ctrl.sv` is the control logic (`docs/logic.md`). `make logic` runs its cocotb bench around
-the cycle-stepped model (`model/loop.py`, typ fits in `tests/cases/fits_typ.json`) and its Icarus
-reset test: 15 of 16 cases pass, the stale-code case is a listed miss, and no output is unknown after
-reset (`signoff sim signoff/powcal.toml logic --corner typ`, model). Icarus and cocotb are needed.

@@ -348,28 +348,3 @@ benches/cp_sweep.sp (code 8 unless said) and benches/bias_start.sp, at the corne
 - lpf, leakage into the held filter 2.8 nA at 125 C (0.4 V): longer output devices (l=0.2u) changed
   it little (2.3 nA), so it is mostly junction leakage of the transmission gates' PMOS diffusions
   (n-well at vdda) into the filter. Still off.
-
-## Model and logic (model/, rtl/, tb/)
-
-- **The logic bench missed 30 checks on the fitted detector window (typ).** Cause: the first typ fits
-  were taken while the detector's in-window flip-flops read a signal that led the outputs, and inwin
-  stayed low near zero phase error (fitted window 12.5 ps). Fix: the fits were taken again on a
-  working detector (window 237 ps); the bench then misses one case (stale code).
-- **A hop to 1.6 GHz took 2.77 us (model with the logic).** Cause: the fifth search step kept band 13,
-  which locks at 0.53 V where its curve is flat. Fix: within one count of a tie the search keeps the
-  slower band, which locks above vmid; the worst hop is then 1.15 us (model, typ).
-- **The model's ring ran away below 0.3 V.** Cause: the band's cubic turns back outside the fitted
-  window. Fix: the frequency is held at the window's end value, with a test.
-- **The bandwidth row fails at the bottom of a band (model, typ).** Figures: 1.90 MHz at 3.2 GHz in
-  band 3 (0.457 V, Kvco 230 MHz/V) and 2.11 MHz at 1.6 GHz in band 13, against 2.5 MHz; the worst margin is
-  55.5 degrees. Cause: Kvco falls to 40-88 MHz/V at 0.4 V in bands 10-15 (DR-21). Open with the ring.
-
-## Ring for the loop (three attempts on a copy, not adopted)
-
-A ring with PMOS varactors on vctrl's side (six rails, wiring loads for DR-22) kept the range at every
-corner and cut the vctrl capacitance to 0.52-0.85 pF at vmid (typ), but Kvco at 1.1 V fell to 89-461
-MHz/V at typ and 64-132 MHz/V at slow, and the swing fell to 128-145 mV. Attempts: PMOS pairs on three
-rails (Kvco 102-724 MHz/V on a fine grid: 0.26 V rail gaps), six rails sized by a model (374-672 MHz/V,
-one rail per unit gives about 30 % ripple), all units on two stages (swing 161-195 mV but band 15 moved
-to 2.2 GHz). rfmode=1 is needed for the PMOS varactor: without it Kvco at 1.1 V reads 446 against 219
-MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco_fast stay listed.
