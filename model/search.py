@@ -19,7 +19,7 @@ ACQUIRE_LIMIT  = 150
 LOCK_RUN       = 16
 LOSS_RUN       = 4
 LOSS_COUNT     = 2
-DWELL_CYCLES   = 64
+DWELL_CYCLES   = 128
 WINDOW_CYCLES  = 32
 TOLERANCE      = 100e-6
 F_REF          = 100e6
@@ -38,6 +38,15 @@ class Record:
     inwin: bool
     vctrl: float
     count: int
+
+
+def nearer_code(fourth_code, fourth_count, fifth_code, fifth_count, twice_n):
+    """The bracketing code that the fifth step stores. Within one count of a tie the slower band is
+    kept, as in the RTL; on equal counts the RTL takes the fifth step's code for the slower one."""
+    fifth_faster = fifth_count > fourth_count
+    fast_count, slow_count = (fifth_count, fourth_count) if fifth_faster else (fourth_count, fifth_count)
+    keep_fast = abs(fast_count - twice_n) + 1 < abs(slow_count - twice_n)
+    return fifth_code if keep_fast == fifth_faster else fourth_code
 
 
 @dataclass
@@ -199,12 +208,8 @@ class Sequencer:
             self.trial = min(self.trial + 1, 15) if fast else self.trial - 1
             self.search_step = 4
         else:
-            # keep the nearer bracketing code (the fourth step's on a tie)
-            twice_n = 2 * RATIOS[self.target]
-            if abs(self.step_count - twice_n) < abs(self.last_count - twice_n):
-                self.code = self.trial
-            else:
-                self.code = self.last_trial
+            self.code = nearer_code(self.last_trial, self.last_count, self.trial, self.step_count,
+                                    2 * RATIOS[self.target])
             self.codes[self.target] = self.code
             self._event(f"point {self.target} stores band {self.code}")
             self._after_store(write_now)

@@ -9,7 +9,7 @@ import measure
 from model.loop import T_REF, Cycle, LoopModel
 from model.report import (blocks_figures, hop, placement, placement_scales, start_up, start_up_times,
                           worst)
-from model.search import Sequencer, settled_from
+from model.search import DWELL_CYCLES, Sequencer, nearer_code, settled_from
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from line_fits import line_fits  # noqa: E402
@@ -44,6 +44,30 @@ def test_search_lands_on_the_hand_band(top, point, band):
     assert seq.state == "ACQUIRE" and seq.codes[point] == band
     assert [r.state for r in seq.log[:ACQUIRE_START]].count("SEARCH") == 200
     assert all(r.band == 8 for r in seq.log[17:57])
+
+
+@pytest.mark.parametrize("fourth, fifth, twice_n, kept", [
+    ((9, 46), (8, 49), 48, 9),     # faster band 1 from 2N, slower 2: within one count, the slower
+    ((8, 49), (9, 46), 48, 9),     # the same pair found in the other order
+    ((9, 45), (8, 48), 48, 8),     # faster band on 2N, slower 3 away
+    ((8, 48), (9, 45), 48, 8),
+    ((9, 47), (8, 50), 48, 9),     # the slower band nearer
+    ((4, 63), (3, 67), 64, 4),     # slower 1 under, faster 3 over
+    ((3, 67), (4, 63), 64, 4),
+    ((12, 38), (11, 41), 40, 12),
+    ((7, 52), (6, 57), 56, 6),     # faster 1 over, slower 4 under: more than one count nearer
+])
+def test_fifth_step_keeps_the_nearer_code_and_the_slower_within_one_count(fourth, fifth, twice_n, kept):
+    assert nearer_code(*fourth, *fifth, twice_n) == kept
+
+
+def test_locked_point_dwells_before_the_other_searches():
+    seq = search(line_fits(top=3.8e9), 2, ACQUIRE_START + 600)
+    states = [r.state for r in seq.log]
+    locked = states.index("LOCKED")
+    assert DWELL_CYCLES == 128
+    assert states[locked:locked + DWELL_CYCLES] == ["LOCKED"] * DWELL_CYCLES
+    assert states[locked + DWELL_CYCLES] == "SEARCH" and seq.log[locked + DWELL_CYCLES].target == 0
 
 
 def test_search_locks_at_the_hand_voltage():
@@ -135,7 +159,9 @@ def test_settled_from_needs_the_last_cycle_within():
 def test_hop_on_the_loop_lands_on_the_stored_band():
     fits = line_fits(top=3.8e9)
     run = start_up(fits, 4)
-    assert run.ready_s is not None and run.seq.codes == [14, 11, 9, 6, 4]
+    # At 2.0 GHz band 11 counts 41 and band 12 counts 38 against 40, and at 2.8 GHz band 6 counts 57
+    # and band 7 counts 54 against 56: within one count of a tie, so the slower band is stored.
+    assert run.ready_s is not None and run.seq.codes == [14, 12, 9, 7, 4]
     assert run.lock_s <= run.search_lock_s < run.ready_s
     settle_s, after = hop(run.seq, 0)
     assert after.code == 14 and after.locked
