@@ -62,6 +62,7 @@ class Case:
     def __init__(self, name):
         self.name = name
         self.misses = []
+        self.values = {}
 
     def check(self, ok, why):
         if not ok:
@@ -71,6 +72,10 @@ class Case:
     def figure(self, text):
         log(text)
 
+    def value(self, name, number):
+        """A figure for the run's results; None where the case could not measure it."""
+        self.values[name] = None if number is None else float(number)
+
     def close(self):
         for why in self.misses:
             print(f"MISS {self.name}: {why}", flush=True)
@@ -79,7 +84,7 @@ class Case:
         path = os.environ.get("POWCAL_RESULTS")
         if path:
             with open(path, "a") as out:
-                out.write(json.dumps({"case": self.name, "misses": self.misses}) + "\n")
+                out.write(json.dumps({"case": self.name, "misses": self.misses, "figures": self.values}) + "\n")
 
 
 # ================================================================================================

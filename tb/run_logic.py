@@ -25,8 +25,8 @@ class BenchError(Exception):
     pass
 
 
-def run_cases(work):
-    """The cocotb cases; returns the failed checks."""
+def run_cases(work, cases):
+    """The cocotb cases named; returns each case's entry (its misses and figures) by name."""
     from cocotb_tools.runner import get_runner
 
     results = work / "results.jsonl"
@@ -44,7 +44,7 @@ def run_cases(work):
     log_file = work / "cases.log"
     try:
         xml = runner.test(test_module="test_powcal_ctrl", hdl_toplevel="powcal_ctrl",
-                          build_dir=work / "sim", test_dir=work / "sim", log_file=log_file,
+                          testcase=cases, build_dir=work / "sim", test_dir=work / "sim", log_file=log_file,
                           results_xml=str(work / "results.xml"))
     except (subprocess.CalledProcessError, SystemExit) as error:
         raise BenchError(f"the simulation did not run ({error}); see {log_file}")
@@ -54,17 +54,20 @@ def run_cases(work):
                 if SHOWN.match(line):
                     print(line)
 
-    crashed = [case.get("name") for case in ElementTree.parse(xml).iter("testcase")
-               if case.find("failure") is not None or case.find("error") is not None]
+    try:
+        crashed = [case.get("name") for case in ElementTree.parse(xml).iter("testcase")
+                   if case.find("failure") is not None or case.find("error") is not None]
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"no readable results from the simulator ({error}); see {log_file}")
     reported = {}
     if results.exists():
         for line in results.read_text().splitlines():
             entry = json.loads(line)
-            reported[entry["case"]] = entry["misses"]
-    missing = [name for name in CASES if name not in reported]
+            reported[entry["case"]] = entry
+    missing = [name for name in cases if name not in reported]
     if crashed or missing:
         raise BenchError(f"cases crashed {crashed}, cases not reported {missing}; see {log_file}")
-    return sum(len(misses) for misses in reported.values())
+    return reported
 
 
 def run_reset(work):
@@ -87,7 +90,17 @@ def run_reset(work):
 def main():
     parser = argparse.ArgumentParser(description="powcal_ctrl cases around the loop model, and the reset test")
     parser.add_argument("--fits", default=str(FITS), help="the loop model's fits (default: typ)")
+    parser.add_argument("--cases", default=",".join(CASES), help="comma-separated cases (default: all)")
+    parser.add_argument("--strict", action="store_true", help="exit 3 when any check misses")
+    parser.add_argument("--figures", help="write each case's misses and figures to this JSON file")
+    parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR/logic)")
+    parser.add_argument("--no-reset", action="store_true", help="leave out the reset test")
     args = parser.parse_args()
+    cases = [name for name in args.cases.split(",") if name]
+    unknown_cases = sorted(set(cases) - set(CASES))
+    if unknown_cases or not cases:
+        print(f"error: no such case {unknown_cases}" if unknown_cases else "error: no case named", file=sys.stderr)
+        return 2
     fits = Path(args.fits).resolve()
     if not fits.is_file():
         print(f"error: no fits at {fits}", file=sys.stderr)
@@ -95,20 +108,30 @@ def main():
     os.environ["POWCAL_FITS"] = str(fits)
     print(f"  model fits {fits.relative_to(ROOT) if fits.is_relative_to(ROOT) else fits}")
 
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench").resolve() / "logic"
+    work = Path(args.work or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench") / "logic")
+    work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"error: {tool} is not on PATH", file=sys.stderr)
             return 2
     try:
-        failures = run_cases(work)
-        unknown = run_reset(work)
+        reported = run_cases(work, cases)
+        unknown = 0 if args.no_reset else run_reset(work)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    failures = sum(len(reported[name]["misses"]) for name in cases)
+    if args.figures:
+        entries = {name: {"misses": reported[name]["misses"], "figures": reported[name].get("figures", {})}
+                   for name in cases}
+        Path(args.figures).write_text(json.dumps({"fits": str(fits), "cases": entries}, indent=1))
     print(f"failures = {failures}")
-    print(f"reset_unknown = {unknown}")
+    if not args.no_reset:
+        print(f"reset_unknown = {unknown}")
+    if args.strict and (failures or unknown):
+        print("logic bench: checks missed")
+        return 3
     return 0
 
 

@@ -65,10 +65,13 @@ def in_ppm(bench, point, cycles=20):
 
 async def start_up(case, bench, point):
     """Start-up to ready at point, with its checks; returns True when ready."""
+    for name in ("lock_us", "settled_us", "moved_on_us", "ready_us"):
+        case.value(name, None)
     first = await bench.wait_until(locked_at(point), START_LOCK_US + 1.0)
     if case.check(first is not None, f"point {point} not locked within {START_LOCK_US + 1.0:.1f} us"):
         lock_us = bench.us(first.t_ps)
         case.figure(f"point {point}: locked {lock_us:.3f} us after the sequencer's start")
+        case.value("lock_us", lock_us)
         case.check(lock_us <= START_LOCK_US, f"point {point} locked at {lock_us:.3f} us, over {START_LOCK_US} us")
         left = await bench.wait_until(lambda s: s.state != LOCKED, READY_LIMIT_US)
         if left is not None:
@@ -76,10 +79,13 @@ async def start_up(case, bench, point):
             text = "not within 100 ppm" if settle is None else f"{settle / 1e6:.3f} us"
             case.figure(f"point {point}: within 100 ppm from {text} until the sequencer moves on at "
                         f"{bench.us(left.t_ps):.3f} us")
+            case.value("settled_us", None if settle is None else settle / 1e6)
+            case.value("moved_on_us", bench.us(left.t_ps))
     ready = await bench.wait_until(ready_at(point), READY_LIMIT_US)
     if not case.check(ready is not None, f"ready did not rise within {READY_LIMIT_US} us"):
         return False
     case.figure(f"point {point}: ready at {bench.us(ready.t_ps):.3f} us")
+    case.value("ready_us", bench.us(ready.t_ps))
     status = await bench.read(ADDR_STATUS)
     case.check((status >> 7) & 0x1F == 0x1F, f"valid bits {(status >> 7) & 0x1F:05b} at ready")
     case.figure(f"point {point}: stored codes {codes_of(status)}")
@@ -146,6 +152,7 @@ async def hops(dut):
         settle = bench.settle_time_ps(point, written, end)
         last = bench.samples[-1]
         name = f"hop {source}->{point}"
+        case.value(name, None if settle is None else settle / 1e6)
         case.check(not reruns, f"{name}: search rerun for {reruns}")
         case.check(last.ready and last.target == point, f"{name}: not ready on point {point}")
         if case.check(settle is not None, f"{name}: not within 100 ppm by {HOP_WINDOW_US} us"):
