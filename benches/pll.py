@@ -3,9 +3,11 @@
 
     python3 benches/pll.py blocks   the ring's tuning sweep of all 16 bands at the corner and the model's
                                     block benches beside it (model/fits.py, written to fits.json), the
-                                    range rows (fmin_ghz, fmax_ghz, band_overlap_pct), and the sampled
+                                    range rows (fmin_ghz, fmax_ghz, band_overlap_pct), the sampled
                                     loop's bw_mhz and pm_deg (cl_bw_mhz beside them) at every point in
-                                    both bands that bracket it
+                                    both bands that bracket it, search_lock_us and hop_settle_us from
+                                    powcal_ctrl in Icarus around the model with these fits, and DR-1's
+                                    placements across a band step (dr1_outside)
     python3 benches/pll.py loop     the 3.2 GHz band found on a few bands of the ring bench, the pump's
                                     fit and the divider's delay, then side by side the settling run
                                     (settle_phase_err_ps), two ten-cycle runs of the whole core started
@@ -21,6 +23,7 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -34,6 +37,7 @@ import measure  # noqa: E402
 import run_deck  # noqa: E402
 from model import compare  # noqa: E402
 from model import fits as modelfits  # noqa: E402
+from model import report as modelreport  # noqa: E402
 from model import ringfit  # noqa: E402
 from model import zdomain  # noqa: E402
 
@@ -115,13 +119,26 @@ def report_ring(bands, out):
 
 def block_sweep(out):
     """The ring's 16 bands and the model's block benches side by side: (bands, fit dictionary)."""
+    # Rings first and the divider chain as soon as they end: the chain needs the 3.2 GHz band, and
+    # the shorter block benches then fill the slots beside it.
     ring_jobs = [(f"ring{c:02d}", lambda c=c: ring_band(c, out)) for c in range(16)]
-    results = modelfits.run_jobs(modelfits.block_jobs(out) + ring_jobs, BLOCK_JOBS or jobs())
+    chain = modelfits.div_after_rings(out, [name for name, _ in ring_jobs])
+    results = modelfits.run_jobs(ring_jobs + longest_first(modelfits.block_jobs(out)), BLOCK_JOBS or jobs(), [chain])
     bands = [results[f"ring{c:02d}"] for c in range(16)]
-    results.update(modelfits.run_jobs([modelfits.div_job(out, bands)], 1))
     fits = modelfits.assemble(os.environ.get("SIGNOFF_CORNER") or corner_name(), bands, results)
     Path(out, "fits.json").write_text(json.dumps(fits, indent=1))
     return bands, fits
+
+
+# CPU seconds of each block bench at typ, for the pool's order
+BLOCK_COST = {"cp": 90, "window": 45, "counter": 32, "pfd": 15, "lpf": 1}
+
+
+def longest_first(block_jobs):
+    """The block jobs, the longest first by BLOCK_COST; a job of unknown cost goes first."""
+    def cost(job):
+        return next((value for prefix, value in BLOCK_COST.items() if job[0].startswith(prefix)), float("inf"))
+    return sorted(block_jobs, key=cost, reverse=True)
 
 
 def report_fits(fits):
@@ -157,6 +174,138 @@ def report_model(fits):
         say("cl_bw_mhz", case["cl_bw"] / 1e6)
     if unreached:
         raise measure.MeasureError(f"the loop cannot lock {', '.join(unreached)}")
+
+
+# ---------------------------------------------------------------- the logic around the model
+
+LOGIC_CASES = [f"startup_point{point}" for point in range(len(POINTS_GHZ))] + ["hops"]
+LOGIC_HOPS = len(POINTS_GHZ) * (len(POINTS_GHZ) - 1)
+LOGIC_TIMEOUT = 900
+HOP = re.compile(r"^hop (\d)->(\d)$")
+
+
+def logic_run(out):
+    """powcal_ctrl's start-up and hop cases in Icarus around the model with this run's fits.json:
+    the cases' entries of the figures file that tb/run_logic.py writes."""
+    folder = Path(out, "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = folder / "figures.json"
+    figures.unlink(missing_ok=True)
+    command = [sys.executable, str(ROOT / "tb" / "run_logic.py"), "--fits", str(Path(out, "fits.json").resolve()),
+               "--cases", ",".join(LOGIC_CASES), "--figures", str(figures), "--work", str(folder), "--no-reset"]
+    log = folder / "run_logic.log"
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, timeout=LOGIC_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise measure.MeasureError(f"the logic's cases ran past {LOGIC_TIMEOUT} s; see {log}") from None
+    if done.returncode:
+        raise measure.MeasureError(f"the logic's cases failed (exit {done.returncode}); see {log}")
+    return read_logic_figures(figures)
+
+
+def read_logic_figures(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as exc:
+        raise measure.MeasureError(f"the logic's figures: {exc}") from None
+    cases = data.get("cases") if isinstance(data, dict) else None
+    if not isinstance(cases, dict):
+        raise measure.MeasureError(f"{path}: no cases")
+    return cases
+
+
+def logic_figure(entry, name, case):
+    """A case's figure in us, or None where the case could not measure it."""
+    figures = entry.get("figures") if isinstance(entry, dict) else None
+    if not isinstance(figures, dict) or name not in figures:
+        raise measure.MeasureError(f"the logic's case {case} gave no figure {name!r}")
+    value = figures[name]
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+        raise measure.MeasureError(f"the logic's case {case} gave {name} = {value!r}")
+    return float(value)
+
+
+def logic_rows(cases):
+    """The search-and-lock and hop rows from the logic's cases: (lines, rows, problems). A point or hop
+    that the cases could not time is a problem and gives no row.
+
+    Search and lock at a point ends at the later of the lock and the start of the ring's stay within
+    100 ppm, which must last until the sequencer itself moves on."""
+    lines, rows, problems = [], [], []
+    for point in range(len(POINTS_GHZ)):
+        case = f"startup_point{point}"
+        if case not in cases:
+            raise measure.MeasureError(f"the logic's figures hold no case {case}")
+        entry = cases[case]
+        lock, settled, moved, ready = (logic_figure(entry, name, case)
+                                       for name in ("lock_us", "settled_us", "moved_on_us", "ready_us"))
+        ready_text = "never ready" if ready is None else f"ready {ready:.3f} us"
+        if lock is None or settled is None or moved is None:
+            why = ("never locked" if lock is None else "the sequencer never moved on" if moved is None
+                   else "not within 100 ppm until the sequencer moved on")
+            lines.append(f"search_lock_point_{point}: {why}, {ready_text}")
+            problems.append(f"point {point}: {why}")
+            continue
+        locked = max(lock, settled)
+        lines.append(f"search_lock_point_{point}: locked {locked:.3f} us, {ready_text} (lock declared {lock:.3f} us, "
+                     f"within 100 ppm from {settled:.3f} us until the sequencer moves on at {moved:.3f} us)")
+        rows.append(("search_lock_us", locked))
+        if ready is None:
+            problems.append(f"point {point}: ready never rose")
+
+    if "hops" not in cases:
+        raise measure.MeasureError("the logic's figures hold no case hops")
+    entry = cases["hops"]
+    hops = {}
+    for name in entry.get("figures", {}) if isinstance(entry, dict) else {}:
+        found = HOP.match(name)
+        if found:
+            hops[(int(found.group(1)), int(found.group(2)))] = logic_figure(entry, name, "hops")
+    settled = {pair: value for pair, value in hops.items() if value is not None}
+    for (source, point), value in hops.items():
+        text = "not within 100 ppm in the hop's window" if value is None else f"settled {value:.3f} us"
+        lines.append(f"hop_{source}_{point}: {POINTS_GHZ[source]:.1f} -> {POINTS_GHZ[point]:.1f} GHz, {text}")
+    wanted = {(a, b) for a in range(len(POINTS_GHZ)) for b in range(len(POINTS_GHZ)) if a != b}
+    if set(settled) == wanted and len(hops) == LOGIC_HOPS:
+        source, point = max(settled, key=lambda pair: (settled[pair], pair))
+        lines.append(f"hop_worst: {POINTS_GHZ[source]:.1f} -> {POINTS_GHZ[point]:.1f} GHz")
+        rows.append(("hop_settle_us", settled[(source, point)]))
+    else:
+        problems.append(f"hops: {len(settled)} of {LOGIC_HOPS} settled")
+
+    for case in LOGIC_CASES:
+        for why in cases[case].get("misses", []) if isinstance(cases.get(case), dict) else []:
+            lines.append(f"logic_check_missed: {case}: {why}")
+    return lines, rows, problems
+
+
+def report_logic(out):
+    lines, rows, problems = logic_rows(logic_run(out))
+    for line in lines:
+        print(line)
+    for name, value in rows:
+        say(name, value)
+    return problems
+
+
+def report_placements(fits):
+    """DR-1: the model's search and lock with the ring scaled so that each point's target crosses one
+    band step; a line a placement and the count whose lock voltage falls outside the lock range."""
+    low, high = fits["lock_range"]
+    outside = 0
+    for point, ghz in enumerate(POINTS_GHZ):
+        for k, scale in enumerate(modelreport.placement_scales(fits, point)):
+            band, vlock, state = modelreport.placement(fits, point, scale)
+            inside = vlock is not None and low <= vlock <= high
+            outside += not inside
+            where = f"vlock {vlock:.3f} V" if vlock is not None else f"no lock voltage ({state})"
+            print(f"dr1_placement_{point}_{k:02d}: {ghz:.1f} GHz, ring x {scale:.4f}, band {band}, {where}"
+                  f"{'' if inside else f', outside {low}-{high} V'}")
+    say("dr1_outside", outside, "{:d}")
+    return []
 
 
 # ---------------------------------------------------------------- the whole loop
@@ -549,7 +698,14 @@ def main():
             bands, fits = block_sweep(out)
             report_ring(bands, out)
             report_fits(fits)
-            report_model(fits)
+            problems = []
+            for step in (report_model, lambda _: report_logic(out), report_placements):
+                try:
+                    problems += step(fits) or []
+                except measure.MeasureError as exc:
+                    problems.append(str(exc))
+            if problems:
+                raise measure.MeasureError("; ".join(problems))
         else:
             closed_loop(out, whole=not args.short and os.environ.get("SIGNOFF_CORNER", "typ") in WHOLE_CORNERS)
     except (RuntimeError, measure.MeasureError) as exc:

@@ -21,7 +21,7 @@ import os
 import re
 import shlex
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -312,6 +312,12 @@ def div_job(out, bands):
     return "div_chain", lambda: div_chain_delay(out, bands)
 
 
+def div_after_rings(out, ring_names):
+    """The divider chain's run as a job of run_jobs' `then`: it starts once the ring jobs named have
+    given their bands."""
+    return "div_chain", list(ring_names), lambda results: div_chain_delay(out, [results[name] for name in ring_names])
+
+
 def assemble(corner, bands, results):
     """The fit dictionary from the ring's bands and the block jobs' results ({name: result}). The delay
     from the ring's edge to fb is results["div"] where a run measured it whole, or else the sum of
@@ -340,10 +346,68 @@ def assemble(corner, bands, results):
     return fits
 
 
-def run_jobs(jobs, threads):
-    with ThreadPoolExecutor(threads) as pool:
-        futures = [(name, pool.submit(call)) for name, call in jobs]
-        return {name: future.result() for name, future in futures}
+def run_jobs(jobs, threads, then=()):
+    """Run (name, call) jobs on `threads` workers in the order given, and each (name, needs, make) of
+    `then` as make(results so far) once the jobs named in needs have finished, ahead of the jobs still
+    waiting. Returns {name: result}. After a failure no new job starts, and the first failed job's
+    error is raised once the running ones have ended."""
+    order = [name for name, _ in jobs] + [name for name, _, _ in then]
+    unknown = sorted({need for _, needs, _ in then for need in needs} - set(order))
+    if unknown or len(set(order)) != len(order):
+        raise measure.MeasureError(f"the jobs' names repeat or their needs are unknown: {unknown}")
+    waiting, later = list(jobs), list(then)
+    results, errors = {}, {}
+    state = threading.Condition()
+
+    def take():
+        while not errors:
+            ready = [job for job in later if all(need in results for need in job[1])]
+            if ready:
+                later.remove(ready[0])
+                name, _, make = ready[0]
+                return name, lambda: make(dict(results))
+            if waiting:
+                return waiting.pop(0)
+            if not later or not running:
+                return None
+            state.wait()
+        return None
+
+    def worker():
+        nonlocal running
+        while True:
+            with state:
+                job = take()
+                if job is None:
+                    state.notify_all()
+                    return
+                running += 1
+            name, call = job
+            try:
+                value = call()
+            except Exception as error:    # raised below, once the others end
+                with state:
+                    errors[name] = error
+            else:
+                with state:
+                    results[name] = value
+            finally:
+                with state:
+                    running -= 1
+                    state.notify_all()
+
+    running = 0
+    workers = [threading.Thread(target=worker) for _ in range(max(1, threads))]
+    for thread in workers:
+        thread.start()
+    for thread in workers:
+        thread.join()
+    if errors:
+        raise errors[min(errors, key=order.index)]
+    left = [name for name in order if name not in results]
+    if left:
+        raise measure.MeasureError(f"jobs never ran: {', '.join(left)}")
+    return results
 
 
 # ------------------------------------------------------------------------------------------------
