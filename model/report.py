@@ -106,14 +106,16 @@ def hop(source_seq, point):
 
 def placement_scales(fits, point):
     """Ring scales that move the point's target over one band step, from the faster bracketing band's
-    vmid frequency to the slower one's."""
+    vmid frequency to the slower one's. A target beyond every band's vmid frequency takes the step
+    between the two end bands on its side."""
     goal = target_hz(point)
     f0 = sorted((band["f0"] for band in fits["ring"]["bands"]), reverse=True)
+    if len(f0) < 2:
+        raise measure.MeasureError("placements need two bands or more")
     above = [f for f in f0 if f >= goal]
     below = [f for f in f0 if f < goal]
-    if not above or not below:
-        raise measure.MeasureError(f"no pair of bands brackets {goal / 1e9:.1f} GHz at vmid")
-    return np.linspace(goal / above[-1], goal / below[0], PLACEMENTS)
+    faster, slower = (f0[0], f0[1]) if not above else (f0[-2], f0[-1]) if not below else (above[-1], below[0])
+    return np.linspace(goal / faster, goal / slower, PLACEMENTS)
 
 
 def placement(fits, point, scale):

@@ -195,6 +195,17 @@ def test_placements_cover_one_band_step_and_lock_inside_the_range():
         assert 0.4 <= vlock <= 1.1
 
 
+@pytest.mark.parametrize("top, point, faster, slower", [
+    (3.0e9, 4, 3.00e9, 2.84e9),    # band 0 runs 3.0 GHz at vmid: the step of bands 0 and 1
+    (4.2e9, 0, 1.96e9, 1.80e9),    # band 15 runs 1.8 GHz at vmid: the step of bands 14 and 15
+])
+def test_placements_beyond_the_end_bands_take_the_end_step(top, point, faster, slower):
+    goal = (1.6e9, 2.0e9, 2.4e9, 2.8e9, 3.2e9)[point]
+    scales = placement_scales(line_fits(top=top), point)
+    assert len(scales) == 21
+    assert scales[0] == pytest.approx(goal / faster) and scales[-1] == pytest.approx(goal / slower)
+
+
 def test_figures_fail_on_garbled_fits():
     fits = line_fits()
     del fits["lpf"]["c1"]

@@ -145,6 +145,19 @@ or `MISS name: why` for each failed check; the bench prints `failures` (failed c
 `reset_unknown`. The reset test (`tb/reset_tb.sv`) holds reset for 8 cycles with fb running, releases
 it and counts outputs still X or Z four cycles later, `rdata` at each address included.
 
+The `blocks` bench (`benches/pll.py blocks`) runs the start-up and hop cases again at each corner,
+around the model with the fits that the same run has just made (`tb/run_logic.py --fits RUN/fits.json
+--cases ... --figures FILE --no-reset`). From the figures file it prints `search_lock_us` for each
+point, the later of the lock and the start of the ring's stay within 100 ppm that lasts until the
+sequencer moves on, with the time to ready beside it, and `hop_settle_us`, the slowest of the 20
+hops. A case that crashes or a time that a case cannot give fails the bench.
+
+The model's own sequencer (`model/search.py`) copies this description: the 128-cycle dwell, the
+fifth step's choice within one count of a tie, the steps and limits. It decides one cycle after the
+cycle it counts and acts in the next, while the RTL's input, synchroniser and output registers add one
+to three cycles, so its search counts can differ from the RTL's by one. The `blocks` bench uses it
+for DR-1's placements (section 5), not for the rows above.
+
 The cases and their results with the typical fits are listed below (section 10).
 
 | case | what the bench does | passes when | result |
