@@ -34,10 +34,10 @@ benches that `make test` signs off); a row met at one corner and not yet run at 
 | range_low: lowest band's fmin | ≤ 1.6 GHz | 1.273 / 1.063 / 1.558 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
 | range_high: highest band's fmax | ≥ 3.2 GHz | 4.043 / 3.332 / 4.96 GHz | typ / slow / fast | schematic | `blocks` |
 | band_overlap: adjacent bands | ≥ 10 % | 51 / 47.1 / 48.4 % (worst pair) | typ / slow / fast | schematic | `blocks` |
-| bandwidth | 2.5–8 MHz | pending: the z-domain model is not built | all | model | — |
-| phase_margin | ≥ 55° | pending: the model is not built | all | model | — |
-| hop_settle | ≤ 2 µs | pending: the model and the logic are not built | all | model | — |
-| search_lock | ≤ 4 µs | pending: the model and the logic are not built | all | model | — |
+| bandwidth | 2.5–8 MHz | 1.902 / 1.935 / 2.624 MHz (worst point and band): missed at typ and slow, in the faster band of a pair, which locks below vmid where Kvco falls (DR-21) | typ / slow / fast | model, fitted at the corner | `blocks` |
+| phase_margin | ≥ 55° | 55.51 / 56.91 / 54.65° (worst): missed at fast, 2.0 GHz in band 14 (Kvco 799 MHz/V) | typ / slow / fast | model, fitted at the corner | `blocks` |
+| hop_settle | ≤ 2 µs | 1.19 / 1.31 / 1.01 µs (slowest of the 20 hops) | typ / slow / fast | powcal_ctrl in Icarus around the model fitted at the corner | `blocks` |
+| search_lock | ≤ 4 µs | 3.435 / 3.505 / 3.205 µs (worst of the five points; ready at 12.2–13.1 µs) | typ / slow / fast | powcal_ctrl in Icarus around the model fitted at the corner | `blocks` |
 | jitter (10 kHz–10 MHz, 3.2 GHz) | ≤ 8 ps rms | pending: the model's noise estimate is not built | slow | model (estimate) | — |
 | jitter_stretch | ≤ 6 ps rms | pending, as jitter (stretch: gates nothing) | slow | model (estimate) | — |
 | ref_spur at 3.2 GHz | ≤ −35 dBc | pending: the spur bench is not built | slow | schematic | — |

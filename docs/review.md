@@ -7,10 +7,10 @@ corner named. "Open" means the part that the test needs is not built yet; it sta
 
 | finding | test or run | status |
 |---|---|---|
-| DR-1 band search could pick a band short of its target and livelock | the model's search over target placements at every corner; the logic bench's livelock case | open: the model and the logic are not built yet (`signoff/pending`: model, logic). The rule is in `docs/logic.md`. The ring's band step at typical is measured by `make blocks` (see below). |
+| DR-1 band search could pick a band short of its target and livelock | the model's search over target placements at every corner (`blocks`: `dr1_placement_*` lines and `dr1_outside`); the logic bench's livelock case | met in the model: at typ, slow and fast, 21 placements a point across a band step (105 a corner) each lock inside 0.4–1.1 V (`dr1_outside = 0`). At slow 3.2 GHz lies above band 0's vmid frequency and is placed across the step of bands 0 and 1. The livelock case passes with the typical fits. |
 | DR-2 the ring's vctrl capacitance broke the phase margin | `make blocks` prints Cin per band (`ring_band_NN` lines, from benches/ring_tune.sp's ramp current); `make benches` runs benches/lpf_preset.sp, which prints the filter's values as built | partly: the filter is built as planned (typ: R1 4.31 kΩ, C1 70.1 pF, C2 1.20 pF, R3 1.05 kΩ, C3 0.10 pF; schematic, lpf_preset.sp). The ring's vctrl capacitance is 1.25–1.47 pF at typ (ring_tune.sp, all bands), above the planned 0.2–0.7 pF (`signoff/pending`: ring_vctrl_cap). The margin with it is the model's row, not built yet: open (`signoff/pending`: model). |
 | DR-3 Kvco flat at typical is not flat at the corners | the `blocks` bench prints Kvco at the five points (`kvco_NN` lines) at each corner | typical: 583 / 488 / 580 / 513 / 519 MHz/V at 1.6 / 2.0 / 2.4 / 2.8 / 3.2 GHz, 0.98–1.17 × 500 (schematic, ring_tune.sp, all 16 bands); slow: 448 / 465 / 457 / 446 / 423 MHz/V, 0.85–0.93 ×; fast: 416 / 579 / 718 / 662 / 794 MHz/V, 0.83–1.59 × (schematic, `blocks` at each corner). Open: at the fast corner Kvco leaves 0.7–1.3 × at 2.4, 2.8 and 3.2 GHz (the ring's varactor steps sharpen cold); listed in `signoff/pending` (ring_kvco_fast). The bandwidth rows themselves need the model. |
-| DR-4 five-point start-up cannot meet 4 µs | the model and logic from reset to lock | open: model and logic not built (`docs/logic.md` holds the rule) |
+| DR-4 five-point start-up cannot meet 4 µs | the model and logic from reset to lock (`blocks`: `search_lock_point_N` lines) | met: search and lock at the selected point in 2.80–3.44 / 2.77–3.51 / 2.85–3.21 µs at typ / slow / fast, ready with all five codes at 12.2–13.1 µs (powcal_ctrl in Icarus around the model fitted at the corner) |
 | DR-5 counter ratio not writable; registers took breaking values | benches/tspc_codes.sp at all eight codes (`make benches`); the logic bench's illegal writes | counter: fixed, n = ratio − 4, codes 0–4 give /4–/8 and 5–7 give /8 at 800 MHz, typ, and at 1.3 GHz at slow and fast (schematic, tspc_codes.sp). Registers: open (logic not built). |
 | DR-6 hops, searches and loss of lock had no hand-over | the logic bench's hop-during-search and worst-hop cases; the model's hop row | open: model and logic not built |
 | DR-7 cal_fail was judged at vmid | the logic bench's unreachable and end-band cases | open: logic not built |
