@@ -1,6 +1,7 @@
 # Powcal: the commands of the README.
 #   make lock     the whole transistor loop locking at 3.2 GHz at the typical corner, with its figures
-#   make test     the project's tests, then the sign-off on every configuration, then the pending list
+#   make test     the project's tests, then the sign-off on every configuration beside the dead-zone
+#                 bench, then the pending list
 # Other targets: make blocks (the ring sweep and range rows at typ), make benches (the block benches at
 # typ, results under build/benches), make behav (the behavioural loop and its swaps), make plots.
 
@@ -40,8 +41,12 @@ pending:
 
 test: deps
 	$(MAKE) --no-print-directory unit
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
-	$(MAKE) --no-print-directory deadzone || status=1; $(MAKE) --no-print-directory pending; exit $$status
+	@mkdir -p build; status=0; \
+	( $(MAKE) --no-print-directory deadzone > build/deadzone.log 2>&1; echo $$? > build/deadzone.status ) & \
+	$(MAKE) --no-print-directory signoff || status=1; wait; \
+	echo "== the detector-into-pump dead-zone bench at each corner =="; cat build/deadzone.log; \
+	[ "$$(cat build/deadzone.status)" = 0 ] || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 benches: deps
 	$(PYTHON) benches/blockbench.py --out build/benches

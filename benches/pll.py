@@ -70,11 +70,11 @@ def jobs():
 
 # ---------------------------------------------------------------- ring sweep
 
-def ring_band(code, out):
+def ring_band(code, out, nice=None):
     """One band's quasi-static tuning curve (v, f), the vctrl capacitance against v, the pin's current
     at the end of the start-up hold and the ring's lag behind its pin (model/fits.py reads them)."""
     folder = Path(out, "ring", f"code{code:02d}")
-    run_deck.run(ROOT / "benches/ring_tune.sp", folder, params={"code": code})
+    run_deck.run(ROOT / "benches/ring_tune.sp", folder, params={"code": code}, nice=nice)
     return modelfits.read_ring_band(folder, code)
 
 
@@ -334,13 +334,14 @@ class LoopDeck:
         self.deck, self.extra, self.params, self.columns = ROOT / deck, list(extra), dict(params or {}), columns
         self.starts = [list(start) for start in starts]
 
-    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200):
+    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200, nice=None):
         bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
         params = {**self.params, **bits, "v0": f"{v0:.5f}", "cpen": cpen, "tref": f"{tref:.6e}",
                   "tstop": f"{tstop:.6e}"}
         for start in list(self.starts):
             try:
-                log = run_deck.run(self.deck, folder, params=params, extra=self.extra + start, timeout=timeout)
+                log = run_deck.run(self.deck, folder, params=params, extra=self.extra + start, timeout=timeout,
+                                   nice=nice)
                 break
             except RuntimeError:
                 failed = Path(folder, "run.log")
@@ -404,14 +405,14 @@ def vmid_frequency(band):
     return float(np.interp(ringfit.VF0, np.asarray(band["v"])[order], np.asarray(band["f"])[order]))
 
 
-def search_band(out, pool):
+def search_band(out, pool, nice=None):
     """The 3.2 GHz band and its lock voltage from the ring bench on a few bands: higher codes are
     slower, so three bands a round narrow the codes to the pair around 3.2 GHz at vmid, and of these
     the one locking nearest vmid inside the lock range is kept. Returns (curve, code, vlock)."""
     curves, low, high = {}, -1, 16
     while high - low > 1:
         probes = sorted({low + round((high - low) * k / 4) for k in (1, 2, 3)} - {low, high})
-        for band in pool.map(lambda code: ring_band(code, out), probes):
+        for band in pool.map(lambda code: ring_band(code, out, nice), probes):
             curves[band["code"]] = band
             print(f"loop_search: band {band['code']}, f(vmid) = {vmid_frequency(band)/1e9:.4f} GHz")
         for code in probes:
@@ -477,12 +478,12 @@ def chain_and_counter_delay(out, code, vlock):
     return sum(stages), stages
 
 
-def trim_start(deck, out, code, v0, kv, tag):
+def trim_start(deck, out, code, v0, kv, tag, nice=None):
     """Start voltage for 3.2 GHz on this deck, whose ring loads differ from the ring bench's: up to four
     open-loop runs, each stepping v0 by the frequency error over the band's Kvco."""
     previous = None
     for attempt in range(4):
-        fb_edges, f_ring = open_loop(deck, Path(out, tag, f"open{attempt}"), code, v0)
+        fb_edges, f_ring = open_loop(deck, Path(out, tag, f"open{attempt}"), code, v0, nice)
         err = f_ring - F_LOOP
         print(f"{tag}_open_{attempt}: v0 = {v0:.4f} V, ring = {f_ring/1e9:.5f} GHz ({err/F_LOOP*1e6:.0f} ppm)")
         if abs(err) < 2e-4 * F_LOOP or attempt == 3:
@@ -496,10 +497,10 @@ def trim_start(deck, out, code, v0, kv, tag):
         v0 = v0 - err / kv
 
 
-def open_loop(deck, folder, code, v0):
+def open_loop(deck, folder, code, v0, nice=None):
     """The loop with the pump off: the divider's edges, and the ring's frequency at v0 from the clock
     output after the ring's start."""
-    _, t, w = deck.run(folder, code, v0, 0, 500e-9, OPEN_NS * 1e-9)
+    _, t, w = deck.run(folder, code, v0, 0, 500e-9, OPEN_NS * 1e-9, nice=nice)
     fb_edges = measure.crossings(t, w[1], supplies()[1] / 2)
     if len(fb_edges) < 1:
         raise measure.MeasureError(f"{folder}: the divider gave no edge in {OPEN_NS} ns")
@@ -510,7 +511,7 @@ def open_loop(deck, folder, code, v0):
 
 # ---------------------------------------------------------------- runs
 
-def settle_run(deck, out, code, v0, fb_first, tag, tstop):
+def settle_run(deck, out, code, v0, fb_first, tag, tstop, nice=None):
     """From preset code and control voltage, with the reference edge REF_OFFSET from the divider's first
     (1.02 ns early, so that the start's error is 1 ns or more), run the loop for tstop. Returns the figures and the per-cycle errors."""
     # Start the reference before the divider's first edge, because a divider edge alone sets the
@@ -518,7 +519,7 @@ def settle_run(deck, out, code, v0, fb_first, tag, tstop):
     tref = fb_first + REF_OFFSET
     if tref < PUMP_ON + 0.5e-9:
         raise measure.MeasureError(f"{tag}: the divider's first edge at {fb_first*1e9:.2f} ns leaves no room for the reference")
-    log, t, waves = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop)
+    log, t, waves = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop, nice=nice)
     figures, ref_edges, err = settle_figures(t, waves)
     figures.update({"band": code, "v0": v0, "tref": tref})
     return figures, ref_edges, err, cpu_time(log, len(t))
@@ -608,7 +609,9 @@ def closed_loop(out, whole=True):
     tstop = LOOP_NS * 1e-9
     with ThreadPoolExecutor(LOOP_JOBS) as pool:
         seed = pool.submit(core_seed, out)
-        curves, code, vlock = search_band(out, pool)
+        # The search, the trims and the whole loop are the bench's critical path where the whole loop runs.
+        critical = 0 if whole else None
+        curves, code, vlock = search_band(out, pool, critical)
         curve = curves[code]
         cp8 = pool.submit(modelfits.pump_run, out, 8)
         delay = pool.submit(divider_delay, out, code, vlock)
@@ -617,7 +620,7 @@ def closed_loop(out, whole=True):
         core, behav = seed.result()
         deck = transistor_loop(core)
         kv = measure.slope_at(curve["v"], curve["f"], vlock)
-        v0, fb_edges = trim_start(deck, out, code, vlock, kv, "loop")
+        v0, fb_edges = trim_start(deck, out, code, vlock, kv, "loop", critical)
         tdiv, stages = delay.result()
         print("divider_delay: " + ", ".join(f"{s*1e12:.1f}" for s in stages) + f" ps, total {tdiv*1e12:.1f} ps")
         say("divider_delay_ps", tdiv * 1e12)
@@ -627,7 +630,7 @@ def closed_loop(out, whole=True):
                 "cycles_early": pool.submit(timed, cycles_run, deck, out, code, v0, fb_edges[0], -CYCLE_SKEW, "cycles_early"),
                 "cycles_late": pool.submit(timed, cycles_run, deck, out, code, v0, fb_edges[0], CYCLE_SKEW, "cycles_late")}
         if whole:
-            runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_edges[0], "loop", tstop)
+            runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_edges[0], "loop", tstop, critical)
 
         # The model's fits fill the slots that the shorter runs leave while the whole loop runs.
         for band in range(16 if whole else 0):

@@ -119,7 +119,17 @@ def compose(deck_text, header, netlists, params):
     return "\n".join([lines[0]] + head + lines[1:])
 
 
-def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=3600):
+# Every run below the critical one is niced, so that on a machine with more runs than cores the whole
+# loop, which sets the CI run's length, keeps a core of its own.
+NICE = int(os.environ.get("POWCAL_NICE", "10"))
+
+
+def command(nice):
+    """ngspice's command line, lowered in priority by nice (0: as is)."""
+    return (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", "run.sp"]
+
+
+def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=3600, nice=None):
     """Run DECK in FOLDER; returns the log's text. Raises RuntimeError when ngspice fails."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -132,7 +142,7 @@ def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=
     netlists = [Path(netlist).resolve()] + [Path(ROOT, path).resolve() for path in extra]
     text = compose(Path(deck).read_text(), Path(header).resolve(), netlists, params or {})
     (folder / "run.sp").write_text(text)
-    returncode, cpu, out = ngspice(folder, deck, timeout)
+    returncode, cpu, out = ngspice(folder, deck, timeout, NICE if nice is None else nice)
     log = out + f"\nngspice CPU time (seconds) = {cpu:.2f}\n"
     (folder / "run.log").write_text(log)
     bad = [m.group(0) for m in ERROR.finditer(log)]
@@ -141,11 +151,11 @@ def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=
     return log
 
 
-def ngspice(folder, deck, timeout):
+def ngspice(folder, deck, timeout, nice=0):
     """ngspice -b run.sp in folder: (exit status, CPU seconds, output). ngspice's own "analysis time"
     is elapsed time, so the CPU time is the child's own rusage, taken when it is reaped."""
     with open(folder / "ngspice.out", "w+") as out:
-        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(command(nice), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         end = time.monotonic() + timeout
         while True:
             pid, status, usage = os.wait4(proc.pid, os.WNOHANG)

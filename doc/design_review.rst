@@ -41,13 +41,15 @@ The table below lists every finding with its covering run.
        a failed acquisition tries the neighbour once, then parks.
      - ``tb/`` cases ``livelock`` and ``end_band`` (bench ``logic``); the model's search over target
        placements at every corner.
-     - Logic cases run (``logic``, typ fits). Placements at every corner: open (``dr_open``).
+     - Met in the model: 105 placements a corner across band steps, each locking inside 0.4-1.1 V
+       (``dr1_outside = 0`` at typ, slow and fast, ``blocks``); the logic cases pass.
    * - DR-2
      - The ring's vctrl capacitance broke the phase margin.
      - high
      - Filter sized with the ring's measured input; ring input to be cut (DR-14).
      - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
-     - Open: Cin 1.25-1.47 pF at typ (``ring_vctrl_cap``); margin row not printed yet (``model``).
+     - Open: Cin 1.25-1.47 pF at typ (``ring_vctrl_cap``); margin 55.5 / 56.9 / 54.7° at typ / slow /
+       fast (``powcal:spec:phase_margin``).
    * - DR-3
      - Kvco flat at typ is not flat at the corners.
      - high
@@ -59,7 +61,8 @@ The table below lists every finding with its covering run.
      - high
      - The selected point is searched first and timed alone (DR-25).
      - ``tb/`` cases ``startup_point0`` to ``4`` (bench ``logic``); the model's ``search_lock_us``.
-     - Logic cases pass on the typ fits; the model row is not printed by ``blocks`` yet (``model``).
+     - Met: search and lock 2.80-3.44 / 2.77-3.51 / 2.85-3.21 µs at typ / slow / fast, ready at
+       12.2-13.1 µs (``blocks``: powcal_ctrl in Icarus around the model fitted at the corner).
    * - DR-5
      - The counter's ratio could not be written; registers took breaking values.
      - high
@@ -71,7 +74,8 @@ The table below lists every finding with its covering run.
      - high
      - Hand-over rules in ``docs/logic.md`` (a write during a search waits for its store).
      - ``tb/`` cases ``hops``, ``hop_during_search``, ``loss_of_lock``; the model's ``hop_settle_us``.
-     - Logic cases pass on the typ fits; the model row is not printed yet (``model``).
+     - Met: slowest of the 20 hops 1.19 / 1.31 / 1.01 µs at typ / slow / fast (``blocks``); the
+       hand-over cases pass on the typ fits (``logic``).
    * - DR-7
      - cal_fail was judged at vmid.
      - medium
@@ -101,20 +105,24 @@ The table below lists every finding with its covering run.
      - high
      - The counter starts from a state whose first edge follows the reference.
      - The loop bench prints the first three cycles' errors; a test holds the start.
-     - Open: built but not yet run whole in the loop (``dr11_dr12_corners``).
+     - Fixed: the counter's start state puts the first divider edge 1.0 ns after the first
+       reference edge; the loop bench prints the first three cycles' errors (-1015.6, -1008.2,
+       -981.2 ps in the whole loop at typ) and ``tests/test_loop_start.py`` holds the start.
    * - DR-12
      - Detector into the real pump: no net charge from -15 to +45 ps (typ).
      - high
      - Drivers sized for the pump's shifters; reset taken from the loaded outputs.
      - Detector-into-pump charge against dt at every corner, judged for slope and monotony.
-     - Open: built and linear at typ, slow and fast on its bench, not yet run in the loop
-       (``dr11_dr12_corners``).
+     - Fixed on the bench: slope within 7.1 / 6.5 / 8.5 % of Icp from -50 to +50 ps, monotonic, offset
+       -2.7 / -3.3 / -2.6 ps at typ / slow / fast (``make deadzone``); reset pulse 256 / 361 / 187 ps.
+       The ten-cycle runs still show wrong-sign cycles (``powcal:spec:lock_sign``).
    * - DR-13
      - The ring swings 160 mV; the output buffer misses 40 ps (42.8 ps typ, 51.6 ps slow).
      - medium
      - A pre-driver in the output buffer.
      - ``benches/outbuf_drive.sp`` driven by the ring at every corner.
-     - Open: built beside the loop (``ring_swing``).
+     - Edges fixed: 25 / 19, 36 / 29, 20 / 14 ps rise / fall at typ / slow / fast, driven by the ring
+       (``make benches``). The swing itself stays at 160 mV (``ring_swing``).
    * - DR-14
      - Ring input 1.2-1.5 pF and Kvco 794 MHz/V at fast leave about 55° of margin.
      - high
@@ -127,25 +135,29 @@ The table below lists every finding with its covering run.
      - medium
      - Zero and C1 chosen with the model for hop and margin together.
      - The model's ``hop_settle_us`` and ``pm_deg``; the lock run's length from its settling.
-     - Open (``model``).
+     - Open: hops settle in 1.0-1.3 µs; the zero is unchanged.
    * - DR-16
      - The whole loop costs 15-18 ms of CPU a step (32-39 minutes for 800 ns).
      - medium
      - Fewer devices in static parts; the run's length from its settling; two shorter runs.
      - The loop bench prints CPU per step and in total.
-     - Open (``dr11_dr12_corners``).
+     - Printed: the whole loop at typ takes 11.6 ms of CPU a step, 1,492 s in all; the settling run
+       2.9 ms a step, the ten-cycle runs 12 ms. The whole loop runs at typ only (``powcal:spec:lock``).
    * - DR-17
      - The whole core does not converge at slow and fast (NaN from the npn13G2 thermal node).
      - high
      - Thermal nodesets in every deck with npn13G2; a start that each run makes at its corner.
      - ``div_ring`` and the loop at every corner; DR-10 at -40 and 125 °C.
-     - Open (``div_ring_op``, ``powcal:spec:lock``).
+     - Partly: the runner writes a nodeset of 0 on every thermal node of every deck, and the whole
+       core converges at slow and fast (the loop bench's trims). div_ring still fails at slow, and
+       DR-10 hot is not shown (``div_ring_op``).
    * - DR-18
      - Benches drive or load their block with stand-ins (bias, preset, dividers, buffer).
      - medium
      - The real neighbour in each bench.
      - The benches as changed.
-     - Open: changed beside the loop, not landed (``dr11_dr12_corners``).
+     - Changed: bias_start with the decoder's gate load, lpf_preset with the ring's input and the
+       bias cell's vmid, div_chain and outbuf_drive driven by the ring (``make benches``).
    * - DR-19
      - At slow, 3.2 GHz sits in band 0 with 4 % to spare.
      - high
@@ -164,7 +176,8 @@ The table below lists every finding with its covering run.
      - high
      - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
      - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
-     - Open: the tie rule is in the logic; Kvco at 0.4 V is 16-169 MHz/V (typ) (``ring_vctrl_cap``).
+     - Open: the tie rule is in the logic and the model; bandwidth 1.90 / 1.94 MHz at typ / slow in
+       the faster band of a pair (``powcal:spec:bandwidth``).
    * - DR-22
      - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
      - high
@@ -188,7 +201,7 @@ The table below lists every finding with its covering run.
      - medium
      - The selected point is timed until the sequencer moves on; time to ready beside it.
      - ``tb/`` start-up cases; the model's ``search_lock_us``.
-     - Logic cases pass; the model row is not printed yet (``model``).
+     - Met (see DR-4).
 
 3 Cases against the hand-over rules
 ===================================

@@ -12,7 +12,7 @@ VMID_GHZ = [4.0 - 0.15 * code for code in range(16)]
 
 
 def fake_band(frequencies, runs):
-    def ring_band(code, out):
+    def ring_band(code, out, nice=None):
         runs.append(code)
         v = np.linspace(0.2, 1.3, 56)
         return {"code": code, "v": v.tolist(), "f": (frequencies[code] * 1e9 + 5e8 * (v - 0.75)).tolist(),
@@ -80,7 +80,7 @@ def fake_runs(failures):
     """A run_deck.run that fails while `failures` lasts, writing each failure's log, then succeeds."""
     calls = []
 
-    def run(deck, folder, params=None, extra=(), timeout=0):
+    def run(deck, folder, params=None, extra=(), timeout=0, nice=None):
         calls.append(list(extra))
         folder.mkdir(parents=True, exist_ok=True)
         if failures:
@@ -119,7 +119,7 @@ def test_trim_takes_the_decks_own_slope(monkeypatch, tmp_path):
     # the core runs at 450 MHz/V where the bench's curve gave 800 MHz/V
     seen = []
 
-    def open_loop(deck, folder, code, v0):
+    def open_loop(deck, folder, code, v0, nice=None):
         seen.append(v0)
         return np.array([10e-9]), 3.2e9 + 4.5e8 * (v0 - 0.55) + 7e7
     monkeypatch.setattr(pll, "open_loop", open_loop)

@@ -71,3 +71,8 @@ def test_the_runner_reports_cpu_and_fails_on_a_bad_deck(tmp_path):
     deck.write_text("bad case\nV1 a 0 1\nX1 a b nosuchcell\n.control\ntran 1p 5n\n.endc\n.end\n")
     with pytest.raises(RuntimeError):
         run_deck.run(deck, tmp_path / "bad", header, netlist)
+
+
+def test_runs_are_niced_but_the_critical_one():
+    assert run_deck.command(10) == ["nice", "-n", "10", "ngspice", "-b", "run.sp"]
+    assert run_deck.command(0) == ["ngspice", "-b", "run.sp"]

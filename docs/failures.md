@@ -373,3 +373,28 @@ rails (Kvco 102-724 MHz/V on a fine grid: 0.26 V rail gaps), six rails sized by 
 one rail per unit gives about 30 % ripple), all units on two stages (swing 161-195 mV but band 15 moved
 to 2.2 GHz). rfmode=1 is needed for the PMOS varactor: without it Kvco at 1.1 V reads 446 against 219
 MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco_fast stay listed.
+
+## Loop at the corners (benches/pll.py loop, benches/div_ring.sp)
+
+- **CI failed (SIGNOFF FAIL) after 95 minutes on a commit whose clean clone here ended SIGNOFF OPEN
+  in 40 minutes.** The part of CI's log that could be read names no failing item. Cause, from the
+  timing: `blocks` took 12.5 minutes here beside the five other bench runs, against its 30 minutes,
+  and CI ran about 2.4 times slower than this machine; the loop bench's 800 ns run sets the critical
+  path (39 minutes here). Fix: each bench's `minutes` leaves room for a machine 2.5 times slower, and
+  the CI run is timed here before it lands (section Commands of the README).
+- **div_ring's operating point fails at slow from every start tried.** Tried: the thermal nodesets,
+  `.ic` on the ring's outputs at vdd and vdd - 0.3 V, `.nodeset` there instead, more gmin and source
+  steps, the bias cell in place of the ideal bias, and a transient from a supply ramp with `uic` and a
+  current kick (the ring then grew from 0.5 mV at 45 ns to only 90 mV at 125 ns). The whole core and
+  benches/div_chain.sp converge there. Fix for the loop bench: where div_ring's operating point fails,
+  the divider delay is the sum of div_chain.sp's three stages and the counter's clock-to-out
+  (benches/tspc_codes.sp), printed as such. DR-10 hot stays open (div_ring_op).
+- **The ten-cycle runs' first cycles carry the same charge whatever the sign of the offset.** At slow
+  the early and late runs (ref - fb -25.6 and +34.4 ps) both give +48, +35, +35 fC in their first three
+  cycles; at typ +63, +49, +18 fC; at fast +54, +22 fC; the error then drifts 15-20 ps a cycle. So
+  cycles_wrong_sign is 8 / 4 / 3 at slow / typ / fast. Cause not found yet: the run's start state
+  (filter nodes, detector, counter) or the charge's measurement window are the suspects.
+- **The model and the transistors differ by 56 % of the step (typ).** From the 1.016 ns start, the
+  whole transistor loop crosses zero at about cycle 15 and overshoots to +129 ps; the model crosses by
+  cycle 8 with no overshoot. The behavioural-ring settling run follows the transistors, so the
+  difference lies in the detector, pump or filter as the model has them. Not fixed yet.
