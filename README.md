@@ -62,18 +62,25 @@ their runs are `doc/design_review.rst`; the blocks' own figures are `docs/datash
 
 ## Commands
 
-Set-up and runs are two commands (each installs the Python packages it needs):
+Each command installs the Python packages it needs; figures print as `name = value`.
 
-- `make lock` runs the whole transistor loop locking at 3.2 GHz at the typical corner and prints its
-  figures (`signoff sim signoff/powcal.toml loop --corner typ`).
-- `make test` passes the tests: the measurement tests (`pytest`), then `signoff run` on every
-  configuration in `signoff/`, then it prints `signoff/pending`.
+- `make logic` runs the control logic's cocotb bench around the model and its reset test (about a
+  minute): `failures` and `reset_unknown`.
+- `make deadzone` drives the real pump from the real detector at each corner and judges the charge
+  against dt for a dead zone (about 2 minutes a corner).
+- `make blocks` runs the ring's sweep, the model's block benches and the model's rows at typ (about 10
+  minutes on 8 cores).
+- `make lock` runs the loop bench at typ: the settling run, the ten-cycle runs and the whole transistor
+  loop locking at 3.2 GHz (about 30 minutes; the whole loop alone is 25 minutes of one thread).
+- `make test` is the test command: the measurement tests (`pytest`), then `signoff run` on every
+  configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
-CI (`.ci/run`) installs what the project uses and runs `make test`.
+CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
+CI run takes about 45 minutes; its hard limit is 120. Long runs print their figures when they end:
+ngspice in batch mode prints no progress, and the loop bench prints each run's CPU time.
 
-Other targets: `make blocks` (the ring's sweep and the range rows at typical), `make benches` (every
-block bench, figures in `build/benches/figures.md`), `make behav` (the behavioural loop and its
-block-by-block swaps), `make plots` (the PNGs in `docs/`).
+Other targets: `make benches` (every block bench, figures in `build/benches/figures.md`), `make behav`
+(the behavioural loop and its block-by-block swaps), `make plots` (the PNGs in `docs/`).
 
 ## Tools this project needs
 
