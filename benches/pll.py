@@ -501,6 +501,7 @@ def closed_loop(out, whole=True):
         bands = [curves[band] if band in curves else results.get(f"band{band}") for band in range(16)]
         blocks = {name: results.get(name) for name, _ in modelfits.block_jobs(out)}
         blocks["cp8"] = cp8.result()
+        blocks["div"] = tdiv
         if None in bands or None in blocks.values():
             print("model_err_pct: the model's fits did not finish (see the failures below)")
         else:
