@@ -3,7 +3,8 @@
 * Parameters (given by benches/pll.py as .param lines):
 *   b3 b2 b1 b0   band code bits (0 or 1), found on the ring's bench at this corner
 *   v0            starting control voltage on every filter node (the preset value)
-*   cpen          1 = pump on (the loop), 0 = pump off (the open-loop run that times the divider)
+*   cpen          1 = pump on from the operating point (the loop), 0 = pump off (the open-loop run
+*                 that times the divider)
 *   tref          time of the first reference rising edge
 *   tstop         end of the run
 * Codes are static bench inputs: counter /8 (n = 100), pump code 8 (384 uA), preset low.
@@ -42,9 +43,10 @@ Ri1 i1 0 1k
 Ri0 i0 0 1k
 Ven ens 0 {vdig}
 Ren ens en 1k
-* The pump is enabled 1 ns into the run, before the first reference edge, because the operating point
-* with the pump on fails at fast (NaN in the bias cell's npn) and with it off converges.
-Vcpen cpens 0 pwl(0 0 1n 0 1.05n {cpen*vdig})
+* The pump is on at the operating point: enabled during the run, its reference bus (about 15 pF of leg
+* gates), the replica's 25 ns filter and the dummy node take some 200 ns to settle, and meanwhile it
+* pumps up to 60 fC a cycle of its own. At fast that operating point needs the bias seed's nodesets.
+Vcpen cpens 0 {cpen*vdig}
 Rcpen cpens cpen 1k
 Rpreset preset 0 1k
 

@@ -28,9 +28,10 @@ Ri1 i1 0 1k
 Ri0 i0 0 1k
 Ven ens 0 {vdig}
 Ren ens en 1k
-* The pump is enabled 1 ns into the run, before the first reference edge, because the operating point
-* with the pump on fails at fast (NaN in the bias cell's npn) and with it off converges.
-Vcpen cpens 0 pwl(0 0 1n 0 1.05n {cpen*vdig})
+* The pump is on at the operating point: enabled during the run, its reference bus (about 15 pF of leg
+* gates), the replica's 25 ns filter and the dummy node take some 200 ns to settle, and meanwhile it
+* pumps up to 60 fC a cycle of its own. At fast that operating point needs the bias seed's nodesets.
+Vcpen cpens 0 {cpen*vdig}
 Rcpen cpens cpen 1k
 Rpreset preset 0 1k
 

@@ -359,3 +359,24 @@ def wrong_sign_cycles(errors, charges):
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
         raise MeasureError("an error or a charge is not finite")
     return int(np.sum(errors * charges > 0))
+
+
+def locked_edge(fb_edges, tap_edges, turns, tolerance=2e-12):
+    """Where the first divider edge would lie were the divider already running: the ring edge that
+    starts its count plus the delay that the last divider edges keep from theirs (s). The first edges
+    after a start come early or late while the dividers leave their initial state; the last two must
+    agree within tolerance, or the divider has not settled and the edge cannot be placed."""
+    fb, tap = np.asarray(fb_edges, float), np.asarray(tap_edges, float)
+    if len(fb) < 3:
+        raise MeasureError(f"the locked edge needs three or more divider edges, got {len(fb)}")
+    if len(tap) < 2 or tap[0] > fb[0] or tap[-1] < fb[-1]:
+        raise MeasureError("the ring's edges do not cover the divider edges")
+    counts = np.diff(np.searchsorted(tap, fb))
+    if np.any(counts != turns):
+        raise MeasureError(f"the divider counted {list(counts)} ring periods, not {turns}")
+    first = np.searchsorted(tap, fb[0]) - 1
+    delays = fb - tap[first + turns * np.arange(len(fb))]
+    if abs(delays[-1] - delays[-2]) > tolerance:
+        raise MeasureError(f"the divider's delay still moves by {abs(delays[-1] - delays[-2]) * 1e12:.1f} ps "
+                           "between its last edges")
+    return float(tap[first] + delays[-1])

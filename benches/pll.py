@@ -46,10 +46,13 @@ BLOCK_JOBS = int(os.environ.get("POWCAL_BLOCK_JOBS", "0"))   # the blocks bench'
 F_LOOP = 3.2e9
 N_LOOP = 32
 F_REF = 100e6
-OPEN_NS = 24               # the open-loop run: the first divider edge, then the ring's frequency
+OPEN_NS = 44               # the open-loop run: four divider edges, then the ring's frequency
 OPEN_SETTLE = 12e-9        # the ring's start is left out of the open-loop frequency
-REF_OFFSET = -1.02e-9      # the start's phase error: the reference edge 1.02 ns before the divider's first
-PUMP_ON = 1.05e-9          # the loop decks enable the pump here, after the operating point
+# The start's phase error: the reference edge 1.06 ns before the divider's first locked edge. The first
+# edge itself comes some 20 ps early (typ) while the dividers leave their start state, and the error
+# that the detector first sees must still be 1 ns or more.
+REF_OFFSET = -1.06e-9
+REF_ROOM = 0.5e-9          # the first reference edge comes this long after t = 0 or later
 # The whole loop's length: a 1 ns start settles within 50 ps by about 400 ns at typ, and the last 20
 # cycles must follow the settling.
 LOOP_NS = float(os.environ.get("POWCAL_LOOP_NS", "800"))
@@ -310,11 +313,11 @@ def trim_start(deck, out, code, v0, kv, tag):
     open-loop runs, each stepping v0 by the frequency error over the band's Kvco."""
     previous = None
     for attempt in range(4):
-        fb_edges, f_ring = open_loop(deck, Path(out, tag, f"open{attempt}"), code, v0)
+        fb_locked, f_ring = open_loop(deck, Path(out, tag, f"open{attempt}"), code, v0)
         err = f_ring - F_LOOP
         print(f"{tag}_open_{attempt}: v0 = {v0:.4f} V, ring = {f_ring/1e9:.5f} GHz ({err/F_LOOP*1e6:.0f} ppm)")
         if abs(err) < 2e-4 * F_LOOP or attempt == 3:
-            return v0, fb_edges
+            return v0, fb_locked
 
         # After two runs the deck's own slope replaces the bench's, which differs by up to 2x at fast.
         if previous and abs(v0 - previous[0]) > 1e-4:
@@ -325,30 +328,39 @@ def trim_start(deck, out, code, v0, kv, tag):
 
 
 def open_loop(deck, folder, code, v0):
-    """The loop with the pump off: the divider's edges, and the ring's frequency at v0 from the clock
-    output after the ring's start."""
+    """The loop with the pump off: where the divider's first edge would lie were the divider already
+    running (measure.locked_edge), and the ring's frequency at v0 from the clock output after the
+    ring's start."""
     _, t, w = deck.run(folder, code, v0, 0, 500e-9, OPEN_NS * 1e-9)
     fb_edges = measure.crossings(t, w[1], supplies()[1] / 2)
     if len(fb_edges) < 1:
         raise measure.MeasureError(f"{folder}: the divider gave no edge in {OPEN_NS} ns")
+    ring_edges = measure.crossings(t, w[5] - w[6], 0.0)
+    try:
+        fb_locked = measure.locked_edge(fb_edges, ring_edges, N_LOOP)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{folder}: {exc}") from exc
+    print(f"{Path(folder).parent.name}_{Path(folder).name}_fb: first divider edge {fb_edges[0]*1e9:.4f} ns, "
+          f"its locked place {fb_locked*1e9:.4f} ns")
     late = t >= OPEN_SETTLE
     f_ring = measure.frequency(t[late], w[5][late] - w[6][late], 0.0, skip=1)
-    return fb_edges, f_ring
+    return fb_locked, f_ring
 
 
 # ---------------------------------------------------------------- runs
 
-def settle_run(deck, out, code, v0, fb_first, tag, tstop):
+def settle_run(deck, out, code, v0, fb_locked, tag, tstop):
     """From preset code and control voltage, with the reference edge REF_OFFSET from the divider's first
-    (1.02 ns early, so that the start's error is 1 ns or more), run the loop for tstop. Returns the figures and the per-cycle errors."""
+    locked edge, run the loop for tstop. Returns the figures (step_s: the step from the locked edge),
+    the reference edges, the per-cycle errors and the CPU time."""
     # Start the reference before the divider's first edge, because a divider edge alone sets the
     # detector's dn until the reference comes.
-    tref = fb_first + REF_OFFSET
-    if tref < PUMP_ON + 0.5e-9:
-        raise measure.MeasureError(f"{tag}: the divider's first edge at {fb_first*1e9:.2f} ns leaves no room for the reference")
+    tref = fb_locked + REF_OFFSET
+    if tref < REF_ROOM:
+        raise measure.MeasureError(f"{tag}: the divider's first edge at {fb_locked*1e9:.2f} ns leaves no room for the reference")
     log, t, waves = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop)
     figures, ref_edges, err = settle_figures(t, waves)
-    figures.update({"band": code, "v0": v0, "tref": tref})
+    figures.update({"band": code, "v0": v0, "tref": tref, "step_s": tref - fb_locked})
     return figures, ref_edges, err, cpu_time(log, len(t))
 
 
@@ -367,18 +379,18 @@ def settle_figures(t, waves):
         "freq_err_ppm": (N_LOOP * 20 / (last[-1] - last[0]) - F_LOOP) / F_LOOP * 1e6,
         "power_mw": measure.mean_power(t, [(vdd, -ia), (vdig, -idd)], t[-1] - 200e-9, t[-1]) * 1e3,
         "vctrl_end_v": float(np.mean(vctrl[t > t[-1] - 200e-9])),
-        "step_s": float(err[0]),
+        "first_err_s": float(err[0]),
     }
     if figures["settle_ns"] is not None:
         figures["settle_ns"] *= 1e9
     return figures, ref_edges, err
 
 
-def cycles_run(deck, out, code, v0, fb_first, skew, tag):
+def cycles_run(deck, out, code, v0, fb_locked, skew, tag):
     """Ten reference cycles of the whole core from the lock voltage, the reference edge `skew` off the
-    divider's first. Returns the ring periods counted in each divider period, the phase errors and the
+    divider's first locked edge. Returns the ring periods counted in each divider period, the phase errors and the
     net pump charge of each reference cycle (positive into the filter)."""
-    tref = fb_first + skew
+    tref = fb_locked + skew
     tstop = tref + (CYCLES + 0.6) / F_REF
     log, t, waves = deck.run(Path(out, tag), code, v0, 1, tref, tstop)
     cycles = cycle_figures(t, waves, skew, tag)
@@ -428,8 +440,8 @@ def behavioural_settle(out, curve, code, vlock, pump, tdiv, seed, tstop):
     ring = ringfit.fit_band(curve["v"], curve["f"], curve["cap"])
     deck = behavioural_loop(ring, pump, tdiv, seed)
     kv = measure.slope_at(curve["v"], curve["f"], vlock)
-    v0, fb_edges = trim_start(deck, out, code, vlock, kv, "settle")
-    return settle_run(deck, out, code, v0, fb_edges[0], "settle", tstop)
+    v0, fb_locked = trim_start(deck, out, code, vlock, kv, "settle")
+    return settle_run(deck, out, code, v0, fb_locked, "settle", tstop)
 
 
 def closed_loop(out, whole=True):
@@ -445,17 +457,17 @@ def closed_loop(out, whole=True):
         core, behav = seed.result()
         deck = transistor_loop(core)
         kv = measure.slope_at(curve["v"], curve["f"], vlock)
-        v0, fb_edges = trim_start(deck, out, code, vlock, kv, "loop")
+        v0, fb_locked = trim_start(deck, out, code, vlock, kv, "loop")
         tdiv, stages = delay.result()
         print("divider_delay: " + ", ".join(f"{s*1e12:.1f}" for s in stages) + f" ps, total {tdiv*1e12:.1f} ps")
         say("divider_delay_ps", tdiv * 1e12)
         pump = cp8.result()[1]
 
         runs = {"settle": pool.submit(timed, behavioural_settle, out, curve, code, vlock, pump, tdiv, behav, tstop),
-                "cycles_early": pool.submit(timed, cycles_run, deck, out, code, v0, fb_edges[0], -CYCLE_SKEW, "cycles_early"),
-                "cycles_late": pool.submit(timed, cycles_run, deck, out, code, v0, fb_edges[0], CYCLE_SKEW, "cycles_late")}
+                "cycles_early": pool.submit(timed, cycles_run, deck, out, code, v0, fb_locked, -CYCLE_SKEW, "cycles_early"),
+                "cycles_late": pool.submit(timed, cycles_run, deck, out, code, v0, fb_locked, CYCLE_SKEW, "cycles_late")}
         if whole:
-            runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_edges[0], "loop", tstop)
+            runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_locked, "loop", tstop)
 
         # The model's fits fill the slots that the shorter runs leave while the whole loop runs.
         for band in range(16 if whole else 0):
@@ -508,6 +520,8 @@ def closed_loop(out, whole=True):
             fits = modelfits.assemble(corner_name(), bands, blocks)
             Path(out, "fits.json").write_text(json.dumps(fits, indent=1, default=float))
             model_err = compare.phase_step_run(fits, code, v0, figures["step_s"], len(err))
+            print(f"model_start: band {code} in lock at {compare.lock_start(fits, code, v0)[2]:.4f} V on the "
+                  f"ring bench's curve, {v0:.4f} V on the loop deck")
             say("model_err_pct", compare.agreement_pct(model_err, err, figures["step_s"]))
 
     if failed:
@@ -517,6 +531,7 @@ def closed_loop(out, whole=True):
 def report_settle(tag, figures, ref_edges, err):
     for k, (tr, e) in enumerate(zip(ref_edges, err)):
         print(f"{tag}_cycle_{k:03d}: t = {tr*1e9:.2f} ns, ref - fb = {e*1e12:.2f} ps")
+    print(f"{tag}_step: {figures['step_s']*1e12:.1f} ps from the divider's locked edge")
     for k in range(min(3, len(err))):
         print(f"{tag}_start_cycle_{k}: ref - fb = {err[k]*1e12:.1f} ps")
     if figures["settle_ns"] is None:

@@ -121,9 +121,9 @@ def test_trim_takes_the_decks_own_slope(monkeypatch, tmp_path):
 
     def open_loop(deck, folder, code, v0):
         seen.append(v0)
-        return np.array([10e-9]), 3.2e9 + 4.5e8 * (v0 - 0.55) + 7e7
+        return 10e-9, 3.2e9 + 4.5e8 * (v0 - 0.55) + 7e7
     monkeypatch.setattr(pll, "open_loop", open_loop)
-    v0, edges = pll.trim_start(None, tmp_path, 7, 0.645, 8e8, "t")
+    v0, locked = pll.trim_start(None, tmp_path, 7, 0.645, 8e8, "t")
     f = 3.2e9 + 4.5e8 * (v0 - 0.55) + 7e7
     assert abs(f - 3.2e9) < 2e-4 * 3.2e9
-    assert len(seen) <= 4 and edges[0] == 10e-9
+    assert len(seen) <= 4 and locked == 10e-9

@@ -1,4 +1,6 @@
 """The loop's start: the first reference edge must lead the first divider edge."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -39,3 +41,45 @@ def test_edges_from_waveforms():
     assert lead == pytest.approx(1e-9, abs=1e-12)
     with pytest.raises(measure.MeasureError):
         measure.start_lead(measure.crossings(t, fb, 0.6), measure.crossings(t, ref, 0.6))
+
+
+@pytest.mark.parametrize("deck", ["benches/loop.sp", "benches/loop_behav.sp"])
+def test_the_loop_decks_start_with_the_pump_on(deck):
+    # enabled during the run, the pump's bias takes some 200 ns to settle and pumps charge of its own
+    text = (Path(__file__).resolve().parent.parent / deck).read_text()
+    sources = [line.split() for line in text.split("\n") if line.lower().startswith("vcpen")]
+    assert len(sources) == 1
+    assert sources[0][3:] == ["{cpen*vdig}"]
+
+
+RING = 1 / 3.2e9
+
+
+def divider_run(first_offset, delay=476e-12, edges=4):
+    # ring edges every RING from 0.3 ns; a divider edge every 32 ring edges, the delay after its ring
+    # edge, and the first one first_offset off that
+    tap = 0.3e-9 + np.arange(200) * RING
+    fb = tap[10 + 32 * np.arange(edges)] + delay
+    fb[0] += first_offset
+    return fb, tap
+
+
+def test_locked_edge_of_an_early_first_edge():
+    fb, tap = divider_run(-23e-12)
+    assert measure.locked_edge(fb, tap, 32) == pytest.approx(fb[0] + 23e-12, abs=0.1e-12)
+    fb, tap = divider_run(+15e-12)
+    assert measure.locked_edge(fb, tap, 32) == pytest.approx(fb[0] - 15e-12, abs=0.1e-12)
+
+
+def test_locked_edge_of_an_unsettled_or_miscounting_divider_fails():
+    fb, tap = divider_run(0.0)
+    fb[-1] += 5e-12
+    with pytest.raises(measure.MeasureError):
+        measure.locked_edge(fb, tap, 32)
+    fb, tap = divider_run(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_edge(fb, tap, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_edge(fb[:2], tap, 32)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_edge(fb, tap[20:], 32)
