@@ -37,13 +37,26 @@ def _point(fits, band, v0):
     return ratio, codes[ratio]
 
 
-def phase_step_run(fits, band, v0, step_s, cycles):
-    """Per-cycle phase error (reference minus divider, s) of the cycle-stepped loop (model/loop.py),
-    started at control voltage v0 in `band` with error step_s. The point is the one whose frequency
-    lies nearest the band's at v0."""
+def lock_start(fits, band, v0):
+    """(ratio, pump code, voltage) of the model's start in lock: the point nearest the band's frequency
+    at v0, and the voltage at which the band's fitted curve reaches that point's frequency."""
     ratio, code = _point(fits, band, v0)
+    vlock = zdomain.band_lock_voltage(fits["ring"]["bands"][band], ratio * zdomain.FREF, fits["window"])
+    if vlock is None:
+        raise measure.MeasureError(f"band {band} does not reach {ratio * zdomain.FREF / 1e9:.1f} GHz in the window")
+    return ratio, code, vlock
+
+
+def phase_step_run(fits, band, v0, step_s, cycles):
+    """Per-cycle phase error (reference minus divider, s) of the cycle-stepped loop (model/loop.py)
+    after a step of step_s from lock in `band`. v0, the transistor deck's start, picks the point.
+
+    The model starts at its own lock voltage, not at v0: the ring's curve comes from the ring bench,
+    whose lock voltage differs from the loop deck's by some tens of mV, and a model started at v0
+    would add a frequency step of that much to the phase step."""
+    ratio, code, vlock = lock_start(fits, band, v0)
     counter = ratio // 4 - 4
-    model = LoopModel(fits, vctrl=v0)
+    model = LoopModel(fits, vctrl=vlock)
     model.align(band, counter, offset_s=-step_s)
     error = []
     for k in range(cycles):

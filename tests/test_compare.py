@@ -58,9 +58,6 @@ def test_phase_step_run_off_the_points_fails():
         compare.phase_step_run(fits, band, 0.75, -1e-9, 20)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the typical fits of the 260 ps detector reset the "
-                   "cycle-stepped and linear loops differ by 17.6 % of a 1 ns step at 3.2 GHz (15.6 % without the "
-                   "ring's lag); the cause is not found yet")
 def test_cycle_stepped_and_linear_loops_agree_on_a_step():
     fits = fitsmod.load(CASES / "fits_typ.json")
     band = min(fits["ring"]["bands"], key=lambda b: abs(b["f0"] - 3.2e9))["code"]
@@ -68,3 +65,16 @@ def test_cycle_stepped_and_linear_loops_agree_on_a_step():
     linear = compare.linear_phase_step(fits, band, 0.8, -1e-9, 80)
     # the two differ in the pump's rise time and the ring's lag, by well under a tenth of the step
     assert compare.agreement_pct(stepped, linear, -1e-9) < 10
+
+
+def test_the_model_starts_in_lock_whatever_the_decks_voltage():
+    fits = fitsmod.load(CASES / "fits_typ.json")
+    ratio, code, vlock = compare.lock_start(fits, 4, 0.7885)
+    assert (ratio, code) == (32, 8)
+    assert vlock == pytest.approx(0.8254, abs=2e-3)
+    # started at 0.7885 V the fitted ring would run 21 MHz slow: the errors would carry a frequency step
+    near = compare.phase_step_run(fits, 4, 0.7885, -1.016e-9, 80)
+    assert np.allclose(near, compare.phase_step_run(fits, 4, 0.85, -1.016e-9, 80), rtol=0, atol=1e-15)
+    # the phase step overshoots once (the integrator's charge) and then decays toward zero
+    assert near[10] == pytest.approx(109e-12, abs=10e-12)
+    assert np.max(near) < 0.15e-9 and abs(near[-1]) < 12e-12
