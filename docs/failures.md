@@ -54,6 +54,32 @@ is still open). Figures are from the schematic, at the corner and bench named in
   sharpness 8), and the detector's input threshold turned its slope into a delay. Fix: sharpness 40
   (about 40 ps edges, like the counter's); the offset went to under 2 ps.
 
+- **The ten-cycle runs pumped the wrong way in 4 of 20 cycles (typ; lock_sign missed: 4 against 0).**
+  The first cycles carried +63, +49 and +18 fC whatever the sign of the 30 ps skew, and the error
+  drifted 15-20 ps a cycle. Cause: the decks enabled the pump 1.05 ns into the run, after an operating
+  point with it off. Its reference bus (1 pF and about 15 pF of leg gates) shares charge with the
+  reference diode and recharges from 48 uA over about 100 ns, the replica's lines follow through
+  their 25 ns filter, vbp starts at vdda and the dummy node vd at 1.49 V: for some 200 ns the pump
+  steers unequal, unsettled currents. The pump with the bias and the filter alone, given equal 260 ps
+  up and dn pulses from the same start, pumped +62.7, +51.4, +25.0, -7.6 fC in its first four cycles,
+  the ten-cycle runs' own figures. Fix: the pump is on at the operating point in every closed-loop run
+  (at fast that operating point converges from the bias seed, not from the thermal nodesets alone).
+- **The reference was placed 30 ps off the divider's first edge, not its locked edge (typ).** The
+  first divider edge after the start comes 23.5 ps before its place in the running divider, while
+  div2 and cml2cmos leave their operating-point state; the second is 3 ps early, the third settled.
+  So the early run started 53 ps off and the late one 7 ps. Fix: the open-loop run lasts 44 ns, and
+  the reference is placed from the locked edge (measure.locked_edge: the ring edge that starts the
+  first count plus the delay of the last, settled divider edges).
+- **The whole loop's phase step came out slower than the model's (typ; model_agreement 56 % against
+  20).** Two causes. The pump's unsettled start (above) left the transistor loop with almost no
+  source current for its first 30 ns (vbp at vdda) and a sink below half its current, so it
+  corrected 35-40 ps a cycle where the model corrected 140 and then overshot to +129 ps. And the
+  model was started at the loop deck's v0 (0.7885 V), where the ring bench's curve for band 4 gives
+  3.179 GHz: a 21 MHz frequency step rode on the phase step, and the model's tail stayed negative.
+  Fix: the pump on at the operating point; the model starts at its own lock voltage on the ring
+  bench's curve (0.8254 V at typ) and takes the step from the divider's locked edge. The same
+  off-lock start was the listed miss between the cycle-stepped and linear loops (17.6 %, now 4.2 %).
+
 ## Ring (spice/ring.spice)
 
 - **Bench ran every band as code 0.** Cause: ring_tune.sp carried its own `.param code=0`, which came
