@@ -6,8 +6,8 @@
     ring   benches/ring_tune.sp, 16 bands (the sweep of benches/pll.py); each band's lag behind its
            control pin from the step at the end of the bench's hold
     pump   benches/cp_sweep.sp at codes 5, 6 and 8
-    pfd    benches/pfd_gain.sp at dt = -20, 0, +20 ps; benches/pfd_window.sp with fb late and early,
-           the narrower window kept
+    pfd    benches/pfd_cp.sp (the detector into the pump and filter) at dt = -20, 0, +20 ps;
+           benches/pfd_window.sp with fb late and early, the narrower window kept
     div    benches/div_chain.sp on the ring at 3.2 GHz and benches/tspc_codes.sp at 800 MHz, added
     lpf    benches/lpf_values.sp
 
@@ -204,8 +204,10 @@ def header_value(name):
 
 
 # The source of the detector's charge against dt: a function (out, dt) -> {"dt", "late_s", and "net_s"
-# (s of pump current) or "net_c" (C, from the pump at PFD_CODE)}.
-PFD_POINT = pfd_gain_point
+# (s of pump current) or "net_c" (C, from the pump at PFD_CODE)}. The charge that the detector makes
+# the real pump deliver into the filter is taken, not the outputs' on-time: at typ it gives 360 uA a
+# second of dt against the 393 uA that the pump's own bench holds with its output on a source.
+PFD_POINT = pfd_cp_point
 
 
 def pfd_fit(points, icp=None):

@@ -49,6 +49,27 @@ def test_pfd_fit_from_charge_needs_the_pump_current():
         fits.pfd_fit(points)
 
 
+def test_pfd_fit_of_the_detector_into_the_real_pump():
+    # benches/pfd_cp.sp at typ: the pump's own bench holds 392.4 uA at code 8, the detector makes it
+    # deliver 360 uA a second of dt into the filter
+    points = [{"dt": dt, "net_c": q * 1e-15, "late_s": w * 1e-12}
+              for dt, q, w in ((-20e-12, -8.15, 249.8), (0.0, -0.89, 256.1), (20e-12, 6.27, 248.7))]
+    fit = fits.pfd_fit(points, 392.4e-6)
+    assert fit["gain"] == pytest.approx(0.919, abs=0.005)
+    assert fit["offset_s"] == pytest.approx(-2.3e-12, abs=0.2e-12)
+    assert fit["reset_s"] == pytest.approx(256.1e-12)
+
+
+def test_the_detectors_fit_comes_from_the_real_pump(monkeypatch, tmp_path):
+    assert fits.PFD_POINT is fits.pfd_cp_point
+    calls = []
+    monkeypatch.setattr(fits, "PFD_POINT", lambda out, dt: calls.append(dt) or {"dt": dt})
+    for name, call in fits.block_jobs(tmp_path):
+        if name.startswith("pfd"):
+            call()
+    assert sorted(calls) == sorted(fits.PFD_DT)
+
+
 def test_header_value(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* slow\n.temp 125\n.param vdd=1.425\n.param vdig=1.14\n")
