@@ -388,8 +388,8 @@ def settle_figures(t, waves):
 
 def cycles_run(deck, out, code, v0, fb_locked, skew, tag):
     """Ten reference cycles of the whole core from the lock voltage, the reference edge `skew` off the
-    divider's first locked edge. Returns the ring periods counted in each divider period, the phase errors and the
-    net pump charge of each reference cycle (positive into the filter)."""
+    divider's first locked edge. Returns the ring periods counted in each divider period, the phase
+    errors and the net pump charge of each reference cycle (positive into the filter)."""
     tref = fb_locked + skew
     tstop = tref + (CYCLES + 0.6) / F_REF
     log, t, waves = deck.run(Path(out, tag), code, v0, 1, tref, tstop)

@@ -80,6 +80,24 @@ is still open). Figures are from the schematic, at the corner and bench named in
   bench's curve (0.8254 V at typ) and takes the step from the divider's locked edge. The same
   off-lock start was the listed miss between the cycle-stepped and linear loops (17.6 %, now 4.2 %).
 
+- **The pump delivers 350 uA in the loop against the 393 uA of its own bench (typ, code 8).** The
+  detector driving the pump into the filter (benches/pfd_cp.sp) gives 0.360 fC a ps of dt within
+  20 ps of zero and 0.344 fC a ps at 0.2-1 ns; the whole loop's cycles gave 0.334-0.354 fC a ps.
+  Cause: cp_sweep holds the output on a source, while in the loop the output moves on C2 (0.3 V in
+  a 1 ns pulse) and the legs' node ns (and ps on the up side) follows it; that node's charge goes
+  back to the dummy side when the switch returns, not into the filter. With vbn equal in both
+  benches (0.500 V), the sink carried 350 uA through the whole 1 ns pulse. Fix in the model: the
+  detector's gain is fitted from the detector into the real pump (0.921 at typ, was 1.008 from the
+  on-time bench). Still open in the circuit: the loop gain is 8-12 % under the pump's design current.
+- **The transistor ring's frequency still rises after the start (typ, open loop and whole loop).**
+  At a fixed 0.788 V the ring went from 3.1996 GHz (16-24 ns) to 3.2009 GHz (40-44 ns); in the
+  ten-cycle runs it kept rising to about 75 ns while vctrl fell, and the whole loop ended locked
+  8.4 mV under the trimmed v0. The open-loop trim reads the ring before it has settled, so the runs
+  started in lock drift 4-5 ps a cycle by their ninth cycle, and the whole loop's tail stays about
+  twice the model's (19 against 7 ps at cycle 75). The behavioural settling run, without the
+  transistor ring, ends at its own v0. Not found yet: the ring's start from its forced operating
+  point (.ic kick, the bias cell and the thermal nodes solved with the ring unbalanced) is suspected.
+
 ## Ring (spice/ring.spice)
 
 - **Bench ran every band as code 0.** Cause: ring_tune.sp carried its own `.param code=0`, which came
