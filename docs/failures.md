@@ -95,8 +95,12 @@ is still open). Figures are from the schematic, at the corner and bench named in
   8.4 mV under the trimmed v0. The open-loop trim reads the ring before it has settled, so the runs
   started in lock drift 4-5 ps a cycle by their ninth cycle, and the whole loop's tail stays about
   twice the model's (19 against 7 ps at cycle 75). The behavioural settling run, without the
-  transistor ring, ends at its own v0. Not found yet: the ring's start from its forced operating
-  point (.ic kick, the bias cell and the thermal nodes solved with the ring unbalanced) is suspected.
+  transistor ring, ends at its own v0. Cause, seen in a 200 ns open-loop run: the varactor gate rails
+  take the ring's start through the coupling MIMs (rail0 0.978 V at the operating point, 0.992 V at
+  2 ns) and come back through their rhigh divider and 0.2 pF in about 40 ns (0.979 V at 115 ns), and
+  the ring speeds up by 3.7 MHz between 20 and 200 ns as they do; the thermal nodes, vb_ring and vdda
+  settle within 60 ns. Still open: the runs would need the rails at their running level at t = 0
+  (from a long open-loop run at the corner) or a pre-run of the ring before the reference starts.
 
 ## Ring (spice/ring.spice)
 
