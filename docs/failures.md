@@ -54,6 +54,54 @@ is still open). Figures are from the schematic, at the corner and bench named in
   sharpness 8), and the detector's input threshold turned its slope into a delay. Fix: sharpness 40
   (about 40 ps edges, like the counter's); the offset went to under 2 ps.
 
+- **The ten-cycle runs pumped the wrong way in 4 of 20 cycles (typ; lock_sign missed: 4 against 0).**
+  The first cycles carried +63, +49 and +18 fC whatever the sign of the 30 ps skew, and the error
+  drifted 15-20 ps a cycle. Cause: the decks enabled the pump 1.05 ns into the run, after an operating
+  point with it off. Its reference bus (1 pF and about 15 pF of leg gates) shares charge with the
+  reference diode and recharges from 48 uA over about 100 ns, the replica's lines follow through
+  their 25 ns filter, vbp starts at vdda and the dummy node vd at 1.49 V: for some 200 ns the pump
+  steers unequal, unsettled currents. The pump with the bias and the filter alone, given equal 260 ps
+  up and dn pulses from the same start, pumped +62.7, +51.4, +25.0, -7.6 fC in its first four cycles,
+  the ten-cycle runs' own figures. Fix: the pump is on at the operating point in every closed-loop run
+  (at fast that operating point converges from the bias seed, not from the thermal nodesets alone).
+- **The reference was placed 30 ps off the divider's first edge, not its locked edge (typ).** The
+  first divider edge after the start comes 23.5 ps before its place in the running divider, while
+  div2 and cml2cmos leave their operating-point state; the second is 3 ps early, the third settled.
+  So the early run started 53 ps off and the late one 7 ps. Fix: the open-loop run lasts 44 ns, and
+  the reference is placed from the locked edge (measure.locked_edge: the ring edge that starts the
+  first count plus the delay of the last, settled divider edges).
+- **The whole loop's phase step came out slower than the model's (typ; model_agreement 56 % against
+  20).** Two causes. The pump's unsettled start (above) left the transistor loop with almost no
+  source current for its first 30 ns (vbp at vdda) and a sink below half its current, so it
+  corrected 35-40 ps a cycle where the model corrected 140 and then overshot to +129 ps. And the
+  model was started at the loop deck's v0 (0.7885 V), where the ring bench's curve for band 4 gives
+  3.179 GHz: a 21 MHz frequency step rode on the phase step, and the model's tail stayed negative.
+  Fix: the pump on at the operating point; the model starts at its own lock voltage on the ring
+  bench's curve (0.8254 V at typ) and takes the step from the divider's locked edge. The same
+  off-lock start was the listed miss between the cycle-stepped and linear loops (17.6 %, now 4.2 %).
+
+- **The pump delivers 350 uA in the loop against the 393 uA of its own bench (typ, code 8).** The
+  detector driving the pump into the filter (benches/pfd_cp.sp) gives 0.360 fC a ps of dt within
+  20 ps of zero and 0.344 fC a ps at 0.2-1 ns; the whole loop's cycles gave 0.334-0.354 fC a ps.
+  Cause: cp_sweep holds the output on a source, while in the loop the output moves on C2 (0.3 V in
+  a 1 ns pulse) and the legs' node ns (and ps on the up side) follows it; that node's charge goes
+  back to the dummy side when the switch returns, not into the filter. With vbn equal in both
+  benches (0.500 V), the sink carried 350 uA through the whole 1 ns pulse. Fix in the model: the
+  detector's gain is fitted from the detector into the real pump (0.921 at typ, was 1.008 from the
+  on-time bench). Still open in the circuit: the loop gain is 8-12 % under the pump's design current.
+- **The transistor ring's frequency still rises after the start (typ, open loop and whole loop).**
+  At a fixed 0.788 V the ring went from 3.1996 GHz (16-24 ns) to 3.2009 GHz (40-44 ns); in the
+  ten-cycle runs it kept rising to about 75 ns while vctrl fell, and the whole loop ended locked
+  8.4 mV under the trimmed v0. The open-loop trim reads the ring before it has settled, so the runs
+  started in lock drift 4-5 ps a cycle by their ninth cycle, and the whole loop's tail stays about
+  twice the model's (19 against 7 ps at cycle 75). The behavioural settling run, without the
+  transistor ring, ends at its own v0. Cause, seen in a 200 ns open-loop run: the varactor gate rails
+  take the ring's start through the coupling MIMs (rail0 0.978 V at the operating point, 0.992 V at
+  2 ns) and come back through their rhigh divider and 0.2 pF in about 40 ns (0.979 V at 115 ns), and
+  the ring speeds up by 3.7 MHz between 20 and 200 ns as they do; the thermal nodes, vb_ring and vdda
+  settle within 60 ns. Still open: the runs would need the rails at their running level at t = 0
+  (from a long open-loop run at the corner) or a pre-run of the ring before the reference starts.
+
 ## Ring (spice/ring.spice)
 
 - **Bench ran every band as code 0.** Cause: ring_tune.sp carried its own `.param code=0`, which came
