@@ -1,224 +1,441 @@
-# Powcal datasheet (first cut, schematic)
+# Powcal datasheet (first cut, schematic and model)
 
-Every figure on this page is from the schematic (no layout is drawn yet), simulated by ngspice 45 with
-the kit's models at the corner named: typ (tt, 27 °C, 1.5 / 1.2 V), slow (ss, 125 °C, 1.425 / 1.14 V,
-res, cap and hbt wcs), fast (ff, −40 °C, 1.575 / 1.26 V, bcs). Each table names the bench deck that
-made it; `make benches` reruns every block bench (`benches/blockbench.py`, figures in
-`build/benches/figures.md`), and the loop's figures come from `make lock`
-(`signoff sim signoff/powcal.toml loop --corner typ`). Noise is not simulated yet: no figure here is a
-random jitter.
+Powcal makes a tile clock of 1.6, 2.0, 2.4, 2.8 or 3.2 GHz from a 100 MHz reference. It is a
+charge-pump loop around a three-stage npn13G2 CML ring with sixteen switched-varactor bands, on IHP
+SG13G2. Each figure on this page is either from the schematic (the transistor netlists of `spice/`
+with estimated wire loads, simulated by ngspice 45 on the kit's models) or from the z-domain model
+(`model/`) fitted block by block at the corner. No layout is drawn yet. Noise is not simulated, so no
+figure here is a random jitter. The corners are listed below, and every figure names its corner and
+the run that made it.
 
-## The whole loop at 3.2 GHz (schematic)
+| corner | process | temperature | vdd / vdig | res, cap, hbt |
+|---|---|---|---|---|
+| typ | tt | 27 °C | 1.5 / 1.2 V | typ |
+| slow | ss | 125 °C | 1.425 / 1.14 V | wcs |
+| fast | ff | −40 °C | 1.575 / 1.26 V | bcs |
 
-`make lock` (`signoff sim signoff/powcal.toml loop --corner typ`, benches/pll.py): the ring's sweep picks
-the band and vctrl for 3.2 GHz; up to three open-loop runs of the whole core (pump off, 32 ns each) trim
-the starting vctrl to within 200 ppm of 3.2 GHz, since the ring in the core is loaded by the real dividers
-and buffer; then the whole transistor loop (powcal_core: bias, ring, two div2, cml2cmos, counter /8,
-detector, pump code 8, filter, output buffer into 50 fF a side; codes as static bench inputs, preset
-low) runs 800 ns from that vctrl on every filter node with the reference edge 1 ns after the divider's.
+## 1 Description
 
-| figure | typ |
-|---|---|
-| phase error, largest of the last 20 cycles | 75.3 ps (500 ns run: not settled) |
-| settled within 50 ps after | 390 ns |
-| phase error at the last cycle | 33.9 ps, falling about 5 ps every 30 ns |
-| frequency error, last 20 cycles | -227 ppm |
-| power, both supplies, last 200 ns | 9.98 mW |
-| run | 500 ns from band 4, vctrl trimmed to 16 ppm, reference 1 ns before the divider's; benches/pll.py's loop code at typ, outside the sign-off; the bench itself runs 800 ns |
+A tri-state phase-frequency detector drives a current-steering charge pump into a passive third-order
+filter, whose output vctrl tunes the ring. The ring's tap drives the output buffer and a divider chain
+(two CML divide-by-2 stages, a CML-to-CMOS converter and a TSPC counter dividing by 4 to 8), whose
+output fb closes the loop at the detector. The total ratio is 16 to 32. A bandgap-referenced bias cell
+gives the tail biases, the pump's reference current and vmid. The control logic `powcal_ctrl`
+(`rtl/powcal_ctrl.sv`, described in `docs/logic.md`) searches a band for each point, acquires lock and
+hops between stored points.
 
-Phase error = reference edge minus divider edge at the detector's inputs, at vdig/2. Power = mean
-power from both supplies over the last 200 ns. No noise is simulated: nothing here is a random jitter.
+## 2 Block diagram
 
-At slow and fast the loop's operating point fails in ngspice (NaN in the npn13G2 self-heating network);
-the `lock` row stands in `signoff/pending` there.
+The analog core is `spice/powcal_core.spice`, which joins the leaf cells with estimated wire loads.
 
-### Behavioural loop and the swaps (`make behav`, benches/behav.py, typ)
+```
+ ref ─► pfd ─ up/dn ─► cp ─ icp ─► lpf ─ vctrl ─► ring ─┬─► outbuf ─► outp/outn (tile clock)
+         ▲  └ inwin ─► powcal_ctrl                      │
+         │                                              ▼
+         └──────── fb ◄── tspc_div ◄── cml2cmos ◄── div2 ◄── div2
+                   (÷4..8, n[2:0])                (÷2)      (÷2)
+ bias: vb_ring, vb_div, vb_buf, iref_cp, vmid          powcal_ctrl: b[3:0], n[2:0], i[3:0], cpen, preset, en
+```
 
-The behavioural views are fitted at the corner from the ring's sweep (third-order polynomial per band
-about vmid, fmin, fmax, Cin; model/ringfit.py) and the pump's bench (source and sink lines about
-0.75 V, output resistances, the output current's 10-90 % rise time, 67 ps; model/cpfit.py). Each step
-starts like the transistor loop (band 4, trimmed vctrl, 1 ns phase error) and runs 800 ns:
+## 3 Ports
+
+The ports of `powcal_core` are listed below. The logic's ports and registers are in
+`docs/logic.md`, sections 2 and 3.
+
+| port | direction | function |
+|---|---|---|
+| vdda, vssa | supply | 1.5 V analog supply |
+| vddd, vssd | supply | 1.2 V supply of the detector, counter and the level shifters' inputs |
+| ref | in | 100 MHz reference, 1.2 V logic |
+| b3..b0 | in | band code, 1.2 V logic (0 is the fastest band) |
+| n2..n0 | in | counter code, counter ratio − 4 |
+| i3..i0 | in | pump current code, 48 µA a count at typ |
+| en | in | bias enable |
+| cpen | in | pump enable |
+| preset | in | holds every filter node at vmid |
+| outp, outn | out | tile clock, CML, 50 fF a side outside |
+| fb | out | divider output to the detector (1.2 V), brought out for the logic |
+| inwin | out | detector's in-window flag (1.2 V), to the logic |
+| vctrl | out | ring control voltage, for observation only |
+
+## 4 Operating points and corners
+
+The five operating points are given below with the band that the ring bench finds nearest each point
+and its lock voltage, from `blocks` (`signoff sim signoff/powcal.toml blocks --corner CORNER`,
+benches/ring_tune.sp on all 16 bands, schematic). The pump code is the logic's default, before trim.
+
+| point | f (GHz) | ratio | counter code n | pump code i | band, vlock typ | band, vlock slow | band, vlock fast |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.6 | 16 | 0 | 4 | 14, 0.897 V | 12, 0.867 V | 15, 0.691 V |
+| 1 | 2.0 | 20 | 1 | 5 | 11, 0.738 V | 9, 0.854 V | 13, 0.668 V |
+| 2 | 2.4 | 24 | 2 | 6 | 9, 0.881 V | 6, 0.831 V | 11, 0.639 V |
+| 3 | 2.8 | 28 | 3 | 7 | 6, 0.692 V | 3, 0.818 V | 9, 0.695 V |
+| 4 | 3.2 | 32 | 4 | 8 | 4, 0.827 V | 0, 0.828 V | 7, 0.652 V |
+
+The control window of the range rows is 0.3-1.2 V of vctrl. The search keeps the lock voltage inside
+0.4-1.1 V.
+
+## 5 Loop characteristics
+
+### 5.1 The transistor loop at 3.2 GHz
+
+The table below holds the rows of `make lock` (`signoff sim signoff/powcal.toml loop --corner
+CORNER`, benches/pll.py, schematic). The whole transistor loop (powcal_core with its codes as static
+inputs, the output buffer into 50 fF a side) runs 800 ns at typ only, from the band and vctrl trimmed
+for 3.2 GHz and with the reference edge 1.02 ns before the first divider edge. The settling run puts
+the ring and dividers on behavioural views fitted at the corner, with detector, pump, filter and bias
+on transistors. The ten-cycle runs start the core in lock with the reference 30 ps early in one run and
+30 ps late in the other. These figures are being rerun and stand in the README's Results table.
+
+| row | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| whole loop: phase error, largest of the last 20 cycles | ≤ 50 ps | see README, Results | not run | not run | `loop`, whole loop |
+| whole loop: settled within 50 ps after | | see README, Results | not run | not run | `loop`, whole loop |
+| whole loop: frequency error, last 20 cycles | | see README, Results | not run | not run | `loop`, whole loop |
+| whole loop: power from both supplies in lock | ≤ 16 mW | see README, Results | not run | not run | `loop`, whole loop |
+| settling run: phase error, last 20 cycles | ≤ 50 ps | see README, Results | see README, Results | see README, Results | `loop`, settling run |
+| ten-cycle runs: count error against 32 | 0 | see README, Results | see README, Results | see README, Results | `loop`, ten-cycle runs |
+| ten-cycle runs: cycles of wrong sign | 0 | see README, Results | see README, Results | see README, Results | `loop`, ten-cycle runs |
+| model against the whole loop after the same step | ≤ 20 % | see README, Results | not run | not run | `loop`, model and whole loop |
+
+Phase error is the reference edge minus the divider edge at the detector's inputs, at vdig/2.
+
+### 5.2 Bandwidth and phase margin (model)
+
+The sampled loop's open-loop crossover (bw), phase margin (pm) and closed-loop −3 dB bandwidth are
+given at each point in both bands that bracket it. Each table is from `blocks` (signoff sim
+signoff/powcal.toml blocks --corner CORNER), model fitted at the corner. The limits are 2.5-8 MHz and
+≥ 55°. A figure that misses is marked "miss" and the corner's worst is in bold.
+
+At typ the loop delay is 740 ps.
+
+| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 13 | 0.544 | 256.8 | 1402 | 194.0 | 2.107 miss | 63.08 | 3.240 |
+| 1.6 GHz | 14 | 0.894 | 589.3 | 1378 | 197.5 | 4.575 | **55.51** | 8.250 |
+| 2.0 GHz | 11 | 0.736 | 569.8 | 1398 | 245.6 | 4.431 | 57.89 | 7.770 |
+| 2.0 GHz | 12 | 1.034 | 635.0 | 1328 | 249.5 | 4.959 | 55.98 | 8.856 |
+| 2.4 GHz | 8 | 0.550 | 402.1 | 1295 | 291.4 | 3.209 | 63.46 | 5.137 |
+| 2.4 GHz | 9 | 0.879 | 570.3 | 1315 | 296.4 | 4.481 | 59.26 | 7.731 |
+| 2.8 GHz | 6 | 0.700 | 497.6 | 1259 | 342.3 | 3.934 | 61.64 | 6.570 |
+| 2.8 GHz | 7 | 0.999 | 528.5 | 1262 | 347.4 | 4.212 | 60.79 | 7.130 |
+| 3.2 GHz | 3 | 0.457 | 229.7 | 1185 | 385.9 | **1.902** miss | 64.45 | 2.800 |
+| 3.2 GHz | 4 | 0.825 | 557.9 | 1348 | 392.8 | 4.362 | 59.52 | 7.495 |
+
+At slow the loop delay is 1027 ps. Band 0 alone serves 3.2 GHz, as no faster band exists.
+
+| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 11 | 0.587 | 329.7 | 1435 | 191.8 | 2.873 | 61.90 | 4.763 |
+| 1.6 GHz | 12 | 0.865 | 466.9 | 1448 | 193.5 | 3.961 | **56.91** | 7.013 |
+| 2.0 GHz | 8 | 0.561 | 331.1 | 1436 | 239.9 | 2.887 | 62.68 | 4.711 |
+| 2.0 GHz | 9 | 0.849 | 471.1 | 1413 | 242.5 | 4.014 | 58.07 | 6.999 |
+| 2.4 GHz | 5 | 0.516 | 297.3 | 1325 | 287.0 | 2.616 | 64.15 | 4.136 |
+| 2.4 GHz | 6 | 0.827 | 465.2 | 1396 | 290.2 | 3.964 | 58.63 | 6.870 |
+| 2.8 GHz | 2 | 0.442 | 215.1 | 1226 | 334.1 | **1.935** miss | 65.44 | 2.889 |
+| 2.8 GHz | 3 | 0.816 | 454.2 | 1427 | 338.0 | 3.869 | 58.55 | 6.717 |
+| 3.2 GHz | 0 | 0.827 | 430.8 | 1377 | 385.8 | 3.691 | 59.08 | 6.403 |
+
+At fast the loop delay is 542 ps. Band 15 alone serves 1.6 GHz, as no slower band exists.
+
+| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 15 | 0.669 | 350.9 | 1402 | 199.4 | **2.624** | 61.96 | 4.123 |
+| 2.0 GHz | 13 | 0.644 | 503.2 | 1355 | 249.4 | 3.665 | 60.92 | 6.110 |
+| 2.0 GHz | 14 | 0.919 | 799.1 | 1301 | 254.3 | 5.669 | **54.65** miss | 10.279 |
+| 2.4 GHz | 11 | 0.647 | 664.5 | 1264 | 298.9 | 4.747 | 59.95 | 8.133 |
+| 2.4 GHz | 12 | 1.011 | 752.9 | 1300 | 306.5 | 5.415 | 56.81 | 9.632 |
+| 2.8 GHz | 9 | 0.694 | 504.8 | 1235 | 349.5 | 3.702 | 63.19 | 5.924 |
+| 2.8 GHz | 10 | 0.958 | 701.0 | 1200 | 355.8 | 5.085 | 58.99 | 8.861 |
+| 3.2 GHz | 7 | 0.647 | 581.8 | 1202 | 397.5 | 4.210 | 62.63 | 6.874 |
+| 3.2 GHz | 8 | 0.899 | 772.3 | 1202 | 404.2 | 5.535 | 59.17 | 9.584 |
+
+The bandwidth misses fall in the slower band of a pair, which locks below vmid where Kvco falls
+(section 6.4). The margin's miss at fast is the band with the highest Kvco.
+
+### 5.3 Search, lock and hops (model with the logic)
+
+Search and lock at each point is timed from the sequencer's start until the later of the declared
+lock and the start of the ring's stay within 100 ppm that lasts until the sequencer moves on. The table
+gives that time and the time to ready, from `blocks` (signoff sim signoff/powcal.toml blocks --corner
+CORNER): powcal_ctrl in Icarus around the model fitted at the corner. The limit is 4 µs.
+
+| point | typ locked / ready (µs) | slow locked / ready (µs) | fast locked / ready (µs) |
+|---|---|---|---|
+| 0 (1.6 GHz) | 3.345 / 13.145 | 2.765 / 12.675 | 3.055 / 12.605 |
+| 1 (2.0 GHz) | 2.795 / 12.385 | **3.505** / 12.805 | **3.205** / 13.055 |
+| 2 (2.4 GHz) | **3.435** / 13.125 | 3.215 / 12.465 | 3.045 / 12.935 |
+| 3 (2.8 GHz) | 2.965 / 12.165 | 3.235 / 12.285 | 2.845 / 12.195 |
+| 4 (3.2 GHz) | 3.315 / 12.845 | 3.305 / 12.375 | 3.185 / 12.925 |
+
+Each hop between two stored points is timed until the ring settles within 100 ppm. The slowest and
+fastest of the 20 ordered hops at each corner are listed below, from the same `blocks` runs. The limit
+is 2 µs.
+
+| corner | slowest hop | slowest (µs) | fastest (µs) |
+|---|---|---|---|
+| typ | 2.4, 2.8 and 3.2 → 1.6 GHz | 1.19 | 0.23 |
+| slow | 3.2 → 1.6 GHz | 1.31 | 0.88 |
+| fast | 3.2 → 2.0 GHz | 1.01 | 0.59 |
+
+For DR-1 the same runs scale the model's ring so that each point's target crosses one band step (21
+placements a point, 105 a corner). At typ, slow and fast all placements lock inside 0.4-1.1 V
+(`dr1_outside` = 0).
+
+### 5.4 Behavioural loop and the swaps
+
+The behavioural views are fitted at the corner from the ring's sweep (a third-order polynomial per band
+about vmid, with fmin, fmax and Cin, `model/ringfit.py`) and from the pump's bench (source and sink
+lines about 0.75 V, output resistances and the output current's rise time, `model/cpfit.py`). Each step
+starts like the whole loop (band 4, trimmed vctrl, 1 ns phase error) and runs 800 ns. The table gives
+the steps of `make behav` (benches/behav.py, typ, schematic with behavioural views). These runs were
+made before the detector's drivers were re-sized for DR-12 and before the output buffer's pre-driver,
+and have not been repeated since.
 
 | step | blocks on transistors | phase error, last 20 cycles | settled within 50 ps after | run |
 |---|---|---|---|---|
-| 1 | detector, filter, bias (behavioural ring, dividers, pump) | 8.5 ps | 160 ns | `make behav`, final blocks |
-| 2 | + pump | 6.4 ps | 80 ns | `make behav`, final blocks |
-| 3 | + dividers | 34.9 ps | 90 ns | an earlier `make behav`, before the ring's re-sizing and the counter's output buffer (the final run was stopped for time) |
-| 4 | + ring: the whole transistor loop | see above | | `make lock` |
+| 1 | detector, filter, bias (ring, dividers and pump behavioural) | 8.5 ps | 160 ns | `make behav` |
+| 2 | + pump | 6.4 ps | 80 ns | `make behav` |
+| 3 | + dividers | 34.9 ps | 90 ns | an earlier `make behav`, before the ring's re-sizing and the counter's output buffer |
+| 4 | + ring: the whole transistor loop | section 5.1 | | `make lock` |
 
-Step 2 is the settling run that stands in if a transistor run ever takes over 30 minutes a corner.
-The larger error of step 3 appears with the transistor dividers; its cause is not shown yet.
+The larger error of step 3 appears with the transistor dividers. Its cause is not shown yet.
 
-## ring: three-stage npn13G2 CML ring oscillator with 16 switched-varactor bands
+### 5.5 Open
 
-Cell `spice/ring.spice`, ports `vdda vssa vctrl b3 b2 b1 b0 vb outp outn`. All figures below are from the
-transistor schematic (no layout), bench `benches/ring_tune.sp` (all 16 codes: the `blocks` bench), at the
-corner named beside each table; bias from an ideal 50 uA into the bench's diode (w=2u l=1u).
+- Bandwidth 1.90 MHz at typ and 1.94 MHz at slow against 2.5 MHz (`powcal:spec:bandwidth`, DR-21).
+- Phase margin 54.65° at fast, 2.0 GHz in band 14 (`powcal:spec:phase_margin`, `ring_kvco_fast`).
+- Jitter and the reference spur are not built (`powcal:spec:jitter`, `powcal:spec:ref_spur`,
+  `spur_bench`).
+- The whole loop runs at typ only (`powcal:spec:lock`). Wrong-sign cycles in the ten-cycle runs
+  (`powcal:spec:lock_sign`) and the model's agreement (`powcal:spec:model_agreement`) are open.
 
-### Topology
-- **Core**: three differential npn13G2 pairs (Nx=1), rppd loads 417 ohm (w=2u l=2.95u), NMOS tails
-  0.72 mA each (w=28.8u l=1u, mirrored 14.4:1 from vb). IR drop 0.3 V, so the outputs' common mode is
-  vdda - 0.15 V. Stage 2 is the tap (outp/outn); stages 0 and 1 carry an 89-93 fF MIM replica of the tap's load (the first div2, the output buffer and their wires).
-- **Band units** (15, graded, unit k on stage (k-1) mod 3):
-  fixed step = MIM - NMOS switch (l=0.13u, 0 V DC, rhigh to vssa) - MIM across the stage's two outputs;
-  Kvco step = one lv NMOS varactor (rfmode=1, l=0.5u) between the two outputs, each terminal through a
-  coupling MIM (13 um2 per um of width); gate biased through rhigh from the unit's enable m_k, channel
-  from vctrl through rhigh. On: m_k = the stage's rail; off: m_k = 0 V, the channel never inverts.
-- **Base** (band 0): 24 fF MIM per node and one always-on varactor (2.19 um) per stage.
-- **Gate rails**: rhigh divider 0.98 / 1.21 / 1.44 V (stage 0 / 1 / 2), ~5 uA, 0.2 pF MIM each. The three
-  stages' C-V steps fall near 0.62 / 0.83 / 1.03 V of vctrl, which spreads Kvco over 0.6-1.1 V.
-- **Decoder** (static, no 1.2 V supply in the cell; b[3:0] only drive NMOS gates): binary current DAC
-  (switch + vb-mirrored sources, 2h/4h/8h/16h, h ~0.27 uA) -> code mirror -> 15 current comparators
-  against (2k-1) h -> inverter from the stage's rail -> m_k.
-- Kvco is positive (higher vctrl, higher f). vctrl draws no DC current (junction and gate leakage only).
+## 6 Ring
 
-### Typical, all 16 bands (tt, 27 C, 1.5 V; benches/ring_tune.sp on the real div2 and buffer load, ideal 50 uA bias)
-| band | f(0.3) | f(0.75) | f(1.2) GHz | Kvco@0.75 MHz/V | C@0.75 fF | Idd mA |
+The ring is a three-stage npn13G2 CML oscillator with 16 switched-varactor bands (`spice/ring.spice`,
+ports `vdda vssa vctrl b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks`
+(benches/ring_tune.sp on all 16 codes, schematic) at the corner named. The tap is loaded by the real
+first div2 and output buffer through their wires, and the bias is 50 µA × 260/Rsh into the bench's
+diode (w=2u l=1u).
+
+### 6.1 Topology
+
+- Core: three differential npn13G2 pairs (Nx=1) with rppd loads of 417 ohm (w=2u l=2.95u) and NMOS
+  tails of 0.72 mA each (w=28.8u l=1u, mirrored 14.4:1 from vb). The IR drop is 0.3 V, and the
+  outputs' common mode is vdda − 0.15 V. Stage 2 is the tap (outp/outn). Stages 0 and 1 carry an
+  89-93 fF MIM replica of the tap's load (the first div2, the output buffer and their wires).
+- Band units: 15 graded units, unit k on stage (k−1) mod 3. A fixed step is a MIM, an NMOS switch
+  (l=0.13u, 0 V DC, rhigh to vssa) and a MIM across the stage's two outputs. A Kvco step is one lv NMOS
+  varactor (rfmode=1, l=0.5u) between the two outputs, each terminal through a coupling MIM (13 µm² per
+  µm of width). Its gate is biased through rhigh from the unit's enable m_k and its channel from vctrl
+  through rhigh. On, m_k is the stage's rail. Off, m_k is 0 V and the channel does not invert.
+- Base (band 0): 24 fF of MIM per node and one always-on varactor (2.19 µm) per stage.
+- Gate rails: an rhigh divider gives 0.98, 1.21 and 1.44 V (stages 0, 1 and 2) at about 5 µA, each
+  with 0.2 pF of MIM. The three stages' C-V steps fall near 0.62, 0.83 and 1.03 V of vctrl, which
+  spreads Kvco over 0.6-1.1 V.
+- Decoder: static, with no 1.2 V supply in the cell (b[3:0] only drive NMOS gates). A binary current
+  DAC (switch and vb-mirrored sources of 2h, 4h, 8h and 16h, h about 0.27 µA) feeds a code mirror and
+  15 current comparators against (2k−1)h, each followed by an inverter from the stage's rail to m_k.
+- Kvco is positive (higher vctrl, higher f). vctrl draws no DC current other than junction and gate
+  leakage.
+- Devices: 109 MOS (76 NMOS of which 18 are varactors, 33 PMOS), 6 npn13G2, 61 resistors (6 rppd,
+  55 rhigh) and 79 MIM (about 3000 µm² of MIM).
+
+### 6.2 Bands at typ
+
+The 16 bands at typ are listed below, from `blocks` (signoff sim signoff/powcal.toml blocks --corner
+typ, benches/ring_tune.sp, schematic). Supply, swing (single-ended) and common mode are at vmid.
+
+| band | f(0.3 V) GHz | f(0.75 V) GHz | f(1.2 V) GHz | Kvco(0.75 V) MHz/V | Cin(0.75 V) fF | supply mA | swing mV | CM V |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 3.670 | 3.814 | 4.029 | 501 | 1315 | 2.294 | 152 | 1.342 |
+| 1 | 3.506 | 3.651 | 3.863 | 480 | 1289 | 2.305 | 157 | 1.342 |
+| 2 | 3.342 | 3.486 | 3.699 | 510 | 1306 | 2.315 | 158 | 1.342 |
+| 3 | 3.184 | 3.321 | 3.543 | 496 | 1321 | 2.323 | 150 | 1.343 |
+| 4 | 3.019 | 3.159 | 3.375 | 483 | 1292 | 2.330 | 156 | 1.343 |
+| 5 | 2.845 | 2.995 | 3.199 | 534 | 1270 | 2.339 | 157 | 1.343 |
+| 6 | 2.698 | 2.826 | 3.057 | 482 | 1288 | 2.343 | 151 | 1.344 |
+| 7 | 2.530 | 2.662 | 2.887 | 497 | 1298 | 2.348 | 158 | 1.344 |
+| 8 | 2.357 | 2.502 | 2.711 | 532 | 1270 | 2.356 | 159 | 1.345 |
+| 9 | 2.214 | 2.330 | 2.577 | 454 | 1305 | 2.357 | 153 | 1.345 |
+| 10 | 2.046 | 2.167 | 2.404 | 502 | 1321 | 2.361 | 163 | 1.346 |
+| 11 | 1.874 | 2.008 | 2.231 | 495 | 1391 | 2.367 | 165 | 1.345 |
+| 12 | 1.743 | 1.843 | 2.112 | 437 | 1395 | 2.365 | 159 | 1.345 |
+| 13 | 1.583 | 1.680 | 1.950 | 547 | 1427 | 2.366 | 174 | 1.346 |
+| 14 | 1.414 | 1.520 | 1.772 | 502 | 1394 | 2.371 | 176 | 1.345 |
+| 15 | 1.271 | 1.347 | 1.578 | 423 | 1459 | 2.370 | 168 | 1.344 |
+
+The steps between adjacent bands at vmid are 159-173 MHz at typ, 116-155 MHz at slow and 169-252 MHz
+at fast. Adjacent bands overlap by 50.9-66.6 % at typ, 47.0-71.2 % at slow and 48.7-61.2 % at fast
+(limit ≥ 10 %). The vctrl capacitance over 0.4-1.1 V is 1.03-1.46 pF at typ, 1.07-1.55 pF at slow and
+1.03-1.37 pF at fast. The current into vctrl over the hold at vmid, which bounds the leakage together
+with the varactor nodes' settling, is −61 to 131 nA at typ, 1.6-1.9 µA at slow and −1.24 to −0.96 µA
+at fast.
+
+### 6.3 Range at the corners
+
+The range at each corner is given below by the end bands at vctrl 0.3, 0.75 and 1.2 V, from `blocks`
+(signoff sim signoff/powcal.toml blocks --corner CORNER, benches/ring_tune.sp, schematic).
+
+| corner | band 0 (GHz) | band 15 (GHz) | Kvco(0.75 V) b0 / b15 (MHz/V) | supply b0 / b15 (mA) | swing (mV) | CM (V) |
 |---|---|---|---|---|---|---|
-| 0 | 3.681 | 3.828 | 4.043 | 503 | 1246 | 2.293 |
-| 1 | 3.518 | 3.668 | 3.877 | 483 | 1288 | 2.305 |
-| 2 | 3.353 | 3.500 | 3.713 | 512 | 1300 | 2.314 |
-| 3 | 3.193 | 3.332 | 3.554 | 498 | 1324 | 2.322 |
-| 4 | 3.027 | 3.171 | 3.386 | 484 | 1328 | 2.329 |
-| 5 | 2.853 | 3.002 | 3.209 | 537 | 1264 | 2.339 |
-| 6 | 2.704 | 2.834 | 3.065 | 482 | 1327 | 2.342 |
-| 7 | 2.536 | 2.673 | 2.895 | 496 | 1294 | 2.348 |
-| 8 | 2.362 | 2.506 | 2.718 | 530 | 1270 | 2.356 |
-| 9 | 2.218 | 2.337 | 2.583 | 454 | 1328 | 2.357 |
-| 10 | 2.050 | 2.177 | 2.410 | 503 | 1365 | 2.361 |
-| 11 | 1.878 | 2.010 | 2.237 | 499 | 1340 | 2.367 |
-| 12 | 1.746 | 1.851 | 2.116 | 438 | 1376 | 2.365 |
-| 13 | 1.586 | 1.682 | 1.955 | 546 | 1465 | 2.366 |
-| 14 | 1.417 | 1.523 | 1.776 | 504 | 1393 | 2.371 |
-| 15 | 1.273 | 1.351 | 1.580 | 423 | 1459 | 2.369 |
-- Steps at vmid (MHz, 0->1 ... 14->15): 160 168 168 160 169 168 161 167 168 161 166 159 170 158 172 (all <= 175).
-- Overlap of adjacent bands (%): 54 54 56 54 51 60 53 51 62 53 52 66 57 53 53 (all > 40).
-- Kvco at the five points (lock voltage in the band whose vmid frequency is nearest):
-  1.6 GHz band 14 at 0.892 V: 583; 2.0 GHz band 11 at 0.728 V: 488; 2.4 GHz band 9 at 0.873 V: 580;
-  2.8 GHz band 6 at 0.680 V: 513; 3.2 GHz band 4 at 0.810 V: 519 MHz/V (0.98-1.17 x 500).
-- vctrl capacitance at vmid: 1.25-1.47 pF. This is up from 1.04-1.20 pF, because there is 25 % more varactor and coupling MIM.
-- Supply: 2.29-2.37 mA typ; 2.45 mA at fast, band 15 (the bench's fixed 50 uA, as before).
-- Output: common mode 1.342 V, single-ended swing 151 mV (band 0) to 167 mV (band 15), typ.
-- Simulation cost: the ring alone, 100 ns at 6.25 ps max step, vctrl at vmid, ~3.2-3.5 GHz band (a speed deck not kept): 66 s user CPU.
+| typ | 3.670 / 3.814 / 4.029 | 1.271 / 1.347 / 1.578 | 501 / 423 | 2.29 / 2.37 | 150-176 | 1.342-1.346 |
+| slow | 3.044 / 3.167 / 3.317 | 1.059 / 1.133 / 1.323 | 415 / 368 | 2.21 / 2.28 | 144-165 | 1.257-1.260 |
+| fast | 4.478 / 4.641 / 4.941 | 1.557 / 1.632 / 1.901 | 665 / 540 | 2.37 / 2.45 | 143-168 | 1.427-1.431 |
 
-### Range at the corners (codes 0 and 15; benches/ring_tune.sp, ideal 50 uA bias), f at vctrl 0.3 / 0.75 / 1.2 V, GHz
-| corner | band 0 | band 15 | Kvco@vmid b0 / b15 MHz/V | Idd b0 / b15 mA |
-|---|---|---|---|---|
-| typ  | 3.681 / 3.828 / 4.043 | 1.273 / 1.351 / 1.580 | 503 / 423 | 2.293 / 2.369 |
-| slow | 3.056 / 3.181 / 3.332 | 1.063 / 1.138 / 1.329 | 417 / 368 | 2.211 / 2.283 |
-| fast | 4.492 / 4.664 / 4.960 | 1.558 / 1.632 / 1.903 | 669 / 539 | 2.368 / 2.453 |
-Met at all three corners: slow fmax 3.332 >= 3.2 GHz (+4.1 %), fast fmin 1.558 <= 1.6 GHz (-2.6 %).
-Speed against typ: slow 0.824 (band 0, 1.2 V), fast 1.224 (band 15, 0.3 V). The spread itself is unchanged.
+The range rows are met at every corner. The slow corner's fmax is 3.317 GHz (3.7 % above 3.2 GHz) and
+the fast corner's fmin is 1.557 GHz (2.7 % below 1.6 GHz). The band plan spans 3:1 at typ because the
+ring's speed moves by about 0.82 (slow) and 1.22 (fast), as rppd and MIM each move 10 % the same way at
+a corner. The decoder gives the right thermometer code at typ, slow and fast in a DC sweep of all 16
+codes (no mismatch).
 
-The band plan spans 3:1 at typ because the ring's speed moves by 0.82 (slow) and 1.22 (fast): rppd and
-MIM each move 10 % the same way at a corner. Its steps (158-172 MHz) are above the plan's 140 MHz: a
-budget traded for the range rows; the band search's window grows by half the difference (about 15 MHz).
-The decoder (DC sweep of all 16 codes) gives the right thermometer at typ, slow and fast (no mismatch).
+### 6.4 Kvco across the lock range (DR-21)
 
-### Simulation cost
-The ring alone, 100 ns at a 6.25 ps maximum step at vmid near 3.2 GHz, one thread: about 60-66 s of CPU
-(a speed deck run while sizing, not kept). The static decoder is about a third of that.
-Device count: 109 MOS (76 NMOS of which 18 varactors, 33 PMOS), 6 npn13G2, 61 resistors (6 rppd,
-55 rhigh), 79 MIM (~3000 um2 of MIM).
+Kvco in MHz/V at vctrl 0.4, 0.75 and 1.1 V in every band is listed below, from `blocks` (signoff sim
+signoff/powcal.toml blocks --corner CORNER, benches/ring_tune.sp, schematic).
 
-### Plots
-`docs/tuning_typ.png`: the 16 tuning curves at typical (generated by docs/plots.py from a `make lock` run).
+| band | typ 0.4 / 0.75 / 1.1 V | slow 0.4 / 0.75 / 1.1 V | fast 0.4 / 0.75 / 1.1 V |
+|---|---|---|---|
+| 0 | 151 / 501 / 445 | 143 / 415 / 238 | 178 / 665 / 687 |
+| 1 | 146 / 480 / 434 | 146 / 401 / 242 | 165 / 684 / 670 |
+| 2 | 138 / 510 / 425 | 138 / 436 / 236 | 152 / 679 / 645 |
+| 3 | 128 / 496 / 464 | 129 / 431 / 242 | 138 / 658 / 736 |
+| 4 | 122 / 483 / 447 | 129 / 418 / 243 | 129 / 669 / 705 |
+| 5 | 128 / 534 / 331 | 120 / 440 / 231 | 150 / 677 / 443 |
+| 6 | 103 / 482 / 517 | 115 / 431 / 263 | 102 / 649 / 796 |
+| 7 | 98 / 497 / 493 | 106 / 430 / 262 | 105 / 640 / 758 |
+| 8 | 110 / 532 / 311 | 102 / 432 / 258 | 123 / 677 / 396 |
+| 9 | 81 / 454 / 614 | 94 / 415 / 331 | 73 / 639 / 843 |
+| 10 | 77 / 502 / 563 | 90 / 430 / 313 | 74 / 676 / 802 |
+| 11 | 88 / 495 / 372 | 83 / 412 / 302 | 94 / 624 / 456 |
+| 12 | 61 / 437 / 728 | 76 / 392 / 517 | 49 / 631 / 778 |
+| 13 | 51 / 547 / 674 | 61 / 462 / 491 | 49 / 751 / 716 |
+| 14 | 61 / 502 / 578 | 55 / 409 / 451 | 64 / 639 / 783 |
+| 15 | 40 / 423 / 572 | 46 / 368 / 479 | 29 / 540 / 607 |
 
-### Open
-- vctrl capacitance 1.25-1.47 pF against a planned 0.2-0.7 pF: the filter's C3 and the model's margin
-  must take it (smaller channel-side coupling MIMs cut it at the cost of Kvco per um of varactor).
-- Single-ended swing ~0.16 V (RC-limited at these speeds), not 0.3 V; common mode 1.34 V as planned.
-- The fast-corner margin at the low end is 2.6 % (1.558 GHz); the corners were run with an ideal 50 uA
-  bias, not the bias cell's 1/R current, and without mismatch; only bands 0 and 15 at the corners.
-- Kvco at vmid falls to 368 MHz/V (slow, band 15) and rises to 669 MHz/V (fast, band 0).
-- Decoder margins: the top comparator decides on 29 h against 28 h / 30 h (3.5 %), checked without
-  mismatch only.
-- Supply at the fast corner, band 15: 2.45 mA (> 2.4 mA) with the bench's fixed 50 uA bias.
+Kvco at 0.4 V is 29-178 MHz/V at the three corners, well below the 0.7-1.3 × 500 MHz/V that DR-14 asks.
+DR-21's aim of Kvco held over 0.4-1.1 V in every band is therefore not met.
 
-## div2 (CML divide-by-2) and cml2cmos (CML to 1.2 V CMOS)
+Kvco at the lock voltage of each point (the band of section 4) is given below, from the same runs.
 
-Files: `spice/div2.spice`, `spice/cml2cmos.spice`; benches `benches/div_chain.sp` (the chain
-div2 -> div2 -> cml2cmos -> TSPC clock-input stand-in, driven by a ring stand-in) and
-`benches/div_cin.sp` (small-signal input capacitance). Every figure below is from the schematic,
-run by the named bench at the named corner (typ: tt 27 C 1.5/1.2 V; slow: ss 125 C 1.425/1.14 V,
-res/cap/hbt wcs; fast: ff -40 C 1.575/1.26 V, bcs).
+| point | typ (MHz/V) | slow (MHz/V) | fast (MHz/V) |
+|---|---|---|---|
+| 1.6 GHz | 583 | 454 | 431 |
+| 2.0 GHz | 491 | 466 | 592 |
+| 2.4 GHz | 580 | 457 | 717 |
+| 2.8 GHz | 505 | 446 | 671 |
+| 3.2 GHz | 533 | 418 | 804 |
 
-### div2
+### 6.5 Simulation cost and plot
+
+The ring alone, 100 ns at a 6.25 ps maximum step at vmid near 3.2 GHz on one thread, takes about
+60-66 s of CPU (a speed deck run while sizing, not kept). The static decoder is about a third of that.
+`make plots` draws the 16 tuning curves at typ into `docs/tuning_typ.png` from a `make lock` run.
+
+### 6.6 Open
+
+- vctrl capacitance 1.03-1.55 pF against a planned 0.2-0.7 pF (`ring_vctrl_cap`, DR-2, DR-14).
+- Single-ended swing 143-176 mV against about 300 mV planned (`ring_swing`). The common mode is as
+  planned.
+- Band steps above the plan's 140 MHz, up to 252 MHz at fast, traded for the range rows
+  (`ring_band_step`).
+- Kvco at fast reaches 717, 671 and 804 MHz/V at 2.4, 2.8 and 3.2 GHz, above 1.3 × 500 MHz/V
+  (`ring_kvco_fast`, DR-3).
+- The ring is not drawn (`ring_layout`, `ring:spec:ring_reach`, DR-19, DR-22).
+- The decoder's top comparator decides on 29h against 28h and 30h (3.5 %), checked without mismatch.
+  The supply at fast reaches 2.46 mA against 2.4 mA. Neither has a pending key.
+
+## 7 Dividers
+
+The chain is div2 (`spice/div2.spice`) twice, then cml2cmos (`spice/cml2cmos.spice`) into the
+counter's clock input. Benches are `benches/div_chain.sp` and `benches/div_cin.sp` (small-signal input
+capacitance). The figures are from the schematic.
+
+### 7.1 div2
 
 `.subckt div2 vdda vssa vb inp inn outp outn mt=8 mk=3`
 
-Master-slave CML latch pair. Each latch: npn13G2 data pair and npn13G2 regeneration pair (Nx=1)
-over an NMOS clock pair (sg13_lv_nmos 24u/0.13u, ng=12) and one NMOS tail (l=1u, w=2u per 50 uA,
-m=mt, mirrored from vb); rppd loads to vdda. The clock input is AC-coupled (cap_cmim 14x14 um,
-~290 fF) onto 10 kohm rppd to vbc, which is the gate of a replica clock switch (4.8u/0.13u) over a
-7.5 kohm rppd, fed by 14 kohm from vdda: vbc = 0.85-0.92 V, tail node 0.30-0.35 V. A keeper
-current (mk x 50 uA, NMOS from vb) under each regeneration pair keeps a latch holding until its
-clock is clearly past the crossing, so master and slave are never transparent together (without
-it a slow sine clock races through both latches at the fast corner). Loads
-R = 0.3 V / ((mt+mk) x 50 uA), so the held swing is 0.3 V and tracks the bias (I ~ 1/R of rppd).
+div2 is a master-slave pair of CML latches. Each latch has an npn13G2 data pair and an npn13G2
+regeneration pair (Nx=1) over an NMOS clock pair (sg13_lv_nmos 24u/0.13u, ng=12) and one NMOS tail
+(l=1u, w=2u per 50 µA, m=mt, mirrored from vb), with rppd loads to vdda. The clock input is AC-coupled
+(cap_cmim 14×14 µm, about 290 fF) onto 10 kohm of rppd to vbc, the gate of a replica clock switch
+(4.8u/0.13u) over 7.5 kohm of rppd, fed by 14 kohm from vdda. vbc is 0.85-0.92 V and the tail node
+0.30-0.35 V. A keeper current (mk × 50 µA from vb) under each regeneration pair keeps a latch holding
+until its clock is clearly past the crossing, and master and slave are not transparent together. The
+loads are R = 0.3 V / ((mt+mk) × 50 µA), and the held swing of 0.3 V tracks the bias (I ~ 1/R of
+rppd). Devices: 8 npn13G2, 7 sg13_lv_nmos, 8 rppd and 2 cap_cmim.
 
-| instance | parameters | tails | current (typ / slow / fast) | budget |
+The two instances are listed below with their currents from benches/div_chain.sp (the clock bias branch
+of about 47 µA included).
+
+| instance | parameters | tails | current typ / slow / fast | budget (typ) |
 |---|---|---|---|---|
-| first stage (on the ring) | mt=8 mk=3 (default) | 2 x (0.40 + 0.15) mA, loads 545 ohm | 1.09 / 0.95 / 1.24 mA | 1.2 mA (typ) |
-| second stage | mt=5 mk=2 | 2 x (0.25 + 0.10) mA, loads 857 ohm | 0.72 / 0.63 / 0.82 mA | 0.8 mA (typ) |
+| first stage (on the ring) | mt=8 mk=3 | 2 × (0.40 + 0.15) mA, loads 545 ohm | 1.09 / 0.95 / 1.24 mA | 1.2 mA |
+| second stage | mt=5 mk=2 | 2 × (0.25 + 0.10) mA, loads 857 ohm | 0.72 / 0.63 / 0.82 mA | 0.8 mA |
 
-Same subcircuit, instantiated with parameters. Currents include the ~47 uA clock bias branch
-(div_chain.sp, i_div1_a / i_div2_a, any fin). The fast-corner currents exceed the typical budgets
-by 3-4 %, as the bias mirror gives 55.6 uA a unit there (1/R of rppd, bcs).
+### 7.2 The chain on the ring at 3.2 GHz
 
-Devices: 8 npn13G2, 7 sg13_lv_nmos, 8 rppd, 2 cap_cmim = 27 instances.
+The chain driven by the ring's tap at the band and vctrl of 3.2 GHz (section 4), with the output
+buffer on the same tap, is given below from `blocks` (signoff sim signoff/powcal.toml blocks --corner
+CORNER, benches/div_chain.sp in the model's fits, schematic). Delays are output crossings after the
+input's falling crossing.
 
-### Division (div_chain.sp, differential sine, 0.3 V p-p a side, CM 1.35 V, 350 ohm source)
+| figure | typ | slow | fast |
+|---|---|---|---|
+| ring frequency (GHz) | 3.225 | 3.177 | 3.274 |
+| ratio at the counter's clock (first stage) | 4.000 (2.000) | 4.000 (2.000) | 4.000 (2.000) |
+| t_div1 / t_div2 (ps) | 55.6 / 33.2 | 59.6 / 42.0 | 51.0 / 26.8 |
+| cml2cmos delay (ps) | 216 | 315 | 143 |
+| counter clock 20-80 % rise / fall (ps) | 41.4 / 33.2 | 56.9 / 47.3 | 30.4 / 25.3 |
+| duty at the counter's clock | 0.508 | 0.509 | 0.509 |
+| div2 #1 / #2 current (mA) | 1.08 / 0.72 | 0.93 / 0.63 | 1.23 / 0.81 |
+| div2 #1 / #2 output CM (V) | 1.359 / 1.356 | 1.292 / 1.286 | 1.428 / 1.428 |
+| cml2cmos power (µW) | 106 | 87 | 139 |
 
-fin/fout at cml2cmos out (11 periods from 40 ns on); 4.000 = correct. The first stage alone read
-2.000 in every run.
+### 7.3 Division over frequency (sine source)
+
+The ratio at cml2cmos's output (fin/fout over 11 periods from 40 ns on) is given below. The runs are of
+benches/div_chain.sp in its earlier form, driven by a differential sine of 0.3 V p-p a side at 1.35 V
+common mode behind 350 ohm, before the deck was put on the ring (DR-18). 4.000 is correct, and the
+first stage alone read 2.000 in all runs.
 
 | fin (GHz) | 1.2 | 1.6 | 2.4 | 3.2 | 4.0 | 5.0 |
 |---|---|---|---|---|---|---|
 | typ | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
-| slow (125 C) | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
-| fast (-40 C) | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
+| slow | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
+| fast | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
 
-Margins (same bench, copies with the source's block changed): 0.2 V p-p a side divides at
-1.2 and 5 GHz at all three corners; 0.15 V p-p divides at slow and fast 1.2 GHz; 0.3 V divides
-from 0.8 GHz (fast) to 7 GHz (slow). Input CM 1.28 V (slow) and 1.43 V (fast) at 1.2 GHz: same
-results to four digits (AC-coupled input).
-A trapezoid source (edges 0.2/fin, 0.3 V p-p) divides at fast 1.2 GHz and slow 5 GHz as well.
+In copies of the same deck with the source edited (not kept as benches), 0.2 V p-p a side divides at
+1.2 and 5 GHz at all three corners, and 0.15 V p-p at slow and fast 1.2 GHz. 0.3 V p-p divides from
+0.8 GHz (fast) to 7 GHz (slow). An input common mode of 1.28 V (slow) or 1.43 V (fast) at 1.2 GHz gives
+the same results to four digits, and a trapezoid source (edges 0.2/fin) divides at fast 1.2 GHz and
+slow 5 GHz.
 
-### Common modes and levels (div_chain.sp, time averages and extremes of outp)
+The levels of the same sine-driven runs are given below (time averages and extremes of outp).
 
-| port | hot (slow, 125 C, 1.425 V) | typ (27 C, 1.5 V) | cold (fast, -40 C, 1.575 V) |
+| port | slow | typ | fast |
 |---|---|---|---|
-| inp/inn accepted CM | any 0 V..vdda (AC-coupled); tested 1.28-1.43 V | same | same |
-| div2 #1 outp/outn CM | 1.289 V | 1.357 V | 1.427 V |
-| div2 #1 high / low | 1.426 / 1.152 V (1.2 GHz in) .. 1.401 / 1.176 V (5 GHz in) | 1.503 / 1.213 .. 1.485 / 1.233 V | 1.579 / 1.277 .. 1.562 / 1.294 V |
-| div2 #2 outp/outn CM | 1.285 V | 1.356 V | 1.427 V |
+| inp/inn accepted CM | 0 V to vdda (AC-coupled), tested 1.28-1.43 V | same | same |
+| div2 #1 output CM | 1.289 V | 1.357 V | 1.427 V |
+| div2 #1 high / low, 1.2 to 5 GHz in | 1.426 / 1.152 to 1.401 / 1.176 V | 1.503 / 1.213 to 1.485 / 1.233 V | 1.579 / 1.277 to 1.562 / 1.294 V |
+| div2 #2 output CM | 1.285 V | 1.356 V | 1.427 V |
 | div2 #2 high / low | 1.422 / 1.123-1.142 V | 1.50 / 1.185-1.204 V | 1.577 / 1.249-1.267 V |
 
-Output CM = vdda - 0.14..0.15 V, the ring's own convention (high = vdda, ~0.3 V swing), so a
-second div2 or the cml2cmos follows directly.
+The output CM is vdda − 0.14 to 0.15 V with high at vdda, the ring's convention, and a second div2 or
+cml2cmos follows directly. The delays in those runs were t_div1 62-67 / 68-75 / 58-62 ps and t_div2
+28-36 / 38-46 / 22-29 ps (typ / slow / fast, t_div1 including the 350 ohm source).
 
-### Input capacitance (div_cin.sp, one side, differential drive at 1.35 V CM)
+### 7.4 Input capacitance and headroom
+
+The input capacitance a side is given below from benches/div_cin.sp (differential drive at 1.35 V CM).
+It is flat from 1.6 to 3.2 GHz and is what the ring's tap sees.
 
 | | typ | slow | fast |
 |---|---|---|---|
 | first stage (mt=8 mk=3) | 54.4 fF | 52.4 fF | 56.1 fF |
 | second stage (mt=5 mk=2) | 53.4 fF | 51.5 fF | 55.1 fF |
 
-Flat from 1.6 to 3.2 GHz. This is what the ring's tap sees (MIM in series with the clock gate);
-the ring's dummy loads on its other stages should match it.
-
-### Delays (div_chain.sp, for the loop model)
-
-t_div1: first-stage output crossing after the source's falling crossing (includes the 350 ohm);
-t_div2: second-stage output after the first stage's falling crossing.
-
-| | typ | slow | fast |
-|---|---|---|---|
-| t_div1 | 62-67 ps | 68-75 ps | 58-62 ps |
-| t_div2 | 28-36 ps | 38-46 ps | 22-29 ps |
-
-### Headroom (operating point, balanced, first stage)
+The first stage's operating point (balanced) is given below from benches/div_chain.sp.
 
 | node | slow | typ | fast |
 |---|---|---|---|
@@ -226,79 +443,58 @@ t_div2: second-stage output after the first stage's falling crossing.
 | tail drain | 0.296 V | 0.316 V | 0.349 V |
 | emitter nodes (clock switch drains) | 0.58-0.60 V | 0.55-0.57 V | 0.57-0.58 V |
 
-The tail (w=2u l=1u per 50 uA, fixed by the bias contract) reaches 95 % of its saturated current
-only at ~0.4 V drain at slow (Vgs 0.71 V): at 0.30 V it gives ~88 %, which is why the slow swing is
-0.27 V, not 0.3 V. The architecture's "100 mV beyond saturation at 1.425 V" is not met for the
-tail at slow: the stack vdda - Vbe (~0.6 V) leaves ~0.3 V for tail and switch each. See "open".
+The tail (w=2u l=1u per 50 µA, fixed by the bias contract) reaches 95 % of its saturated current only
+at about 0.4 V of drain at slow (Vgs 0.71 V). At 0.30 V it gives about 88 %, which is why the slow swing
+is 0.27 V and not 0.3 V.
 
-### cml2cmos
+### 7.5 cml2cmos
 
 `.subckt cml2cmos vdda vssa vddd vssd inp inn out`
 
-Each input AC-coupled (cap_cmim 8x8 um, ~96 fF) onto a CMOS inverter (1u/1.5u, l=0.13u)
-self-biased at its trip point by rhigh feedback (0.5u x 50u, ~160 kohm); a second inverter each
-side; a weak cross-coupled inverter pair (0.3u/0.45u, l=0.26u) makes the two sides switch as
-complements; the output inverter (1.5u/2.5u) drives out, an equal one on the other side is a dummy.
-All in the 1.2 V domain; vdda/vssa are contract ports with no device on them.
-Devices: 16 MOS, 2 rhigh, 2 cap_cmim = 20 instances.
+Each input is AC-coupled (cap_cmim 8×8 µm, about 96 fF) onto a CMOS inverter (1u/1.5u, l=0.13u)
+self-biased at its trip point by rhigh feedback (0.5u × 50u, about 160 kohm), followed by a second
+inverter on each side. A weak cross-coupled inverter pair (0.3u/0.45u, l=0.26u) makes the two sides
+switch as complements, and the output inverter (1.5u/2.5u) drives out, with an equal dummy on the other
+side. All of it is in the 1.2 V domain. vdda and vssa are contract ports with no device on them.
+Devices: 16 MOS, 2 rhigh and 2 cap_cmim. The chain in all is 74 device instances.
 
-| (div_chain.sp, fin 1.2-5 GHz, i.e. 0.3-1.25 GHz at cml2cmos) | typ | slow | fast |
+The converter's figures from the sine-driven runs of benches/div_chain.sp (fin 1.2-5 GHz, 0.3-1.25 GHz
+at cml2cmos) are given below.
+
+| figure | typ | slow | fast |
 |---|---|---|---|
 | duty at out (11 periods) | 0.503-0.515 | 0.503-0.515 | 0.503-0.515 |
-| power (vddd; vdda 0) | 50-143 uW (98 uW at 0.8 GHz in) | 39-118 uW | 74-180 uW |
+| power (vddd) | 50-143 µW | 39-118 µW | 74-180 µW |
 | delay, div2 #2 crossing to out at 0.6 V | 181-215 ps | 265-308 ps | 117-144 ps |
 | out 20-80 % rise / fall | 32-34 / 29-31 ps | 42-47 / 40-48 ps | 23-25 / 22-24 ps |
-| out levels | 0 .. vddd (-0.03 .. +0.04 V past the rails from gate-drain coupling) | | |
 
-Accepted input CM: any 0..vdda (AC-coupled); its self-bias settles with ~16 ns (rhigh x MIM) after
-power-up or a large change of the input, shifting out's edges by up to ~9 ps meanwhile.
+out swings from 0 to vddd, passing the rails by −0.03 and +0.04 V through gate-drain coupling. The
+input's self-bias settles in about 16 ns (rhigh × MIM) after power-up or a large change of the input,
+and shifts out's edges by up to about 9 ps meanwhile. One chain run (typ, 3.2 GHz in, 22.75 ns at a
+5 ps step) takes about 4 s on one thread.
 
-### Chain totals and simulation cost
+### 7.6 Open
 
-div2 + div2 + cml2cmos = 74 device instances. One chain run (typ, 3.2 GHz in, 22.75 ns at a 5 ps
-step) takes about 4 s on one thread here, i.e. ~1 ms a step; at the loop deck's 6.25 ps step
-1.2 us is ~190 k steps, ~3 minutes for this chain's share.
+- The tails keep 0.30 V at slow, short of saturation plus 100 mV (`div_tail_headroom`).
+- benches/div_ring.sp's operating point fails at slow, and DR-10 hot is not shown (`div_ring_op`).
+- With steps above about 6.25 ps ngspice aborts in the kit's npn13G2 with self-heating. The benches cap
+  the step at 5 ps.
+- The fast-corner currents are 3-4 % above the typical budgets (no pending key).
 
-### Open points
+## 8 Counter and detector
 
-- Maximum time step: with steps above ~6.25 ps (1/(50 fin) at fin <= 1.6 GHz) ngspice aborts in
-  the kit's npn13G2 VBIC with self-heating ("temperature limiting function received NaN";
-  IHP-Open-PDK issues 674, 765). The bench caps the step at 5 ps; 6.25 ps was checked at fast
-  1.2 GHz and typ 3.2 GHz.
-- Tail headroom at slow (above); a fix needs a tail with lower Vdsat (shorter or wider than the
-  bias contract's l=1u, w=2u per 50 uA) or a lower-Vbe stack.
-- The first stage loads each ring output with ~54 fF.
-- Checked only with the sine stand-in: the run from the real ring (DR-10 test) is still to do;
-  the deck's source block (nodes sp/sn, rinp/rinn) is the one place to swap.
-- Fast-corner currents 3-4 % above the typical budgets (above).
+The counter is `spice/tspc_div.spice` and the detector `spice/pfd.spice`. The figures are from the
+schematic. The counter's bench is `benches/tspc_codes.sp` (one code and clock, loaded by the real
+detector's fb input). The detector's benches are `benches/pfd_gain.sp` (100 MHz with fb offset by dt),
+`benches/pfd_window.sp` and `benches/pfd_cp.sp` (the detector into the real pump and filter).
 
-### Runs behind the figures
-
-`make benches` reruns benches/div_chain.sp at each corner and input frequency (`fin=...`); the checks at
-0.2 V swing, 1.28 and 1.43 V common mode and a trapezoid input were copies of the deck with its source
-block edited, not kept as benches. benches/div_cin.sp gives the input capacitance.
-
-## tspc_div (programmable counter /4../8) and pfd (phase-frequency detector)
-
-After the runs below, the counter's output stage grew from one inverter to three (1x, 2x, 5x), because
-the one inverter's 100 ps edge into the detector's fb input and wire showed as a 58 ps static phase
-offset in the whole loop (docs/failures.md). The delay and power figures below predate that change: the
-clock-to-out delay grows by two inverter delays (about 25 ps at typ), the power by a few uW.
-
-Files: `spice/tspc_div.spice`, `spice/pfd.spice`; benches `benches/tspc_codes.sp` (counter at one
-code and clock, loaded by the real detector's fb input) and `benches/pfd_gain.sp` (detector at
-100 MHz with fb offset by dt). Every figure below is from the schematic, run by the named bench at
-the named corner (typ: tt 27 C, vdig 1.2 V; slow: ss 125 C, 1.14 V; fast: ff -40 C, 1.26 V).
-Runs: `benches/run_deck.py benches/tspc_codes.sp code=N fclk=F pat=P --include spice/pfd.spice ...`
-and `benches/run_deck.py benches/pfd_gain.sp dt=T ...` (the parameters are required).
-
-### tspc_div
+### 8.1 tspc_div
 
 `.subckt tspc_div vddd vssd clk n2 n1 n0 out`
 
-Five positive-edge TSPC flip-flops (Yuan-Svensson, 9 devices, each with a static output inverter)
-form a shift register Q1..Q5. The first flip-flop takes D1 = NAND of the taps that the code
-enables, built as an OAI gate whose forcing inputs come from a static code decoder:
+Five positive-edge TSPC flip-flops (Yuan-Svensson, 9 devices each, with a static output inverter) form
+a shift register Q1..Q5. The first flip-flop takes D1 = NAND of the taps that the code enables, built
+as an OAI gate whose forcing inputs come from a static code decoder. The code's taps are listed below.
 
 | n2 n1 n0 | ratio | taps in the NAND |
 |---|---|---|
@@ -308,193 +504,144 @@ enables, built as an OAI gate whose forcing inputs come from a static code decod
 | 011 | 7 | Q3 Q4 |
 | 100, 101, 110, 111 | 8 | Q3 Q4 Q5 |
 
-A NAND of taps i..j gives a twisted ring of period i+j. For these five tap sets an exhaustive check
-of all 32 states gives one cycle of the right length with a single rising edge of Q1, so the
-counter needs no reset and cannot run in a wrong cycle; on transistors, forced start states
-(pat = 5, 10, 13, 21, 22, 31) give the right ratio from the second output period on.
-out = Q1 through its own inverter (1.0/0.6 um): its rising edge is one flip-flop delay after a clk
-rising edge for every code. Duty: 2/4, 2/5 or 3/5, 3/6, 3/7 or 4/7, 4/8 (high for ceil or floor of half).
+A NAND of taps i..j gives a twisted ring of period i+j. For these five tap sets an exhaustive check of
+all 32 states gives one cycle of the right length with a single rising edge of Q1, so the counter needs
+no reset. On transistors, forced start states (pat = 5, 10, 13, 21, 22, 31) give the right ratio from
+the second output period on. out is Q1 through three inverters (1x, 2x, 5x) into the detector's fb
+input and its 80 µm wire (`docs/failures.md` gives the reason). Its rising edge follows a clk rising
+edge by one flip-flop delay for every code. The duty is 2/4, 2/5 or 3/5, 3/6, 3/7 or 4/7 and 4/8. The
+clk input is 4.5 µm of PMOS and 5.0 µm of NMOS gate (l=0.13 µm).
 
-Devices: 93 sg13_lv_nmos/pmos (5 x 11 in the flip-flops, 20 in the decoder, 16 in the tap gate,
-2 at the output). clk input: gates of 4.5 um pmos + 5.0 um nmos in all, l = 0.13 um.
+The division and power are given below from benches/tspc_codes.sp (clk a 40 ps pulse behind 100 ohm
+into two inverters, out into the real detector's fb input). These runs were made with the earlier
+single output inverter. The three-inverter stage adds about 25 ps of clk-to-out delay at typ and a few
+µW.
 
-### Division, power, clk-to-out delay (tspc_codes.sp; clk: 40 ps pulse behind 100 ohm into two
-### inverters; out into the real pfd's fb input)
-
-ratio = out period / clk period over 10 periods from the 10th out edge; ratio_start = the 2nd to
-3rd out edge. Power = vddd current x vdig over 120 clocks (the clock driver is not counted).
-
-| code | ratio (typ 800 MHz) | power typ 800 MHz (uW) | power typ / slow / fast 1.3 GHz (uW) | ratio at 1.3 GHz typ / slow / fast |
+| code | ratio, typ 800 MHz | power typ 800 MHz (µW) | power typ / slow / fast 1.3 GHz (µW) | ratio at 1.3 GHz typ / slow / fast |
 |---|---|---|---|---|
 | 0 | 4 | 31.2 | 50.6 / 44.9 / 57.8 | 4 / 4 / 4 |
 | 1 | 5 | 25.5 | 41.3 / 36.6 / 47.1 | 5 / 5 / 5 |
 | 2 | 6 | 21.6 | 35.0 / 31.0 / 39.9 | 6 / 6 / 6 |
 | 3 | 7 | 23.5 | 38.1 / 33.9 / 43.7 | 7 / 7 / 7 |
-| 4 | 8 | 20.8 | 33.7 / 29.9 / 38.7 | 8 / 8 / 8 |
-| 5 | 8 | 20.8 | 33.7 / 29.9 / 38.7 | 8 / 8 / 8 |
-| 6 | 8 | 20.8 | 33.7 / 29.9 / 38.7 | 8 / 8 / 8 |
-| 7 | 8 | 20.8 | 33.7 / 29.9 / 38.7 | 8 / 8 / 8 |
+| 4-7 | 8 | 20.8 | 33.7 / 29.9 / 38.7 | 8 / 8 / 8 |
 
-ratio_start equalled ratio in every run. Budget: <= 0.3 mW at 800 MHz: 31 uW worst (code 0).
-clk-to-out delay (clk 50 % to out 50 %): typ 98.3-99.8 ps, slow 137.4-139.3 ps, fast
-72.5-73.3 ps; spread over codes <= 2 ps at each corner. out 20-80 % rise: 34-38 ps typ, 46 ps slow,
-27 ps fast. Speed margin: at the slow corner codes 0, 2, 4 still divide correctly at 2.5 GHz in
-(tspc_codes.sp, slow, fclk = 2.5e9). Slow clock edges: with clk from a 150 ps-edge pulse behind
-200 ohm (no driver inverters; a variant of tspc_codes.sp run outside the repository), code 3 at
-1.3 GHz divides by 7 at slow and fast (clk-to-out 140 ps slow, 89 ps fast).
+The ratio is the out period over the clk period over 10 periods from the 10th out edge, and the ratio
+from the 2nd to the 3rd out edge was the same in all runs. Power is the vddd current × vdig over 120
+clocks. The budget of 0.3 mW at 800 MHz is met (31 µW, code 0). The clk-to-out delay (50 % to 50 %) was
+98.3-99.8 ps at typ, 137.4-139.3 ps at slow and 72.5-73.3 ps at fast, within 2 ps over the codes. The
+out 20-80 % rise was 34-38 / 46 / 27 ps (typ / slow / fast). At slow, codes 0, 2 and 4 still divide
+at 2.5 GHz in. With clk from a 150 ps-edge pulse behind 200 ohm and no driver inverters (a variant of
+the deck run outside the repository), code 3 at 1.3 GHz divides by 7 at slow and fast. Devices: 93
+sg13_lv_nmos/pmos in the runs above, plus the two inverters added since.
 
-### pfd
+### 8.2 pfd
 
 `.subckt pfd vddd vssd ref fb up upb dn dnb inwin`
 
-Each half: an arm node a, charged (two series pmos, gates input and rst) while its input is low and
-discharged by rst; b = NAND(input, a); up = not b (1.2/0.6 um inverter); upb = b through an
-always-on pass gate (l = 0.25 um) whose delay matches the inverter. rst = NOR(bu, bd) = up.dn,
-driving the arm nodes directly. A reset that ends while an input is still high leaves its arm node
-low, so it does not set the output again; the arm node is dynamic for up to one input-high half
-(5 ns). inwin: two TSPC flip-flops clocked by ref and by fb, each delayed ~450 ps through four
-inverters (two long-channel), store "up high, dn low" and "dn high, up low" (stage 1 =
-NAND(up, bd) and NAND(dn, bu)); inwin = AND of their outputs. Each is updated once per cycle.
+Each half has an arm node a, charged through two series PMOS (gates input and rst) while its input is
+low and discharged by rst. b = NAND(input, a) falls on the input's rising edge when armed. b drives a
+buffer inverter, which feeds two drivers: up from an inverter, and upb from an inverter and an
+always-on transmission gate that matches the up driver's delay. rst = NOR(upb, dnb) = up·dn is taken
+from the loaded outputs and drives the arm nodes directly. The reset therefore starts only once the pump's
+inputs have switched. A reset that ends while an input is still high leaves its arm node low, and the
+output is not set again. inwin comes from two TSPC flip-flops clocked about 450 ps after ref and after
+fb through four-inverter delay lines. They store "up high, dn low" and "dn high, up low" (stage 1 is
+NAND(up, dnb) and NAND(dn, upb)), and inwin is low while either is set. Each is updated once a cycle.
+Devices: 82 sg13_lv_nmos/pmos (34 in the two halves, 4 in the reset, 16 in the delay lines, 22 in the
+window flip-flops, 6 at the inwin output).
 
-Devices: 70 sg13_lv_nmos/pmos (22 in the two halves, 4 in the reset, 16 in the two delay lines,
-22 in the window flip-flops, 6 at the inwin output).
+The detector alone is given below from `blocks` (signoff sim signoff/powcal.toml blocks --corner
+CORNER, benches/pfd_gain.sp at dt = −20, 0 and +20 ps and benches/pfd_window.sp, in the model's fits,
+schematic). The gain is the mean up − dn on-time per cycle over dt at ±20 ps. Skew is the largest of
+the up/upb and dn/dnb 50 % crossing differences.
 
-### pfd_gain.sp (ref, fb: 40 ps pulses behind 100 ohm into two inverters each; up, upb, dn, dnb,
-### inwin each load an inverter pmos 0.6 / nmos 0.3 um)
+| figure | typ | slow | fast |
+|---|---|---|---|
+| reset pulse at dt = 0 (ps) | 260.3 | 366.5 | 189.8 |
+| gain d(up−dn)/d(dt), ±20 ps | 1.008 | 1.006 | 1.004 |
+| offset at dt = 0 (ps) | 0.004 | 0.006 | 0.005 |
+| largest skew (ps) | 2.0 | 3.9 | 2.3 |
+| in-window threshold, the narrower side (ps) | 237 | 338 | 163 |
+| power, bench loads (µW) | 41.8 | 36.9 | 47.7 |
 
-Widths are of the 6th pulse (50 % to 50 %); mean up-dn = integral of (v(up)-v(dn))/vdig over five
-cycles / 5; skew = largest of the four up/upb and dn/dnb 50 % crossing differences; inwin at the
-end of the 8th cycle.
+### 8.3 Detector into the pump
 
-| corner | reset pulse at dt = 0 (ps) | late-pulse width at \|dt\| >= 100 ps (ps) | offset at dt = 0 (ps) | gain d(up-dn)/d(dt), \|dt\| <= 20 ps | gain at +-100 ps | skew (ps) | inwin threshold \|dt\| (ps) | power (uW) |
-|---|---|---|---|---|---|---|---|---|
-| typ | 141.3 | 119-127 | -0.22 | 1.17 | 1.07 | <= 2.0 | 250-300 (fb late), 300-350 (fb early) | 13.6 |
-| slow | 196.1 | 165-178 | -0.16 | 1.18 | 1.10 | <= 4.6 | 400-450 / 450-500 | 11.9 |
-| fast | 101.9 | 85-91 | -0.25 | 1.17 | 1.06 | <= 4.0 | 150-200 / 200-250 | 15.6 |
+The detector drives the real pump (code 8, enabled, reference current from the bias cell) into the
+loop filter through the core's wires, and the net charge per reference cycle is taken against dt from
+−500 to +500 ps. The curve must rise at every step, and its slope between adjacent points from −50 to
++50 ps must lie within 20 % of Icp, taken from the outer points. The summary is given below from
+`make deadzone` (`signoff sim signoff/powcal.toml deadzone --corner CORNER`, benches/deadzone.py on
+benches/pfd_cp.sp, schematic of bias, pfd, cp and lpf).
 
-Per dt (inwin: 1 = high):
+| figure | typ | slow | fast |
+|---|---|---|---|
+| Iup from the slope (µA) | 330.4 | 303.9 | 366.0 |
+| Idn from the slope (µA) | 345.2 | 311.8 | 384.9 |
+| reset pulse at dt = 0 (ps) | 256.1 | 360.7 | 186.6 |
+| offset (fC) | −0.90 | −1.03 | −0.98 |
+| offset (ps) | −2.67 | −3.35 | −2.60 |
+| largest slope error, −50 to +50 ps | 7.1 % | 6.5 % | 8.5 % |
+| monotonic rise | pass | pass | pass |
+| verdict | PASS | PASS | PASS |
 
-#### typ (pfd_gain.sp, typ, schematic)
+The slope between adjacent dt points, as a multiple of Icp, is given below from the same runs.
 
-| dt (ps) | up width (ps) | dn width (ps) | mean up-dn (ps/cycle) | (up-dn)-dt (ps) | skew (ps) | inwin |
-|---|---|---|---|---|---|---|
-| -400 | 128.0 | 539.8 | -410.61 | -10.61 | 2.3 | 0 |
-| -350 | 128.1 | 488.8 | -359.81 | -9.81 | 1.5 | 0 |
-| -300 | 127.7 | 436.9 | -308.64 | -8.64 | 1.4 | 1 |
-| -250 | 127.4 | 386.9 | -259.05 | -9.05 | 1.4 | 1 |
-| -200 | 127.2 | 335.7 | -208.30 | -8.30 | 1.4 | 1 |
-| -100 | 126.5 | 233.5 | -106.80 | -6.80 | 1.3 | 1 |
-| -50 | 128.0 | 184.2 | -56.08 | -6.08 | 1.5 | 1 |
-| -20 | 132.9 | 156.9 | -23.60 | -3.60 | 1.3 | 1 |
-| -10 | 136.5 | 148.7 | -12.04 | -2.04 | 1.3 | 1 |
-| -5 | 138.7 | 144.9 | -6.09 | -1.09 | 1.3 | 1 |
-| -2 | 140.2 | 142.8 | -2.58 | -0.58 | 1.3 | 1 |
-| 0 | 141.2 | 141.4 | -0.22 | -0.22 | 1.3 | 1 |
-| 2 | 142.3 | 140.2 | 2.14 | 0.14 | 1.3 | 1 |
-| 5 | 144.1 | 138.3 | 5.66 | 0.66 | 1.3 | 1 |
-| 10 | 147.3 | 135.5 | 11.63 | 1.63 | 1.3 | 1 |
-| 20 | 154.6 | 131.1 | 23.24 | 3.24 | 1.4 | 1 |
-| 50 | 181.0 | 124.5 | 56.26 | 6.26 | 1.6 | 1 |
-| 100 | 228.7 | 120.9 | 107.38 | 7.38 | 1.5 | 1 |
-| 200 | 328.0 | 119.3 | 208.18 | 8.18 | 1.7 | 1 |
-| 250 | 378.6 | 119.1 | 258.85 | 8.85 | 1.7 | 1 |
-| 300 | 428.4 | 119.1 | 308.51 | 8.51 | 1.7 | 0 |
-| 350 | 480.1 | 119.4 | 359.58 | 9.58 | 1.6 | 0 |
-| 400 | 530.8 | 119.2 | 410.39 | 10.39 | 2.0 | 0 |
+| dt span (ps) | typ | slow | fast |
+|---|---|---|---|
+| −50 to −20 | 1.046 | 1.046 | 1.041 |
+| −20 to −10 | 1.067 | 1.057 | 1.069 |
+| −10 to −5 | 1.071 | 1.063 | 1.085 |
+| −5 to 0 | 1.071 | 1.064 | 1.074 |
+| 0 to +5 | 1.069 | 1.065 | 1.073 |
+| +5 to +10 | 1.068 | 1.065 | 1.067 |
+| +10 to +20 | 1.053 | 1.059 | 1.032 |
+| +20 to +50 | 1.006 | 1.040 | 0.976 |
 
-#### slow (pfd_gain.sp, slow, schematic)
+### 8.4 Open
 
-| dt (ps) | up width (ps) | dn width (ps) | mean up-dn (ps/cycle) | (up-dn)-dt (ps) | skew (ps) | inwin |
-|---|---|---|---|---|---|---|
-| -500 | 178.9 | 692.8 | -512.96 | -12.96 | 3.1 | 0 |
-| -450 | 178.4 | 641.2 | -462.10 | -12.10 | 4.6 | 1 |
-| -400 | 178.0 | 591.1 | -412.57 | -12.57 | 4.3 | 1 |
-| -300 | 177.5 | 489.6 | -311.74 | -11.74 | 4.5 | 1 |
-| -100 | 176.5 | 285.7 | -109.15 | -9.15 | 4.5 | 1 |
-| -20 | 187.0 | 211.0 | -23.64 | -3.64 | 3.6 | 1 |
-| -5 | 193.5 | 199.6 | -6.08 | -1.08 | 3.2 | 1 |
-| 0 | 196.1 | 196.2 | -0.16 | -0.16 | 3.2 | 1 |
-| 5 | 198.9 | 193.0 | 5.77 | 0.77 | 3.3 | 1 |
-| 20 | 208.7 | 185.0 | 23.39 | 3.39 | 3.6 | 1 |
-| 100 | 280.6 | 169.9 | 110.34 | 10.34 | 4.5 | 1 |
-| 300 | 478.1 | 165.6 | 311.85 | 11.85 | 4.5 | 1 |
-| 400 | 578.7 | 165.3 | 412.68 | 12.68 | 4.1 | 1 |
-| 450 | 628.5 | 165.3 | 462.25 | 12.25 | 4.4 | 0 |
-| 500 | 679.9 | 165.7 | 512.99 | 12.99 | 3.1 | 0 |
+- The in-window threshold moves from 163 ps (fast) to 338 ps (slow) against 300 ps (`pfd_window`).
+- The counter's and detector's dynamic nodes (TSPC qb, arm nodes) hold charge only while clk and ref
+  keep toggling (about 100 MHz or more). A stopped clock loses the counter's state, and it restarts
+  correctly. No pending key.
+- The counter's delay and power have not been rerun with its three-inverter output stage (no pending
+  key).
 
-#### fast (pfd_gain.sp, fast, schematic)
+## 9 Pump and bias
 
-| dt (ps) | up width (ps) | dn width (ps) | mean up-dn (ps/cycle) | (up-dn)-dt (ps) | skew (ps) | inwin |
-|---|---|---|---|---|---|---|
-| -300 | 90.9 | 400.5 | -308.74 | -8.74 | 4.0 | 0 |
-| -250 | 90.9 | 349.8 | -258.13 | -8.13 | 3.4 | 0 |
-| -200 | 90.5 | 298.0 | -207.12 | -7.12 | 2.9 | 1 |
-| -150 | 90.3 | 247.5 | -156.94 | -6.94 | 2.9 | 1 |
-| -100 | 89.9 | 196.0 | -105.87 | -5.87 | 3.0 | 1 |
-| -20 | 94.4 | 118.1 | -23.50 | -3.50 | 2.6 | 1 |
-| -5 | 99.3 | 105.6 | -6.21 | -1.21 | 2.5 | 1 |
-| 0 | 101.7 | 102.0 | -0.25 | -0.25 | 2.6 | 1 |
-| 5 | 104.6 | 98.9 | 5.73 | 0.73 | 2.7 | 1 |
-| 20 | 115.8 | 92.6 | 23.07 | 3.07 | 3.0 | 1 |
-| 100 | 191.6 | 85.4 | 105.80 | 5.80 | 3.7 | 1 |
-| 150 | 242.0 | 85.0 | 156.55 | 6.55 | 3.7 | 1 |
-| 200 | 292.1 | 84.8 | 206.79 | 6.79 | 3.7 | 0 |
-| 250 | 343.6 | 85.1 | 257.66 | 7.66 | 3.5 | 0 |
-| 300 | 394.0 | 85.0 | 308.26 | 8.26 | 3.6 | 0 |
+The pump is `spice/cp.spice` and the bias cell `spice/bias.spice`. Benches are `benches/cp_sweep.sp`
+(give `code=N`) and `benches/bias_start.sp`. The figures are from the schematic.
 
-No dead zone: the mean on-time difference is monotonic and within 1 ps of 1.17 x dt through
-+-5 ps at every corner; both outputs pulse for the reset width at dt = 0.
-
-### What is still off
-
-- The detector's gain is 1.17 within +-20 ps of zero and falls to 1.03 at +-400 ps;
-  (up - dn) - dt reaches about +-10 ps. Measured at typ: the rising edges are dt apart within
-  0.4-2.6 ps, but at the reset the leading output falls up to 8 ps after the late one (dt = 100 ps).
-  The window flip-flops are not the cause (with their inputs grounded the run is the same); the
-  cause inside the two halves and the reset NOR is not yet found. Monotonic, no dead zone; the loop
-  model should take the measured small-signal gain.
-- Reset width at dt = 0 spans 102 ps (fast) to 196 ps (slow), inside 100-200 ps; the late pulse
-  at larger |dt| is shorter, down to 85 ps at fast (dt = 100 ps).
-- The inwin threshold follows the delay line across corners: 150-250 ps fast, 250-350 ps typ,
-  400-500 ps slow (the spec asks 300 ps).
-- The counter's and detector's dynamic nodes (TSPC qb, arm nodes) hold charge only while clk/ref
-  keep toggling (>= ~100 MHz); a stopped clock loses the counter state (it restarts correctly).
-
-## cp (charge pump) and bias (bandgap bias cell)
-
-Files: `spice/cp.spice`, `spice/bias.spice`; benches `benches/cp_sweep.sp` (give `code=N`) and
-`benches/bias_start.sp`. Every figure below is from the schematic, run by the named bench at the
-named corner (typ: tt 27 C 1.5/1.2 V; slow: ss 125 C 1.425/1.14 V, res/cap/hbt wcs; fast: ff -40 C
-1.575/1.26 V, bcs).
-
-### cp
+### 9.1 cp
 
 `.subckt cp vdda vssa vddd up upb dn dnb en i3 i2 i1 i0 iref out`
 
-Current steering. Sink: binary legs (1, 2, 4, 8 units; unit = the iref diode, sg13_lv_nmos
-w=8u l=2u, 8 fingers) on node ns, steered by an NMOS switch to out (dn) or to the dummy node vd
-(dnb). Source: one PMOS (w=48u l=0.5u) on node ps, steered to out (up) or vd (upb). Legs and source
-never switch off; only the steering switches (8 um, 2 fingers each) move.
-- Replica loop (A1): a quarter-size copy of the whole path (source, switches, legs on their own
-  code lines) is always on; A1 sets the source gate vbp so that the copy's midpoint equals v(out),
-  i.e. the source delivers what the legs sink at the present output voltage, for every code.
+The pump steers current. The sink has binary legs (1, 2, 4 and 8 units, a unit being the iref diode,
+sg13_lv_nmos w=8u l=2u, 8 fingers) on node ns, steered by an NMOS switch to out (dn) or to the dummy
+node vd (dnb). The source is one PMOS (w=48u l=0.5u) on node ps, steered to out (up) or vd (upb). Legs
+and source stay on, and only the steering switches (8 µm, 2 fingers each) move.
+
+- Replica loop (A1): a quarter-size copy of the whole path (source, switches and legs on their own code
+  lines) is always on. A1 sets the source gate vbp so that the copy's midpoint equals v(out), and the
+  source then delivers what the legs sink at the present output voltage for every code. It has a
   Miller 0.3 pF with a 5 kohm nulling resistor.
-- Dummy buffer (A2): unity-gain follower holding vd at v(out) (no charge sharing when a switch
-  moves); class-AB output (Monticelli floating pair), > 0.5 mA either way, ~35 uA standing, since
-  a one-sided pulse sends the whole pump current into vd. 1 pF on vd.
-- A1, A2: folded cascodes with an NMOS input pair in weak inversion: common mode 0.35-1.15 V at
-  1.425 V.
-- Code: bit k connects its gate lines to the reference bus through 1.2 V NMOS passes or grounds
-  them. en low: bus grounded (legs, amplifiers off), vbp at vdda, both output switches held off
-  whatever up/dn do (shifters gated), out high impedance.
-- Level shifters: up/upb and dn/dnb each drive one cross-coupled shifter to vdda; each switch gate
-  is driven through three stages with equal loads (pass gate on the up side where the dn side has
-  an inverter) so the up and dn delays match.
-- Devices: 120 MOS (about 35 of them static: code and enable), 7 cap_cmim, 3 rppd.
+- Dummy buffer (A2): a unity-gain follower holds vd at v(out). Its class-AB output (Monticelli floating
+  pair) gives more than 0.5 mA either way at about 35 µA standing, because a one-sided pulse sends the
+  whole pump current into vd. vd carries 1 pF.
+- A1 and A2 are folded cascodes with an NMOS input pair in weak inversion, with a common-mode range of
+  0.35-1.15 V at 1.425 V.
+- Code: bit k connects its gate lines to the reference bus through 1.2 V NMOS passes or grounds them.
+  With en low the bus is grounded (legs and amplifiers off), vbp is at vdda, both output switches are
+  held off whatever up and dn do, and out is high impedance.
+- Level shifters: up/upb and dn/dnb each drive one cross-coupled shifter to vdda. Each switch gate is
+  driven through three stages with equal loads (a pass gate on the up side where the dn side has an
+  inverter), and the up and dn delays match.
+- Devices: 120 MOS (about 35 static, for code and enable), 7 cap_cmim and 3 rppd.
 
-### Currents against the output voltage (cp_sweep.sp, code 8, iref = 48 uA from the bench)
+The currents against the output voltage are given below from benches/cp_sweep.sp (code 8, iref 48 µA
+from the bench). Iup and Idn are averages over the last 5 ns of 20 ns pulses driven by 1.2 V pulses with
+30 ps edges behind 100 ohm.
 
-| v(out) V | typ Iup / Idn uA | slow Iup / Idn uA | fast Iup / Idn uA |
+| v(out) V | typ Iup / Idn µA | slow Iup / Idn µA | fast Iup / Idn µA |
 |---|---|---|---|
 | 0.40 | 372.0 / 373.0 | 365.1 / 372.0 | 376.8 / 375.9 |
 | 0.50 | 383.1 / 381.3 | 376.1 / 382.9 | 389.0 / 385.5 |
@@ -504,195 +651,275 @@ never switch off; only the steering switches (8 um, 2 fingers each) move.
 | 1.00 | 399.8 / 399.5 | 390.8 / 390.2 | 412.7 / 412.1 |
 | 1.10 | 400.3 / 400.1 | 389.8 / 390.1 | 412.9 / 412.8 |
 
-Iup, Idn: averages over the last 5 ns of 20 ns pulses driven by 1.2 V pulses with 30 ps edges
-behind 100 ohm. The output is 3-4 % above 8 x 48 uA at 0.75 V: the legs see 0.7 V, the
-reference diode 0.5 V.
+The output is 3-4 % above 8 × 48 µA at 0.75 V, because the legs see 0.7 V and the reference diode
+0.5 V.
 
-### Summary against the budget (cp_sweep.sp)
+The pump against its budget at codes 8 and 4 is given below from benches/cp_sweep.sp.
 
 | figure | limit | typ c8 | slow c8 | fast c8 | typ c4 | slow c4 | fast c4 |
 |---|---|---|---|---|---|---|---|
-| max abs(Iup-Idn)/mean, 0.4-1.1 V | 3 % | 0.59 | 1.88 | 1.02 | 0.51 | 0.34 | 0.72 |
-| max Iup deviation from 0.75 V | 10 % | 6.5 | 6.3 | 7.6 | 6.4 | 5.6 | 7.4 |
-| max Idn deviation from 0.75 V | 10 % | 5.7 | 4.7 | 6.9 | 6.1 | 5.2 | 7.0 |
-| idle leakage (en=1, up=dn=0) at 0.4 / 0.75 / 1.1 V, nA | 1 nA at 125 C | 0.010 / 0.000 / 0.010 | 0.78 / 0.52 / 0.26 | 0.027 / 0.002 / 0.018 | 0.010 / 0.000 / 0.010 | 0.78 / 0.52 / 0.26 | 0.027 / 0.002 / 0.018 |
-| disabled leakage (en=0) at 0.4 / 1.1 V, nA | - | 0.27 / 0.88 | 2.84 / 0.41 | 0.03 / 0.13 | 0.27 / 0.88 | 2.84 / 0.41 | 0.03 / 0.13 |
-| power, idle (lock: no one-sided pulse), mW | 1.3 | 0.94 | 0.87 | 1.02 | 0.57 | 0.53 | 0.62 |
-| power, bench pattern (2/3 of the time one-sided), mW | - | 1.15 | 1.06 | 1.24 | 0.68 | 0.63 | 0.73 |
-| delay up on / dn on, ps | matched | 159 / 157 | 214 / 209 | 121 / 120 | 161 / 161 | 216 / 214 | 123 / 121 |
-| delay up off / dn off, ps | matched | 152 / 147 | 209 / 194 | 113 / 79 | 174 / 95 | 213 / 206 | 136 / 65 |
+| max abs(Iup−Idn)/mean, 0.4-1.1 V (%) | 3 | 0.59 | 1.88 | 1.02 | 0.51 | 0.34 | 0.72 |
+| max Iup deviation from 0.75 V (%) | 10 | 6.5 | 6.3 | 7.6 | 6.4 | 5.6 | 7.4 |
+| max Idn deviation from 0.75 V (%) | 10 | 5.7 | 4.7 | 6.9 | 6.1 | 5.2 | 7.0 |
+| idle leakage (en=1, up=dn=0) at 0.4 / 0.75 / 1.1 V (nA) | 1 at 125 °C | 0.010 / 0.000 / 0.010 | 0.78 / 0.52 / 0.26 | 0.027 / 0.002 / 0.018 | 0.010 / 0.000 / 0.010 | 0.78 / 0.52 / 0.26 | 0.027 / 0.002 / 0.018 |
+| disabled leakage (en=0) at 0.4 / 1.1 V (nA) | | 0.27 / 0.88 | 2.84 / 0.41 | 0.03 / 0.13 | 0.27 / 0.88 | 2.84 / 0.41 | 0.03 / 0.13 |
+| power, idle (mW) | 1.3 | 0.94 | 0.87 | 1.02 | 0.57 | 0.53 | 0.62 |
+| power, bench pattern, 2/3 of the time one-sided (mW) | | 1.15 | 1.06 | 1.24 | 0.68 | 0.63 | 0.73 |
+| delay up on / dn on (ps) | matched | 159 / 157 | 214 / 209 | 121 / 120 | 161 / 161 | 216 / 214 | 123 / 121 |
+| delay up off / dn off (ps) | matched | 152 / 147 | 209 / 194 | 113 / 79 | 174 / 95 | 213 / 206 | 136 / 65 |
 
-Power is vdda + vddd of the pump; the 48 uA of iref (0.07 mW) is the bias cell's. The bench holds
-iref at 48 uA at every corner; with the bias cell's iref (42.5 uA slow, 54.3 uA fast) the pump's
-currents and power scale by the same ratio (fast idle ~1.15 mW at code 8). Delay: input 50 % to
-50 % of the output current, at 0.75 V.
+Power is vdda + vddd of the pump. The 48 µA of iref (0.07 mW) is counted in the bias cell. The bench
+holds iref at 48 µA at all corners. With the bias cell's iref (42.5 µA slow, 54.3 µA fast) the
+currents and power scale by the same ratio (fast idle about 1.15 mW at code 8). Delay is from the
+input's 50 % to the output current's 50 %, at 0.75 V. At typ, code 1 gives a mismatch of 1.8 % and an
+Iup deviation of 7.7 %, and code 15 a mismatch of 1.8 %, an Iup deviation of 7.1 % and an idle power of
+1.56 mW. With the bias cell feeding iref (a scratch operating point, code 8, out at 0.75 V, up on), Iup
+is 394.7 / 343.7 / 453.6 µA at typ / slow / fast, which is 48 µA × 260/Rsh × 8 × 1.03, and Icp·R1 holds
+over the corners.
 
-Other codes (typ): code 1: mismatch 1.8 %, Iup deviation 7.7 %; code 15: mismatch 1.8 %, Iup
-deviation 7.1 %, idle power 1.56 mW.
-
-### bias
+### 9.2 bias
 
 `.subckt bias vdda vssa en vb_ring vb_div vb_buf iref_cp vmid`
 
-Banba current-mode bandgap: npn13G2 diodes Q1 (1 emitter) and Q2 (8 emitters under R0), R2 from
-each node to ground, an NMOS-pair amplifier on the PMOS gate: I = VT ln8 / R0 + Vbe / R2 = 10 uA
-a branch, flat in temperature, proportional to 1/R of rppd (R0, R2 and the vmid resistor are
-rppd, so every I*R in the PLL is a bandgap voltage). Start-up: an npn copies Q1's current; while
-it is zero (the loop's zero-Vbe state) a small NMOS pulls the PMOS gate down. en (1.2 V) through a
-ratioed stage at vdda. Outputs are PMOS copies (unit w=0.5u l=1u, 2 uA): vb_ring, vb_div, vb_buf
-each 50 uA into its own diode sg13_lv_nmos w=2u l=1u; iref_cp 48 uA sourced; vmid 8 uA into
-93.75 kohm of rppd. Devices: 27 MOS, 5 npn13G2, 7 resistors, 2 cap_cmim.
+The bias cell is a Banba current-mode bandgap. npn13G2 diodes Q1 (1 emitter) and Q2 (8 emitters under
+R0) have R2 from each node to ground, and an NMOS-pair amplifier drives the PMOS gate. I = VT ln8 / R0 +
+Vbe / R2 = 10 µA a branch, flat in temperature and proportional to 1/R of rppd. R0, R2 and the vmid
+resistor are rppd, which makes each I·R in the PLL a bandgap voltage. At start-up an npn copies Q1's current,
+and while it is zero a small NMOS pulls the PMOS gate down. en (1.2 V) enters through a ratioed stage at
+vdda. The outputs are PMOS copies (unit w=0.5u l=1u, 2 µA). vb_ring, vb_div and vb_buf each give 50 µA
+into their own diode (sg13_lv_nmos w=2u l=1u), iref_cp sources 48 µA and vmid is 8 µA into 93.75 kohm
+of rppd. Devices: 27 MOS, 5 npn13G2, 7 resistors and 2 cap_cmim.
 
-### bias_start.sp (en rises at 10 ns, 50 ps edge behind 200 ohm; tails' gates and the pump's diode as loads)
+The start-up and levels are given below from benches/bias_start.sp (en rises at 10 ns with a 50 ps edge
+behind 200 ohm, the tails' gates and the pump's diode as loads). These runs were made before the deck
+gained the ring decoder's gate load (DR-18) and have not been repeated since.
 
 | figure | limit | typ | slow | fast |
 |---|---|---|---|---|
-| settling of vb_ring to 1 %, ns | 150 | 68 | 94 | 46 |
-| settling of iref_cp to 1 %, ns | 150 | 82 | 117 | 54 |
-| settling of vmid to 1 %, ns | - | 85 | 120 | 56 |
-| vb_ring (diode w=2u l=1u), V | - | 0.638 | 0.705 | 0.585 |
-| iref_cp, uA (48 x 260/Rsh) | 48 typ | 48.0 | 42.5 | 54.3 |
-| vmid, V | 0.75 | 0.751 | 0.747 | 0.756 |
-| total supply current, uA | 300 | 244 | 215 | 280 |
-| power, mW | - | 0.37 | 0.31 | 0.44 |
+| settling of vb_ring to 1 % (ns) | 150 | 68 | 94 | 46 |
+| settling of iref_cp to 1 % (ns) | 150 | 82 | 117 | 54 |
+| settling of vmid to 1 % (ns) | | 85 | 120 | 56 |
+| vb_ring (diode w=2u l=1u) (V) | | 0.638 | 0.705 | 0.585 |
+| iref_cp (µA), 48 × 260/Rsh | 48 typ | 48.0 | 42.5 | 54.3 |
+| vmid (V) | 0.75 | 0.751 | 0.747 | 0.756 |
+| total supply current (µA) | 300 | 244 | 215 | 280 |
+| power (mW) | | 0.37 | 0.31 | 0.44 |
 
-Temperature at typ process and 1.5 V (operating point in a scratch deck, not a repository bench):
-the 50 uA copy reads 50.4 / 49.8 / 49.0 uA and vmid 0.751 / 0.751 / 0.754 V at -40 / 27 / 125 C.
+At typ process and 1.5 V (an operating point in a scratch deck, not a repository bench) the 50 µA copy
+reads 50.4 / 49.8 / 49.0 µA and vmid 0.751 / 0.751 / 0.754 V at −40 / 27 / 125 °C.
 
-### Open points
+### 9.3 Open
 
-- On edges match within 5 ps at every corner and code 1-15. Off edges: within 15 ps at slow, but
-  dn turns off 5 ps (typ) to 34 ps (fast) before up at code 8 and 79 ps before up at typ code 4:
-  the PMOS switch turns off when its gate passes ps - |Vtp|, and ps sits lower at low codes. In
-  lock the dn pulse is then shorter than the up pulse by that much: a static phase offset that
-  the loop absorbs, and a reference-spur term that the spur bench must show.
-- Disabled (en=0) leakage is 2.8 nA at 0.4 V, slow: the source node floats to vdda and the off
-  PMOS switch leaks; idle leakage (en=1) is within 1 nA everywhere.
-- After a long one-sided pulse, vd takes ~10 ns to return to v(out); in lock the one-sided time
-  is short and vd moves < 40 mV per 100 ps.
-- The pump's iref diode sits at 0.50 / 0.54 / 0.46 V (typ / slow / fast), below the stated
-  0.5-0.7 V at fast.
-- With the bias cell feeding iref (scratch operating point, code 8, out 0.75 V, up on): Iup =
-  394.7 / 343.7 / 453.6 uA typ / slow / fast, i.e. 48 uA x 260/Rsh x 8 x 1.03, so Icp*R1 holds.
-- Device count: 120 MOS in the pump (35 static). If the whole-loop deck is too slow, the code
-  lines (four bits, two line sets) are the first candidates to fold into fixed code-8 legs.
+- Disabled (en=0) leakage is 2.8 nA at 0.4 V at slow (`cp_disabled_leak`). Idle leakage (en=1) is
+  within 1 nA everywhere.
+- The off edges differ: dn turns off 5 ps (typ) to 34 ps (fast) before up at code 8, and 79 ps before
+  up at typ code 4. The PMOS switch turns off when its gate passes ps − |Vtp|, and ps sits lower at low
+  codes. In lock the dn pulse is shorter than the up pulse by that much, a static phase offset and a
+  reference-spur term for the spur bench (`spur_bench`).
+- After a long one-sided pulse vd takes about 10 ns to return to v(out). In lock the one-sided time is
+  short and vd moves less than 40 mV per 100 ps.
+- The pump's iref diode sits at 0.50 / 0.54 / 0.46 V (typ / slow / fast), below the stated 0.5-0.7 V at
+  fast (no pending key).
 
-## Loop filter with preset driver (`spice/lpf.spice`) and output buffer (`spice/outbuf.spice`)
+## 10 Filter and output buffer
 
-All figures are from the schematic (no layout, no wire loads), simulated with ngspice on the kit's
-models. Each table names the deck and the corner that made it.
+The filter is `spice/lpf.spice` and the output buffer `spice/outbuf.spice`. The figures are from the
+schematic without wire loads inside the blocks.
 
-### outbuf: CML output buffer
-
-`.subckt outbuf vdda vssa vb inp inn outp outn`
-
-One npn13G2 pair (Nx=2), rppd loads (w=2u l=1.1u, ~175 ohm), NMOS tail w=56u l=1u (28 x the
-50 uA reference diode, 1.4 mA nominal). 5 devices.
-
-Deck `benches/outbuf_drive.sp`: ring-like drive (3.2 GHz sine, CM 1.35 V, 300 mV peak-to-peak a side,
-350 ohm a side), 50 fF a side (kit MIM 5.7 um square), tail reference = sg13_lv_nmos w=2u l=1u diode
-at 50 uA on its own supply. Swing and 20-80 % edges are single-ended on outp.
-
-| corner | swing a side (mV) | output CM (V) | rise 20-80 % (ps) | fall 20-80 % (ps) | current (mA) | input C a side at 3.2 GHz (fF) |
-|---|---|---|---|---|---|---|
-| typ  | 291 | 1.355 | 29.8 | 25.2 | 1.57 | 15.0 |
-| slow | 302 | 1.274 | 36.4 | 31.1 | 1.53 | 16.2 |
-| fast | 277 | 1.438 | 24.6 | 20.8 | 1.61 | 14.4 |
-
-Limits: swing >= 250 mV, edges <= 40 ps, current <= 1.8 mA: met at all three corners.
-The tail runs ~12 % above 28 x 50 uA because its Vds (~0.5 V) is below the diode's (~0.8 V).
-Input capacitance, ~15-16 fF a side, is the load the ring sees from the buffer.
-
-
-### lpf: loop filter
+### 10.1 lpf
 
 `.subckt lpf vdda vssa in vctrl preset vmid`
 
-### Filter values as built
+The filter's values as built are given below from benches/lpf_preset.sp (AC part, preset low): R3 and
+C1+C2 at 1 kHz, R1·C1 from v(n1)/v(in) at 500 kHz, C2 at 1 GHz and C3 from an AC source on vctrl.
+`blocks` fits the same values to three digits at each corner (fit_lpf, model).
 
-Deck `benches/lpf_preset.sp` (AC part, second and third instances with preset low): R3 and C1+C2 at
-1 kHz, R1*C1 from v(n1)/v(in) at 500 kHz, C2 at 1 GHz, C3 from an AC source on vctrl.
-
-| corner | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (fF) | MIM area (mm2) |
+| corner | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (fF) | MIM area (mm²) |
 |---|---|---|---|---|---|---|
-| typ  | 4.31 | 70.1 | 1.20 | 1.05 | 102 | 0.0476 |
-| slow (res/cap wcs, 125 C) | 4.82 | 77.1 | 1.32 | 1.16 | 112 | 0.0476 |
-| fast (res/cap bcs, -40 C) | 3.85 | 63.1 | 1.08 | 0.94 | 92 | 0.0476 |
+| typ | 4.31 | 70.1 | 1.20 | 1.05 | 102 | 0.0476 |
+| slow | 4.82 | 77.1 | 1.32 | 1.16 | 112 | 0.0476 |
+| fast | 3.85 | 63.1 | 1.08 | 0.94 | 92 | 0.0476 |
 
-C3 includes the switches' capacitance on vctrl; the ring's input (0.2-0.7 pF) adds to it. The MIM
-area is the measured capacitance over the kit's 1.5 fF/um2; with the resistors (~0.002 mm2 of rppd
-and rhigh) and the driver (~0.003 mm2) the block is about 0.053 mm2 before spacing.
+C3 includes the switches' capacitance on vctrl, and the ring's input adds to it. The MIM area is the
+measured capacitance over the kit's 1.5 fF/µm². With the resistors (about 0.002 mm² of rppd and rhigh)
+and the driver (about 0.003 mm²) the block is about 0.053 mm² before spacing. Devices: R1 rppd w=1u
+l=16.5u, C1 10 × cap_cmim 68.3 × 68.3 µm, C2 28.2 µm square, R3 rppd w=1u l=3.8u and C3 8.1 µm
+square. There are 55 instances in all (44 MOS, 11 passive of which 5 are in the filter and 6 in the
+driver).
 
-Devices: R1 rppd w=1u l=16.5u; C1 10 x cap_cmim 68.3 x 68.3 um; C2 28.2 um square; R3 rppd w=1u
-l=3.8u; C3 8.1 um square. 55 instances in all: 44 MOS, 11 passive (5 filter, 6 in the driver).
+### 10.2 Preset driver
 
-### Preset driver
+A single-ended level shifter (an NMOS pull-down from `preset` with a weak PMOS load on vdda) and two
+inverters give pon and poff at 1.5 V. Matched always-on NMOS source followers on n1 and vmid feed a
+PMOS differential pair with an NMOS mirror, whose output current goes into node N. A Monticelli-type
+floating class-AB control (MFP/MFN with replica stacks) drives a push-pull output, MP (12u/0.13u) and
+MN (5u/0.13u). The driver senses n1 (the 70 pF node) and pushes current into it through the n1
+transmission gate (about 200 ohm), which puts the switch's resistance inside the loop. `in` and `vctrl`
+follow through gates of about 2 kohm. Start-up kick MIMs sit on the bias nodes, and P and N have rhigh
+shunts (about 90 kohm) to their own replica diodes for the gate-node pole.
 
-Topology: single-ended level shifter (NMOS pull-down from `preset`, weak PMOS load, fed by vdda) and two
-inverters give pon/poff at 1.5 V. Matched always-on NMOS source followers on n1 and vmid (so vmid sees
-only gates whose charge does not change at turn-on) feed a PMOS differential pair with an NMOS mirror
-whose output current goes into node N; a Monticelli-type floating class-AB control (MFP/MFN with
-replica stacks) drives a push-pull output MP (12u/0.13u) / MN (5u/0.13u). The driver senses n1 (the
-70 pF node) and pushes current into it through the n1 transmission gate (~200 ohm), so the switch
-resistance is inside the loop; `in` and `vctrl` follow through ~2 kohm gates. Start-up kick MIMs on
-the bias nodes. P and N have rhigh shunts (~90 kohm) to their own replica diodes for the gate-node pole.
+The preset's settling is given below from benches/lpf_preset.sp in its earlier form, with vmid from
+0.75 V behind 50 kohm and 3 pF, 30 fF of pump output on `in` and a 0.5 pF MIM stand-in for the ring on
+vctrl. The deck has since been given the ring's input and the bias cell's vmid (DR-18). Each capacitor
+node starts at v0 and the preset edge is at 5 ns. Settling is the last time a node is more than 1 mV
+from 0.75 V, counted from the preset edge, and "not settled" means still outside at the end of the
+100 ns run.
 
-Deck `benches/lpf_preset.sp`: every capacitor node starts at v0 (.ic), vmid from 0.75 V behind 50 kohm
-and 3 pF, preset edge at 5 ns (30 ps, 100 ohm), pump output 30 fF on `in`, ring input stand-in 0.5 pF
-MIM on vctrl. Settling = last time a node is more than 1 mV from 0.75 V, counted from the preset edge
-(95 ns = still outside at the end of the 100 ns run). Driver currents = drain currents of MP and MN.
-
-| corner | v0 (V) | settle in / n1 / vctrl (ns) | n1 - 0.75 V at 95-100 ns (mV) | source peak (mA) | sink peak (mA) | standing (uA) | vmid disturbed (mV p-p) |
+| corner | v0 (V) | settle in / n1 / vctrl (ns) | n1 − 0.75 V at 95-100 ns (mV) | source peak (mA) | sink peak (mA) | standing (µA) | vmid disturbed (mV p-p) |
 |---|---|---|---|---|---|---|---|
-| typ  | 0.3 | 47.0 / 55.7 / 46.1 | +0.53 | 2.96 | 0.57 | 113 | 0.63 |
-| typ  | 1.2 | 45.1 / 41.3 / 45.1 | +0.12 | 0.21 | 2.66 | 114 | 0.22 |
-| slow | 0.3 | not settled | -1.37 | 1.77 | 0.14 | 76 | 0.50 |
-| slow | 1.2 | not settled | -2.64 | 0.21 | 1.77 | 79 | 0.18 |
+| typ | 0.3 | 47.0 / 55.7 / 46.1 | +0.53 | 2.96 | 0.57 | 113 | 0.63 |
+| typ | 1.2 | 45.1 / 41.3 / 45.1 | +0.12 | 0.21 | 2.66 | 114 | 0.22 |
+| slow | 0.3 | not settled | −1.37 | 1.77 | 0.14 | 76 | 0.50 |
+| slow | 1.2 | not settled | −2.64 | 0.21 | 1.77 | 79 | 0.18 |
 | fast | 0.3 | not settled | +1.53 | 4.60 | 1.02 | 166 | 0.76 |
 | fast | 1.2 | not settled | +1.12 | 0.14 | 3.56 | 166 | 0.27 |
 
-Limit: settled to 1 mV in <= 60 ns from 0.3-1.2 V at every corner. **Met at typ only.** Plot:
+The limit is 1 mV within 60 ns from 0.3-1.2 V at every corner, met at typ only. With a source like the
+bias cell's vmid (94 kohm and 0.2 pF, the same deck edited in its run folder, typ) the preset settled in
+48.7 ns from 0.3 V and 44.9 ns from 1.2 V. vmid was kicked by 2.3-5.4 mV and recovered in about 10 ns.
+A decoupling capacitor on vmid would make the kick smaller and its recovery far slower, and the block
+has none.
 
-With a source like the bias cell's vmid (8 uA into 94 kohm of rppd, taken as 94 kohm and 0.2 pF;
-the same deck edited in the run folder `vm94_*`, typ): settled in 48.7 ns (v0 = 0.3 V) and 44.9 ns
-(v0 = 1.2 V); vmid is kicked by 2.3-5.4 mV but recovers in ~10 ns. A decoupling capacitor on vmid
-would make the kick smaller and its recovery far slower, so the block has none.
+The driver's loop gain is given below from a development check in a run folder, not a project bench
+(the n1 follower's gate broken with 1 MH and 1 F, preset high, DC operating point at 0.75 V).
 
-Tried and not kept (run folder `vD2_*`): MP 15u, MN 7u and I1 retrimmed give >= 2 mA at slow
-(2.10 / 2.45 mA) and settle fast from 1.2 V (40 ns), but typ from 1.2 V takes 63 ns and slow still
-does not settle (offset -1.6 mV).
-
-Driver loop gain (development check in the run folder, not a project bench: the n1 follower's gate
-broken with 1 MH / 1 F, preset high, DC operating point at 0.75 V):
-
-| corner | crossover (MHz) | phase margin (deg) | static n1 - vmid at the operating point (mV) |
+| corner | crossover (MHz) | phase margin (°) | static n1 − vmid (mV) |
 |---|---|---|---|
-| typ  | 11.5 | 72 | +0.26 |
-| slow | 5.3  | 77 | -1.21 |
+| typ | 11.5 | 72 | +0.26 |
+| slow | 5.3 | 77 | −1.21 |
 | fast | 20.1 | 68 | +1.18 |
 
-Deck `benches/lpf_leak.sp` (preset low, filter held at 0.4 V and 1.1 V on `in`, DC):
+The current into the held filter is given below from benches/lpf_leak.sp (preset low, `in` held at
+0.4 V and 1.1 V, DC). Positive current flows into the filter and pushes vctrl up. The supply current
+with preset low is that of the two always-on input followers.
 
-| corner | current into the held filter at 0.4 V (nA) | at 1.1 V (nA) | supply current, preset low, per filter (uA) |
+| corner | into the filter at 0.4 V (nA) | at 1.1 V (nA) | supply current, preset low (µA) |
 |---|---|---|---|
-| typ  | 0.02 | -0.006 | 6.2 |
-| slow (125 C) | 2.82 | 1.14 | 5.3 |
-| fast | 0.04 | -0.01 | 9.4 |
+| typ | 0.02 | −0.006 | 6.2 |
+| slow | 2.82 | 1.14 | 5.3 |
+| fast | 0.04 | −0.01 | 9.4 |
 
-(Positive = charge flows into the filter, pushing vctrl up.) The supply current with preset low is
-the two always-on input followers.
+### 10.3 outbuf
 
-### Still off
-- Settling at slow and fast: the driver's static offset is -1.2 mV (slow) / +1.2 mV (fast) (the
-  c1-N drain difference of the first stage's mirror and the I1/I2 mirror errors change over corners),
-  and at slow the loop crosses over at only 5.3 MHz (bias from a PMOS reference that loses ~40 % hot
-  and slow), so the last millivolts take far longer than 60 ns.
-- Peak current at slow is 1.77 mA each way, short of 2 mA.
-- Standing current in preset is 76-166 uA, far above the ~20 uA budget: the 1 mV-in-60 ns settling on
-  70 pF needs a transconductance of ~10 mS at the end of the slew, which a two-stage amplifier whose
-  gate-node pole must stay above crossover reaches only with tens of uA in each stage. The preset is
-  off in lock, so the lock power is unchanged; only the search/hop power grows.
-- Two input followers stay on with preset low (~6-9 uA), a departure from "dark when off".
-- Leakage into the held filter at 125 C is 2.8 nA at 0.4 V (aim <= ~1 nA): off-state subthreshold
-  current of the output devices reaching the filter through the switches.
-- vmid is still disturbed by 0.2-0.8 mV at turn-on with the bench's 50 kohm / 3 pF source.
+`.subckt outbuf vdda vssa vb inp inn outp outn`
+
+A CML pre-driver raises the ring's 130-180 mV a side to about 270 mV, and the output pair then switches
+within a few ps with edges set by the RC of its load. The pre-driver is an npn13G2 pair (Nx=1, 0.45 mA)
+with rppd loads of about 600 ohm (w=1u l=2.06u) and an NMOS tail of 9 × the 50 µA diode (w=18u l=1u).
+A 9.5 fF MIM on each input (2.5 µm square) brings the buffer's input up to the replica load that the
+ring's inner stages carry. The output pair is npn13G2 (Nx=2) with rppd loads of about 225 ohm (w=2u
+l=1.5u) and an NMOS tail of 22 × the diode (w=44u l=1u). Devices: 4 npn13G2, 4 rppd, 2 sg13_lv_nmos
+and 2 cap_cmim.
+
+The buffer driven by the ring is given below from `make benches` (benches/outbuf_drive.sp, schematic)
+at the band and vctrl that `make benches` gives each corner. The ring's tap drives the first div2 and
+the buffer through 60 µm of wire each, the outputs carry 50 fF a side (kit MIM, 5.7 µm square), and the
+buffer has a separate supply and a separate 50 µA × 260/Rsh diode. Swing and 20-80 % edges are the worst of
+four periods on either output.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| band, vctrl | 4, 0.81 V | 0, 0.88 V | 7, 0.55 V |
+| ring frequency (GHz) | 3.216 | 3.200 | 3.192 |
+| ring tap swing a side (mV) / CM (V) | 160 / 1.340 | 136 / 1.268 | 175 / 1.410 |
+| output swing a side, outp / outn (mV) | 281.5 / 281.7 | 268.9 / 268.7 | 294.1 / 294.3 |
+| output CM (V) | 1.361 | 1.291 | 1.430 |
+| rise 20-80 % (ps) | 25.4 | 35.7 | 19.6 |
+| fall 20-80 % (ps) | 19.2 | 28.7 | 14.0 |
+| current, pre-driver and output (mA) | 1.70 | 1.50 | 1.93 |
+| input capacitance a side at the ring's frequency (fF) | 18.8 | 21.4 | 16.5 |
+
+The limits are a swing of at least 250 mV and edges of at most 40 ps, met at all three corners. The
+current is above the buffer's 1.8 mA budget at fast.
+
+### 10.4 Open
+
+- The preset driver settles to 1 mV in 60 ns at typ only, slow and fast keep about 1.2 mV, and the slow
+  peak is 1.77 mA against 2 mA (`lpf_preset_settle`, DR-8).
+- The preset driver stands at 76-166 µA in preset against about 20 µA, and two followers stay on
+  (5-9 µA) with preset low (`lpf_preset_standing`).
+- The held filter leaks 2.8 nA at 125 °C against about 1 nA (`lpf_leak_hot`).
+- The preset runs above have not been repeated on the deck with the ring's input and the bias cell's
+  vmid (no pending key).
+- The output buffer draws 1.93 mA at fast against 1.8 mA (no pending key). Its input swing is the
+  ring's (`ring_swing`).
+
+## 11 Model
+
+The z-domain model (`model/`) samples the loop once a reference cycle. `blocks` fits it at each corner
+from the blocks' benches (`model/fits.py`): the ring from the 16-band sweep (`model/ringfit.py`),
+the pump from benches/cp_sweep.sp at codes 4 to 8 (`model/cpfit.py`), the detector from
+benches/pfd_gain.sp and benches/pfd_window.sp, the divider's delay from benches/div_chain.sp and
+benches/tspc_codes.sp, and the filter from its bench. The fitted values are given below from `blocks`
+(signoff sim signoff/powcal.toml blocks --corner CORNER), model fitted at the corner.
+
+| fit | typ | slow | fast |
+|---|---|---|---|
+| detector gain | 1.0084 | 1.0059 | 1.0044 |
+| detector reset (ps) | 260.3 | 366.5 | 189.8 |
+| detector window (ps) | 237 | 338 | 163 |
+| pump code 4, ip / in (µA) | 196.3 / 195.8 | 192.4 / 193.1 | 201.0 / 200.0 |
+| pump code 8, ip / in (µA) | 391.9 / 390.9 | 383.7 / 386.2 | 401.4 / 399.2 |
+| pump code 8, sink output resistance (kohm) | 26.4 | 47.2 | 18.8 |
+| pump output rise time, codes 4 to 8 (ps) | 66.8-74.0 | 87.0-97.3 | 53.5-59.7 |
+| divider delay, ring to fb (ps) | 480.0 | 660.3 | 352.5 |
+| filter R1 / C1 / C2 / R3 / C3 | 4.309 kohm / 70.10 pF / 1.201 pF / 1.046 kohm / 102.3 fF | 4.822 kohm / 77.13 pF / 1.321 pF / 1.159 kohm / 112.3 fF | 3.853 kohm / 63.09 pF / 1.082 pF / 0.945 kohm / 92.4 fF |
+
+The rows that the model gives are those of sections 5.2 and 5.3. Its noise sum is not built
+(`powcal:spec:jitter`), and its agreement with the whole loop is open (`powcal:spec:model_agreement`).
+
+## 12 Logic
+
+`powcal_ctrl` (`rtl/powcal_ctrl.sv`) is clocked by the reference. Its ports, registers, states, band
+search and hand-over rules are in `docs/logic.md`. The cases of its cocotb bench are listed below with
+their results from `make logic` (`signoff sim signoff/powcal.toml logic --corner typ`, RTL in Icarus
+around the cycle-stepped model with the typ fits of `tests/cases/fits_typ.json`).
+
+| case | result | figures |
+|---|---|---|
+| startup_point0 | pass | locked 2.935 µs, within 100 ppm from 3.345 µs, ready 13.145 µs |
+| startup_point1 | pass | locked 2.445 µs, within 100 ppm from 2.795 µs, ready 12.385 µs |
+| startup_point2 | pass | locked 3.025 µs, within 100 ppm from 3.435 µs, ready 13.125 µs |
+| startup_point3 | pass | locked 2.485 µs, within 100 ppm from 2.965 µs, ready 12.165 µs |
+| startup_point4 | pass | locked 2.905 µs, within 100 ppm from 3.315 µs, ready 12.845 µs |
+| hops | pass | slowest of 20 hops 1.190 µs, fastest 0.230 µs |
+| loss_of_lock | pass | search 64 ns after the ring moved |
+| illegal_writes | pass | checked in LOCKED, pump code 5 untrimmed and 6 with trim +1 |
+| unreachable_point | pass | ring × 0.7, parked 3.685 µs after the sequencer's start, code 0 |
+| livelock | pass | acquired on codes 4 and 3, then parked at 5.265 µs |
+| end_band | pass | ring × 0.8105, locked on band 0 at 2.955 µs, vctrl 1.000 V |
+| hop_during_search | pass | write at 7.225 µs, point 2 stored and hop at 8.215 µs, ready on point 1 at 14.575 µs |
+| stale_code | miss | point 0 not ready after the ring slowed to 0.90 |
+| write_in_park | pass | locked 2.430 µs after the write, code 4 |
+| unset_code | pass | point 4 locked 3.760 µs after the write, ready at 12.485 µs |
+| unset_code_after_park | pass | ring × 0.7, point 0 locked 2.600 µs after the write, code 10 |
+
+The bench gives `failures` = 1 and the reset test `reset_unknown` = 0. The stored codes at typ are 14,
+11, 9, 6 and 4 for points 0 to 4.
+
+Open: the stale-code case (`powcal:spec:logic_bench`, `logic_case_stale_code`), DR-6 and DR-7 held on
+the typ fits only (`dr_open`), and the logic's flow (`flow`, `powcal:spec:flow_setup`,
+`powcal:spec:flow_hold`, `powcal:spec:flow_violations`).
+
+## 13 Runs behind the figures
+
+The runs behind this page are listed below. `blocks`, `loop`, `logic` and `deadzone` are benches of
+`signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner CORNER`.
+
+| run | command | kind | corners | sections |
+|---|---|---|---|---|
+| `blocks` | `make blocks` (typ), `make test` and CI (all three) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 7.2, 8.2, 11 |
+| `loop` | `make lock` | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ (whole loop), all three (the others) | 5.1 |
+| `deadzone` | `make deadzone` | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
+| `logic` | `make logic` | RTL in Icarus around the model (typ fits) | none | 12 |
+| block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9, 10 |
+| behavioural loop | `make behav` | schematic with behavioural views | typ | 5.4 |
+
+Several block figures are from earlier forms of their decks and have not been rerun. These are the
+sine-driven runs of div_chain.sp (sections 7.1, 7.3 to 7.5), the counter before its three-inverter
+output (8.1), bias_start.sp before the decoder's gate load (9.2), lpf_preset.sp before the ring's input
+and the bias cell's vmid (10.2) and the behavioural swaps (5.4). The earlier per-dt tables of
+benches/pfd_gain.sp were of the detector before its DR-12 drivers and are replaced by sections 8.2
+and 8.3. The earlier buffer table, from a sine-driven one-stage buffer, is replaced by section 10.3. The
+earlier whole-loop figures (a 500 ns run at typ) are withdrawn until the `loop` rerun stands in the
+README's Results table.

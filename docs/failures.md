@@ -437,12 +437,7 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   benches/div_chain.sp converge there. Fix for the loop bench: where div_ring's operating point fails,
   the divider delay is the sum of div_chain.sp's three stages and the counter's clock-to-out
   (benches/tspc_codes.sp), printed as such. DR-10 hot stays open (div_ring_op).
-- **The ten-cycle runs' first cycles carry the same charge whatever the sign of the offset.** At slow
-  the early and late runs (ref - fb -25.6 and +34.4 ps) both give +48, +35, +35 fC in their first three
-  cycles; at typ +63, +49, +18 fC; at fast +54, +22 fC; the error then drifts 15-20 ps a cycle. So
-  cycles_wrong_sign is 8 / 4 / 3 at slow / typ / fast. Cause not found yet: the run's start state
-  (filter nodes, detector, counter) or the charge's measurement window are the suspects.
-- **The model and the transistors differ by 56 % of the step (typ).** From the 1.016 ns start, the
-  whole transistor loop crosses zero at about cycle 15 and overshoots to +129 ps; the model crosses by
-  cycle 8 with no overshoot. The behavioural-ring settling run follows the transistors, so the
-  difference lies in the detector, pump or filter as the model has them. Not fixed yet.
+- **The ten-cycle runs' first cycles carried the same charge whatever the sign of the offset** (slow
+  +48, +35, +35 fC in both runs; wrong-sign cycles 8 / 4 / 3 at slow / typ / fast), and the model and
+  the whole loop differed by 56 % of the step at typ. Causes and fixes are the pump's start and the
+  reference's placement in section "Whole loop" above.
