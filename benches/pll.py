@@ -384,15 +384,15 @@ def supplies(header=None):
 
 # ---------------------------------------------------------------- the start at the corner
 
-def core_seed(out):
+def core_seed(out, nice=None):
     """Nodesets for the loop decks' operating points from the bias cell's own at this corner: a file
     for the whole core (xcore.) and one for the behavioural loop (top level).
 
-    It is the decks' second start, after the thermal nodesets alone: with the pump on, the whole core's
-    operating point failed from the thermal nodesets at slow and converged from these, while at typ these
+    It is the decks' second start, tried where the thermal nodesets alone fail: in an earlier state of
+    the core the operating point failed from those at slow and converged from these, while at typ these
     failed where the thermal ones converged. Thermal nodes are left to the runner's nodesets of 0."""
     folder = Path(out, "seed")
-    log = run_deck.run(ROOT / "benches/bias_op.sp", folder)
+    log = run_deck.run(ROOT / "benches/bias_op.sp", folder, nice=nice)
     nodes = [(name, float(value)) for name, value in NODE.findall(log)
              if "#" not in name and name not in ("vdda", "en") and not name.endswith(".t")]
     if not any(name.startswith("xbias.") for name, _ in nodes):
@@ -437,13 +437,14 @@ def pump_fit(out):
     return modelfits.pump_run(out, 8)[1]
 
 
-def divider_delay(out, code, vlock):
+def divider_delay(out, code, vlock, nice=None):
     """The divider chain's delay from the ring's tap to the counter's rising edge, stage by stage, on
     the ring itself at the band and lock voltage (benches/div_ring.sp). The chain must divide by 4
     and the counter by 4 more, or the run fails."""
     folder = Path(out, "div_ring")
     try:
-        log = run_deck.run(ROOT / "benches/div_ring.sp", folder, params={"code": code, "vc": f"{vlock:.4f}"})
+        log = run_deck.run(ROOT / "benches/div_ring.sp", folder, params={"code": code, "vc": f"{vlock:.4f}"},
+                           nice=nice)
     except RuntimeError:
         if not OP_FAILED.search(Path(folder, "run.log").read_text() if Path(folder, "run.log").is_file() else ""):
             raise
@@ -620,13 +621,14 @@ def behavioural_settle(out, curve, code, vlock, pump, tdiv, seed, tstop):
 def closed_loop(out, whole=True):
     tstop = LOOP_NS * 1e-9
     with ThreadPoolExecutor(LOOP_JOBS) as pool:
-        seed = pool.submit(core_seed, out)
-        # The search, the trims and the whole loop are the bench's critical path where the whole loop runs.
+        # The seed, the search, the pump's and dividers' benches, the trims and the whole loop are the
+        # bench's critical path where the whole loop runs.
         critical = 0 if whole else None
+        seed = pool.submit(core_seed, out, critical)
         curves, code, vlock = search_band(out, pool, critical)
         curve = curves[code]
-        cp8 = pool.submit(modelfits.pump_run, out, 8)
-        delay = pool.submit(divider_delay, out, code, vlock)
+        cp8 = pool.submit(modelfits.pump_run, out, 8, critical)
+        delay = pool.submit(divider_delay, out, code, vlock, critical)
         print(f"loop_band = {code}")
         say("loop_vlock_bench_v", vlock)
         core, behav = seed.result()

@@ -9,8 +9,8 @@ Powcal design review table
 1 Scope
 =======
 
-The plan was reviewed before design work (DR-1 to DR-10), the first transistor loop and the work orders
-after it were reviewed again (DR-11 to DR-25), and two cases were found against the logic's hand-over
+The plan was reviewed before design work (DR-1 to DR-10). The first transistor loop and the plan for the
+corners were reviewed again (DR-11 to DR-25), and two cases were found against the logic's hand-over
 rules by reading the plan (section 3). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its status on this commit. Figures are from the
 schematic at the corner named, by the run named. "Open" rows stand in ``signoff/pending`` under the key
@@ -48,21 +48,21 @@ The table below lists every finding with its covering run.
      - high
      - Filter sized with the ring's measured input; ring input to be cut (DR-14).
      - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
-     - Open: Cin 1.25-1.47 pF at typ (``ring_vctrl_cap``); margin 55.5 / 56.9 / 54.7° at typ / slow /
+     - Open: Cin 1.25-1.47 pF at typ (``ring_vctrl_cap``); margin 57.0 / 59.5 / 54.8° at typ / slow /
        fast (``powcal:spec:phase_margin``).
    * - DR-3
      - Kvco flat at typ is not flat at the corners.
      - high
      - Band units re-sized; Kvco printed at the five points at every corner.
      - ``blocks`` (``kvco_NN`` lines) at slow, typ and fast.
-     - Open at fast: 718 / 662 / 794 MHz/V at 2.4 / 2.8 / 3.2 GHz (``ring_kvco_fast``).
+     - Open at fast: 717 / 671 / 804 MHz/V at 2.4 / 2.8 / 3.2 GHz (``ring_kvco_fast``).
    * - DR-4
      - A five-point start-up cannot meet 4 µs search and lock.
      - high
      - The selected point is searched first and timed alone (DR-25).
      - ``tb/`` cases ``startup_point0`` to ``4`` (bench ``logic``); the model's ``search_lock_us``.
-     - Met: search and lock 2.80-3.44 / 2.77-3.51 / 2.85-3.21 µs at typ / slow / fast, ready at
-       12.2-13.1 µs (``blocks``: powcal_ctrl in Icarus around the model fitted at the corner).
+     - Met: search and lock within 3.45 / 3.55 / 3.21 µs at typ / slow / fast, the worst of the five
+       points (``blocks``: powcal_ctrl in Icarus around the model fitted at the corner).
    * - DR-5
      - The counter's ratio could not be written; registers took breaking values.
      - high
@@ -74,7 +74,7 @@ The table below lists every finding with its covering run.
      - high
      - Hand-over rules in ``docs/logic.md`` (a write during a search waits for its store).
      - ``tb/`` cases ``hops``, ``hop_during_search``, ``loss_of_lock``; the model's ``hop_settle_us``.
-     - Met: slowest of the 20 hops 1.19 / 1.31 / 1.01 µs at typ / slow / fast (``blocks``); the
+     - Met: slowest of the 20 hops 1.21 / 1.36 / 1.01 µs at typ / slow / fast (``blocks``); the
        hand-over cases pass on the typ fits (``logic``).
    * - DR-7
      - cal_fail was judged at vmid.
@@ -106,8 +106,9 @@ The table below lists every finding with its covering run.
      - The counter starts from a state whose first edge follows the reference.
      - The loop bench prints the first three cycles' errors; a test holds the start.
      - Fixed: the counter's start state puts the first divider edge 1.0 ns after the first
-       reference edge; the loop bench prints the first three cycles' errors (-1015.6, -1008.2,
-       -981.2 ps in the whole loop at typ) and ``tests/test_loop_start.py`` holds the start.
+       reference edge, and the pump is on at the operating point; the loop bench prints the first
+       three cycles' errors (-1036.6, -934.6, -765.9 ps in the whole loop at typ) and
+       ``tests/test_loop_start.py`` holds the start.
    * - DR-12
      - Detector into the real pump: no net charge from -15 to +45 ps (typ).
      - high
@@ -115,7 +116,8 @@ The table below lists every finding with its covering run.
      - Detector-into-pump charge against dt at every corner, judged for slope and monotony.
      - Fixed on the bench: slope within 7.1 / 6.5 / 8.5 % of Icp from -50 to +50 ps, monotonic, offset
        -2.7 / -3.3 / -2.6 ps at typ / slow / fast (``make deadzone``); reset pulse 256 / 361 / 187 ps.
-       The ten-cycle runs still show wrong-sign cycles (``powcal:spec:lock_sign``).
+       In the loop the detector gives 0.92 of Icp at typ. The ten-cycle runs show 0 / 1 / 2 wrong-sign
+       cycles at typ / slow / fast (``powcal:spec:lock_sign``).
    * - DR-13
      - The ring swings 160 mV; the output buffer misses 40 ps (42.8 ps typ, 51.6 ps slow).
      - medium
@@ -135,22 +137,24 @@ The table below lists every finding with its covering run.
      - medium
      - Zero and C1 chosen with the model for hop and margin together.
      - The model's ``hop_settle_us`` and ``pm_deg``; the lock run's length from its settling.
-     - Open: hops settle in 1.0-1.3 µs; the zero is unchanged.
+     - Open: hops settle in 1.0-1.4 µs and the whole loop within 50 ps from 470 ns; the zero is
+       unchanged.
    * - DR-16
      - The whole loop costs 15-18 ms of CPU a step (32-39 minutes for 800 ns).
      - medium
      - Fewer devices in static parts; the run's length from its settling; two shorter runs.
      - The loop bench prints CPU per step and in total.
-     - Printed: the whole loop at typ takes 11.6 ms of CPU a step, 1,492 s in all; the settling run
-       2.9 ms a step, the ten-cycle runs 12 ms. The whole loop runs at typ only (``powcal:spec:lock``).
+     - Printed: the whole loop at typ takes 11.9 ms of CPU a step, 1,534 s in all; the settling run
+       3.0-3.3 ms a step, the ten-cycle runs 10-16 ms. Runs off the whole loop's path are niced. The
+       whole loop runs at typ only (``powcal:spec:lock``); CI takes 42 minutes on 8 cores here.
    * - DR-17
      - The whole core does not converge at slow and fast (NaN from the npn13G2 thermal node).
      - high
      - Thermal nodesets in every deck with npn13G2; a start that each run makes at its corner.
      - ``div_ring`` and the loop at every corner; DR-10 at -40 and 125 °C.
      - Partly: the runner writes a nodeset of 0 on every thermal node of every deck, and the whole
-       core converges at slow and fast (the loop bench's trims). div_ring still fails at slow, and
-       DR-10 hot is not shown (``div_ring_op``).
+       core converges at slow and fast from them (the loop bench's trims and runs). div_ring still fails at slow, and DR-10 hot is not shown (``div_ring_op``).
+       The run with and without the nodesets at typ, to show the same converged point, was not made.
    * - DR-18
      - Benches drive or load their block with stand-ins (bias, preset, dividers, buffer).
      - medium
@@ -176,7 +180,7 @@ The table below lists every finding with its covering run.
      - high
      - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
      - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
-     - Open: the tie rule is in the logic and the model; bandwidth 1.90 / 1.94 MHz at typ / slow in
+     - Open: the tie rule is in the logic and the model; bandwidth 1.75 / 1.65 MHz at typ / slow in
        the faster band of a pair (``powcal:spec:bandwidth``).
    * - DR-22
      - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
@@ -185,7 +189,7 @@ The table below lists every finding with its covering run.
      - The extracted curve against the schematic's with its estimated loads.
      - Open (``ring_layout``).
    * - DR-23
-     - Rows at slow and fast and seven block items had no order to close them.
+     - Rows at slow and fast and seven block items had no condition that closes them.
      - low
      - Each stands in ``signoff/pending`` with figure and reason.
      - ``signoff/pending``.

@@ -122,10 +122,10 @@ def ring_entry(band):
 # pump
 # ------------------------------------------------------------------------------------------------
 
-def pump_run(out, code):
+def pump_run(out, code, nice=None):
     """The pump's fit at one code, and its idle leakage (A, the largest of the bench's three)."""
     folder = Path(out, "fits", f"cp{code}")
-    log = run_deck.run(ROOT / "benches/cp_sweep.sp", folder, params={"code": code})
+    log = run_deck.run(ROOT / "benches/cp_sweep.sp", folder, params={"code": code}, nice=nice)
     v, iup, idn, found = cpfit.parse(log)
 
     # the up pulse of the 0.75 V segment starts at 185 ns

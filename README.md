@@ -7,8 +7,8 @@ a current-steering charge pump, a passive third-order filter, a three-stage npn1
 sixteen switched-varactor bands, two CML divide-by-2 stages, a CML-to-CMOS converter, a TSPC counter
 dividing by 4 to 8, a bandgap-referenced bias cell and a CML output buffer. Every analog block is a
 hand-written transistor subcircuit on the kit's devices (`spice/`). The control logic is
-SystemVerilog (`rtl/`), checked by a cocotb bench around the z-domain model (`model/`); the model's
-rows and the ring's layout are still to come (see *Not built yet*).
+SystemVerilog (`rtl/`), checked by a cocotb bench around the z-domain model (`model/`), which is
+fitted block by block at each corner. The ring's layout is still to come (see *Not built yet*).
 
 ```
  ref 100M ──►┌─────┐ up,dn ┌──────┐ icp  ┌───────┐ vctrl ┌────────────┐ outp/n ┌────────┐──► tile clock
@@ -25,37 +25,41 @@ rows and the ring's layout are still to come (see *Not built yet*).
 ## Results
 
 Every row of the specification (`signoff/powcal.limits.toml`), with its limit, the figure, the corner,
-where the figure comes from and the run that made it. "schematic" means the transistor netlists of
+where the figure comes from and the run that made it. Every figure is from one CI run (`make test` on
+a clean clone of commit 6239328, 42 minutes on this machine's 8 cores; the commits after it change
+documents and the runs' process priorities only), whose benches are those of
+`signoff sim signoff/powcal.toml BENCH --corner CORNER`. "schematic" means the transistor netlists of
 `spice/` with estimated wire loads; no layout is drawn yet, so no figure is from an extracted layout.
-The `blocks` and `loop` runs are `signoff sim signoff/powcal.toml BENCH --corner CORNER` (the same
-benches that `make test` signs off); a row met at one corner and not yet run at the others says so.
+"model" means the z-domain model (`model/`) fitted by the same bench at the same corner.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| range_low: lowest band's fmin | ≤ 1.6 GHz | 1.273 / 1.063 / 1.558 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
-| range_high: highest band's fmax | ≥ 3.2 GHz | 4.043 / 3.332 / 4.96 GHz | typ / slow / fast | schematic | `blocks` |
-| band_overlap: adjacent bands | ≥ 10 % | 51 / 47.1 / 48.4 % (worst pair) | typ / slow / fast | schematic | `blocks` |
-| bandwidth | 2.5–8 MHz | 1.902 / 1.935 / 2.624 MHz (worst point and band): missed at typ and slow, in the faster band of a pair, which locks below vmid where Kvco falls (DR-21) | typ / slow / fast | model, fitted at the corner | `blocks` |
-| phase_margin | ≥ 55° | 55.51 / 56.91 / 54.65° (worst): missed at fast, 2.0 GHz in band 14 (Kvco 799 MHz/V) | typ / slow / fast | model, fitted at the corner | `blocks` |
-| hop_settle | ≤ 2 µs | 1.19 / 1.31 / 1.01 µs (slowest of the 20 hops) | typ / slow / fast | powcal_ctrl in Icarus around the model fitted at the corner | `blocks` |
-| search_lock | ≤ 4 µs | 3.435 / 3.505 / 3.205 µs (worst of the five points; ready at 12.2–13.1 µs) | typ / slow / fast | powcal_ctrl in Icarus around the model fitted at the corner | `blocks` |
+| range_low: lowest band's fmin | ≤ 1.6 GHz | 1.271 / 1.059 / 1.557 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
+| range_high: highest band's fmax | ≥ 3.2 GHz | 4.028 / 3.317 / 4.942 GHz | typ / slow / fast | schematic | `blocks` |
+| band_overlap: adjacent bands | ≥ 10 % | 50.9 / 47.0 / 48.7 % (worst pair) | typ / slow / fast | schematic | `blocks` |
+| bandwidth | 2.5–8 MHz | 1.751 / 1.652 / 2.601 MHz (worst point and band): missed at typ and slow in the faster band of a pair, which locks below vmid where Kvco falls (DR-21) | typ / slow / fast | model | `blocks` |
+| phase_margin | ≥ 55° | 57.03 / 59.53 / 54.83° (worst): missed at fast, 2.0 GHz in band 14 (Kvco 799 MHz/V) | typ / slow / fast | model | `blocks` |
+| hop_settle | ≤ 2 µs | 1.21 / 1.36 / 1.01 µs (slowest of the 20 hops) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
+| search_lock | ≤ 4 µs | 3.445 / 3.545 / 3.205 µs (worst of the five points) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
 | jitter (10 kHz–10 MHz, 3.2 GHz) | ≤ 8 ps rms | pending: the model's noise estimate is not built | slow | model (estimate) | — |
 | jitter_stretch | ≤ 6 ps rms | pending, as jitter (stretch: gates nothing) | slow | model (estimate) | — |
 | ref_spur at 3.2 GHz | ≤ −35 dBc | pending: the spur bench is not built | slow | schematic | — |
-| lock_typ: phase error, last 20 cycles | ≤ 50 ps | the 800 ns sign-off run has not finished on this machine yet; a 500 ns run from the same start gave 75.3 ps (not settled: 33.9 ps at its end and falling) | typ | schematic (whole transistor loop) | `loop` |
-| lock: the same at every corner | ≤ 50 ps | typ as above; slow and fast not measured (the loop's operating point fails in ngspice there) | typ / slow / fast | schematic | `loop` |
-| power at 3.2 GHz in lock | ≤ 16 mW | 9.98 mW (500 ns run; 9.97 mW in an earlier run) | typ | schematic | `loop` |
-| model_agreement | ≤ 20 % | pending: the model is not built | all | model vs schematic | — |
+| lock_typ: phase error, last 20 cycles | ≤ 50 ps | 31.4 ps (800 ns run, within 50 ps from 470 ns) | typ | schematic (whole transistor loop) | `loop` |
+| lock: the same at every corner | ≤ 50 ps | 31.4 ps at typ; the whole loop is not run at slow and fast (the settling and ten-cycle runs serve there) | typ | schematic | `loop` |
+| lock_settle: settling run, last 20 cycles | ≤ 50 ps | 27.2 / 42.2 / 20.8 ps | typ / slow / fast | ring and dividers behavioural (fitted at the corner), the rest schematic | `loop` |
+| lock_count: ten cycles started in lock | 0 | 0 / 0 / 0 | typ / slow / fast | schematic | `loop` |
+| lock_sign: cycles pumping the wrong way | 0 | 0 / 1 / 2: missed at slow (one cycle at +2 ps error) and fast (both runs leave lock from their first cycle) | typ / slow / fast | schematic | `loop` |
+| power at 3.2 GHz in lock | ≤ 16 mW | 10.25 mW | typ | schematic | `loop` |
+| model_agreement | ≤ 20 % | 7.6 % at typ (phase step of 1.06 ns); no value at slow and fast | typ | model vs schematic | `loop` |
 | logic_bench | 0 | 1 (the stale-code case, a listed miss; 15 of 16 cases pass) | — | RTL with the model (typ fits) | `logic` |
 | logic_reset | 0 | 0 | — | RTL (Icarus) | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | pending: the logic's flow is not built | — | routed logic | — |
 
-The lock figures are from the whole transistor loop at typ (band 4, vctrl trimmed to 200 ppm of
-3.2 GHz on the whole core, the reference edge 1 ns before the divider's; benches/pll.py's loop code,
-run on this machine outside the sign-off). A 500 ns run settled within 50 ps only from 390 ns on and
-ended at 33.9 ps, still falling about 5 ps every 30 ns; the earlier runs that started with the reference
-1 ns after the divider's ended near 45-58 ps. The `loop` bench therefore runs 800 ns; its figure is the
-sign-off's run of that bench (`make lock`, and CI), which had not finished when this table was written.
+The whole loop starts with the pump on at the operating point, from band 4 and a vctrl trimmed to
+9 ppm of 3.2 GHz on the whole core, with the reference edge 1.06 ns ahead of the divider's locked edge
+(first three cycles' errors −1036.6, −934.6 and −765.9 ps). It took 1,534 s of CPU (11.9 ms a step).
+The same CI run drove the real pump from the real detector at each corner (`make deadzone`): no dead
+zone, the slope within 7.1 / 6.5 / 8.5 % of Icp from −50 to +50 ps at typ / slow / fast.
 
 What stands open, and why, is `signoff/pending` (printed by `make test`); the review findings and
 their runs are `doc/design_review.rst`; the blocks' own figures are `docs/datasheet.md`.
@@ -76,7 +80,7 @@ Each command installs the Python packages it needs; figures print as `name = val
   configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
-CI run takes about 45 minutes; its hard limit is 120. Long runs print their figures when they end:
+CI run takes 42 minutes; its hard limit is 120. Long runs print their figures when they end:
 ngspice in batch mode prints no progress, and the loop bench prints each run's CPU time.
 
 Other targets: `make benches` (every block bench, figures in `build/benches/figures.md`), `make behav`
@@ -101,9 +105,9 @@ the logic's description and plots · `Makefile` · `.ci/run`.
 
 ## Not built yet
 
-The model's rows (`model/` is written and tested but not yet run by the benches), the logic's
-OpenROAD flow (`flow/`), the ring's layout (`layout/`), the spur bench and three of the four planted
-faults (the logic's is listed in `signoff/powcal.toml`). Each is a row of `signoff/pending`.
+The noise estimate (jitter rows), the reference spur bench, the logic's OpenROAD flow (`flow/`), the
+ring's layout (`layout/`) and two of the four planted faults (a circuit slip that moves a model row and
+a layout slip). Each is a row of `signoff/pending`.
 
 ## Logic
 

@@ -63,7 +63,8 @@ is still open). Figures are from the schematic, at the corner and bench named in
   steers unequal, unsettled currents. The pump with the bias and the filter alone, given equal 260 ps
   up and dn pulses from the same start, pumped +62.7, +51.4, +25.0, -7.6 fC in its first four cycles,
   the ten-cycle runs' own figures. Fix: the pump is on at the operating point in every closed-loop run
-  (at fast that operating point converges from the bias seed, not from the thermal nodesets alone).
+  (in the CI run it converged from the thermal nodesets at every corner; the bias cell's seed stays
+  the second start).
 - **The reference was placed 30 ps off the divider's first edge, not its locked edge (typ).** The
   first divider edge after the start comes 23.5 ps before its place in the running divider, while
   div2 and cml2cmos leave their operating-point state; the second is 3 ps early, the third settled.
@@ -428,8 +429,9 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   in 40 minutes.** The part of CI's log that could be read names no failing item. Cause, from the
   timing: `blocks` took 12.5 minutes here beside the five other bench runs, against its 30 minutes,
   and CI ran about 2.4 times slower than this machine; the loop bench's 800 ns run sets the critical
-  path (39 minutes here). Fix: each bench's `minutes` leaves room for a machine 2.5 times slower, and
-  the CI run is timed here before it lands (section Commands of the README).
+  path (39 minutes here). Fix: `blocks` is allowed 80 minutes; every ngspice run off the whole loop's
+  path runs at nice 10, so that the whole loop keeps a core (its 1,534 s of CPU took 1,536 s of wall
+  time inside a CI run here, against 1,845 s before); the CI run took 42 minutes here.
 - **div_ring's operating point fails at slow from every start tried.** Tried: the thermal nodesets,
   `.ic` on the ring's outputs at vdd and vdd - 0.3 V, `.nodeset` there instead, more gmin and source
   steps, the bias cell in place of the ideal bias, and a transient from a supply ramp with `uic` and a
@@ -441,3 +443,9 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   +48, +35, +35 fC in both runs; wrong-sign cycles 8 / 4 / 3 at slow / typ / fast), and the model and
   the whole loop differed by 56 % of the step at typ. Causes and fixes are the pump's start and the
   reference's placement in section "Whole loop" above.
+- **At fast the ten-cycle runs leave lock from their first cycle (lock_sign: 2 at fast).** Both runs
+  begin with a first cycle of -316 / -317 fC whatever the reference's offset, the error then grows to
+  -430 ps and comes back slowly; the early run's first error reads -122 ps and the late run's -62 ps,
+  where -30 and +30 ps were placed. At typ the same runs give 0 wrong-sign cycles and at slow 1 (a cycle
+  at +2.0 ps, inside the detector's offset of about -2.7 ps). Cause not found: the pump's or filter's start
+  at fast and the locked-edge placement there are the suspects. Open (lock_sign).
