@@ -5,8 +5,9 @@ charge-pump loop around a three-stage npn13G2 CML ring with sixteen switched-var
 SG13G2. Each figure on this page is either from the schematic (the transistor netlists of `spice/`
 with estimated wire loads, simulated by ngspice 45 on the kit's models) or from the z-domain model
 (`model/`) fitted block by block at the corner. No layout is drawn yet. Noise is not simulated, so no
-figure here is a random jitter. The corners are listed below, and every figure names its corner and
-the run that made it.
+figure here is a random jitter. The figures of the benches `blocks`, `loop`, `logic` and `deadzone`
+are from the CI run of commit 6239328 (section 13) unless a section names another run. The corners are
+listed below, and every figure names its corner and the run that made it.
 
 | corner | process | temperature | vdd / vdig | res, cap, hbt |
 |---|---|---|---|---|
@@ -61,8 +62,8 @@ The ports of `powcal_core` are listed below. The logic's ports and registers are
 ## 4 Operating points and corners
 
 The five operating points are given below with the band that the ring bench finds nearest each point
-and its lock voltage, from `blocks` (`signoff sim signoff/powcal.toml blocks --corner CORNER`,
-benches/ring_tune.sp on all 16 bands, schematic). The pump code is the logic's default, before trim.
+and its lock voltage, from `blocks` in the CI run of commit 6239328 (benches/ring_tune.sp on all 16
+bands, schematic). The pump code is the logic's default, before trim.
 
 | point | f (GHz) | ratio | counter code n | pump code i | band, vlock typ | band, vlock slow | band, vlock fast |
 |---|---|---|---|---|---|---|---|
@@ -79,76 +80,146 @@ The control window of the range rows is 0.3-1.2 V of vctrl. The search keeps the
 
 ### 5.1 The transistor loop at 3.2 GHz
 
-The table below holds the rows of `make lock` (`signoff sim signoff/powcal.toml loop --corner
-CORNER`, benches/pll.py, schematic). The whole transistor loop (powcal_core with its codes as static
-inputs, the output buffer into 50 fF a side) runs 800 ns at typ only, from the band and vctrl trimmed
-for 3.2 GHz and with the reference edge 1.02 ns before the first divider edge. The settling run puts
-the ring and dividers on behavioural views fitted at the corner, with detector, pump, filter and bias
-on transistors. The ten-cycle runs start the core in lock with the reference 30 ps early in one run and
-30 ps late in the other. These figures are being rerun and stand in the README's Results table.
+The figures of this section are from the bench `loop` (benches/pll.py loop) at each corner in the CI
+run of commit 6239328. Each corner's run finds the 3.2 GHz band on the ring bench (band 4 at typ, 0 at
+slow and 7 at fast) and trims the starting vctrl on its own deck with the pump off, until the ring runs
+within 200 ppm of 3.2 GHz. The closed-loop runs then start with the pump on at the operating point.
+Three kinds of run are made:
+
+- The whole transistor loop: powcal_core with its codes as static inputs (pump code 8, counter ratio 8)
+  and the output buffer into 50 fF a side, 800 ns at typ only.
+- The settling run: the ring and dividers on behavioural views fitted at the corner, and the detector,
+  pump, filter and bias on transistors, 800 ns at each corner.
+- The ten-cycle runs: the whole core for ten reference cycles at each corner, with the reference 30 ps
+  early in one run and 30 ps late in the other.
+
+The whole loop and the settling run place the reference edge 1.06 ns ahead of the divider's locked
+edge, which is where the first divider edge would lie were the divider already running. The ten-cycle
+runs place it 30 ps from the same edge. The whole loop is not run at slow and fast, where the settling
+and ten-cycle runs serve, so the rows lock and model_agreement have no value there.
+
+The rows are given below from these runs. Phase error is the reference edge minus the divider edge at
+the detector's inputs, at vdig/2.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| whole loop: phase error, largest of the last 20 cycles | ≤ 50 ps | see README, Results | not run | not run | `loop`, whole loop |
-| whole loop: settled within 50 ps after | | see README, Results | not run | not run | `loop`, whole loop |
-| whole loop: frequency error, last 20 cycles | | see README, Results | not run | not run | `loop`, whole loop |
-| whole loop: power from both supplies in lock | ≤ 16 mW | see README, Results | not run | not run | `loop`, whole loop |
-| settling run: phase error, last 20 cycles | ≤ 50 ps | see README, Results | see README, Results | see README, Results | `loop`, settling run |
-| ten-cycle runs: count error against 32 | 0 | see README, Results | see README, Results | see README, Results | `loop`, ten-cycle runs |
-| ten-cycle runs: cycles of wrong sign | 0 | see README, Results | see README, Results | see README, Results | `loop`, ten-cycle runs |
-| model against the whole loop after the same step | ≤ 20 % | see README, Results | not run | not run | `loop`, model and whole loop |
+| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 31.4 ps | not run | not run | whole loop |
+| power from both supplies in lock | ≤ 16 mW | 10.25 mW | not run | not run | whole loop |
+| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 27.24 ps | 42.16 ps | 20.82 ps | settling run |
+| lock_count: ring periods in a divider period, against 32 | 0 | 0 | 0 | 0 | ten-cycle runs |
+| lock_sign: cycles of wrong sign | 0 | 0 | 1 | 2 | ten-cycle runs |
+| model_agreement: model against the whole loop after the same step | ≤ 20 % | 7.6 % | not run | not run | model and whole loop |
 
-Phase error is the reference edge minus the divider edge at the detector's inputs, at vdig/2.
+The whole transistor loop at typ is given below from the same run.
+
+| figure | typ |
+|---|---|
+| band, starting vctrl (trimmed on the loop deck) | 4, 0.7882 V |
+| ring at the starting vctrl, pump off | 3.19997 GHz (−9 ppm) |
+| reference edge from the divider's locked edge | −1060.0 ps |
+| phase error, first three cycles | −1036.6, −934.6 and −765.9 ps |
+| largest overshoot | +178.6 ps, 14th cycle |
+| settled within 50 ps, from the first reference edge | 470 ns |
+| phase error, largest of the last 20 cycles | 31.4 ps |
+| phase error, last cycle | +17.2 ps |
+| frequency error, last 20 cycles | −76.21 ppm |
+| vctrl, mean of the last 200 ns | 0.7801 V |
+| power from both supplies, last 200 ns | 10.25 mW |
+| model's start, band 4 in lock on the ring bench's curve | 0.8254 V |
+| model against the whole loop, largest difference cycle by cycle as a share of the step | 7.6 % |
+
+The settling run at each corner is given below from the same runs. Its behavioural dividers take the
+divider delay that the run measures. At slow that delay is the sum of div_chain.sp's stages and the
+counter's, because div_ring's operating point fails there (section 7.6).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| band, starting vctrl (trimmed on the settling deck) | 4, 0.8253 V | 0, 0.8275 V | 7, 0.6508 V |
+| divider delay, ring to fb (ps) | 475.9 | 660.3 | 347.5 |
+| reference edge from the divider's locked edge (ps) | −1060.0 | −1060.0 | −1060.0 |
+| phase error, first three cycles (ps) | −1057.9, −909.7, −710.2 | −1059.3, −964.8, −825.4 | −1055.9, −865.4, −631.8 |
+| largest overshoot (ps) | +127.4 | +135.2 | +132.6 |
+| settled within 50 ps, from the first reference edge (ns) | 410 | 540 | 370 |
+| phase error, largest of the last 20 cycles (ps) | 27.24 | 42.16 | 20.82 |
+| frequency error, last 20 cycles (ppm) | −52.63 | −82.51 | −42.41 |
+| vctrl, mean of the last 200 ns (V) | 0.8251 | 0.8263 | 0.6502 |
+
+The ten-cycle runs at each corner are given below from the same runs. Every divider period of every run
+counted 32 ring periods. The charge is the net pump charge of a reference cycle, positive into the
+filter, and a cycle is of wrong sign when its error and its charge have the same sign.
+
+| corner, run | first cycle: error (ps), charge (fC) | largest error (ps) | tenth cycle: error (ps), charge (fC) | wrong-sign cycles |
+|---|---|---|---|---|
+| typ, early | −6.81, +2.80 | +28.36 (10th cycle) | +28.36, −10.03 | 0 |
+| typ, late | +53.19, −18.87 | +53.19 (1st cycle) | +21.86, −7.65 | 0 |
+| slow, early | −0.91, +2.63 | −17.84 (5th cycle) | −9.95, +5.72 | 0 |
+| slow, late | +59.07, −16.04 | +59.07 (1st cycle) | −7.08, +4.73 | 1 (7th cycle, +2.03 ps, +1.73 fC) |
+| fast, early | −122.01, −317.34 | −433.05 (5th cycle) | −211.11, +59.82 | 1 (1st cycle) |
+| fast, late | −61.97, −315.94 | −390.34 (5th cycle) | −213.21, +60.28 | 1 (1st cycle) |
+
+The wrong-sign cycle at slow has an error of +2.03 ps, smaller than the detector's offset there
+(−3.35 ps, section 8.3). At fast both runs begin with a first cycle of about −316 fC whatever the
+reference's offset and leave lock, and the error grows to −433 ps and −390 ps by the fifth cycle. The
+cause is not found (docs/failures.md).
+
+The CPU time of each run is given below as the bench printed it.
+
+| run | typ | slow | fast |
+|---|---|---|---|
+| whole loop, 800 ns | 1,534 s CPU (1,536 s wall), 128,986 steps, 11.9 ms a step | not run | not run |
+| settling run, 800 ns | 419 s (940 s wall), 128,968 steps, 3.25 ms a step | 409 s (490 s wall), 128,968 steps, 3.17 ms a step | 387 s (434 s wall), 128,968 steps, 3.00 ms a step |
+| ten-cycle run, early | 275 s (700 s wall), 18,713 steps, 14.7 ms a step | 191 s (241 s wall), 18,884 steps, 10.1 ms a step | 299 s (300 s wall), 18,651 steps, 16.0 ms a step |
+| ten-cycle run, late | 270 s (708 s wall), 18,730 steps, 14.4 ms a step | 191 s (244 s wall), 18,894 steps, 10.1 ms a step | 283 s (283 s wall), 18,666 steps, 15.2 ms a step |
 
 ### 5.2 Bandwidth and phase margin (model)
 
 The sampled loop's open-loop crossover (bw), phase margin (pm) and closed-loop −3 dB bandwidth are
-given at each point in both bands that bracket it. Each table is from `blocks` (signoff sim
-signoff/powcal.toml blocks --corner CORNER), model fitted at the corner. The limits are 2.5-8 MHz and
-≥ 55°. A figure that misses is marked "miss" and the corner's worst is in bold.
+given at each point in both bands that bracket it. Each table is from `blocks` at the corner in the CI
+run of commit 6239328, model fitted at the corner. The limits are 2.5-8 MHz and ≥ 55°. A figure that
+misses is marked "miss" and the corner's worst is in bold.
 
-At typ the loop delay is 740 ps.
-
-| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
-|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 13 | 0.544 | 256.8 | 1402 | 194.0 | 2.107 miss | 63.08 | 3.240 |
-| 1.6 GHz | 14 | 0.894 | 589.3 | 1378 | 197.5 | 4.575 | **55.51** | 8.250 |
-| 2.0 GHz | 11 | 0.736 | 569.8 | 1398 | 245.6 | 4.431 | 57.89 | 7.770 |
-| 2.0 GHz | 12 | 1.034 | 635.0 | 1328 | 249.5 | 4.959 | 55.98 | 8.856 |
-| 2.4 GHz | 8 | 0.550 | 402.1 | 1295 | 291.4 | 3.209 | 63.46 | 5.137 |
-| 2.4 GHz | 9 | 0.879 | 570.3 | 1315 | 296.4 | 4.481 | 59.26 | 7.731 |
-| 2.8 GHz | 6 | 0.700 | 497.6 | 1259 | 342.3 | 3.934 | 61.64 | 6.570 |
-| 2.8 GHz | 7 | 0.999 | 528.5 | 1262 | 347.4 | 4.212 | 60.79 | 7.130 |
-| 3.2 GHz | 3 | 0.457 | 229.7 | 1185 | 385.9 | **1.902** miss | 64.45 | 2.800 |
-| 3.2 GHz | 4 | 0.825 | 557.9 | 1348 | 392.8 | 4.362 | 59.52 | 7.495 |
-
-At slow the loop delay is 1027 ps. Band 0 alone serves 3.2 GHz, as no faster band exists.
+At typ the loop delay is 736 ps.
 
 | point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 11 | 0.587 | 329.7 | 1435 | 191.8 | 2.873 | 61.90 | 4.763 |
-| 1.6 GHz | 12 | 0.865 | 466.9 | 1448 | 193.5 | 3.961 | **56.91** | 7.013 |
-| 2.0 GHz | 8 | 0.561 | 331.1 | 1436 | 239.9 | 2.887 | 62.68 | 4.711 |
-| 2.0 GHz | 9 | 0.849 | 471.1 | 1413 | 242.5 | 4.014 | 58.07 | 6.999 |
-| 2.4 GHz | 5 | 0.516 | 297.3 | 1325 | 287.0 | 2.616 | 64.15 | 4.136 |
-| 2.4 GHz | 6 | 0.827 | 465.2 | 1396 | 290.2 | 3.964 | 58.63 | 6.870 |
-| 2.8 GHz | 2 | 0.442 | 215.1 | 1226 | 334.1 | **1.935** miss | 65.44 | 2.889 |
-| 2.8 GHz | 3 | 0.816 | 454.2 | 1427 | 338.0 | 3.869 | 58.55 | 6.717 |
-| 3.2 GHz | 0 | 0.827 | 430.8 | 1377 | 385.8 | 3.691 | 59.08 | 6.403 |
+| 1.6 GHz | 13 | 0.544 | 256.8 | 1402 | 194.0 | 1.939 miss | 62.93 | 2.949 |
+| 1.6 GHz | 14 | 0.894 | 589.3 | 1378 | 197.5 | 4.221 | **57.03** | 7.523 |
+| 2.0 GHz | 11 | 0.736 | 569.8 | 1398 | 245.6 | 4.085 | 59.21 | 7.059 |
+| 2.0 GHz | 12 | 1.034 | 635.0 | 1328 | 249.5 | 4.577 | 57.52 | 8.081 |
+| 2.4 GHz | 8 | 0.550 | 402.1 | 1295 | 291.4 | 2.950 | 64.01 | 4.639 |
+| 2.4 GHz | 9 | 0.879 | 570.3 | 1315 | 296.4 | 4.128 | 60.50 | 7.010 |
+| 2.8 GHz | 6 | 0.700 | 497.6 | 1259 | 342.3 | 3.620 | 62.59 | 5.932 |
+| 2.8 GHz | 7 | 0.999 | 528.5 | 1262 | 347.4 | 3.877 | 61.87 | 6.446 |
+| 3.2 GHz | 3 | 0.457 | 229.7 | 1185 | 385.9 | **1.751** miss | 63.98 | 2.563 |
+| 3.2 GHz | 4 | 0.825 | 557.9 | 1348 | 392.8 | 4.019 | 60.71 | 6.793 |
 
-At fast the loop delay is 542 ps. Band 15 alone serves 1.6 GHz, as no slower band exists.
+At slow the loop delay is 1021 ps. Band 0 alone serves 3.2 GHz, as no faster band exists.
 
 | point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 15 | 0.669 | 350.9 | 1402 | 199.4 | **2.624** | 61.96 | 4.123 |
-| 2.0 GHz | 13 | 0.644 | 503.2 | 1355 | 249.4 | 3.665 | 60.92 | 6.110 |
-| 2.0 GHz | 14 | 0.919 | 799.1 | 1301 | 254.3 | 5.669 | **54.65** miss | 10.279 |
-| 2.4 GHz | 11 | 0.647 | 664.5 | 1264 | 298.9 | 4.747 | 59.95 | 8.133 |
-| 2.4 GHz | 12 | 1.011 | 752.9 | 1300 | 306.5 | 5.415 | 56.81 | 9.632 |
-| 2.8 GHz | 9 | 0.694 | 504.8 | 1235 | 349.5 | 3.702 | 63.19 | 5.924 |
-| 2.8 GHz | 10 | 0.958 | 701.0 | 1200 | 355.8 | 5.085 | 58.99 | 8.861 |
-| 3.2 GHz | 7 | 0.647 | 581.8 | 1202 | 397.5 | 4.210 | 62.63 | 6.874 |
-| 3.2 GHz | 8 | 0.899 | 772.3 | 1202 | 404.2 | 5.535 | 59.17 | 9.584 |
+| 1.6 GHz | 11 | 0.587 | 329.7 | 1435 | 191.8 | 2.456 miss | 63.27 | 3.930 |
+| 1.6 GHz | 12 | 0.865 | 466.9 | 1448 | 193.5 | 3.403 | **59.53** | 5.871 |
+| 2.0 GHz | 8 | 0.561 | 331.1 | 1436 | 239.9 | 2.468 miss | 63.95 | 3.892 |
+| 2.0 GHz | 9 | 0.849 | 471.1 | 1413 | 242.5 | 3.448 | 60.55 | 5.848 |
+| 2.4 GHz | 5 | 0.516 | 297.3 | 1325 | 287.0 | 2.233 miss | 64.97 | 3.423 |
+| 2.4 GHz | 6 | 0.827 | 465.2 | 1396 | 290.2 | 3.403 | 61.03 | 5.731 |
+| 2.8 GHz | 2 | 0.442 | 215.1 | 1226 | 334.1 | **1.652** miss | 65.14 | 2.426 |
+| 2.8 GHz | 3 | 0.816 | 454.2 | 1427 | 338.0 | 3.321 | 60.92 | 5.600 |
+| 3.2 GHz | 0 | 0.827 | 430.8 | 1377 | 385.8 | 3.164 | 61.33 | 5.317 |
+
+At fast the loop delay is 539 ps. Band 15 alone serves 1.6 GHz, as no slower band exists.
+
+| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 15 | 0.669 | 350.9 | 1402 | 199.4 | **2.601** | 61.96 | 4.081 |
+| 2.0 GHz | 13 | 0.644 | 503.2 | 1355 | 249.4 | 3.633 | 61.00 | 6.045 |
+| 2.0 GHz | 14 | 0.919 | 799.1 | 1301 | 254.3 | 5.622 | **54.83** miss | 10.184 |
+| 2.4 GHz | 11 | 0.647 | 664.5 | 1264 | 298.9 | 4.706 | 60.07 | 8.048 |
+| 2.4 GHz | 12 | 1.011 | 752.9 | 1300 | 306.5 | 5.369 | 56.97 | 9.538 |
+| 2.8 GHz | 9 | 0.694 | 504.8 | 1235 | 349.5 | 3.670 | 63.25 | 5.861 |
+| 2.8 GHz | 10 | 0.958 | 701.0 | 1200 | 355.8 | 5.042 | 59.13 | 8.771 |
+| 3.2 GHz | 7 | 0.647 | 581.8 | 1202 | 397.5 | 4.174 | 62.71 | 6.800 |
+| 3.2 GHz | 8 | 0.899 | 772.3 | 1202 | 404.2 | 5.488 | 59.31 | 9.487 |
 
 The bandwidth misses fall in the slower band of a pair, which locks below vmid where Kvco falls
 (section 6.4). The margin's miss at fast is the band with the highest Kvco.
@@ -157,16 +228,16 @@ The bandwidth misses fall in the slower band of a pair, which locks below vmid w
 
 Search and lock at each point is timed from the sequencer's start until the later of the declared
 lock and the start of the ring's stay within 100 ppm that lasts until the sequencer moves on. The table
-gives that time and the time to ready, from `blocks` (signoff sim signoff/powcal.toml blocks --corner
-CORNER): powcal_ctrl in Icarus around the model fitted at the corner. The limit is 4 µs.
+gives that time and the time to ready, from `blocks` at the corner in the CI run of commit 6239328
+(powcal_ctrl in Icarus around the model fitted at the corner). The limit is 4 µs.
 
 | point | typ locked / ready (µs) | slow locked / ready (µs) | fast locked / ready (µs) |
 |---|---|---|---|
-| 0 (1.6 GHz) | 3.345 / 13.145 | 2.765 / 12.675 | 3.055 / 12.605 |
-| 1 (2.0 GHz) | 2.795 / 12.385 | **3.505** / 12.805 | **3.205** / 13.055 |
-| 2 (2.4 GHz) | **3.435** / 13.125 | 3.215 / 12.465 | 3.045 / 12.935 |
-| 3 (2.8 GHz) | 2.965 / 12.165 | 3.235 / 12.285 | 2.845 / 12.195 |
-| 4 (3.2 GHz) | 3.315 / 12.845 | 3.305 / 12.375 | 3.185 / 12.925 |
+| 0 (1.6 GHz) | 3.355 / 13.205 | 2.495 / 12.755 | 3.055 / 12.605 |
+| 1 (2.0 GHz) | 2.825 / 12.395 | **3.545** / 12.935 | **3.205** / 13.065 |
+| 2 (2.4 GHz) | **3.445** / 13.185 | 3.275 / 12.605 | 3.045 / 12.935 |
+| 3 (2.8 GHz) | 2.965 / 12.195 | 3.295 / 12.415 | 2.845 / 12.195 |
+| 4 (3.2 GHz) | 3.325 / 12.895 | 3.355 / 12.515 | 3.185 / 12.945 |
 
 Each hop between two stored points is timed until the ring settles within 100 ppm. The slowest and
 fastest of the 20 ordered hops at each corner are listed below, from the same `blocks` runs. The limit
@@ -174,8 +245,8 @@ is 2 µs.
 
 | corner | slowest hop | slowest (µs) | fastest (µs) |
 |---|---|---|---|
-| typ | 2.4, 2.8 and 3.2 → 1.6 GHz | 1.19 | 0.23 |
-| slow | 3.2 → 1.6 GHz | 1.31 | 0.88 |
+| typ | 2.4 and 3.2 → 1.6 GHz | 1.21 | 0.26 |
+| slow | 3.2 → 1.6 GHz | 1.36 | 0.94 |
 | fast | 3.2 → 2.0 GHz | 1.01 | 0.59 |
 
 For DR-1 the same runs scale the model's ring so that each point's target crosses one band step (21
@@ -197,26 +268,28 @@ and have not been repeated since.
 | 1 | detector, filter, bias (ring, dividers and pump behavioural) | 8.5 ps | 160 ns | `make behav` |
 | 2 | + pump | 6.4 ps | 80 ns | `make behav` |
 | 3 | + dividers | 34.9 ps | 90 ns | an earlier `make behav`, before the ring's re-sizing and the counter's output buffer |
-| 4 | + ring: the whole transistor loop | section 5.1 | | `make lock` |
+| 4 | + ring: the whole transistor loop | 31.4 ps | 470 ns | `loop` in the CI run of commit 6239328 (section 5.1) |
 
 The larger error of step 3 appears with the transistor dividers. Its cause is not shown yet.
 
 ### 5.5 Open
 
-- Bandwidth 1.90 MHz at typ and 1.94 MHz at slow against 2.5 MHz (`powcal:spec:bandwidth`, DR-21).
-- Phase margin 54.65° at fast, 2.0 GHz in band 14 (`powcal:spec:phase_margin`, `ring_kvco_fast`).
+- Bandwidth below 2.5 MHz in the slower band of 1.6 and 3.2 GHz at typ (1.94 and 1.75 MHz) and of
+  1.6, 2.0, 2.4 and 2.8 GHz at slow (2.46, 2.47, 2.23 and 1.65 MHz) (`powcal:spec:bandwidth`, DR-21).
+- Phase margin 54.83° at fast, 2.0 GHz in band 14 (`powcal:spec:phase_margin`, `ring_kvco_fast`).
 - Jitter and the reference spur are not built (`powcal:spec:jitter`, `powcal:spec:ref_spur`,
   `spur_bench`).
-- The whole loop runs at typ only (`powcal:spec:lock`). Wrong-sign cycles in the ten-cycle runs
-  (`powcal:spec:lock_sign`) and the model's agreement (`powcal:spec:model_agreement`) are open.
+- The whole loop runs at typ only, so the rows lock and model_agreement have no value at slow and fast
+  (`powcal:spec:lock`, `powcal:spec:model_agreement`).
+- The ten-cycle runs give 1 wrong-sign cycle at slow and 2 at fast (`powcal:spec:lock_sign`).
 
 ## 6 Ring
 
 The ring is a three-stage npn13G2 CML oscillator with 16 switched-varactor bands (`spice/ring.spice`,
 ports `vdda vssa vctrl b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks`
-(benches/ring_tune.sp on all 16 codes, schematic) at the corner named. The tap is loaded by the real
-first div2 and output buffer through their wires, and the bias is 50 µA × 260/Rsh into the bench's
-diode (w=2u l=1u).
+in the CI run of commit 6239328 (benches/ring_tune.sp on all 16 codes, schematic) at the corner named.
+The tap is loaded by the real first div2 and output buffer through their wires, and the bias is
+50 µA × 260/Rsh into the bench's diode (w=2u l=1u).
 
 ### 6.1 Topology
 
@@ -243,8 +316,8 @@ diode (w=2u l=1u).
 
 ### 6.2 Bands at typ
 
-The 16 bands at typ are listed below, from `blocks` (signoff sim signoff/powcal.toml blocks --corner
-typ, benches/ring_tune.sp, schematic). Supply, swing (single-ended) and common mode are at vmid.
+The 16 bands at typ are listed below, from `blocks` at typ in the CI run of commit 6239328
+(benches/ring_tune.sp, schematic). Supply, swing (single-ended) and common mode are at vmid.
 
 | band | f(0.3 V) GHz | f(0.75 V) GHz | f(1.2 V) GHz | Kvco(0.75 V) MHz/V | Cin(0.75 V) fF | supply mA | swing mV | CM V |
 |---|---|---|---|---|---|---|---|---|
@@ -275,7 +348,7 @@ at fast.
 ### 6.3 Range at the corners
 
 The range at each corner is given below by the end bands at vctrl 0.3, 0.75 and 1.2 V, from `blocks`
-(signoff sim signoff/powcal.toml blocks --corner CORNER, benches/ring_tune.sp, schematic).
+in the CI run of commit 6239328 (benches/ring_tune.sp, schematic).
 
 | corner | band 0 (GHz) | band 15 (GHz) | Kvco(0.75 V) b0 / b15 (MHz/V) | supply b0 / b15 (mA) | swing (mV) | CM (V) |
 |---|---|---|---|---|---|---|
@@ -291,8 +364,8 @@ codes (no mismatch).
 
 ### 6.4 Kvco across the lock range (DR-21)
 
-Kvco in MHz/V at vctrl 0.4, 0.75 and 1.1 V in every band is listed below, from `blocks` (signoff sim
-signoff/powcal.toml blocks --corner CORNER, benches/ring_tune.sp, schematic).
+Kvco in MHz/V at vctrl 0.4, 0.75 and 1.1 V in every band is listed below, from `blocks`
+in the CI run of commit 6239328 (benches/ring_tune.sp, schematic).
 
 | band | typ 0.4 / 0.75 / 1.1 V | slow 0.4 / 0.75 / 1.1 V | fast 0.4 / 0.75 / 1.1 V |
 |---|---|---|---|
@@ -376,9 +449,9 @@ of about 47 µA included).
 ### 7.2 The chain on the ring at 3.2 GHz
 
 The chain driven by the ring's tap at the band and vctrl of 3.2 GHz (section 4), with the output
-buffer on the same tap, is given below from `blocks` (signoff sim signoff/powcal.toml blocks --corner
-CORNER, benches/div_chain.sp in the model's fits, schematic). Delays are output crossings after the
-input's falling crossing.
+buffer on the same tap, is given below from `blocks` in the CI run of commit 6239328
+(benches/div_chain.sp in the model's fits, schematic). Delays are output crossings after the input's
+falling crossing.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -550,10 +623,10 @@ NAND(up, dnb) and NAND(dn, upb)), and inwin is low while either is set. Each is 
 Devices: 82 sg13_lv_nmos/pmos (34 in the two halves, 4 in the reset, 16 in the delay lines, 22 in the
 window flip-flops, 6 at the inwin output).
 
-The detector alone is given below from `blocks` (signoff sim signoff/powcal.toml blocks --corner
-CORNER, benches/pfd_gain.sp at dt = −20, 0 and +20 ps and benches/pfd_window.sp, in the model's fits,
-schematic). The gain is the mean up − dn on-time per cycle over dt at ±20 ps. Skew is the largest of
-the up/upb and dn/dnb 50 % crossing differences.
+The detector alone is given below from the `blocks` runs of commit 10cd86a (signoff sim
+signoff/powcal.toml blocks --corner CORNER, benches/pfd_gain.sp at dt = −20, 0 and +20 ps and
+benches/pfd_window.sp, schematic). The gain is the mean up − dn on-time per cycle over dt at ±20 ps.
+Skew is the largest of the up/upb and dn/dnb 50 % crossing differences.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -564,14 +637,18 @@ the up/upb and dn/dnb 50 % crossing differences.
 | in-window threshold, the narrower side (ps) | 237 | 338 | 163 |
 | power, bench loads (µW) | 41.8 | 36.9 | 47.7 |
 
+The CI run of commit 6239328 fits the model's detector from the detector driving the pump instead
+(benches/pfd_cp.sp, section 11) and does not run benches/pfd_gain.sp. Its in-window thresholds are the
+same as those above.
+
 ### 8.3 Detector into the pump
 
 The detector drives the real pump (code 8, enabled, reference current from the bias cell) into the
 loop filter through the core's wires, and the net charge per reference cycle is taken against dt from
 −500 to +500 ps. The curve must rise at every step, and its slope between adjacent points from −50 to
 +50 ps must lie within 20 % of Icp, taken from the outer points. The summary is given below from
-`make deadzone` (`signoff sim signoff/powcal.toml deadzone --corner CORNER`, benches/deadzone.py on
-benches/pfd_cp.sp, schematic of bias, pfd, cp and lpf).
+`make deadzone` in the CI run of commit 6239328 (`signoff sim signoff/powcal.toml deadzone --corner
+CORNER`, benches/deadzone.py on benches/pfd_cp.sp, schematic of bias, pfd, cp and lpf).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -848,15 +925,19 @@ current is above the buffer's 1.8 mA budget at fast.
 
 The z-domain model (`model/`) samples the loop once a reference cycle. `blocks` fits it at each corner
 from the blocks' benches (`model/fits.py`): the ring from the 16-band sweep (`model/ringfit.py`),
-the pump from benches/cp_sweep.sp at codes 4 to 8 (`model/cpfit.py`), the detector from
-benches/pfd_gain.sp and benches/pfd_window.sp, the divider's delay from benches/div_chain.sp and
-benches/tspc_codes.sp, and the filter from its bench. The fitted values are given below from `blocks`
-(signoff sim signoff/powcal.toml blocks --corner CORNER), model fitted at the corner.
+the pump from benches/cp_sweep.sp at codes 5, 6 and 8 with codes 4 and 7 scaled from them
+(`model/cpfit.py`), the detector from benches/pfd_cp.sp and benches/pfd_window.sp, the divider's delay
+from benches/div_chain.sp and benches/tspc_codes.sp, and the filter from its bench. The detector's gain
+and offset are the slope and intercept of a line through the net charge that the detector makes the
+real pump (code 8) deliver into the filter at dt = −20, 0 and +20 ps, each divided by the mean of the
+pump's fitted code-8 source and sink currents. The fitted values are given below from `blocks` at the
+corner in the CI run of commit 6239328.
 
 | fit | typ | slow | fast |
 |---|---|---|---|
-| detector gain | 1.0084 | 1.0059 | 1.0044 |
-| detector reset (ps) | 260.3 | 366.5 | 189.8 |
+| detector gain | 0.9208 | 0.8486 | 0.9949 |
+| detector offset (ps) | −2.36 | −2.67 | −2.63 |
+| detector reset (ps) | 256.1 | 360.7 | 186.6 |
 | detector window (ps) | 237 | 338 | 163 |
 | pump code 4, ip / in (µA) | 196.3 / 195.8 | 192.4 / 193.1 | 201.0 / 200.0 |
 | pump code 8, ip / in (µA) | 391.9 / 390.9 | 383.7 / 386.2 | 401.4 / 399.2 |
@@ -866,14 +947,17 @@ benches/tspc_codes.sp, and the filter from its bench. The fitted values are give
 | filter R1 / C1 / C2 / R3 / C3 | 4.309 kohm / 70.10 pF / 1.201 pF / 1.046 kohm / 102.3 fF | 4.822 kohm / 77.13 pF / 1.321 pF / 1.159 kohm / 112.3 fF | 3.853 kohm / 63.09 pF / 1.082 pF / 0.945 kohm / 92.4 fF |
 
 The rows that the model gives are those of sections 5.2 and 5.3. Its noise sum is not built
-(`powcal:spec:jitter`), and its agreement with the whole loop is open (`powcal:spec:model_agreement`).
+(`powcal:spec:jitter`). Its agreement with the whole loop after the same phase step is 7.6 % of the
+step at typ (section 5.1). The row has no value at slow and fast, where the whole loop is not run
+(`powcal:spec:model_agreement`).
 
 ## 12 Logic
 
 `powcal_ctrl` (`rtl/powcal_ctrl.sv`) is clocked by the reference. Its ports, registers, states, band
 search and hand-over rules are in `docs/logic.md`. The cases of its cocotb bench are listed below with
 their results from `make logic` (`signoff sim signoff/powcal.toml logic --corner typ`, RTL in Icarus
-around the cycle-stepped model with the typ fits of `tests/cases/fits_typ.json`).
+around the cycle-stepped model with the typ fits of `tests/cases/fits_typ.json`). The CI run of commit
+6239328 gave the same figures.
 
 | case | result | figures |
 |---|---|---|
@@ -904,14 +988,18 @@ the typ fits only (`dr_open`), and the logic's flow (`flow`, `powcal:spec:flow_s
 ## 13 Runs behind the figures
 
 The runs behind this page are listed below. `blocks`, `loop`, `logic` and `deadzone` are benches of
-`signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner CORNER`.
+`signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner CORNER`. The CI
+run of commit 6239328 is `make test` on a clean clone. It ran the unit tests, `signoff run
+signoff/powcal.toml` (the benches `blocks` and `loop` at typ, slow and fast, and `logic`), `signoff run
+signoff/ring.toml` and `make deadzone` at each corner, and took 41.8 minutes on this machine's 8 cores.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
-| `blocks` | `make blocks` (typ), `make test` and CI (all three) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 7.2, 8.2, 11 |
-| `loop` | `make lock` | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ (whole loop), all three (the others) | 5.1 |
-| `deadzone` | `make deadzone` | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
-| `logic` | `make logic` | RTL in Icarus around the model (typ fits) | none | 12 |
+| `blocks` | the CI run of commit 6239328 (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 7.2, 8.2 (window), 11 |
+| `blocks` of commit 10cd86a | `signoff sim signoff/powcal.toml blocks --corner CORNER` | schematic, benches/pfd_gain.sp | typ, slow, fast | 8.2 |
+| `loop` | the CI run of commit 6239328 (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ (whole loop and model), all three (the others) | 5.1 |
+| `deadzone` | `make deadzone`, in the CI run of commit 6239328 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
+| `logic` | `make logic`, in the CI run of commit 6239328 | RTL in Icarus around the model (typ fits) | none | 12 |
 | block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9, 10 |
 | behavioural loop | `make behav` | schematic with behavioural views | typ | 5.4 |
 
@@ -921,5 +1009,4 @@ output (8.1), bias_start.sp before the decoder's gate load (9.2), lpf_preset.sp 
 and the bias cell's vmid (10.2) and the behavioural swaps (5.4). The earlier per-dt tables of
 benches/pfd_gain.sp were of the detector before its DR-12 drivers and are replaced by sections 8.2
 and 8.3. The earlier buffer table, from a sine-driven one-stage buffer, is replaced by section 10.3. The
-earlier whole-loop figures (a 500 ns run at typ) are withdrawn until the `loop` rerun stands in the
-README's Results table.
+earlier whole-loop figures (a 500 ns run at typ) are replaced by section 5.1.
