@@ -146,7 +146,7 @@ The table below lists every finding with its covering run.
      - The loop bench prints CPU per step and in total.
      - Printed: the whole loop at typ takes 11.9 ms of CPU a step, 1,534 s in all; the settling run
        3.0-3.3 ms a step, the ten-cycle runs 10-16 ms. Runs off the whole loop's path are niced. The
-       whole loop runs at typ only (``powcal:spec:lock``); CI takes 42 minutes on 8 cores here.
+       whole loop runs at typ only (``powcal:spec:lock``); CI takes 37 minutes on 8 cores here.
    * - DR-17
      - The whole core does not converge at slow and fast (NaN from the npn13G2 thermal node).
      - high

@@ -26,8 +26,8 @@ fitted block by block at each corner. The ring's layout is still to come (see *N
 
 Every row of the specification (`signoff/powcal.limits.toml`), with its limit, the figure, the corner,
 where the figure comes from and the run that made it. Every figure is from one CI run (`make test` on
-a clean clone of commit 6239328, 42 minutes on this machine's 8 cores; the commits after it change
-documents and the runs' process priorities only), whose benches are those of
+a clean clone of commit 6239328 on this machine's 8 cores); a second CI run of commit 14db32b, whose
+changes are documents and the runs' process priorities, gave the same figures, whose benches are those of
 `signoff sim signoff/powcal.toml BENCH --corner CORNER`. "schematic" means the transistor netlists of
 `spice/` with estimated wire loads; no layout is drawn yet, so no figure is from an extracted layout.
 "model" means the z-domain model (`model/`) fitted by the same bench at the same corner.
@@ -80,7 +80,7 @@ Each command installs the Python packages it needs; figures print as `name = val
   configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
-CI run takes 42 minutes; its hard limit is 120. Long runs print their figures when they end:
+CI run takes 37 minutes (2,191 s for commit 14db32b); its hard limit is 120. Long runs print their figures when they end:
 ngspice in batch mode prints no progress, and the loop bench prints each run's CPU time.
 
 Other targets: `make benches` (every block bench, figures in `build/benches/figures.md`), `make behav`

@@ -992,6 +992,8 @@ The runs behind this page are listed below. `blocks`, `loop`, `logic` and `deadz
 run of commit 6239328 is `make test` on a clean clone. It ran the unit tests, `signoff run
 signoff/powcal.toml` (the benches `blocks` and `loop` at typ, slow and fast, and `logic`), `signoff run
 signoff/ring.toml` and `make deadzone` at each corner, and took 41.8 minutes on this machine's 8 cores.
+A second CI run, of commit 14db32b (documents and the runs' process priorities changed), printed the
+same figures in 36.5 minutes.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|

@@ -431,7 +431,7 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   and CI ran about 2.4 times slower than this machine; the loop bench's 800 ns run sets the critical
   path (39 minutes here). Fix: `blocks` is allowed 80 minutes; every ngspice run off the whole loop's
   path runs at nice 10, so that the whole loop keeps a core (its 1,534 s of CPU took 1,536 s of wall
-  time inside a CI run here, against 1,845 s before); the CI run took 42 minutes here.
+  time inside a CI run here, against 1,845 s before); the whole CI run took 37 minutes here.
 - **div_ring's operating point fails at slow from every start tried.** Tried: the thermal nodesets,
   `.ic` on the ring's outputs at vdd and vdd - 0.3 V, `.nodeset` there instead, more gmin and source
   steps, the bias cell in place of the ideal bias, and a transient from a supply ramp with `uic` and a
