@@ -470,15 +470,7 @@ def chain_and_counter_delay(out, code, vlock):
 
     div_ring's operating point fails at the slow corner from every start tried, while these converge."""
     print("divider_delay: div_ring's operating point failed; div_chain.sp and tspc_codes.sp serve")
-    log = run_deck.run(ROOT / "benches/div_chain.sp", Path(out, "div_chain"),
-                       params={"code": code, "vc": f"{vlock:.4f}", "fnom": f"{F_LOOP:.4e}"})
-    found = dict(NODE.findall(log))
-    if "ratio" not in found or abs(float(found["ratio"]) - 4) > 0.01:
-        raise measure.MeasureError(f"{out}/div_chain: the chain gives ratio = {found.get('ratio')}, not 4")
-    missing = [name for name in ("t_div1_s", "t_div2_s", "t_c2c_s") if name not in found]
-    if missing:
-        raise measure.MeasureError(f"{out}/div_chain: no {', '.join(missing)}")
-    stages = [float(found[name]) for name in ("t_div1_s", "t_div2_s", "t_c2c_s")] + [modelfits.counter_delay(out)]
+    stages = modelfits.div_chain_stages(Path(out, "div_chain"), code, vlock) + [modelfits.counter_delay(out)]
     return sum(stages), stages
 
 

@@ -268,13 +268,19 @@ def div_chain_delay(out, bands):
     if pick is None:
         raise measure.MeasureError(f"no band reaches {DIV_FIN / 1e9} GHz inside the lock range for the divider chain")
     code, vlock = pick
-    log = run_deck.run(ROOT / "benches/div_chain.sp", Path(out, "fits", "div_chain"),
+    return sum(div_chain_stages(Path(out, "fits", "div_chain"), code, vlock))
+
+
+def div_chain_stages(folder, code, vlock):
+    """The three stage delays (s) of benches/div_chain.sp on the ring in `code` at `vlock`, 3.2 GHz;
+    the chain must divide by 4."""
+    log = run_deck.run(ROOT / "benches/div_chain.sp", folder,
                        params={"code": code, "vc": f"{vlock:.4f}", "fnom": f"{DIV_FIN:.4e}"})
     found = figures(log)
     ratio, = need(found, ["ratio"], "div_chain")
     if abs(ratio - 4) > 0.01:
         raise measure.MeasureError(f"the divider chain divides by {ratio:.3f} in band {code} at {vlock:.3f} V, not 4")
-    return sum(need(found, ["t_div1_s", "t_div2_s", "t_c2c_s"], "div_chain"))
+    return need(found, ["t_div1_s", "t_div2_s", "t_c2c_s"], "div_chain")
 
 
 def counter_delay(out):
