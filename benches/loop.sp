@@ -68,6 +68,10 @@ Cloadn outn 0 50f
 .ic v(xcore.xcnt.q1)={vdig} v(xcore.xcnt.qb1)=0 v(xcore.xcnt.q2)=0 v(xcore.xcnt.qb2)={vdig}
 .ic v(xcore.xcnt.q3)=0 v(xcore.xcnt.qb3)={vdig} v(xcore.xcnt.q4)=0 v(xcore.xcnt.qb4)={vdig}
 .ic v(xcore.xcnt.q5)={vdig} v(xcore.xcnt.qb5)=0
+* detector start state, as after its last reset: ref is low, so its arm node au is set; fb is high
+* after its edge, so ad is discharged. An operating point may otherwise hold ad high with fb high,
+* and dn then sinks the pump's current for the 6 ns until fb falls (1.5 pC at fast, DR-11)
+.ic v(xcore.xpfd.au)={vdig} v(xcore.xpfd.ad)=0
 * rshunt: 1 Tohm from every node to ground (1 pA a volt) lets the operating point of the
 * dynamic and capacitor-coupled nodes converge
 .options method=trap rshunt=1e12

@@ -316,7 +316,7 @@ def report_placements(fits):
 CYCLES = 10                # the short transistor runs, started in lock
 # The whole transistor loop takes over 30 minutes of one thread a corner (about 40 at typ), so at slow
 # and fast the settling run and the ten-cycle runs serve in its place; typ keeps it for lock_typ and power.
-WHOLE_CORNERS = ("typ",)
+WHOLE_CORNERS = ("typ", "slow", "fast")
 CYCLE_SKEW = 30e-12        # their reference offset, early in one and late in the other
 RW_ICP = 25.0              # powcal_core's wire rw_icp_50u from the pump to the filter
 LOOP_JOBS = int(os.environ.get("POWCAL_LOOP_JOBS", "4"))   # the loop bench's runs side by side

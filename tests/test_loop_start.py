@@ -52,6 +52,14 @@ def test_the_loop_decks_start_with_the_pump_on(deck):
     assert sources[0][3:] == ["{cpen*vdig}"]
 
 
+def test_the_whole_loop_starts_with_the_detector_reset():
+    # fb is high at the start (counter state), so the dn half must start disarmed and the up half armed
+    text = (Path(__file__).resolve().parent.parent / "benches/loop.sp").read_text()
+    ics = " ".join(line for line in text.split("\n") if line.lower().startswith(".ic"))
+    assert "v(xcore.xpfd.ad)=0" in ics
+    assert "v(xcore.xpfd.au)={vdig}" in ics
+
+
 RING = 1 / 3.2e9
 
 
