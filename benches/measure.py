@@ -380,3 +380,38 @@ def locked_edge(fb_edges, tap_edges, turns, tolerance=2e-12):
         raise MeasureError(f"the divider's delay still moves by {abs(delays[-1] - delays[-2]) * 1e12:.1f} ps "
                            "between its last edges")
     return float(tap[first] + delays[-1])
+
+
+def raw_first_point(text):
+    """Vector name -> value at the first point of an ngspice ASCII raw file (`write` with filetype=ascii),
+    one plot, real values."""
+    lines = text.split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise MeasureError("not an ngspice ASCII raw file: no variable count, Variables: or Values:") from exc
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) == 3]
+    if len(names) != count or start + count >= values:
+        raise MeasureError(f"the raw file lists {len(names)} variables of {count}")
+    words = " ".join(lines[values:values + count]).split()
+    if len(words) != count + 1 or words[0] != "0":
+        raise MeasureError(f"the raw file's first point holds {max(len(words) - 1, 0)} values of {count}")
+    try:
+        point = dict(zip(names, (float(word) for word in words[1:])))
+    except ValueError as exc:
+        raise MeasureError(f"the raw file's first point holds a word that is not a number: {exc}") from exc
+    if not all(np.isfinite(value) for value in point.values()):
+        raise MeasureError("the raw file's first point holds a value that is not finite")
+    return point
+
+
+def largest_voltage_difference(a, b):
+    """(node, |difference|, nodes compared) over the node voltages v(...) of two points, which must
+    hold the same nodes."""
+    nodes = sorted(name for name in a if name.startswith("v("))
+    if not nodes or nodes != sorted(name for name in b if name.startswith("v(")):
+        raise MeasureError("the two points do not hold the same node voltages")
+    worst = max(nodes, key=lambda name: abs(a[name] - b[name]))
+    return worst, abs(a[worst] - b[worst]), len(nodes)

@@ -337,10 +337,14 @@ class LoopDeck:
         self.deck, self.extra, self.params, self.columns = ROOT / deck, list(extra), dict(params or {}), columns
         self.starts = [list(start) for start in starts]
 
-    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200, nice=None):
+    def values(self, code, v0, cpen, tref, tstop):
+        """The deck's parameters for one run."""
         bits = {f"b{k}": (code >> k) & 1 for k in range(4)}
-        params = {**self.params, **bits, "v0": f"{v0:.5f}", "cpen": cpen, "tref": f"{tref:.6e}",
-                  "tstop": f"{tstop:.6e}"}
+        return {**self.params, **bits, "v0": f"{v0:.5f}", "cpen": cpen, "tref": f"{tref:.6e}",
+                "tstop": f"{tstop:.6e}"}
+
+    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200, nice=None):
+        params = self.values(code, v0, cpen, tref, tstop)
         for start in list(self.starts):
             try:
                 log = run_deck.run(self.deck, folder, params=params, extra=self.extra + start, timeout=timeout,
@@ -355,6 +359,24 @@ class LoopDeck:
         self.starts = [start] + [other for other in self.starts if other is not start]
         t, waves = measure.read_wrdata(Path(folder) / "loop.txt", self.columns)
         return log, t, waves
+
+
+# The start's operating point alone: the transient's first point (.ic included), every vector written.
+START_POINT = "set filetype=ascii\ntran 1p 1p\nwrite start.raw\n"
+NODESET_CORNERS = ("typ",)
+
+
+def nodeset_check(deck, out, code, v0, tref, nice=None):
+    """DR-17: the whole core's start with and without the runner's thermal nodesets (the deck's own
+    start kept in both). Returns (node, largest difference in V, nodes compared); either start failing
+    is an error."""
+    points = {}
+    for tag, thermal in (("with", True), ("without", False)):
+        folder = Path(out, "nodesets", tag)
+        run_deck.run(deck.deck, folder, params=deck.values(code, v0, 1, tref, tref), extra=deck.extra + deck.starts[0],
+                     nice=nice, thermal=thermal, control=START_POINT)
+        points[tag] = measure.raw_first_point(Path(folder, "start.raw").read_text())
+    return measure.largest_voltage_difference(points["with"], points["without"])
 
 
 def transistor_loop(seed):
@@ -638,6 +660,9 @@ def closed_loop(out, whole=True):
         if whole:
             runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_locked, "loop", tstop, critical)
 
+        if os.environ.get("SIGNOFF_CORNER", "typ") in NODESET_CORNERS:
+            runs["nodesets"] = pool.submit(nodeset_check, deck, out, code, v0, fb_locked + REF_OFFSET)
+
         # The model's fits fill the slots that the shorter runs leave while the whole loop runs.
         for band in range(16 if whole else 0):
             if band not in curves:
@@ -667,6 +692,13 @@ def closed_loop(out, whole=True):
             say_cpu(tag, cpu, wall)
         say("cycles_count_err", worst)
         say("cycles_wrong_sign", wrong)
+
+    # the start with and without the thermal nodesets
+    if "nodesets" in results:
+        node, difference, count = results["nodesets"]
+        print(f"nodeset_check: {count} node voltages at the whole loop's start, with and without the thermal "
+              f"nodesets; largest difference {difference*1e6:.3g} uV at {node}")
+        say("nodeset_diff_uv", difference * 1e6)
 
     # whole loop
     if "loop" in results:

@@ -109,10 +109,11 @@ def with_thermal_nodesets(deck_text, netlist_texts):
     return "\n".join(out + pending)
 
 
-def compose(deck_text, header, netlists, params):
+def compose(deck_text, header, netlists, params, thermal=True):
     """The deck with the header, the netlists and the parameters after its title line, and the thermal
-    nodesets of every HBT it holds."""
-    deck_text = with_thermal_nodesets(deck_text, [Path(path).read_text() for path in netlists])
+    nodesets of every HBT it holds (thermal=False leaves them out)."""
+    if thermal:
+        deck_text = with_thermal_nodesets(deck_text, [Path(path).read_text() for path in netlists])
     lines = deck_text.split("\n")
     head = [f'.include "{header}"'] + [f'.include "{path}"' for path in netlists]
     head += [f".param {name}={value}" for name, value in params.items()]
@@ -129,8 +130,18 @@ def command(nice):
     return (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", "run.sp"]
 
 
-def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=3600, nice=None):
-    """Run DECK in FOLDER; returns the log's text. Raises RuntimeError when ngspice fails."""
+def with_control(deck_text, control):
+    """The deck with its .control block replaced by `control` (its lines, without .control/.endc)."""
+    blocks = re.findall(r"(?ims)^\.control\b.*?^\.endc\b", deck_text)
+    if len(blocks) != 1:
+        raise RuntimeError(f"the deck holds {len(blocks)} .control blocks, not one")
+    return deck_text.replace(blocks[0], ".control\n" + control.strip("\n") + "\n.endc")
+
+
+def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=3600, nice=None, thermal=True,
+        control=None):
+    """Run DECK in FOLDER; returns the log's text. Raises RuntimeError when ngspice fails.
+    thermal=False runs it without the thermal nodesets; control replaces its .control block."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not Path(header).is_file():
@@ -140,7 +151,9 @@ def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlists = [Path(netlist).resolve()] + [Path(ROOT, path).resolve() for path in extra]
-    text = compose(Path(deck).read_text(), Path(header).resolve(), netlists, params or {})
+    text = Path(deck).read_text()
+    text = compose(text if control is None else with_control(text, control), Path(header).resolve(), netlists,
+                   params or {}, thermal)
     (folder / "run.sp").write_text(text)
     returncode, cpu, out = ngspice(folder, deck, timeout, NICE if nice is None else nice)
     log = out + f"\nngspice CPU time (seconds) = {cpu:.2f}\n"
