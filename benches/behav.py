@@ -70,14 +70,14 @@ def main():
         params["tdiv"] = f"{tdiv:.4e}"
         print(f"fit_tdiv = {tdiv:.4g}")
         kv = measure.slope_at(bands[code]["v"], bands[code]["f"], v0)
-        tstop = pll.LOOP_NS * 1e-9
+        tstop = pll.loop_ns(os.environ.get("SIGNOFF_CORNER", args.corner)) * 1e-9
         for index, (tag, cpt, divt) in enumerate(STEPS, 1):
             if str(index) not in args.steps.split(","):
                 continue
             deck = pll.LoopDeck("benches/loop_behav.sp", BEHAV, {**params, "cpt": cpt, "divt": divt},
                                 starts=([], [str(seed)]))
-            v_start, fb_edges = pll.trim_start(deck, out, code, v0, kv, tag)
-            (figures, ref_edges, err, cpu), wall = pll.timed(pll.settle_run, deck, out, code, v_start, fb_edges[0],
+            v_start, fb_locked = pll.trim_start(deck, out, code, v0, kv, tag)
+            (figures, ref_edges, err, cpu), wall = pll.timed(pll.settle_run, deck, out, code, v_start, fb_locked,
                                                              tag, tstop)
             for name in ("phase_err_ps", "settle_ns", "freq_err_ppm", "vctrl_end_v"):
                 value = figures[name]

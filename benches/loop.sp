@@ -45,7 +45,8 @@ Ven ens 0 {vdig}
 Ren ens en 1k
 * The pump is on at the operating point: enabled during the run, its reference bus (about 15 pF of leg
 * gates), the replica's 25 ns filter and the dummy node take some 200 ns to settle, and meanwhile it
-* pumps up to 60 fC a cycle of its own. At fast that operating point needs the bias seed's nodesets.
+* pumps up to 60 fC a cycle of its own. Should the thermal nodesets alone not give that operating point,
+* the loop bench tries the bias cell's seed next (benches/pll.py, core_seed).
 Vcpen cpens 0 {cpen*vdig}
 Rcpen cpens cpen 1k
 Rpreset preset 0 1k

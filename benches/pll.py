@@ -57,9 +57,18 @@ OPEN_SETTLE = 12e-9        # the ring's start is left out of the open-loop frequ
 # that the detector first sees must still be 1 ns or more.
 REF_OFFSET = -1.06e-9
 REF_ROOM = 0.5e-9          # the first reference edge comes this long after t = 0 or later
-# The whole loop's length: a 1 ns start settles within 50 ps by about 400 ns at typ, and the last 20
-# cycles must follow the settling.
-LOOP_NS = float(os.environ.get("POWCAL_LOOP_NS", "800"))
+# The whole loop's length at each corner: the last 20 cycles (200 ns) must follow the settling within
+# 50 ps, which took 470 ns at typ, 710 ns at slow and 430 ns at fast from the 1.06 ns start.
+LOOP_NS = {"typ": 800, "slow": 1000, "fast": 700}
+
+
+def loop_ns(corner):
+    """The whole loop's length at the corner in ns (POWCAL_LOOP_NS overrides it at every corner)."""
+    if os.environ.get("POWCAL_LOOP_NS"):
+        return float(os.environ["POWCAL_LOOP_NS"])
+    if corner not in LOOP_NS:
+        raise measure.MeasureError(f"no loop length for corner {corner!r}")
+    return float(LOOP_NS[corner])
 
 
 def say(name, value, fmt="{:.4g}"):
@@ -314,8 +323,8 @@ def report_placements(fits):
 # ---------------------------------------------------------------- the whole loop
 
 CYCLES = 10                # the short transistor runs, started in lock
-# The whole transistor loop takes over 30 minutes of one thread a corner (about 40 at typ), so at slow
-# and fast the settling run and the ten-cycle runs serve in its place; typ keeps it for lock_typ and power.
+# The whole transistor loop runs at every corner (22 to 36 minutes of one thread for 800 ns), beside
+# the settling run and the ten-cycle runs.
 WHOLE_CORNERS = ("typ", "slow", "fast")
 CYCLE_SKEW = 30e-12        # their reference offset, early in one and late in the other
 RW_ICP = 25.0              # powcal_core's wire rw_icp_50u from the pump to the filter
@@ -633,7 +642,7 @@ def behavioural_settle(out, curve, code, vlock, pump, tdiv, seed, tstop):
 
 
 def closed_loop(out, whole=True):
-    tstop = LOOP_NS * 1e-9
+    tstop = loop_ns(os.environ.get("SIGNOFF_CORNER", "typ")) * 1e-9
     with ThreadPoolExecutor(LOOP_JOBS) as pool:
         # The seed, the search, the pump's and dividers' benches, the trims and the whole loop are the
         # bench's critical path where the whole loop runs.

@@ -443,9 +443,12 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   +48, +35, +35 fC in both runs; wrong-sign cycles 8 / 4 / 3 at slow / typ / fast), and the model and
   the whole loop differed by 56 % of the step at typ. Causes and fixes are the pump's start and the
   reference's placement in section "Whole loop" above.
-- **At fast the ten-cycle runs leave lock from their first cycle (lock_sign: 2 at fast).** Both runs
-  begin with a first cycle of -316 / -317 fC whatever the reference's offset, the error then grows to
-  -430 ps and comes back slowly; the early run's first error reads -122 ps and the late run's -62 ps,
-  where -30 and +30 ps were placed. At typ the same runs give 0 wrong-sign cycles and at slow 1 (a cycle
-  at +2.0 ps, inside the detector's offset of about -2.7 ps). Cause not found: the pump's or filter's start
-  at fast and the locked-edge placement there are the suspects. Open (lock_sign).
+- **At fast the ten-cycle runs left lock from their first cycle (lock_sign: 2 at fast).** Both runs
+  began with a first cycle of -316 / -317 fC whatever the reference's offset, and the error grew to
+  -430 ps. Cause: the whole core's operating point at fast held the
+  detector's dn arm node high while fb, at its start state, was high too, so dn sank the pump's
+  current from t = 0 until fb fell 6 ns later (1.5 pC). At typ the node converged at 0.45 V, below the
+  NAND's threshold, and dn stayed off. Fix:
+  the loop deck starts the detector as after its last reset (`.ic` au high, ad low), like the
+  counter's start state. The fast ten-cycle runs then give 0 wrong-sign cycles (first errors -15.2
+  and +44.7 ps for -30 and +30 ps placed; `signoff sim ... loop --corner fast` of commit 77573dd).
