@@ -106,8 +106,8 @@ the logic's description and plots · `Makefile` · `.ci/run`.
 ## Not built yet
 
 The noise estimate (jitter rows), the reference spur bench, the logic's OpenROAD flow (`flow/`), the
-ring's layout (`layout/`) and two of the four planted faults (a circuit slip that moves a model row and
-a layout slip). Each is a row of `signoff/pending`.
+ring's layout (`layout/`) and the planted layout slip, which needs the layout. Each is a row of
+`signoff/pending`.
 
 ## Logic
 

@@ -443,6 +443,18 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   +48, +35, +35 fC in both runs; wrong-sign cycles 8 / 4 / 3 at slow / typ / fast), and the model and
   the whole loop differed by 56 % of the step at typ. Causes and fixes are the pump's start and the
   reference's placement in section "Whole loop" above.
+- **At slow the whole loop had not settled by 800 ns (lock: 63.9 ps against 50).** It overshot to
+  +147 ps at 220 ns and came back with a time constant of about 470 ns, within 50 ps from 710 ns; the
+  last 20 cycles (600-800 ns) held 63.9 ps. The behavioural settling run at slow, with the same pump
+  and filter, reached 42.2 ps by 800 ns: the tail is mostly the loop's own (the filter's zero near
+  0.43 MHz at slow), and longer with the transistor ring. Fix: each corner's whole loop runs for its measured
+  settling plus the 20 cycles that the row reads and some margin: 800 ns at typ (settled at 470 ns),
+  1000 ns at slow (710 ns) and 700 ns at fast (430 ns), from `signoff sim ... loop` at slow and fast of
+  commit 77573dd. At 1000 ns the slow loop gives 42.5 ps (the same bench at slow, commit a973652): met,
+  with the tail still falling (32.4 ps at 950 ns). The filter is not re-sized yet (DR-14).
+- **The whole loop at fast takes 36 minutes of one thread for 800 ns** (2,161 s of CPU, 16.8 ms a step,
+  against 11.9 at typ and 10.4 at slow), over the 30 minutes asked for. Cut to 700 ns from its
+  settling (above); not cut further.
 - **At fast the ten-cycle runs left lock from their first cycle (lock_sign: 2 at fast).** Both runs
   began with a first cycle of -316 / -317 fC whatever the reference's offset, and the error grew to
   -430 ps. Cause: the whole core's operating point at fast held the
