@@ -6,7 +6,7 @@ import pytest
 import measure
 import run_deck
 
-RAW = (Path(__file__).resolve().parent / "cases" / "start_point.raw").read_text()
+RAW = (Path(__file__).resolve().parent / "cases" / "start_point_raw.txt").read_text()
 
 
 def test_the_first_point_is_read():
