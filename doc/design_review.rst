@@ -109,8 +109,10 @@ The table below lists every finding with its covering run.
      - The counter starts from a state whose first edge follows the reference.
      - The loop bench prints the first three cycles' errors; a test holds the start.
      - Fixed: the counter's start state puts the first divider edge 1.0 ns after the first
-       reference edge, and the pump is on at the operating point; the loop bench prints the first
-       three cycles' errors (-1036.6, -934.6, -765.9 ps in the whole loop at typ) and
+       reference edge, the pump is on at the operating point and the detector starts as after its
+       last reset (at fast an operating point with its dn arm node high had sunk 1.5 pC before the
+       first reference edge); the loop bench prints the first three cycles' errors (first cycle
+       -1036.6 / -1030.9 / -1044.9 ps in the whole loop at typ / slow / fast) and
        ``tests/test_loop_start.py`` holds the start.
    * - DR-12
      - Detector into the real pump: no net charge from -15 to +45 ps (typ).
@@ -119,8 +121,9 @@ The table below lists every finding with its covering run.
      - Detector-into-pump charge against dt at every corner, judged for slope and monotony.
      - Fixed on the bench: slope within 7.1 / 6.5 / 8.5 % of Icp from -50 to +50 ps, monotonic, offset
        -2.7 / -3.3 / -2.6 ps at typ / slow / fast (``make deadzone``); reset pulse 256 / 361 / 187 ps.
-       In the loop the detector gives 0.92 of Icp at typ. The ten-cycle runs show 0 / 1 / 2 wrong-sign
-       cycles at typ / slow / fast (``powcal:spec:lock_sign``).
+       In the loop the detector gives 0.92 of Icp at typ. The ten-cycle runs show 0 / 1 / 0 wrong-sign
+       cycles at typ / slow / fast: at slow the whole core's charge crosses zero near +7 ps, cause not
+       found (``powcal:spec:lock_sign``).
    * - DR-13
      - The ring swings 160 mV; the output buffer misses 40 ps (42.8 ps typ, 51.6 ps slow).
      - medium
@@ -147,17 +150,21 @@ The table below lists every finding with its covering run.
      - medium
      - Fewer devices in static parts; the run's length from its settling; two shorter runs.
      - The loop bench prints CPU per step and in total.
-     - Printed: the whole loop at typ takes 11.9 ms of CPU a step, 1,534 s in all; the settling run
-       3.0-3.3 ms a step, the ten-cycle runs 10-16 ms. Runs off the whole loop's path are niced. The
-       whole loop runs at typ only (``powcal:spec:lock``); CI takes 37 minutes on 8 cores here.
+     - Printed: the whole loop takes 12.6 / 10.6 / 16.5 ms of CPU a step at typ / slow / fast,
+       1,626 / 1,714 / 1,860 s for runs of 800 / 1000 / 700 ns set from each corner's settling; the
+       settling run 3.6-3.7 ms a step, the ten-cycle runs 14-20 ms. Runs off the whole loop's path are
+       niced. At fast the whole loop is over 30 minutes of one thread (docs/failures.md); CI takes 62
+       minutes on 8 cores here.
    * - DR-17
      - The whole core does not converge at slow and fast (NaN from the npn13G2 thermal node).
      - high
      - Thermal nodesets in every deck with npn13G2; a start that each run makes at its corner.
      - ``div_ring`` and the loop at every corner; DR-10 at -40 and 125 °C.
      - Partly: the runner writes a nodeset of 0 on every thermal node of every deck, and the whole
-       core converges at slow and fast from them (the loop bench's trims and runs). div_ring still fails at slow, and DR-10 hot is not shown (``div_ring_op``).
-       The run with and without the nodesets at typ, to show the same converged point, was not made.
+       core converges from them at every corner (the loop bench's trims, whole loops and ten-cycle
+       runs). At typ the whole loop's start, solved with and without them, differs by at most 1.58 µV
+       over 3,340 node voltages (``nodeset_diff_uv``, ``loop`` at typ). DR-10 is shown at both ends by
+       the divider chain on the ring (row DR-10). div_ring still fails at slow (``div_ring_op``).
    * - DR-18
      - Benches drive or load their block with stand-ins (bias, preset, dividers, buffer).
      - medium
@@ -177,7 +184,9 @@ The table below lists every finding with its covering run.
      - low
      - Each figure names its run or goes.
      - Reading the README and the datasheet.
-     - Partly: figures name their runs; the datasheet is not brought up to the corner runs.
+     - Partly: the README's figures and the datasheet's sections name their runs (the CI runs of
+       commits 6239328 and 6bee08a and the runs named beside them); the datasheet was not read through
+       again, figure by figure, for this commit.
    * - DR-21
      - The search can leave 1.6 GHz in band 13 at 0.53 V (Kvco 237 MHz/V): bandwidth 2.2 MHz.
      - high

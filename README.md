@@ -26,8 +26,7 @@ fitted block by block at each corner. The ring's layout is still to come (see *N
 
 Every row of the specification (`signoff/powcal.limits.toml`), with its limit, the figure, the corner,
 where the figure comes from and the run that made it. Every figure is from one CI run (`make test` on
-a clean clone of commit 6239328 on this machine's 8 cores); a second CI run of commit 14db32b, whose
-changes are documents and the runs' process priorities, gave the same figures, whose benches are those of
+a clean clone of commit 6bee08a on this machine's 8 cores), whose benches are those of
 `signoff sim signoff/powcal.toml BENCH --corner CORNER`. "schematic" means the transistor netlists of
 `spice/` with estimated wire loads; no layout is drawn yet, so no figure is from an extracted layout.
 "model" means the z-domain model (`model/`) fitted by the same bench at the same corner.
@@ -45,21 +44,24 @@ changes are documents and the runs' process priorities, gave the same figures, w
 | jitter_stretch | ≤ 6 ps rms | pending, as jitter (stretch: gates nothing) | slow | model (estimate) | — |
 | ref_spur at 3.2 GHz | ≤ −35 dBc | pending: the spur bench is not built | slow | schematic | — |
 | lock_typ: phase error, last 20 cycles | ≤ 50 ps | 31.4 ps (800 ns run, within 50 ps from 470 ns) | typ | schematic (whole transistor loop) | `loop` |
-| lock: the same at every corner | ≤ 50 ps | 31.4 ps at typ; the whole loop is not run at slow and fast (the settling and ten-cycle runs serve there) | typ | schematic | `loop` |
-| lock_settle: settling run, last 20 cycles | ≤ 50 ps | 27.2 / 42.2 / 20.8 ps | typ / slow / fast | ring and dividers behavioural (fitted at the corner), the rest schematic | `loop` |
+| lock: the same at every corner | ≤ 50 ps | 31.4 / 42.5 / 32.0 ps (800 / 1000 / 700 ns runs, within 50 ps from 470 / 710 / 430 ns) | typ / slow / fast | schematic (whole transistor loop) | `loop` |
+| lock_settle: settling run, last 20 cycles | ≤ 50 ps | 27.2 / 26.2 / 29.2 ps | typ / slow / fast | ring and dividers behavioural (fitted at the corner), the rest schematic | `loop` |
 | lock_count: ten cycles started in lock | 0 | 0 / 0 / 0 | typ / slow / fast | schematic | `loop` |
-| lock_sign: cycles pumping the wrong way | 0 | 0 / 1 / 2: missed at slow (one cycle at +2 ps error) and fast (both runs leave lock from their first cycle) | typ / slow / fast | schematic | `loop` |
-| power at 3.2 GHz in lock | ≤ 16 mW | 10.25 mW | typ | schematic | `loop` |
-| model_agreement | ≤ 20 % | 7.6 % at typ (phase step of 1.06 ns); no value at slow and fast | typ | model vs schematic | `loop` |
+| lock_sign: cycles pumping the wrong way | 0 | 0 / 1 / 0: missed at slow (one cycle at +2 ps error pumps +1.7 fC) | typ / slow / fast | schematic | `loop` |
+| power at 3.2 GHz in lock | ≤ 16 mW | 10.25 mW (8.35 at slow, 12.44 at fast) | typ | schematic (whole transistor loop) | `loop` |
+| model_agreement | ≤ 20 % | 7.6 / 15.7 / 8.0 % (phase step of 1.06 ns) | typ / slow / fast | model vs schematic | `loop` |
 | logic_bench | 0 | 1 (the stale-code case, a listed miss; 15 of 16 cases pass) | — | RTL with the model (typ fits) | `logic` |
 | logic_reset | 0 | 0 | — | RTL (Icarus) | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | pending: the logic's flow is not built | — | routed logic | — |
 
-The whole loop starts with the pump on at the operating point, from band 4 and a vctrl trimmed to
-9 ppm of 3.2 GHz on the whole core, with the reference edge 1.06 ns ahead of the divider's locked edge
-(first three cycles' errors −1036.6, −934.6 and −765.9 ps). It took 1,534 s of CPU (11.9 ms a step).
-The same CI run drove the real pump from the real detector at each corner (`make deadzone`): no dead
-zone, the slope within 7.1 / 6.5 / 8.5 % of Icp from −50 to +50 ps at typ / slow / fast.
+The whole loop starts with the pump on at the operating point, the counter in its start state and the
+detector as after its last reset, from the corner's 3.2 GHz band (4 / 0 / 7) and a vctrl trimmed to
+within 9 ppm of 3.2 GHz on the whole core, with the reference edge 1.06 ns ahead of the divider's
+locked edge (first cycle's error −1036.6 / −1030.9 / −1044.9 ps at typ / slow / fast). It took
+1,626 / 1,714 / 1,860 s of CPU (12.6 / 10.6 / 16.5 ms a step). The same CI run drove the real pump from
+the real detector at each corner (`make deadzone`): no dead zone, the slope within 7.1 / 6.5 / 8.5 % of
+Icp from −50 to +50 ps at typ / slow / fast. Four planted slips, in the filter, the ring, the detector
+and the logic (`tests/faults/`), were each caught by the sign-off's fault check.
 
 What stands open, and why, is `signoff/pending` (printed by `make test`); the review findings and
 their runs are `doc/design_review.rst`; the blocks' own figures are `docs/datasheet.md`.
@@ -75,13 +77,16 @@ Each command installs the Python packages it needs; figures print as `name = val
 - `make blocks` runs the ring's sweep, the model's block benches and the model's rows at typ (about 10
   minutes on 8 cores).
 - `make lock` runs the loop bench at typ: the settling run, the ten-cycle runs and the whole transistor
-  loop locking at 3.2 GHz (about 30 minutes; the whole loop alone is 25 minutes of one thread).
+  loop locking at 3.2 GHz (about 30 minutes; the whole loop alone is 27 minutes of one thread). The
+  sign-off runs the same bench at slow and fast too (the whole loop 29 and 31 minutes of one thread).
 - `make test` is the test command: the measurement tests (`pytest`), then `signoff run` on every
   configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
-CI run takes 37 minutes (2,191 s for commit 14db32b); its hard limit is 120. Long runs print their figures when they end:
-ngspice in batch mode prints no progress, and the loop bench prints each run's CPU time.
+CI run takes 62 minutes (3,734 s for commit 6bee08a: 47 minutes of benches, the whole loop at fast
+being the longest, then 15 minutes of planted faults); its hard limit is 120. Long runs print their
+figures when they end: ngspice in batch mode prints no progress, and the loop bench prints each run's
+CPU time.
 
 Other targets: `make benches` (every block bench, figures in `build/benches/figures.md`), `make behav`
 (the behavioural loop and its block-by-block swaps), `make plots` (the PNGs in `docs/`).

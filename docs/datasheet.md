@@ -5,8 +5,10 @@ charge-pump loop around a three-stage npn13G2 CML ring with sixteen switched-var
 SG13G2. Each figure on this page is either from the schematic (the transistor netlists of `spice/`
 with estimated wire loads, simulated by ngspice 45 on the kit's models) or from the z-domain model
 (`model/`) fitted block by block at the corner. No layout is drawn yet. Noise is not simulated, so no
-figure here is a random jitter. The figures of the benches `blocks`, `loop`, `logic` and `deadzone`
-are from the CI run of commit 6239328 (section 13) unless a section names another run. The corners are
+figure here is a random jitter. The figures of the bench `loop` are from the CI run of commit
+6bee08a, and those of `blocks`, `logic` and `deadzone` from the CI run of commit 6239328 (section 13),
+unless a section names another run. The run of 6bee08a gave the same figures for every row of
+`blocks`; its other figures were not compared one by one. The corners are
 listed below, and every figure names its corner and the run that made it.
 
 | corner | process | temperature | vdd / vdig | res, cap, hbt |
@@ -81,52 +83,61 @@ The control window of the range rows is 0.3-1.2 V of vctrl. The search keeps the
 ### 5.1 The transistor loop at 3.2 GHz
 
 The figures of this section are from the bench `loop` (benches/pll.py loop) at each corner in the CI
-run of commit 6239328. Each corner's run finds the 3.2 GHz band on the ring bench (band 4 at typ, 0 at
+run of commit 6bee08a. Each corner's run finds the 3.2 GHz band on the ring bench (band 4 at typ, 0 at
 slow and 7 at fast) and trims the starting vctrl on its own deck with the pump off, until the ring runs
-within 200 ppm of 3.2 GHz. The closed-loop runs then start with the pump on at the operating point.
-Three kinds of run are made:
+within 200 ppm of 3.2 GHz. The closed-loop runs then start with the pump on at the operating point,
+the counter in its start state and the detector as after its last reset. Three kinds of run are made
+at every corner:
 
 - The whole transistor loop: powcal_core with its codes as static inputs (pump code 8, counter ratio 8)
-  and the output buffer into 50 fF a side, 800 ns at typ only.
+  and the output buffer into 50 fF a side.
 - The settling run: the ring and dividers on behavioural views fitted at the corner, and the detector,
-  pump, filter and bias on transistors, 800 ns at each corner.
-- The ten-cycle runs: the whole core for ten reference cycles at each corner, with the reference 30 ps
-  early in one run and 30 ps late in the other.
+  pump, filter and bias on transistors.
+- The ten-cycle runs: the whole core for ten reference cycles, with the reference 30 ps early in one
+  run and 30 ps late in the other.
 
 The whole loop and the settling run place the reference edge 1.06 ns ahead of the divider's locked
-edge, which is where the first divider edge would lie were the divider already running. The ten-cycle
-runs place it 30 ps from the same edge. The whole loop is not run at slow and fast, where the settling
-and ten-cycle runs serve, so the rows lock and model_agreement have no value there.
+edge, which is where the first divider edge would lie were the divider already running. They run for
+800 ns at typ, 1000 ns at slow and 700 ns at fast: each corner's settling within 50 ps (470, 710 and
+430 ns in earlier runs) and the 20 cycles that the rows read. The ten-cycle runs place the reference
+30 ps from the same edge.
 
 The rows are given below from these runs. Phase error is the reference edge minus the divider edge at
 the detector's inputs, at vdig/2.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 31.4 ps | not run | not run | whole loop |
-| power from both supplies in lock | ≤ 16 mW | 10.25 mW | not run | not run | whole loop |
-| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 27.24 ps | 42.16 ps | 20.82 ps | settling run |
+| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 31.41 ps | 42.51 ps | 31.96 ps | whole loop |
+| power from both supplies in lock (row at typ) | ≤ 16 mW | 10.25 mW | 8.35 mW | 12.44 mW | whole loop |
+| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 27.24 ps | 26.19 ps | 29.23 ps | settling run |
 | lock_count: ring periods in a divider period, against 32 | 0 | 0 | 0 | 0 | ten-cycle runs |
-| lock_sign: cycles of wrong sign | 0 | 0 | 1 | 2 | ten-cycle runs |
-| model_agreement: model against the whole loop after the same step | ≤ 20 % | 7.6 % | not run | not run | model and whole loop |
+| lock_sign: cycles of wrong sign | 0 | 0 | 1 | 0 | ten-cycle runs |
+| model_agreement: model against the whole loop after the same step | ≤ 20 % | 7.6 % | 15.7 % | 8.0 % | model and whole loop |
 
-The whole transistor loop at typ is given below from the same run.
+The whole transistor loop at each corner is given below from the same runs.
 
-| figure | typ |
-|---|---|
-| band, starting vctrl (trimmed on the loop deck) | 4, 0.7882 V |
-| ring at the starting vctrl, pump off | 3.19997 GHz (−9 ppm) |
-| reference edge from the divider's locked edge | −1060.0 ps |
-| phase error, first three cycles | −1036.6, −934.6 and −765.9 ps |
-| largest overshoot | +178.6 ps, 14th cycle |
-| settled within 50 ps, from the first reference edge | 470 ns |
-| phase error, largest of the last 20 cycles | 31.4 ps |
-| phase error, last cycle | +17.2 ps |
-| frequency error, last 20 cycles | −76.21 ppm |
-| vctrl, mean of the last 200 ns | 0.7801 V |
-| power from both supplies, last 200 ns | 10.25 mW |
-| model's start, band 4 in lock on the ring bench's curve | 0.8254 V |
-| model against the whole loop, largest difference cycle by cycle as a share of the step | 7.6 % |
+| figure | typ | slow | fast |
+|---|---|---|---|
+| band, starting vctrl (trimmed on the loop deck) | 4, 0.7882 V | 0, 0.9256 V | 7, 0.5560 V |
+| ring at the starting vctrl, pump off | 3.19997 GHz (−9 ppm) | 3.19999 GHz (−2 ppm) | 3.20001 GHz (+5 ppm) |
+| reference edge from the divider's locked edge (ps) | −1060.0 | −1060.0 | −1060.0 |
+| phase error, first three cycles (ps) | −1036.6, −934.6, −765.9 | −1030.9, −980.6, −880.9 | −1044.9, −917.8, −696.0 |
+| largest overshoot | +178.6 ps, 14th cycle | +146.8 ps, 22nd cycle | +207.5 ps, 14th cycle |
+| settled within 50 ps, from the first reference edge | 470 ns | 710 ns | 430 ns |
+| phase error, largest of the last 20 cycles | 31.41 ps | 42.51 ps | 31.96 ps |
+| phase error, last cycle | +17.2 ps | +30.3 ps | +11.2 ps |
+| frequency error, last 20 cycles | −76.16 ppm | −64.97 ppm | −113.3 ppm |
+| vctrl, mean of the last 200 ns | 0.7801 V | 0.9210 V | 0.5429 V |
+| power from both supplies, last 200 ns | 10.25 mW | 8.35 mW | 12.44 mW |
+| model's start, the band in lock on the ring bench's curve | 0.8254 V | 0.8269 V | 0.6475 V |
+| model against the whole loop, largest difference cycle by cycle as a share of the step | 7.6 % | 15.7 % | 8.0 % |
+
+At slow the error comes back from its overshoot with a time constant of about 0.5 µs (63.9 ps at
+600 ns, 30.3 ps at 990 ns); the filter's zero sits near 0.43 MHz there (R1 and C1 as fitted at slow).
+
+The whole loop's start was also solved with and without the thermal nodesets at typ (DR-17): the
+transient's first point, `.ic` included, differs by at most 1.58 µV over 3,340 node voltages
+(`nodeset_diff_uv`, same run).
 
 The settling run at each corner is given below from the same runs. Its behavioural dividers take the
 divider delay that the run measures. At slow that delay is the sum of div_chain.sp's stages and the
@@ -140,9 +151,9 @@ counter's, because div_ring's operating point fails there (section 7.6).
 | phase error, first three cycles (ps) | −1057.9, −909.7, −710.2 | −1059.3, −964.8, −825.4 | −1055.9, −865.4, −631.8 |
 | largest overshoot (ps) | +127.4 | +135.2 | +132.6 |
 | settled within 50 ps, from the first reference edge (ns) | 410 | 540 | 370 |
-| phase error, largest of the last 20 cycles (ps) | 27.24 | 42.16 | 20.82 |
-| frequency error, last 20 cycles (ppm) | −52.63 | −82.51 | −42.41 |
-| vctrl, mean of the last 200 ns (V) | 0.8251 | 0.8263 | 0.6502 |
+| phase error, largest of the last 20 cycles (ps) | 27.24 | 26.19 | 29.23 |
+| frequency error, last 20 cycles (ppm) | −52.63 | −42.94 | −70.69 |
+| vctrl, mean of the last 200 ns (V) | 0.8251 | 0.8266 | 0.6501 |
 
 The ten-cycle runs at each corner are given below from the same runs. Every divider period of every run
 counted 32 ring periods. The charge is the net pump charge of a reference cycle, positive into the
@@ -150,26 +161,26 @@ filter, and a cycle is of wrong sign when its error and its charge have the same
 
 | corner, run | first cycle: error (ps), charge (fC) | largest error (ps) | tenth cycle: error (ps), charge (fC) | wrong-sign cycles |
 |---|---|---|---|---|
-| typ, early | −6.81, +2.80 | +28.36 (10th cycle) | +28.36, −10.03 | 0 |
-| typ, late | +53.19, −18.87 | +53.19 (1st cycle) | +21.86, −7.65 | 0 |
-| slow, early | −0.91, +2.63 | −17.84 (5th cycle) | −9.95, +5.72 | 0 |
-| slow, late | +59.07, −16.04 | +59.07 (1st cycle) | −7.08, +4.73 | 1 (7th cycle, +2.03 ps, +1.73 fC) |
-| fast, early | −122.01, −317.34 | −433.05 (5th cycle) | −211.11, +59.82 | 1 (1st cycle) |
-| fast, late | −61.97, −315.94 | −390.34 (5th cycle) | −213.21, +60.28 | 1 (1st cycle) |
+| typ, early | −6.77, +2.79 | +28.39 (10th cycle) | +28.39, −10.04 | 0 |
+| typ, late | +53.19, −18.87 | +53.19 (1st cycle) | +21.85, −7.64 | 0 |
+| slow, early | −0.89, +2.63 | −17.84 (5th cycle) | −9.95, +5.72 | 0 |
+| slow, late | +59.07, −16.04 | +59.07 (1st cycle) | −7.08, +4.73 | 1 (7th cycle, +2.03 ps, +1.74 fC) |
+| fast, early | −15.24, +4.30 | +57.14 (10th cycle) | +57.14, −20.59 | 0 |
+| fast, late | +44.72, −16.51 | +55.47 (10th cycle) | +55.47, −20.00 | 0 |
 
-The wrong-sign cycle at slow has an error of +2.03 ps, smaller than the detector's offset there
-(−3.35 ps, section 8.3). At fast both runs begin with a first cycle of about −316 fC whatever the
-reference's offset and leave lock, and the error grows to −433 ps and −390 ps by the fifth cycle. The
-cause is not found (docs/failures.md).
+At slow the charge of both runs crosses zero near +7 ps of error, about +2.4 fC a cycle off the
+detector into the pump alone; its cause is not found (docs/failures.md). The first errors differ from
+the placed ±30 ps by +15 to +29 ps at the three corners.
 
-The CPU time of each run is given below as the bench printed it.
+The CPU time of each run is given below as the bench printed it. The wall times are those of a CI run
+with every bench of `signoff/powcal.toml` side by side on 8 cores.
 
 | run | typ | slow | fast |
 |---|---|---|---|
-| whole loop, 800 ns | 1,534 s CPU (1,536 s wall), 128,986 steps, 11.9 ms a step | not run | not run |
-| settling run, 800 ns | 419 s (940 s wall), 128,968 steps, 3.25 ms a step | 409 s (490 s wall), 128,968 steps, 3.17 ms a step | 387 s (434 s wall), 128,968 steps, 3.00 ms a step |
-| ten-cycle run, early | 275 s (700 s wall), 18,713 steps, 14.7 ms a step | 191 s (241 s wall), 18,884 steps, 10.1 ms a step | 299 s (300 s wall), 18,651 steps, 16.0 ms a step |
-| ten-cycle run, late | 270 s (708 s wall), 18,730 steps, 14.4 ms a step | 191 s (244 s wall), 18,894 steps, 10.1 ms a step | 283 s (283 s wall), 18,666 steps, 15.2 ms a step |
+| whole loop | 800 ns: 1,626 s CPU (1,629 s wall), 128,984 steps, 12.6 ms a step | 1000 ns: 1,714 s (1,717 s wall), 161,205 steps, 10.6 ms a step | 700 ns: 1,860 s (1,863 s wall), 112,889 steps, 16.5 ms a step |
+| settling run | 800 ns: 472 s (1,867 s wall), 3.66 ms a step | 1000 ns: 575 s (1,912 s wall), 3.57 ms a step | 700 ns: 410 s (1,639 s wall), 3.63 ms a step |
+| ten-cycle run, early | 302 s (1,295 s wall), 18,715 steps, 16.2 ms a step | 259 s (1,150 s wall), 18,884 steps, 13.7 ms a step | 369 s (1,463 s wall), 18,651 steps, 19.8 ms a step |
+| ten-cycle run, late | 303 s (1,289 s wall), 18,729 steps, 16.2 ms a step | 261 s (1,150 s wall), 18,894 steps, 13.8 ms a step | 369 s (1,457 s wall), 18,661 steps, 19.8 ms a step |
 
 ### 5.2 Bandwidth and phase margin (model)
 
@@ -268,7 +279,7 @@ and have not been repeated since.
 | 1 | detector, filter, bias (ring, dividers and pump behavioural) | 8.5 ps | 160 ns | `make behav` |
 | 2 | + pump | 6.4 ps | 80 ns | `make behav` |
 | 3 | + dividers | 34.9 ps | 90 ns | an earlier `make behav`, before the ring's re-sizing and the counter's output buffer |
-| 4 | + ring: the whole transistor loop | 31.4 ps | 470 ns | `loop` in the CI run of commit 6239328 (section 5.1) |
+| 4 | + ring: the whole transistor loop | 31.4 ps | 470 ns | `loop` in the CI run of commit 6bee08a (section 5.1) |
 
 The larger error of step 3 appears with the transistor dividers. Its cause is not shown yet.
 
@@ -279,9 +290,9 @@ The larger error of step 3 appears with the transistor dividers. Its cause is no
 - Phase margin 54.83° at fast, 2.0 GHz in band 14 (`powcal:spec:phase_margin`, `ring_kvco_fast`).
 - Jitter and the reference spur are not built (`powcal:spec:jitter`, `powcal:spec:ref_spur`,
   `spur_bench`).
-- The whole loop runs at typ only, so the rows lock and model_agreement have no value at slow and fast
-  (`powcal:spec:lock`, `powcal:spec:model_agreement`).
-- The ten-cycle runs give 1 wrong-sign cycle at slow and 2 at fast (`powcal:spec:lock_sign`).
+- The ten-cycle runs give 1 wrong-sign cycle at slow (`powcal:spec:lock_sign`).
+- The whole loop at fast takes 1,860 s of CPU for 700 ns, over the 30 minutes of one thread asked for
+  (docs/failures.md).
 
 ## 6 Ring
 
@@ -947,9 +958,8 @@ corner in the CI run of commit 6239328.
 | filter R1 / C1 / C2 / R3 / C3 | 4.309 kohm / 70.10 pF / 1.201 pF / 1.046 kohm / 102.3 fF | 4.822 kohm / 77.13 pF / 1.321 pF / 1.159 kohm / 112.3 fF | 3.853 kohm / 63.09 pF / 1.082 pF / 0.945 kohm / 92.4 fF |
 
 The rows that the model gives are those of sections 5.2 and 5.3. Its noise sum is not built
-(`powcal:spec:jitter`). Its agreement with the whole loop after the same phase step is 7.6 % of the
-step at typ (section 5.1). The row has no value at slow and fast, where the whole loop is not run
-(`powcal:spec:model_agreement`).
+(`powcal:spec:jitter`). Its agreement with the whole loop after the same phase step is 7.6 / 15.7 /
+8.0 % of the step at typ / slow / fast (section 5.1, the loop bench's own fits at each corner).
 
 ## 12 Logic
 
@@ -988,18 +998,19 @@ the typ fits only (`dr_open`), and the logic's flow (`flow`, `powcal:spec:flow_s
 ## 13 Runs behind the figures
 
 The runs behind this page are listed below. `blocks`, `loop`, `logic` and `deadzone` are benches of
-`signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner CORNER`. The CI
-run of commit 6239328 is `make test` on a clean clone. It ran the unit tests, `signoff run
-signoff/powcal.toml` (the benches `blocks` and `loop` at typ, slow and fast, and `logic`), `signoff run
-signoff/ring.toml` and `make deadzone` at each corner, and took 41.8 minutes on this machine's 8 cores.
-A second CI run, of commit 14db32b (documents and the runs' process priorities changed), printed the
-same figures in 36.5 minutes.
+`signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner CORNER`. A CI run
+is `make test` on a clean clone: the unit tests, `signoff run signoff/powcal.toml` (the benches
+`blocks` and `loop` at typ, slow and fast, and `logic`, then the planted faults), `signoff run
+signoff/ring.toml` and `make deadzone` at each corner. The CI run of commit 6239328 took 41.8 minutes
+on this machine's 8 cores, with the whole loop at typ alone. The CI run of commit 6bee08a, with the
+whole loop at every corner and four planted faults, took 62.2 minutes.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
 | `blocks` | the CI run of commit 6239328 (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 7.2, 8.2 (window), 11 |
 | `blocks` of commit 10cd86a | `signoff sim signoff/powcal.toml blocks --corner CORNER` | schematic, benches/pfd_gain.sp | typ, slow, fast | 8.2 |
-| `loop` | the CI run of commit 6239328 (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ (whole loop and model), all three (the others) | 5.1 |
+| `loop` | the CI run of commit 6bee08a (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ, slow, fast | 5.1 |
+| faults | the CI run of commit 6bee08a; the runs named in section 14 | faulted copies of the project | as each check runs | 14 |
 | `deadzone` | `make deadzone`, in the CI run of commit 6239328 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
 | `logic` | `make logic`, in the CI run of commit 6239328 | RTL in Icarus around the model (typ fits) | none | 12 |
 | block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9, 10 |
@@ -1012,3 +1023,17 @@ and the bias cell's vmid (10.2) and the behavioural swaps (5.4). The earlier per
 benches/pfd_gain.sp were of the detector before its DR-12 drivers and are replaced by sections 8.2
 and 8.3. The earlier buffer table, from a sine-driven one-stage buffer, is replaced by section 10.3. The
 earlier whole-loop figures (a 500 ns run at typ) are replaced by section 5.1.
+
+## 14 Planted faults
+
+Each fault below is a slip that a designer could make, kept as a patch in `tests/faults/` and applied
+by `signoff run` to a copy of the project (its `faults` check). A fault is caught when the named check
+passes on the project and fails on the copy. All four were caught in the CI run of commit 6bee08a,
+whose fault check printed the figures below.
+
+| fault | slip | caught by | with the fault |
+|---|---|---|---|
+| `lpf_c1_doubled` | the filter's C1 drawn with twenty plates for ten (140 pF) | `hop_settle` (model, `blocks` at every corner) | slowest hop 2.25 µs at slow against 2; 1.74 to 2.25 µs over the corners |
+| `ring_replica_load_doubled` | the ring's replica of the tap's load drawn at 10.9 µm for 7.7 µm (twice the area) | `ring_reach` on the schematic (`signoff/ring.toml`) | 2.575 GHz at slow against 3.2; 2.58 to 3.83 GHz over the corners |
+| `pfd_reset_from_nand` | the detector's reset taken from the NAND nodes, ahead of its loaded outputs | the dead-zone bench at typ | exit 1, "dead zone or gain error" |
+| `logic_loss_armed_in_acquire` | loss of lock armed in ACQUIRE | the logic bench's hops and loss-of-lock cases | exit 3, "logic bench: checks missed" |

@@ -455,6 +455,14 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
 - **The whole loop at fast takes 36 minutes of one thread for 800 ns** (2,161 s of CPU, 16.8 ms a step,
   against 11.9 at typ and 10.4 at slow), over the 30 minutes asked for. Cut to 700 ns from its
   settling (above); not cut further.
+- **At slow one ten-cycle cycle pumps the wrong way (lock_sign: 1 at slow).** The late run's seventh
+  cycle, at +2.0 ps error, pumps +1.7 fC; in both slow runs the charge crosses zero near +7 ps error
+  (an offset of about +2.4 fC a cycle, the same in the first and the tenth cycle). Tried, to find the
+  cause: (1) the detector into the pump alone (`make deadzone`) gives -1.04 fC at dt = 0 with the
+  filter at 0.75 V; (2) a copy of benches/pfd_cp.sp with its filter started at slow's lock voltage,
+  0.925 V, gave -0.70 fC; (3) the late ten-cycle run at slow with the detector on its own ideal 1.2 V
+  supply (a copy of powcal_core, run by hand) gave the same cycles (+2.14 ps, +1.70 fC), so the
+  counter's current on vddd is not the cause. Open (lock_sign).
 - **At fast the ten-cycle runs left lock from their first cycle (lock_sign: 2 at fast).** Both runs
   began with a first cycle of -316 / -317 fC whatever the reference's offset, and the error grew to
   -430 ps. Cause: the whole core's operating point at fast held the
