@@ -323,9 +323,6 @@ def report_placements(fits):
 # ---------------------------------------------------------------- the whole loop
 
 CYCLES = 10                # the short transistor runs, started in lock
-# The whole transistor loop runs at every corner (22 to 36 minutes of one thread for 800 ns), beside
-# the settling run and the ten-cycle runs.
-WHOLE_CORNERS = ("typ", "slow", "fast")
 CYCLE_SKEW = 30e-12        # their reference offset, early in one and late in the other
 RW_ICP = 25.0              # powcal_core's wire rw_icp_50u from the pump to the filter
 LOOP_JOBS = int(os.environ.get("POWCAL_LOOP_JOBS", "4"))   # the loop bench's runs side by side
@@ -642,7 +639,8 @@ def behavioural_settle(out, curve, code, vlock, pump, tdiv, seed, tstop):
 
 
 def closed_loop(out, whole=True):
-    tstop = loop_ns(os.environ.get("SIGNOFF_CORNER", "typ")) * 1e-9
+    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    tstop = loop_ns(corner) * 1e-9
     with ThreadPoolExecutor(LOOP_JOBS) as pool:
         # The seed, the search, the pump's and dividers' benches, the trims and the whole loop are the
         # bench's critical path where the whole loop runs.
@@ -669,7 +667,7 @@ def closed_loop(out, whole=True):
         if whole:
             runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_locked, "loop", tstop, critical)
 
-        if os.environ.get("SIGNOFF_CORNER", "typ") in NODESET_CORNERS:
+        if corner in NODESET_CORNERS:
             runs["nodesets"] = pool.submit(nodeset_check, deck, out, code, v0, fb_locked + REF_OFFSET)
 
         # The model's fits fill the slots that the shorter runs leave while the whole loop runs.
@@ -784,7 +782,7 @@ def main():
             if problems:
                 raise measure.MeasureError("; ".join(problems))
         else:
-            closed_loop(out, whole=not args.short and os.environ.get("SIGNOFF_CORNER", "typ") in WHOLE_CORNERS)
+            closed_loop(out, whole=not args.short)
     except (RuntimeError, measure.MeasureError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
