@@ -235,9 +235,12 @@ built and its bench case.
      - Status
    * - A stored code gone stale (ring 10 % slower hot) parks after a hop, and a second write hops again
        with the same code.
-     - A failed acquisition after a hop searches the point afresh; a point write in PARK starts a search.
-     - ``tb/`` cases ``stale_code`` and ``write_in_park``.
-     - ``write_in_park`` passes; ``stale_code`` is a listed miss (``logic_case_stale_code``).
+     - A failed acquisition after a hop searches the point afresh; a failed acquisition after the first
+       search that follows a loss of lock searches once more, then parks; a point write in PARK starts a
+       search.
+     - ``tb/`` cases ``stale_code`` and ``write_in_park``; ``tests/test_search.py`` for the model's
+       sequencer.
+     - Both pass (``logic`` at typ): point 0 is searched twice while the ring slows and is ready again.
    * - A point selected before its code is stored is hopped to with an unset code.
      - A valid flag per point; a point without a valid code is searched, not hopped to.
      - ``tb/`` cases ``unset_code`` and ``unset_code_after_park``.

@@ -58,6 +58,7 @@ class Sequencer:
     code: int = 0
     codes: list = field(default_factory=lambda: [None] * 5)
     from_hop: bool = False
+    loss_retry: bool = False
     stepped: bool = False
     presetting: bool = False
     pending: bool = False
@@ -179,6 +180,7 @@ class Sequencer:
             if self.outwin_run == LOSS_RUN or (checked and abs(self.window_count - WINDOW_CYCLES) >= LOSS_COUNT):
                 self._event(f"loss of lock at point {self.target}")
                 self._start_search(self.target)
+                self.loss_retry = True
             elif self.target == self.selected and None in self.codes and self.timer == DWELL_CYCLES:
                 self._start_search(self.codes.index(None))
             if legal:
@@ -239,6 +241,9 @@ class Sequencer:
             elif self.from_hop:
                 self._event(f"acquisition after a hop failed: point {self.target} searched afresh")
                 self._start_search(self.target)
+            elif self.loss_retry:
+                self._event(f"acquisition after a loss-of-lock search failed: point {self.target} searched once more")
+                self._start_search(self.target)
             else:
                 self.cal_fail, self.state, self.timer = True, "PARK", 0
                 self._event(f"cal_fail at point {self.target}")
@@ -249,13 +254,14 @@ class Sequencer:
 
     def _start_search(self, point):
         self.state, self.target = "SEARCH", point
-        self.pending = self.from_hop = self.stepped = self.presetting = False
+        self.pending = self.from_hop = self.loss_retry = self.stepped = self.presetting = False
         self.search_step = self.step_cycle = self.step_count = self.sar = self.timer = 0
         self.trial = 8
 
     def _start_acquire(self, point, band, hop):
         self.state, self.target, self.code = "ACQUIRE", point, band
         self.from_hop, self.stepped, self.presetting = hop, False, hop
+        self.loss_retry = self.loss_retry and not hop
         self.inwin_run = self.timer = 0
 
     def _go_point(self, point):

@@ -120,6 +120,7 @@ module powcal_ctrl (
     logic [19:0] codes;
     logic [4:0]  valid;
     logic        from_hop;
+    logic        loss_retry;
     logic        stepped;
     logic        presetting;
     logic [7:0]  timer;
@@ -202,6 +203,7 @@ module powcal_ctrl (
             codes        <= '0;
             valid        <= '0;
             from_hop     <= 1'b0;
+            loss_retry   <= 1'b0;
             stepped      <= 1'b0;
             presetting   <= 1'b0;
             timer        <= '0;
@@ -328,7 +330,7 @@ module powcal_ctrl (
                                 stepped    <= 1'b1;
                                 presetting <= 1'b1;
                                 timer      <= '0;
-                            end else if (from_hop)
+                            end else if (from_hop || loss_retry)
                                 start_search(target);
                             else begin
                                 fail_flag <= 1'b1;
@@ -350,8 +352,10 @@ module powcal_ctrl (
                 LOCKED: begin
                     outwin_run <= inwin_q ? 3'd0 : (outwin_run == 3'd7 ? outwin_run : outwin_run + 3'd1);
                     if ((!inwin_q && outwin_run == 3'(LOSS_RUN - 1)) ||
-                        (window_checked && distance(window_count, 8'd32) >= 8'(LOSS_COUNT)))
+                        (window_checked && distance(window_count, 8'd32) >= 8'(LOSS_COUNT))) begin
                         start_search(target);
+                        loss_retry <= 1'b1;
+                    end
                     else if (target == point_sel && valid != 5'b11111 && timer == 8'(DWELL_CYCLES - 1))
                         start_search(first_missing);
 
@@ -389,6 +393,7 @@ module powcal_ctrl (
         target      <= point;
         pending     <= 1'b0;
         from_hop    <= 1'b0;
+        loss_retry  <= 1'b0;
         stepped     <= 1'b0;
         presetting  <= 1'b0;
         search_step <= '0;
@@ -403,6 +408,8 @@ module powcal_ctrl (
         target     <= point;
         code       <= band;
         from_hop   <= hop;
+        if (hop)
+            loss_retry <= 1'b0;
         stepped    <= 1'b0;
         presetting <= hop;
         inwin_run  <= '0;

@@ -377,6 +377,7 @@ async def stale_code(dut):
     stored = codes_of(await bench.read(ADDR_STATUS))[4]
 
     # the ring slows 10 % while locked on point 0, as it warms
+    slowed = bench.now_ps()
     for k in range(1, 401):
         bench.model.ring_scale = 1.0 - 0.10 * k / 400
         await bench.cycles(1)
@@ -385,6 +386,10 @@ async def stale_code(dut):
     if not case.check(await bench.wait_until(ready_at(0), 6.0) is not None, "point 0 not ready after the ring slowed"):
         case.close()
         return
+    again = bench.searches_since(slowed).count(0)
+    case.check(again <= 2, f"point 0 searched {again} times after the ring slowed, more than twice")
+    case.figure(f"point 0: searched {again} times while and after the ring slowed, ready again on "
+                f"{bench.samples[-1].code}")
 
     written = await bench.write(ADDR_POINT, 4)
     lock = await bench.wait_until(locked_at(4), 8.0)

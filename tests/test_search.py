@@ -98,6 +98,23 @@ def test_a_band_that_falls_short_steps_toward_the_count():
     assert seq.log[-1].vctrl == pytest.approx(0.51, abs=5e-3)
 
 
+def test_loss_of_lock_searches_at_most_twice_then_parks():
+    # locked on point 2, then the ring drops to 0.5: no band reaches 2.4 GHz, so the search after the
+    # loss of lock and the one more search after its failed acquisition both fail, and the loop parks
+    seq = search(line_fits(top=3.8e9), 2, ACQUIRE_START + 600, stored=True)
+    assert seq.locked
+    seq.model.ring_scale = 0.5
+    seq.run(2000)
+    texts = [text for _, text in seq.events]
+    loss = texts.index("loss of lock at point 2")
+    after = texts[loss:]
+    assert sum("searched once more" in text for text in after) == 1
+    assert after[-1] == "cal_fail at point 2"
+    assert seq.state == "PARK" and seq.cal_fail
+    searches = [k for k in range(1, len(seq.log)) if seq.log[k].state == "SEARCH" != seq.log[k - 1].state]
+    assert len([k for k in searches if k > ACQUIRE_START + 600]) == 2
+
+
 # ------------------------------------------------------------------------------------------------
 # hop and lock timing
 # ------------------------------------------------------------------------------------------------

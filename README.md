@@ -50,7 +50,7 @@ a clean clone of commit 6bee08a on this machine's 8 cores), whose benches are th
 | lock_sign: cycles pumping the wrong way | 0 | 0 / 1 / 0: missed at slow (one cycle at +2 ps error pumps +1.7 fC) | typ / slow / fast | schematic | `loop` |
 | power at 3.2 GHz in lock | ≤ 16 mW | 10.25 mW (8.35 at slow, 12.44 at fast) | typ | schematic (whole transistor loop) | `loop` |
 | model_agreement | ≤ 20 % | 7.6 / 15.7 / 8.0 % (phase step of 1.06 ns) | typ / slow / fast | model vs schematic | `loop` |
-| logic_bench | 0 | 1 (the stale-code case, a listed miss; 15 of 16 cases pass) | — | RTL with the model (typ fits) | `logic` |
+| logic_bench | 0 | 0 (16 of 16 cases pass) | — | RTL with the model (typ fits) | `logic` |
 | logic_reset | 0 | 0 | — | RTL (Icarus) | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | pending: the logic's flow is not built | — | routed logic | — |
 
@@ -118,5 +118,5 @@ ring's layout (`layout/`) and the planted layout slip, which needs the layout. E
 
 `rtl/powcal_ctrl.sv` is the control logic (`docs/logic.md`). `make logic` runs its cocotb bench around
 the cycle-stepped model (`model/loop.py`, typ fits in `tests/cases/fits_typ.json`) and its Icarus
-reset test: 15 of 16 cases pass, the stale-code case is a listed miss, and no output is unknown after
+reset test: all 16 cases pass and no output is unknown after
 reset (`signoff sim signoff/powcal.toml logic --corner typ`, model). Icarus and cocotb are needed.

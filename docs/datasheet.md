@@ -983,16 +983,15 @@ around the cycle-stepped model with the typ fits of `tests/cases/fits_typ.json`)
 | livelock | pass | acquired on codes 4 and 3, then parked at 5.265 µs |
 | end_band | pass | ring × 0.8105, locked on band 0 at 2.955 µs, vctrl 1.000 V |
 | hop_during_search | pass | write at 7.225 µs, point 2 stored and hop at 8.215 µs, ready on point 1 at 14.575 µs |
-| stale_code | miss | point 0 not ready after the ring slowed to 0.90 |
+| stale_code | pass | point 0 searched twice as the ring slowed to 0.90, ready again on band 13; point 4 tried bands 4 and 3, searched afresh, locked on band 2 5.730 µs after the write |
 | write_in_park | pass | locked 2.430 µs after the write, code 4 |
 | unset_code | pass | point 4 locked 3.760 µs after the write, ready at 12.485 µs |
 | unset_code_after_park | pass | ring × 0.7, point 0 locked 2.600 µs after the write, code 10 |
 
-The bench gives `failures` = 1 and the reset test `reset_unknown` = 0. The stored codes at typ are 14,
+The bench gives `failures` = 0 and the reset test `reset_unknown` = 0. The stored codes at typ are 14,
 11, 9, 6 and 4 for points 0 to 4.
 
-Open: the stale-code case (`powcal:spec:logic_bench`, `logic_case_stale_code`), DR-6 and DR-7 held on
-the typ fits only (`dr_open`), and the logic's flow (`flow`, `powcal:spec:flow_setup`,
+Open: DR-6 and DR-7 held on the typ fits only (`dr_open`), and the logic's flow (`flow`, `powcal:spec:flow_setup`,
 `powcal:spec:flow_hold`, `powcal:spec:flow_violations`).
 
 ## 13 Runs behind the figures

@@ -403,10 +403,19 @@ benches/cp_sweep.sp (code 8 unless said) and benches/bias_start.sp, at the corne
 - **The logic bench missed 30 checks on the fitted detector window (typ).** Cause: the first typ fits
   were taken while the detector's in-window flip-flops read a signal that led the outputs, and inwin
   stayed low near zero phase error (fitted window 12.5 ps). Fix: the fits were taken again on a
-  working detector (window 237 ps); the bench then misses one case (stale code).
+  working detector (window 237 ps); the bench then missed one case (stale code, below).
 - **A hop to 1.6 GHz took 2.77 us (model with the logic).** Cause: the fifth search step kept band 13,
   which locks at 0.53 V where its curve is flat. Fix: within one count of a tie the search keeps the
   slower band, which locks above vmid; the worst hop is then 1.15 us (model, typ).
+- **The stale-code case parked point 0 (logic bench, typ fits).** The bench slows the ring 10 % over
+  4 us while locked on point 0. The loop cannot follow that ramp within the detector's window, so loss
+  of lock starts a search at 13.8 us, while the ring is still slowing. The search stores band 13 and
+  the loop follows the moving ring on it, but inwin stays low until the ramp stops at 17.2 us. The
+  150-cycle limit ran out one cycle later, the step went to band 14 (the count was 32, on frequency),
+  which cannot reach 1.6 GHz, and the sequencer parked at 18.9 us. Cause: a search taken on a drifting
+  ring was treated as final. Fix: the first acquisition that fails after a loss-of-lock search earns
+  one more search, then PARK (at most two searches a loss). Point 0 locks again on band 13 at 21.8 us,
+  and the bench's 16 cases pass (`make logic` at typ).
 - **The model's ring ran away below 0.3 V.** Cause: the band's cubic turns back outside the fitted
   window. Fix: the frequency is held at the window's end value, with a test.
 - **The bandwidth row fails at the bottom of a band (model, typ).** Figures: 1.90 MHz at 3.2 GHz in

@@ -8,8 +8,8 @@ points, acquires and holds lock, hops between stored points and parks the loop w
 succeed. Divider edges are counted in the fb clock domain and read into the reference domain as a
 Gray-coded count (section 8).
 
-Yosys (`read_slang rtl/powcal_ctrl.sv; synth -top powcal_ctrl`) maps the module to 1655 generic cells,
-184 of them flip-flops with asynchronous reset. It contains no latch and no initial block.
+Yosys (`read_slang rtl/powcal_ctrl.sv; synth -top powcal_ctrl`) maps the module to 1665 generic cells,
+185 of them flip-flops with asynchronous reset. It contains no latch and no initial block.
 
 ## 2 Ports
 
@@ -103,11 +103,15 @@ with an 8-cycle preset. When that fails too, or no code is left on that side:
 
 - an acquisition that began with a stored code (a hop or a band override) searches the point afresh,
   since the stored code is taken as stale;
-- an acquisition that followed a search sets cal_fail and parks.
+- an acquisition that followed the first search after a loss of lock searches the point once more;
+- an acquisition that followed any other search sets cal_fail and parks.
 
 Loss of lock is armed in LOCKED only: `inwin` low for 4 cycles running, or a 32-cycle fb count that
-lies wholly inside LOCKED and differs from 32 by 2 or more. It reruns the search of that point; if that
-search's acquisition fails, the logic parks, so no identical search is repeated in a loop.
+lies wholly inside LOCKED and differs from 32 by 2 or more. It reruns the search of that point. A ring
+that is still drifting when the loss is seen (it warms) can move out of the band that this search
+counted, so a failed acquisition after it earns one more search on the ring as it then runs. If that
+search's acquisition fails too, the logic parks: a point is searched at most twice after one loss of
+lock, and no search is repeated in a loop. A hop or a band override ends the extra search's claim.
 
 In PARK the pump is off, vctrl is held at vmid and `locked` is low. Nothing reruns by itself. A POINT
 write clears cal_fail and searches the selected point afresh, whether or not its code is valid.
@@ -170,7 +174,7 @@ The cases and their results with the typical fits are listed below (section 10).
 | livelock (DR-1) | after point 4's search stores code c, the ring slows until bands c and c − 1 top out just below 3.2 GHz | codes c and c − 1 tried, then cal_fail and PARK, one search in all | pass |
 | end_band (DR-7) | ring scaled so that band 0 reaches 3.2 GHz only at 1.0 V | locks on band 0 within 100 ppm, no cal_fail | pass |
 | hop_during_search (DR-6) | POINT 1 written during the start-up search of point 2 | the search stores first, then a hop to point 1 with its stored code; ready on point 1 | pass |
-| stale_code (case 1) | codes stored, ring slowed 10 % over 4 µs, hop to point 4 | the stored code is tried, then point 4 is searched afresh and locks, no cal_fail | miss (point 0 not ready) |
+| stale_code (case 1) | codes stored, ring slowed 10 % over 4 µs, hop to point 4 | point 0 ready again after at most two searches, then point 4's stored code is tried, point 4 searched afresh and locks, no cal_fail | pass |
 | write_in_park (case 1) | point 4 parked, ring restored, POINT 4 written | a new search of point 4 runs and locks | pass |
 | unset_code (case 2) | POINT 4 written 1 µs after reset, during point 0's search | point 4 searched after point 0's store, not hopped to; start-up resumes; ready on point 4 | pass |
 | unset_code_after_park (case 2) | point 4 parked at ring scale 0.7, POINT 0 written | point 0 is searched and locks | pass |
@@ -178,9 +182,8 @@ The cases and their results with the typical fits are listed below (section 10).
 ## 10 Results
 
 `python3 tb/run_logic.py` (the command of bench `logic`; model with `tests/cases/fits_typ.json`, whose
-detector window is 237 ps, RTL in Icarus 13) gives failures 1 and reset_unknown 0. The one miss is the
-stale-code case: after the ring slows by 10 %, the stored code of point 4 is tried and the point is
-searched afresh, but point 0 is not ready by the end of the case. Its figures are listed below.
+detector window is 237 ps, RTL in Icarus 13) gives failures 0 and reset_unknown 0. Its figures are
+listed below.
 
 | figure | value |
 |---|---|
@@ -188,8 +191,10 @@ searched afresh, but point 0 is not ready by the end of the case. Its figures ar
 | time to ready, points 0 to 4 | 13.15 / 12.39 / 13.13 / 12.17 / 12.85 µs |
 | slowest of the 20 hops to 100 ppm | 1.19 µs (hops to 1.6 GHz) |
 | point 4 locked after its write during point 0's start-up (unset code) | 3.76 µs |
+| stale code: searches of point 0 while and after the ring slows | 2 (the first during the slow-down stores band 13, whose acquisition runs out at 150 cycles just as the ring stops; the second stores band 13 again and locks) |
+| stale code: point 4 locked after its write, stored band 4 stale | 5.73 µs (bands 4 and 3 tried, searched afresh, locked on band 2) |
 
 The planted fault `tests/faults/logic_loss_armed_in_acquire.patch` (loss of lock armed in ACQUIRE)
-raises the failures of the whole run from 1 to 65. Its `[[fault]]` entry runs the hops and loss-of-lock
+raises the failures of the whole run from 0 to 65. Its `[[fault]]` entry runs the hops and loss-of-lock
 cases alone with `--strict` (`python3 tb/run_logic.py --cases hops,loss_of_lock --strict`), which pass
 on the product (failures 0) and give failures 48 with the patch.
