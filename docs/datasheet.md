@@ -6,7 +6,8 @@ SG13G2. Each figure on this page is either from the schematic (the transistor ne
 with estimated wire loads, simulated by ngspice 45 on the kit's models) or from the z-domain model
 (`model/`) fitted block by block at the corner. No layout is drawn yet. Noise is not simulated, so no
 figure here is a random jitter. The figures of the bench `loop` are from the CI run of commit
-6bee08a, and those of `blocks`, `logic` and `deadzone` from the CI run of commit 6239328 (section 13),
+6bee08a, those of `blocks` and `deadzone` from the CI run of commit 6239328, and those of `logic` from
+`make logic` on commit dca94fe (section 13),
 unless a section names another run. The run of 6bee08a gave the same figures for every row of
 `blocks`; its other figures were not compared one by one. The corners are
 listed below, and every figure names its corner and the run that made it.
@@ -966,8 +967,7 @@ The rows that the model gives are those of sections 5.2 and 5.3. Its noise sum i
 `powcal_ctrl` (`rtl/powcal_ctrl.sv`) is clocked by the reference. Its ports, registers, states, band
 search and hand-over rules are in `docs/logic.md`. The cases of its cocotb bench are listed below with
 their results from `make logic` (`signoff sim signoff/powcal.toml logic --corner typ`, RTL in Icarus
-around the cycle-stepped model with the typ fits of `tests/cases/fits_typ.json`). The CI run of commit
-6239328 gave the same figures.
+around the cycle-stepped model with the typ fits of `tests/cases/fits_typ.json`) on commit dca94fe.
 
 | case | result | figures |
 |---|---|---|
@@ -1011,7 +1011,7 @@ whole loop at every corner and four planted faults, took 62.2 minutes.
 | `loop` | the CI run of commit 6bee08a (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ, slow, fast | 5.1 |
 | faults | the CI run of commit 6bee08a; the runs named in section 14 | faulted copies of the project | as each check runs | 14 |
 | `deadzone` | `make deadzone`, in the CI run of commit 6239328 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
-| `logic` | `make logic`, in the CI run of commit 6239328 | RTL in Icarus around the model (typ fits) | none | 12 |
+| `logic` | `make logic` on commit dca94fe | RTL in Icarus around the model (typ fits) | none | 12 |
 | block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9, 10 |
 | behavioural loop | `make behav` | schematic with behavioural views | typ | 5.4 |
 
