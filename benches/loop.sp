@@ -11,10 +11,8 @@
 * The supplies come through 0.5 ohm (bond and grid) with 2 nF of on-chip decoupling at the core.
 * The reference is a 100 MHz pulse with 50 ps edges behind 100 ohm; the clock output drives the
 * tile clock tree, taken as 50 fF a side.
-* loop.txt holds ref, fb, vctrl, both supply currents, the clock output, inwin, the ring's tap and both
+* run.raw holds ref, fb, vctrl, both supply currents, the clock output, inwin, the ring's tap and both
 * ends of the pump's 25 ohm wire rw_icp_50u (the pump's output current).
-
-.csparam tstop={tstop}
 
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.5
@@ -77,10 +75,8 @@ Cloadn outn 0 50f
 * dynamic and capacitor-coupled nodes converge
 .options method=trap rshunt=1e12
 
-.control
-save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin) v(xcore.ro_p) v(xcore.ro_n) v(xcore.icp) v(xcore.icp_f)
-tran 6.25p $&tstop 0 6.25p
-wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin) v(xcore.ro_p) v(xcore.ro_n) v(xcore.icp) v(xcore.icp_f)
-rusage time
-.endc
+* no .control block: the runner runs the deck in batch with -r run.raw, which ngspice fills as the
+* transient goes, so that the bench can report its progress
+.save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin) v(xcore.ro_p) v(xcore.ro_n) v(xcore.icp) v(xcore.icp_f)
+.tran 6.25p {tstop} 0 6.25p
 .end

@@ -8,8 +8,6 @@
 * (div2, div2, cml2cmos, tspc_div, driven by the behavioural ring's CML outputs) in place of div_bv.
 * Codes, supplies, reference and loads as in benches/loop.sp. The runner includes benches/behav/*.spice.
 
-.csparam tstop={tstop}
-
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.5
 Cdda vdda 0 2n
@@ -63,10 +61,8 @@ xlpf vdda 0 icp vctrl preset vmid lpf
 * dynamic and capacitor-coupled nodes converge
 .options method=trap rshunt=1e12
 
-.control
-save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(ro_p) v(ro_n) v(inwin)
-tran 6.25p $&tstop 0 6.25p
-wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(ro_p) v(ro_n) v(inwin)
-rusage time
-.endc
+* no .control block: the runner runs the deck in batch with -r run.raw, which ngspice fills as the
+* transient goes, so that the bench can report its progress
+.save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(ro_p) v(ro_n) v(inwin)
+.tran 6.25p {tstop} 0 6.25p
 .end

@@ -3,6 +3,9 @@
 Every function raises MeasureError on input it cannot judge (empty, unequal lengths, too few edges, a
 level never crossed): a measurement that cannot be made is never a zero.
 """
+import os
+from pathlib import Path
+
 import numpy as np
 
 
@@ -415,3 +418,71 @@ def largest_voltage_difference(a, b):
         raise MeasureError("the two points do not hold the same node voltages")
     worst = max(nodes, key=lambda name: abs(a[name] - b[name]))
     return worst, abs(a[worst] - b[worst]), len(nodes)
+
+
+# ---------------------------------------------------------------- binary raw files
+
+def _raw_header(blob):
+    """(variable names, offset of the first value) of an ngspice binary raw file's bytes (one real
+    plot, as `ngspice -b -r` writes it)."""
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError("not an ngspice binary raw file: no Binary: line")
+    lines = blob[:mark].decode("ascii", "replace").split("\n")
+    try:
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":", 1)[1].split()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise MeasureError("not an ngspice binary raw file: no Flags:, No. Variables: or Variables:") from exc
+    if "real" not in flags:
+        raise MeasureError(f"the raw file holds {' '.join(flags)} values, not real")
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
+    if len(names) != count or count < 2 or names[0] != "time":
+        raise MeasureError(f"the raw file lists {len(names)} variables of {count}, time first")
+    return names, mark + len(b"Binary:\n")
+
+
+def read_raw(path, columns):
+    """Read a finished ngspice binary raw file of a transient with `columns` vectors after time into
+    (t, [v1, v2, ...]), in the file's order (that of the deck's .save). A missing, truncated or
+    differently shaped file is an error."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc}") from exc
+    names, offset = _raw_header(blob)
+    if len(names) != columns + 1:
+        raise MeasureError(f"{path}: {len(names) - 1} vectors, not {columns}")
+    points = int(next((line.split(":")[1] for line in blob[:offset].decode("ascii", "replace").split("\n")
+                       if line.startswith("No. Points:")), "-1"))
+    data = np.frombuffer(blob, dtype="<f8", offset=offset) if len(blob) > offset else np.zeros(0)
+    if points < 2 or data.size != points * len(names):
+        raise MeasureError(f"{path}: {data.size} values for {points} points of {len(names)} variables")
+    data = data.reshape(points, len(names))
+    t = data[:, 0]
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError(f"{path}: time does not rise through the file")
+    return t.copy(), [data[:, k].copy() for k in range(1, len(names))]
+
+
+def raw_last_time(path):
+    """The time of the last whole point in an ngspice binary raw file still being written, or None
+    while it holds none (or no header yet)."""
+    try:
+        with open(path, "rb") as raw:
+            head = raw.read(1 << 16)
+            try:
+                names, offset = _raw_header(head)
+            except MeasureError:
+                return None
+            size = os.fstat(raw.fileno()).st_size
+            width = 8 * len(names)
+            whole = (size - offset) // width
+            if whole < 1:
+                return None
+            raw.seek(offset + (whole - 1) * width)
+            value = np.frombuffer(raw.read(8), dtype="<f8")
+    except OSError:
+        return None
+    return float(value[0]) if value.size == 1 else None

@@ -60,6 +60,7 @@ REF_ROOM = 0.5e-9          # the first reference edge comes this long after t = 
 # The whole loop's length at each corner: the last 20 cycles (200 ns) must follow the settling within
 # 50 ps, which took 470 ns at typ, 710 ns at slow and 430 ns at fast from the 1.06 ns start.
 LOOP_NS = {"typ": 800, "slow": 1000, "fast": 700}
+PROGRESS_S = 100e-9        # the closed-loop runs print a line per 100 ns simulated
 
 
 def loop_ns(corner):
@@ -87,7 +88,9 @@ def ring_band(code, out, nice=None):
     at the end of the start-up hold and the ring's lag behind its pin (model/fits.py reads them)."""
     folder = Path(out, "ring", f"code{code:02d}")
     run_deck.run(ROOT / "benches/ring_tune.sp", folder, params={"code": code}, nice=nice)
-    return modelfits.read_ring_band(folder, code)
+    band = modelfits.read_ring_band(folder, code)
+    print(f"ring sweep: band {code} swept", flush=True)
+    return band
 
 
 def ring_sweep(out):
@@ -349,12 +352,12 @@ class LoopDeck:
         return {**self.params, **bits, "v0": f"{v0:.5f}", "cpen": cpen, "tref": f"{tref:.6e}",
                 "tstop": f"{tstop:.6e}"}
 
-    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200, nice=None):
+    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200, nice=None, progress=None):
         params = self.values(code, v0, cpen, tref, tstop)
         for start in list(self.starts):
             try:
                 log = run_deck.run(self.deck, folder, params=params, extra=self.extra + start, timeout=timeout,
-                                   nice=nice)
+                                   nice=nice, raw=True, progress=progress)
                 break
             except RuntimeError:
                 failed = Path(folder, "run.log")
@@ -363,12 +366,13 @@ class LoopDeck:
                 print(f"{Path(folder).name}: the operating point failed from start {start or 'thermal'}; next start")
                 failed.rename(Path(folder, f"run_op_failed{self.starts.index(start)}.log"))
         self.starts = [start] + [other for other in self.starts if other is not start]
-        t, waves = measure.read_wrdata(Path(folder) / "loop.txt", self.columns)
+        t, waves = measure.read_raw(Path(folder) / run_deck.RAW, self.columns)
         return log, t, waves
 
 
 # The start's operating point alone: the transient's first point (.ic included), every vector written.
-START_POINT = "set filetype=ascii\ntran 1p 1p\nwrite start.raw\n"
+# "save all": the deck's .save line would keep only its few vectors.
+START_POINT = "save all\nset filetype=ascii\ntran 1p 1p\nwrite start.raw\n"
 NODESET_CORNERS = ("typ",)
 
 
@@ -552,7 +556,7 @@ def settle_run(deck, out, code, v0, fb_locked, tag, tstop, nice=None):
     tref = fb_locked + REF_OFFSET
     if tref < REF_ROOM:
         raise measure.MeasureError(f"{tag}: the divider's first edge at {fb_locked*1e9:.2f} ns leaves no room for the reference")
-    log, t, waves = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop, nice=nice)
+    log, t, waves = deck.run(Path(out, tag, "closed"), code, v0, 1, tref, tstop, nice=nice, progress=PROGRESS_S)
     figures, ref_edges, err = settle_figures(t, waves)
     figures.update({"band": code, "v0": v0, "tref": tref, "step_s": tref - fb_locked})
     return figures, ref_edges, err, cpu_time(log, len(t))

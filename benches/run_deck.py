@@ -18,6 +18,8 @@ import sys
 import time
 from pathlib import Path
 
+import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
@@ -125,37 +127,56 @@ def compose(deck_text, header, netlists, params, thermal=True):
 NICE = int(os.environ.get("POWCAL_NICE", "10"))
 
 
-def command(nice):
-    """ngspice's command line, lowered in priority by nice (0: as is)."""
-    return (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", "run.sp"]
+RAW = "run.raw"
+
+
+def command(nice, raw=False):
+    """ngspice's command line, lowered in priority by nice (0: as is); raw: write the transient to
+    run.raw as it goes."""
+    return (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b"] + (["-r", RAW] if raw else []) + ["run.sp"]
 
 
 def with_control(deck_text, control):
-    """The deck with its .control block replaced by `control` (its lines, without .control/.endc)."""
+    """The deck with its .control block replaced by `control` (its lines, without .control/.endc), or
+    given one before its .end where it has none (its own analysis lines then do not run)."""
+    block = ".control\n" + control.strip("\n") + "\n.endc"
     blocks = re.findall(r"(?ims)^\.control\b.*?^\.endc\b", deck_text)
-    if len(blocks) != 1:
+    if len(blocks) == 1:
+        return deck_text.replace(blocks[0], block)
+    if blocks:
         raise RuntimeError(f"the deck holds {len(blocks)} .control blocks, not one")
-    return deck_text.replace(blocks[0], ".control\n" + control.strip("\n") + "\n.endc")
+    ends = list(re.finditer(r"(?im)^\.end\s*$", deck_text))
+    if not ends:
+        raise RuntimeError("the deck has no .end line")
+    at = ends[-1].start()
+    return deck_text[:at] + block + "\n" + deck_text[at:]
 
 
 def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=3600, nice=None, thermal=True,
-        control=None):
+        control=None, raw=False, progress=None):
     """Run DECK in FOLDER; returns the log's text. Raises RuntimeError when ngspice fails.
-    thermal=False runs it without the thermal nodesets; control replaces its .control block."""
+    thermal=False runs it without the thermal nodesets; control replaces its .control block. raw runs a
+    deck without a .control block in batch with -r run.raw (measure.read_raw reads it); progress (seconds
+    of simulated time, raw runs only) then prints a line each time the transient passes a multiple."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not Path(header).is_file():
         raise RuntimeError(f"no corner header: {header!r} (set SIGNOFF_HEADER or give --header)")
     if not netlist or not Path(netlist).is_file():
         raise RuntimeError(f"no cell netlist: {netlist!r} (set SIGNOFF_NETLIST or give --netlist)")
+    if progress and not raw:
+        raise RuntimeError("progress is read from run.raw: ask for a raw run")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlists = [Path(netlist).resolve()] + [Path(ROOT, path).resolve() for path in extra]
     text = Path(deck).read_text()
-    text = compose(text if control is None else with_control(text, control), Path(header).resolve(), netlists,
-                   params or {}, thermal)
+    text = text if control is None else with_control(text, control)
+    if raw and re.search(r"(?im)^\.control\b", text):
+        raise RuntimeError(f"{deck}: a raw run needs a deck without a .control block")
+    text = compose(text, Path(header).resolve(), netlists, params or {}, thermal)
     (folder / "run.sp").write_text(text)
-    returncode, cpu, out = ngspice(folder, deck, timeout, NICE if nice is None else nice)
+    (folder / RAW).unlink(missing_ok=True)
+    returncode, cpu, out = ngspice(folder, deck, timeout, NICE if nice is None else nice, raw, progress)
     log = out + f"\nngspice CPU time (seconds) = {cpu:.2f}\n"
     (folder / "run.log").write_text(log)
     bad = [m.group(0) for m in ERROR.finditer(log)]
@@ -164,16 +185,37 @@ def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=
     return log
 
 
-def ngspice(folder, deck, timeout, nice=0):
-    """ngspice -b run.sp in folder: (exit status, CPU seconds, output). ngspice's own "analysis time"
-    is elapsed time, so the CPU time is the child's own rusage, taken when it is reaped."""
+# ---------------------------------------------------------------- progress
+
+def progress_marks(t_now, step, passed):
+    """The multiples of step that the transient's time t_now reaches beyond `passed` (the last mark
+    already printed, 0 at first), in order."""
+    if t_now is None or step <= 0:
+        return []
+    reached = int(t_now / step * (1 + 1e-9))
+    return [k * step for k in range(int(round(passed / step)) + 1, reached + 1)]
+
+
+def ngspice(folder, deck, timeout, nice=0, raw=False, progress=None):
+    """ngspice -b run.sp in folder (with -r run.raw if raw): (exit status, CPU seconds, output).
+    ngspice's own "analysis time" is elapsed time, so the CPU time is the child's own rusage, taken when
+    it is reaped. With progress, a line each time the transient in run.raw passes a multiple of that many
+    seconds."""
+    label = f"{Path(folder).parent.name}/{Path(folder).name}"
     with open(folder / "ngspice.out", "w+") as out:
-        proc = subprocess.Popen(command(nice), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        end = time.monotonic() + timeout
+        proc = subprocess.Popen(command(nice, raw), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        started = time.monotonic()
+        end = started + timeout
+        passed = 0.0
         while True:
             pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
             if pid:
                 break
+            if progress:
+                for mark in progress_marks(measure.raw_last_time(folder / RAW), progress, passed):
+                    print(f"{label}: {mark * 1e9:.0f} ns simulated after {time.monotonic() - started:.0f} s",
+                          flush=True)
+                    passed = mark
             if time.monotonic() > end:
                 proc.kill()
                 os.wait4(proc.pid, 0)

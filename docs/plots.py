@@ -46,7 +46,7 @@ def tuning(run, png):
 
 
 def lock(run, png):
-    t, (ref, fb, vctrl, *_rest) = measure.read_wrdata(run / "loop" / "closed" / "loop.txt", 8)
+    t, (ref, fb, vctrl, *_rest) = measure.read_raw(run / "loop" / "closed" / "run.raw", 12)
     ref_edges = measure.crossings(t, ref, 0.5 * ref.max())
     fb_edges = measure.crossings(t, fb, 0.5 * fb.max())
     ref_edges = ref_edges[ref_edges > fb_edges[0] - 5e-9]

@@ -6,6 +6,7 @@ import pytest
 
 import measure
 import pll
+from raw_files import raw_bytes
 
 # band c at vmid: 4.0 GHz - 0.15 GHz per code, 500 MHz/V
 VMID_GHZ = [4.0 - 0.15 * code for code in range(16)]
@@ -80,13 +81,14 @@ def fake_runs(failures):
     """A run_deck.run that fails while `failures` lasts, writing each failure's log, then succeeds."""
     calls = []
 
-    def run(deck, folder, params=None, extra=(), timeout=0, nice=None):
+    def run(deck, folder, params=None, extra=(), timeout=0, nice=None, raw=False, progress=None):
         calls.append(list(extra))
         folder.mkdir(parents=True, exist_ok=True)
         if failures:
             (folder / "run.log").write_text(failures.pop(0))
             raise RuntimeError("ngspice failed")
-        (folder / "loop.txt").write_text("0 0.1\n1e-12 0.2\n")
+        assert raw
+        (folder / "run.raw").write_bytes(raw_bytes(["v(ref)"], [(0.0, 0.1), (1e-12, 0.2)]))
         return "ngspice CPU time (seconds) = 1"
     return run, calls
 

@@ -53,9 +53,9 @@ def test_the_control_block_is_replaced():
     assert "wrdata" not in text and text.startswith("title\nV1 a 0 1\n")
 
 
-def test_a_deck_without_one_control_block_fails():
+def test_a_deck_with_two_control_blocks_or_no_end_fails():
     with pytest.raises(RuntimeError):
-        run_deck.with_control("title\nV1 a 0 1\n.end\n", "op")
+        run_deck.with_control("title\nV1 a 0 1\n", "op")
     with pytest.raises(RuntimeError):
         run_deck.with_control(DECK + ".control\nop\n.endc\n", "op")
 

@@ -84,9 +84,9 @@ Each command installs the Python packages it needs; figures print as `name = val
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
 CI run takes 62 minutes (3,734 s for commit 6bee08a: 47 minutes of benches, the whole loop at fast
-being the longest, then 15 minutes of planted faults); its hard limit is 120. Long runs print their
-figures when they end: ngspice in batch mode prints no progress, and the loop bench prints each run's
-CPU time.
+being the longest, then 15 minutes of planted faults); its hard limit is 120. The loop bench's closed-loop runs
+print a line per 100 ns simulated (read from the raw file that ngspice fills as it goes) and each run's
+CPU time; the ring sweep prints a line per band.
 
 Other targets: `make benches` (every block bench, figures in `build/benches/figures.md`), `make behav`
 (the behavioural loop and its block-by-block swaps), `make plots` (the PNGs in `docs/`).

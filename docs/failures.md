@@ -10,6 +10,12 @@ is still open). Figures are from the schematic, at the corner and bench named in
   gave identical results. Cause: the runner writes its `.param` lines after the title, before the
   deck's body, and the later definition wins. Fix: a deck sets no default for a parameter that the
   runner gives; the parameter is required.
+- **The loop bench printed nothing during its 30-minute runs.** ngspice prints the transient's time
+  as it goes, but the sign-off's start-up file sets `norefvalue`, and `unset norefvalue` in a deck's
+  control block does not turn it back on (tried on a small deck). `stop when time > 100n` with
+  `resume` in a batch control block cut the run short (a third of its points). Fix: the loop decks
+  have no control block; the runner runs them with `ngspice -b -r run.raw`, which ngspice fills point
+  by point, and prints a line each time the last whole point passes 100 ns more (`make lock`).
 
 ## Whole loop (benches/loop.sp, benches/loop_behav.sp)
 
@@ -421,6 +427,14 @@ benches/cp_sweep.sp (code 8 unless said) and benches/bias_start.sp, at the corne
 - **The bandwidth row fails at the bottom of a band (model, typ).** Figures: 1.90 MHz at 3.2 GHz in
   band 3 (0.457 V, Kvco 230 MHz/V) and 2.11 MHz at 1.6 GHz in band 13, against 2.5 MHz; the worst margin is
   55.5 degrees. Cause: Kvco falls to 40-88 MHz/V at 0.4 V in bands 10-15 (DR-21). Open with the ring.
+- **No filter or pump setting meets bandwidth and phase margin together on this ring (model).** With
+  the fits of the CI run of 6bee08a at typ, slow and fast, the model's 27 point cases span Kvco 215-799
+  MHz/V and unity-gain bandwidth 1.65-5.62 MHz (worst margin 54.8 degrees at fast, 2.0 GHz in band 14).
+  A grid of 108 settings on the model (pump current x1, 1.25, 1.5; R1 x1, 1.25, 1.5; C1 x0.6, 1, 1.5;
+  C2 x0.5, 1; R3 x0.5, 1; a script run by hand, not kept) found none with both rows met: the best
+  lifted the slowest case to 2.21-2.28 MHz only with the fastest case's margin at 43-47 degrees
+  (x1.5 pump current, C2 halved). The spread of Kvco, 3.7 to 1, is wider than the two rows leave room
+  for; the filter stays as it is and both rows wait for the ring's Kvco (DR-14, DR-21).
 
 ## Ring for the loop (three attempts on a copy, not adopted)
 
@@ -471,7 +485,10 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   filter at 0.75 V; (2) a copy of benches/pfd_cp.sp with its filter started at slow's lock voltage,
   0.925 V, gave -0.70 fC; (3) the late ten-cycle run at slow with the detector on its own ideal 1.2 V
   supply (a copy of powcal_core, run by hand) gave the same cycles (+2.14 ps, +1.70 fC), so the
-  counter's current on vddd is not the cause. Open (lock_sign).
+  counter's current on vddd is not the cause. (4) The ring's vctrl pin at its operating point at slow
+  (band 0, pin held at 0.925 V behind 1 kohm, a copy of benches/ring_tune.sp with `.op`, run by hand)
+  draws 74 pA out of the filter (typ: -7 pA at 0.79 V, fast: -171 pA at 0.75 V): 0.74 fC a cycle in
+  the direction of the offset, about a quarter of it. Open (lock_sign).
 - **At fast the ten-cycle runs left lock from their first cycle (lock_sign: 2 at fast).** Both runs
   began with a first cycle of -316 / -317 fC whatever the reference's offset, and the error grew to
   -430 ps. Cause: the whole core's operating point at fast held the
