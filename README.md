@@ -83,8 +83,8 @@ Each command installs the Python packages it needs; figures print as `name = val
   configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
-CI run takes 62 minutes (3,734 s for commit 6bee08a: 47 minutes of benches, the whole loop at fast
-being the longest, then 15 minutes of planted faults); its hard limit is 120. The loop bench's closed-loop runs
+CI run takes 65 minutes (3,892 s for commit 7ddf9d2: 46 minutes of benches, the whole loop at fast
+being the longest, then 18 minutes of planted faults); its hard limit is 120. The loop bench's closed-loop runs
 print a line per 100 ns simulated (read from the raw file that ngspice fills as it goes) and each run's
 CPU time; the ring sweep prints a line per band.
 

@@ -1002,7 +1002,11 @@ is `make test` on a clean clone: the unit tests, `signoff run signoff/powcal.tom
 `blocks` and `loop` at typ, slow and fast, and `logic`, then the planted faults), `signoff run
 signoff/ring.toml` and `make deadzone` at each corner. The CI run of commit 6239328 took 41.8 minutes
 on this machine's 8 cores, with the whole loop at typ alone. The CI run of commit 6bee08a, with the
-whole loop at every corner and four planted faults, took 62.2 minutes.
+whole loop at every corner and four planted faults, took 62.2 minutes. The CI run of commit 7ddf9d2
+(the logic's second search after a loss of lock, the loop decks run in batch with progress lines) took
+64.9 minutes and gave the same figures at the three corners for the range, band overlap, bandwidth,
+phase margin, hop, search, lock, lock_settle, lock_count, lock_sign, power and model_agreement rows
+(compared one by one), with `logic` at failures 0; the whole loop's CPU there was 1,588 / 1,696 / 1,855 s at typ / slow / fast.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
