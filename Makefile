@@ -8,7 +8,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps lock blocks test unit signoff deadzone pending benches behav plots clean
+.PHONY: deps lock blocks flow test unit signoff deadzone pending benches behav plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -20,6 +20,10 @@ lock: deps
 
 blocks: deps
 	signoff sim signoff/powcal.toml blocks --corner typ
+
+# The logic through the stock OpenROAD flow, timed at slow and fast (about 5 minutes on 4 cores).
+flow: deps
+	signoff sim signoff/powcal.toml flow --corner typ
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -209,9 +209,10 @@ The table below lists every finding with its covering run.
    * - DR-24
      - The flow would time only the reference clock.
      - medium
-     - fb defined at 3.1 ns or less, asynchronous to ref.
-     - The flow bench's slack per domain at each corner.
-     - Open (``flow``).
+     - fb defined at 3.1 ns or less, asynchronous to ref; the Gray count's path into the first
+       synchroniser stage bounded by 3.1 ns (``flow/powcal_ctrl.sdc``).
+     - The flow bench's slack per domain at each corner (``flow``, ``flow/sta.tcl``).
+     - Met (``make flow``): fb timed at 31 endpoints, ref_clk at 385, at slow and fast.
    * - DR-25
      - Start-up leaves the selected point before search and lock is timed.
      - medium

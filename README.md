@@ -52,7 +52,7 @@ a clean clone of commit 6bee08a on this machine's 8 cores), whose benches are th
 | model_agreement | ≤ 20 % | 7.6 / 15.7 / 8.0 % (phase step of 1.06 ns) | typ / slow / fast | model vs schematic | `loop` |
 | logic_bench | 0 | 0 (16 of 16 cases pass) | — | RTL with the model (typ fits) | `logic` |
 | logic_reset | 0 | 0 | — | RTL (Icarus) | `logic` |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | pending: the logic's flow is not built | — | routed logic | — |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 1.234 ns (slow, fb), 0.049 ns (fast, ref_clk), 0 | slow and fast, 5 % derate | routed logic (stock OpenROAD flow) | `flow` |
 
 The whole loop starts with the pump on at the operating point, the counter in its start state and the
 detector as after its last reset, from the corner's 3.2 GHz band (4 / 0 / 7) and a vctrl trimmed to
@@ -72,6 +72,10 @@ Each command installs the Python packages it needs; figures print as `name = val
 
 - `make logic` runs the control logic's cocotb bench around the model and its reset test (about a
   minute): `failures` and `reset_unknown`.
+- `make flow` takes the logic through the stock OpenROAD flow (`flow/config.mk`, ihp-sg13g2) and times
+  the routed result at slow and fast with a 5 % derate (`flow/sta.tcl`): `setup_slack_ns`,
+  `hold_slack_ns` (each corner and clock beside them) and `route_violations` (about 5 minutes on 4
+  cores).
 - `make deadzone` drives the real pump from the real detector at each corner and judges the charge
   against dt for a dead zone (about 2 minutes a corner).
 - `make blocks` runs the ring's sweep, the model's block benches and the model's rows at typ (about 10
@@ -99,6 +103,8 @@ Other targets: `make benches` (every block bench, figures in `build/benches/figu
   failed stands in `signoff/pending`, with its reason.
 - ngspice 45 (one thread a run), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
   matplotlib and pytest (`requirements.txt`).
+- OpenROAD-flow-scripts at `$FLOW_HOME` (`.ci/run` takes /opt/orfs/flow where it is unset), with
+  OpenROAD and Yosys (read_slang built in) on PATH, for `flow`.
 
 ## Repository
 
@@ -110,8 +116,8 @@ the logic's description and plots · `Makefile` · `.ci/run`.
 
 ## Not built yet
 
-The noise estimate (jitter rows), the reference spur bench, the logic's OpenROAD flow (`flow/`), the
-ring's layout (`layout/`) and the planted layout slip, which needs the layout. Each is a row of
+The noise estimate (jitter rows), the reference spur bench, the ring's layout (`layout/`) and the
+planted layout slip, which needs the layout. Each is a row of
 `signoff/pending`.
 
 ## Logic
