@@ -992,7 +992,7 @@ The bench gives `failures` = 0 and the reset test `reset_unknown` = 0. The store
 11, 9, 6 and 4 for points 0 to 4.
 
 The routed logic is listed below, from `make flow` (`signoff sim signoff/powcal.toml flow --corner
-typ`) on the commit that adds `flow/`. `flow/config.mk` runs the stock OpenROAD-flow-scripts Makefile
+typ`) on commit 2b654cd. `flow/config.mk` runs the stock OpenROAD-flow-scripts Makefile
 (PLATFORM ihp-sg13g2, CORNERS slow fast, synthesis with read_slang); `flow/sta.tcl` then times
 `6_final.odb` with its SPEF at each corner with the constraints of `flow/powcal_ctrl.sdc`: ref_clk at
 10 ns, fb at 3.1 ns and asynchronous to it, the Gray count into the first synchroniser stage bounded by
@@ -1007,11 +1007,11 @@ typ`) on the commit that adds `flow/`. `flow/config.mk` runs the stock OpenROAD-
 | hold slack, slow: ref_clk / fb | 0.271 / 0.353 ns |
 | hold slack, fast: ref_clk / fb | 0.049 / 0.085 ns |
 | router violations, antenna nets and pins | 0, 0, 0 |
-| run time | 250 s on 4 cores (the detailed router 172 s) |
+| run time | 258 s on 4 cores at nice 10 (the detailed router 186 s) |
 
 Tracks on the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5, `flow/make_tracks.tcl`) and
-30 % of each layer held back in global routing (`flow/fastroute.tcl`) cut the detailed router to 172 s
-on 4 cores, from 344 s on 8 cores with the platform's own tracks (one run each).
+30 % of each layer held back in global routing (`flow/fastroute.tcl`) cut the detailed router to 172-186 s
+on 4 cores (two runs), from 344 s on 8 cores with the platform's own tracks (one run).
 
 Open: DR-6 and DR-7 held on the typ fits only (`dr_open`).
 
@@ -1036,7 +1036,7 @@ phase margin, hop, search, lock, lock_settle, lock_count, lock_sign, power and m
 | `loop` | the CI run of commit 6bee08a (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ, slow, fast | 5.1 |
 | faults | the CI run of commit 6bee08a; the runs named in section 14 | faulted copies of the project | as each check runs | 14 |
 | `deadzone` | `make deadzone`, in the CI run of commit 6239328 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
-| `flow` | `make flow` on the commit that adds `flow/` | routed logic, OpenSTA at slow and fast | slow, fast (its own) | 12 |
+| `flow` | `make flow` on commit 2b654cd | routed logic, OpenSTA at slow and fast | slow, fast (its own) | 12 |
 | `logic` | `make logic` on commit dca94fe | RTL in Icarus around the model (typ fits) | none | 12 |
 | block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9, 10 |
 | behavioural loop | `make behav` | schematic with behavioural views | typ | 5.4 |
