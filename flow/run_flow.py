@@ -112,8 +112,10 @@ def run_flow(work, cores, timeout):
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError(f"no OpenROAD-flow-scripts at FLOW_HOME={flow_home!r}")
     logs = work / "logs" / "ihp-sg13g2" / "powcal_ctrl" / "base"
-    # niced as the loop bench's side runs are, so that the whole transistor loop keeps its core
-    command = ["nice", "-n", os.environ.get("POWCAL_NICE", "10"), "make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+    # Not niced: inside CI, beside the loop and blocks benches' niced ngspice runs (a load of 27 on 8
+    # cores), the flow at nice 10 had not finished routing after 24 minutes. Its 4 threads and the three
+    # whole loops still leave a core.
+    command = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"POWCAL_ROOT={ROOT}", f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     # Yosys's abc can hang where TMPDIR is long and TERM dumb
     env = {**os.environ, "TMPDIR": "/tmp"}

@@ -1007,7 +1007,7 @@ typ`) on commit 2b654cd. `flow/config.mk` runs the stock OpenROAD-flow-scripts M
 | hold slack, slow: ref_clk / fb | 0.271 / 0.353 ns |
 | hold slack, fast: ref_clk / fb | 0.049 / 0.085 ns |
 | router violations, antenna nets and pins | 0, 0, 0 |
-| run time | 258 s on 4 cores at nice 10 (the detailed router 186 s) |
+| run time | 258 s on 4 cores at nice 10, alone (the detailed router 186 s) |
 
 Tracks on the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5, `flow/make_tracks.tcl`) and
 30 % of each layer held back in global routing (`flow/fastroute.tcl`) cut the detailed router to 172-186 s

@@ -498,3 +498,12 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   the loop deck starts the detector as after its last reset (`.ic` au high, ad low), like the
   counter's start state. The fast ten-cycle runs then give 0 wrong-sign cycles (first errors -15.2
   and +44.7 ps for -30 and +30 ps placed; `signoff sim ... loop --corner fast` of commit 77573dd).
+
+## Logic flow (flow/)
+
+- **Inside CI the flow had not finished routing after 24 minutes (stopped by hand).** Alone it takes
+  4.3 minutes on 4 cores. In CI it ran at nice 10 beside the blocks and loop benches at three corners,
+  whose niced ngspice runs kept the load at 27 on 8 cores: placement took 5.5 minutes, and the detailed
+  router was in its fourth pass 14 minutes after it began, against the bench's 30 minutes. Fix: the flow
+  runs at normal priority (its 4 threads and the three whole loops leave a core), and the bench has 60
+  minutes.
