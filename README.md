@@ -87,8 +87,11 @@ Each command installs the Python packages it needs; figures print as `name = val
   configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
-CI run takes 65 minutes (3,892 s for commit 7ddf9d2: 46 minutes of benches, the whole loop at fast
-being the longest, then 18 minutes of planted faults); its hard limit is 120. The loop bench's closed-loop runs
+CI run takes 75 minutes (4,514 s for commit 35bbe77: 56 minutes of benches, the whole loop at fast
+being the longest, then 18 minutes of planted faults); its hard limit is 120. The flow bench (7 minutes
+inside CI) shares the cores with the whole loops, whose CPU rose by about a quarter beside it (2,013 /
+2,173 / 2,286 s at typ / slow / fast, against 1,588 / 1,696 / 1,855 s without it in the CI run of
+7ddf9d2). The loop bench's closed-loop runs
 print a line per 100 ns simulated (read from the raw file that ngspice fills as it goes) and each run's
 CPU time; the ring sweep prints a line per band.
 

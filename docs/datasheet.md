@@ -1028,6 +1028,9 @@ whole loop at every corner and four planted faults, took 62.2 minutes. The CI ru
 64.9 minutes and gave the same figures at the three corners for the range, band overlap, bandwidth,
 phase margin, hop, search, lock, lock_settle, lock_count, lock_sign, power and model_agreement rows
 (compared one by one), with `logic` at failures 0; the whole loop's CPU there was 1,588 / 1,696 / 1,855 s at typ / slow / fast.
+The CI run of commit 35bbe77, with the flow bench beside the others, took 75.2 minutes, gave the same
+figures for those rows, met flow_setup, flow_hold and flow_violations with the figures of section 12,
+and the whole loop's CPU rose to 2,013 / 2,173 / 2,286 s.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
