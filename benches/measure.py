@@ -423,8 +423,8 @@ def largest_voltage_difference(a, b):
 # ---------------------------------------------------------------- binary raw files
 
 def _raw_header(blob):
-    """(variable names, offset of the first value) of an ngspice binary raw file's bytes (one real
-    plot, as `ngspice -b -r` writes it)."""
+    """(variable names, offset of the first value, the header's point count or -1) of an ngspice binary
+    raw file's bytes (one real plot, as `ngspice -b -r` writes it)."""
     mark = blob.find(b"Binary:\n")
     if mark < 0:
         raise MeasureError("not an ngspice binary raw file: no Binary: line")
@@ -433,6 +433,7 @@ def _raw_header(blob):
         flags = next(line for line in lines if line.startswith("Flags:")).split(":", 1)[1].split()
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1
+        points = int(next((line.split(":")[1] for line in lines if line.startswith("No. Points:")), "-1"))
     except (StopIteration, ValueError, IndexError) as exc:
         raise MeasureError("not an ngspice binary raw file: no Flags:, No. Variables: or Variables:") from exc
     if "real" not in flags:
@@ -440,7 +441,7 @@ def _raw_header(blob):
     names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
     if len(names) != count or count < 2 or names[0] != "time":
         raise MeasureError(f"the raw file lists {len(names)} variables of {count}, time first")
-    return names, mark + len(b"Binary:\n")
+    return names, mark + len(b"Binary:\n"), points
 
 
 def read_raw(path, columns):
@@ -451,11 +452,9 @@ def read_raw(path, columns):
         blob = Path(path).read_bytes()
     except OSError as exc:
         raise MeasureError(f"cannot read {path}: {exc}") from exc
-    names, offset = _raw_header(blob)
+    names, offset, points = _raw_header(blob)
     if len(names) != columns + 1:
         raise MeasureError(f"{path}: {len(names) - 1} vectors, not {columns}")
-    points = int(next((line.split(":")[1] for line in blob[:offset].decode("ascii", "replace").split("\n")
-                       if line.startswith("No. Points:")), "-1"))
     data = np.frombuffer(blob, dtype="<f8", offset=offset) if len(blob) > offset else np.zeros(0)
     if points < 2 or data.size != points * len(names):
         raise MeasureError(f"{path}: {data.size} values for {points} points of {len(names)} variables")
@@ -473,7 +472,7 @@ def raw_last_time(path):
         with open(path, "rb") as raw:
             head = raw.read(1 << 16)
             try:
-                names, offset = _raw_header(head)
+                names, offset, _ = _raw_header(head)
             except MeasureError:
                 return None
             size = os.fstat(raw.fileno()).st_size

@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
 CLOCKS = ("ref_clk", "fb")
 CHECKS = ("setup", "hold")
+BASE = Path("ihp-sg13g2", "powcal_ctrl", "base")     # the flow's folder below logs/ and results/
 STAGES = {"1_": "synthesis", "2_": "floorplan", "3_": "placement", "4_": "clock trees", "5_1": "global route",
           "5_2": "detailed route", "5_3": "fill", "6_": "finish"}
 
@@ -111,7 +112,7 @@ def run_flow(work, cores, timeout):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError(f"no OpenROAD-flow-scripts at FLOW_HOME={flow_home!r}")
-    logs = work / "logs" / "ihp-sg13g2" / "powcal_ctrl" / "base"
+    logs = work / "logs" / BASE
     # Not niced: inside CI, beside the loop and blocks benches' niced ngspice runs (a load of 27 on 8
     # cores), the flow at nice 10 had not finished routing after 24 minutes. Its 4 threads and the three
     # whole loops still leave a core.
@@ -171,13 +172,13 @@ def main():
     work.mkdir(parents=True)
     try:
         logs = run_flow(work, args.cores, args.timeout)
-        results = work / "results" / "ihp-sg13g2" / "powcal_ctrl" / "base"
-        slacks = run_sta(work, results)
+        slacks = run_sta(work, work / "results" / BASE)
         route_log = logs / "5_2_route.log"
         if not route_log.is_file():
             raise FlowError(f"no route log at {route_log}")
-        drt = route_violations(route_log.read_text())
-        nets, pins = antenna_violations(route_log.read_text())
+        route_text = route_log.read_text()
+        drt = route_violations(route_text)
+        nets, pins = antenna_violations(route_text)
     except (FlowError, subprocess.TimeoutExpired, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
