@@ -41,6 +41,9 @@ CODES = (4, 5, 6, 7, 8)
 # i0 from i1. Codes 4 and 7 are scaled from them once the current is shown to follow the code.
 PUMP_RUNS = (5, 6, 8)
 PUMP_SCALE_TOL = 0.03
+PUMP_IUNIT = "48u"
+PUMP_LEAKS = ("leak_idle_lo_na", "leak_idle_mid_na", "leak_idle_hi_na")
+PUMP_MARGINS = ("source_margin_lo_mv", "source_margin_hi_mv", "sink_margin_lo_mv", "sink_margin_hi_mv")
 PFD_DT = (-20e-12, 0.0, 20e-12)
 PFD_CODE = 8
 PFD_CP_WINDOW = (8e-9, 18e-9)   # benches/pfd_cp.sp's reference cycle, tq0 to tq0 + tref
@@ -123,15 +126,19 @@ def ring_entry(band):
 # ------------------------------------------------------------------------------------------------
 
 def pump_run(out, code, nice=None):
-    """The pump's fit at one code, and its idle leakage (A, the largest of the bench's three)."""
+    """The pump's fit at one code over LOCK_RANGE, and its idle leakage (A, the largest of the bench's
+    three). The source's and sink's saturation margins at the window's ends are printed."""
     folder = Path(out, "fits", f"cp{code}")
-    log = run_deck.run(ROOT / "benches/cp_sweep.sp", folder, params={"code": code}, nice=nice)
+    params = {"code": code, "vlo": LOCK_RANGE[0], "vhi": LOCK_RANGE[1], "iunit": PUMP_IUNIT}
+    log = run_deck.run(ROOT / "benches/cp_sweep.sp", folder, params=params, nice=nice)
     v, iup, idn, found = cpfit.parse(log)
+    for name, value in zip(PUMP_MARGINS, need(found, PUMP_MARGINS, f"cp_sweep code {code}")):
+        print(f"pump_code{code}_{name} = {value:.1f}", flush=True)
 
-    # the up pulse of the 0.75 V segment starts at 185 ns
+    # the up pulse of the mid-window segment starts at 185 ns
     t, waves = measure.read_wrdata(folder / "cp_sweep_tran.txt", 7)
     fit = cpfit.fit(v, iup, idn, found, tr=cpfit.rise_time(t, waves[3], 184e-9, 195e-9))
-    leak = need(found, ["leak_idle_040_na", "leak_idle_075_na", "leak_idle_110_na"], f"cp_sweep code {code}")
+    leak = need(found, PUMP_LEAKS, f"cp_sweep code {code}")
     return code, fit, max(leak) * 1e-9
 
 
