@@ -1,29 +1,14 @@
-* cp: current-steering charge pump, 48 uA x code i[3:0] into the filter, 1.5 V, inputs 1.2 V logic.
-*
-* Sink: binary legs of the reference diode's unit (w=8u l=2u, 8 fingers, 48 uA at iref) on node ns,
-* steered by XNdn to out (dn) or by XNdd to the dummy node vd (dnb). Source: one PMOS XPm on node ps,
-* steered by XPup to out (up) or XPud to vd (upb). The legs never switch off, so the currents are
-* settled when a pulse starts; only the steering switches move.
-* Replica loop (amplifier A1): a quarter-size copy of the whole path (XPr, XPrs, XNrs and the legs
-* XNr0..3, on their own copies of the code's gate lines) is always on; A1 sets vbp so that the copy's node vrep
-* sits at v(out), that is so that the PMOS source delivers exactly what the NMOS legs sink at the
-* present output voltage. Iup = Idn then holds over the output range and over the codes.
-* Dummy buffer (amplifier A2): a unity-gain follower holds vd at v(out), so the steered current sees
-* the same voltage on either side and ps/ns do not jump when a switch moves (no charge sharing). During
-* a one-sided pulse vd must take the whole pump current: A2 has a class-AB output.
-* Both amplifiers are folded cascodes with an NMOS input pair: common-mode range 0.35-1.15 V at 1.425 V.
-* Code: each bit k connects gate line gk to the reference gate through XNpk (bit high) or grounds it
-* (XNgk); en low grounds the reference bus vbn (all legs and both amplifiers off), pulls vbp to
-* vdda (source off) and holds both output switches off whatever up/dn do: out is high impedance.
-* Level shifters: up/upb and dn/dnb are complementary, so each pair drives one cross-coupled shifter
-* to vdda. Both switches turn on from the shifters' fast (falling) edge through three stages of equal
-* loads (see the drivers below), so the up and dn paths' delays match. en gets its own shifter (enh)
-* for the vbp pull-up; the code bits only need NMOS passes, driven at 1.2 V from vddd inverters.
-* Devices: sg13_lv_nmos / sg13_lv_pmos, cap_cmim, rppd.
-
+*-----------------------------------------------------------------------------------------------
+* cp.spice  current-steering charge pump with replica loop
+*-----------------------------------------------------------------------------------------------
+* The legs and the source stay on and only the steering switches move: the dummy buffer A2 holds vd
+* at v(out), so ps and ns do not jump when a switch moves. The replica loop A1 sets vbp so that a
+* quarter-size copy of the whole path balances at v(out), and Iup then equals Idn at every code.
+* The source switches sit in their own n-well, tied to ps: with the well at vdda their drain junction
+* leaked into out at 125 C and the body effect added to their drop at the top of the window.
 .subckt cp vdda vssa vddd up upb dn dnb en i3 i2 i1 i0 iref out
 * ---------- reference and enable ----------
-XNref iref iref vssa vssa sg13_lv_nmos w=24.0u l=2u ng=12 m=1     ; 48 uA reference diode (~0.5 V typ); the legs' unit; l=2u for ro
+XNref iref iref vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1     ; 48 uA reference diode (~0.5 V typ); the legs' unit; l=2u for ro
 XIenp enb en vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; enb at 1.2 V (static)
 XIenn enb en vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; enb pull-down
 XNen vbn en iref vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1      ; en high: reference gate onto the bus vbn (static, no current)
@@ -62,27 +47,27 @@ XCvbn vbn vssa cap_cmim w=26u l=26u                           ; ~1 pF on the ref
 XRvr vbn vbnr vssa rppd w=0.5u l=96u                          ; ~50 kohm: the replica's lines are fed through an RC (no DC current)
 XCvr vbnr vssa cap_cmim w=18u l=18u                           ; ~0.5 pF: 25 ns filter, kicks from the main legs stay out of the replica loop
 * ---------- main path ----------
-XNm0 ns g0 vssa vssa sg13_lv_nmos w=24.0u l=2u ng=12 m=1          ; sink leg bit 0: 1 unit = 48 uA, as the diode
-XNm1 ns g1 vssa vssa sg13_lv_nmos w=24.0u l=2u ng=12 m=2          ; bit 1: 2 units
-XNm2 ns g2 vssa vssa sg13_lv_nmos w=24.0u l=2u ng=12 m=4          ; bit 2: 4 units
-XNm3 ns g3 vssa vssa sg13_lv_nmos w=24.0u l=2u ng=12 m=8          ; bit 3: 8 units
-XNdn out gdn ns vssa sg13_lv_nmos w=16.0u l=0.13u ng=4 m=1       ; sink switch: ~40 mV at 384 uA; at out=1.1 V a cascode
-XNdd vd gdd ns vssa sg13_lv_nmos w=16.0u l=0.13u ng=4 m=1        ; dummy sink switch, as XNdn
-XPm ps vbp vdda vdda sg13_lv_pmos w=256.0u l=0.5u ng=64 m=1      ; source: 384 uA at Vsd ~0.2 V (out 1.1 V, 1.425 V); l=0.5u for ro
-XPup out gup ps ps sg13_lv_pmos w=8.0u l=0.13u ng=2 m=1       ; source switch: small drain (its n-well junction leaks into out at 125 C); at out=0.4 V a cascode
-XPud vd gud ps ps sg13_lv_pmos w=8.0u l=0.13u ng=2 m=1        ; dummy source switch, as XPup
+XNm0 ns g0 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1          ; sink leg bit 0: 1 unit = 48 uA, as the diode
+XNm1 ns g1 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=2          ; bit 1: 2 units
+XNm2 ns g2 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=4          ; bit 2: 4 units
+XNm3 ns g3 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=8          ; bit 3: 8 units
+XNdn out gdn ns vssa sg13_lv_nmos w=16u l=0.13u ng=4 m=1      ; sink switch: ~25 mV at 384 uA, leaving the legs their Vds at 0.35 V
+XNdd vd gdd ns vssa sg13_lv_nmos w=16u l=0.13u ng=4 m=1       ; dummy sink switch, as XNdn
+XPm ps vbp vdda vdda sg13_lv_pmos w=256u l=0.5u ng=64 m=1     ; source: Vdsat ~0.19 V at 384 uA (slow), saturated to out = 0.9 V at 1.425 V
+XPup out gup ps ps sg13_lv_pmos w=8u l=0.13u ng=2 m=1         ; source switch, well on ps; small drain: its junction leaks into out at 125 C
+XPud vd gud ps ps sg13_lv_pmos w=8u l=0.13u ng=2 m=1          ; dummy source switch, as XPup
 * ---------- replica: a quarter of the main path, always on ----------
-XNr0 nr r0 vssa vssa sg13_lv_nmos w=6.0u l=2u ng=3 m=1          ; quarter of XNm0 (two of its eight fingers)
-XNr1 nr r1 vssa vssa sg13_lv_nmos w=6.0u l=2u ng=3 m=2          ; quarter of XNm1
-XNr2 nr r2 vssa vssa sg13_lv_nmos w=6.0u l=2u ng=3 m=4          ; quarter of XNm2
-XNr3 nr r3 vssa vssa sg13_lv_nmos w=6.0u l=2u ng=3 m=8          ; quarter of XNm3
-XNrs vrep vdda nr vssa sg13_lv_nmos w=4.0u l=0.13u ng=1 m=1     ; quarter of XNdn, on
-XPr pr vbp vdda vdda sg13_lv_pmos w=64.0u l=0.5u ng=16 m=1       ; quarter of XPm
-XPrs vrep vssa pr pr sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1     ; quarter of XPup (half a finger pair), on
+XNr0 nr r0 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=1          ; quarter of XNm0 (two of its eight fingers)
+XNr1 nr r1 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=2          ; quarter of XNm1
+XNr2 nr r2 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=4          ; quarter of XNm2
+XNr3 nr r3 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=8          ; quarter of XNm3
+XNrs vrep vdda nr vssa sg13_lv_nmos w=4u l=0.13u ng=1 m=1     ; quarter of XNdn (one of its four fingers), on
+XPr pr vbp vdda vdda sg13_lv_pmos w=64u l=0.5u ng=16 m=1      ; quarter of XPm
+XPrs vrep vssa pr pr sg13_lv_pmos w=2u l=0.13u ng=1 m=1       ; quarter of XPup (half a finger pair), well on pr, on
 XCc vbpz vrep cap_cmim w=14u l=14u                            ; ~0.3 pF Miller: A1 dominant, XPr's gm/C(vrep) beyond
 XRz vbp vbpz vssa rppd w=0.5u l=10u                           ; ~5 kohm nulling resistor: the Miller zero moves to the left half plane (codes 1-3)
 * ---------- amplifier bias ----------
-XNb vpc vbn vssa vssa sg13_lv_nmos w=6.0u l=2u ng=3 m=1         ; 12 uA (quarter unit) for the PMOS bias
+XNb vpc vbn vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=1         ; 12 uA (quarter unit) for the PMOS bias
 XRb vpf vpc vssa rppd w=0.5u l=24u                            ; ~12.5 kohm x 12 uA: cascode gate 0.15 V below vpf
 XPb vpf vpf vdda vdda sg13_lv_pmos w=4u l=1u ng=1 m=1         ; bias diode of the folded sources
 XPt vbt vpf vdda vdda sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 12 uA into the tails' diode
@@ -115,7 +100,7 @@ XA2op vd a2gp vdda vdda sg13_lv_pmos w=16u l=0.3u ng=4 m=1    ; output source: ~
 XA2on vd a2gn vssa vssa sg13_lv_nmos w=6u l=0.3u ng=2 m=1     ; output sink: ~25 uA standing, > 0.5 mA at full drive
 XA2bp1 a2q a2q vdda vdda sg13_lv_pmos w=8u l=0.3u ng=2 m=1    ; stack P: half of XA2op at 12 uA
 XA2bp2 vbap vbap a2q vdda sg13_lv_pmos w=8u l=0.5u ng=2 m=1   ; stack P: 4 x XA2fp at 12 uA
-XA2bpi vbap vbn vssa vssa sg13_lv_nmos w=6.0u l=2u ng=3 m=1     ; 12 uA through stack P (quarter unit)
+XA2bpi vbap vbn vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=1     ; 12 uA through stack P (quarter unit)
 XA2bni vban vpf vdda vdda sg13_lv_pmos w=4u l=1u ng=1 m=1     ; 12 uA through stack N
 XA2bn2 vban vban a2r vssa sg13_lv_nmos w=4u l=0.5u ng=1 m=1   ; stack N: 4 x XA2fn at 12 uA
 XA2bn1 a2r a2r vssa vssa sg13_lv_nmos w=3u l=0.3u ng=1 m=1    ; stack N: half of XA2on at 12 uA
