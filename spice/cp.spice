@@ -51,8 +51,8 @@ XNm0 ns g0 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1          ; sink leg bit 0: 
 XNm1 ns g1 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=2          ; bit 1: 2 units
 XNm2 ns g2 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=4          ; bit 2: 4 units
 XNm3 ns g3 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=8          ; bit 3: 8 units
-XNdn out gdn ns vssa sg13_lv_nmos w=16u l=0.13u ng=4 m=1      ; sink switch: ~25 mV at 384 uA, leaving the legs their Vds at 0.35 V
-XNdd vd gdd ns vssa sg13_lv_nmos w=16u l=0.13u ng=4 m=1       ; dummy sink switch, as XNdn
+XNdn out gdn ns vssa sg13_lv_nmos w=8u l=0.13u ng=2 m=1       ; sink switch: ~45 mV at 384 uA; at out = 1.1 V a cascode
+XNdd vd gdd ns vssa sg13_lv_nmos w=8u l=0.13u ng=2 m=1        ; dummy sink switch, as XNdn
 XPm ps vbp vdda vdda sg13_lv_pmos w=256u l=0.5u ng=64 m=1     ; source: Vdsat ~0.19 V at 384 uA (slow), saturated to out = 0.9 V at 1.425 V
 XPup out gup ps ps sg13_lv_pmos w=8u l=0.13u ng=2 m=1         ; source switch, well on ps; small drain: its junction leaks into out at 125 C
 XPud vd gud ps ps sg13_lv_pmos w=8u l=0.13u ng=2 m=1          ; dummy source switch, as XPup
@@ -61,7 +61,7 @@ XNr0 nr r0 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=1          ; quarter of XNm0 
 XNr1 nr r1 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=2          ; quarter of XNm1
 XNr2 nr r2 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=4          ; quarter of XNm2
 XNr3 nr r3 vssa vssa sg13_lv_nmos w=2u l=2u ng=2 m=8          ; quarter of XNm3
-XNrs vrep vdda nr vssa sg13_lv_nmos w=4u l=0.13u ng=1 m=1     ; quarter of XNdn (one of its four fingers), on
+XNrs vrep vdda nr vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1     ; quarter of XNdn, on
 XPr pr vbp vdda vdda sg13_lv_pmos w=64u l=0.5u ng=16 m=1      ; quarter of XPm
 XPrs vrep vssa pr pr sg13_lv_pmos w=2u l=0.13u ng=1 m=1       ; quarter of XPup (half a finger pair), well on pr, on
 XCc vbpz vrep cap_cmim w=14u l=14u                            ; ~0.3 pF Miller: A1 dominant, XPr's gm/C(vrep) beyond
