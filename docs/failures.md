@@ -357,6 +357,41 @@ benches/cp_sweep.sp (code 8 unless said) and benches/bias_start.sp, at the corne
    Cause: the runner writes its .param lines before the deck's; the last definition wins.
    Fix: the deck has no default; code is always given (the tables use code=8).
 
+## cp headroom over the lock window (DR-31)
+
+The margins below are the PSP model's operating-point output vsat (vds − vdss) of the source XPm
+during up pulses and of the sink legs during dn pulses, printed by benches/cp_sweep.sp (code 8,
+iunit=48u, schematic, slow unless said).
+
+12. **Source out of saturation at the top of the window.**
+   Cause: the w=48u source had a Vdsat of 0.35 V at 384 uA, and its switch, with its well on
+   vdda, dropped 140-190 mV with body effect: −189 mV at 1.1 V and about 0 at 0.9 V (ccd7adc,
+   vlo=0.35 vhi=1.1). Fix: source w=256u (Vdsat about 0.19 V) and the source switches' well on
+   ps (ccbd7fd): 154 mV at 0.9 V. Still open at 1.1 V: −10 mV. The model's vdss does not fall
+   below about 0.14 V at 125 C (four times kT/q), and only 0.325 V lies between 1.1 V and vdda
+   at slow, so the switch would have to drop less than 85 mV. A 384 um source with 32 um
+   switches reached 101 mV at 1.1 V on a netlist made outside the repository, with 0.95 nA of
+   idle leakage at 0.35 V and Iup 11.9 % off its mid-window value.
+
+13. **Sink legs out of saturation at 0.35 V.**
+   Cause: the w=8u l=2u unit has a Vdsat of 0.32 V at slow and the switch drops 45 mV:
+   −21 mV at 0.35 V (ccbd7fd). Still open. Attempt 79eb222 (unit w=24u with the reference,
+   replica and bias copies, 16 um sink switches) gave 98 mV at slow over 0.35-0.9 V, but at fast
+   Iup moved 11.6 % from its mid-window value and the mismatch reached 2.93 %. Wider legs work
+   near weak inversion, where the model's current rises 8-11 % as Vds goes from 0.33 to 0.7 V,
+   and more at −40 C. The legs need a Vds that does not follow out, for example the sink switch
+   held as a cascode by an on-level from a replica rail in place of vdda.
+
+14. **The dn switch turned off 57 ps before the up switch with 16 um sink switches (typ).**
+   Cause: the wider switch holds ns closer to out, so it turns off earlier on the falling gate.
+   Fix: the sink switches stay at 8 um (ccbd7fd): 149 / 117 ps up / dn off at 0.625 V.
+
+15. **Disabled leakage 2.96 nA at 0.35 V (en low, slow).**
+   Cause: with en low the off source leaks ps up to vdda, so XPup (gate at vdda) carries 2.06
+   nA of channel current and 0.78 nA of drain junction current into out at 0.4 V (operating
+   point). Still open. Pulling ps low would now forward-bias the switch's drain junction, whose
+   well is on ps, and holding ps at out needs A2 running while disabled.
+
 ## Filter and output buffer (spice/lpf.spice, spice/outbuf.spice)
 
 - outbuf, slow rise 39.6 ps against 40 ps with Nx=1: the pair ran past its fT peak when hot at
