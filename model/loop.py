@@ -20,9 +20,12 @@ def ratio(n):
     return n + 4 if n <= 4 else 8
 
 
+PRESCALE = 4
+
+
 def turns(n):
     """Ring periods per divider edge: two divide-by-2 stages, then the counter."""
-    return 4 * ratio(n)
+    return PRESCALE * ratio(n)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -337,6 +340,7 @@ class LoopModel:
         self.v = np.full(3, start)
         self.s = np.zeros(2)
         self.phase = 0.0
+        self.held = False
         self.arrivals = []
         self.filters = {}
 
@@ -386,7 +390,7 @@ class LoopModel:
             raise measure.MeasureError(f"cannot place the divider's edge {offset_s} s from the reference")
 
     # one reference cycle
-    def cycle(self, band, n, pump_code, cpen, preset):
+    def cycle(self, band, n, pump_code, cpen, preset, restart=False):
         if band not in self.bands:
             raise measure.MeasureError(f"band {band} is not one of the fitted 0 to 15")
         if not 0 <= n <= 7:
@@ -396,6 +400,14 @@ class LoopModel:
         m = turns(n)
         if self.phase >= m:
             self.phase %= m
+
+        # counter restart
+        # While held the counter gives no edge and the prescaler runs on. Released at this cycle's
+        # reference edge, it turns over on the prescaler's next edge.
+        if self.held and not restart:
+            self.phase = self.phase % PRESCALE + m - PRESCALE
+        self.held = bool(restart)
+
         ring = self.bands[band]
         scale = self.ring_scale
         pumping = cpen and not preset
@@ -436,7 +448,7 @@ class LoopModel:
                 mode = filt.mode(0.0, 0.0)
                 segment = Stretch(mode, filt.to_state(self.v, self.s))
             crossings, length, gained = _advance(segment, lambda v: scale * ring.frequency(v), stop - t,
-                                                 m - self.phase, m, self.delay if pumping else math.inf)
+                                                 math.inf if restart else m - self.phase, m, self.delay if pumping else math.inf)
             if not preset:
                 self.v, self.s = filt.from_state(mode, segment.state(length), self.s)
             else:

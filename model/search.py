@@ -8,17 +8,20 @@ from model.loop import T_REF
 # The states, counters and decisions of rtl/powcal_ctrl.sv. This sequencer decides at the end of the
 # cycle whose result it uses, and its outputs act in the next cycle; the RTL's inwin register, fb
 # synchroniser and output registers make it act one to three cycles later. A search step counts the
-# divider's edges in its cycles 8 to 39.
+# divider's edges in its cycles 8 to 39. The reference watchdog is left out, since the model's
+# reference never stops.
 RATIOS         = (16, 20, 24, 28, 32)
 BIAS_CYCLES    = 16
 SETTLE_CYCLES  = 8
 COUNT_CYCLES   = 32
 STEP_CYCLES    = SETTLE_CYCLES + COUNT_CYCLES
 PRESET_CYCLES  = 8
+RESTART_CYCLES = 2
 ACQUIRE_LIMIT  = 150
 LOCK_RUN       = 16
 LOSS_RUN       = 4
 LOSS_COUNT     = 2
+STALE_COUNT    = 3
 DWELL_CYCLES   = 128
 WINDOW_CYCLES  = 32
 TOLERANCE      = 100e-6
@@ -57,10 +60,13 @@ class Sequencer:
     target: int = 0
     code: int = 0
     codes: list = field(default_factory=lambda: [None] * 5)
+    failed: list = field(default_factory=lambda: [False] * 5)
     from_hop: bool = False
     loss_retry: bool = False
     stepped: bool = False
     presetting: bool = False
+    preset_cycles: int = 0
+    first_count: int = 0
     pending: bool = False
     timer: int = 0
     inwin_run: int = 0
@@ -96,9 +102,10 @@ class Sequencer:
 
     def outputs(self):
         pumping = self.state == "LOCKED" or (self.state == "ACQUIRE" and not self.presetting)
+        restart = self.state == "ACQUIRE" and self.presetting and self.timer >= self.preset_cycles - RESTART_CYCLES
         return {"band": self.trial if self.state == "SEARCH" else self.code,
                 "n": self.target if self.state in ("ACQUIRE", "LOCKED", "PARK") else 0,
-                "pump_code": 4 + self.target, "cpen": pumping, "preset": not pumping}
+                "pump_code": 4 + self.target, "cpen": pumping, "preset": not pumping, "restart": restart}
 
     @property
     def locked(self):
@@ -106,7 +113,8 @@ class Sequencer:
 
     @property
     def ready(self):
-        return self.locked and all(c is not None for c in self.codes) and self.target == self.selected
+        usable = all(c is not None for c in self.codes) and not any(self.failed)
+        return self.locked and usable and self.target == self.selected
 
     def write_point(self, point):
         """A point-select write, taken at the end of the next cycle."""
@@ -168,7 +176,7 @@ class Sequencer:
             self._search_cycle(count, legal)
 
         elif self.state == "ACQUIRE":
-            self._acquire_cycle(result.inwin)
+            self._acquire_cycle(result.inwin, count)
             if legal:
                 self.selected = write
                 if write != self.target:
@@ -218,26 +226,36 @@ class Sequencer:
             return
         self.step_cycle = self.step_count = 0
 
-    def _acquire_cycle(self, inwin):
+    def _acquire_cycle(self, inwin, count):
         if self.presetting:
             self.inwin_run = 0
             self.timer += 1
-            if self.timer == PRESET_CYCLES:
-                self.presetting, self.timer = False, 0
+            if self.timer == self.preset_cycles:
+                self.presetting, self.timer, self.first_count = False, 0, 0
             return
         self.inwin_run = self.inwin_run + 1 if inwin else 0
+        if self.timer < COUNT_CYCLES:
+            self.first_count += count
         self.timer += 1
         if self.inwin_run == LOCK_RUN:
             self.state, self.timer, self.outwin_run = "LOCKED", 0, 0
             self.codes[self.target] = self.code
+            self.failed[self.target] = False
             self._event(f"lock at point {self.target} in band {self.code}")
+        elif (self.from_hop and not self.stepped and self.timer == COUNT_CYCLES and
+              abs(self.first_count - WINDOW_CYCLES) >= STALE_COUNT):
+            self._event(f"stored band {self.code} counts {self.first_count}: point {self.target} searched at once")
+            self._start_search(self.target)
         elif self.timer == ACQUIRE_LIMIT:
             # one step toward the live count's side: a fast ring needs a slower (higher) band
             up = self.window_count >= WINDOW_CYCLES
-            if not self.stepped and (self.code != 15 if up else self.code != 0):
-                self.code += 1 if up else -1
-                self.stepped, self.presetting, self.timer = True, True, 0
-                self._event(f"acquisition timed out: point {self.target} steps to band {self.code}")
+            if not self.stepped:
+                if self.code != 15 if up else self.code != 0:
+                    self.code += 1 if up else -1
+                    self._event(f"acquisition timed out: point {self.target} steps to band {self.code}")
+                else:
+                    self._event(f"acquisition timed out: point {self.target} tries end band {self.code} again")
+                self.stepped, self.presetting, self.preset_cycles, self.timer = True, True, PRESET_CYCLES, 0
             elif self.from_hop:
                 self._event(f"acquisition after a hop failed: point {self.target} searched afresh")
                 self._start_search(self.target)
@@ -246,6 +264,7 @@ class Sequencer:
                 self._start_search(self.target)
             else:
                 self.cal_fail, self.state, self.timer = True, "PARK", 0
+                self.failed[self.target] = True
                 self._event(f"cal_fail at point {self.target}")
 
     # --------------------------------------------------------------------------------------------
@@ -260,12 +279,16 @@ class Sequencer:
 
     def _start_acquire(self, point, band, hop):
         self.state, self.target, self.code = "ACQUIRE", point, band
-        self.from_hop, self.stepped, self.presetting = hop, False, hop
+        self.from_hop, self.stepped, self.presetting = hop, False, True
+        self.preset_cycles = PRESET_CYCLES if hop else RESTART_CYCLES
         self.loss_retry = self.loss_retry and not hop
         self.inwin_run = self.timer = 0
 
+    def _usable(self, point):
+        return self.codes[point] is not None and not self.failed[point]
+
     def _go_point(self, point):
-        if self.codes[point] is not None:
+        if self._usable(point):
             self._start_acquire(point, self.codes[point], True)
         else:
             self._start_search(point)
@@ -274,7 +297,7 @@ class Sequencer:
         if self.pending or write_now:
             if self.selected == self.target:
                 self._start_acquire(self.target, self.code, False)
-            elif self.codes[self.selected] is not None:
+            elif self._usable(self.selected):
                 self._start_acquire(self.selected, self.codes[self.selected], True)
             else:
                 self._start_search(self.selected)

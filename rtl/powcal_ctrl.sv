@@ -7,7 +7,7 @@ module powcal_ctrl (
     input  logic        fb,
     input  logic        inwin,
     input  logic        wr,
-    input  logic [1:0]  addr,
+    input  logic [2:0]  addr,
     input  logic [3:0]  wdata,
     output logic [31:0] rdata,
     output logic [3:0]  b,
@@ -15,6 +15,7 @@ module powcal_ctrl (
     output logic [3:0]  i,
     output logic        cpen,
     output logic        preset,
+    output logic        restart,
     output logic        en,
     output logic        ready,
     output logic        locked,
@@ -37,18 +38,24 @@ module powcal_ctrl (
     localparam int COUNT_CYCLES   = 32;
     localparam int STEP_CYCLES    = SETTLE_CYCLES + COUNT_CYCLES;
     localparam int PRESET_CYCLES  = 8;
+    localparam int RESTART_CYCLES = 2;
     localparam int ACQUIRE_LIMIT  = 150;
     localparam int LOCK_RUN       = 16;
     localparam int LOSS_RUN       = 4;
     localparam int LOSS_COUNT     = 2;
+    localparam int STALE_COUNT    = 3;
+    localparam int SYNC_CYCLES    = 3;
+    localparam int WATCH_EDGES    = 64;
+    localparam int RETURN_CHANGES = 8;
     // Stay locked on the selected point this long before storing the other points, so that its
     // lock is seen settled before the sequencer moves on.
     localparam int DWELL_CYCLES   = 128;
 
-    localparam logic [1:0] ADDR_POINT  = 2'd0;
-    localparam logic [1:0] ADDR_TRIM   = 2'd1;
-    localparam logic [1:0] ADDR_BAND   = 2'd2;
-    localparam logic [1:0] ADDR_STATUS = 2'd3;
+    localparam logic [2:0] ADDR_POINT  = 3'd0;
+    localparam logic [2:0] ADDR_TRIM   = 3'd1;
+    localparam logic [2:0] ADDR_BAND   = 3'd2;
+    localparam logic [2:0] ADDR_STATUS = 3'd3;
+    localparam logic [2:0] ADDR_CODES  = 3'd4;
 
     // ============================================================================================
     // Resets
@@ -103,6 +110,69 @@ module powcal_ctrl (
             gray_binary[k] = ^(gray_sync >> k);
 
     // ============================================================================================
+    // Reference watchdog in the fb domain
+    // ============================================================================================
+
+    // reference domain: a 3-bit Gray count of falling edges
+    // The count moves on the falling edge, half a cycle away from the fb edges that lock to the rising
+    // one. Three bits keep an fb above 15 MHz from sampling it in step with its own period.
+    logic [2:0] ref_binary, ref_phase;
+    wire  [2:0] ref_binary_next = ref_binary + 3'd1;
+    always_ff @(negedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            ref_binary <= '0;
+            ref_phase  <= '0;
+        end else begin
+            ref_binary <= ref_binary_next;
+            ref_phase  <= ref_binary_next ^ (ref_binary_next >> 1);
+        end
+
+    // fb domain: two-flop synchroniser, change detect, quiet and return counts
+    logic [2:0] phase_meta, phase_sync, phase_last;
+    logic [6:0] quiet_edges;
+    logic [3:0] return_changes;
+    logic       ref_dead;
+    wire        ref_seen = (phase_sync != phase_last);
+
+    always_ff @(posedge fb or negedge rst_fb_n)
+        if (!rst_fb_n) begin
+            phase_meta     <= '0;
+            phase_sync     <= '0;
+            phase_last     <= '0;
+            quiet_edges    <= '0;
+            return_changes <= '0;
+            ref_dead       <= 1'b0;
+        end else begin
+            phase_meta <= ref_phase;
+            phase_sync <= phase_meta;
+            phase_last <= phase_sync;
+
+            if (ref_seen)
+                quiet_edges <= '0;
+            else if (quiet_edges != 7'(WATCH_EDGES))
+                quiet_edges <= quiet_edges + 7'd1;
+
+            // The flag is held for eight changes after the reference returns, so that the reference
+            // domain, clocked again, sees it through its synchroniser before it clears.
+            if (!ref_dead) begin
+                return_changes <= '0;
+                if (!ref_seen && quiet_edges == 7'(WATCH_EDGES - 1))
+                    ref_dead <= 1'b1;
+            end else if (ref_seen) begin
+                return_changes <= return_changes + 4'd1;
+                if (return_changes == 4'(RETURN_CHANGES - 1))
+                    ref_dead <= 1'b0;
+            end
+        end
+
+    // reference domain: the flag seen once the reference runs again
+    logic [1:0] dead_sync;
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) dead_sync <= 2'b00;
+        else            dead_sync <= {dead_sync[0], ref_dead};
+    wire ref_returned = dead_sync[1];
+
+    // ============================================================================================
     // Free-running 32-cycle window: fb count against 32 in ACQUIRE and LOCKED
     // ============================================================================================
     logic [4:0] window_cycle;
@@ -119,10 +189,14 @@ module powcal_ctrl (
     logic [3:0]  code;
     logic [19:0] codes;
     logic [4:0]  valid;
+    logic [4:0]  failed;
     logic        from_hop;
     logic        loss_retry;
     logic        stepped;
     logic        presetting;
+    logic [2:0]  preset_end;
+    logic [7:0]  first_mark;
+    logic        ref_lost;
     logic [7:0]  timer;
     logic [4:0]  inwin_run;
     logic [2:0]  outwin_run;
@@ -185,6 +259,7 @@ module powcal_ctrl (
     wire write_trim   = wr && (addr == ADDR_TRIM);
     wire write_band   = wr && (addr == ADDR_BAND);
     wire write_status = wr && (addr == ADDR_STATUS);
+    wire write_other  = wr && (addr >= ADDR_CODES);
 
     wire point_legal  = wdata <= 4'd4;
     wire trim_legal   = !wdata[3] && (!wdata[2] || wdata[1:0] == 2'b01 || wdata[1:0] == 2'b11);
@@ -202,10 +277,14 @@ module powcal_ctrl (
             code         <= 4'd0;
             codes        <= '0;
             valid        <= '0;
+            failed       <= '0;
             from_hop     <= 1'b0;
             loss_retry   <= 1'b0;
             stepped      <= 1'b0;
             presetting   <= 1'b0;
+            preset_end   <= '0;
+            first_mark   <= '0;
+            ref_lost     <= 1'b0;
             timer        <= '0;
             inwin_run    <= '0;
             outwin_run   <= '0;
@@ -250,11 +329,15 @@ module powcal_ctrl (
                 end else
                     err_flag <= 1'b1;
             end
-            if (write_status)
+            if (write_status) begin
                 err_flag <= 1'b0;
+                ref_lost <= 1'b0;
+            end
             if (write_point && !point_legal)
                 err_flag <= 1'b1;
             if (write_band && !band_legal)
+                err_flag <= 1'b1;
+            if (write_other)
                 err_flag <= 1'b1;
 
             case (state)
@@ -308,34 +391,43 @@ module powcal_ctrl (
                     end
                 end
 
-                // ---- acquisition: preset (hops and retries), then the pump on until 16 cycles in window
+                // ---- acquisition: preset ending in a counter restart, then the pump on until 16 cycles in window
                 ACQUIRE: begin
                     if (presetting) begin
                         inwin_run <= '0;
-                        if (timer == 8'(PRESET_CYCLES - 1)) begin
+                        if (timer == 8'(preset_end)) begin
                             presetting <= 1'b0;
                             timer      <= '0;
                         end
                     end else begin
                         inwin_run <= inwin_q ? inwin_run + 5'd1 : 5'd0;
+                        if (timer == 8'(SYNC_CYCLES))
+                            first_mark <= fb_total;
                         if (inwin_q && inwin_run == 5'(LOCK_RUN - 1)) begin
                             state      <= LOCKED;
                             timer      <= '0;
                             outwin_run <= '0;
                             codes[4 * target +: 4] <= code;
                             valid[target]          <= 1'b1;
-                        end else if (timer == 8'(ACQUIRE_LIMIT - 1)) begin
-                            if (!stepped && step_possible) begin
-                                code       <= step_up ? code + 4'd1 : code - 4'd1;
+                            failed[target]         <= 1'b0;
+                        end else if (from_hop && !stepped && timer == 8'(SYNC_CYCLES + COUNT_CYCLES) &&
+                                     distance(fb_total - first_mark, 8'd32) >= 8'(STALE_COUNT))
+                            start_search(target);
+                        else if (timer == 8'(ACQUIRE_LIMIT - 1)) begin
+                            if (!stepped) begin
+                                if (step_possible)
+                                    code <= step_up ? code + 4'd1 : code - 4'd1;
                                 stepped    <= 1'b1;
                                 presetting <= 1'b1;
+                                preset_end <= 3'(PRESET_CYCLES - 1);
                                 timer      <= '0;
                             end else if (from_hop || loss_retry)
                                 start_search(target);
                             else begin
-                                fail_flag <= 1'b1;
-                                state     <= PARK;
-                                timer     <= '0;
+                                fail_flag      <= 1'b1;
+                                failed[target] <= 1'b1;
+                                state          <= PARK;
+                                timer          <= '0;
                             end
                         end
                     end
@@ -382,6 +474,15 @@ module powcal_ctrl (
 
                 default: state <= RESET;
             endcase
+
+            // reference back after the watchdog: counts taken across the gap are void
+            if (ref_returned) begin
+                ref_lost <= 1'b1;
+                if (state == SEARCH)
+                    start_search(target);
+                else if (state == ACQUIRE || state == LOCKED)
+                    go_point(target);
+            end
         end
     end
 
@@ -411,14 +512,15 @@ module powcal_ctrl (
         if (hop)
             loss_retry <= 1'b0;
         stepped    <= 1'b0;
-        presetting <= hop;
+        presetting <= 1'b1;
+        preset_end <= hop ? 3'(PRESET_CYCLES - 1) : 3'(RESTART_CYCLES - 1);
         inwin_run  <= '0;
         timer      <= '0;
     endtask
 
-    // a selected point with a stored code is hopped to; one without is searched
+    // a selected point with a stored code is hopped to; one without, or one that parked, is searched
     task automatic go_point(input logic [2:0] point);
-        if (valid[point])
+        if (valid[point] && !failed[point])
             start_acquire(point, codes[4 * point +: 4], 1'b1);
         else
             start_search(point);
@@ -429,7 +531,7 @@ module powcal_ctrl (
         if (pending || write_now) begin
             if (selected == target)
                 start_acquire(target, chosen_code, 1'b0);
-            else if (valid_stored[selected])
+            else if (valid_stored[selected] && !failed[selected])
                 start_acquire(selected, codes[4 * selected +: 4], 1'b1);
             else
                 start_search(selected);
@@ -453,33 +555,43 @@ module powcal_ctrl (
     // Outputs, registered
     // ============================================================================================
     wire [3:0] pump_code = 4'd4 + {1'b0, target} + ((trim_on && state != SEARCH) ? (trim_down ? 4'hf : 4'h1) : 4'h0);
-    wire       searching = (state == SEARCH);
-    wire       pumping   = (state == LOCKED) || (state == ACQUIRE && !presetting);
+    wire       searching  = (state == SEARCH);
+    wire       pumping    = (state == LOCKED) || (state == ACQUIRE && !presetting);
+    wire       restarting = (state == ACQUIRE) && presetting && (timer + 8'(RESTART_CYCLES) > 8'(preset_end));
 
+    logic cpen_ref, ready_ref, locked_ref;
     always_ff @(posedge ref_clk or negedge rst_ref_n)
         if (!rst_ref_n) begin
-            b        <= 4'd0;
-            n        <= 3'd0;
-            i        <= 4'd4;
-            cpen     <= 1'b0;
-            preset   <= 1'b1;
-            en       <= 1'b0;
-            ready    <= 1'b0;
-            locked   <= 1'b0;
-            cal_fail <= 1'b0;
-            err      <= 1'b0;
+            b          <= 4'd0;
+            n          <= 3'd0;
+            i          <= 4'd4;
+            cpen_ref   <= 1'b0;
+            preset     <= 1'b1;
+            restart    <= 1'b0;
+            en         <= 1'b0;
+            ready_ref  <= 1'b0;
+            locked_ref <= 1'b0;
+            cal_fail   <= 1'b0;
+            err        <= 1'b0;
         end else begin
-            b        <= searching ? trial : code;
-            n        <= (state == ACQUIRE || state == LOCKED || state == PARK) ? target : 3'd0;
-            i        <= pump_code;
-            cpen     <= pumping;
-            preset   <= !pumping;
-            en       <= (state != RESET);
-            ready    <= (state == LOCKED) && (valid == 5'b11111) && (target == point_sel);
-            locked   <= (state == LOCKED);
-            cal_fail <= fail_flag;
-            err      <= err_flag;
+            b          <= searching ? trial : code;
+            n          <= (state == ACQUIRE || state == LOCKED || state == PARK) ? target : 3'd0;
+            i          <= pump_code;
+            cpen_ref   <= pumping;
+            preset     <= !pumping;
+            restart    <= restarting;
+            en         <= (state != RESET);
+            ready_ref  <= (state == LOCKED) && ((valid & ~failed) == 5'b11111) && (target == point_sel);
+            locked_ref <= (state == LOCKED);
+            cal_fail   <= fail_flag;
+            err        <= err_flag;
         end
+
+    // The watchdog gates these three after their flip-flops, because a stopped reference cannot clock
+    // them low.
+    assign cpen   = cpen_ref && !ref_dead;
+    assign ready  = ready_ref && !ref_dead;
+    assign locked = locked_ref && !ref_dead;
 
     // ============================================================================================
     // Read data
@@ -489,7 +601,9 @@ module powcal_ctrl (
             ADDR_POINT:  rdata = {29'd0, point_sel};
             ADDR_TRIM:   rdata = {29'd0, trim_on, trim_down, trim_on};
             ADDR_BAND:   rdata = {28'd0, code};
-            default:     rdata = {codes, valid, state, err, cal_fail, locked, ready};
+            ADDR_STATUS: rdata = {14'd0, failed, valid, state, ref_lost || ref_dead, err, cal_fail, locked, ready};
+            ADDR_CODES:  rdata = {12'd0, codes};
+            default:     rdata = '0;
         endcase
 
 endmodule

@@ -6,7 +6,6 @@ import os
 from dataclasses import dataclass
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
@@ -17,7 +16,7 @@ INWIN_AT_PS = 8_000          # the detector's flag settles before the next refer
 FB_HIGH_PS = 1_000
 STATES = ["RESET", "BIAS", "SEARCH", "ACQUIRE", "LOCKED", "PARK", "S6", "S7"]
 RESET, BIAS, SEARCH, ACQUIRE, LOCKED, PARK = range(6)
-ADDR_POINT, ADDR_TRIM, ADDR_BAND, ADDR_STATUS = range(4)
+ADDR_POINT, ADDR_TRIM, ADDR_BAND, ADDR_STATUS, ADDR_CODES = range(5)
 SEARCH_LAST_CYCLE = 39
 
 
@@ -42,6 +41,7 @@ class Sample:
     i: int
     cpen: int
     preset: int
+    restart: int
     locked: int
     ready: int
     cal_fail: int
@@ -49,10 +49,17 @@ class Sample:
     f_ring: float
     vctrl: float
     inwin: bool
+    edges: int = 0
 
 
 def log(text):
     print(f"  {text}", flush=True)
+
+
+def fb_only(detector):
+    """The model's detector edge method with the reference's edges dropped, for a stopped reference."""
+    edge = type(detector).edge.__get__(detector)
+    return lambda ref, t: None if ref else edge(ref, t)
 
 
 # ================================================================================================
@@ -100,20 +107,38 @@ class Harness:
         self.searches = []            # (t_ps, point) at each search start
         self.search_steps = []
         self.last_state = None
+        self.reference_on = True
+        self.slot = Event()
+        self.tasks = []
+
+    # ---- reference clock; while it is stopped the cycles still run in its time slots
+    async def clock(self):
+        dut = self.dut
+        while True:
+            dut.ref_clk.value = int(self.reference_on)
+            slot, self.slot = self.slot, Event()
+            slot.set()
+            await Timer(T_REF_PS // 2, unit="ps")
+            dut.ref_clk.value = 0
+            await Timer(T_REF_PS // 2, unit="ps")
 
     # ---- one reference cycle: sample, step the model, drive fb and inwin
     async def run(self):
-        dut = self.dut
         while True:
-            await RisingEdge(dut.ref_clk)
+            await self.slot.wait()
             await ReadOnly()
             t0 = int(get_sim_time(unit="ps"))
             sample = self.sample(t0)
-            result = self.model.cycle(band=sample.b, n=sample.n, pump_code=sample.i,
-                                      cpen=bool(sample.cpen), preset=bool(sample.preset))
+            detector = self.model.detector
+            if not self.reference_on:
+                detector.edge = fb_only(detector)
+            result = self.model.cycle(band=sample.b, n=sample.n, pump_code=sample.i, cpen=bool(sample.cpen),
+                                      preset=bool(sample.preset), restart=bool(sample.restart))
+            vars(detector).pop("edge", None)
             sample.f_ring = float(result.f_ring)
             sample.vctrl = float(result.vctrl)
             sample.inwin = bool(result.inwin)
+            sample.edges = len(result.fb_edges)
 
             events = []
             edges = [int(round(t * 1e12)) for t in result.fb_edges]
@@ -143,7 +168,7 @@ class Harness:
         return Sample(t0, int(dut.state.value), int(dut.target.value), int(dut.code.value),
                       int(dut.point_sel.value), int(dut.valid.value), int(dut.b.value),
                       int(dut.n.value), int(dut.i.value), int(dut.cpen.value), int(dut.preset.value),
-                      int(dut.locked.value), int(dut.ready.value), int(dut.cal_fail.value),
+                      int(dut.restart.value), int(dut.locked.value), int(dut.ready.value), int(dut.cal_fail.value),
                       int(dut.err.value), 0.0, 0.0, False)
 
     # ---- hidden states to the log
@@ -181,15 +206,21 @@ class Harness:
         dut.wdata.value = 0
         dut.fb.value = 0
         dut.inwin.value = 0
-        Clock(dut.ref_clk, T_REF_PS, unit="ps").start()
+        self.tasks.append(cocotb.start_soon(self.clock()))
         await ClockCycles(dut.ref_clk, 4)
-        cocotb.start_soon(self.run())
+        self.tasks.append(cocotb.start_soon(self.run()))
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         self.start_ps = self.now_ps()
         if select is not None:
             await self.cycles(6)
             await self.write(ADDR_POINT, select)
+
+    def stop(self):
+        """End this harness's clock and cycles, so that another can bring the RTL up again."""
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
 
     async def write(self, addr, data):
         """Write at the next reference edge; returns that edge's time."""

@@ -9,17 +9,17 @@ module reset_tb;
     logic        fb      = 1'b0;
     logic        inwin   = 1'b0;
     logic        wr      = 1'b0;
-    logic [1:0]  addr    = 2'd0;
+    logic [2:0]  addr    = 3'd0;
     logic [3:0]  wdata   = 4'd0;
     logic [31:0] rdata;
     logic [3:0]  b, i;
     logic [2:0]  n;
-    logic        cpen, preset, en, ready, locked, cal_fail, err;
+    logic        cpen, preset, restart, en, ready, locked, cal_fail, err;
     int          unknown = 0;
 
     powcal_ctrl dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .inwin(inwin), .wr(wr), .addr(addr), .wdata(wdata),
-        .rdata(rdata), .b(b), .n(n), .i(i), .cpen(cpen), .preset(preset), .en(en), .ready(ready),
+        .rdata(rdata), .b(b), .n(n), .i(i), .cpen(cpen), .preset(preset), .restart(restart), .en(en), .ready(ready),
         .locked(locked), .cal_fail(cal_fail), .err(err)
     );
 
@@ -45,13 +45,14 @@ module reset_tb;
         count("i", $isunknown(i));
         count("cpen", $isunknown(cpen));
         count("preset", $isunknown(preset));
+        count("restart", $isunknown(restart));
         count("en", $isunknown(en));
         count("ready", $isunknown(ready));
         count("locked", $isunknown(locked));
         count("cal_fail", $isunknown(cal_fail));
         count("err", $isunknown(err));
-        for (int a = 0; a < 4; a++) begin
-            addr = 2'(a);
+        for (int a = 0; a < 8; a++) begin
+            addr = 3'(a);
             #1 count($sformatf("rdata at address %0d", a), $isunknown(rdata));
         end
 

@@ -6,8 +6,9 @@ import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import Timer
 
-from harness import (ACQUIRE, ADDR_BAND, ADDR_POINT, ADDR_STATUS, ADDR_TRIM, LOCKED, PARK, SEARCH, STATES,
+from harness import (ACQUIRE, ADDR_BAND, ADDR_CODES, ADDR_POINT, ADDR_STATUS, ADDR_TRIM, LOCKED, PARK, SEARCH, STATES,
                      T_REF_PS, Case, Harness, log, target_hz)
 from measures import hop_order
 
@@ -21,6 +22,11 @@ HOP_WINDOW_US = 3.0
 HOP_SETTLE_PS = 2_000_000
 SLOW_RING = 0.7           # band 0 then misses 3.2 GHz at the top of the window
 WINDOW_TOP = 1.2
+SPEEDS = (0.78, 0.85, 1.0, 1.16, 1.234, 1.25)
+STALE_SEARCH_US = 0.5     # preset, restart and one 32-cycle count
+STOP_CYCLES = 200         # the reference stopped for 2 us
+WATCH_US = 1.0            # 64 fb edges at 100 MHz, with room
+RELOCK_US = 3.0
 
 
 def new_model():
@@ -34,12 +40,21 @@ def band_hz(loop, band, v):
     return float(loop.frequency(band, v)) / loop.ring_scale
 
 
-async def bring_up(dut, select=None, scale=1.0):
+async def bring_up(dut, select=None, scale=1.0, previous=None):
+    if previous is not None:
+        previous.stop()
+        await Timer(1, unit="ns")
     loop = new_model()
     loop.ring_scale = scale
     bench = Harness(dut, loop)
     await bench.reset(select)
     return bench
+
+
+def reachable(loop, point, scale):
+    """Whether a band reaches the point inside the control window with the ring scaled."""
+    goal = target_hz(point) / scale
+    return any(band.voltage_for(goal, loop.fits["window"]) is not None for band in loop.bands.values())
 
 
 def locked_at(point):
@@ -54,8 +69,28 @@ def parked(s):
     return s.state == PARK
 
 
-def codes_of(status):
-    return [(status >> (12 + 4 * p)) & 0xF for p in range(5)]
+async def parked_with_fail(bench, limit_us=10.0):
+    """Whether the sequencer parks within the limit with cal_fail, which follows PARK by one cycle."""
+    if await bench.wait_until(parked, limit_us) is None:
+        return False
+    await bench.cycles(2)
+    return bench.samples[-1].state == PARK and bool(bench.samples[-1].cal_fail)
+
+
+def codes_of(codes):
+    return [(codes >> (4 * p)) & 0xF for p in range(5)]
+
+
+def valid_of(status):
+    return (status >> 8) & 0x1F
+
+
+def failed_of(status):
+    return (status >> 13) & 0x1F
+
+
+def ref_lost_of(status):
+    return (status >> 4) & 1
 
 
 def in_ppm(bench, point, cycles=20):
@@ -87,8 +122,8 @@ async def start_up(case, bench, point):
     case.figure(f"point {point}: ready at {bench.us(ready.t_ps):.3f} us")
     case.value("ready_us", bench.us(ready.t_ps))
     status = await bench.read(ADDR_STATUS)
-    case.check((status >> 7) & 0x1F == 0x1F, f"valid bits {(status >> 7) & 0x1F:05b} at ready")
-    case.figure(f"point {point}: stored codes {codes_of(status)}")
+    case.check(valid_of(status) == 0x1F, f"valid bits {valid_of(status):05b} at ready")
+    case.figure(f"point {point}: stored codes {codes_of(await bench.read(ADDR_CODES))}")
     return True
 
 
@@ -165,6 +200,59 @@ async def hops(dut):
 
 
 # ================================================================================================
+# Ring speeds from 0.78 to 1.25 x typ at every point (DR-34)
+# ================================================================================================
+@cocotb.test()
+async def ring_speeds(dut):
+    case = Case("ring_speeds")
+    bench = None
+    slowest_lock = slowest_hop = 0.0
+    for scale in SPEEDS:
+        for point in range(5):
+            bench = await bring_up(dut, select=point or None, scale=scale, previous=bench)
+            name = f"x{scale} point {point}"
+            log(f"{name}: ring scaled by {scale}")
+            if not reachable(bench.model, point, scale):
+                case.check(await parked_with_fail(bench), f"{name}: out of reach, not parked with cal_fail")
+                case.figure(f"{name}: out of reach, parked")
+                continue
+
+            lock = await bench.wait_until(lambda s: locked_at(point)(s) or parked(s), 10.0)
+            if not case.check(lock is not None and lock.state == LOCKED, f"{name}: not locked within 10 us"):
+                continue
+            lock_us = bench.us(lock.t_ps)
+            slowest_lock = max(slowest_lock, lock_us)
+            case.value(f"lock x{scale} point {point}", lock_us)
+            ready = await bench.wait_until(lambda s: ready_at(point)(s) or parked(s), READY_LIMIT_US)
+            if not case.check(ready is not None and ready.ready, f"{name}: ready did not rise"):
+                continue
+            await bench.cycles(100)
+            case.check(in_ppm(bench, point), f"{name}: ring not within 100 ppm after ready")
+
+            # one hop, to the next point
+            goal = (point + 1) % 5
+            written = await bench.write(ADDR_POINT, goal)
+            end = written + int(HOP_WINDOW_US * 1e6)
+            await bench.wait_until(lambda s: s.t_ps >= end, HOP_WINDOW_US + 0.1)
+            last = bench.samples[-1]
+            if not reachable(bench.model, goal, scale):
+                case.check(await parked_with_fail(bench), f"{name}: hop to {goal} out of reach, not parked")
+                case.figure(f"{name}: locked {lock_us:.3f} us, hop to {goal} out of reach, parked")
+                continue
+            settle = bench.settle_time_ps(goal, written, end)
+            case.check(not bench.searches_since(written), f"{name}: hop to {goal} reran a search")
+            case.check(last.ready and last.target == goal, f"{name}: not ready on point {goal} after the hop")
+            if case.check(settle is not None, f"{name}: hop to {goal} not within 100 ppm by {HOP_WINDOW_US} us"):
+                slowest_hop = max(slowest_hop, settle / 1e6)
+                case.value(f"hop x{scale} point {point}", settle / 1e6)
+                case.check(settle <= HOP_SETTLE_PS, f"{name}: hop to {goal} settled {settle / 1e6:.3f} us, over 2 us")
+                case.figure(f"{name}: locked {lock_us:.3f} us on band {lock.code}, hop to {goal} settled "
+                            f"{settle / 1e6:.3f} us on band {last.code}")
+    case.figure(f"ring speeds: slowest lock {slowest_lock:.3f} us, slowest hop {slowest_hop:.3f} us")
+    case.close()
+
+
+# ================================================================================================
 # Loss of lock
 # ================================================================================================
 @cocotb.test()
@@ -220,9 +308,9 @@ async def illegal_writes(dut):
     before = bench.samples[-1]
     trim_before = await bench.read(ADDR_TRIM)
 
-    for value, what in [(5, "point 5"), (6, "point 6"), (7, "point 7"), (15, "point 15"),
-                        (0x4, "trim 0"), (0x6, "trim -2")]:
-        address = ADDR_POINT if what.startswith("point") else ADDR_TRIM
+    for address, value, what in [(ADDR_POINT, 5, "point 5"), (ADDR_POINT, 6, "point 6"), (ADDR_POINT, 7, "point 7"),
+                                 (ADDR_POINT, 15, "point 15"), (ADDR_TRIM, 0x4, "trim 0"), (ADDR_TRIM, 0x6, "trim -2"),
+                                 (ADDR_CODES, 0x1, "codes"), (5, 0x1, "address 5"), (7, 0x1, "address 7")]:
         written = await bench.write(address, value)
         await bench.cycles(20)
         s = bench.samples[-1]
@@ -264,6 +352,9 @@ async def unreachable_point(dut):
     bench, park = await park_at_four(case, dut)
     if park is not None:
         case.figure(f"parked {bench.us(park.t_ps):.3f} us after the sequencer's start, code {park.code}")
+        acquisitions = sum(1 for a, b in zip(bench.samples, bench.samples[1:]) if b.restart and not a.restart)
+        case.check(park.code == 0 and acquisitions == 2,
+                   f"{acquisitions} acquisitions on band {park.code}, two on the end band 0 expected")
         await bench.cycles(1000)
         later = bench.since(park.t_ps + 2 * T_REF_PS)
         case.check(all(s.state == PARK for s in later), "left PARK by itself")
@@ -271,6 +362,8 @@ async def unreachable_point(dut):
                    "cal_fail, pump off, preset on and locked low not held in PARK")
         case.check(bench.searches_since(park.t_ps) == [], "a search reran")
         case.check(abs(later[-1].vctrl - 0.75) < 0.02, f"vctrl {later[-1].vctrl:.3f} V in PARK, not vmid")
+        status = await bench.read(ADDR_STATUS)
+        case.check(failed_of(status) == 0x10, f"failed bits {failed_of(status):05b}, point 4 alone expected")
     case.close()
 
 
@@ -365,23 +458,31 @@ async def hop_during_search(dut):
 
 
 # ================================================================================================
-# Second review, case 1: a stale code after a hop
+# Second review, case 1, and DR-35: a stale code after a hop
 # ================================================================================================
-@cocotb.test()
-async def stale_code(dut):
-    case = Case("stale_code")
+def first_count(bench, since):
+    """The divider's edges over the 32 cycles after the first counter restart's release since `since`."""
+    after = bench.since(since)
+    release = next((k for k in range(1, len(after)) if after[k - 1].restart and not after[k].restart), None)
+    if release is None or len(after) < release + 32:
+        return None
+    return sum(s.edges for s in after[release:release + 32])
+
+
+async def stale_code_case(dut, name, slowing):
+    case = Case(name)
     bench = await bring_up(dut)
     if not await start_up(case, bench, 0):
         case.close()
         return
-    stored = codes_of(await bench.read(ADDR_STATUS))[4]
+    stored = codes_of(await bench.read(ADDR_CODES))[4]
 
-    # the ring slows 10 % while locked on point 0, as it warms
+    # the ring slows while locked on point 0, as it warms
     slowed = bench.now_ps()
     for k in range(1, 401):
-        bench.model.ring_scale = 1.0 - 0.10 * k / 400
+        bench.model.ring_scale = 1.0 - slowing * k / 400
         await bench.cycles(1)
-    log(f"@ {bench.us(bench.now_ps()):8.3f} us  ring slowed to 0.90")
+    log(f"@ {bench.us(bench.now_ps()):8.3f} us  ring slowed to {1 - slowing:.2f}")
     await bench.cycles(300)
     if not case.check(await bench.wait_until(ready_at(0), 6.0) is not None, "point 0 not ready after the ring slowed"):
         case.close()
@@ -401,12 +502,125 @@ async def stale_code(dut):
                 break
             if s.state == ACQUIRE and (not tried or tried[-1] != s.code):
                 tried.append(s.code)
+        count = first_count(bench, written)
+        stale = count is not None and abs(count - 32) >= 3
+        case.figure(f"point 4: first count {count} on the stored code {stored}")
         case.check(tried and tried[0] == stored, f"hop did not load the stored code {stored}")
-        case.check(4 in bench.searches_since(written), "no fresh search of point 4")
+        if stale:
+            case.check(tried == [stored], f"codes tried {tried} before the search, the stored {stored} alone expected")
+        search = next((t for t, point in bench.searches if t >= written and point == 4), None)
+        if case.check(search is not None, "no fresh search of point 4"):
+            case.figure(f"point 4: search {(search - written) / 1e6:.3f} us after the write")
+            case.check(not stale or search - written <= STALE_SEARCH_US * 1e6,
+                       f"search of point 4 {(search - written) / 1e6:.3f} us after the write, over {STALE_SEARCH_US} us")
         case.check(in_ppm(bench, 4), "ring not within 100 ppm")
         case.figure(f"point 4: stored code {stored}, tried {tried} before the search, locked on "
                     f"{bench.samples[-1].code} {(lock.t_ps - written) / 1e6:.3f} us after the write")
+        case.value("lock_us", (lock.t_ps - written) / 1e6)
     case.check(not any(s.cal_fail for s in bench.since(written)), "cal_fail set")
+    case.close()
+
+
+@cocotb.test()
+async def stale_code(dut):
+    await stale_code_case(dut, "stale_code", 0.10)
+
+
+@cocotb.test()
+async def stale_code_far(dut):
+    await stale_code_case(dut, "stale_code_far", 0.15)
+
+
+# ================================================================================================
+# DR-35: a point that parked is selected again
+# ================================================================================================
+@cocotb.test()
+async def parked_point_again(dut):
+    case = Case("parked_point_again")
+    bench, park = await park_at_four(case, dut)
+    if park is None:
+        case.close()
+        return
+    await bench.cycles(20)
+    case.check(failed_of(await bench.read(ADDR_STATUS)) == 0x10, "failed bit of point 4 not set in PARK")
+
+    # point 0 with the ring restored: start-up resumes, ready held low by the failed point
+    bench.model.ring_scale = 1.0
+    written = await bench.write(ADDR_POINT, 0)
+    stored = await bench.wait_until(lambda s: s.valid == 0x1F and s.state == LOCKED and s.target == 0, 20.0)
+    if not case.check(stored is not None, "point 0 not locked with all five codes stored"):
+        case.close()
+        return
+    await bench.cycles(200)
+    case.check(not any(s.ready for s in bench.since(written)), "ready rose with point 4 failed")
+    case.check(failed_of(await bench.read(ADDR_STATUS)) == 0x10, "failed bit of point 4 cleared without a lock")
+    case.figure(f"point 0 locked with every code stored at {bench.us(stored.t_ps):.3f} us, ready low")
+
+    # point 4 again: searched rather than hopped to, then locked
+    written = await bench.write(ADDR_POINT, 4)
+    first = await bench.wait_until(lambda s: s.target == 4, 0.1)
+    case.check(first is not None and first.state == SEARCH, "point 4 hopped to on its failed code, not searched")
+    ready = await bench.wait_until(ready_at(4), 6.0)
+    if case.check(ready is not None, "ready did not rise on point 4"):
+        status = await bench.read(ADDR_STATUS)
+        case.check(failed_of(status) == 0, f"failed bits {failed_of(status):05b} after the lock")
+        case.figure(f"point 4 ready {(ready.t_ps - written) / 1e6:.3f} us after the write, code {ready.code}")
+    case.close()
+
+
+# ================================================================================================
+# DR-36: the reference stops for 2 us while locked
+# ================================================================================================
+@cocotb.test()
+async def reference_stop(dut):
+    case = Case("reference_stop")
+    bench = await bring_up(dut, select=4)
+    if not await start_up(case, bench, 4):
+        case.close()
+        return
+
+    for point in (4, 0):
+        if bench.samples[-1].target != point:
+            await bench.write(ADDR_POINT, point)
+            if not case.check(await bench.wait_until(ready_at(point), 3.0) is not None, f"no hop to point {point}"):
+                break
+        await bench.cycles(100)
+        name = f"point {point}"
+
+        # stopped
+        stopped = bench.now_ps()
+        bench.reference_on = False
+        log(f"@ {bench.us(stopped):8.3f} us  reference stopped")
+        await bench.cycles(STOP_CYCLES)
+        gap = bench.since(stopped)
+        fall = next((s for s in gap if not s.locked and not s.ready and not s.cpen), None)
+        if case.check(fall is not None, f"{name}: locked, ready and cpen did not all fall"):
+            case.check(fall.t_ps - stopped <= WATCH_US * 1e6,
+                       f"{name}: locked fell {(fall.t_ps - stopped) / 1e6:.3f} us after the stop, over {WATCH_US} us")
+            after = [s for s in gap if s.t_ps >= fall.t_ps]
+            case.check(not any(s.cpen or s.locked or s.ready for s in after), f"{name}: pump, locked or ready back on")
+            drift = (gap[-1].f_ring - target_hz(point)) / target_hz(point)
+            case.figure(f"{name}: locked and ready low, pump off {(fall.t_ps - stopped) / 1e3:.0f} ns after the "
+                        f"stop; ring {100 * drift:+.2f} % at its end")
+            case.value(f"watchdog_ns point {point}", (fall.t_ps - stopped) / 1e3)
+
+        # back
+        bench.reference_on = True
+        returned = bench.now_ps()
+        log(f"@ {bench.us(returned):8.3f} us  reference back")
+        case.check(ref_lost_of(await bench.read(ADDR_STATUS)), f"{name}: ref_lost not set")
+        ready = await bench.wait_until(ready_at(point), RELOCK_US)
+        if case.check(ready is not None, f"{name}: not ready within {RELOCK_US} us of the reference's return"):
+            await bench.cycles(100)
+            settle = bench.settle_time_ps(point, returned, bench.samples[-1].t_ps)
+            if case.check(settle is not None, f"{name}: ring not within 100 ppm after the relock"):
+                case.figure(f"{name}: ready {(ready.t_ps - returned) / 1e6:.3f} us and within 100 ppm "
+                            f"{settle / 1e6:.3f} us after the reference's return")
+                case.value(f"relock_us point {point}", settle / 1e6)
+            case.check(ref_lost_of(await bench.read(ADDR_STATUS)), f"{name}: ref_lost did not stay set")
+        await bench.write(ADDR_STATUS, 0)
+        case.check(not ref_lost_of(await bench.read(ADDR_STATUS)), f"{name}: ref_lost not cleared by a status write")
+    case.check(not any(s.cal_fail for s in bench.samples), "cal_fail set")
     case.close()
 
 

@@ -9,12 +9,13 @@ import measure
 from model.loop import T_REF, Cycle, LoopModel
 from model.report import (blocks_figures, hop, placement, placement_scales, start_up, start_up_times,
                           worst)
-from model.search import DWELL_CYCLES, Sequencer, nearer_code, settled_from
+from model.search import DWELL_CYCLES, PRESET_CYCLES, RESTART_CYCLES, Sequencer, nearer_code, settled_from
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from line_fits import line_fits  # noqa: E402
 
 ACQUIRE_START = 1 + 16 + 200     # reset, bias, five search steps of 40 cycles
+RELEASE = ACQUIRE_START + RESTART_CYCLES
 
 
 def search(fits, point, cycles=ACQUIRE_START, stored=False):
@@ -79,12 +80,13 @@ def test_search_locks_at_the_hand_voltage():
 
 
 def test_every_band_too_fast_parks_with_cal_fail():
-    seq = search(line_fits(top=5.0e9), 0, ACQUIRE_START + 200)
+    seq = search(line_fits(top=5.0e9), 0, ACQUIRE_START + 400)
     assert seq.codes[0] == 15
     assert seq.state == "PARK" and seq.cal_fail
     assert seq.outputs()["preset"] and not seq.outputs()["cpen"]
-    # band 15 at 2.6 GHz counts 52 against 32: no step is left, so the timeout parks at once
-    assert seq.log.index(next(r for r in seq.log if r.state == "PARK")) == ACQUIRE_START + 150
+    # band 15 at 2.6 GHz counts 52 against 32: no step is left, so band 15 is acquired twice
+    assert seq.log.index(next(r for r in seq.log if r.state == "PARK")) == RELEASE + 150 + PRESET_CYCLES + 150
+    assert any("tries end band 15 again" in text for _, text in seq.events)
 
 
 def test_a_band_that_falls_short_steps_toward_the_count():
@@ -126,7 +128,7 @@ class TailLoop:
     def __init__(self, a, r, n):
         self.a, self.r, self.n, self.k = a, r, n, 0
 
-    def cycle(self, band, n, pump_code, cpen, preset):
+    def cycle(self, band, n, pump_code, cpen, preset, restart=False):
         if n != self.n:
             self.n, self.k = n, 0
         f = 4 * (n + 4) * 100e6 * (1 + self.a * self.r ** self.k)
@@ -150,14 +152,14 @@ def test_hop_settles_as_its_first_order_tail(a, r, cycles):
 
 
 @pytest.mark.parametrize("a, r, search_lock_cycle", [
-    (0.05, 0.9, ACQUIRE_START + 59),      # settles 59 cycles into ACQUIRE, after the lock at 16
-    (0.001, 0.5, ACQUIRE_START + 16),     # settles in 4 cycles: the lock comes later
+    (0.05, 0.9, ACQUIRE_START + 59),      # settles 59 cycles into ACQUIRE, after the lock at 18
+    (0.001, 0.5, RELEASE + 16),           # settles in 4 cycles: the lock comes later
 ])
 def test_search_and_lock_is_the_later_of_lock_and_settling(a, r, search_lock_cycle):
     seq = Sequencer(TailLoop(a, r, 0), selected=2)
     seq.run(3000, until=lambda s: s.ready)
     run = start_up_times(seq)
-    assert run.lock_s == pytest.approx((ACQUIRE_START + 16) * T_REF)
+    assert run.lock_s == pytest.approx((RELEASE + 16) * T_REF)
     assert run.search_lock_s == pytest.approx(search_lock_cycle * T_REF)
     assert run.ready_s == pytest.approx(len(seq.log) * T_REF) and seq.ready
 
@@ -232,3 +234,88 @@ def test_figures_fail_on_garbled_fits():
     fits["ring"]["bands"][7]["kv"] = "fast"
     with pytest.raises(measure.MeasureError):
         blocks_figures(fits)
+
+
+# ------------------------------------------------------------------------------------------------
+# counter restart, stale codes and failed points
+# ------------------------------------------------------------------------------------------------
+
+class Recorder:
+    """Passes each cycle to the loop and keeps the sequencer's outputs."""
+
+    def __init__(self, loop):
+        self.loop, self.inputs = loop, []
+
+    def cycle(self, **inputs):
+        self.inputs.append(inputs)
+        return self.loop.cycle(**inputs)
+
+
+def test_first_acquisition_restarts_the_counter_as_the_preset_ends():
+    recorder = Recorder(LoopModel(line_fits(top=3.8e9)))
+    seq = Sequencer(recorder, selected=2)
+    seq.run(ACQUIRE_START + 4)
+    drive = [(i["restart"], i["preset"], i["cpen"]) for i in recorder.inputs]
+    assert not any(restart for restart, _, _ in drive[:ACQUIRE_START])
+    assert drive[ACQUIRE_START:ACQUIRE_START + 4] == [(True, True, False)] * 2 + [(False, False, True)] * 2
+
+
+def test_hop_presets_eight_cycles_and_restarts_in_the_last_two():
+    recorder = Recorder(TailLoop(0.0, 0.5, 4))
+    seq = locked_on(recorder, 4)
+    seq.write_point(0)
+    seq.run(12)
+    drive = [(i["restart"], i["preset"]) for i in recorder.inputs[1:11]]
+    assert drive == [(False, True)] * 6 + [(True, True)] * 2 + [(False, False)] * 2
+
+
+class CountLoop:
+    """Stands in for the loop: `per_window` divider edges every 32 cycles, spread evenly, and inwin
+    never set."""
+
+    def __init__(self, per_window):
+        self.rate, self.k = per_window / 32, 0
+
+    def cycle(self, band, n, pump_code, cpen, preset, restart=False):
+        edges = int((self.k + 1) * self.rate) - int(self.k * self.rate)
+        self.k += 1
+        return Cycle(fb_edges=[0.0] * edges, inwin=False, f_ring=3.2e9, vctrl=0.75)
+
+
+@pytest.mark.parametrize("count, searched_at", [
+    (29, 1 + PRESET_CYCLES + 32),    # three short: searched once the first count is in
+    (35, 1 + PRESET_CYCLES + 32),    # three over
+    (30, None),                      # two short: tried for the whole 150 cycles
+    (34, None),
+])
+def test_stored_code_three_counts_off_is_searched_at_once(count, searched_at):
+    seq = locked_on(CountLoop(count), 4)
+    seq.write_point(0)
+    seq.run(100)
+    states = [r.state for r in seq.log]
+    first = states.index("SEARCH") if "SEARCH" in states else None
+    assert first == searched_at
+    if searched_at:
+        assert any(f"counts {count}: point 0 searched at once" in text for _, text in seq.events)
+
+
+def test_failed_point_is_kept_out_of_ready_and_searched_when_selected():
+    seq = locked_on(TailLoop(0.0, 0.5, 4), 4)
+    seq.failed[1] = True
+    seq.run(1)
+    assert seq.locked and not seq.ready
+    seq.failed[1] = False
+    assert seq.ready
+    seq.failed[1] = True
+    seq.write_point(1)
+    seq.run(1)
+    assert seq.state == "SEARCH" and seq.target == 1
+
+
+def test_park_sets_the_failed_bit_and_a_lock_clears_it():
+    seq = search(line_fits(top=5.0e9), 0, ACQUIRE_START + 400)
+    assert seq.state == "PARK" and seq.failed == [True, False, False, False, False]
+    seq.model = LoopModel(line_fits(top=3.8e9))
+    seq.write_point(0)
+    seq.run(600, until=lambda s: s.locked)
+    assert seq.locked and seq.target == 0 and seq.failed == [False] * 5
