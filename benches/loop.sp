@@ -48,12 +48,13 @@ Ren ens en 1k
 Vcpen cpens 0 {cpen*vdig}
 Rcpen cpens cpen 1k
 Rpreset preset 0 1k
+Rrestart restart 0 1k
 
 * reference: 100 MHz, first rising edge at tref (mid-edge), 50 ps edges, behind 100 ohm
 Vref refs 0 pulse(0 {vdig} {tref-25p} 50p 50p {5n-50p} 10n)
 Rref refs ref 100
 
-xcore vdda 0 vddd 0 ref b3 b2 b1 b0 n2 n1 n0 i3 i2 i1 i0 en cpen preset outp outn fb vctrl inwin powcal_core
+xcore vdda 0 vddd 0 ref b3 b2 b1 b0 n2 n1 n0 i3 i2 i1 i0 en cpen preset restart outp outn fb vctrl inwin powcal_core
 
 * tile clock tree load
 Cloadp outp 0 50f

@@ -33,6 +33,7 @@ Ren ens en 1k
 Vcpen cpens 0 {cpen*vdig}
 Rcpen cpens cpen 1k
 Rpreset preset 0 1k
+Rrestart restart 0 1k
 
 Vref refs 0 pulse(0 {vdig} {tref-25p} 50p 50p {5n-50p} 10n)
 Rref refs ref 100
@@ -44,7 +45,7 @@ xring vdda 0 vctrl ro_p ro_n ph ring_bv f0={f0} vf0={vf0} kv={kv} kvv={kvv} kvvv
 xdiv1 vdda 0 vb_div ro_p ro_n d1p d1n div2
 xdiv2 vdda 0 vb_div d1p d1n d2p d2n div2
 xc2c vdda 0 vddd 0 d2p d2n clk800 cml2cmos
-xcnt vddd 0 clk800 n2 n1 n0 fb tspc_div
+xcnt vddd 0 clk800 n2 n1 n0 restart fb tspc_div_restart
 .else
 xdivb vddd 0 ph fb div_bv n=32 delay={tdiv}
 .endif

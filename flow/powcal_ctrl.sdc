@@ -15,12 +15,17 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # crossings
-# The Gray-coded count crosses from fb to ref_clk: its path into the first synchroniser stage is bounded
-# by one fb period, so that the bus's skew stays below one fb edge. Nothing else crosses (the fb
-# domain's reset is released in its own domain).
+# The fb edge count crosses to ref_clk and the reference's own count to fb, each Gray-coded: the path
+# into the first synchroniser stage is bounded by one fb period, so that a bus's skew stays below one
+# fb edge. The watchdog's flag takes the same bound into ref_clk's synchroniser. It also gates cpen,
+# locked, ready and rdata after their flip-flops, which matters only while the reference is stopped,
+# so those paths are not timed against ref_clk. The fb domain's reset is released in its own domain.
 set_max_delay 3.1 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
 set_min_delay 0.0 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
-set_false_path -from [get_clocks ref_clk] -to [get_clocks fb]
+set_max_delay 3.1 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
+set_min_delay 0.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
+set_false_path -from [get_ports rst_n] -to [get_clocks fb]
+set_false_path -from [get_clocks fb] -to [all_outputs]
 
 # ports
 # Register inputs come from the tile's logic on ref_clk, inwin from the detector 8 ns into the cycle;

@@ -14,13 +14,14 @@
 *   en            bias enable (1.2 V logic)
 *   cpen          pump enable (1.2 V logic)
 *   preset        filter preset to vmid (1.2 V logic)
+*   restart       counter restart, held high then released on a reference edge (1.2 V logic)
 *   outp outn     tile clock, CML into the tree (50 fF a side outside)
 *   fb            divider output to the detector (1.2 V), brought out for the bench and the logic
 *   vctrl         ring control voltage (observation only)
 *   inwin         detector's in-window flag (1.2 V), to the logic
 *
 * Each wire below names its length; the differential ones are laid as pairs.
-.subckt powcal_core vdda vssa vddd vssd ref b3 b2 b1 b0 n2 n1 n0 i3 i2 i1 i0 en cpen preset outp outn fb vctrl inwin
+.subckt powcal_core vdda vssa vddd vssd ref b3 b2 b1 b0 n2 n1 n0 i3 i2 i1 i0 en cpen preset restart outp outn fb vctrl inwin
 
 * bias cell: tail biases, pump reference current, vmid
 xbias vdda vssa en vb_ring vb_div vb_buf iref_cp vmid bias
@@ -62,7 +63,7 @@ xc2c vdda vssa vddd vssd d2p_w d2n_w clk800 cml2cmos
 cw_clk_30u clk800 vssa 6f
 
 * counter and detector: the counter output runs 80 um to the detector (and out to the logic)
-xcnt vddd vssd clk800 n2 n1 n0 fbc tspc_div
+xcnt vddd vssd clk800 n2 n1 n0 restart fbc tspc_div_restart
 rw_fb_80u fbc fb 40
 cw_fb_80u fb vssa 16f
 xpfd vddd vssd ref fb up upb dn dnb inwin pfd

@@ -600,8 +600,12 @@ async def reference_stop(dut):
             after = [s for s in gap if s.t_ps >= fall.t_ps]
             case.check(not any(s.cpen or s.locked or s.ready for s in after), f"{name}: pump, locked or ready back on")
             drift = (gap[-1].f_ring - target_hz(point)) / target_hz(point)
+            floor = next((s for s in gap if s.vctrl <= bench.model.fits["window"][0]), None)
             case.figure(f"{name}: locked and ready low, pump off {(fall.t_ps - stopped) / 1e3:.0f} ns after the "
                         f"stop; ring {100 * drift:+.2f} % at its end")
+            if floor is not None:
+                case.figure(f"{name}: vctrl below the window's {bench.model.fits['window'][0]} V "
+                            f"{(floor.t_ps - stopped) / 1e3:.0f} ns after the stop")
             case.value(f"watchdog_ns point {point}", (fall.t_ps - stopped) / 1e3)
 
         # back

@@ -499,6 +499,36 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   counter's start state. The fast ten-cycle runs then give 0 wrong-sign cycles (first errors -15.2
   and +44.7 ps for -30 and +30 ps placed; `signoff sim ... loop --corner fast` of commit 77573dd).
 
+## Logic (rtl/, tb/, the counter's restart in spice/tspc_div.spice)
+
+Figures are from the model around the RTL with `tests/cases/fits_typ.json`, from the logic bench's cases
+(`tb/run_logic.py`) at the commits named.
+
+- **A reachable point parked at 1.234 × typ ring speed (DR-34).** The ring_speeds case, run on the RTL
+  of commit 37cd0ce before the restart existed, parked point 0: the search stored band 15 (counts 34
+  and 33 against 32), the first acquisition ran out at 3.685 µs and no slower band was left to step
+  to. At 1.25 × the hop from point 4 to point 0 on band 15 was not within 100 ppm 3 µs after its
+  write. Cause: the acquisition started from wherever the free-running counter stood, so the first
+  cycle's phase error could be most of a reference period. Fix: the counter restart as the preset
+  ends, and a second acquisition on an end band. On commit 7443a22 every point in reach locks at
+  every ring speed (slowest 3.06 µs) and every hop settles within 1.38 µs.
+- **The ring_speeds case reported parked points as not parked (bench).** It read cal_fail from the
+  first cycle in PARK, one cycle before the output register sets it. Fix: the case waits two cycles
+  after PARK before it reads cal_fail.
+- **A 10 % slower ring still costs a stale hop 5.6 µs (open).** In the stale_code case the stored band
+  4 of point 4 counts 31 over the first 32 cycles, so the rule of DR-35 (off by three or more) does not
+  fire. The band tops out about 3 % short of 3.2 GHz, and the hop tries bands 4 and 3 for 150 cycles
+  each before the search (locked 5.64 µs after the write, commit 7443a22). With the ring 15 % slower
+  the first count is 29, and the search starts 0.44 µs after the write. A tighter count would catch a
+  band that falls short by a few percent, but the first count of a sound hop includes the acquisition's
+  pull-in, so the rule stays at three.
+- **The watchdog does not stop the ring's drift (open).** With the reference stopped, fb edges alone
+  set the detector's dn output, and the pump's current through R1 takes vctrl below the window's 0.3 V
+  within the first one or two cycles (the model has no pump compliance, so it goes on below the rail).
+  The watchdog fires after 64 fb edges (710 ns at 3.2 GHz, 760 ns at 1.6 GHz), when the ring already
+  runs at its band's floor, 5.6 % and 11.3 % slow. It clears locked and ready and turns the pump off,
+  and the loop relocks 0.87 and 1.38 µs after the reference returns (reference_stop).
+
 ## Logic flow (flow/)
 
 - **Inside CI the flow had not finished routing after 24 minutes (stopped by hand).** Alone it takes
