@@ -510,7 +510,7 @@ Figures are from the model around the RTL with `tests/cases/fits_typ.json`, from
   to. At 1.25 × the hop from point 4 to point 0 on band 15 was not within 100 ppm 3 µs after its
   write. Cause: the acquisition started from wherever the free-running counter stood, so the first
   cycle's phase error could be most of a reference period. Fix: the counter restart as the preset
-  ends, and a second acquisition on an end band. On commit 7443a22 every point in reach locks at
+  ends, and a second acquisition on an end band. On commit ab85ed3 every point in reach locks at
   every ring speed (slowest 3.06 µs) and every hop settles within 1.38 µs.
 - **The ring_speeds case reported parked points as not parked (bench).** It read cal_fail from the
   first cycle in PARK, one cycle before the output register sets it. Fix: the case waits two cycles
@@ -518,7 +518,7 @@ Figures are from the model around the RTL with `tests/cases/fits_typ.json`, from
 - **A 10 % slower ring still costs a stale hop 5.6 µs (open).** In the stale_code case the stored band
   4 of point 4 counts 31 over the first 32 cycles, so the rule of DR-35 (off by three or more) does not
   fire. The band tops out about 3 % short of 3.2 GHz, and the hop tries bands 4 and 3 for 150 cycles
-  each before the search (locked 5.64 µs after the write, commit 7443a22). With the ring 15 % slower
+  each before the search (locked 5.64 µs after the write, commit ab85ed3). With the ring 15 % slower
   the first count is 29, and the search starts 0.44 µs after the write. A tighter count would catch a
   band that falls short by a few percent, but the first count of a sound hop includes the acquisition's
   pull-in, so the rule stays at three.

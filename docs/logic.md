@@ -233,7 +233,7 @@ curve, scaled with the ring, crosses its frequency between 0.3 and 1.2 V.
 ## 11 Results
 
 The bench's figures are listed below. They come from `signoff sim signoff/powcal.toml logic --corner
-typ` on commit 7443a22 (model with `tests/cases/fits_typ.json`, whose detector window is 237 ps, RTL in
+typ` on commit ab85ed3 (model with `tests/cases/fits_typ.json`, whose detector window is 237 ps, RTL in
 Icarus 13), which gives failures 0 and reset_unknown 0. All figures are from the model around the RTL.
 
 | figure | value |
@@ -255,7 +255,27 @@ Icarus 13), which gives failures 0 and reset_unknown 0. All figures are from the
 | reference stopped, point 0: ready / within 100 ppm after the return | 0.99 / 1.38 µs |
 | point 4 locked after its write during point 0's start-up (unset code) | 3.48 µs |
 
+The same bench's start-up and hop cases on commit 37cd0ce, before the restart, gave the selected point
+within 100 ppm from 3.35 / 2.80 / 3.44 / 2.97 / 3.32 µs and the slowest hop at 1.19 µs. The restart
+takes the worst start-up from 3.44 to 3.34 µs. The hops to 1.6 GHz take 0.06 µs longer. Their first
+edge after the release now lags the reference by the prescaler's phase (up to 2.5 ns at 1.6 GHz),
+where before it fell wherever the count had run to during the preset.
+
 The planted fault `tests/faults/logic_loss_armed_in_acquire.patch` (loss of lock armed in ACQUIRE)
 is run by its `[[fault]]` entry with the hops and loss-of-lock cases alone and `--strict`
-(`python3 tb/run_logic.py --cases hops,loss_of_lock --strict`). On commit 7443a22 these give failures
+(`python3 tb/run_logic.py --cases hops,loss_of_lock --strict`). On commit ab85ed3 these give failures
 0 on the product and 41 with the patch applied.
+
+The routed logic is given below from `make flow` (`signoff sim signoff/powcal.toml flow --corner typ`)
+on commit ab85ed3, timed with its SPEF at the slow and fast corners.
+
+| figure | value |
+|---|---|
+| cells after synthesis | 2,311 (31,575 µm², 231 flip-flops) |
+| die, utilisation | 112,473 µm², 37.6 % |
+| setup slack, slow: ref_clk / fb | 2.140 / 1.256 ns (424 / 73 endpoints) |
+| setup slack, fast: ref_clk / fb | 2.747 / 2.310 ns |
+| hold slack, slow: ref_clk / fb | 0.288 / 0.287 ns |
+| hold slack, fast: ref_clk / fb | 0.069 / 0.084 ns |
+| router violations, antenna nets and pins | 0, 0, 0 |
+| run time | 350 s on 4 cores |
