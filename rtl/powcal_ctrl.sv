@@ -44,6 +44,8 @@ module powcal_ctrl (
     localparam int LOSS_RUN       = 4;
     localparam int LOSS_COUNT     = 2;
     localparam int STALE_COUNT    = 3;
+    // fb_total trails the divider's edges by three cycles: a stored code's first count is taken from
+    // this cycle after the release to 32 cycles later.
     localparam int SYNC_CYCLES    = 3;
     localparam int WATCH_EDGES    = 64;
     localparam int RETURN_CHANGES = 8;

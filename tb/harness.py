@@ -129,6 +129,8 @@ class Harness:
             await ReadOnly()
             t0 = int(get_sim_time(unit="ps"))
             sample = self.sample(t0)
+            # The model opens every cycle with a reference edge, so a stopped reference drops it at the
+            # detector for the cycle.
             detector = self.model.detector
             if not self.reference_on:
                 detector.edge = fb_only(detector)
