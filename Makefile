@@ -1,14 +1,14 @@
 # Powcal: the commands of the README.
 #   make lock     the whole transistor loop locking at 3.2 GHz at the typical corner, with its figures
-#   make test     the project's tests, then the sign-off on every configuration beside the dead-zone
-#                 bench, then the pending list
+#   make test     the drawn cells, the project's tests, then the sign-off on every configuration beside
+#                 the dead-zone bench, then the pending list
 # Other targets: make blocks (the ring sweep and range rows at typ), make benches (the block benches at
 # typ, results under build/benches), make behav (the behavioural loop and its swaps), make plots.
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps lock blocks flow test unit signoff deadzone pending benches behav plots clean
+.PHONY: deps lock blocks flow layout test unit signoff deadzone pending benches behav plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -24,6 +24,13 @@ blocks: deps
 # The logic through the stock OpenROAD flow, timed at slow and fast (about 5 minutes on 4 cores).
 flow: deps
 	signoff sim signoff/powcal.toml flow --corner typ
+
+# The drawn ring stage and band unit into build/gds, and their pictures into docs.
+KLAYOUT_RUN := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+layout:
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
+	$(KLAYOUT_RUN) layout/ring.py
+	$(KLAYOUT_RUN) layout/pictures.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -43,7 +50,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: deps
+test: deps layout
 	$(MAKE) --no-print-directory unit
 	@mkdir -p build; status=0; \
 	( $(MAKE) --no-print-directory deadzone > build/deadzone.log 2>&1; echo $$? > build/deadzone.status ) & \
