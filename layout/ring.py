@@ -30,8 +30,8 @@ RHIGH_W          = 0.5
 # ---- wiring
 PAIR_WIRE_LAYER  = "Metal4"
 PAIR_WIRE_W      = 0.4
-PAIR_WIRE_SPACE  = 1.0
-BUS_W            = 2.0
+PAIR_WIRE_SPACE  = 2.0
+BUS_W            = 1.64
 RAIL_W           = 0.5
 RAIL_PITCH       = 1.2
 SEGMENT_L        = 100.0
@@ -258,9 +258,10 @@ def unit_columns():
     lines = {name: 0.6 + i * RAIL_PITCH for i, name in enumerate(LINES)}
     device_x = lines[LINES[-1]] + RAIL_W / 2 + 1.5
     bus_p = device_x + HOLD_L + 1.5
-    plate_p = bus_p + BUS_W + 0.6 + FIXED_MIM + 1.2
+    column = max(FIXED_MIM + 1.8, 2 * COUPLER_MIM + 4.2)
+    plate_p = bus_p + BUS_W + column
     plate_n = plate_p + 5.2
-    bus_n = plate_n + FIXED_MIM + 1.2 + 0.6
+    bus_n = plate_n + column
     channel = bus_n + BUS_W + 1.5 + BIAS_L + 0.26
     return lines, device_x, bus_p, plate_p, plate_n, bus_n, channel
 
@@ -270,7 +271,7 @@ def unit():
     lines, device_x, bus_p, plate_p, plate_n, bus_n, channel = unit_columns()
     fixed_row = FIXED_MIM + 1.8
     row = COUPLER_MIM + 1.8
-    height = fixed_row + PIECES * row
+    height = fixed_row + (PIECES + 1) // 2 * row
     ground_x = plate_p + 3.0
 
     # bus and rails along the unit
@@ -283,21 +284,26 @@ def unit():
         label(cell, "Metal4", name, x - RAIL_W / 2, height - 1.0, x + RAIL_W / 2, height)
     rect(cell, "Metal2", ground_x, 0, ground_x + 0.8, height)
 
-    def coupler(size, centre_y, side, reach=0.0):
-        """A MIM beside the middle, its top plate joined to the bus, and a tab on its bottom plate."""
+    def coupler(size, centre_y, side, stack_y, outer=False):
+        """A MIM with its top plate strapped to the bus and a tab on its bottom plate, facing the middle.
+
+        An outer MIM stands one MIM further from the middle, and its tab sits in the gap between the two.
+        """
+        shift = size + 2.4 if outer else 0.0
         if side == "p":
-            x = plate_p - 0.6 - size
-            mim = Device(cell, "cmim", {"w": um(size), "l": um(size)}, x, centre_y - size / 2)
+            edge = plate_p - shift
+            x = edge - 0.6 - size
             rect(cell, "TopMetal1", bus_p, centre_y - 0.82, x + size - 0.47, centre_y + 0.82)
-            rect(cell, "Metal5", plate_p - 0.1, centre_y - 0.45, plate_p + 1.0, centre_y + 0.45)
-            return mim, stack(cell, "Metal1", "Metal5", plate_p + 0.2, centre_y - 0.35,
-                              plate_p + 0.9, centre_y + 0.35)
-        x = plate_n + 0.6
-        mim = Device(cell, "cmim", {"w": um(size), "l": um(size)}, x, centre_y - size / 2)
-        rect(cell, "TopMetal1", x + 0.47, centre_y - 0.82, bus_n + BUS_W, centre_y + 0.82)
-        rect(cell, "Metal5", plate_n - 1.0, centre_y - 0.45, plate_n + 0.1, centre_y + 0.45 + reach)
-        return mim, stack(cell, "Metal1", "Metal5", plate_n - 0.9, centre_y - 0.35,
-                          plate_n - 0.2, centre_y + 0.35 + reach)
+            rect(cell, "Metal5", edge - 0.1, stack_y - 0.45, edge + 0.8, stack_y + 0.45)
+            tab = stack(cell, "Metal1", "Metal5", edge + 0.1, stack_y - 0.35, edge + 0.7, stack_y + 0.35)
+        else:
+            edge = plate_n + shift
+            x = edge + 0.6
+            rect(cell, "TopMetal1", x + 0.47, centre_y - 0.82, bus_n + BUS_W, centre_y + 0.82)
+            rect(cell, "Metal5", edge - 0.8, stack_y - 0.45, edge + 0.1, stack_y + 0.45)
+            tab = stack(cell, "Metal1", "Metal5", edge - 0.7, stack_y - 0.35, edge - 0.1, stack_y + 0.35)
+        Device(cell, "cmim", {"w": um(size), "l": um(size)}, x, centre_y - size / 2)
+        return tab
 
     def substrate_tap(y):
         tap = ptap(cell, ground_x - 0.1, y)
@@ -305,8 +311,8 @@ def unit():
 
     # fixed step
     centre = fixed_row / 2
-    _, tab_x = coupler(FIXED_MIM, centre, "p")
-    _, tab_y = coupler(FIXED_MIM, centre, "n")
+    tab_x = coupler(FIXED_MIM, centre, "p", centre)
+    tab_y = coupler(FIXED_MIM, centre, "n", centre)
     switch = Device(cell, "nmos", {"w": um(SWITCH_W), "l": um(SWITCH_L), "ng": "1"},
                     plate_p + 1.4, centre - SWITCH_W / 2)
     drain, source = [box for box in switch.boxes("Metal1")]
@@ -335,35 +341,37 @@ def unit():
     stack(cell, "Metal3", "Metal4", vssa - 0.25, strap_y - 0.25, vssa + 0.25, strap_y + 0.25)
     stack(cell, "Metal2", "Metal3", ground_x, strap_y - 0.25, ground_x + 0.8, strap_y + 0.25)
 
-    # varactor pieces
+    # varactor pieces, two to a row
     for k in range(PIECES):
-        bottom = fixed_row + k * row
-        centre = bottom + row / 2
-        _, tab_g = coupler(COUPLER_MIM, centre, "p")
-        _, tab_c = coupler(COUPLER_MIM, centre, "n", reach=0.6)
+        centre = fixed_row + (k // 2) * row + row / 2
+        outer = k % 2 == 1
+        y = centre - 1.0 if outer else centre + 0.9
+        tab_g = coupler(COUPLER_MIM, centre, "p", y - 0.325, outer)
+        tab_c = coupler(COUPLER_MIM, centre, "n", y + 0.375, outer)
         varactor = Device(cell, "nmos", {"w": um(VARACTOR_W), "l": um(VARACTOR_L), "ng": "1"},
-                          plate_p + 1.4, centre + 0.3)
+                          plate_p + 1.4, y)
         first, second = varactor.boxes("Metal1")
         gate = varactor.boxes("GatPoly")[0]
         pad = poly_contact(cell, gate.center().x - 0.15, gate.bottom - 0.3, gate.center().x + 0.15, gate.bottom + 0.01)
         rect(cell, "Metal1", tab_g.right, pad.bottom, pad.right, pad.top)
         rect(cell, "Metal1", first.left, first.top, second.right, first.top + 0.25)
-        rect(cell, "Metal1", first.left, centre + 0.45, tab_c.left, centre + 0.9)
-        substrate_tap(bottom + 0.3)
+        rect(cell, "Metal1", first.left, y + 0.15, tab_c.left, y + 0.6)
+        if not outer:
+            substrate_tap(centre - 0.2)
 
-        bias_g = rhigh(cell, BIAS_L, device_x + HOLD_L - BIAS_L, centre + RHIGH_W / 2)
+        bias_g = rhigh(cell, BIAS_L, device_x + HOLD_L - BIAS_L, tab_g.center().y + RHIGH_W / 2)
         rail_end, g_end = bias_g.pins()
         pin_stack(cell, g_end, "Metal2", 1)
-        rect(cell, "Metal2", g_end.left, centre - 0.2, tab_g.right, centre + 0.2)
+        rect(cell, "Metal2", g_end.left, tab_g.center().y - 0.2, tab_g.right, tab_g.center().y + 0.2)
         pin_stack(cell, rail_end, "Metal3", -1)
         rail = lines[f"rail{k}"]
-        rect(cell, "Metal3", rail - 0.25, centre - 0.2, rail_end.right, centre + 0.2)
-        stack(cell, "Metal3", "Metal4", rail - 0.25, centre - 0.25, rail + 0.25, centre + 0.25)
+        rect(cell, "Metal3", rail - 0.25, tab_g.center().y - 0.2, rail_end.right, tab_g.center().y + 0.2)
+        stack(cell, "Metal3", "Metal4", rail - 0.25, tab_g.center().y - 0.25, rail + 0.25, tab_g.center().y + 0.25)
 
-        bias_c = rhigh(cell, BIAS_L, bus_n + BUS_W + 1.5, centre + 0.6 + RHIGH_W / 2)
+        bias_c = rhigh(cell, BIAS_L, bus_n + BUS_W + 1.5, tab_c.center().y + RHIGH_W / 2)
         c_end, channel_end = bias_c.pins()
         pin_stack(cell, c_end, "Metal2", -1)
-        rect(cell, "Metal2", tab_c.left, centre + 0.4, c_end.right, centre + 0.8)
+        rect(cell, "Metal2", tab_c.left, tab_c.center().y - 0.2, c_end.right, tab_c.center().y + 0.2)
         stack(cell, "Metal1", "Metal4", channel - 0.25, channel_end.bottom, channel + 0.25, channel_end.top)
         rect(cell, "Metal1", channel_end.left, channel_end.bottom, channel + 0.25, channel_end.top)
 
