@@ -507,3 +507,25 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   router was in its fourth pass 14 minutes after it began, against the bench's 30 minutes. Fix: the flow
   runs at normal priority (its 4 threads and the three whole loops leave a core), and the bench has 60
   minutes.
+
+## Layout (layout/ring.py)
+
+The ring stage and one band unit are drawn alone and checked with `make layout` and
+`signoff run signoff/ring.toml --only drc,lvs,pex`. Figures below are from extracted layout.
+
+- **The loads stood too close to the pair (pSD.b, 2 errors).** The rppd's implant came within 0.21 um
+  of the npn13G2's substrate ring, where 0.31 um is the least. Fix: the loads moved up by 0.15 um.
+- **The couplers' top-plate straps broke TopMetal1's width rule (TM1.a, 30 errors).** The kit's cmim
+  draws a 1.26 um TopMetal1 plate on a 2.2 um MIM, and a strap that ended halfway over it left a
+  0.63 um stub. Fix: each strap covers the whole plate. A 1.14 um MIM failed MIM.f (least area) for
+  the same reason, so the straight wire pieces carry 2.2 um MIMs.
+- **The npn13G2's substrate rings were extracted as floating nets.** The PCell draws the ring without
+  contacts. Fix: a row of contacts on each ring's lower side, tied to the tail's sources.
+- **The straight wire pieces could not be matched.** The sign-off refuses a schematic without a device
+  ("the schematic holds no device"). Fix: each piece holds a MIM 20 um from its wires, with its own ports.
+- **The units' wiring will not fit band 0's spare at slow (open).** On commit ac5120a a unit puts
+  2.3 fF of wiring on each stage node and its 20 um of bus costs 0.085 fF/um. Five units to a stage,
+  with about 40 um of pair wire and 45 um of bus between a stage and its units, add about 18 fF to
+  ground and 2 fF side to side on each node. DR-30 gives band 0 7.7 fF to spare at slow on the
+  schematic. The unit was first drawn 28 um long with a 2 um bus (3.2 fF a node, commit 9e98aa4).
+  The bus is now half as long per coupler row and at TopMetal1's least width.
