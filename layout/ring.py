@@ -134,6 +134,11 @@ class Device:
         return self.trans * self.cell.dbbox()
 
 
+def extent(name, params):
+    """The bounding box of a kit PCell at its own origin."""
+    return layout.create_cell(name, "SG13_dev", params).dbbox()
+
+
 def rhigh(parent, length, x, y):
     """An rhigh lying along x: body from x to x + length, its top edge at y."""
     return Device(parent, "rhigh", {"w": um(RHIGH_W), "l": um(length)}, x, y, angle=270)
@@ -197,15 +202,15 @@ def stage():
     rect(cell, "Metal2", emitter_left.left, -0.5, emitter_right.right, 0.5)
 
     # tail
-    probe = layout.create_cell("nmos", "SG13_dev", {"w": um(TAIL_W), "l": um(TAIL_L), "ng": str(TAIL_NG)})
-    width = probe.dbbox().width()
-    top = left.bbox.bottom - 0.6 - probe.dbbox().top
-    tail = Device(cell, "nmos", {"w": um(TAIL_W), "l": um(TAIL_L), "ng": str(TAIL_NG)}, -width / 2, top)
+    params = {"w": um(TAIL_W), "l": um(TAIL_L), "ng": str(TAIL_NG)}
+    size = extent("nmos", params)
+    tail_y = left.bbox.bottom - 0.6 - size.top
+    tail = Device(cell, "nmos", params, -size.width() / 2, tail_y)
     finger = TAIL_W / TAIL_NG
     strips = [box for box in tail.boxes("Metal1") if box.height() > finger - 0.01]
     gates = [box for box in tail.boxes("GatPoly")]
-    drain_y = (top + 0.6 * finger, top + finger - 0.1)
-    source_y = (top + 0.1, top + 0.4 * finger)
+    drain_y = (tail_y + 0.6 * finger, tail_y + finger - 0.1)
+    source_y = (tail_y + 0.1, tail_y + 0.4 * finger)
 
     # tail drains and sources on Metal2
     for index, strip in enumerate(strips):
@@ -214,7 +219,7 @@ def stage():
         cuts(cell, "Via1", pad.enlarged(-0.01, -CUT_ENCLOSURE), CUT, CUT_SPACE)
     rect(cell, "Metal2", strips[1].left - 0.3, drain_y[0] - 0.05, strips[-2].right + 0.3, drain_y[1] + 0.05)
     rect(cell, "Metal2", -0.5, drain_y[0], 0.5, -0.5)
-    rail_y = (top - 2.3, top - 1.1)
+    rail_y = (tail_y - 2.3, tail_y - 1.1)
     source_x = (strips[0].left - 1.2, strips[-1].right + 1.2)
     rect(cell, "Metal2", source_x[0], source_y[0] - 0.05, source_x[1], source_y[1] + 0.05)
     for x in source_x:

@@ -528,4 +528,4 @@ The ring stage and one band unit are drawn alone and checked with `make layout` 
   with about 40 um of pair wire and 45 um of bus between a stage and its units, add about 18 fF to
   ground and 2 fF side to side on each node. DR-30 gives band 0 7.7 fF to spare at slow on the
   schematic. The unit was first drawn 28 um long with a 2 um bus (3.2 fF a node, commit 9e98aa4).
-  The bus is now half as long per coupler row and at TopMetal1's least width.
+  Two couplers to a row and a bus at TopMetal1's least width brought it to the figures above.
