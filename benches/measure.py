@@ -485,3 +485,43 @@ def raw_last_time(path):
     except OSError:
         return None
     return float(value[0]) if value.size == 1 else None
+
+
+# ---------------------------------------------------------------- detector's lock offset
+
+def lock_offset(errors, charges):
+    """The phase error (reference minus divider edge) at which a cycle's net pump charge is zero, by
+    linear interpolation between the two runs nearest zero charge on either side. The charge must fall
+    as the error grows (a late reference pumps down), or the points are an error."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if len(errors) < 2 or len(errors) != len(charges):
+        raise MeasureError(f"the offset needs two or more error and charge pairs, got {len(errors)} and {len(charges)}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an error or a charge is not finite")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0) or np.any(np.diff(charges) >= 0):
+        raise MeasureError("the charge does not fall as the phase error grows")
+
+    # bracketing pair
+    above, below = charges >= 0, charges <= 0
+    if not above.any() or not below.any():
+        raise MeasureError(f"the charges {charges * 1e15} fC do not bracket zero")
+    k = int(np.nonzero(above)[0][-1])
+    if charges[k] == 0:
+        return float(errors[k])
+    return float(errors[k] + charges[k] * (errors[k + 1] - errors[k]) / (charges[k] - charges[k + 1]))
+
+
+def edge_time(t, v, low, high, t0):
+    """The 20-80 % style rise time of the first rising edge of v after t0: from its crossing of low to
+    its next crossing of high."""
+    start = crossings(t, v, low)
+    start = start[start >= t0]
+    if len(start) == 0:
+        raise MeasureError(f"no rising crossing of {low} V after {t0:.4g} s")
+    end = crossings(t, v, high)
+    end = end[end >= start[0]]
+    if len(end) == 0:
+        raise MeasureError(f"the edge after {t0:.4g} s never reaches {high} V")
+    return float(end[0] - start[0])

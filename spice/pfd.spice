@@ -1,33 +1,32 @@
-* pfd: tri-state phase-frequency detector, rising-edge triggered, with a lock-window flag.
-*
-* Each half is a dynamic set-reset stage: the arm node a (au, ad) is charged while its input is low and
-* reset is low, and is discharged by reset. b = NAND(input, a) falls on the input's rising edge when
-* armed; up = not bu. Reset discharges a, so b rises and up falls, and a stays low (floating) until
-* the input goes low again: a reset that ends while the input is still high does not set the output
-* again. Reset = up.dn, a NOR of upb, dnb (the loaded outputs themselves) driving the arm nodes
-* directly. The reset therefore starts only once the pump's inputs have switched, whatever their load,
-* and the minimum pulse on up and dn lasts the whole loop behind it: about 260 ps at typ. A 190 ps
-* reset gave a charge slope of 1.45 x the pump current near dt = 0; this one gives 1.07 x.
-* Outputs: b drives one buffer inverter (x), which feeds two drivers: up from an inverter, upb from
-* an inverter and an always-on transmission gate that matches the up driver's delay, so the pump's
-* shifters see aligned complementary edges. Each output drives a pump shifter input and 10 fF of wire.
-*
-* inwin: about 450 ps after each ref edge a TSPC flip-flop samples "up high and dn low"; the same after
-* each fb edge for dn. Either one still alone then means the other edge is behind by more than about
-* 175 ps at typ (150-200 ps; 300-400 ps at slow, 100-150 ps at fast, pfd_gain.sp), since the output
-* stages delay up and dn by about 130 ps: inwin is low until that flip-flop samples again (once per
-* reference cycle) and finds the window met.
-* 1.2 V domain: vddd/vssd. Devices: sg13_lv_nmos / sg13_lv_pmos only: 82 (34 in the two halves, 4 in the
-* reset, 16 in the two delay lines, 22 in the two window flip-flops, 6 at the inwin output).
-
+*-----------------------------------------------------------------------------------------------
+* pfd.spice  tri-state phase-frequency detector with a lock-window flag
+*-----------------------------------------------------------------------------------------------
+* Each half arms its node a (au, ad) while its input is low and sets its output on the input's rising
+* edge through b = NAND(input, a). The reset rst = NOR(upb, dnb) is taken from the loaded outputs and
+* discharges both arm nodes, so the shortest pulse on up and dn lasts the whole reset loop (about
+* 260 ps at typ). inwin is low when either output is still alone about 450 ps after its own edge.
 .subckt pfd vddd vssd ref fb up upb dn dnb inwin
+
+* input buffers
+* The first inverter switches about 0.16 V below mid-swing on purpose. Its lag grows as the input edge
+* slows, and the earlier threshold takes that lag back, so that a 50-400 ps reference edge and the
+* counter's 30 ps edge are seen at about the same mid-swing time (benches/pfd_edges.py).
+XIR1p  refs ref  vddd vddd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; weak pull-up: sets the low threshold
+XIR1n  refs ref  vssd vssd sg13_lv_nmos w=4u    l=0.13u ng=1 m=1
+XIR2p  refi refs vddd vddd sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1 ; light load on refs
+XIR2n  refi refs vssd vssd sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
+XIF1p  fbs  fb   vddd vddd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XIF1n  fbs  fb   vssd vssd sg13_lv_nmos w=4u    l=0.13u ng=1 m=1
+XIF2p  fbi  fbs  vddd vddd sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1
+XIF2n  fbi  fbs  vssd vssd sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
+
 * ---------- up half (ref) ----------
 XUPa1 nua rst vddd vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1   ; series with XUPa2: no fight with reset; arms in the 5 ns ref-low half
-XUPa2 au ref nua vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1     ; arm node pull-up while ref is low
+XUPa2 au refi nua vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1    ; arm node pull-up while ref is low
 XUNa au rst vssd vssd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1     ; reset discharges the arm node: part of the reset loop delay
-XUPb1 bu ref vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1    ; NAND pull-up: restores bu in the 5 ns ref-low half
+XUPb1 bu refi vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; NAND pull-up: restores bu in the 5 ns ref-low half
 XUPb2 bu au vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1     ; NAND pull-up on reset: sets the fall of up (reset loop)
-XUNb1 bu ref nub vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1     ; ref (late input) nearest bu: the set edge, 2-stack
+XUNb1 bu refi nub vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1    ; ref (late input) nearest bu: the set edge, 2-stack
 XUNb2 nub au vssd vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1    ; armed input of the 2-stack
 XUIp ux bu vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 m=1       ; output buffer: light load on bu
 XUIn ux bu vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -41,11 +40,11 @@ XUTn upb vddd ubt vssd sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1     ; pass gate: upb
 XUTp upb vssd ubt vddd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 * ---------- dn half (fb), the same ----------
 XDPa1 nda rst vddd vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1   ; as XUPa1
-XDPa2 ad fb nda vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1      ; as XUPa2
+XDPa2 ad fbi nda vddd sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1     ; as XUPa2
 XDNa ad rst vssd vssd sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1     ; as XUNa
-XDPb1 bd fb vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1     ; as XUPb1
+XDPb1 bd fbi vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1    ; as XUPb1
 XDPb2 bd ad vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1     ; as XUPb2
-XDNb1 bd fb ndb vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1      ; as XUNb1
+XDNb1 bd fbi ndb vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1     ; as XUNb1
 XDNb2 ndb ad vssd vssd sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1    ; as XUNb2
 XDIp dx bd vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 m=1       ; as XUIp
 XDIn dx bd vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -68,16 +67,16 @@ XRN2 rst dnb vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1     ; NOR pull-down,
 * not up: they are aligned with dn, up, whereas bd, bu lead them by the three output stages and would
 * show "up alone" in the tail of every reset. inwin = not(fa + fb'). Each half is updated once per cycle.
 * delay lines: ref and fb are 5 ns wide, so a slow line passes them whole
-XAP1 ra1 ref vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1    ; delay A 1: one small gate load on ref
-XAN1 ra1 ref vssd vssd sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1    ; delay A 1
+XAP1 ra1 refi vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; delay A 1: one small gate load on refi
+XAN1 ra1 refi vssd vssd sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1   ; delay A 1
 XAP2 ra2 ra1 vddd vddd sg13_lv_pmos w=0.3u l=0.65u ng=1 m=1    ; delay A 2: long channel, ~150 ps
 XAN2 ra2 ra1 vssd vssd sg13_lv_nmos w=0.2u l=0.65u ng=1 m=1    ; delay A 2
 XAP3 ra3 ra2 vddd vddd sg13_lv_pmos w=0.3u l=0.65u ng=1 m=1    ; delay A 3: long channel, ~150 ps
 XAN3 ra3 ra2 vssd vssd sg13_lv_nmos w=0.2u l=0.65u ng=1 m=1    ; delay A 3
 XAP4 cka ra3 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1    ; delay A 4: sharp clock for flip-flop A
 XAN4 cka ra3 vssd vssd sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1    ; delay A 4
-XBP1 rb1 fb vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1     ; delay B: as delay A
-XBN1 rb1 fb vssd vssd sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1     ; delay B 1
+XBP1 rb1 fbi vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1    ; delay B: as delay A
+XBN1 rb1 fbi vssd vssd sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1    ; delay B 1
 XBP2 rb2 rb1 vddd vddd sg13_lv_pmos w=0.3u l=0.65u ng=1 m=1    ; delay B 2
 XBN2 rb2 rb1 vssd vssd sg13_lv_nmos w=0.2u l=0.65u ng=1 m=1    ; delay B 2
 XBP3 rb3 rb2 vddd vddd sg13_lv_pmos w=0.3u l=0.65u ng=1 m=1    ; delay B 3
