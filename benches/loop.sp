@@ -7,12 +7,15 @@
 *                 that times the divider)
 *   tref          time of the first reference rising edge
 *   tstop         end of the run
+*   warm          0 = the start below; 1 = every node from an .ic file of a running loop's state, which
+*                 the bench includes (the ten-cycle runs, benches/pll.py warm_start)
 * Codes are static bench inputs: counter /8 (n = 100), pump code 8 (384 uA), preset low.
 * The supplies come through 0.5 ohm (bond and grid) with 2 nF of on-chip decoupling at the core.
 * The reference is a 100 MHz pulse with 50 ps edges behind 100 ohm; the clock output drives the
 * tile clock tree, taken as 50 fF a side.
-* run.raw holds ref, fb, vctrl, both supply currents, the clock output, inwin, the ring's tap and both
-* ends of the pump's 25 ohm wire rw_icp_50u (the pump's output current).
+* run.raw holds ref, fb, vctrl, both supply currents, the clock output, inwin, the ring's tap, both
+* ends of the pump's 25 ohm wire rw_icp_50u (the pump's output current), the detector's up and dn at
+* the pump's inputs and the ring's end of its 50 ohm vctrl wire (the ring pin's current).
 
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.5
@@ -59,6 +62,7 @@ xcore vdda 0 vddd 0 ref b3 b2 b1 b0 n2 n1 n0 i3 i2 i1 i0 en cpen preset outp out
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 
+.if (warm == 0)
 .ic v(vctrl)={v0} v(xcore.vctrl_r)={v0} v(xcore.icp_f)={v0} v(xcore.icp)={v0} v(xcore.xlpf.n1)={v0}
 * a kick that starts the ring from its balanced operating point
 .ic v(xcore.ro_p)={vdd} v(xcore.ro_n)={vdd-0.3}
@@ -71,6 +75,8 @@ Cloadn outn 0 50f
 * after its edge, so ad is discharged. An operating point may otherwise hold ad high with fb high,
 * and dn then sinks the pump's current for the 6 ns until fb falls (1.5 pC at fast, DR-11)
 .ic v(xcore.xpfd.au)={vdig} v(xcore.xpfd.ad)=0
+.endif
+
 * rshunt: 1 Tohm from every node to ground (1 pA a volt) lets the operating point of the
 * dynamic and capacitor-coupled nodes converge
 .options method=trap rshunt=1e12
@@ -78,5 +84,6 @@ Cloadn outn 0 50f
 * no .control block: the runner runs the deck in batch with -r run.raw, which ngspice fills as the
 * transient goes, so that the bench can report its progress
 .save v(ref) v(fb) v(vctrl) i(vdda) i(vddd) v(outp) v(outn) v(inwin) v(xcore.ro_p) v(xcore.ro_n) v(xcore.icp) v(xcore.icp_f)
++ v(xcore.up) v(xcore.dn) v(xcore.vctrl_r)
 .tran 6.25p {tstop} 0 6.25p
 .end

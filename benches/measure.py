@@ -339,17 +339,30 @@ def ring_counts(fb_edges, tap_edges):
     return np.diff(np.searchsorted(tap, fb))
 
 
-def cycle_charges(t, i, ref_edges, period):
+def cycle_charges(t, i, ref_edges, period, first_start=None):
     """Net charge of current i in each reference cycle, the window centred on its reference edge
-    (half a period either side); edges whose window leaves the waveform are an error."""
+    (half a period either side); edges whose window leaves the waveform are an error. first_start,
+    where given, opens the first window there instead (a run started idle less than half a period
+    before its first edge)."""
     t, i = _arrays(t, i)
+    starts, ends = cycle_windows(ref_edges, period, first_start)
+    if starts[0] < t[0] or ends[-1] > t[-1]:
+        raise MeasureError("a reference cycle's window leaves the waveform")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return np.interp(ends, t, q) - np.interp(starts, t, q)
+
+
+def cycle_windows(ref_edges, period, first_start=None):
+    """Each reference cycle's window, half a period either side of its edge: (starts, ends)."""
     ref = np.asarray(ref_edges, float)
     if len(ref) < 1:
         raise MeasureError("no reference edge")
-    if ref[0] - period / 2 < t[0] or ref[-1] + period / 2 > t[-1]:
-        raise MeasureError("a reference cycle's window leaves the waveform")
-    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
-    return np.interp(ref + period / 2, t, q) - np.interp(ref - period / 2, t, q)
+    starts, ends = ref - period / 2, ref + period / 2
+    if first_start is not None:
+        if not ref[0] - period / 2 <= first_start < ref[0]:
+            raise MeasureError(f"the first window cannot open at {first_start:.4g} s for an edge at {ref[0]:.4g} s")
+        starts[0] = first_start
+    return starts, ends
 
 
 def wrong_sign_cycles(errors, charges):
@@ -525,3 +538,62 @@ def edge_time(t, v, low, high, t0):
     if len(end) == 0:
         raise MeasureError(f"the edge after {t0:.4g} s never reaches {high} V")
     return float(end[0] - start[0])
+
+
+# ---------------------------------------------------------------- a running loop's state
+
+def read_raw_named(path):
+    """Every vector of a finished ngspice binary raw file of one real plot (`write` after `save all`):
+    (time, {name: (kind, values)}), kind being the file's type word (voltage, current, time)."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc}") from exc
+    names, offset, points = _raw_header(blob)
+    head = blob[:blob.find(b"Binary:\n")].decode("ascii", "replace").split("\n")
+    start = head.index("Variables:") + 1
+    kinds = [line.split()[2] for line in head[start:start + len(names)]]
+    if (len(blob) - offset) % 8:
+        raise MeasureError(f"{path}: the values end inside a number")
+    data = np.frombuffer(blob, dtype="<f8", offset=offset) if len(blob) > offset else np.zeros(0)
+    if points < 2 or data.size != points * len(names):
+        raise MeasureError(f"{path}: {data.size} values for {points} points of {len(names)} variables")
+    data = data.reshape(points, len(names))
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasureError(f"{path}: time does not rise through the file")
+    return data[:, 0].copy(), {name: (kind, data[:, k].copy()) for k, (name, kind) in enumerate(zip(names, kinds)) if k}
+
+
+def node_name(name):
+    """A node voltage's name as ngspice writes it (v(x) or x) reduced to the node (x)."""
+    name = name.strip()
+    return name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+
+
+def state_lines(vectors, per_line=6):
+    """`.ic` lines that hold every circuit node at its last value: voltages only, without the nodes
+    internal to a device model (their names hold #), which ngspice solves from the others."""
+    nodes = [(node_name(name), values[-1]) for name, (kind, values) in vectors.items()
+             if kind == "voltage" and "#" not in name]
+    if not nodes:
+        raise MeasureError("the state holds no node voltage")
+    if not all(np.isfinite(value) for _, value in nodes):
+        raise MeasureError("the state holds a node voltage that is not finite")
+    nodes.sort()
+    return [".ic " + " ".join(f"v({node})={value:.9g}" for node, value in nodes[k:k + per_line])
+            for k in range(0, len(nodes), per_line)]
+
+
+def next_edge(edges, before):
+    """Where the next of a periodic train of edges falls: the last edge before `before` plus the last
+    period. The two edges must both lie before it."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges < before]
+    if len(edges) < 2:
+        raise MeasureError(f"the next edge needs two edges before {before:.4g} s, got {len(edges)}")
+    return float(2 * edges[-1] - edges[-2])
+
+
+def pulse_widths(t, v, level, starts, ends):
+    """The width of the one pulse of v above level in each window."""
+    return np.array([pulse_width(t, v, level, a, b) for a, b in zip(starts, ends)])

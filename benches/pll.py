@@ -327,7 +327,11 @@ def report_placements(fits):
 
 CYCLES = 10                # the short transistor runs, started in lock
 CYCLE_SKEW = 30e-12        # their reference offset, early in one and late in the other
+PRERUN_CYCLES = 12         # the loop closed before them, until the ring's varactor rails have settled
+STATE_LEAD = 2.5e-9        # their state is taken this long before a reference edge, both inputs low
+STATE_WINDOW = 18e-9       # the pre-run's stored tail: two divider edges before the state
 RW_ICP = 25.0              # powcal_core's wire rw_icp_50u from the pump to the filter
+RW_VCTRL = 50.0            # powcal_core's wire rw_vctrl_100u from the filter to the ring
 LOOP_JOBS = int(os.environ.get("POWCAL_LOOP_JOBS", "4"))   # the loop bench's runs side by side
 BEHAV = ["benches/behav/ring_bv.spice", "benches/behav/div_bv.spice", "benches/behav/cp_bv.spice"]
 NODE = re.compile(r"^(\S+) = ([-+0-9.eE]+)\s*$", re.M)
@@ -352,12 +356,22 @@ class LoopDeck:
         return {**self.params, **bits, "v0": f"{v0:.5f}", "cpen": cpen, "tref": f"{tref:.6e}",
                 "tstop": f"{tstop:.6e}"}
 
-    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200, nice=None, progress=None):
+    def run(self, folder, code, v0, cpen, tref, tstop, timeout=7200, nice=None, progress=None, warm=None):
+        """One run; warm is an .ic file of a running loop's state to start from."""
         params = self.values(code, v0, cpen, tref, tstop)
+        extra = []
+        if warm:
+            params["warm"] = 1
+            extra = [str(warm)]
+        log = self.start(folder, params, extra, timeout=timeout, nice=nice, raw=True, progress=progress)
+        t, waves = measure.read_raw(Path(folder) / run_deck.RAW, self.columns)
+        return log, t, waves
+
+    def start(self, folder, params, extra=(), **options):
+        """run_deck.run from the first start that converges; that start is kept first from then on."""
         for start in list(self.starts):
             try:
-                log = run_deck.run(self.deck, folder, params=params, extra=self.extra + start, timeout=timeout,
-                                   nice=nice, raw=True, progress=progress)
+                log = run_deck.run(self.deck, folder, params=params, extra=self.extra + start + list(extra), **options)
                 break
             except RuntimeError:
                 failed = Path(folder, "run.log")
@@ -366,8 +380,7 @@ class LoopDeck:
                 print(f"{Path(folder).name}: the operating point failed from start {start or 'thermal'}; next start")
                 failed.rename(Path(folder, f"run_op_failed{self.starts.index(start)}.log"))
         self.starts = [start] + [other for other in self.starts if other is not start]
-        t, waves = measure.read_raw(Path(folder) / run_deck.RAW, self.columns)
-        return log, t, waves
+        return log
 
 
 # The start's operating point alone: the transient's first point (.ic included), every vector written.
@@ -391,7 +404,7 @@ def nodeset_check(deck, out, code, v0, tref, nice=None):
 
 def transistor_loop(seed):
     """The whole core's deck: its operating point from the thermal nodesets, or from the seed's too."""
-    return LoopDeck("benches/loop.sp", ["spice/powcal_core.spice"], columns=12, starts=([], [str(seed)]))
+    return LoopDeck("benches/loop.sp", ["spice/powcal_core.spice"], {"warm": 0}, columns=15, starts=([], [str(seed)]))
 
 
 def behavioural_loop(ring, pump, tdiv, seed):
@@ -584,24 +597,67 @@ def settle_figures(t, waves):
     return figures, ref_edges, err
 
 
-def cycles_run(deck, out, code, v0, fb_locked, skew, tag):
-    """Ten reference cycles of the whole core from the lock voltage, the reference edge `skew` off the
-    divider's first locked edge. Returns the ring periods counted in each divider period, the phase
-    errors and the net pump charge of each reference cycle (positive into the filter)."""
-    tref = fb_locked + skew
+def warm_start(deck, out, code, v0, fb_locked, nice=None):
+    """The ten-cycle runs' start: the loop closed from the divider's locked edge for PRERUN_CYCLES
+    reference cycles, then every node at STATE_LEAD before the next reference edge as .ic lines. Returns
+    (state file, the next divider edge from the state's time, the pre-run's figures, its CPU time)."""
+    tstate = fb_locked + PRERUN_CYCLES / F_REF - STATE_LEAD
+    folder = Path(out, "prerun")
+    control = (f"save all\nset filetype=binary\ntran 6.25p {tstate:.6e} {tstate - STATE_WINDOW:.6e} 6.25p\n"
+               "write state.raw\n")
+    log = deck.start(folder, deck.values(code, v0, 1, fb_locked, tstate), nice=nice, control=control)
+    t, vectors = measure.read_raw_named(folder / "state.raw")
+    if abs(t[-1] - tstate) > 1e-12:
+        raise measure.MeasureError(f"{folder}: the pre-run ends at {t[-1]*1e9:.4f} ns, not {tstate*1e9:.4f} ns")
+    figures = state_figures(t, vectors, tstate)
+    state = folder / "state.spice"
+    state.write_text("\n".join(measure.state_lines(vectors)) + "\n")
+    return state, figures["next_fb"] - tstate, figures, cpu_time(log, len(t))
+
+
+def state_figures(t, vectors, tstate):
+    """The pre-run's last cycle: where the next divider edge falls, the last phase error, the ring
+    periods in the last divider period and the ring pin's mean current over it (out of the filter)."""
+    def wave(node):
+        found = [values for name, (_, values) in vectors.items() if measure.node_name(name).lower() == node]
+        if len(found) != 1:
+            raise measure.MeasureError(f"the pre-run's state holds {len(found)} vectors of node {node}")
+        return found[0]
+
+    mid = supplies()[1] / 2
+    fb_edges = measure.crossings(t, wave("fb"), mid)
+    ref_edges = measure.crossings(t, wave("ref"), mid)
+    if len(fb_edges) < 2 or len(ref_edges) < 1:
+        raise measure.MeasureError(f"the pre-run's tail holds {len(fb_edges)} divider and {len(ref_edges)} reference edges")
+    last = fb_edges[-2:]
+    tap = measure.crossings(t, wave("xcore.ro_p") - wave("xcore.ro_n"), 0.0)
+    pin = (wave("vctrl") - wave("xcore.vctrl_r")) / RW_VCTRL
+    return {"next_fb": measure.next_edge(fb_edges, tstate), "err": float(ref_edges[-1] - fb_edges[-1]),
+            "count": int(measure.ring_counts(last, tap)[0]), "vctrl": float(wave("vctrl")[-1]),
+            "pin_a": measure.charge(t, pin, *last) / (last[1] - last[0])}
+
+
+def cycles_run(deck, out, code, v0, start, skew, tag):
+    """Ten reference cycles of the whole core from a running loop's state (warm_start), the reference
+    edge `skew` off the next divider edge. Returns the ring periods counted in each divider period, the
+    phase errors, the net pump charge of each reference cycle (positive into the filter), the up and
+    dn widths at the pump's inputs and the ring pin's current."""
+    state, next_fb = start[:2]
+    tref = next_fb + skew
     tstop = tref + (CYCLES + 0.6) / F_REF
-    log, t, waves = deck.run(Path(out, tag), code, v0, 1, tref, tstop)
-    cycles = cycle_figures(t, waves, skew, tag)
+    log, t, waves = deck.run(Path(out, tag), code, v0, 1, tref, tstop, warm=state)
+    cycles = cycle_figures(t, waves, skew, tag, first_start=t[0])
     cycles["tref"] = tref
     return cycles, cpu_time(log, len(t))
 
 
-def cycle_figures(t, waves, skew, tag):
-    """The ten-cycle figures of a run's waveforms (loop.sp's twelve columns)."""
-    ref, fb, rp, rn, icp, icp_f = (waves[k] for k in (0, 1, 8, 9, 10, 11))
-    mid = supplies()[1] / 2
-    ref_edges = measure.crossings(t, ref, mid)[:CYCLES]
-    fb_edges = measure.crossings(t, fb, mid)
+def cycle_figures(t, waves, skew, tag, first_start=None):
+    """The ten-cycle figures of a run's waveforms (loop.sp's fifteen columns). first_start opens the
+    first cycle's window at the run's start, where a warm run begins idle."""
+    ref, fb, vctrl, rp, rn, icp, icp_f, up, dn, vctrl_r = (waves[k] for k in (0, 1, 2, 8, 9, 10, 11, 12, 13, 14))
+    vdig = supplies()[1]
+    ref_edges = measure.crossings(t, ref, vdig / 2)[:CYCLES]
+    fb_edges = measure.crossings(t, fb, vdig / 2)
     if len(ref_edges) < CYCLES or len(fb_edges) < CYCLES + 1:
         raise measure.MeasureError(f"{tag}: {len(ref_edges)} reference and {len(fb_edges)} divider edges in {CYCLES} cycles")
     fb_edges = fb_edges[:CYCLES + 1]
@@ -609,8 +665,50 @@ def cycle_figures(t, waves, skew, tag):
         measure.start_lead(ref_edges, fb_edges)
     counts = measure.ring_counts(fb_edges, measure.crossings(t, rp - rn, 0.0))
     err = measure.edge_errors(ref_edges, fb_edges)
-    charges = measure.cycle_charges(t, (icp - icp_f) / RW_ICP, ref_edges, 1 / F_REF)
-    return {"counts": counts, "err": err, "charges": charges}
+    period = 1 / F_REF
+    charges = measure.cycle_charges(t, (icp - icp_f) / RW_ICP, ref_edges, period, first_start)
+    pin = measure.cycle_charges(t, (vctrl - vctrl_r) / RW_VCTRL, ref_edges, period, first_start) / period
+
+    # up and dn at the pump's inputs
+    starts, ends = measure.cycle_windows(ref_edges, period, first_start)
+    up = measure.pulse_widths(t, up, vdig / 2, starts, ends)
+    dn = measure.pulse_widths(t, dn, vdig / 2, starts, ends)
+    return {"counts": counts, "err": err, "charges": charges, "up": up, "dn": dn, "pin": pin}
+
+
+def ten_cycle_runs(deck, out, code, v0, fb_locked):
+    """The pre-run, then the early and the late ten-cycle runs from its state, one after another so that
+    the bench keeps to its count of runs: {tag: (figures, cpu, wall)}."""
+    (start, wall) = timed(warm_start, deck, out, code, v0, fb_locked)
+    runs = {"prerun": (start[2], start[3], wall)}
+    for tag, skew in (("cycles_early", -CYCLE_SKEW), ("cycles_late", CYCLE_SKEW)):
+        (cycles, cpu), wall = timed(cycles_run, deck, out, code, v0, start, skew, tag)
+        cycles["placed"] = skew
+        runs[tag] = (cycles, cpu, wall)
+    return runs
+
+
+def report_cycles(runs):
+    figures, cpu, wall = runs["prerun"]
+    print(f"cycles_prerun: {PRERUN_CYCLES} reference cycles closed from the locked edge; last error "
+          f"{figures['err']*1e12:+.2f} ps, {figures['count']} ring periods, vctrl {figures['vctrl']:.4f} V, "
+          f"ring pin {figures['pin_a']*1e9:+.1f} nA out of the filter over the last divider period")
+    say_cpu("cycles_prerun", cpu, wall)
+    worst, wrong = 0, 0
+    for tag in ("cycles_early", "cycles_late"):
+        cycles, cpu, wall = runs[tag]
+        for k, (count, e, q, up, dn, pin) in enumerate(zip(*(cycles[key] for key in ("counts", "err", "charges", "up", "dn", "pin")))):
+            print(f"{tag}_{k}: ring periods = {count}, ref - fb = {e*1e12:.2f} ps, charge = {q*1e15:.2f} fC, "
+                  f"up {up*1e12:.1f} ps, dn {dn*1e12:.1f} ps, ring pin {pin*1e9:+.1f} nA")
+        start_err = cycles["err"][0] - cycles["placed"]
+        print(f"{tag}_start: placed {cycles['placed']*1e12:+.1f} ps from the next divider edge, first cycle "
+              f"{cycles['err'][0]*1e12:+.2f} ps ({start_err*1e12:+.2f} ps off)")
+        say("cycles_start_err_ps", abs(start_err) * 1e12)
+        worst = max(worst, int(np.max(np.abs(cycles["counts"] - N_LOOP))))
+        wrong += measure.wrong_sign_cycles(cycles["err"], cycles["charges"])
+        say_cpu(tag, cpu, wall)
+    say("cycles_count_err", worst)
+    say("cycles_wrong_sign", wrong)
 
 
 def cpu_time(log, steps):
@@ -666,8 +764,7 @@ def closed_loop(out, whole=True):
         pump = cp8.result()[1]
 
         runs = {"settle": pool.submit(timed, behavioural_settle, out, curve, code, vlock, pump, tdiv, behav, tstop),
-                "cycles_early": pool.submit(timed, cycles_run, deck, out, code, v0, fb_locked, -CYCLE_SKEW, "cycles_early"),
-                "cycles_late": pool.submit(timed, cycles_run, deck, out, code, v0, fb_locked, CYCLE_SKEW, "cycles_late")}
+                "cycles": pool.submit(ten_cycle_runs, deck, out, code, v0, fb_locked)}
         if whole:
             runs["loop"] = pool.submit(timed, settle_run, deck, out, code, v0, fb_locked, "loop", tstop, critical)
 
@@ -692,17 +789,8 @@ def closed_loop(out, whole=True):
         say_cpu("settle", cpu, wall)
 
     # ten cycles, early and late
-    if "cycles_early" in results and "cycles_late" in results:
-        worst, wrong = 0, 0
-        for tag in ("cycles_early", "cycles_late"):
-            (cycles, cpu), wall = results[tag]
-            for k, (count, e, q) in enumerate(zip(cycles["counts"], cycles["err"], cycles["charges"])):
-                print(f"{tag}_{k}: ring periods = {count}, ref - fb = {e*1e12:.2f} ps, charge = {q*1e15:.2f} fC")
-            worst = max(worst, int(np.max(np.abs(cycles["counts"] - N_LOOP))))
-            wrong += measure.wrong_sign_cycles(cycles["err"], cycles["charges"])
-            say_cpu(tag, cpu, wall)
-        say("cycles_count_err", worst)
-        say("cycles_wrong_sign", wrong)
+    if "cycles" in results:
+        report_cycles(results["cycles"])
 
     # the start with and without the thermal nodesets
     if "nodesets" in results:
@@ -731,7 +819,10 @@ def closed_loop(out, whole=True):
         else:
             fits = modelfits.assemble(corner_name(), bands, blocks)
             Path(out, "fits.json").write_text(json.dumps(fits, indent=1, default=float))
+            started = time.process_time()
             model_err = compare.phase_step_run(fits, code, v0, figures["step_s"], len(err))
+            print(f"model_cpu: {time.process_time() - started:.2f} s CPU for the same {len(err)} cycles from the same "
+                  f"step (whole loop: {cpu['cpu_s']:.0f} s)")
             print(f"model_start: band {code} in lock at {compare.lock_start(fits, code, v0)[2]:.4f} V on the "
                   f"ring bench's curve, {v0:.4f} V on the loop deck")
             say("model_err_pct", compare.agreement_pct(model_err, err, figures["step_s"]))
