@@ -106,8 +106,17 @@ is still open). Figures are from the schematic, at the corner and bench named in
   take the ring's start through the coupling MIMs (rail0 0.978 V at the operating point, 0.992 V at
   2 ns) and come back through their rhigh divider and 0.2 pF in about 40 ns (0.979 V at 115 ns), and
   the ring speeds up by 3.7 MHz between 20 and 200 ns as they do; the thermal nodes, vb_ring and vdda
-  settle within 60 ns. Still open: the runs would need the rails at their running level at t = 0
-  (from a long open-loop run at the corner) or a pre-run of the ring before the reference starts.
+  settle within 60 ns. Fix: the ten-cycle runs start from the state of a closed-loop pre-run of 12
+  reference cycles on the loop deck (every node voltage at its end, 2.5 ns before a reference edge,
+  as .ic lines), and the reference is placed from that pre-run's next divider edge. At slow the
+  first cycles lie +1.18 and +1.15 ps off their placed -30 and +30 ps (`benches/pll.py loop --short`
+  at commit 824d38b), where they lay +29.1 and +29.1 ps off before.
+
+- **The up and dn widths read at the pump's switch gates did not follow the phase error (typ, warm
+  ten-cycle run).** At -22.75 ps of error the gates read 329.2 and 330.0 ps at vdda/2 while the
+  cycle pumped +7.9 fC. Cause: the two gates cross vdda/2 at different points of their switches'
+  conduction (the dn gate 26 ps before the up gate for equal detector outputs). Fix: the loop bench
+  reads up and dn at the pump's inputs, at vdig/2.
 
 ## Ring (spice/ring.spice)
 
@@ -281,6 +290,40 @@ from benches/tspc_codes.sp or benches/pfd_gain.sp.
 7. **Timestep too small at dt = 5 ps (typ).** Cause: ref and fb pulse breakpoints 5 ps apart with
    a 2 ps maximum step; ngspice cut the step to 2.5e-24 s at a falling edge. Fix: maximum step 5 ps
    (still 2000 points a reference period, trapezoidal).
+
+8. **The lock point moved with the reference's edge rate (typ, DR-38).** The detector into the pump
+   (benches/pfd_edges.py, fb from the counter's output stage) gave lock offsets of -6.9, -26.7, -58.7
+   and -101.4 ps for reference edges of 50, 100, 200 and 400 ps (20-80 %). Cause: the input NAND
+   decides well above mid-swing (a 2-stack NMOS against one PMOS), and any CMOS input stage lags a
+   slow edge by roughly the square root of its edge time. Tried, on copies of pfd.spice in the same
+   bench at typ (not kept): four inverters with the first at mid-swing (0.5/0.67 um) gave -8.5 to
+   -87.1 ps, because the first inverter alone lagged a 50 ps edge by 34 ps and a 400 ps edge by 90 ps;
+   a CMOS Schmitt trigger first gave -67 to -81 ps at 400 ps; two inverters whose first one switches
+   below mid-swing gave -19.7 ps at 400 ps with the threshold at 0.48 V and -6.6 ps at 0.44 V. Fix:
+   ref and fb each pass a 4/0.15 um inverter (0.44 V at typ, 0.40 V at slow, 0.46 V at fast) and a
+   0.6/0.8 um inverter, and the threshold takes back the lag. The offsets are now -4.5, -8.8, -9.4
+   and +1.6 ps at typ, -2.5, -9.2, -13.2 and -6.5 ps at slow, and -5.1, -6.4, -2.2 and +16.3 ps at
+   fast (pfd_edges.py at commit 99e10c3, schematic). Still open at slow (200 ps) and fast (400 ps):
+   the stage's lag follows the devices' speed, which a fixed threshold does not, so the 400 ps figure
+   spans 23 ps over the corners. The dead-zone bench still passes at every corner (offset -0.90,
+   -1.03 and -0.98 fC at typ, slow and fast, benches/deadzone.py at commit 99e10c3).
+
+9. **The detector saw the loop deck's reference 10 ps early at slow (DR-32).** The ten-cycle runs at
+   slow crossed zero charge near +7 ps of error, while the detector into the pump gave zero near
+   -3 ps. A copy of benches/pfd_cp.sp (not kept) fed the reference as the loop deck does, a 50 ps
+   pulse behind 100 ohm (30 ps at 20-80 %), and fb through the counter's output stage (40.6 ps). At
+   slow and 0.925 V the charge was -0.90 fC at +10.0 ps of error and +5.62 fC at -10.0 ps, zero at
+   +7.3 ps, with up and dn 360.4 and 361.0 ps at +10 ps. With both inputs through the same stage the
+   zero lies at -2.1 ps. Cause: the old input NAND turned the 10 ps difference between the two edges
+   into about 10 ps of delay (entry 8). Partly fixed by the input buffers of entry 8: the ten-cycle
+   runs at slow (`benches/pll.py loop --short` at commit 824d38b) now cross zero charge near +3.4 ps
+   (+0.94 fC at +0.72 ps, -0.09 fC at +3.71 ps), and lock_sign is still 1 at slow (the early run's
+   tenth cycle). pfd_edges.py with the loop deck's 30 ps reference edge at slow gives +2.4 ps, against
+   the counter's edge, which the new 4 um input slows to 52.5 ps. Still open: the remaining offset is
+   the detector's view of the ideal 30 ps reference against the 52.5 ps counter edge, less the pump's
+   own offset (-0.7 fC at 0.925 V). The ring's pin is not a cause: it draws +15.9 nA on average over
+   the last divider period of the settled pre-run, and its current does not pass the pump's output
+   wire, where the cycle's charge is read.
 
 ## Pump and bias (spice/cp.spice, spice/bias.spice)
 
@@ -487,8 +530,9 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   supply (a copy of powcal_core, run by hand) gave the same cycles (+2.14 ps, +1.70 fC), so the
   counter's current on vddd is not the cause. (4) The ring's vctrl pin at its operating point at slow
   (band 0, pin held at 0.925 V behind 1 kohm, a copy of benches/ring_tune.sp with `.op`, run by hand)
-  draws 74 pA out of the filter (typ: -7 pA at 0.79 V, fast: -171 pA at 0.75 V): 0.74 fC a cycle in
-  the direction of the offset, about a quarter of it. Open (lock_sign).
+  draws 74 pA out of the filter (typ: -7 pA at 0.79 V, fast: -171 pA at 0.75 V): 0.74 aC a cycle, not
+  0.74 fC, and no part of the offset. Cause found: the detector's view of the ideal reference edge
+  against the counter's (section "Counter and detector", entry 9); still 1 at slow.
 - **At fast the ten-cycle runs left lock from their first cycle (lock_sign: 2 at fast).** Both runs
   began with a first cycle of -316 / -317 fC whatever the reference's offset, and the error grew to
   -430 ps. Cause: the whole core's operating point at fast held the
