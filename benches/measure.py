@@ -109,6 +109,43 @@ def lock_voltage(v, f, target):
     return None
 
 
+def bracketing_bands(bands, target, vmid):
+    """The codes of the two bands whose frequencies at vmid bracket target, the faster one first.
+    Bands are dictionaries with code, v and f; higher codes run slower. A target beyond every band's
+    vmid frequency gives the end band alone."""
+    if not bands:
+        raise MeasureError("no bands to bracket a target")
+    at_vmid = []
+    for band in sorted(bands, key=lambda b: b["code"]):
+        v, f = np.asarray(band["v"], float), np.asarray(band["f"], float)
+        if len(v) < 2 or len(v) != len(f) or not v.min() <= vmid <= v.max():
+            raise MeasureError(f"band {band['code']}: its curve does not reach vmid {vmid} V")
+        order = np.argsort(v)
+        at_vmid.append((band["code"], float(np.interp(vmid, v[order], f[order]))))
+    faster = [code for code, f in at_vmid if f >= target]
+    slower = [code for code, f in at_vmid if f < target]
+    return ([faster[-1]] if faster else []) + ([slower[0]] if slower else [])
+
+
+def search_window(v, f, target, count):
+    """The control voltages at which a band meets target less and more one count (lock_voltage):
+    (low, high) in volts, None where the curve does not reach that frequency."""
+    ends = [lock_voltage(v, f, target - count), lock_voltage(v, f, target + count)]
+    known = [x for x in ends if x is not None]
+    if len(known) == 2:
+        return min(known), max(known)
+    return tuple(ends)
+
+
+def kvco_over(v, f, low, high, step=0.01, half_width=0.03):
+    """The local slope df/dv (slope_at over +-half_width) every step volts from low to high: a list of
+    (v, Kvco)."""
+    if high < low:
+        raise MeasureError(f"the voltage span {low:.3f}..{high:.3f} V runs backwards")
+    points = np.arange(low, high + step / 2, step)
+    return [(float(x), slope_at(v, f, x, half_width)) for x in points]
+
+
 def slope_at(v, f, v0, half_width=0.08):
     """df/dv at v0 by a straight-line fit of the points within half_width of v0."""
     v, f = np.asarray(v, float), np.asarray(f, float)

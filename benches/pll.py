@@ -44,8 +44,12 @@ from model import zdomain  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 POINTS_GHZ = (1.6, 2.0, 2.4, 2.8, 3.2)
 WINDOW = (0.3, 1.2)        # the control window of the range rows
-LOCK_RANGE = (0.4, 1.1)    # where the search keeps the lock voltage
-LOCK_WINDOW_VOLTS = (0.4, 0.75, 1.1)
+LOCK_RANGE = (0.37, 0.87)  # where the search keeps the lock voltage
+LOCK_WINDOW_VOLTS = (0.37, 0.62, 0.87)
+VMID = 0.62
+COUNT_HZ = 50e6            # one count of the search at every point
+KVCO_HALF_WIDTH = 0.03     # the local slope's fit span either side
+PUSH_DV = 0.075            # the supply step either side for the pushing
 BLOCK_JOBS = int(os.environ.get("POWCAL_BLOCK_JOBS", "0"))   # the blocks bench's runs side by side, if not jobs()
 F_LOOP = 3.2e9
 N_LOOP = 32
@@ -110,24 +114,80 @@ def report_ring(bands, out):
     fits = [ringfit.fit_band(b["v"], b["f"], b["cap"]) for b in bands]
     for b, fit in zip(bands, fits):
         c = b["code"]
-        window = ", ".join(f"Kvco({v}V) = {measure.slope_at(b['v'], b['f'], v)/1e6:.1f} MHz/V, "
-                           f"Cin({v}V) = {np.interp(v, *zip(*b['cap']))*1e15:.1f} fF" for v in LOCK_WINDOW_VOLTS)
-        print(f"ring_band_{c:02d}: f(0.3V) = {spans[c][0]/1e9:.4f} GHz, f(0.75V) = {fit['f0']/1e9:.4f} GHz, "
-              f"f(1.2V) = {spans[c][1]/1e9:.4f} GHz, {window}, i_hold = {b['i_hold_a']*1e9:.3g} nA")
+        window = ", ".join(f"Kvco({v}V) = {measure.slope_at(b['v'], b['f'], v, KVCO_HALF_WIDTH)/1e6:.1f} MHz/V, "
+                           f"Cin({v}V) = {cin_at(b, v)*1e15:.1f} fF" for v in LOCK_WINDOW_VOLTS)
+        print(f"ring_band_{c:02d}: f(0.3V) = {spans[c][0]/1e9:.4f} GHz, f({VMID}V) = {fit['f0']/1e9:.4f} GHz, "
+              f"f(1.2V) = {spans[c][1]/1e9:.4f} GHz, {window}, lag = {b['lag_s']*1e9:.2f} ns, "
+              f"i_hold = {b['i_hold_a']*1e9:.3g} nA")
     steps = np.diff([fit["f0"] for fit in fits])
     say("band_step_max_mhz", float(np.max(np.abs(steps))) / 1e6)
-    for point in POINTS_GHZ:
-        pick = ringfit.pick_band(bands, point * 1e9, LOCK_RANGE)
-        if pick is None:
-            print(f"kvco_{int(point*10):02d}: no band locks {point} GHz inside {LOCK_RANGE} V")
-            continue
-        code, vlock = pick
-        b = bands[code]
-        kv = measure.slope_at(b["v"], b["f"], vlock)
-        print(f"kvco_{int(point*10):02d}: band {code}, vlock = {vlock:.3f} V, Kvco = {kv/1e6:.1f} MHz/V, "
-              f"Cin = {np.interp(vlock, *zip(*b['cap']))*1e15 if b['cap'] else float('nan'):.1f} fF")
+    say("ring_lag_ns", max(b["lag_s"] for b in bands) * 1e9)
+    say("ring_cin_max_pf", max(cin_at(b, v) for b in bands for v in LOCK_WINDOW_VOLTS) * 1e12)
+    report_search_kvco(bands)
     Path(out, "ring_fit.json").write_text(json.dumps({"bands": fits}, indent=1))
     return fits
+
+
+def cin_at(band, v):
+    return float(np.interp(v, *zip(*band["cap"])))
+
+
+def report_search_kvco(bands):
+    """Kvco over every lock voltage that the search can leave: at each point, both bands that bracket
+    it at vmid, from the voltage of the target less one count to that of the target plus one count.
+    Prints each point's lock voltage, the spread of Kvco over all of them (kvco_ratio) and the 3.2 GHz
+    band's lock voltage (vlock_3g2_v)."""
+    slopes = []
+    for point in POINTS_GHZ:
+        target = point * 1e9
+        pick = ringfit.pick_band(bands, target, LOCK_RANGE)
+        if pick is None:
+            print(f"kvco_{int(point*10):02d}: no band locks {point} GHz inside {LOCK_RANGE} V")
+        else:
+            code, vlock = pick
+            b = bands[code]
+            print(f"kvco_{int(point*10):02d}: band {code}, vlock = {vlock:.3f} V, "
+                  f"Kvco = {measure.slope_at(b['v'], b['f'], vlock, KVCO_HALF_WIDTH)/1e6:.1f} MHz/V, "
+                  f"Cin = {cin_at(b, vlock)*1e15:.1f} fF")
+            if point == 3.2:
+                say("vlock_3g2_v", vlock)
+        for code in measure.bracketing_bands(bands, target, VMID):
+            b = bands[code]
+            low, high = measure.search_window(b["v"], b["f"], target, COUNT_HZ)
+            if low is None or high is None:
+                raise measure.MeasureError(f"band {code} does not reach {point} GHz +- one count in its sweep")
+            here = [k for _, k in measure.kvco_over(b["v"], b["f"], low, high, half_width=KVCO_HALF_WIDTH)]
+            print(f"search_kvco_{int(point*10):02d}_band_{code:02d}: {low:.3f}-{high:.3f} V, "
+                  f"Kvco {min(here)/1e6:.0f}-{max(here)/1e6:.0f} MHz/V")
+            slopes += here
+    if min(slopes) <= 0:
+        raise measure.MeasureError("Kvco is not positive over a lock voltage the search can leave")
+    print(f"search_kvco: {min(slopes)/1e6:.0f}-{max(slopes)/1e6:.0f} MHz/V over the lock voltages the search can leave")
+    say("kvco_ratio", max(slopes) / min(slopes))
+
+
+def ring_push(out, code, vlock, nice=None):
+    """The band's frequency at vlock with vdda PUSH_DV below and above the corner's: (f_low, f_high)."""
+    found = []
+    for tag, dv in (("low", -PUSH_DV), ("high", PUSH_DV)):
+        folder = Path(out, "ring_push", tag)
+        log = run_deck.run(ROOT / "benches/ring_push.sp", folder,
+                           params={"code": code, "vc": f"{vlock:.4f}", "dv": f"{dv:.4f}"}, nice=nice)
+        value = modelfits.figures(log).get("push_f_ghz")
+        if value is None or not np.isfinite(value) or value <= 0:
+            raise measure.MeasureError(f"{folder}: no ring frequency")
+        found.append(value * 1e9)
+    return tuple(found)
+
+
+def report_push(out, bands):
+    pick = ringfit.pick_band(bands, F_LOOP, LOCK_RANGE)
+    if pick is None:
+        raise measure.MeasureError("no band locks 3.2 GHz inside the lock range for the pushing")
+    code, vlock = pick
+    low, high = ring_push(out, code, vlock)
+    print(f"ring_push: band {code} at {vlock:.3f} V, {low/1e9:.5f} GHz at -{PUSH_DV} V, {high/1e9:.5f} GHz at +{PUSH_DV} V")
+    say("ring_push_mhz_v", (high - low) / (2 * PUSH_DV) / 1e6)
 
 
 # ---------------------------------------------------------------- the model's fits and sampled loop
@@ -776,6 +836,7 @@ def main():
         if args.bench == "blocks":
             bands, fits = block_sweep(out)
             report_ring(bands, out)
+            report_push(out, bands)
             report_fits(fits)
             problems = []
             for step in (report_model, lambda _: report_logic(out), report_placements):

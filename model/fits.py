@@ -32,8 +32,8 @@ import run_deck
 from model import cpfit, ringfit
 
 ROOT = Path(__file__).resolve().parent.parent
-VMID = 0.75
-LOCK_RANGE = (0.4, 1.1)
+VMID = 0.62
+LOCK_RANGE = (0.37, 0.87)
 WINDOW = (0.3, 1.2)
 CODES = (4, 5, 6, 7, 8)
 
@@ -47,7 +47,7 @@ PFD_CP_WINDOW = (8e-9, 18e-9)   # benches/pfd_cp.sp's reference cycle, tq0 to tq
 WINDOW_SLIP = 25e-12
 WINDOW_SURE = 3            # cycles from dt = 0 that must read in the window
 DIV_FIN = 3.2e9
-LAG_WINDOW = (9e-9, 17e-9)     # the hold's last ns, the step to VLO and its 5 ns there
+LAG_WINDOW = (5e-9, 12e-9)     # the hold's last ns, the step to VLO and its 4 ns there
 LAG_GRID = np.arange(0.1e-9, 10.05e-9, 0.05e-9)
 LAG_SAMPLE = 2e-12
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)

@@ -9,7 +9,7 @@
 * Outputs are PMOS copies of the core branch (unit: w=0.5u l=1u at 2 uA):
 *   vb_ring, vb_div, vb_buf   25 units = 50 uA, each into its own diode sg13_lv_nmos w=2u l=1u
 *   iref_cp                   24 units = 48 uA sourced into the pump's diode
-*   vmid                       4 units =  8 uA into 93.75 kohm of rppd = 0.75 V (high impedance)
+*   vmid                       4 units =  8 uA into 77.5 kohm of rppd = 0.62 V (high impedance)
 * Start-up: the loop also balances with both npn off (a = b = I*R2 below a Vbe, a few uA). An npn with
 * its base on a copies Q1's current: while it is ~0, node su is pulled up and XNsu pulls vpg down; once
 * Q1 carries its 3.3 uA, XQsd holds su low and the start-up device is off. en low: vpg is held at vdda
@@ -55,5 +55,5 @@ XPo vb_buf vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=25     ; 50 uA copy for
 XNo vb_buf vb_buf vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1   ; reference diode w=2u l=1u
 XPcp iref_cp vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=24   ; 48 uA sourced into the pump's iref diode
 XPm vmid vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=4        ; 8 uA for vmid
-XRm vmid vssa vssa rppd w=0.5u l=186u                         ; ~94 kohm: 8 uA x R = 0.75 V, ratio of rppd
+XRm vmid vssa vssa rppd w=0.5u l=153.6u                       ; ~78 kohm: 8 uA x R = 0.62 V, ratio of rppd
 .ends bias

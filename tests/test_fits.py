@@ -254,7 +254,7 @@ def lagged_ring(lag, kv=5e8):
     return t, vp, vn, pin, v, f
 
 
-@pytest.mark.parametrize("lag", [1.2e-9, 2.5e-9])
+@pytest.mark.parametrize("lag", [0.5e-9, 1.2e-9, 2.5e-9])
 def test_ring_lag_of_a_known_pole(lag):
     t, vp, vn, pin, v, f = lagged_ring(lag)
     assert fits.ring_lag(t, vp, vn, pin, v, f) == pytest.approx(lag, abs=0.1e-9)
@@ -263,7 +263,8 @@ def test_ring_lag_of_a_known_pole(lag):
 def test_ring_lag_needs_a_step():
     t, vp, vn, pin, v, f = lagged_ring(2e-9)
     with pytest.raises(measure.MeasureError):
-        fits.ring_lag(t, vp, vn, np.where(t < 17e-9, 0.75, pin), v, f)
+        from model import ringfit
+        fits.ring_lag(t, vp, vn, np.where(t < ringfit.RAMP_T0, ringfit.VF0, pin), v, f)
 
 
 # ------------------------------------------------------------------------------------------------

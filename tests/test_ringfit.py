@@ -7,7 +7,7 @@ from model import ringfit as rf
 
 
 def cubic(v, f0=2.4e9, kv=5e8, kvv=-1e8, kvvv=4e7):
-    dv = v - 0.75
+    dv = v - rf.VF0
     return f0 + kv * dv + kvv * dv ** 2 + kvvv * dv ** 3
 
 
@@ -33,11 +33,12 @@ def test_fit_keeps_a_falling_curve_falling():
 
 def test_pick_band_takes_the_lock_voltage_nearest_vmid_in_either_order():
     v = np.linspace(0.25, 1.25, 101)
-    bands = [{"code": c, "v": v, "f": 3.6e9 - 0.14e9 * c + 5e8 * (v - 0.75)} for c in range(16)]
-    code, vlock = rf.pick_band(bands, 3.2e9, (0.4, 1.1))
-    # band c reaches 3.2 GHz at 0.75 + (0.14c - 0.4)/0.5: c = 3 gives 0.79 V, the nearest vmid
-    assert code == 3 and vlock == pytest.approx(0.79, abs=1e-3)
-    code2, _ = rf.pick_band(bands[::-1], 3.2e9, (0.4, 1.1))
+    bands = [{"code": c, "v": v, "f": 3.6e9 - 0.14e9 * c + 5e8 * (v - rf.VF0)} for c in range(16)]
+    window = (rf.VF0 - 0.3, rf.VF0 + 0.3)
+    code, vlock = rf.pick_band(bands, 3.2e9, window)
+    # band c reaches 3.2 GHz at vmid + (0.14c - 0.4)/0.5: c = 3 gives vmid + 0.04 V, the nearest
+    assert code == 3 and vlock == pytest.approx(rf.VF0 + 0.04, abs=1e-3)
+    code2, _ = rf.pick_band(bands[::-1], 3.2e9, window)
     assert code2 == 3
 
 
