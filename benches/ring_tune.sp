@@ -2,8 +2,8 @@
 *-----------------------------------------------------------------------------------------------
 * ring_tune.sp  tuning curve of one band on the bias cell
 *-----------------------------------------------------------------------------------------------
-* The runner gives `code` (0-15). vctrl is held at vmid to 6 ns, steps to 0.25 V by 8 ns (the lag
-* is read from this step) and ramps from 0.25 to 1.25 V between 12 and 62 ns, through 1 kohm as the
+* The runner gives `code` (0-15). vctrl is held at vmid to 6 ns, steps to 0.2 V by 8 ns (the lag
+* is read from this step) and ramps from 0.2 to 1.3 V between 12 and 62 ns, through 1 kohm as the
 * filter's R3. The 0 V source vim reads the pin's current, so C(v) is its mean over the ramp's slope.
 
 .param b3v={vdig*floor(code/8)}
@@ -38,7 +38,7 @@ rw_iref_100u   iref_cp iref_cp_cp 50
 XMref iref_cp_cp iref_cp_cp 0 0 sg13_lv_nmos w=8u l=2u ng=8
 
 * control voltage
-Vctl  vcs 0 pwl 0 0.62 6n 0.62 8n 0.25 12n 0.25 62n 1.25
+Vctl  vcs 0 pwl 0 0.62 6n 0.62 8n 0.2 12n 0.2 62n 1.3
 Rctl  vcs vcr 1k
 Vim   vcr vctrl 0
 

@@ -18,7 +18,7 @@ VF0 = 0.62               # vmid: the polynomial's centre
 WINDOW = (0.3, 1.2)
 HOLD_END = 6e-9          # hold at vmid from 0
 RAMP_T0, RAMP_T1 = 12e-9, 62e-9    # ramp from VLO to VHI
-VLO, VHI = 0.25, 1.25
+VLO, VHI = 0.2, 1.3
 RAMP_START = RAMP_T0 + 1e-9   # the first ns of the ramp is left for the ring to follow
 
 
