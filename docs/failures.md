@@ -181,6 +181,40 @@ goes down to 1.558 GHz at 0.3 V (schematic, benches/ring_tune.sp on the real loa
 the plan's 140 MHz: the search's window (half a step plus one count over Kvco) grows accordingly; this
 is a budget traded, noted in the datasheet. The vctrl capacitance grew to 1.25-1.47 pF.
 
+### The re-plan for flat gain (DR-26 to DR-30, DR-39)
+
+The ring was re-planned on the bias cell with five gate rails, a buffered tap and varactor pieces on
+one channel line (spice/ring.spice at commit 3b0cf80). The sizing ran on scratch netlists, which were
+not kept; the figures below name the runs that were.
+
+- **Gate rails pushed by the supply.** A first ladder fed from a PMOS mirror of vb moved its top rail
+  0.37 V per volt of vdda at typ (about 240 MHz/V at 800 MHz/V of Kvco). Cause: under a 1.3 V top rail
+  the mirror keeps 0.07-0.2 V of headroom and sits in triode. Fix: a regulated ladder, where a PMOS-input
+  amplifier holds the ladder's bottom at a copy of the bias current into rppd through a PMOS pass.
+- **Unit 1 never switched in and the rails sat 0.15 V low.** Cause: the rail amplifier's output and
+  mirror nodes were named o1 and d2, which are also comparator 1's output and a DAC node of the
+  decoder; the two circuits were joined. Fix: the rail circuit's nodes carry an r prefix.
+- **The first sweep of the committed ring did not cover the control window.** Cause: the ramp ran from
+  0.25 to 1.25 V and its first nanosecond is left out, so the curves began at 0.303 V. Fix: the ramp
+  runs from 0.2 to 1.3 V (22 mV/ns).
+- **The replica fault no longer applies.** With the tap buffered, the inner stages carry an 8 fF
+  replica, and doubling it moves band 0 by a few per cent (an estimate, not run). The planted slip is
+  now the stage loads drawn at the dividers' rppd width (tests/faults/ring_loads_at_divider_width.patch).
+
+- **Supply pushing is still high: -135.7 MHz/V at typ against 50** (`blocks` at typ on commit f0b1c82,
+  band 5 at 0.680 V, vdda stepped by 75 mV either way, schematic). The frequency falls as vdda rises,
+  which is the sign of rails that rise with vdda. Cause: the regulated ladder follows vref, and vref is a
+  copy of vb's current through two simple mirrors whose drain voltages move with vdda; the amplifier's
+  offset moves a few mV with its output. A scratch bench of the ladder alone moved the top rail 0.29 V
+  per volt of vdda. Still open: a cascoded reference copy and a two-stage amplifier are the next step.
+  One recorded attempt.
+- **The ring's input is 1.16 pF at most at typ against 0.6** (`blocks` at typ on commit f0b1c82: band 15
+  at 0.37 V; 0.31-0.46 pF in band 0). The channel line carries no coupling MIM, so the input is the
+  varactors' own channel capacitance, and the top bands need about 190 um of varactor to hold Kvco near
+  700 MHz/V at 1.3-1.6 GHz with steps near 170 MHz. Still open; one recorded attempt.
+- **Band steps reach 198.6 MHz at typ against the plan's 140** (same run). The span is set by the range
+  rows at the corners; the steps are uneven (132-199 MHz) after one correction pass.
+
 ## Dividers (spice/div2.spice, spice/cml2cmos.spice)
 
 Each entry: what failed, its cause, its fix. Figures are from the schematic, bench
