@@ -215,6 +215,14 @@ not kept; the figures below name the runs that were.
 - **Band steps reach 198.6 MHz at typ against the plan's 140** (same run). The span is set by the range
   rows at the corners; the steps are uneven (132-199 MHz) after one correction pass.
 
+- **benches/div_chain.sp's operating point fails at slow on the re-planned ring** (`blocks` at slow on
+  commit f0b1c82: "Timestep too small" at xring.xqp0, so the slow fits were not written). The ring
+  benches converge there once the bias cell's main nodes carry nodesets near their operating point,
+  which div_chain.sp does not have. Still open. The ring's figures at slow were taken from that run's 16
+  ring sweeps through the blocks bench's own report_ring and report_push (band 0 reaches 3.437 GHz at
+  1.2 V, Kvco 350-736 MHz/V over the search's lock voltages, ratio 2.10, input 0.96 pF at most, lag
+  1.2 ns, pushing -118.1 MHz/V).
+
 ## Dividers (spice/div2.spice, spice/cml2cmos.spice)
 
 Each entry: what failed, its cause, its fix. Figures are from the schematic, bench
