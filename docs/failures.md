@@ -223,6 +223,12 @@ not kept; the figures below name the runs that were.
   1.2 V, Kvco 350-736 MHz/V over the search's lock voltages, ratio 2.10, input 0.96 pF at most, lag
   1.2 ns, pushing -118.1 MHz/V).
 
+- **Kvco spreads 3.56:1 at fast against 2.2** (`blocks` at fast on commit f0b1c82: 346-1230 MHz/V over
+  the search's lock voltages). Cause: 1.6 GHz falls in band 15 at 0.387 V, and one count below it the
+  lock voltage reaches 0.294 V, under the lowest rail's step, where Kvco is 346 MHz/V; without that case
+  the spread is 776-1230 MHz/V. Band 15 must run about 50 MHz slower at fast. Still open; one recorded
+  attempt. The same run gives pushing of -210.7 MHz/V and an input of 1.28 pF at most.
+
 ## Dividers (spice/div2.spice, spice/cml2cmos.spice)
 
 Each entry: what failed, its cause, its fix. Figures are from the schematic, bench
