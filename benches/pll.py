@@ -181,8 +181,10 @@ def report_model(fits):
             continue
         outside = "" if LOCK_RANGE[0] <= case["vlock"] <= LOCK_RANGE[1] else f" (outside the lock range {LOCK_RANGE} V)"
         print(f"model_{case['ratio']}_band_{case['band']:02d}: {point}, band {case['band']}, "
-              f"vlock = {case['vlock']:.3f} V{outside}, Kvco = {case['kvco']/1e6:.1f} MHz/V, "
-              f"Cin = {case['cin']*1e15:.1f} fF, Icp = {case['icp']*1e6:.1f} uA, delay = {case['delay']*1e12:.0f} ps: "
+              f"vlock = {case['vlock']:.3f} V{outside}, Kvco = {case['kvco']/1e6:.1f} MHz/V "
+              f"(cubic about {'vlock' if case['fit'] == 'lock' else 'vmid'}, residual "
+              f"{case['fit_rms_hz']/1e6:.2f} MHz rms), Cin = {case['cin']*1e15:.1f} fF, lag = {case['lag']*1e9:.2f} ns, "
+              f"Icp = {case['icp']*1e6:.1f} uA, delay = {case['delay']*1e12:.0f} ps: "
               f"bw {case['bw']/1e6:.3f} MHz, pm {case['pm']:.2f} deg, closed-loop -3 dB {case['cl_bw']/1e6:.3f} MHz")
         say("bw_mhz", case["bw"] / 1e6)
         say("pm_deg", case["pm"])

@@ -29,7 +29,7 @@ from scipy.signal import lfilter
 
 import measure
 import run_deck
-from model import cpfit, ringfit
+from model import cpfit, ringfit, zdomain
 
 ROOT = Path(__file__).resolve().parent.parent
 VMID = 0.75
@@ -116,6 +116,36 @@ def ring_entry(band):
     fit = ringfit.fit_band(band["v"], band["f"], band["cap"])
     return {"code": band["code"], **fit, "lag_s": band["lag_s"], "v": list(band["v"]), "f": list(band["f"]),
             "cap": [list(pair) for pair in band["cap"]]}
+
+
+def lock_fits(entries, vmid=VMID, window=WINDOW):
+    """Add to each band entry the cubics about the lock voltages of the points it brackets
+    ("lock_fits", one a point, with the point's divide ratio). A band whose measured curve does not
+    reach its point inside the window has none for it."""
+    for entry in entries:
+        entry["lock_fits"] = []
+    for ratio, _ in zdomain.POINTS:
+        target = ratio * zdomain.FREF
+        for entry in zdomain.bracketing_bands(entries, target):
+            v, f = np.asarray(entry["v"], float), np.asarray(entry["f"], float)
+            inside = (v >= window[0]) & (v <= window[1])
+            vlock = measure.lock_voltage(v[inside], f[inside], target)
+            if vlock is None:
+                continue
+            entry["lock_fits"].append({"ratio": ratio, **ringfit.fit_at_lock(v, f, vlock, vmid, window)})
+    return entries
+
+
+def ring_entries(bands, vmid=VMID, window=WINDOW):
+    return lock_fits([ring_entry(band) for band in sorted(bands, key=lambda b: b["code"])], vmid, window)
+
+
+def refit_ring(fits):
+    """The fits with every band refitted from the curves they carry, at their own vmid and window."""
+    fits = json.loads(json.dumps(fits))
+    bands = [{key: band[key] for key in ("code", "v", "f", "cap", "lag_s")} for band in fits["ring"]["bands"]]
+    fits["ring"]["bands"] = ring_entries(bands, fits["vmid"], fits["window"])
+    return check(fits)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -341,7 +371,7 @@ def assemble(corner, bands, results):
     pfd["window_s"] = min(results["window+1"], results["window-1"])
     fits = {
         "corner": corner,
-        "ring": {"bands": [ring_entry(band) for band in sorted(bands, key=lambda b: b["code"])]},
+        "ring": {"bands": ring_entries(bands)},
         "pump": {"codes": pump_codes(pumps), "leak_a": max(leak for _, _, leak in pumps)},
         "pfd": pfd,
         "div": {"delay_s": results["div"] if "div" in results else results["div_chain"] + results["counter"]},
@@ -424,6 +454,7 @@ def run_jobs(jobs, threads, then=()):
 
 BAND_KEYS = ("vf0", "f0", "kv", "kvv", "kvvv", "fmin", "fmax", "cin", "fit_rms_hz", "lag_s")
 BAND_POSITIVE = ("f0", "fmin", "fmax", "cin", "lag_s")
+LOCK_FIT_KEYS = ("vf0", "f0", "kv", "kvv", "kvvv", "fit_rms_hz")
 PUMP_KEYS = ("ip", "in", "rdsp", "rdsn", "tr")
 PFD_KEYS = ("gain", "offset_s", "reset_s", "window_s")
 LPF_KEYS = ("r1", "c1", "c2", "r3", "c3")
@@ -453,6 +484,22 @@ def _pair(value, where):
         raise measure.MeasureError(f"fits: {where} runs backwards: {value}")
 
 
+def _lock_fits(band, where):
+    found = _section(band, "lock_fits", where)
+    if not isinstance(found, list):
+        raise measure.MeasureError(f"{where}: lock_fits is not a list")
+    ratios = [ratio for ratio, _ in zdomain.POINTS]
+    for k, fit in enumerate(found):
+        here = f"{where}.lock_fits[{k}]"
+        if _section(fit, "ratio", here) not in ratios:
+            raise measure.MeasureError(f"{here}: ratio {fit['ratio']!r} is not an operating point")
+        for key in LOCK_FIT_KEYS:
+            _number(_section(fit, key, here), f"{here}.{key}", positive=key == "f0")
+        _pair(_section(fit, "span", here), f"{here}.span")
+        if not fit["span"][0] <= fit["vf0"] <= fit["span"][1]:
+            raise measure.MeasureError(f"{here}: vf0 {fit['vf0']} lies outside its span {fit['span']}")
+
+
 def check(fits):
     """Raise MeasureError unless fits holds every key of the schema with a usable value."""
     if not isinstance(_section(fits, "corner"), str):
@@ -479,6 +526,7 @@ def check(fits):
                 raise measure.MeasureError(f"{where}.cap holds a point that is not [v, C]")
             _number(pair[0], f"{where}.cap v")
             _number(pair[1], f"{where}.cap C", positive=True)
+        _lock_fits(band, where)
 
     pump = _section(fits, "pump")
     codes = _section(pump, "codes", "fits.pump")

@@ -11,7 +11,9 @@ import measure
 T_REF = 10e-9
 PIECE = 1e-9
 GL_X, GL_W = np.polynomial.legendre.leggauss(6)
-BAND_KEYS = ("code", "vf0", "f0", "kv", "kvv", "kvvv", "fmin", "fmax", "cin")
+BAND_KEYS = ("code", "vf0", "f0", "kv", "kvv", "kvvv", "fmin", "fmax", "cin", "lag_s")
+CUBIC_KEYS = ("vf0", "f0", "kv", "kvv", "kvvv")
+BLEND = 0.03             # a lock fit hands over to the band's vmid fit over 30 mV past its span
 PUMP_KEYS = ("ip", "in", "rdsp", "rdsn", "tr")
 
 
@@ -56,6 +58,15 @@ def check_fits(fits):
             _number(band[key], f"ring band {k} {key}")
         _number(band["f0"], f"ring band {k} f0", 0, low_open=True)
         _number(band["cin"], f"ring band {k} cin", 0)
+        _number(band["lag_s"], f"ring band {k} lag_s", 0, T_REF)
+        for fit in band.get("lock_fits", []):
+            if not isinstance(fit, dict) or any(key not in fit for key in CUBIC_KEYS + ("span",)):
+                raise measure.MeasureError(f"fits: a lock fit of ring band {k} lacks one of {CUBIC_KEYS} or its span")
+            for key in CUBIC_KEYS:
+                _number(fit[key], f"ring band {k} lock fit {key}")
+            span = fit["span"]
+            if not isinstance(span, (list, tuple)) or len(span) != 2 or not span[0] <= fit["vf0"] <= span[1]:
+                raise measure.MeasureError(f"fits: ring band {k} has a lock fit whose span {span!r} misses its vf0")
         if not 0 < band["fmin"] < band["fmax"]:
             raise measure.MeasureError(f"fits: ring band {k} has fmin {band['fmin']} and fmax {band['fmax']}")
     if sorted(band["code"] for band in bands) != list(range(16)):
@@ -103,20 +114,39 @@ def check_fits(fits):
 # ring
 # ------------------------------------------------------------------------------------------------
 
+class Cubic:
+    def __init__(self, fit):
+        self.vf0 = float(fit["vf0"])
+        self.poly = [float(fit[k]) for k in ("kvvv", "kvv", "kv", "f0")]
+
+    def __call__(self, v):
+        a, b, c, d = self.poly
+        dv = v - self.vf0
+        return ((a * dv + b) * dv + c) * dv + d
+
+
 class Band:
-    """One band's fitted curve. Outside the control window, where the cubic was not fitted and can turn
-    back, the curve is held at its value at the window's end."""
+    """One band's fitted curve: its cubic about vmid, and inside the span of each lock fit the cubic
+    about that lock voltage. Outside the control window, where the cubics were not fitted and can turn
+    back, the curve is held at its value at the window's end. The ring follows vctrl through the band's
+    lag."""
 
     def __init__(self, fit, window):
         self.code = int(fit["code"])
         self.vf0, self.fmin, self.fmax, self.cin = (float(fit[k]) for k in ("vf0", "fmin", "fmax", "cin"))
-        self.poly = [float(fit[k]) for k in ("kvvv", "kvv", "kv", "f0")]
-        self.low, self.high = (float(v) - self.vf0 for v in window)
+        self.lag = float(fit["lag_s"])
+        self.vmid_fit = Cubic(fit)
+        self.lock_fits = [(Cubic(lock), [float(v) for v in lock["span"]]) for lock in fit.get("lock_fits", [])]
+        self.low, self.high = (float(v) for v in window)
 
     def frequency(self, v):
-        a, b, c, d = self.poly
-        dv = np.minimum(np.maximum(np.asarray(v, float) - self.vf0, self.low), self.high)
-        return np.minimum(np.maximum(((a * dv + b) * dv + c) * dv + d, self.fmin), self.fmax)
+        v = np.minimum(np.maximum(np.asarray(v, float), self.low), self.high)
+        f = self.vmid_fit(v)
+        for cubic, (low, high) in self.lock_fits:
+            beyond = np.maximum(np.maximum(low - v, v - high), 0.0)
+            weight = np.clip(1.0 - beyond / BLEND, 0.0, 1.0)
+            f = f + weight * (cubic(v) - f)
+        return np.minimum(np.maximum(f, self.fmin), self.fmax)
 
     def voltage_for(self, f, window):
         """The voltage in window at which the band's curve gives f, or None when out of its reach."""
@@ -127,6 +157,41 @@ class Band:
             return None
         k = change[0]
         return float(v[k] - error[k] * (v[k + 1] - v[k]) / (error[k + 1] - error[k]))
+
+
+# The lag is a first-order pole between vctrl and the voltage that the varactors see. Over a stretch
+# vctrl is a sum of the stretch's modes (or a ramp, in preset), so the lagged voltage has a closed form.
+class Lagged:
+    """The voltage that the ring sees over a segment, from `start` at the segment's beginning."""
+
+    def __init__(self, segment, start, lag):
+        self.segment, self.start, self.lag = segment, float(start), float(lag)
+        still = getattr(segment, "still", False)
+        self.still = still and (lag == 0 or abs(segment.vctrl(0.0)[0] - self.start) < 1e-12)
+
+    def vctrl(self, times):
+        times = np.atleast_1d(np.asarray(times, float))
+        if self.lag == 0:
+            return self.segment.vctrl(times)
+        tau = self.lag
+        decay = np.exp(-times / tau)
+        settle = -np.expm1(-times / tau)
+        segment = self.segment
+        if isinstance(segment, _Ramp):
+            rate = (segment.target[2] - segment.v_start[2]) / (segment.t1 - segment.t0)
+            return self.start * decay + segment.v_start[2] * settle + rate * (times - tau * settle)
+        mode = segment.mode
+        r = mode.rates[:, None]
+        t = times[None, :]
+        near = np.abs(1.0 + r * tau) < 1e-6
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            direct = (np.exp(r * t) - decay) / (1.0 + r * tau)
+            limit = decay * t / tau
+            exp_part = np.where(near, limit, direct)
+            phi = np.expm1(r * t) * mode.inverse_rates[:, None]
+            ramp_part = np.where(near, (exp_part - settle) / r, (phi - tau * settle) / (1.0 + r * tau))
+        modal = exp_part * segment.z0[:, None] + ramp_part * mode.beta[:, None]
+        return self.start * decay + mode.ctrl_row @ modal + mode.ctrl_const * settle
 
 
 # ------------------------------------------------------------------------------------------------
@@ -335,6 +400,7 @@ class LoopModel:
         self.cycles = 0
         start = self.vmid if vctrl is None else float(vctrl)
         self.v = np.full(3, start)
+        self.ring_v = start
         self.s = np.zeros(2)
         self.phase = 0.0
         self.arrivals = []
@@ -365,6 +431,7 @@ class LoopModel:
 
     def set_voltage(self, v):
         self.v = np.full(3, float(v))
+        self.ring_v = float(v)
 
     def align(self, band, n, offset_s=0.0):
         """Set the divider so that its next edge reaches the detector offset_s after the next
@@ -435,8 +502,10 @@ class LoopModel:
                 stop = T_REF
                 mode = filt.mode(0.0, 0.0)
                 segment = Stretch(mode, filt.to_state(self.v, self.s))
-            crossings, length, gained = _advance(segment, lambda v: scale * ring.frequency(v), stop - t,
+            seen = Lagged(segment, self.ring_v, ring.lag)
+            crossings, length, gained = _advance(seen, lambda v: scale * ring.frequency(v), stop - t,
                                                  m - self.phase, m, self.delay if pumping else math.inf)
+            self.ring_v = float(seen.vctrl(length)[0])
             if not preset:
                 self.v, self.s = filt.from_state(mode, segment.state(length), self.s)
             else:

@@ -1,14 +1,19 @@
-"""The ring's behavioural view, calibrated from its transistor bench at the corner.
-
-After "Automatic Behavioural Model Calibration for Efficient PLL System Verification" (sections 4 and
-5): each band's frequency against control voltage is a third-order polynomial about (Vf0, f0),
+# ------------------------------------------------------------------------------------------------
+# ringfit.py  the ring's behavioural view, fitted per band
+# ------------------------------------------------------------------------------------------------
+"""After "Automatic Behavioural Model Calibration for Efficient PLL System Verification" (sections 4
+and 5): each band's frequency against control voltage is a third-order polynomial about (Vf0, f0),
 
     f(v) = f0 + Kv dv + Kvv dv^2 + Kvvv dv^3,   dv = v - Vf0,   clamped to [fmin, fmax],
 
 with fmin and fmax the band's frequencies at the control window's ends, and the control input seen as a
-capacitance Cin (and a leakage, as Rin) at Vf0. The bench benches/ring_tune.sp holds vctrl at vmid until
-HOLD_END (start-up and leakage), steps it to VLO, then ramps it from VLO to VHI between RAMP_T0 and
-RAMP_T1, slowly enough that the ring follows (quasi-static). These times are the deck's.
+capacitance Cin (and a leakage, as Rin) at Vf0. Every band has one fit about vmid over the whole
+window. A band that brackets an operating point also has one about the point's lock voltage, over the
+span the loop uses there (DR-27).
+
+The bench benches/ring_tune.sp holds vctrl at vmid until HOLD_END (start-up and leakage), steps it to
+VLO, then ramps it from VLO to VHI between RAMP_T0 and RAMP_T1, slowly enough that the ring follows
+(quasi-static). These times are the deck's.
 """
 import numpy as np
 
@@ -20,6 +25,12 @@ HOLD_END = 10e-9         # hold at vmid from 0
 RAMP_T0, RAMP_T1 = 17e-9, 97e-9    # ramp from VLO to VHI
 VLO, VHI = 0.2, 1.3
 RAMP_START = RAMP_T0 + 1e-9   # the first ns of the ramp is left for the ring to follow
+
+# The span of a lock fit runs from vmid (the preset) to the lock voltage and LOOP_SWING beyond both:
+# a hop overshoots the lock voltage by up to 0.1 V, and so does the 1.06 ns phase step of the loop's
+# start (cycle-stepped model, typ fits).
+LOOP_SWING = 0.15
+LOCAL_HALF = 0.03        # Kvco is the curve's local slope over +-30 mV
 
 
 def ramp_voltage(t):
@@ -74,6 +85,43 @@ def fit_band(v, f, cap=None):
     return {"vf0": VF0, "f0": float(c0), "kv": float(c1), "kvv": float(c2), "kvvv": float(c3),
             "fmin": min(fmin, fmax), "fmax": max(fmin, fmax), "cin": cin,
             "fit_rms_hz": float(np.sqrt(np.mean(resid ** 2)))}
+
+
+def local_line(v, f, v0, half=LOCAL_HALF):
+    """(f, df/dv) at v0 from a straight line through the points within `half` volts of it."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    near = np.abs(v - v0) <= half
+    if near.sum() < 3:
+        raise measure.MeasureError(f"fewer than three tuning points within {half * 1e3:.0f} mV of {v0:.3f} V")
+    slope, value = np.polyfit(v[near] - v0, f[near], 1)
+    return float(value), float(slope)
+
+
+def lock_span(vlock, vmid=VF0, window=WINDOW):
+    return max(window[0], min(vmid, vlock) - LOOP_SWING), min(window[1], max(vmid, vlock) + LOOP_SWING)
+
+
+def fit_at_lock(v, f, vlock, vmid=VF0, window=WINDOW):
+    """The band's cubic about its lock voltage: f0 is the curve's frequency there and Kv its local
+    slope, and Kvv and Kvvv the least-squares fit of what remains over the lock span."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    if len(v) != len(f):
+        raise measure.MeasureError("a tuning curve's voltages and frequencies differ in length")
+    if not window[0] <= vlock <= window[1]:
+        raise measure.MeasureError(f"lock voltage {vlock:.3f} V lies outside the window {window}")
+    order = np.argsort(v)
+    f0 = float(np.interp(vlock, v[order], f[order]))
+    kv = local_line(v, f, vlock)[1]
+    low, high = lock_span(vlock, vmid, window)
+    inside = (v >= low) & (v <= high)
+    if inside.sum() < 8:
+        raise measure.MeasureError(f"too few tuning points in {low:.2f}-{high:.2f} V to fit a cubic")
+    dv = v[inside] - vlock
+    rest = f[inside] - f0 - kv * dv
+    (kvv, kvvv), *_ = np.linalg.lstsq(np.column_stack([dv ** 2, dv ** 3]), rest, rcond=None)
+    resid = rest - kvv * dv ** 2 - kvvv * dv ** 3
+    return {"vf0": float(vlock), "f0": f0, "kv": kv, "kvv": float(kvv), "kvvv": float(kvvv),
+            "span": [float(low), float(high)], "fit_rms_hz": float(np.sqrt(np.mean(resid ** 2)))}
 
 
 def evaluate(fit, v):

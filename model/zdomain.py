@@ -282,17 +282,28 @@ def ring_capacitance(band, v):
     return float(np.interp(v, volts, caps))
 
 
+def lock_fit(band, ratio):
+    """The band's cubic about the lock voltage of the point of this divide ratio, or else its cubic
+    about vmid, with 'fit' naming which."""
+    for fit in band.get("lock_fits", []):
+        if fit["ratio"] == ratio:
+            return {**band, **fit, "fit": "lock"}
+    return {**band, "fit": "vmid"}
+
+
 def point_case(fits, ratio, code, band):
     """The loop of one point in one band: a dict of what went in and the figures (Hz, degrees).
     'vlock' is None, and there are no figures, when the band cannot reach the point in the window."""
     target = ratio * FREF
-    case = {"ratio": ratio, "code": code, "band": band["code"], "target": target}
-    vlock = band_lock_voltage(band, target, fits["window"])
+    curve = lock_fit(band, ratio)
+    case = {"ratio": ratio, "code": code, "band": band["code"], "target": target, "fit": curve["fit"],
+            "fit_rms_hz": curve["fit_rms_hz"]}
+    vlock = band_lock_voltage(curve, target, fits["window"])
     case["vlock"] = vlock
     if vlock is None:
         return case
     pump = fits["pump"]["codes"][str(code)]
-    case.update(kvco=band_kvco(band, vlock), cin=ring_capacitance(band, vlock), icp=pump_current(pump, vlock),
+    case.update(kvco=band_kvco(curve, vlock), cin=ring_capacitance(band, vlock), icp=pump_current(pump, vlock),
                 delay=fits["div"]["delay_s"] + fits["pfd"]["reset_s"], lag=band["lag_s"])
     try:
         loop = SampledLoop(case["icp"], fits["pfd"]["gain"], fits["lpf"], case["cin"], case["kvco"], ratio, FREF,

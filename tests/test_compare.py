@@ -63,8 +63,8 @@ def test_cycle_stepped_and_linear_loops_agree_on_a_step():
     band = min(fits["ring"]["bands"], key=lambda b: abs(b["f0"] - 3.2e9))["code"]
     stepped = compare.phase_step_run(fits, band, 0.8, -1e-9, 80)
     linear = compare.linear_phase_step(fits, band, 0.8, -1e-9, 80)
-    # the two differ in the pump's rise time and the ring's lag, by well under a tenth of the step
-    assert compare.agreement_pct(stepped, linear, -1e-9) < 10
+    # both carry the ring's lag: they differ in the pump's rise and output resistance alone
+    assert compare.agreement_pct(stepped, linear, -1e-9) < 4
 
 
 def test_the_model_starts_in_lock_whatever_the_decks_voltage():
@@ -76,5 +76,5 @@ def test_the_model_starts_in_lock_whatever_the_decks_voltage():
     near = compare.phase_step_run(fits, 4, 0.7885, -1.016e-9, 80)
     assert np.allclose(near, compare.phase_step_run(fits, 4, 0.85, -1.016e-9, 80), rtol=0, atol=1e-15)
     # the phase step overshoots once (the integrator's charge) and then decays toward zero
-    assert near[10] == pytest.approx(109e-12, abs=10e-12)
+    assert near[10] == pytest.approx(117e-12, abs=10e-12)
     assert np.max(near) < 0.15e-9 and abs(near[-1]) < 12e-12

@@ -185,8 +185,31 @@ def test_the_typical_fits_load():
     assert 1.0 < loaded["pfd"]["gain"] < 1.4
 
 
+def test_each_point_gets_a_lock_fit_in_both_bracketing_bands():
+    bands, results = synthetic()
+    assembled = fits.assemble("typ", bands, results)["ring"]["bands"]
+    # band c runs at 3.6 GHz - 0.16 GHz c at vmid: 3.2 GHz lies between bands 2 and 3 (2.8 and 2.0 GHz
+    # fall on a band's own vmid frequency, a tie)
+    found = {(band["code"], lock["ratio"]): lock for band in assembled for lock in band["lock_fits"]}
+    assert {(2, 32), (3, 32), (7, 24), (8, 24), (12, 16), (13, 16)} <= set(found)
+    assert sorted(ratio for _, ratio in found) == [16, 16, 20, 20, 24, 24, 28, 28, 32, 32]
+    assert found[(3, 32)]["vf0"] == pytest.approx(0.75 + (3.2e9 - 3.12e9) / 5e8, abs=1e-6)
+    assert found[(2, 32)]["kv"] == pytest.approx(5e8, rel=1e-6)
+
+
+def test_refit_rebuilds_the_lock_fits_from_the_curves():
+    data = typical()
+    for band in data["ring"]["bands"]:
+        del band["lock_fits"]
+        band["kv"] = 0.0
+    refitted = fits.refit_ring(data)
+    assert refitted["ring"]["bands"] == fits.load(CASES / "fits_typ.json")["ring"]["bands"]
+    assert "lock_fits" not in data["ring"]["bands"][0]
+
+
 @pytest.mark.parametrize("path", [("pfd",), ("pump", "codes", "7"), ("ring", "bands", 3, "kvv"), ("lpf", "r3"),
-                                  ("div", "delay_s"), ("lock_range",)])
+                                  ("div", "delay_s"), ("lock_range",), ("ring", "bands", 3, "lock_fits"),
+                                  ("ring", "bands", 4, "lock_fits", 0, "kv"), ("ring", "bands", 4, "lock_fits", 0, "span")])
 def test_a_missing_key_fails(path, tmp_path):
     data = typical()
     node = data
@@ -201,7 +224,11 @@ def test_a_missing_key_fails(path, tmp_path):
 @pytest.mark.parametrize("path, value", [(("pfd", "gain"), "1.17"), (("pfd", "gain"), -1.17), (("lpf", "c1"), None),
                                          (("pump", "codes", "8", "ip"), True), (("ring", "bands", 0, "code"), 5),
                                          (("ring", "bands", 2, "cap"), [[0.75]]), (("window",), [1.2, 0.3]),
-                                         (("ring", "bands", 1, "f"), [1.0, 2.0])])
+                                         (("ring", "bands", 1, "f"), [1.0, 2.0]),
+                                         (("ring", "bands", 4, "lock_fits", 0, "ratio"), 30),
+                                         (("ring", "bands", 4, "lock_fits", 0, "vf0"), 0.2),
+                                         (("ring", "bands", 4, "lock_fits", 0, "span"), [0.9, 0.6]),
+                                         (("ring", "bands", 4, "lock_fits"), {"ratio": 32})])
 def test_a_garbled_value_fails(path, value, tmp_path):
     data = typical()
     node = data

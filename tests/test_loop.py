@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import measure
+from model import compare, zdomain
 from model.loop import T_REF, Band, LoopModel, check_fits, phase_step, turns
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -124,7 +125,7 @@ def test_charge_per_cycle_is_gain_times_icp_times_dt():
 
 def test_band_curve_is_held_outside_the_window():
     fit = {"code": 0, "vf0": 0.75, "f0": 2.4e9, "kv": 5e8, "kvv": 0.0, "kvvv": -2e9, "fmin": 1e9, "fmax": 4e9,
-           "cin": 0.0}
+           "cin": 0.0, "lag_s": 0.0}
     band = Band(fit, (0.3, 1.2))
     # the cubic turns back below 0.3 V (2.4 GHz - 0.225 GHz + 0.182 GHz there); the curve holds its end
     assert band.frequency(0.3) == pytest.approx(2.4e9 - 0.225e9 + 2e9 * 0.45 ** 3)
@@ -132,6 +133,60 @@ def test_band_curve_is_held_outside_the_window():
     assert band.frequency(2.0) == pytest.approx(band.frequency(1.2))
     assert band.voltage_for(2.4e9, (0.3, 1.2)) == pytest.approx(0.75, abs=1e-6)
     assert band.voltage_for(5e9, (0.3, 1.2)) is None
+
+
+def test_a_lock_fit_rules_its_span_and_hands_over_past_it():
+    fit = {"code": 0, "vf0": 0.75, "f0": 2.4e9, "kv": 5e8, "kvv": 0.0, "kvvv": 0.0, "fmin": 1e9, "fmax": 4e9,
+           "cin": 0.0, "lag_s": 0.0,
+           "lock_fits": [{"ratio": 24, "vf0": 0.5, "f0": 2.26e9, "kv": 2e8, "kvv": 0.0, "kvvv": 0.0,
+                          "span": [0.35, 0.9]}]}
+    band = Band(fit, (0.3, 1.2))
+    assert band.frequency(0.5) == pytest.approx(2.26e9)
+    assert band.frequency(0.8) == pytest.approx(2.32e9)
+    # half way through the 30 mV hand-over above the span, and the vmid fit beyond it
+    assert band.frequency(0.915) == pytest.approx(0.5 * (2.343e9 + 2.4825e9))
+    assert band.frequency(1.0) == pytest.approx(2.525e9)
+    assert band.frequency(0.3) == pytest.approx(2.175e9)
+    assert band.voltage_for(2.26e9, (0.3, 1.2)) == pytest.approx(0.5, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------------------------
+# the ring's lag
+# ------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lag", [1e-9, 3e-9])
+def test_the_ring_follows_a_held_vctrl_through_its_lag(lag):
+    model = LoopModel(line_fits(top=3.2e9, lag=lag), vctrl=0.85)
+    model.v = np.full(3, 0.75)
+    f_ring = [model.cycle(band=0, n=4, pump_code=8, cpen=False, preset=False).f_ring for _ in range(4)]
+    # each cycle's mean of 3.2 GHz + Kv 0.1 V exp(-t / lag)
+    k = np.arange(4)
+    expected = 3.2e9 + 500e6 * 0.1 * lag / T_REF * (np.exp(-k * T_REF / lag) - np.exp(-(k + 1) * T_REF / lag))
+    assert f_ring == pytest.approx(expected, abs=1.0)
+
+
+def test_the_ring_lags_the_preset_ramp():
+    lag = 2e-9
+    model = LoopModel(line_fits(top=3.2e9, lag=lag), vctrl=0.95)
+    f_ring = model.cycle(band=0, n=4, pump_code=8, cpen=True, preset=True).f_ring
+    # the pin ramps 0.2 V down over the cycle: the mean of its lagged copy sits higher than the ramp's
+    ramp = -0.2 / T_REF
+    t = np.linspace(0, T_REF, 20001)
+    seen = 0.95 + ramp * (t - lag * (1 - np.exp(-t / lag)))
+    assert f_ring == pytest.approx(3.2e9 + 500e6 * (np.mean(seen) - 0.75), abs=2e3)
+    assert f_ring > 3.2e9 + 500e6 * 0.1 + 500e6 * 0.2 * 0.8 * lag / T_REF
+
+
+def test_the_cycle_stepped_loop_carries_the_lag_of_the_linear_loop():
+    step = -0.3e-9
+    fits = line_fits(top=3.2e9, lag=4e-9, rds=1e12, tr=0.0, div={"delay_s": 0.4e-9},
+                     pfd={"gain": 1.0, "offset_s": 0.0, "reset_s": 1e-13, "window_s": 2e-9})
+    stepped = phase_step(fits, band=0, n=4, pump_code=8, vctrl=0.75, step_s=step, cycles=120)
+    for lag, bound in ((4e-9, 0.5), (0.0, None)):
+        linear = zdomain.SampledLoop(384e-6, 1.0, fits["lpf"], 1.3e-12, 500e6, 32, 100e6, 0.4e-9 + 1e-13, lag)
+        share = compare.agreement_pct(stepped, linear.phase_step(step, 120), step)
+        # the same lag agrees to a fraction of a per cent; none leaves several per cent
+        assert share < 0.5 if bound else share > 3
 
 
 # ------------------------------------------------------------------------------------------------
@@ -195,6 +250,10 @@ def test_proportional_loop_settles_as_its_first_order_tail():
     lambda f: f["ring"]["bands"][3].update(kv=float("nan")),
     lambda f: f["ring"]["bands"][3].update(f0="3.2e9"),
     lambda f: f["ring"]["bands"][5].update(code=4),
+    lambda f: f["ring"]["bands"][6].pop("lag_s"),
+    lambda f: f["ring"]["bands"][6].update(lag_s=-1e-9),
+    lambda f: f["ring"]["bands"][7].update(lock_fits=[{"vf0": 0.5, "f0": 2e9, "kv": 5e8, "kvv": 0.0, "kvvv": 0.0,
+                                                        "span": [0.6, 0.9]}]),
     lambda f: f["ring"]["bands"][2].update(fmin=4e9),
     lambda f: f["lpf"].update(c1=-70e-12),
     lambda f: f["lpf"].pop("r3"),

@@ -64,3 +64,51 @@ def test_hold_current_and_too_short_input():
         rf.hold_current(t[:3], np.zeros(3))
     with pytest.raises(measure.MeasureError):
         rf.fit_band([0.5, 0.6], [1e9, 1.1e9])
+
+
+# ------------------------------------------------------------------------------------------------
+# the cubic about the lock voltage
+# ------------------------------------------------------------------------------------------------
+
+def stepped_curve(v):
+    """A band whose varactor steps at 0.45 V: Kvco 200 MHz/V well below it, 650 MHz/V above."""
+    return 2.4e9 + 425e6 * (v - 0.75) + 225e6 * 0.06 * np.log(np.cosh((v - 0.45) / 0.06))
+
+
+def test_the_lock_fit_holds_the_local_slope_on_a_cv_step():
+    v = np.linspace(0.25, 1.25, 260)
+    f = stepped_curve(v)
+    for vlock in (0.40, 0.45, 0.50, 0.62, 0.95):
+        local = measure.slope_at(v, f, vlock, 0.03)
+        fit = rf.fit_at_lock(v, f, vlock)
+        assert fit["vf0"] == vlock and fit["f0"] == pytest.approx(stepped_curve(vlock), rel=1e-5)
+        assert fit["kv"] == pytest.approx(local, rel=0.05)
+        low, high = fit["span"]
+        assert low <= min(vlock, rf.VF0) - 0.1 and high >= max(vlock, rf.VF0) + 0.1
+        # the search compares counts at vmid: the cubic must hold there too
+        at_vmid = rf.evaluate({**fit, "fmin": 0, "fmax": 1e10}, rf.VF0)
+        assert at_vmid == pytest.approx(stepped_curve(rf.VF0), abs=5e6)
+
+    # the cubic about vmid over the whole window overstates the slope at 0.40 V by over a quarter
+    whole = rf.fit_band(v, f)
+    dv = 0.40 - rf.VF0
+    slope = whole["kv"] + 2 * whole["kvv"] * dv + 3 * whole["kvvv"] * dv ** 2
+    assert slope / measure.slope_at(v, f, 0.40, 0.03) > 1.25
+
+
+def test_the_lock_fit_of_a_falling_curve_and_its_residual():
+    v = np.linspace(0.25, 1.25, 260)
+    fit = rf.fit_at_lock(v, cubic(v, kv=-5e8), 0.9)
+    assert fit["kv"] == pytest.approx(-5e8 - 2e8 * 0.15 + 1.2e8 * 0.15 ** 2, rel=1e-3)
+    assert fit["fit_rms_hz"] < 2e4
+    assert rf.fit_at_lock(v, stepped_curve(v), 0.45)["fit_rms_hz"] > 1e5
+
+
+def test_the_lock_fit_fails_outside_the_window_or_on_a_sparse_curve():
+    v = np.linspace(0.25, 1.25, 260)
+    with pytest.raises(measure.MeasureError):
+        rf.fit_at_lock(v, cubic(v), 1.25)
+    with pytest.raises(measure.MeasureError):
+        rf.fit_at_lock(v[::40], cubic(v[::40]), 0.6)
+    with pytest.raises(measure.MeasureError):
+        rf.fit_at_lock(v, cubic(v)[:-1], 0.6)

@@ -195,7 +195,31 @@ def test_point_cases_of_the_typical_fits():
             continue
         assert 1e6 < case["bw"] < 20e6 and 20 < case["pm"] < 90
         band = fits["ring"]["bands"][case["band"]]
-        assert float(zdomain.band_frequency(band, case["vlock"])) == pytest.approx(case["target"], rel=1e-6)
+        curve = zdomain.lock_fit(band, case["ratio"])
+        assert float(zdomain.band_frequency(curve, case["vlock"])) == pytest.approx(case["target"], rel=1e-6)
+
+
+def test_the_rows_take_the_local_slope_at_the_lock_voltage():
+    fits = fitsmod.load(CASES / "fits_typ.json")
+    cases = zdomain.point_cases(fits)
+    assert all(case["fit"] == "lock" for case in cases)
+    for case in cases:
+        band = fits["ring"]["bands"][case["band"]]
+        local = measure.slope_at(band["v"], band["f"], case["vlock"], 0.03)
+        assert case["kvco"] == pytest.approx(local, rel=0.02)
+    # typ, band 3 at 0.448 V: the vmid fit gives 215 MHz/V against the curve's 164
+    case = next(c for c in cases if c["ratio"] == 32 and c["band"] == 3)
+    assert case["kvco"] == pytest.approx(164.3e6, rel=0.01)
+    assert zdomain.band_kvco(fits["ring"]["bands"][3], case["vlock"]) > 1.25 * case["kvco"]
+
+
+def test_a_band_without_a_lock_fit_keeps_its_vmid_fit():
+    fits = fitsmod.load(CASES / "fits_typ.json")
+    band = fits["ring"]["bands"][3]
+    band["lock_fits"] = []
+    case = zdomain.point_case(fits, 32, 8, band)
+    assert case["fit"] == "vmid" and case["fit_rms_hz"] == band["fit_rms_hz"]
+    assert case["kvco"] == pytest.approx(zdomain.band_kvco(band, case["vlock"]))
 
 
 def test_fits_case_is_generated():
@@ -211,13 +235,15 @@ def test_blocks_bench_prints_every_case(capsys):
     figures = [line.split(" = ")[0] for line in out.split("\n") if " = " in line and ":" not in line]
     assert figures.count("bw_mhz") == figures.count("pm_deg") == figures.count("cl_bw_mhz") == 10
     assert sum(line.startswith("model_") for line in out.split("\n")) == 10
+    assert out.count("(cubic about vlock, residual ") == 10
 
 
 def test_blocks_bench_fails_on_a_band_out_of_reach(capsys):
     import pll
     fits = fitsmod.load(CASES / "fits_typ.json")
-    # a band that brackets 3.2 GHz at vmid but tunes no further than its vmid frequency
+    # bands that bracket their points at vmid but tune no further than their vmid frequencies, whose
+    # curves therefore gave no lock fits
     for band in fits["ring"]["bands"]:
-        band["kv"], band["kvv"], band["kvvv"] = 1e3, 0.0, 0.0
+        band["kv"], band["kvv"], band["kvvv"], band["lock_fits"] = 1e3, 0.0, 0.0, []
     with pytest.raises(measure.MeasureError):
         pll.report_model(fits)

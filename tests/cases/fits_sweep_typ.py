@@ -20,11 +20,12 @@ PUMP_TR_S    = 67e-12            # output current's 10-90 % time
 PFD          = {"gain": 1.17, "offset_s": -0.22e-12, "reset_s": 141e-12, "window_s": 300e-12}
 DIV_DELAY_S  = 0.45e-9           # div2, div2, cml2cmos and the counter's clock to out
 LPF          = {"r1": 4.3e3, "c1": 70e-12, "c2": 1.2e-12, "r3": 1.0e3, "c3": 0.1e-12}
+RING_LAG_S   = 2.4e-9            # the median of the bands' lags in tests/cases/fits_typ.json
 
 
 def build(run):
     ring = json.loads(Path(run, "ring_fit.json").read_text())
-    bands = [{"code": code, **band} for code, band in enumerate(ring["bands"])]
+    bands = [{"code": code, **band, "lag_s": RING_LAG_S} for code, band in enumerate(ring["bands"])]
     codes = {str(c): {"ip": PUMP_UNIT_A * c, "in": PUMP_UNIT_A * c, "rdsp": RDSP_CODE8 * 8 / c,
                       "rdsn": RDSN_CODE8 * 8 / c, "tr": PUMP_TR_S} for c in range(4, 9)}
     return {"generated_by": "python3 tests/cases/fits_sweep_typ.py " + str(run),

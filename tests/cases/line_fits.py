@@ -14,14 +14,14 @@ BASE = {
 
 
 def line_fits(top=3.8e9, step=160e6, kv=500e6, cin=1.3e-12, unit_a=48e-6, rds=30e3, tr=67e-12, reach=0.45,
-              **sections):
+              lag=0.0, **sections):
     """Band c runs at top - c step + kv (v - 0.75), clamped reach volts either side of vmid (the
-    window's ends by default); pump code c gives
-    c unit_a each way. Keyword sections replace or update the base's sections."""
+    window's ends by default), and follows vctrl through `lag` seconds; pump code c gives c unit_a
+    each way. Keyword sections replace or update the base's sections."""
     fits = copy.deepcopy(BASE)
     fits["ring"] = {"bands": [{"code": c, "vf0": 0.75, "f0": top - step * c, "kv": kv, "kvv": 0.0, "kvvv": 0.0,
                                "fmin": top - step * c - reach * kv, "fmax": top - step * c + reach * kv,
-                               "cin": cin} for c in range(16)]}
+                               "cin": cin, "lag_s": lag} for c in range(16)]}
     fits["pump"]["codes"] = {str(c): {"ip": unit_a * c, "in": unit_a * c, "rdsp": rds * 8 / c,
                                       "rdsn": rds * 8 / c, "tr": tr} for c in range(4, 9)}
     for key, value in sections.items():
