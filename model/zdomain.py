@@ -32,6 +32,7 @@ each times z^-m. L(z) is kept as one ratio of polynomials in z^-1, which gives b
 response (z = e^(j w T)) and the per-cycle response to a phase step.
 """
 import numpy as np
+from scipy.signal import lfilter
 
 import measure
 
@@ -81,7 +82,7 @@ def impedance(lpf, cin, f):
 class SampledLoop:
     """The loop at one operating point, band and lock voltage."""
 
-    def __init__(self, icp, pfd_gain, lpf, cin, kvco, ratio, fref, delay, lag=0.0):
+    def __init__(self, icp, pfd_gain, lpf, cin, kvco, ratio, fref, delay, lag=0.0, points=4000):
         for name, value in (("icp", icp), ("pfd_gain", pfd_gain), ("kvco", kvco), ("ratio", ratio),
                             ("fref", fref)):
             if not np.isfinite(value) or value <= 0:
@@ -98,6 +99,8 @@ class SampledLoop:
         self.tau_zero = lpf["r1"] * lpf["c1"]
         self.denominator = np.real(_mul(filter_denominator(lpf, cin), [1.0, lag]))
         self.num, self.den = self._z_ratio()
+        self.points = points
+        self._crossover = None
 
     # continuous gain G(s) = K (1 + s tau_zero) / (s^2 D(s) (1 + s tau_v))
     def continuous(self, f):
@@ -154,10 +157,15 @@ class SampledLoop:
 
     # figures
     def _grid(self):
-        return np.logspace(np.log10(self.period ** -1 * 1e-5), np.log10(0.5 / self.period), 4000)[:-1]
+        return np.logspace(np.log10(self.period ** -1 * 1e-5), np.log10(0.5 / self.period), self.points)[:-1]
 
     def unity_gain(self):
         """The lowest frequency at which |L| falls through 1 (Hz)."""
+        if self._crossover is None:
+            self._crossover = self._unity_gain()
+        return self._crossover
+
+    def _unity_gain(self):
         f = self._grid()
         magnitude = np.abs(self.open_loop(f))
         if magnitude[0] <= 1:
@@ -203,6 +211,16 @@ class SampledLoop:
             error[k] = step_s - np.dot(response[1:k + 1], error[k - 1::-1][:k]) if k else step_s
         return error
 
+    def frequency_step(self, relative, cycles):
+        """Per-cycle relative frequency error of the ring after it starts `relative` off its target
+        with the loop in phase: the divider edge drifts relative T a cycle, e = r / (1 + L)."""
+        if cycles < 2:
+            raise measure.MeasureError("a frequency step response needs two or more cycles")
+        drift = relative * self.period * np.arange(cycles)
+        closed = _add(self.den, self.num).real
+        error = lfilter(self.den, closed, drift)
+        return np.diff(error, prepend=0.0) / self.period
+
 
 def _filter(num, den, signal):
     """Output of num/den (ascending powers of z^-1) driven by signal."""
@@ -215,7 +233,7 @@ def _filter(num, den, signal):
     return out
 
 
-def _bisect(func, lo, hi, iterations=80):
+def _bisect(func, lo, hi, iterations=50):
     flo = func(lo)
     if flo * func(hi) > 0:
         raise measure.MeasureError("no sign change to refine")

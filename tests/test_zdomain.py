@@ -247,3 +247,16 @@ def test_blocks_bench_fails_on_a_band_out_of_reach(capsys):
         band["kv"], band["kvv"], band["kvvv"], band["lock_fits"] = 1e3, 0.0, 0.0, []
     with pytest.raises(measure.MeasureError):
         pll.report_model(fits)
+
+
+def test_frequency_step_is_the_phase_step_a_cycle_later():
+    loop = zdomain.SampledLoop(384e-6, 1.17, LPF, 1.3e-12, 520e6, 32, 100e6, 0.4e-9, 1.5e-9)
+    relative = 0.02
+    found = loop.frequency_step(relative, 200)
+    # a ramp of relative T a cycle is a sum of unit steps, one a cycle from the second on
+    expected = relative * np.concatenate([[0.0], loop.phase_step(1.0, 199)])
+    assert found == pytest.approx(expected, abs=1e-12)
+    assert found[1] == pytest.approx(relative) and abs(found[-1]) < 1e-5
+    assert loop.frequency_step(-relative, 200) == pytest.approx(-found)
+    with pytest.raises(measure.MeasureError):
+        loop.frequency_step(relative, 1)

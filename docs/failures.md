@@ -431,10 +431,26 @@ benches/cp_sweep.sp (code 8 unless said) and benches/bias_start.sp, at the corne
   the fits of the CI run of 6bee08a at typ, slow and fast, the model's 27 point cases span Kvco 215-799
   MHz/V and unity-gain bandwidth 1.65-5.62 MHz (worst margin 54.8 degrees at fast, 2.0 GHz in band 14).
   A grid of 108 settings on the model (pump current x1, 1.25, 1.5; R1 x1, 1.25, 1.5; C1 x0.6, 1, 1.5;
-  C2 x0.5, 1; R3 x0.5, 1; a script run by hand, not kept) found none with both rows met: the best
+  C2 x0.5, 1; R3 x0.5, 1; a script not kept in the repository) found none with both rows met: the best
   lifted the slowest case to 2.21-2.28 MHz only with the fastest case's margin at 43-47 degrees
   (x1.5 pump current, C2 halved). The spread of Kvco, 3.7 to 1, is wider than the two rows leave room
   for; the filter stays as it is and both rows wait for the ring's Kvco (DR-14, DR-21).
+- **The rows overstated Kvco at low lock voltages by 31-43 % (DR-27).** The cubic about vmid, fitted
+  over 0.3-1.2 V, gave 229.7 MHz/V for band 3 at 3.2 GHz (0.448 V) where the curve's local slope is
+  164.3 MHz/V (typ fits of tests/cases/fits_typ.json). Cause: one cubic cannot follow a varactor's C-V
+  step over the whole window. Fix: a band that brackets a point also gets a cubic about the point's lock
+  voltage, whose f0 and Kv are the curve's frequency and local slope (+-30 mV) there and whose Kvv and
+  Kvvv are fitted from vmid to the lock voltage and 0.15 V beyond (model/ringfit.py). The rows and the
+  cycle-stepped ring take it inside that span. On the same fits (`python3 -m model.refit`, commit
+  b44045e) band 3 gives 164.3 MHz/V and 1.41 MHz against 1.90, and band 13 at 1.6 GHz 186.7 MHz/V and
+  1.58 MHz against 2.11. The residuals are 0.3-4.4 MHz rms. The bandwidth misses of the note above are
+  deeper than printed there and stay open with the ring.
+- **The cycle-stepped loop's ring followed vctrl without its lag.** The sampled loop carried each
+  band's measured lag (2.1-4.2 ns at typ) and the cycle-stepped loop did not. After a 1 ns step at
+  3.2 GHz in band 4 the two differed by 4.4 % of the step (typ fits). Fix: the voltage that the ring
+  sees follows vctrl through a first-order pole, solved in closed form over each stretch
+  (model/loop.py). The two now differ by 1.9 %, and the overshoot after the 1.016 ns start of
+  tests/test_compare.py rose from 109 to 117 ps (commit b44045e).
 
 ## Ring for the loop (three attempts on a copy, not adopted)
 
