@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import signal
+from scipy.linalg import expm
 
 import measure
 from model import compare, report, ringfit, zdomain
@@ -45,10 +46,10 @@ MISMATCH     = 0.03           # the pump's up and dn currents match within 3 %
 
 R1_GRID   = np.arange(3e3, 10.1e3, 1e3)
 C1_GRID   = np.arange(25e-12, 75.1e-12, 10e-12)    # 75 pF of MIM is the filter's 0.05 mm2
-C2_GRID   = np.arange(0.4e-12, 2.41e-12, 0.2e-12)
-R3_GRID   = np.array([1, 2, 3, 4, 6, 8, 10, 13, 16]) * 1e3
+C2_GRID   = np.arange(0.4e-12, 2.21e-12, 0.3e-12)
+R3_GRID   = np.array([1, 2, 4, 6, 8, 11, 15]) * 1e3
 BOUNDS    = {"r1": (2e3, 12e3), "c1": (15e-12, 75e-12), "c2": (0.3e-12, 3e-12), "r3": (0.5e3, 20e3)}
-UNIT_LOW, UNIT_HIGH = 20e-6, 80e-6                  # pump current a count
+UNIT_LOW, UNIT_HIGH = 31e-6, 48e-6                  # the pump's rows hold from 0.65 to 1 of 48 uA a count
 REFINE_STEPS = (1.1, 1.03)
 REFINE_STARTS = 4
 POINTS = 600                  # the sampled loop's frequency grid while searching
@@ -165,8 +166,12 @@ def kick_v(corner, values, unit_a, typ_unit):
     c3 = lpf["c3"] + case["cin"]
     numerator = np.polymul([lpf["r1"] * lpf["c1"], 1.0], [lpf["r3"] * c3, 1.0])
     denominator = np.polymul(zdomain.filter_denominator(lpf, case["cin"])[::-1], [1.0, 0.0])
-    _, rise = signal.step((numerator, denominator), T=[0.0, 0.5 * abs(STEP_S), abs(STEP_S)])
-    return float(case["icp"] * unit_a / typ_unit * rise[-1])
+    a, b, c, d = signal.tf2ss(numerator, denominator)
+    n = len(a)
+    augmented = np.zeros((n + 1, n + 1))
+    augmented[:n, :n], augmented[:n, n:] = a, b
+    state = expm(augmented * abs(STEP_S))[:n, n]
+    return float(case["icp"] * unit_a / typ_unit * ((c @ state)[0] + d[0, 0]))
 
 
 def figures(all_corners, values, unit_a, cases=None, points=4000):
@@ -193,7 +198,7 @@ def typ_of(all_corners):
 def centred_unit(all_corners, values, cases):
     """The pump current a count that places the cases' bandwidths midway, in log, inside the aim."""
     unit = typ_of(all_corners).unit_a
-    for _ in range(3):
+    for _ in range(2):
         found = [row["bw"] for row in figures(all_corners, values, unit, cases, POINTS)]
         if not all(np.isfinite(found)):
             return None
@@ -216,15 +221,19 @@ def linear_settle(corner, values, unit_a, typ_unit):
     return settle_time(error)
 
 
-def linear_acquire(corner, values, unit_a, typ_unit):
-    """The longest time (s) that any case's linear loop takes to bring the ring within TOLERANCE of its
+def vmid_offset(corner, case):
+    """The ring's frequency at vmid against the case's point, relative."""
+    curve = zdomain.lock_fit(corner.fits["ring"]["bands"][case["band"]], case["ratio"])
+    return float(zdomain.band_frequency(curve, corner.fits["vmid"])) / (case["ratio"] * zdomain.FREF) - 1
+
+
+def linear_acquire(corner, values, unit_a, typ_unit, cases=None):
+    """The longest time (s) that a case's linear loop takes to bring the ring within TOLERANCE of its
     point from its frequency at vmid; None where one never does within ACQUIRE_CYCLES."""
-    vmid = corner.fits["vmid"]
     worst = 0.0
-    for case in corner.cases:
-        curve = zdomain.lock_fit(corner.fits["ring"]["bands"][case["band"]], case["ratio"])
-        offset = float(zdomain.band_frequency(curve, vmid)) / (case["ratio"] * zdomain.FREF) - 1
-        error = case_loop(corner, case, values, unit_a, typ_unit).frequency_step(offset, ACQUIRE_CYCLES)
+    for case in corner.cases if cases is None else cases:
+        error = case_loop(corner, case, values, unit_a, typ_unit).frequency_step(vmid_offset(corner, case),
+                                                                                 ACQUIRE_CYCLES)
         found = settle_time(error, TOLERANCE)
         if found is None:
             return None
@@ -247,10 +256,12 @@ def settle_time(error, band=SETTLE_BAND):
 
 
 def extremes(all_corners):
-    """The cases that bind first: each corner's lowest and highest Kvco, longest lag and largest Cin."""
+    """The cases that bind first: each corner's lowest and highest Kvco, longest lag, largest Cin and
+    farthest start from its point at vmid."""
     picked = {}
     for corner in all_corners:
-        keys = [lambda c: c["kvco"], lambda c: -c["kvco"], lambda c: -c["lag"], lambda c: -c["cin"]]
+        keys = [lambda c: c["kvco"], lambda c: -c["kvco"], lambda c: -c["lag"], lambda c: -c["cin"],
+                lambda c, corner=corner: -abs(vmid_offset(corner, c))]
         chosen = []
         for key in keys:
             case = min(corner.cases, key=key)
@@ -309,7 +320,7 @@ def evaluate(all_corners, values, bind):
     found = grade(figures(all_corners, values, unit, bind, POINTS), kick, kick_room(all_corners))
     if not found.limits:
         return None
-    acquire = [linear_acquire(corner, values, unit, typ_unit) for corner in all_corners]
+    acquire = [linear_acquire(corner, values, unit, typ_unit, bind[corner.name]) for corner in all_corners]
     if None in acquire or max(acquire) > ACQUIRE_LIMIT:
         return None
     settle = [linear_settle(corner, values, unit, typ_unit) for corner in all_corners]
@@ -354,7 +365,13 @@ def search(all_corners, progress=print):
         progress(f"size: refining setting {k}")
         found[k] = refine(all_corners, found[k], bind)
     found.sort(key=rank)
-    return found
+    unique, seen = [], set()
+    for candidate in found:
+        key = tuple(round(float(np.log(candidate["values"][name])), 3) for name in BOUNDS)
+        if key not in seen:
+            seen.add(key)
+            unique.append(candidate)
+    return unique
 
 
 # ------------------------------------------------------------------------------------------------
