@@ -468,9 +468,10 @@ def check(all_corners, values, unit_a, time=True):
     for corner in all_corners:
         times = time_domain(corner, values, unit_a, typ_unit)
         text = {key: "never" if value is None else f"{value * 1e6:.3f} us" for key, value in times.items()}
+        late = times["settle_s"] is None or times["settle_s"] > SETTLE_AIM
         print(f"size_time_{corner.name}: search_lock {text['search_lock_s']}, hop_settle {text['hop_settle_s']}, "
-              f"within 50 ps of the 1.06 ns start at 3.2 GHz (band {corner.settle_band}) {text['settle_s']}",
-              flush=True)
+              f"within 50 ps of the 1.06 ns start at 3.2 GHz (band {corner.settle_band}) {text['settle_s']}"
+              f"{' (aim 500 ns missed)' if late else ''}", flush=True)
         met = met and times["search_lock_s"] is not None and times["search_lock_s"] <= LOCK_LIMIT
         met = met and times["hop_settle_s"] is not None and times["hop_settle_s"] <= HOP_LIMIT
     return met
