@@ -112,8 +112,8 @@ def ring_lag(t, vp, vn, vc, v, f):
     return float(LAG_GRID[best])
 
 
-def ring_entry(band):
-    fit = ringfit.fit_band(band["v"], band["f"], band["cap"])
+def ring_entry(band, vmid=VMID, window=WINDOW):
+    fit = ringfit.fit_band(band["v"], band["f"], band["cap"], vmid, window)
     return {"code": band["code"], **fit, "lag_s": band["lag_s"], "v": list(band["v"]), "f": list(band["f"]),
             "cap": [list(pair) for pair in band["cap"]]}
 
@@ -137,7 +137,8 @@ def lock_fits(entries, vmid=VMID, window=WINDOW):
 
 
 def ring_entries(bands, vmid=VMID, window=WINDOW):
-    return lock_fits([ring_entry(band) for band in sorted(bands, key=lambda b: b["code"])], vmid, window)
+    entries = [ring_entry(band, vmid, window) for band in sorted(bands, key=lambda b: b["code"])]
+    return lock_fits(entries, vmid, window)
 
 
 def refit_ring(fits):

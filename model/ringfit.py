@@ -71,18 +71,18 @@ def hold_current(t, i):
     return float(np.trapezoid(i[hold], t[hold]) / (t[hold][-1] - t[hold][0]))
 
 
-def fit_band(v, f, cap=None):
+def fit_band(v, f, cap=None, vmid=VF0, window=WINDOW):
     """The band's behavioural parameters from its tuning curve (v, f) and its capacitance curve."""
     v, f = np.asarray(v, float), np.asarray(f, float)
-    inside = (v >= WINDOW[0] - 0.02) & (v <= WINDOW[1] + 0.02)
+    inside = (v >= window[0] - 0.02) & (v <= window[1] + 0.02)
     if inside.sum() < 8:
         raise measure.MeasureError("too few tuning points inside the window to fit a cubic")
-    dv = v[inside] - VF0
+    dv = v[inside] - vmid
     c3, c2, c1, c0 = np.polyfit(dv, f[inside], 3)
-    fmin, fmax = measure.span_in_window(v, f, *WINDOW)
-    cin = float(np.interp(VF0, *zip(*cap))) if cap else float("nan")
+    fmin, fmax = measure.span_in_window(v, f, *window)
+    cin = float(np.interp(vmid, *zip(*cap))) if cap else float("nan")
     resid = f[inside] - np.polyval([c3, c2, c1, c0], dv)
-    return {"vf0": VF0, "f0": float(c0), "kv": float(c1), "kvv": float(c2), "kvvv": float(c3),
+    return {"vf0": float(vmid), "f0": float(c0), "kv": float(c1), "kvv": float(c2), "kvvv": float(c3),
             "fmin": min(fmin, fmax), "fmax": max(fmin, fmax), "cin": cin,
             "fit_rms_hz": float(np.sqrt(np.mean(resid ** 2)))}
 
@@ -131,13 +131,13 @@ def evaluate(fit, v):
     return np.clip(f, fit["fmin"], fit["fmax"])
 
 
-def pick_band(bands, target, lock_range):
+def pick_band(bands, target, lock_range, vmid=VF0):
     """The band, and its voltage, that reach target nearest vmid within lock_range: (code, v) or None."""
     best = None
     for b in bands:
         vlock = measure.lock_voltage(b["v"], b["f"], target)
         if vlock is None or not lock_range[0] <= vlock <= lock_range[1]:
             continue
-        if best is None or abs(vlock - VF0) < abs(best[1] - VF0):
+        if best is None or abs(vlock - vmid) < abs(best[1] - vmid):
             best = (b["code"], vlock)
     return best

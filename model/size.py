@@ -127,7 +127,7 @@ def corners(all_fits):
                                      "cin": zdomain.ring_capacitance(band, vlock),
                                      "icp": zdomain.pump_current(pump, vlock), "lag": band["lag_s"],
                                      "delay": fits["div"]["delay_s"] + fits["pfd"]["reset_s"]})
-        pick = ringfit.pick_band(fits["ring"]["bands"], RATIOS[-1] * zdomain.FREF, fits["lock_range"])
+        pick = ringfit.pick_band(fits["ring"]["bands"], RATIOS[-1] * zdomain.FREF, fits["lock_range"], fits["vmid"])
         if pick is None:
             raise measure.MeasureError(f"{fits['corner']}: no band locks 3.2 GHz inside the lock range")
         corner.settle_band = pick[0]

@@ -328,3 +328,13 @@ def test_assemble_with_a_result_missing_fails(name):
     results[name] = None
     with pytest.raises(measure.MeasureError):
         fits.assemble("typ", bands, results)
+
+
+def test_refit_centres_the_vmid_fit_on_the_fits_own_vmid():
+    data = typical()
+    data["vmid"] = 0.62
+    refitted = fits.refit_ring(data)
+    band = refitted["ring"]["bands"][4]
+    assert band["vf0"] == 0.62
+    v, f = np.array(band["v"]), np.array(band["f"])
+    assert band["f0"] == pytest.approx(np.interp(0.62, v, f), abs=5e6)

@@ -107,13 +107,17 @@ def test_the_linear_acquisition_follows_the_zero(corners):
     assert size.linear_acquire(typ, slower, 47e-6, typ.unit_a) > 1.3 * 1.32e-6
 
 
-def test_the_centred_pump_current_splits_the_aim(corners):
+def test_the_centred_pump_current_splits_the_aim(corners, monkeypatch):
     values = stated(corners)
     bind = size.extremes(corners)
+    monkeypatch.setattr(size, "UNIT_HIGH", 80e-6)
     unit = size.centred_unit(corners, values, bind)
     bws = [row["bw"] for row in size.figures(corners, values, unit, bind)]
     assert np.sqrt(min(bws) * max(bws)) == pytest.approx(np.sqrt(3e6 * 7e6), rel=0.02)
-    assert 40e-6 < unit < 55e-6
+    assert 48e-6 < unit < 55e-6
+    # the pump's range holds it at 48 uA a count
+    monkeypatch.setattr(size, "UNIT_HIGH", 48e-6)
+    assert size.centred_unit(corners, values, bind) == 48e-6
 
 
 def test_grade_takes_the_worst_row_in_either_order():
