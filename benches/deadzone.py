@@ -113,7 +113,7 @@ def main():
         print(f"deadzone FAIL: {exc}")
         return 1
     failed = [(dt, error) for dt, _, error in results if error]
-    print(f"corner {args.corner}: pfd into cp, code 8, out at 0.75 V (schematic)")
+    print(f"corner {args.corner}: pfd into cp, code 8, out from vmid (0.62 V, schematic)")
     print(f"{'dt_ps':>7} {'q_fc':>9} {'up_w_ps':>8} {'dn_w_ps':>8} {'up_pk_v':>8} {'upb_min_v':>9}")
     for dt, run, error in results:
         if error:

@@ -63,7 +63,12 @@ X2 vdd2 0 vbd d1p d1n d2p d2n div2 mt=5 mk=2
 X3 vdd3 0 vdg3 0 d2p d2n ck cml2cmos
 X4 vdg4 0 ck 0 0 0 fb tspc_div
 
-.ic v(rp)={vdd} v(rn)={vdd-0.3}
+* the ring's rail regulator starts near its own operating point: from Newton's default start the
+* operating point fails at slow
+.nodeset v(xring.rref)=0.36 v(xring.s0)=0.36 v(xring.rgate)=0.9 v(xring.rtail)=0.8 v(xring.rpd)=0.9
+.nodeset v(xring.rmir)=0.5 v(xring.rail0)=0.72 v(xring.rail1)=0.87 v(xring.rail2)=1.02
+.nodeset v(xring.rail3)=1.17 v(xring.rail4)=1.32
+.ic v(rp)={vdd} v(rn)={vdd-0.3} v(xring.p2)={vdd} v(xring.n2)={vdd-0.3}
 .csparam fnom={fnom}
 .csparam vdig={vdig}
 .csparam vdd={vdd}

@@ -64,9 +64,14 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 
 .if (warm == 0)
+* the ring's rail regulator starts near its own operating point: from Newton's default start the
+* operating point fails at slow
+.nodeset v(xcore.xring.rref)=0.36 v(xcore.xring.s0)=0.36 v(xcore.xring.rgate)=0.9 v(xcore.xring.rtail)=0.8 v(xcore.xring.rpd)=0.9
+.nodeset v(xcore.xring.rmir)=0.5 v(xcore.xring.rail0)=0.72 v(xcore.xring.rail1)=0.87 v(xcore.xring.rail2)=1.02
+.nodeset v(xcore.xring.rail3)=1.17 v(xcore.xring.rail4)=1.32
 .ic v(vctrl)={v0} v(xcore.vctrl_r)={v0} v(xcore.icp_f)={v0} v(xcore.icp)={v0} v(xcore.xlpf.n1)={v0}
 * a kick that starts the ring from its balanced operating point
-.ic v(xcore.ro_p)={vdd} v(xcore.ro_n)={vdd-0.3}
+.ic v(xcore.ro_p)={vdd} v(xcore.ro_n)={vdd-0.3} v(xcore.xring.p2)={vdd} v(xcore.xring.n2)={vdd-0.3}
 * counter start state Q1..Q5 = 1 0 0 0 1, the state right after Q1 rises at /8, so the first fb edge
 * comes eight clk800 cycles late and not within the first ns (DR-11)
 .ic v(xcore.xcnt.q1)={vdig} v(xcore.xcnt.qb1)=0 v(xcore.xcnt.q2)=0 v(xcore.xcnt.qb2)={vdig}

@@ -2,7 +2,7 @@ lpf_leak: loop filter with preset low, current drawn from the held filter at vct
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 * vmid from its high-impedance source, as in lpf_preset
-VMS vms 0 0.75
+VMS vms 0 0.62
 RMS vms vmid 50k
 * preset low through 100 ohm
 VPR prs 0 0

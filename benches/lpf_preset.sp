@@ -8,7 +8,7 @@ lpf_preset: loop filter preset to vmid from v0 (0.3..1.2 V) with the ring on vct
 * other node at 0 V (uic), because the operating point with the filter's nodes held by .ic fails at
 * slow (a NaN from a thermal node, then no first time step), with the bias cell on or off. The ring's
 * start moves the filter's charge a little: lpf_v0 is n1 at the preset edge.
-.param vmidv=0.75
+.param vmidv=0.62
 .param b3v={vdig*floor(code/8)}
 .param b2v={vdig*(floor(code/4)-2*floor(code/8))}
 .param b1v={vdig*(floor(code/2)-2*floor(code/4))}

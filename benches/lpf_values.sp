@@ -2,7 +2,7 @@ lpf_values: loop filter values as built (R1, C1, C2, R3, C3), small-signal with 
 * Two filters at the preset-off operating point, every node at vmid: the first driven on in with vctrl
 * held (R3 and C1+C2 at 1 kHz, R1*C1 from v(n1)/v(in) at 500 kHz, C2 at 1 GHz), the second driven on
 * vctrl with in held (C3 at 1 GHz). The same reading as benches/lpf_preset.sp without its transient.
-.param vmidv=0.75
+.param vmidv=0.62
 VDDA vdda 0 {vdd}
 VMID vmid 0 {vmidv}
 VPV pv 0 0

@@ -55,7 +55,12 @@ XDUT vddb 0 vbb bip bin outp outn outbuf
 XCLP outp 0 cap_cmim w=5.7u l=5.7u
 XCLN outn 0 cap_cmim w=5.7u l=5.7u
 
-.ic v(rp)=1.5 v(rn)=1.2
+* the ring's rail regulator starts near its own operating point: from Newton's default start the
+* operating point fails at slow
+.nodeset v(xring.rref)=0.36 v(xring.s0)=0.36 v(xring.rgate)=0.9 v(xring.rtail)=0.8 v(xring.rpd)=0.9
+.nodeset v(xring.rmir)=0.5 v(xring.rail0)=0.72 v(xring.rail1)=0.87 v(xring.rail2)=1.02
+.nodeset v(xring.rail3)=1.17 v(xring.rail4)=1.32
+.ic v(rp)=1.5 v(rn)=1.2 v(xring.p2)=1.5 v(xring.n2)=1.2
 .csparam tmax=2e-12
 .option method=trap
 .control

@@ -130,7 +130,7 @@ def main():
 
     # runs
     results = sweep(out, header, netlist, float(supply[0]))
-    print(f"corner {args.corner}: pfd into cp, code 8, filter from 0.75 V, fb from the counter's output stage (schematic)")
+    print(f"corner {args.corner}: pfd into cp, code 8, filter from 0.62 V, fb from the counter's output stage (schematic)")
     print(f"{'edge_ps':>7} {'ref_ps':>7} {'fb_ps':>6} {'err_ps':>8} {'q_fc':>8} {'up_w_ps':>8} {'dn_w_ps':>8} {'offset_ps':>9}")
     failed = 0
     for edge_ps, runs, offset, error in results:

@@ -70,8 +70,8 @@ rw_vct vctrl vctrl_r 50
 cw_vct vctrl 0 20f
 xcring vctrl_r 0 cap_cmim w=29.4u l=29.4u
 
-* start: filter at 0.75 V, thermal nodes cold
-.ic v(icp)=0.75 v(icp_f)=0.75 v(xlpf.n1)=0.75 v(vctrl)=0.75 v(vctrl_r)=0.75
+* start: filter at vmid (0.62 V), thermal nodes cold
+.ic v(icp)=0.62 v(icp_f)=0.62 v(xlpf.n1)=0.62 v(vctrl)=0.62 v(vctrl_r)=0.62
 .nodeset v(xbias.xq1.t)=0 v(xbias.xq2.t)=0 v(xbias.xqsd.t)=0
 
 .option method=trap

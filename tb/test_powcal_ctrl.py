@@ -361,7 +361,7 @@ async def unreachable_point(dut):
         case.check(all(s.cal_fail and not s.cpen and s.preset and not s.locked for s in later),
                    "cal_fail, pump off, preset on and locked low not held in PARK")
         case.check(bench.searches_since(park.t_ps) == [], "a search reran")
-        case.check(abs(later[-1].vctrl - 0.75) < 0.02, f"vctrl {later[-1].vctrl:.3f} V in PARK, not vmid")
+        case.check(abs(later[-1].vctrl - bench.model.vmid) < 0.02, f"vctrl {later[-1].vctrl:.3f} V in PARK, not vmid")
         status = await bench.read(ADDR_STATUS)
         case.check(failed_of(status) == 0x10, f"failed bits {failed_of(status):05b}, point 4 alone expected")
     case.close()
