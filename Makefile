@@ -71,6 +71,14 @@ plots: deps
 clean:
 	rm -rf build
 
+# The detector's lock offset against the reference's edge rate (50-400 ps) at each corner, one after
+# another; outside the sign-off, since no locked row reads it.
+.PHONY: edges
+edges: deps
+	@status=0; for corner in typ slow fast; do \
+	  $(PYTHON) benches/pfd_edges.py --corner $$corner --out build/edges/$$corner || status=1; \
+	done; exit $$status
+
 # The control logic's bench: the cocotb cases around the loop model, then the Icarus reset test.
 .PHONY: logic
 logic: deps

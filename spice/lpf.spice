@@ -2,24 +2,24 @@
 *   in    pump output: R1-C1 series and C2 to vssa, R3 to vctrl
 *   vctrl C3 node (the ring's control input adds 0.2-0.7 pF to C3)
 *   preset 1.2 V logic, high = drive in, the R1-C1 node n1 and vctrl to vmid
-*   vmid  0.75 V reference, high impedance (bias cell): it sees only MOS gates whose charge is constant
+*   vmid  0.62 V reference, high impedance (bias cell): it sees only MOS gates whose charge is constant
 * The preset driver is a two-stage class-AB amplifier: matched always-on source followers on n1 and
 * vmid, a PMOS-pair first stage whose output current goes into N, and a common-source push-pull
 * output (MP, MN) with a floating class-AB control (MFP, MFN, Monticelli type). It senses n1, the
-* 70 pF node, and pushes current into it through the n1 switch; in and vctrl follow through their
+* C1 node, and pushes current into it through the n1 switch; in and vctrl follow through their
 * own switches. Apart from the two followers (~10 uA) it is dark while preset is low.
 .subckt lpf vdda vssa in vctrl preset vmid
 
 *** filter (kit rppd and MIM; MIM bottom plate to vssa)
-* R1 4.3 kohm: 260 ohm/sq x 16.5 sq + heads; w=1u keeps the area small, noise is the resistor's own
-XR1 in n1 vssa rppd w=1u l=16.5u
-* C1 70 pF: ten 68.3 um square plates (7.0 pF each at 1.5 fF/um2)
-XC1 n1 vssa cap_cmim w=68.3u l=68.3u m=10
-* C2 1.2 pF: 28.2 um square
-XC2 in vssa cap_cmim w=28.2u l=28.2u
-* R3 1 kohm: 3.8 sq + heads
-XR3 in vctrl vssa rppd w=1u l=3.8u
-* C3 0.1 pF: 8.1 um square (the ring's input adds to it)
+* R1 3.4 kohm: 260 ohm/sq x 13 sq + heads; w=1u keeps the area small, noise is the resistor's own
+XR1 in n1 vssa rppd w=1u l=12.98u
+* C1 45.5 pF: six 71.0 um square plates (7.6 pF each at 1.5 fF/um2)
+XC1 n1 vssa cap_cmim w=71.0u l=71.0u m=6
+* C2 0.98 pF: 25.5 um square
+XC2 in vssa cap_cmim w=25.5u l=25.5u
+* R3 0.51 kohm: 1.7 sq + heads; the ring's input (0.4-1.3 pF) is most of C3
+XR3 in vctrl vssa rppd w=1u l=1.72u
+* C3 0.1 pF: 8.1 um square
 XC3 vctrl vssa cap_cmim w=8.1u l=8.1u
 
 *** preset control in the 1.5 V domain (single-ended level shifter: the block has no 1.2 V supply)
@@ -53,7 +53,7 @@ XCKP pm poff cap_cmim w=11u l=11u
 * followers are matched (same size, same current, same Vds at balance): no systematic offset.
 XMF1 vdda n1 f1 vssa sg13_lv_nmos w=2u l=0.5u
 XMF2 vdda vmid f2 vssa sg13_lv_nmos w=2u l=0.5u
-* their sinks: long NMOS with the gate on vmid, ~5 uA at 0.75 V (typ); 100 fF on each follower
+* their sinks: long NMOS with the gate on vmid, ~5 uA at vmid (typ); 100 fF on each follower
 * output takes the pair's turn-on charge, so the follower's gate-source voltage hardly moves
 * (l=10u, 1.5 uA, kicked vmid by 1.4 mV against 0.6 mV)
 XMFS1 f1 vmid vssa vssa sg13_lv_nmos w=0.3u l=4u
@@ -90,7 +90,7 @@ XMRN1 rn1 rn1 vssa vssa sg13_lv_nmos w=1u l=0.13u
 XMRN2 vbn vbn rn1 vssa sg13_lv_nmos w=1u l=0.5u
 XMRNS vbn pm vdda vdda sg13_lv_pmos w=2u l=2u
 * shunts: hold P and N near their quiescent levels (no DC current at rest) and set the gate nodes'
-* impedance to ~90 kohm, so their pole sits well above the loop's crossover (the 70 pF is dominant).
+* impedance to ~90 kohm, so their pole sits well above the loop's crossover (C1 is dominant).
 * They end on their own replica diodes (rps, rns), not on rp1/rn1: a large swing at P or N must not
 * move vbp/vbn, or the floating pair loses its drive
 XRSP P rps vssa rhigh w=0.5u l=30u
