@@ -62,8 +62,9 @@ OPEN_SETTLE = 12e-9        # the ring's start is left out of the open-loop frequ
 REF_OFFSET = -1.06e-9
 REF_ROOM = 0.5e-9          # the first reference edge comes this long after t = 0 or later
 # The whole loop's length at each corner: the last 20 cycles (200 ns) must follow the settling within
-# 50 ps, which took 470 ns at typ, 710 ns at slow and 430 ns at fast from the 1.06 ns start.
-LOOP_NS = {"typ": 800, "slow": 1000, "fast": 700}
+# 50 ps, which the model re-sized for the re-planned ring reaches in 330 ns at typ and 270 ns at fast
+# from the 1.06 ns start (python3 -m model.size); slow gets the most room.
+LOOP_NS = {"typ": 600, "slow": 700, "fast": 550}
 PROGRESS_S = 100e-9        # the closed-loop runs print a line per 100 ns simulated
 
 

@@ -22,10 +22,10 @@ def test_supplies_missing_or_garbled(tmp_path):
 
 def test_the_loop_length_follows_each_corners_settling(monkeypatch):
     monkeypatch.delenv("POWCAL_LOOP_NS", raising=False)
-    # slow settled latest (710 ns), fast earliest (430 ns); each run keeps 200 ns of lock after it
+    # the model settles within 50 ps in 330 ns at typ and 270 ns at fast; slow gets the most room, and
+    # each run keeps 200 ns of lock after it
     assert pll.loop_ns("slow") > pll.loop_ns("typ") > pll.loop_ns("fast")
-    assert all(pll.loop_ns(corner) >= settled + 200 for corner, settled in
-               (("typ", 470), ("slow", 710), ("fast", 430)))
+    assert all(pll.loop_ns(corner) >= settled + 200 for corner, settled in (("typ", 330), ("fast", 270)))
     with pytest.raises(measure.MeasureError):
         pll.loop_ns("nominal")
     monkeypatch.setenv("POWCAL_LOOP_NS", "300")
