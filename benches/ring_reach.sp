@@ -62,9 +62,10 @@ Cbon  bon 0 50f
 .option method=trap
 
 .control
-tran 1p 16n 0 5p
-meas tran t_first when v(outp)=v(outn) rise=20
-meas tran t_last when v(outp)=v(outn) rise=40
+tran 1p 18n 0 5p
+* 20 periods from 6 ns on: a band down to 1.7 GHz still gives a figure
+meas tran t_first when v(outp)=v(outn) rise=1 td=6n
+meas tran t_last when v(outp)=v(outn) rise=21 td=6n
 let fmax_ghz = 20/(t_last - t_first)/1e9
 echo "fmax_ghz = $&fmax_ghz"
 quit
