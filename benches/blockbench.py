@@ -28,7 +28,7 @@ RUNS = [
     ("benches/pfd_gain.sp", ["typ"], [{"dt": dt} for dt in ("-200p", "-50p", "-5p", "0", "5p", "50p", "200p")]),
     ("benches/pfd_gain.sp", ["slow", "fast"], [{"dt": dt} for dt in ("-300p", "0", "300p")]),
     ("benches/pfd_cp.sp", ["typ", "slow", "fast"], [{"dt": dt} for dt in ("-20p", "0", "20p")]),
-    ("benches/cp_sweep.sp", ["typ", "slow", "fast"], [{"code": 8, "vlo": 0.37, "vhi": 0.87, "iunit": "46u"}]),
+    ("benches/cp_sweep.sp", ["typ", "slow", "fast"], [{"code": 8, "vlo": 0.37, "vhi": 0.87, "iunit": "48u"}]),
     ("benches/bias_start.sp", ["typ", "slow", "fast"], [{}]),
     ("benches/lpf_preset.sp", ["typ", "slow", "fast"], [{"v0": 0.3, "code": 15}, {"v0": 1.2, "code": 15}]),
     ("benches/lpf_leak.sp", ["slow"], [{}]),

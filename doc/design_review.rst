@@ -10,7 +10,8 @@ Powcal design review table
 =======
 
 The plan was reviewed before design work (DR-1 to DR-10). The first transistor loop and the plan for the
-corners were reviewed again (DR-11 to DR-25), and two cases were found against the logic's hand-over
+corners were reviewed again (DR-11 to DR-25), the re-plan of the ring and the loop a third time (DR-26 to
+DR-39), and two cases were found against the logic's hand-over
 rules by reading the plan (section 3). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its status on this commit. Figures are from the
 schematic at the corner named, by the run named. "Open" rows stand in ``signoff/pending`` under the key
@@ -48,14 +49,14 @@ The table below lists every finding with its covering run.
      - high
      - Filter sized with the ring's measured input; ring input to be cut (DR-14).
      - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
-     - Open: Cin 1.25-1.47 pF at typ (``ring_vctrl_cap``); margin 57.0 / 59.5 / 54.8° at typ / slow /
-       fast (``powcal:spec:phase_margin``).
+     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` at every corner, CIREF); the
+       input is still 0.96-1.28 pF against 0.6 pF (``ring_vctrl_cap``, DR-28).
    * - DR-3
      - Kvco flat at typ is not flat at the corners.
      - high
      - Band units re-sized; Kvco printed at the five points at every corner.
      - ``blocks`` (``kvco_NN`` lines) at slow, typ and fast.
-     - Open at fast: 717 / 671 / 804 MHz/V at 2.4 / 2.8 / 3.2 GHz (``ring_kvco_fast``).
+     - Replaced by DR-26 (``ring_kvco_spread``).
    * - DR-4
      - A five-point start-up cannot meet 4 µs search and lock.
      - high
@@ -192,8 +193,8 @@ The table below lists every finding with its covering run.
      - high
      - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
      - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
-     - Open: the tie rule is in the logic and the model; bandwidth 1.75 / 1.65 MHz at typ / slow in
-       the faster band of a pair (``powcal:spec:bandwidth``).
+     - Met on the re-planned ring: ``bw_mhz`` within 2.5-8 MHz at every corner, point and bracketing
+       band (CIREF).
    * - DR-22
      - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
      - high
@@ -219,6 +220,97 @@ The table below lists every finding with its covering run.
      - The selected point is timed until the sequencer moves on; time to ready beside it.
      - ``tb/`` start-up cases; the model's ``search_lock_us``.
      - Met (see DR-4).
+   * - DR-26
+     - The ring's gain spreads 3.7:1 over the lock voltages the search can leave.
+     - high
+     - Five gate rails about 0.15 V apart from a regulated ladder over a threshold replica, each unit's
+       varactor split over rails; vmid 0.62 V and the lock range 0.37-0.87 V.
+     - ``blocks`` prints ``kvco_ratio`` over every lock voltage the search can leave at every corner.
+     - Open at fast: 1.93 / 2.10 / 3.56 to 1 at typ / slow / fast (``ring_kvco_spread``); the loop rows
+       are met.
+   * - DR-27
+     - The model's cubic overstated Kvco at low lock voltages.
+     - medium
+     - Each bracketing band's cubic taken about its point's lock voltage, residual printed.
+     - ``tests/test_ringfit.py`` (a curve with a C-V step, Kvco within 5 % of the local slope); the
+       ``blocks`` rows.
+     - Met.
+   * - DR-28
+     - The ring's input lag and capacitance cost about 12° of margin.
+     - high
+     - Channels on one line behind 580 ohm, gates on rails; the model carries the measured lag.
+     - ``blocks`` prints ``ring_lag_ns`` and ``ring_cin_max_pf``.
+     - Lag met (1.1 / 1.2 / 1.1 ns); input open, 1.16 / 0.96 / 1.28 pF (``ring_vctrl_cap``).
+   * - DR-29
+     - The ring's benches ran on an ideal bias.
+     - high
+     - ``ring_tune.sp``, ``ring_reach.sp`` and ``ring_push.sp`` on the bias cell.
+     - ``blocks`` prints ``vlock_3g2_v``; ``loop`` prints the whole core's trimmed v0 beside it.
+     - See the CI run (CIREF).
+   * - DR-30
+     - The drawn ring would not reach 3.2 GHz at slow.
+     - high
+     - Buffered tap (8 fF replica), no base MIM, estimated wiring on every node; one stage and one
+       band unit drawn and extracted (``layout/ring.py``).
+     - ``ring_reach`` at every corner; the extracted stage and unit (``signoff/ring.toml``).
+     - Row met (3.44 GHz at slow); the 3.45 GHz aim missed by 15 MHz (``ring_band0_room``).
+   * - DR-31
+     - The pump's source left saturation at slow.
+     - medium
+     - Source widened (256 um), its switches' wells on ps.
+     - ``blocks`` prints each code's source and sink margin at the lock range's ends.
+     - Source met (230-258 mV at 0.87 V, slow); sink open (10-16 mV at 0.37 V, ``cp_headroom``).
+   * - DR-32
+     - The offset behind lock_sign at slow was misattributed.
+     - high
+     - Cause found: the detector's input NAND turned the ideal reference edge against the counter's
+       edge into about 10 ps; matched input buffers.
+     - ``lock_sign`` at slow (``loop``).
+     - Open: one cycle at +0.72 ps (``powcal:spec:lock_sign``).
+   * - DR-33
+     - The ten-cycle runs did not start where they were placed.
+     - medium
+     - A 12-cycle closed-loop pre-run; its end state starts the runs.
+     - ``loop`` prints each run's placement and first error.
+     - Met at slow (first cycles within 1.2 ps); typ and fast in CIREF.
+   * - DR-34
+     - The first acquisition at an end band could park a reachable point.
+     - high
+     - The counter restarts on the reference edge that ends the preset; an end band gets a second
+       acquisition before PARK.
+     - ``tb/`` case ``ring_speeds`` (0.78-1.25 x typ at every point).
+     - Met (``logic``).
+   * - DR-35
+     - A stale code cost 5.5 µs, and a failed point counted as ready.
+     - medium
+     - A first count off by three or more searches at once; a failed bit per point.
+     - ``tb/`` cases ``stale_code_far`` and ``parked_point_again``.
+     - Met for a 15 % drift; a 10 % drift counts 31 and still costs 5.64 µs (``logic_stale_small``).
+   * - DR-36
+     - A stopped reference was invisible.
+     - high
+     - A watchdog in the fb domain: 64 quiet fb edges gate the pump, locked and ready, and set ref_lost.
+     - ``tb/`` case ``reference_stop``.
+     - Met for detection and relock; the ring still drifts before the watchdog fires
+       (``logic_ref_drift``).
+   * - DR-37
+     - Open items had wrong or missing reasons.
+     - low
+     - Each row of ``signoff/pending`` quotes its latest run; the crossings and the pump's headroom listed.
+     - Reading ``signoff/pending`` against the benches' logs.
+     - Done for this commit.
+   * - DR-38
+     - The lock point moved with the reference's edge rate.
+     - medium
+     - ref and fb through matched two-inverter buffers in the detector.
+     - ``make edges`` (``benches/pfd_edges.py``) at every corner.
+     - Met at typ; -13.2 ps at slow and +16.3 ps at fast (``pfd_edge_offset``).
+   * - DR-39
+     - A 5 % supply step threw the loop out of the detector's window.
+     - high
+     - Rails and ladder current from the bandgap through a regulated ladder.
+     - ``blocks`` prints ``ring_push_mhz_v`` at every corner.
+     - Open: -136 / -118 / -211 MHz/V (``ring_push``).
 
 3 Cases against the hand-over rules
 ===================================

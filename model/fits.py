@@ -41,7 +41,7 @@ CODES = (4, 5, 6, 7, 8)
 # i0 from i1. Codes 4 and 7 are scaled from them once the current is shown to follow the code.
 PUMP_RUNS = (5, 6, 8)
 PUMP_SCALE_TOL = 0.03
-PUMP_IUNIT = "46u"
+PUMP_IUNIT = "48u"
 PUMP_LEAKS = ("leak_idle_lo_na", "leak_idle_mid_na", "leak_idle_hi_na")
 PUMP_MARGINS = ("source_margin_lo_mv", "source_margin_hi_mv", "sink_margin_lo_mv", "sink_margin_hi_mv")
 PFD_DT = (-20e-12, 0.0, 20e-12)

@@ -8,7 +8,7 @@
 * Icp*R1 (pump x filter) and vmid (current x rppd) are all bandgap voltages.
 * Outputs are PMOS copies of the core branch (unit: w=0.5u l=1u at 2 uA):
 *   vb_ring, vb_div, vb_buf   25 units = 50 uA, each into its own diode sg13_lv_nmos w=2u l=1u
-*   iref_cp                   23 units = 46 uA sourced into the pump's diode
+*   iref_cp                   24 units = 48 uA sourced into the pump's diode
 *   vmid                       4 units =  8 uA into 77.5 kohm of rppd = 0.62 V (high impedance)
 * Start-up: the loop also balances with both npn off (a = b = I*R2 below a Vbe, a few uA). An npn with
 * its base on a copies Q1's current: while it is ~0, node su is pulled up and XNsu pulls vpg down; once
@@ -53,7 +53,7 @@ XPd vb_div vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=25     ; 50 uA copy for
 XNd vb_div vb_div vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1   ; reference diode w=2u l=1u
 XPo vb_buf vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=25     ; 50 uA copy for the output buffer's tails
 XNo vb_buf vb_buf vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1   ; reference diode w=2u l=1u
-XPcp iref_cp vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=23   ; 46 uA sourced into the pump's iref diode: 46 uA a pump count, sized with the loop
+XPcp iref_cp vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=24   ; 48 uA sourced into the pump's iref diode
 XPm vmid vpg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 m=4        ; 8 uA for vmid
 XRm vmid vssa vssa rppd w=0.5u l=153.6u                       ; ~78 kohm: 8 uA x R = 0.62 V, ratio of rppd
 .ends bias

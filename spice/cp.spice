@@ -8,7 +8,7 @@
 * leaked into out at 125 C and the body effect added to their drop at the top of the window.
 .subckt cp vdda vssa vddd up upb dn dnb en i3 i2 i1 i0 iref out
 * ---------- reference and enable ----------
-XNref iref iref vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1     ; 46 uA reference diode (~0.5 V typ); the legs' unit; l=2u for ro
+XNref iref iref vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1     ; 48 uA reference diode (~0.5 V typ); the legs' unit; l=2u for ro
 XIenp enb en vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; enb at 1.2 V (static)
 XIenn enb en vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; enb pull-down
 XNen vbn en iref vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1      ; en high: reference gate onto the bus vbn (static, no current)
@@ -47,7 +47,7 @@ XCvbn vbn vssa cap_cmim w=26u l=26u                           ; ~1 pF on the ref
 XRvr vbn vbnr vssa rppd w=0.5u l=96u                          ; ~50 kohm: the replica's lines are fed through an RC (no DC current)
 XCvr vbnr vssa cap_cmim w=18u l=18u                           ; ~0.5 pF: 25 ns filter, kicks from the main legs stay out of the replica loop
 * ---------- main path ----------
-XNm0 ns g0 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1          ; sink leg bit 0: 1 unit = 46 uA, as the diode
+XNm0 ns g0 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=1          ; sink leg bit 0: 1 unit = 48 uA, as the diode
 XNm1 ns g1 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=2          ; bit 1: 2 units
 XNm2 ns g2 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=4          ; bit 2: 4 units
 XNm3 ns g3 vssa vssa sg13_lv_nmos w=8u l=2u ng=8 m=8          ; bit 3: 8 units

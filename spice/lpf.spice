@@ -11,12 +11,12 @@
 .subckt lpf vdda vssa in vctrl preset vmid
 
 *** filter (kit rppd and MIM; MIM bottom plate to vssa)
-* R1 3.4 kohm: 260 ohm/sq x 13 sq + heads; w=1u keeps the area small, noise is the resistor's own
-XR1 in n1 vssa rppd w=1u l=12.98u
-* C1 45.5 pF: six 71.0 um square plates (7.6 pF each at 1.5 fF/um2)
-XC1 n1 vssa cap_cmim w=71.0u l=71.0u m=6
-* C2 0.98 pF: 25.5 um square
-XC2 in vssa cap_cmim w=25.5u l=25.5u
+* R1 4.0 kohm: 260 ohm/sq x 15.3 sq + heads; w=1u keeps the area small, noise is the resistor's own
+XR1 in n1 vssa rppd w=1u l=15.29u
+* C1 45 pF: six 70.7 um square plates (7.5 pF each at 1.5 fF/um2)
+XC1 n1 vssa cap_cmim w=70.7u l=70.7u m=6
+* C2 1.26 pF: 29.0 um square
+XC2 in vssa cap_cmim w=29.0u l=29.0u
 * R3 0.51 kohm: 1.7 sq + heads; the ring's input (0.4-1.3 pF) is most of C3
 XR3 in vctrl vssa rppd w=1u l=1.72u
 * C3 0.1 pF: 8.1 um square
