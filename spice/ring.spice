@@ -40,7 +40,9 @@ XCDn1   n1w vssa                    cap_cmim      w=2.31u l=2.31u
 
 * wiring estimates
 * Estimated before layout at 0.2 fF/um and 0.5 ohm/um of Metal2-4: each node's share of the
-* band units' bus (60 um, five units at 12 um), and the pair wire to the next stage (40 um).
+* band units' bus (60 um, five units at 12 um), and the pair wire to the next stage (40 um). The
+* drawn and extracted stage and band unit (layout/ring.py) give about 18 fF a node for a column of
+* five units on TopMetal1 and 40 um of pair wire, against the 20 fF kept here.
 cw_p0_bus_60u    p0 vssa        12f
 cw_n0_bus_60u    n0 vssa        12f
 cw_p1_bus_60u    p1 vssa        12f

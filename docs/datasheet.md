@@ -297,138 +297,134 @@ The larger error of step 3 appears with the transistor dividers. Its cause is no
 
 ## 6 Ring
 
-The ring is a three-stage npn13G2 CML oscillator with 16 switched-varactor bands (`spice/ring.spice`,
-ports `vdda vssa vctrl b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks`
-in the CI run of commit 6239328 (benches/ring_tune.sp on all 16 codes, schematic) at the corner named.
-The tap is loaded by the real first div2 and output buffer through their wires, and the bias is
-50 µA × 260/Rsh into the bench's diode (w=2u l=1u).
+The ring is a three-stage npn13G2 CML oscillator with 16 bands (`spice/ring.spice`, ports `vdda vssa vctrl
+b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit CIREF
+(benches/ring_tune.sp on all 16 codes, benches/ring_push.sp and benches/ring_reach.sp, schematic with the
+estimated wiring) at the corner named. Every ring bench drives the ring from the bias cell, as the core
+does, and loads its tap with the real first div2 and output buffer through their wires.
 
 ### 6.1 Topology
 
-- Core: three differential npn13G2 pairs (Nx=1) with rppd loads of 417 ohm (w=2u l=2.95u) and NMOS
-  tails of 0.72 mA each (w=28.8u l=1u, mirrored 14.4:1 from vb). The IR drop is 0.3 V, and the
-  outputs' common mode is vdda − 0.15 V. Stage 2 is the tap (outp/outn). Stages 0 and 1 carry an
-  89-93 fF MIM replica of the tap's load (the first div2, the output buffer and their wires).
-- Band units: 15 graded units, unit k on stage (k−1) mod 3. A fixed step is a MIM, an NMOS switch
-  (l=0.13u, 0 V DC, rhigh to vssa) and a MIM across the stage's two outputs. A Kvco step is one lv NMOS
-  varactor (rfmode=1, l=0.5u) between the two outputs, each terminal through a coupling MIM (13 µm² per
-  µm of width). Its gate is biased through rhigh from the unit's enable m_k and its channel from vctrl
-  through rhigh. On, m_k is the stage's rail. Off, m_k is 0 V and the channel does not invert.
-- Base (band 0): 24 fF of MIM per node and one always-on varactor (2.19 µm) per stage.
-- Gate rails: an rhigh divider gives 0.98, 1.21 and 1.44 V (stages 0, 1 and 2) at about 5 µA, each
-  with 0.2 pF of MIM. The three stages' C-V steps fall near 0.62, 0.83 and 1.03 V of vctrl, which
-  spreads Kvco over 0.6-1.1 V.
-- Decoder: static, with no 1.2 V supply in the cell (b[3:0] only drive NMOS gates). A binary current
-  DAC (switch and vb-mirrored sources of 2h, 4h, 8h and 16h, h about 0.27 µA) feeds a code mirror and
-  15 current comparators against (2k−1)h, each followed by an inverter from the stage's rail to m_k.
-- Kvco is positive (higher vctrl, higher f). vctrl draws no DC current other than junction and gate
-  leakage.
-- Devices: 109 MOS (76 NMOS of which 18 are varactors, 33 PMOS), 6 npn13G2, 61 resistors (6 rppd,
-  55 rhigh) and 79 MIM (about 3000 µm² of MIM).
+- Core: three differential npn13G2 pairs (Nx=1) with rppd loads of 730 ohm (w=2u l=5.42u) and NMOS
+  tails of 0.41 mA (8.2 times the bias cell's 50 µA diode).
+- Tap: a CML buffer (300 ohm, 0.5 mA) on stage 2 drives the first div2 and the output buffer, so that
+  stages 0 and 1 carry only an 8 fF MIM replica of the buffer's input. No base MIM is used.
+- Wiring: every stage node carries 12 fF for its share of the band units' bus and 20 ohm and 8 fF for
+  the 40 um pair wire to the next stage, labelled as estimates (section 6.5 compares them with a drawn
+  stage and unit).
+- Gate rails: five rails about 0.15 V apart (0.72-1.33 V at typ) from a ladder whose bottom a PMOS-input
+  amplifier holds at a copy of the bias current into rppd, over a diode-connected replica (l=0.5u) of the
+  varactors' threshold. The C-V step of a varactor then falls at the same vctrl at every corner.
+- Varactors: single-ended pieces, each a MIM of three times the varactor's Cmax onto the gate, the gate
+  biased from its rail through rhigh, the channel on one line vc behind 330 ohm from vctrl. Pieces on
+  opposite sides hold vc as a virtual ground, so the pin sees the channels and no coupling MIM. Band 0
+  has one piece on each rail. Unit k (1-15, on stage (k-1) mod 3) adds a switched fixed MIM and one to
+  three pieces on different rails, spread so that every band covers the five rails.
+- Decoder: a binary current DAC and 15 current comparators (as before), each driving an inverter
+  supplied from every rail its unit uses.
+- Kvco is positive. vmid is 0.62 V and the search keeps the lock voltage within 0.37-0.87 V.
+- Devices: 34 rfmode=1 varactors among 164 MOS, 8 npn13G2. The ring and bias cell are 2,618 equations
+  against 1,755 for the ring they replace.
 
 ### 6.2 Bands at typ
 
-The 16 bands at typ are listed below, from `blocks` at typ in the CI run of commit 6239328
-(benches/ring_tune.sp, schematic). Supply, swing (single-ended) and common mode are at vmid.
+The 16 bands at typ are listed below (Kvco is the curve's local slope over ±30 mV, Cin the pin's
+capacitance, lag the frequency's delay behind a step of the pin).
 
-| band | f(0.3 V) GHz | f(0.75 V) GHz | f(1.2 V) GHz | Kvco(0.75 V) MHz/V | Cin(0.75 V) fF | supply mA | swing mV | CM V |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 3.670 | 3.814 | 4.029 | 501 | 1315 | 2.294 | 152 | 1.342 |
-| 1 | 3.506 | 3.651 | 3.863 | 480 | 1289 | 2.305 | 157 | 1.342 |
-| 2 | 3.342 | 3.486 | 3.699 | 510 | 1306 | 2.315 | 158 | 1.342 |
-| 3 | 3.184 | 3.321 | 3.543 | 496 | 1321 | 2.323 | 150 | 1.343 |
-| 4 | 3.019 | 3.159 | 3.375 | 483 | 1292 | 2.330 | 156 | 1.343 |
-| 5 | 2.845 | 2.995 | 3.199 | 534 | 1270 | 2.339 | 157 | 1.343 |
-| 6 | 2.698 | 2.826 | 3.057 | 482 | 1288 | 2.343 | 151 | 1.344 |
-| 7 | 2.530 | 2.662 | 2.887 | 497 | 1298 | 2.348 | 158 | 1.344 |
-| 8 | 2.357 | 2.502 | 2.711 | 532 | 1270 | 2.356 | 159 | 1.345 |
-| 9 | 2.214 | 2.330 | 2.577 | 454 | 1305 | 2.357 | 153 | 1.345 |
-| 10 | 2.046 | 2.167 | 2.404 | 502 | 1321 | 2.361 | 163 | 1.346 |
-| 11 | 1.874 | 2.008 | 2.231 | 495 | 1391 | 2.367 | 165 | 1.345 |
-| 12 | 1.743 | 1.843 | 2.112 | 437 | 1395 | 2.365 | 159 | 1.345 |
-| 13 | 1.583 | 1.680 | 1.950 | 547 | 1427 | 2.366 | 174 | 1.346 |
-| 14 | 1.414 | 1.520 | 1.772 | 502 | 1394 | 2.371 | 176 | 1.345 |
-| 15 | 1.271 | 1.347 | 1.578 | 423 | 1459 | 2.370 | 168 | 1.344 |
-
-The steps between adjacent bands at vmid are 159-173 MHz at typ, 116-155 MHz at slow and 169-252 MHz
-at fast. Adjacent bands overlap by 50.9-66.6 % at typ, 47.0-71.2 % at slow and 48.7-61.2 % at fast
-(limit ≥ 10 %). The vctrl capacitance over 0.4-1.1 V is 1.03-1.46 pF at typ, 1.07-1.55 pF at slow and
-1.03-1.37 pF at fast. The current into vctrl over the hold at vmid, which bounds the leakage together
-with the varactor nodes' settling, is −61 to 131 nA at typ, 1.6-1.9 µA at slow and −1.24 to −0.96 µA
-at fast.
-
-### 6.3 Range at the corners
-
-The range at each corner is given below by the end bands at vctrl 0.3, 0.75 and 1.2 V, from `blocks`
-in the CI run of commit 6239328 (benches/ring_tune.sp, schematic).
-
-| corner | band 0 (GHz) | band 15 (GHz) | Kvco(0.75 V) b0 / b15 (MHz/V) | supply b0 / b15 (mA) | swing (mV) | CM (V) |
+| band | f(0.3 V) GHz | f(0.62 V) GHz | f(1.2 V) GHz | Kvco 0.37 / 0.62 / 0.87 V (MHz/V) | Cin 0.37 / 0.62 / 0.87 V (fF) | lag (ns) |
 |---|---|---|---|---|---|---|
-| typ | 3.670 / 3.814 / 4.029 | 1.271 / 1.347 / 1.578 | 501 / 423 | 2.29 / 2.37 | 150-176 | 1.342-1.346 |
-| slow | 3.044 / 3.167 / 3.317 | 1.059 / 1.133 / 1.323 | 415 / 368 | 2.21 / 2.28 | 144-165 | 1.257-1.260 |
-| fast | 4.478 / 4.641 / 4.941 | 1.557 / 1.632 / 1.901 | 665 / 540 | 2.37 / 2.45 | 143-168 | 1.427-1.431 |
+| 0 | 3.689 | 3.915 | 4.208 | 691 / 641 / 732 | 463 / 401 / 323 | 0.45 |
+| 1 | 3.536 | 3.777 | 4.050 | 774 / 627 / 662 | 421 / 404 / 309 | 0.40 |
+| 2 | 3.377 | 3.630 | 3.886 | 798 / 622 / 614 | 444 / 416 / 338 | 0.40 |
+| 3 | 3.220 | 3.463 | 3.724 | 761 / 575 / 670 | 477 / 425 / 334 | 0.45 |
+| 4 | 3.053 | 3.300 | 3.557 | 757 / 695 / 590 | 515 / 452 / 314 | 0.45 |
+| 5 | 2.907 | 3.155 | 3.431 | 748 / 685 / 649 | 517 / 452 / 382 | 0.50 |
+| 6 | 2.707 | 2.956 | 3.215 | 801 / 642 / 604 | 555 / 480 / 368 | 0.50 |
+| 7 | 2.557 | 2.822 | 3.093 | 733 / 831 / 567 | 614 / 529 / 379 | 0.55 |
+| 8 | 2.394 | 2.634 | 2.915 | 715 / 732 / 636 | 599 / 514 / 370 | 0.55 |
+| 9 | 2.213 | 2.461 | 2.730 | 788 / 684 / 653 | 582 / 555 / 352 | 0.55 |
+| 10 | 2.043 | 2.283 | 2.584 | 673 / 763 / 614 | 771 / 657 / 405 | 0.55 |
+| 11 | 1.910 | 2.152 | 2.453 | 681 / 786 / 583 | 771 / 732 / 414 | 0.60 |
+| 12 | 1.738 | 1.962 | 2.295 | 628 / 763 / 789 | 742 / 646 / 415 | 0.65 |
+| 13 | 1.607 | 1.821 | 2.232 | 596 / 682 / 1010 | 898 / 666 / 511 | 0.85 |
+| 14 | 1.472 | 1.678 | 2.071 | 552 / 736 / 985 | 1069 / 943 / 554 | 1.00 |
+| 15 | 1.302 | 1.509 | 1.974 | 595 / 706 / 1098 | 1159 / 1004 / 597 | 1.10 |
 
-The range rows are met at every corner. The slow corner's fmax is 3.317 GHz (3.7 % above 3.2 GHz) and
-the fast corner's fmin is 1.557 GHz (2.7 % below 1.6 GHz). The band plan spans 3:1 at typ because the
-ring's speed moves by about 0.82 (slow) and 1.22 (fast), as rppd and MIM each move 10 % the same way at
-a corner. The decoder gives the right thermometer code at typ, slow and fast in a DC sweep of all 16
-codes (no mismatch).
+### 6.3 Range, gain and supply at the corners
 
-### 6.4 Kvco across the lock range (DR-21)
+The ring's figures at each corner are given below. Kvco's spread is taken over every lock voltage that
+the search can leave (both bands that bracket each point, plus one count). Pushing is the 3.2 GHz band's
+frequency against vdda at its lock voltage (±75 mV).
 
-Kvco in MHz/V at vctrl 0.4, 0.75 and 1.1 V in every band is listed below, from `blocks`
-in the CI run of commit 6239328 (benches/ring_tune.sp, schematic).
+| figure | typ | slow | fast | aim |
+|---|---|---|---|---|
+| fmin, band 15 at 0.3 V (GHz) | 1.302 | 1.104 | 1.552 | ≤ 1.6 (row) |
+| fmax, band 0 at 1.2 V (GHz) | 4.208 | 3.437 | 5.139 | ≥ 3.2 (row), 3.45 at slow |
+| worst adjacent overlap (%) | 60.7 | 53.0 | 66.4 | ≥ 10 (row) |
+| largest band step at vmid (MHz) | 198.6 | 170.4 | 243.2 | 140 at typ |
+| Kvco spread | 1.93 | 2.10 | 3.56 | ≤ 2.2 |
+| lag (ns) | 1.1 | 1.2 | 1.1 | ≤ 1.2 |
+| largest input capacitance (pF) | 1.159 | 0.963 | 1.281 | ≤ 0.6 |
+| supply pushing at 3.2 GHz (MHz/V) | −135.7 | −118.1 | −210.7 | ≤ 50 |
+| vctrl for 3.2 GHz (V) | 0.680 | 0.527 | 0.635 | |
 
-| band | typ 0.4 / 0.75 / 1.1 V | slow 0.4 / 0.75 / 1.1 V | fast 0.4 / 0.75 / 1.1 V |
-|---|---|---|---|
-| 0 | 151 / 501 / 445 | 143 / 415 / 238 | 178 / 665 / 687 |
-| 1 | 146 / 480 / 434 | 146 / 401 / 242 | 165 / 684 / 670 |
-| 2 | 138 / 510 / 425 | 138 / 436 / 236 | 152 / 679 / 645 |
-| 3 | 128 / 496 / 464 | 129 / 431 / 242 | 138 / 658 / 736 |
-| 4 | 122 / 483 / 447 | 129 / 418 / 243 | 129 / 669 / 705 |
-| 5 | 128 / 534 / 331 | 120 / 440 / 231 | 150 / 677 / 443 |
-| 6 | 103 / 482 / 517 | 115 / 431 / 263 | 102 / 649 / 796 |
-| 7 | 98 / 497 / 493 | 106 / 430 / 262 | 105 / 640 / 758 |
-| 8 | 110 / 532 / 311 | 102 / 432 / 258 | 123 / 677 / 396 |
-| 9 | 81 / 454 / 614 | 94 / 415 / 331 | 73 / 639 / 843 |
-| 10 | 77 / 502 / 563 | 90 / 430 / 313 | 74 / 676 / 802 |
-| 11 | 88 / 495 / 372 | 83 / 412 / 302 | 94 / 624 / 456 |
-| 12 | 61 / 437 / 728 | 76 / 392 / 517 | 49 / 631 / 778 |
-| 13 | 51 / 547 / 674 | 61 / 462 / 491 | 49 / 751 / 716 |
-| 14 | 61 / 502 / 578 | 55 / 409 / 451 | 64 / 639 / 783 |
-| 15 | 40 / 423 / 572 | 46 / 368 / 479 | 29 / 540 / 607 |
+At fast, 1.6 GHz locks in band 15, and one count below it the lock voltage reaches 0.294 V, under the
+lowest rail's step. Without that case the fast corner spreads 1.6:1. The rails still rise about 0.29 V
+per volt of vdda, through the reference current's simple mirrors, which sets the pushing.
 
-Kvco at 0.4 V is 29-178 MHz/V at the three corners, well below the 0.7-1.3 × 500 MHz/V that DR-14 asks.
-DR-21's aim of Kvco held over 0.4-1.1 V in every band is therefore not met.
+### 6.4 Kvco across the lock range at slow and fast
 
-Kvco at the lock voltage of each point (the band of section 4) is given below, from the same runs.
+Kvco in MHz/V at vctrl 0.37, 0.62 and 0.87 V in every band is listed below, from the same runs.
 
-| point | typ (MHz/V) | slow (MHz/V) | fast (MHz/V) |
-|---|---|---|---|
-| 1.6 GHz | 583 | 454 | 431 |
-| 2.0 GHz | 491 | 466 | 592 |
-| 2.4 GHz | 580 | 457 | 717 |
-| 2.8 GHz | 505 | 446 | 671 |
-| 3.2 GHz | 533 | 418 | 804 |
+| band | slow 0.37 / 0.62 / 0.87 V | fast 0.37 / 0.62 / 0.87 V |
+|---|---|---|
+| 0 | 565 / 501 / 421 | 731 / 905 / 1095 |
+| 1 | 637 / 481 / 392 | 811 / 907 / 976 |
+| 2 | 653 / 467 / 351 | 831 / 1003 / 938 |
+| 3 | 641 / 448 / 357 | 795 / 919 / 1108 |
+| 4 | 619 / 526 / 319 | 836 / 943 / 1030 |
+| 5 | 623 / 522 / 390 | 772 / 998 / 986 |
+| 6 | 647 / 482 / 366 | 835 / 959 / 927 |
+| 7 | 644 / 606 / 355 | 877 / 1122 / 912 |
+| 8 | 598 / 566 / 414 | 752 / 965 / 881 |
+| 9 | 608 / 530 / 405 | 957 / 881 / 990 |
+| 10 | 554 / 567 / 503 | 674 / 1122 / 680 |
+| 11 | 516 / 598 / 457 | 799 / 1123 / 707 |
+| 12 | 488 / 611 / 517 | 793 / 1015 / 1136 |
+| 13 | 508 / 547 / 713 | 608 / 1123 / 982 |
+| 14 | 441 / 523 / 672 | 722 / 1077 / 1328 |
+| 15 | 456 / 549 / 739 | 674 / 1102 / 1005 |
 
-### 6.5 Simulation cost and plot
+### 6.5 Drawn stage and band unit
 
-The ring alone, 100 ns at a 6.25 ps maximum step at vmid near 3.2 GHz on one thread, takes about
-60-66 s of CPU (a speed deck run while sizing, not kept). The static decoder is about a third of that.
-`make plots` draws the 16 tuning curves at typ into `docs/tuning_typ.png` from a `make lock` run.
+One stage and one band unit are drawn by `layout/ring.py` with the kit's PCells (`make layout`), and
+checked and extracted through `signoff/ring.toml` (zero DRC errors and an LVS match for both, and for two
+straight wire pieces; capacitance only). Their wiring, from `signoff extract signoff/ring.toml` on commit
+f130f49 (extracted layout), is given below.
+
+| item | figure |
+|---|---|
+| stage size | 15.7 × 19.9 µm |
+| unit size (unit 7, varactor in five pieces) | 68.6 × 20.0 µm |
+| stage collector node to ground | 0.72 fF |
+| unit's connection to each stage output | 2.3 fF |
+| pair wire, Metal4, to ground / side to side | 0.039 / 0.025 fF/µm |
+| unit bus, TopMetal1, to ground | 0.085 fF/µm |
+
+For three columns of five units (140 µm of bus a stage) and 40 µm of pair wire this gives about 18 fF a
+node, against the 20 fF that the schematic carries as its estimate. The drawn unit is today's unit 7 of
+the earlier plan split over five rails, not the re-planned unit, which the whole ring's drawing redraws.
+
+![stage](layout_ring_stage.png) ![unit](layout_ring_unit.png)
 
 ### 6.6 Open
 
-- vctrl capacitance 1.03-1.55 pF against a planned 0.2-0.7 pF (`ring_vctrl_cap`, DR-2, DR-14).
-- Single-ended swing 143-176 mV against about 300 mV planned (`ring_swing`). The common mode is as
-  planned.
-- Band steps above the plan's 140 MHz, up to 252 MHz at fast, traded for the range rows
-  (`ring_band_step`).
-- Kvco at fast reaches 717, 671 and 804 MHz/V at 2.4, 2.8 and 3.2 GHz, above 1.3 × 500 MHz/V
-  (`ring_kvco_fast`, DR-3).
-- The ring is not drawn (`ring_layout`, `ring:spec:ring_reach`, DR-19, DR-22).
-- The decoder's top comparator decides on 29h against 28h and 30h (3.5 %), checked without mismatch.
-  The supply at fast reaches 2.46 mA against 2.4 mA. Neither has a pending key.
+- Kvco spreads 3.56:1 at fast (`ring_kvco_spread`, DR-26).
+- The input reaches 0.96-1.28 pF against 0.6 pF (`ring_vctrl_cap`, DR-28).
+- Supply pushing is 118-211 MHz/V against 50 (`ring_push`, DR-39).
+- Band 0 at 1.2 V reaches 3.437 GHz at slow, 13 MHz short of the 3.45 GHz aim (`ring_band0_room`, DR-30).
+- Band steps reach 199 MHz at typ against 140 (`ring_band_step`); the swing is 111-193 mV a side (`ring_swing`).
+- The whole ring is not drawn (`ring_layout`, `ring:spec:ring_reach`).
 
 ## 7 Dividers
 
