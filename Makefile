@@ -8,7 +8,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps lock blocks flow layout test unit signoff deadzone pending benches behav plots clean
+.PHONY: deps lock blocks fits flow layout test unit signoff deadzone pending benches behav plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -20,6 +20,14 @@ lock: deps
 
 blocks: deps
 	signoff sim signoff/powcal.toml blocks --corner typ
+
+# The block benches at each corner, one after another (the runs share a folder), each run's fits.json
+# stored as model/corner_fits/CORNER.json, which the filter bench reads (about 10 minutes a corner).
+fits: deps
+	@for corner in typ slow fast; do \
+	  signoff sim signoff/powcal.toml blocks --corner $$corner; \
+	  $(PYTHON) -m model.store_fits build/signoff/powcal.sim.blocks/spec/blocks/$$corner/fits.json || exit 1; \
+	done
 
 # The logic through the stock OpenROAD flow, timed at slow and fast (about 5 minutes on 4 cores).
 flow: deps

@@ -13,8 +13,16 @@
                                     (settle_phase_err_ps), two ten-cycle runs of the whole core started
                                     in lock (cycles_count_err, cycles_wrong_sign) and the whole
                                     transistor loop (phase_err_ps, power_mw), each with its CPU time,
-                                    and the model's agreement with the whole loop (model_err_pct)
-    python3 benches/pll.py loop --short   the same without the whole loop and the model's fits
+                                    and the model's agreement with the whole loop (model_err_pct), the
+                                    model on the corner's stored fits (model/corner_fits, refused where
+                                    a source of theirs has changed) with this run's divider delay
+    python3 benches/pll.py loop --short   the same without the whole loop and the model
+    python3 benches/pll.py filter   the filter as built at the corner (benches/lpf_values.sp) in the loop
+                                    of the corner's stored fits (model/corner_fits/CORNER.json, made by
+                                    `make fits`): filter_bw_mhz and filter_pm_deg at every point in both
+                                    bracketing bands, judged against the bandwidth and phase_margin rows
+                                    of signoff/powcal.limits.toml; exits 1 with "bandwidth outside" or
+                                    "margin under" where one misses
 
 Every figure comes from a simulation that this run makes at this corner, through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, in $SIGNOFF_DIR (or --out). A failed simulation or measurement exits non-zero.
@@ -39,6 +47,7 @@ from model import compare  # noqa: E402
 from model import fits as modelfits  # noqa: E402
 from model import report as modelreport  # noqa: E402
 from model import ringfit  # noqa: E402
+from model import store_fits  # noqa: E402
 from model import zdomain  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -224,9 +233,8 @@ def report_fits(fits):
     for code, pump in fits["pump"]["codes"].items():
         print(f"fit_pump_{code}: ip = {pump['ip']*1e6:.1f} uA, in = {pump['in']*1e6:.1f} uA, "
               f"rdsp = {pump['rdsp']/1e3:.4g} kohm, rdsn = {pump['rdsn']/1e3:.4g} kohm, tr = {pump['tr']*1e12:.1f} ps")
-    print(f"fit_div: delay = {fits['div']['delay_s']*1e12:.1f} ps; fit_lpf: R1 = {lpf['r1']/1e3:.3f} kohm, "
-          f"C1 = {lpf['c1']*1e12:.2f} pF, C2 = {lpf['c2']*1e12:.3f} pF, R3 = {lpf['r3']/1e3:.3f} kohm, "
-          f"C3 = {lpf['c3']*1e15:.1f} fF")
+    print(f"fit_div: delay = {fits['div']['delay_s']*1e12:.1f} ps")
+    report_fits_lpf(lpf)
 
 
 def report_model(fits):
@@ -252,6 +260,97 @@ def report_model(fits):
         say("cl_bw_mhz", case["cl_bw"] / 1e6)
     if unreached:
         raise measure.MeasureError(f"the loop cannot lock {', '.join(unreached)}")
+
+
+# ---------------------------------------------------------------- the filter in the stored loop
+
+STORED_FITS = ROOT / "model" / "corner_fits"
+LIMITS = ROOT / "signoff" / "powcal.limits.toml"
+
+
+def row_limits(path=LIMITS):
+    """(bandwidth min, max in Hz, phase margin min in degrees) from the locked rows."""
+    import tomllib
+    rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        bw, pm = rows["bandwidth"], rows["phase_margin"]
+        return bw["min"] * 1e6, bw["max"] * 1e6, float(pm["min"])
+    except KeyError as exc:
+        raise measure.MeasureError(f"{path}: the bandwidth or phase_margin row lacks {exc}") from None
+
+
+def judge_loop(cases, bw_min, bw_max, pm_min):
+    """The misses among the model's point cases, as text; an unreached case is a miss."""
+    misses = []
+    for case in cases:
+        where = f"{case['target']/1e9:.1f} GHz in band {case['band']}"
+        if case["vlock"] is None:
+            misses.append(f"{where} out of reach")
+            continue
+        if not bw_min <= case["bw"] <= bw_max:
+            misses.append(f"bandwidth outside {bw_min/1e6:g}-{bw_max/1e6:g} MHz: {case['bw']/1e6:.3f} MHz at {where}")
+        if case["pm"] < pm_min:
+            misses.append(f"margin under {pm_min:g} deg: {case['pm']:.2f} deg at {where}")
+    return misses
+
+
+# the filter's own files, which the filter bench measures again
+FILTER_SOURCES = ("spice/lpf.spice", "benches/lpf_values.sp")
+
+
+def stored_fits(corner, leave_out=()):
+    """The corner's stored fits (make fits), refused where they are another corner's or where a source
+    that they come from, or the corner's header, has changed since (apart from leave_out)."""
+    stored = STORED_FITS / f"{corner}.json"
+    if not stored.is_file():
+        raise measure.MeasureError(f"no stored fits for corner {corner!r} ({stored}); make fits writes them")
+    try:
+        fits = json.loads(stored.read_text())
+    except ValueError as exc:
+        raise measure.MeasureError(f"{stored} is not JSON: {exc}") from None
+    modelfits.check(fits)
+    if fits["corner"] != corner:
+        raise measure.MeasureError(f"{stored} holds the fits of corner {fits['corner']!r}, not {corner!r}")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise measure.MeasureError("no corner header ($SIGNOFF_HEADER) to compare the stored fits with")
+    stale = store_fits.changed(fits, Path(header).read_text(), leave_out)
+    if stale:
+        raise measure.MeasureError(f"{stored} is stale: {', '.join(stale[:6])}{' ...' if len(stale) > 6 else ''} "
+                                   f"changed since it was made; make fits makes it again")
+    print(f"stored_fits: {stored.relative_to(ROOT)} ({fits.get('made_by', 'origin not stated')})")
+    return fits
+
+
+def filter_check(out, corner):
+    """The filter measured at this corner in the loop of the corner's stored fits."""
+    fits = stored_fits(corner, FILTER_SOURCES)
+    fits["lpf"] = modelfits.lpf_values(out)
+    report_fits_lpf(fits["lpf"])
+    cases = zdomain.point_cases(fits)
+    for case in cases:
+        if case["vlock"] is not None:
+            print(f"filter_{case['ratio']}_band_{case['band']:02d}: bw {case['bw']/1e6:.3f} MHz, pm {case['pm']:.2f} deg")
+            say("filter_bw_mhz", case["bw"] / 1e6)
+            say("filter_pm_deg", case["pm"])
+    misses = judge_loop(cases, *row_limits())
+    for miss in misses:
+        print(f"filter_miss: {miss}")
+    return misses
+
+
+def miss_summary(misses):
+    """One line for the misses of judge_loop: how many of each kind, only the kinds that occur."""
+    kinds = (("bandwidth outside", "cases' bandwidth outside the row"), ("margin under", "cases' margin under the row"),
+             ("out of reach", "cases out of reach"))
+    parts = [f"{count} {text}" for prefix, text in kinds
+             if (count := sum(miss.startswith(prefix) for miss in misses))]
+    return ", ".join(parts) if parts else f"{len(misses)} misses"
+
+
+def report_fits_lpf(lpf):
+    print(f"fit_lpf: R1 = {lpf['r1']/1e3:.3f} kohm, C1 = {lpf['c1']*1e12:.2f} pF, C2 = {lpf['c2']*1e12:.3f} pF, "
+          f"R3 = {lpf['r3']/1e3:.3f} kohm, C3 = {lpf['c3']*1e15:.1f} fF")
 
 
 # ---------------------------------------------------------------- the logic around the model
@@ -803,6 +902,10 @@ def behavioural_settle(out, curve, code, vlock, pump, tdiv, seed, tstop):
     return settle_run(deck, out, code, v0, fb_locked, "settle", tstop)
 
 
+def raise_error(exc):
+    raise exc
+
+
 def closed_loop(out, whole=True):
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
     tstop = loop_ns(corner) * 1e-9
@@ -834,13 +937,14 @@ def closed_loop(out, whole=True):
         if corner in NODESET_CORNERS:
             runs["nodesets"] = pool.submit(nodeset_check, deck, out, code, v0, fb_locked + REF_OFFSET)
 
-        # The model's fits fill the slots that the shorter runs leave while the whole loop runs.
-        for band in range(16 if whole else 0):
-            if band not in curves:
-                runs[f"band{band}"] = pool.submit(ring_band, band, out)
-        for name, call in modelfits.block_jobs(out) if whole else []:
-            if name != "cp8":
-                runs[name] = pool.submit(call)
+        # The model's fits: the corner's stored fits (make fits, from the blocks bench on these sources),
+        # with this run's divider delay at the locked band.
+        model_fits = None
+        if whole:
+            try:
+                model_fits = stored_fits(corner)
+            except measure.MeasureError as exc:
+                runs["model_fits"] = pool.submit(raise_error, exc)
         failed = {name: run.exception() for name, run in runs.items() if run.exception()}
         results = {name: run.result() for name, run in runs.items() if name not in failed}
 
@@ -873,14 +977,11 @@ def closed_loop(out, whole=True):
             "band": code, "v0": v0, "step_s": figures["step_s"], "ref_edges_s": [float(x) for x in ref_edges],
             "errors_s": [float(x) for x in err], "ring": ringfit.fit_band(curve["v"], curve["f"], curve["cap"]),
             "pump": pump, "divider_delay_s": tdiv}, indent=1, default=float))
-        bands = [curves[band] if band in curves else results.get(f"band{band}") for band in range(16)]
-        blocks = {name: results.get(name) for name, _ in modelfits.block_jobs(out)}
-        blocks["cp8"] = cp8.result()
-        blocks["div"] = tdiv
-        if None in bands or None in blocks.values():
-            print("model_err_pct: the model's fits did not finish (see the failures below)")
+        if model_fits is None:
+            print("model_err_pct: the model has no fits (see the failures below)")
         else:
-            fits = modelfits.assemble(corner_name(), bands, blocks)
+            fits = dict(model_fits, div={"delay_s": tdiv})
+            modelfits.check(fits)
             Path(out, "fits.json").write_text(json.dumps(fits, indent=1, default=float))
             started = time.process_time()
             model_err = compare.phase_step_run(fits, code, v0, figures["step_s"], len(err))
@@ -916,7 +1017,7 @@ def corner_name():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "filter"])
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--short", action="store_true",
                         help="loop: the settling and ten-cycle runs only, without the whole loop and the model")
@@ -940,6 +1041,12 @@ def main():
                     problems.append(str(exc))
             if problems:
                 raise measure.MeasureError("; ".join(problems))
+        elif args.bench == "filter":
+            corner = os.environ.get("SIGNOFF_CORNER") or corner_name()
+            misses = filter_check(out, corner)
+            if misses:
+                print(f"error: {miss_summary(misses)} with this filter at {corner}", file=sys.stderr)
+                return 1
         else:
             closed_loop(out, whole=not args.short)
     except (RuntimeError, measure.MeasureError) as exc:

@@ -259,7 +259,7 @@ The table below lists every finding with its covering run.
      - medium
      - Source widened (256 um), its switches' wells on ps.
      - ``blocks`` prints each code's source and sink margin at the lock range's ends.
-     - Source met (230-258 mV at 0.87 V, slow); sink open (10-16 mV at 0.37 V, ``cp_headroom``).
+     - Open at slow: the sink keeps -2.5 / 10.2 / 16.4 mV at 0.37 V (codes 8 / 6 / 5), the source 176-258 mV at 0.87 V (``cp_headroom``, ``blocks`` at slow).
    * - DR-32
      - The offset behind lock_sign at slow was misattributed.
      - high

@@ -642,6 +642,24 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   counter's start state. The fast ten-cycle runs then give 0 wrong-sign cycles (first errors -15.2
   and +44.7 ps for -30 and +30 ps placed; `signoff sim ... loop --corner fast` of commit 77573dd).
 
+- **The divider chain's, div_ring's, the buffer's and the whole core's operating points failed at slow
+  on the re-planned ring** ("Timestep too small" at xring.xqp0 after the temperature function's NaN,
+  div_chain.sp at code 0, 0.527 V). Cause: the ring's rail regulator (a PMOS-input amplifier around a
+  pass device) has a zero-current state that Newton's default start falls into; the ring decks
+  (ring_tune.sp, ring_reach.sp) already started it near its own. The bias cell in place of
+  div_chain.sp's ideal bias failed too, at the bias cell's npn. Fix: div_chain.sp, div_ring.sp,
+  outbuf_drive.sp and loop.sp set nodesets on the regulator's nodes and the five rails, and kick the
+  ring at stage 2 (`.ic` on xring.p2 and n2) as the ring decks do, since the tap is now the buffer's
+  output and no longer part of the loop: div_chain.sp at slow then gives 3.219 GHz and divides by 4.
+- **The first clean-clone CI run of the re-sized loop ended SIGNOFF FAIL** (commit 1c9e583, 83 minutes).
+  Its only failing item was the pending row powcal:spec:lock_sign: with the detector's matched inputs,
+  the ten-cycle runs' pre-run and the re-sized filter, every corner gave 0 wrong-sign cycles, and a
+  pending row under which nothing fails is itself a failure. Fix: the row is removed.
+- **The whole loop's length from the re-sized model.** The model on the corners' fits (python3 -m
+  model.size) settles the 1.06 ns start within 50 ps in 330 / 430 / 280 ns at typ / slow / fast; the
+  runs are 600 / 700 / 550 ns. The transistor loops of the CI run of 1c9e583 settled within 50 ps at
+  170 / 380 / 160 ns and ended at 10.5 / 33.9 / 6.8 ps over their last 20 cycles.
+
 ## Logic (rtl/, tb/, the counter's restart in spice/tspc_div.spice)
 
 Figures are from the model around the RTL with `tests/cases/fits_typ.json`, from the logic bench's cases
