@@ -8,7 +8,8 @@
                                     both bands that bracket it, search_lock_us and hop_settle_us from
                                     powcal_ctrl in Icarus around the model with these fits, and DR-1's
                                     placements across a band step (dr1_outside)
-    python3 benches/pll.py loop     the 3.2 GHz band found on a few bands of the ring bench, the pump's
+    python3 benches/pll.py loop     the 3.2 GHz band found on a few bands of the corner's stored curves
+                                    (model/corner_fits, the ring bench's, made by `make fits`), the pump's
                                     fit and the divider's delay, then side by side the settling run
                                     (settle_phase_err_ps), two ten-cycle runs of the whole core started
                                     in lock (cycles_count_err, cycles_wrong_sign) and the whole
@@ -615,16 +616,23 @@ def vmid_frequency(band):
     return float(np.interp(ringfit.VF0, np.asarray(band["v"])[order], np.asarray(band["f"])[order]))
 
 
-def search_band(out, pool, nice=None):
+def search_band(out, pool, nice=None, stored=None):
     """The 3.2 GHz band and its lock voltage from the ring bench on a few bands: higher codes are
     slower, so three bands a round narrow the codes to the pair around 3.2 GHz at vmid, and of these
-    the one locking nearest vmid inside the lock range is kept. Returns (curve, code, vlock)."""
+    the one locking nearest vmid inside the lock range is kept. With `stored` ({code: band}, the
+    corner's stored curves of the same bench) the bands are read from it and none is simulated.
+    Returns (curves, code, vlock)."""
     curves, low, high = {}, -1, 16
     while high - low > 1:
         probes = sorted({low + round((high - low) * k / 4) for k in (1, 2, 3)} - {low, high})
-        for band in pool.map(lambda code: ring_band(code, out, nice), probes):
+        if stored is not None:
+            found = [stored[code] for code in probes]
+        else:
+            found = pool.map(lambda code: ring_band(code, out, nice), probes)
+        for band in found:
             curves[band["code"]] = band
-            print(f"loop_search: band {band['code']}, f(vmid) = {vmid_frequency(band)/1e9:.4f} GHz")
+            print(f"loop_search: band {band['code']}, f(vmid) = {vmid_frequency(band)/1e9:.4f} GHz"
+                  f"{' (stored fits)' if stored is not None else ''}")
         for code in probes:
             if vmid_frequency(curves[code]) >= F_LOOP:
                 low = max(low, code)
@@ -902,10 +910,6 @@ def behavioural_settle(out, curve, code, vlock, pump, tdiv, seed, tstop):
     return settle_run(deck, out, code, v0, fb_locked, "settle", tstop)
 
 
-def raise_error(exc):
-    raise exc
-
-
 def closed_loop(out, whole=True):
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
     tstop = loop_ns(corner) * 1e-9
@@ -913,8 +917,12 @@ def closed_loop(out, whole=True):
         # The seed, the search, the pump's and dividers' benches, the trims and the whole loop are the
         # bench's critical path where the whole loop runs.
         critical = 0 if whole else None
+        # The corner's stored fits (make fits, from the blocks bench on these sources): the search reads
+        # their curves, and the model runs on them with this run's divider delay at the locked band.
+        model_fits = stored_fits(corner)
         seed = pool.submit(core_seed, out, critical)
-        curves, code, vlock = search_band(out, pool, critical)
+        stored = {band["code"]: band for band in model_fits["ring"]["bands"]}
+        curves, code, vlock = search_band(out, pool, critical, stored)
         curve = curves[code]
         cp8 = pool.submit(modelfits.pump_run, out, 8, critical)
         delay = pool.submit(divider_delay, out, code, vlock, critical)
@@ -937,14 +945,6 @@ def closed_loop(out, whole=True):
         if corner in NODESET_CORNERS:
             runs["nodesets"] = pool.submit(nodeset_check, deck, out, code, v0, fb_locked + REF_OFFSET)
 
-        # The model's fits: the corner's stored fits (make fits, from the blocks bench on these sources),
-        # with this run's divider delay at the locked band.
-        model_fits = None
-        if whole:
-            try:
-                model_fits = stored_fits(corner)
-            except measure.MeasureError as exc:
-                runs["model_fits"] = pool.submit(raise_error, exc)
         failed = {name: run.exception() for name, run in runs.items() if run.exception()}
         results = {name: run.result() for name, run in runs.items() if name not in failed}
 
@@ -977,19 +977,16 @@ def closed_loop(out, whole=True):
             "band": code, "v0": v0, "step_s": figures["step_s"], "ref_edges_s": [float(x) for x in ref_edges],
             "errors_s": [float(x) for x in err], "ring": ringfit.fit_band(curve["v"], curve["f"], curve["cap"]),
             "pump": pump, "divider_delay_s": tdiv}, indent=1, default=float))
-        if model_fits is None:
-            print("model_err_pct: the model has no fits (see the failures below)")
-        else:
-            fits = dict(model_fits, div={"delay_s": tdiv})
-            modelfits.check(fits)
-            Path(out, "fits.json").write_text(json.dumps(fits, indent=1, default=float))
-            started = time.process_time()
-            model_err = compare.phase_step_run(fits, code, v0, figures["step_s"], len(err))
-            print(f"model_cpu: {time.process_time() - started:.2f} s CPU for the same {len(err)} cycles from the same "
-                  f"step (whole loop: {cpu['cpu_s']:.0f} s)")
-            print(f"model_start: band {code} in lock at {compare.lock_start(fits, code, v0)[2]:.4f} V on the "
-                  f"ring bench's curve, {v0:.4f} V on the loop deck")
-            say("model_err_pct", compare.agreement_pct(model_err, err, figures["step_s"]))
+        fits = dict(model_fits, div={"delay_s": tdiv})
+        modelfits.check(fits)
+        Path(out, "fits.json").write_text(json.dumps(fits, indent=1, default=float))
+        started = time.process_time()
+        model_err = compare.phase_step_run(fits, code, v0, figures["step_s"], len(err))
+        print(f"model_cpu: {time.process_time() - started:.2f} s CPU for the same {len(err)} cycles from the same "
+              f"step (whole loop: {cpu['cpu_s']:.0f} s)")
+        print(f"model_start: band {code} in lock at {compare.lock_start(fits, code, v0)[2]:.4f} V on the "
+              f"ring bench's curve, {v0:.4f} V on the loop deck")
+        say("model_err_pct", compare.agreement_pct(model_err, err, figures["step_s"]))
 
     if failed:
         raise measure.MeasureError("; ".join(f"{name}: {error}" for name, error in failed.items()))

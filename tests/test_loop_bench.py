@@ -32,6 +32,20 @@ def test_search_finds_the_band_nearest_vmid(monkeypatch, tmp_path):
     assert len(runs) <= 7 and len(set(runs)) == len(runs)
 
 
+def test_search_on_the_stored_curves_simulates_nothing(monkeypatch, tmp_path):
+    runs, simulated = [], []
+    made = fake_band(VMID_GHZ, runs)
+    stored = {code: made(code, tmp_path) for code in range(16)}
+    monkeypatch.setattr(pll, "ring_band", fake_band(VMID_GHZ, simulated))
+    with ThreadPoolExecutor(3) as pool:
+        curves, code, vlock = pll.search_band(tmp_path, pool, stored=stored)
+    assert simulated == [] and code == 5 and vlock == pytest.approx(0.65, abs=2e-3)
+    assert all(curves[c] is stored[c] for c in curves)
+    # a stored set without the band that the search needs fails
+    with ThreadPoolExecutor(3) as pool, pytest.raises(KeyError):
+        pll.search_band(tmp_path, pool, stored={c: stored[c] for c in range(16) if c != 7})
+
+
 def test_search_at_the_fastest_band(monkeypatch, tmp_path):
     # every band below 3.2 GHz at vmid: band 0 at 3.15 GHz locks at 0.85 V
     runs = []
