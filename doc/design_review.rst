@@ -49,7 +49,7 @@ The table below lists every finding with its covering run.
      - high
      - Filter sized with the ring's measured input; ring input to be cut (DR-14).
      - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
-     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` at every corner, CIREF); the
+     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` 60.25 / 63.33 / 57.22° or more at typ / slow / fast, CI run of 19c6f39); the
        input is still 0.96-1.28 pF against 0.6 pF (``ring_vctrl_cap``, DR-28).
    * - DR-3
      - Kvco flat at typ is not flat at the corners.
@@ -88,7 +88,8 @@ The table below lists every finding with its covering run.
      - medium
      - Class-AB preset driver.
      - ``benches/lpf_preset.sp`` at every corner.
-     - Open: 1 mV reached at typ only; slow and fast keep about 1.2 mV (``lpf_preset_settle``).
+     - Open: on the deck with the bias cell's vmid and the ring, 1 mV is reached in 60 ns at no corner;
+       n1 ends 1.5-2.6 mV off (``lpf_preset_settle``, ``benches/lpf_preset.sp`` on 19c6f39).
    * - DR-9
      - The pump had no headroom at the top of the window.
      - high
@@ -120,11 +121,10 @@ The table below lists every finding with its covering run.
      - high
      - Drivers sized for the pump's shifters; reset taken from the loaded outputs.
      - Detector-into-pump charge against dt at every corner, judged for slope and monotony.
-     - Fixed on the bench: slope within 7.1 / 6.5 / 8.5 % of Icp from -50 to +50 ps, monotonic, offset
-       -2.7 / -3.3 / -2.6 ps at typ / slow / fast (``make deadzone``); reset pulse 256 / 361 / 187 ps.
-       In the loop the detector gives 0.92 of Icp at typ. The ten-cycle runs show 0 / 1 / 0 wrong-sign
-       cycles at typ / slow / fast: at slow the whole core's charge crosses zero near +7 ps, cause not
-       found (``powcal:spec:lock_sign``).
+     - Fixed on the bench: slope within 9.3 / 7.3 / 10.6 % of Icp from -50 to +50 ps, monotonic, offset
+       -1.1 / -0.8 / -1.7 ps at typ / slow / fast (``make deadzone`` in the CI run of 19c6f39); reset
+       pulse 256 / 361 / 187 ps. The ten-cycle runs show no wrong-sign cycle at any corner
+       (``lock_sign`` met); at slow the charge still crosses zero near +5.4 ps (``loop_offset_slow``).
    * - DR-13
      - The ring swings 160 mV; the output buffer misses 40 ps (42.8 ps typ, 51.6 ps slow).
      - medium
@@ -138,7 +138,8 @@ The table below lists every finding with its covering run.
      - Ring input toward 0.5 pF, Kvco within 0.7-1.3 × 500 MHz/V, filter re-sized with the model.
      - The model's ``bw_mhz`` and ``pm_deg`` at every point and corner.
      - Open: a ring on a copy with PMOS varactors gave 0.52-0.85 pF but lost Kvco at 1.1 V (three
-       attempts, ``docs/failures.md``); ``ring_vctrl_cap``, ``ring_kvco_fast``.
+       attempts, ``docs/failures.md``); the re-planned ring meets the margin at every corner (57.22° or
+       more, DR-26 to DR-28) with its input at 0.96-1.28 pF (``ring_vctrl_cap``).
    * - DR-15
      - The loop's zero at 0.53 MHz leaves a 260 ns tail in the lock run and the hop.
      - medium
@@ -185,16 +186,16 @@ The table below lists every finding with its covering run.
      - low
      - Each figure names its run or goes.
      - Reading the README and the datasheet.
-     - Partly: the README's figures and the datasheet's sections name their runs (the CI runs of
-       commits 6239328 and 6bee08a and the runs named beside them); the datasheet was not read through
-       again, figure by figure, for this commit.
+     - Partly: the README's figures and the datasheet's sections name their runs (mostly the CI run of
+       commit 19c6f39, and the runs named beside them); sections 7.1, 7.3-7.5, 8.1, 9.2, 10.2-10.3 and
+       5.4 still quote runs of earlier decks or blocks, listed in the datasheet's section 13.
    * - DR-21
      - The search can leave 1.6 GHz in band 13 at 0.53 V (Kvco 237 MHz/V): bandwidth 2.2 MHz.
      - high
      - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
      - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
      - Met on the re-planned ring: ``bw_mhz`` within 2.5-8 MHz at every corner, point and bracketing
-       band (CIREF).
+       band (3.535-5.513 / 3.289-4.411 / 4.227-7.027 MHz at typ / slow / fast, CI run of 19c6f39).
    * - DR-22
      - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
      - high
@@ -246,7 +247,8 @@ The table below lists every finding with its covering run.
      - high
      - ``ring_tune.sp``, ``ring_reach.sp`` and ``ring_push.sp`` on the bias cell.
      - ``blocks`` prints ``vlock_3g2_v``; ``loop`` prints the whole core's trimmed v0 beside it.
-     - See the CI run (CIREF).
+     - Open: 0.6803 / 0.5273 / 0.6348 V on the ring bench against 0.6571 / 0.5167 / 0.6131 V trimmed in
+       the whole core, 23 / 11 / 22 mV apart against 10 (``ring_vlock_trim``, CI run of 19c6f39).
    * - DR-30
      - The drawn ring would not reach 3.2 GHz at slow.
      - high
@@ -259,20 +261,23 @@ The table below lists every finding with its covering run.
      - medium
      - Source widened (256 um), its switches' wells on ps.
      - ``blocks`` prints each code's source and sink margin at the lock range's ends.
-     - Open at slow: the sink keeps -2.5 / 10.2 / 16.4 mV at 0.37 V (codes 8 / 6 / 5), the source 176-258 mV at 0.87 V (``cp_headroom``, ``blocks`` at slow).
+     - Open at slow: the sink keeps -2.5 / 10.2 / 16.4 mV at 0.37 V (codes 8 / 6 / 5), the source
+       176-258 mV at 0.87 V (``cp_headroom``, ``blocks`` at slow, CI run of 19c6f39).
    * - DR-32
      - The offset behind lock_sign at slow was misattributed.
      - high
-     - Cause found: the detector's input NAND turned the ideal reference edge against the counter's
-       edge into about 10 ps; matched input buffers.
+     - One cause found: the detector's input NAND turned the ideal reference edge against the
+       counter's edge into about 10 ps; matched input buffers.
      - ``lock_sign`` at slow (``loop``).
-     - Open: one cycle at +0.72 ps (``powcal:spec:lock_sign``).
+     - ``lock_sign`` met at every corner (no wrong-sign cycle, CI run of 19c6f39); at slow the charge
+       still crosses zero near +5.4 ps of error, cause not found (``loop_offset_slow``).
    * - DR-33
      - The ten-cycle runs did not start where they were placed.
      - medium
      - A 12-cycle closed-loop pre-run; its end state starts the runs.
      - ``loop`` prints each run's placement and first error.
-     - Met at slow (first cycles within 1.2 ps); typ and fast in CIREF.
+     - Met: first cycles within 4.5 / 1.5 / 2.9 ps of their placement at typ / slow / fast (CI run of
+       19c6f39).
    * - DR-34
      - The first acquisition at an end band could park a reachable point.
      - high
@@ -285,7 +290,7 @@ The table below lists every finding with its covering run.
      - medium
      - A first count off by three or more searches at once; a failed bit per point.
      - ``tb/`` cases ``stale_code_far`` and ``parked_point_again``.
-     - Met for a 15 % drift; a 10 % drift counts 31 and still costs 5.64 µs (``logic_stale_small``).
+     - Met for a 15 % drift; a 10 % drift counts 31 and still costs 5.68 µs (``logic_stale_small``, CI run of 19c6f39).
    * - DR-36
      - A stopped reference was invisible.
      - high
@@ -304,7 +309,7 @@ The table below lists every finding with its covering run.
      - medium
      - ref and fb through matched two-inverter buffers in the detector.
      - ``make edges`` (``benches/pfd_edges.py``) at every corner.
-     - Met at typ; -13.2 ps at slow and +16.3 ps at fast (``pfd_edge_offset``).
+     - Met at typ; -10.8 ps at slow and +17.1 ps at fast (``pfd_edge_offset``, ``make edges`` on 19c6f39).
    * - DR-39
      - A 5 % supply step threw the loop out of the detector's window.
      - high

@@ -3,14 +3,13 @@
 Powcal makes a tile clock of 1.6, 2.0, 2.4, 2.8 or 3.2 GHz from a 100 MHz reference. It is a
 charge-pump loop around a three-stage npn13G2 CML ring with sixteen switched-varactor bands, on IHP
 SG13G2. Each figure on this page is either from the schematic (the transistor netlists of `spice/`
-with estimated wire loads, simulated by ngspice 45 on the kit's models) or from the z-domain model
-(`model/`) fitted block by block at the corner. No layout is drawn yet. Noise is not simulated, so no
-figure here is a random jitter. The figures of the bench `loop` are from the CI run of commit
-6bee08a, those of `blocks` and `deadzone` from the CI run of commit 6239328, and those of `logic` from
-`make logic` on commit dca94fe (section 13),
-unless a section names another run. The run of 6bee08a gave the same figures for every row of
-`blocks`; its other figures were not compared one by one. The corners are
-listed below, and every figure names its corner and the run that made it.
+with estimated wire loads, simulated by ngspice 45 on the kit's models), from the extracted layout of
+one ring stage and one band unit (section 6.5), or from the z-domain model (`model/`) fitted block by
+block at the corner. The whole ring is not drawn yet, so no row is from an extracted layout. Noise is
+not simulated, so no figure here is a random jitter. The figures of the benches `blocks`, `loop`,
+`logic` and `flow` and of the planted faults are from the CI run of commit 19c6f39 (section 13),
+unless a section names another run. The corners are listed below, and every figure names its corner
+and the run that made it.
 
 | corner | process | temperature | vdd / vdig | res, cap, hbt |
 |---|---|---|---|---|
@@ -65,79 +64,77 @@ The ports of `powcal_core` are listed below. The logic's ports and registers are
 ## 4 Operating points and corners
 
 The five operating points are given below with the band that the ring bench finds nearest each point
-and its lock voltage, from `blocks` in the CI run of commit 6239328 (benches/ring_tune.sp on all 16
-bands, schematic). The pump code is the logic's default, before trim.
+(the bracketing band whose lock voltage lies nearest vmid, 0.62 V) and its lock voltage, from `blocks`
+in the CI run of commit 19c6f39 (benches/ring_tune.sp on all 16 bands, schematic). The pump code is the
+logic's default, before trim.
 
 | point | f (GHz) | ratio | counter code n | pump code i | band, vlock typ | band, vlock slow | band, vlock fast |
 |---|---|---|---|---|---|---|---|
-| 0 | 1.6 | 16 | 0 | 4 | 14, 0.897 V | 12, 0.867 V | 15, 0.691 V |
-| 1 | 2.0 | 20 | 1 | 5 | 11, 0.738 V | 9, 0.854 V | 13, 0.668 V |
-| 2 | 2.4 | 24 | 2 | 6 | 9, 0.881 V | 6, 0.831 V | 11, 0.639 V |
-| 3 | 2.8 | 28 | 3 | 7 | 6, 0.692 V | 3, 0.818 V | 9, 0.695 V |
-| 4 | 3.2 | 32 | 4 | 8 | 4, 0.827 V | 0, 0.828 V | 7, 0.652 V |
+| 0 | 1.6 | 16 | 0 | 4 | 14, 0.512 V | 12, 0.573 V | 15, 0.387 V |
+| 1 | 2.0 | 20 | 1 | 5 | 12, 0.663 V | 9, 0.552 V | 14, 0.576 V |
+| 2 | 2.4 | 24 | 2 | 6 | 9, 0.532 V | 7, 0.729 V | 12, 0.623 V |
+| 3 | 2.8 | 28 | 3 | 7 | 7, 0.587 V | 4, 0.743 V | 10, 0.641 V |
+| 4 | 3.2 | 32 | 4 | 8 | 5, 0.680 V | 0, 0.527 V | 8, 0.635 V |
 
 The control window of the range rows is 0.3-1.2 V of vctrl. The search keeps the lock voltage inside
-0.4-1.1 V.
+the lock range 0.37-0.87 V, about vmid 0.62 V.
 
 ## 5 Loop characteristics
 
 ### 5.1 The transistor loop at 3.2 GHz
 
 The figures of this section are from the bench `loop` (benches/pll.py loop) at each corner in the CI
-run of commit 6bee08a. Each corner's run finds the 3.2 GHz band on the ring bench (band 4 at typ, 0 at
-slow and 7 at fast) and trims the starting vctrl on its own deck with the pump off, until the ring runs
-within 200 ppm of 3.2 GHz. The closed-loop runs then start with the pump on at the operating point,
-the counter in its start state and the detector as after its last reset. Three kinds of run are made
-at every corner:
+run of commit 19c6f39. Each corner's run finds the 3.2 GHz band on the corner's stored ring curves
+(band 5 at typ, 0 at slow and 8 at fast) and trims the starting vctrl on its own deck with the pump
+off, until the ring runs within 200 ppm of 3.2 GHz. The closed-loop runs then start with the pump on
+at the operating point, the counter in its start state and the detector as after its last reset.
+Three kinds of run are made at every corner:
 
 - The whole transistor loop: powcal_core with its codes as static inputs (pump code 8, counter ratio 8)
   and the output buffer into 50 fF a side.
 - The settling run: the ring and dividers on behavioural views fitted at the corner, and the detector,
   pump, filter and bias on transistors.
-- The ten-cycle runs: the whole core for ten reference cycles, with the reference 30 ps early in one
-  run and 30 ps late in the other.
+- The ten-cycle runs: the whole core closed for 12 reference cycles from the divider's locked edge,
+  then ten more with the reference placed 30 ps early in one run and 30 ps late in the other.
 
 The whole loop and the settling run place the reference edge 1.06 ns ahead of the divider's locked
 edge, which is where the first divider edge would lie were the divider already running. They run for
-800 ns at typ, 1000 ns at slow and 700 ns at fast: each corner's settling within 50 ps (470, 710 and
-430 ns in earlier runs) and the 20 cycles that the rows read. The ten-cycle runs place the reference
-30 ps from the same edge.
+600 ns at typ, 700 ns at slow and 550 ns at fast: the re-sized model settles within 50 ps in 330, 430
+and 280 ns from that step (`python3 -m model.size`), and the 20 cycles that the rows read follow.
 
 The rows are given below from these runs. Phase error is the reference edge minus the divider edge at
 the detector's inputs, at vdig/2.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 31.41 ps | 42.51 ps | 31.96 ps | whole loop |
-| power from both supplies in lock (row at typ) | ≤ 16 mW | 10.25 mW | 8.35 mW | 12.44 mW | whole loop |
-| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 27.24 ps | 26.19 ps | 29.23 ps | settling run |
+| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 10.52 ps | 33.94 ps | 6.848 ps | whole loop |
+| power from both supplies in lock (row at typ) | ≤ 16 mW | 9.781 mW | 7.911 mW | 11.92 mW | whole loop |
+| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 23.28 ps | 26.98 ps | 16.37 ps | settling run |
 | lock_count: ring periods in a divider period, against 32 | 0 | 0 | 0 | 0 | ten-cycle runs |
-| lock_sign: cycles of wrong sign | 0 | 0 | 1 | 0 | ten-cycle runs |
-| model_agreement: model against the whole loop after the same step | ≤ 20 % | 7.6 % | 15.7 % | 8.0 % | model and whole loop |
+| lock_sign: cycles of wrong sign | 0 | 0 | 0 | 0 | ten-cycle runs |
+| model_agreement: model against the whole loop after the same step | ≤ 20 % | 8.02 % | 12.32 % | 9.63 % | model and whole loop |
 
-The whole transistor loop at each corner is given below from the same runs.
+The whole transistor loop at each corner is given below from the same runs. The model runs on the
+corner's stored fits (section 11) with the divider delay that this run measures.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, starting vctrl (trimmed on the loop deck) | 4, 0.7882 V | 0, 0.9256 V | 7, 0.5560 V |
-| ring at the starting vctrl, pump off | 3.19997 GHz (−9 ppm) | 3.19999 GHz (−2 ppm) | 3.20001 GHz (+5 ppm) |
-| reference edge from the divider's locked edge (ps) | −1060.0 | −1060.0 | −1060.0 |
-| phase error, first three cycles (ps) | −1036.6, −934.6, −765.9 | −1030.9, −980.6, −880.9 | −1044.9, −917.8, −696.0 |
-| largest overshoot | +178.6 ps, 14th cycle | +146.8 ps, 22nd cycle | +207.5 ps, 14th cycle |
-| settled within 50 ps, from the first reference edge | 470 ns | 710 ns | 430 ns |
-| phase error, largest of the last 20 cycles | 31.41 ps | 42.51 ps | 31.96 ps |
-| phase error, last cycle | +17.2 ps | +30.3 ps | +11.2 ps |
-| frequency error, last 20 cycles | −76.16 ppm | −64.97 ppm | −113.3 ppm |
-| vctrl, mean of the last 200 ns | 0.7801 V | 0.9210 V | 0.5429 V |
-| power from both supplies, last 200 ns | 10.25 mW | 8.35 mW | 12.44 mW |
-| model's start, the band in lock on the ring bench's curve | 0.8254 V | 0.8269 V | 0.6475 V |
-| model against the whole loop, largest difference cycle by cycle as a share of the step | 7.6 % | 15.7 % | 8.0 % |
-
-At slow the error comes back from its overshoot with a time constant of about 0.5 µs (63.9 ps at
-600 ns, 30.3 ps at 990 ns); the filter's zero sits near 0.43 MHz there (R1 and C1 as fitted at slow).
+| band, starting vctrl (trimmed on the loop deck) | 5, 0.6571 V | 0, 0.5167 V | 8, 0.6131 V |
+| ring at the starting vctrl, pump off | 3.20002 GHz (+5 ppm) | 3.19975 GHz (-77 ppm) | 3.20002 GHz (+5 ppm) |
+| phase error, first three cycles (ps) | -1030.1, -867.6, -655.0 | -1005.5, -928.5, -768.8 | -1042.4, -768.7, -492.4 |
+| largest overshoot | +65.7 ps, cycle 13 | +114.0 ps, cycle 17 | +94.9 ps, cycle 10 |
+| settled within 50 ps, from the first reference edge | 170 ns | 380 ns | 160 ns |
+| phase error, largest of the last 20 cycles | 10.52 ps | 33.94 ps | 6.848 ps |
+| phase error, last cycle | +7.6 ps | +20.9 ps | +0.9 ps |
+| frequency error, last 20 cycles | -16.18 ppm | -70.55 ppm | -32.62 ppm |
+| vctrl, mean of the last 200 ns | 0.6722 V | 0.5215 V | 0.6223 V |
+| power from both supplies, last 200 ns | 9.781 mW | 7.911 mW | 11.92 mW |
+| ring bench's 3.2 GHz voltage against the trimmed vctrl (DR-29) | 0.6803 / 0.6571 V | 0.5273 / 0.5167 V | 0.6348 / 0.6131 V |
+| model against the whole loop, largest difference cycle by cycle as a share of the step | 8.02 % | 12.32 % | 9.63 % |
+| model's CPU for the same run | 0.05 s | 0.07 s | 0.04 s |
 
 The whole loop's start was also solved with and without the thermal nodesets at typ (DR-17): the
-transient's first point, `.ic` included, differs by at most 1.58 µV over 3,340 node voltages
+transient's first point, `.ic` included, differs by at most 3.16 µV over 4,225 node voltages
 (`nodeset_diff_uv`, same run).
 
 The settling run at each corner is given below from the same runs. Its behavioural dividers take the
@@ -146,110 +143,120 @@ counter's, because div_ring's operating point fails there (section 7.6).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, starting vctrl (trimmed on the settling deck) | 4, 0.8253 V | 0, 0.8275 V | 7, 0.6508 V |
-| divider delay, ring to fb (ps) | 475.9 | 660.3 | 347.5 |
-| reference edge from the divider's locked edge (ps) | −1060.0 | −1060.0 | −1060.0 |
-| phase error, first three cycles (ps) | −1057.9, −909.7, −710.2 | −1059.3, −964.8, −825.4 | −1055.9, −865.4, −631.8 |
-| largest overshoot (ps) | +127.4 | +135.2 | +132.6 |
-| settled within 50 ps, from the first reference edge (ns) | 410 | 540 | 370 |
-| phase error, largest of the last 20 cycles (ps) | 27.24 | 26.19 | 29.23 |
-| frequency error, last 20 cycles (ppm) | −52.63 | −42.94 | −70.69 |
-| vctrl, mean of the last 200 ns (V) | 0.8251 | 0.8266 | 0.6501 |
+| band, starting vctrl (trimmed on the settling deck) | 5, 0.6790 V | 0, 0.5334 V | 8, 0.6422 V |
+| divider delay, ring to fb (ps) | 472.8 | 653.8 | 343.9 |
+| phase error, first three cycles (ps) | -1053.6, -851.0, -619.4 | -1057.2, -913.5, -728.3 | -1047.5, -762.1, -477.7 |
+| largest overshoot | +143.3 ps, cycle 13 | +148.2 ps, cycle 16 | +142.6 ps, cycle 10 |
+| settled within 50 ps, from the first reference edge (ns) | 300 | 390 | 240 |
+| phase error, largest of the last 20 cycles (ps) | 23.28 | 26.98 | 16.37 |
+| frequency error, last 20 cycles (ppm) | -93.04 | -84.1 | -79.32 |
+| vctrl, mean of the last 200 ns (V) | 0.6788 | 0.5327 | 0.6417 |
 
 The ten-cycle runs at each corner are given below from the same runs. Every divider period of every run
 counted 32 ring periods. The charge is the net pump charge of a reference cycle, positive into the
-filter, and a cycle is of wrong sign when its error and its charge have the same sign.
+filter, and a cycle is of wrong sign when its error and its charge have the same sign. The first
+cycle lies within 4.5 / 1.5 / 2.9 ps of its placement at typ / slow / fast. The 12-cycle pre-run ends
+−96.0 / −48.0 / −73.6 ps off, so both runs drift towards that error while the loop still settles.
 
 | corner, run | first cycle: error (ps), charge (fC) | largest error (ps) | tenth cycle: error (ps), charge (fC) | wrong-sign cycles |
 |---|---|---|---|---|
-| typ, early | −6.77, +2.79 | +28.39 (10th cycle) | +28.39, −10.04 | 0 |
-| typ, late | +53.19, −18.87 | +53.19 (1st cycle) | +21.85, −7.64 | 0 |
-| slow, early | −0.89, +2.63 | −17.84 (5th cycle) | −9.95, +5.72 | 0 |
-| slow, late | +59.07, −16.04 | +59.07 (1st cycle) | −7.08, +4.73 | 1 (7th cycle, +2.03 ps, +1.74 fC) |
-| fast, early | −15.24, +4.30 | +57.14 (10th cycle) | +57.14, −20.59 | 0 |
-| fast, late | +44.72, −16.51 | +55.47 (10th cycle) | +55.47, −20.00 | 0 |
+| typ, early | -25.48, +8.99 | -89.75 (cycle 8) | -86.81, +27.22 | 0 |
+| typ, late | +34.42, -10.65 | -94.65 (cycle 9) | -94.36, +29.44 | 0 |
+| slow, early | -28.46, +10.17 | -39.36 (cycle 7) | -35.78, +11.85 | 0 |
+| slow, late | +31.53, -5.85 | -39.96 (cycle 10) | -39.96, +12.87 | 0 |
+| fast, early | -27.13, +7.88 | -56.60 (cycle 6) | -47.50, +14.08 | 0 |
+| fast, late | +32.66, -13.30 | -61.98 (cycle 8) | -57.85, +17.12 | 0 |
 
-At slow the charge of both runs crosses zero near +7 ps of error, about +2.4 fC a cycle off the
-detector into the pump alone; its cause is not found (docs/failures.md). The first errors differ from
-the placed ±30 ps by +15 to +29 ps at the three corners.
+The late run's charge crosses zero between two successive cycles (interpolated, 0.29-0.34 fC a ps): near
++0.3 ps of error at typ (cycles 2-3), +5.4 ps at slow (cycles 3-4) and −2.0 ps at fast (cycles 2-3).
+The slow corner's static offset of about +5 ps (about +1.6 fC a cycle at zero error) remains after the
+detector's input buffers (DR-32); its cause is not found (`loop_offset_slow`).
 
-The CPU time of each run is given below as the bench printed it. The wall times are those of a CI run
-with every bench of `signoff/powcal.toml` side by side on 8 cores.
+The CPU time of each run is given below as the bench printed it. The wall times are those of the CI
+run, with every bench of `signoff/powcal.toml` side by side on 8 cores.
 
 | run | typ | slow | fast |
 |---|---|---|---|
-| whole loop | 800 ns: 1,626 s CPU (1,629 s wall), 128,984 steps, 12.6 ms a step | 1000 ns: 1,714 s (1,717 s wall), 161,205 steps, 10.6 ms a step | 700 ns: 1,860 s (1,863 s wall), 112,889 steps, 16.5 ms a step |
-| settling run | 800 ns: 472 s (1,867 s wall), 3.66 ms a step | 1000 ns: 575 s (1,912 s wall), 3.57 ms a step | 700 ns: 410 s (1,639 s wall), 3.63 ms a step |
-| ten-cycle run, early | 302 s (1,295 s wall), 18,715 steps, 16.2 ms a step | 259 s (1,150 s wall), 18,884 steps, 13.7 ms a step | 369 s (1,463 s wall), 18,651 steps, 19.8 ms a step |
-| ten-cycle run, late | 303 s (1,289 s wall), 18,729 steps, 16.2 ms a step | 261 s (1,150 s wall), 18,894 steps, 13.8 ms a step | 369 s (1,457 s wall), 18,661 steps, 19.8 ms a step |
+| whole loop | 1621 s CPU, 96804 steps, 16.74 ms a step, 1623 s wall | 1509 s CPU, 112856 steps, 13.37 ms a step, 1513 s wall | 1884 s CPU, 88760 steps, 21.23 ms a step, 1886 s wall |
+| settling run | 366 s CPU, 96728 steps, 3.78 ms a step, 1607 s wall | 440 s CPU, 112848 steps, 3.90 ms a step, 1806 s wall | 334 s CPU, 88669 steps, 3.76 ms a step, 1490 s wall |
+| ten-cycle runs' closed pre-run | 424 s CPU, 2911 steps, 145.59 ms a step, 1578 s wall | 345 s CPU, 2905 steps, 118.92 ms a step, 1368 s wall | 511 s CPU, 2906 steps, 175.68 ms a step, 1638 s wall |
+| ten-cycle run, early | 271 s CPU, 17532 steps, 15.47 ms a step, 315 s wall | 258 s CPU, 17516 steps, 14.75 ms a step, 549 s wall | 347 s CPU, 17547 steps, 19.79 ms a step, 348 s wall |
+| ten-cycle run, late | 291 s CPU, 17541 steps, 16.56 ms a step, 291 s wall | 261 s CPU, 17525 steps, 14.89 ms a step, 261 s wall | 361 s CPU, 17554 steps, 20.55 ms a step, 361 s wall |
 
 ### 5.2 Bandwidth and phase margin (model)
 
 The sampled loop's open-loop crossover (bw), phase margin (pm) and closed-loop −3 dB bandwidth are
 given at each point in both bands that bracket it. Each table is from `blocks` at the corner in the CI
-run of commit 6239328, model fitted at the corner. The limits are 2.5-8 MHz and ≥ 55°. A figure that
-misses is marked "miss" and the corner's worst is in bold.
+run of commit 19c6f39, model fitted at the corner: each band's cubic is taken about the point's lock
+voltage over the window that the loop uses (its residual beside it), and the model carries the ring's
+measured lag. The filter is R1 4.0 kΩ, C1 45 pF, C2 1.26 pF, R3 0.51 kΩ and the pump 48 µA a count
+(section 10.1), sized with `python3 -m model.size` on the three corners' fits. The limits are 2.5-8 MHz
+and ≥ 55°; every case meets them. The corner's lowest bandwidth and margin are in bold.
 
-At typ the loop delay is 736 ps.
+At typ the loop delay is 738 ps.
 
-| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
-|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 13 | 0.544 | 256.8 | 1402 | 194.0 | 1.939 miss | 62.93 | 2.949 |
-| 1.6 GHz | 14 | 0.894 | 589.3 | 1378 | 197.5 | 4.221 | **57.03** | 7.523 |
-| 2.0 GHz | 11 | 0.736 | 569.8 | 1398 | 245.6 | 4.085 | 59.21 | 7.059 |
-| 2.0 GHz | 12 | 1.034 | 635.0 | 1328 | 249.5 | 4.577 | 57.52 | 8.081 |
-| 2.4 GHz | 8 | 0.550 | 402.1 | 1295 | 291.4 | 2.950 | 64.01 | 4.639 |
-| 2.4 GHz | 9 | 0.879 | 570.3 | 1315 | 296.4 | 4.128 | 60.50 | 7.010 |
-| 2.8 GHz | 6 | 0.700 | 497.6 | 1259 | 342.3 | 3.620 | 62.59 | 5.932 |
-| 2.8 GHz | 7 | 0.999 | 528.5 | 1262 | 347.4 | 3.877 | 61.87 | 6.446 |
-| 3.2 GHz | 3 | 0.457 | 229.7 | 1185 | 385.9 | **1.751** miss | 63.98 | 2.563 |
-| 3.2 GHz | 4 | 0.825 | 557.9 | 1348 | 392.8 | 4.019 | 60.71 | 6.793 |
+| point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 14 | 0.512 | 762.1 | 1.94 | 1052 | 1.00 | 194.4 | 4.600 | **60.25** | 7.610 |
+| 1.6 GHz | 15 | 0.743 | 719.6 | 2.10 | 912 | 1.10 | 197.8 | 4.461 | 61.18 | 7.277 |
+| 2.0 GHz | 11 | 0.435 | 826.1 | 1.52 | 805 | 0.60 | 242.2 | 5.003 | 61.70 | 8.184 |
+| 2.0 GHz | 12 | 0.663 | 735.9 | 1.19 | 594 | 0.65 | 246.5 | 4.614 | 63.49 | 7.294 |
+| 2.4 GHz | 9 | 0.532 | 814.1 | 0.91 | 566 | 0.55 | 292.4 | 5.023 | 63.31 | 8.043 |
+| 2.4 GHz | 10 | 0.797 | 545.3 | 1.80 | 480 | 0.55 | 298.2 | **3.535** | 64.53 | 5.291 |
+| 2.8 GHz | 7 | 0.587 | 896.0 | 0.82 | 543 | 0.55 | 342.2 | 5.513 | 62.77 | 8.996 |
+| 2.8 GHz | 8 | 0.858 | 648.3 | 1.73 | 374 | 0.55 | 349.0 | 4.183 | 65.16 | 6.343 |
+| 3.2 GHz | 4 | 0.490 | 878.8 | 2.48 | 516 | 0.45 | 387.7 | 5.382 | 63.28 | 8.691 |
+| 3.2 GHz | 5 | 0.680 | 645.6 | 0.46 | 463 | 0.50 | 393.0 | 4.096 | 64.75 | 6.238 |
 
-At slow the loop delay is 1021 ps. Band 0 alone serves 3.2 GHz, as no faster band exists.
+At slow the loop delay is 1026 ps.
 
-| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
-|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 11 | 0.587 | 329.7 | 1435 | 191.8 | 2.456 miss | 63.27 | 3.930 |
-| 1.6 GHz | 12 | 0.865 | 466.9 | 1448 | 193.5 | 3.403 | **59.53** | 5.871 |
-| 2.0 GHz | 8 | 0.561 | 331.1 | 1436 | 239.9 | 2.468 miss | 63.95 | 3.892 |
-| 2.0 GHz | 9 | 0.849 | 471.1 | 1413 | 242.5 | 3.448 | 60.55 | 5.848 |
-| 2.4 GHz | 5 | 0.516 | 297.3 | 1325 | 287.0 | 2.233 miss | 64.97 | 3.423 |
-| 2.4 GHz | 6 | 0.827 | 465.2 | 1396 | 290.2 | 3.403 | 61.03 | 5.731 |
-| 2.8 GHz | 2 | 0.442 | 215.1 | 1226 | 334.1 | **1.652** miss | 65.14 | 2.426 |
-| 2.8 GHz | 3 | 0.816 | 454.2 | 1427 | 338.0 | 3.321 | 60.92 | 5.600 |
-| 3.2 GHz | 0 | 0.827 | 430.8 | 1377 | 385.8 | 3.164 | 61.33 | 5.317 |
+| point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 12 | 0.573 | 638.6 | 0.61 | 630 | 0.75 | 192.7 | 4.155 | **63.33** | 6.623 |
+| 1.6 GHz | 13 | 0.756 | 671.2 | 2.20 | 502 | 0.90 | 194.4 | 4.411 | 63.56 | 7.059 |
+| 2.0 GHz | 9 | 0.552 | 606.0 | 0.41 | 519 | 0.60 | 240.8 | 3.977 | 64.44 | 6.196 |
+| 2.0 GHz | 10 | 0.842 | 484.8 | 3.60 | 384 | 0.65 | 244.8 | 3.296 | 65.61 | 4.920 |
+| 2.4 GHz | 6 | 0.530 | 610.6 | 1.39 | 522 | 0.55 | 288.3 | 3.997 | 64.45 | 6.229 |
+| 2.4 GHz | 7 | 0.729 | 487.7 | 0.23 | 401 | 0.60 | 291.4 | **3.289** | 65.57 | 4.910 |
+| 2.8 GHz | 3 | 0.489 | 663.9 | 3.81 | 444 | 0.50 | 335.8 | 4.329 | 64.54 | 6.795 |
+| 2.8 GHz | 4 | 0.743 | 501.7 | 2.15 | 335 | 0.50 | 340.1 | 3.385 | 65.99 | 5.034 |
+| 3.2 GHz | 0 | 0.527 | 577.0 | 1.34 | 410 | 0.50 | 384.5 | 3.810 | 65.37 | 5.813 |
+| 3.2 GHz | 1 | 0.760 | 510.8 | 2.95 | 318 | 0.45 | 388.5 | 3.444 | 66.11 | 5.120 |
 
-At fast the loop delay is 539 ps. Band 15 alone serves 1.6 GHz, as no slower band exists.
+At fast the loop delay is 540 ps.
 
-| point | band | vlock (V) | Kvco (MHz/V) | Cin (fF) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
-|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 15 | 0.669 | 350.9 | 1402 | 199.4 | **2.601** | 61.96 | 4.081 |
-| 2.0 GHz | 13 | 0.644 | 503.2 | 1355 | 249.4 | 3.633 | 61.00 | 6.045 |
-| 2.0 GHz | 14 | 0.919 | 799.1 | 1301 | 254.3 | 5.622 | **54.83** miss | 10.184 |
-| 2.4 GHz | 11 | 0.647 | 664.5 | 1264 | 298.9 | 4.706 | 60.07 | 8.048 |
-| 2.4 GHz | 12 | 1.011 | 752.9 | 1300 | 306.5 | 5.369 | 56.97 | 9.538 |
-| 2.8 GHz | 9 | 0.694 | 504.8 | 1235 | 349.5 | 3.670 | 63.25 | 5.861 |
-| 2.8 GHz | 10 | 0.958 | 701.0 | 1200 | 355.8 | 5.042 | 59.13 | 8.771 |
-| 3.2 GHz | 7 | 0.647 | 581.8 | 1202 | 397.5 | 4.174 | 62.71 | 6.800 |
-| 3.2 GHz | 8 | 0.899 | 772.3 | 1202 | 404.2 | 5.488 | 59.31 | 9.487 |
+| point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 15 | 0.387 | 734.2 | 3.08 | 1279 | 1.10 | 195.7 | **4.227** | 59.11 | 6.892 |
+| 2.0 GHz | 14 | 0.576 | 1172.8 | 5.02 | 1079 | 0.95 | 249.5 | 6.634 | **57.22** | 11.578 |
+| 2.0 GHz | 15 | 0.844 | 884.1 | 7.62 | 813 | 1.10 | 255.8 | 5.324 | 60.84 | 8.764 |
+| 2.4 GHz | 11 | 0.422 | 1036.5 | 5.55 | 861 | 0.55 | 294.7 | 5.938 | 60.53 | 9.919 |
+| 2.4 GHz | 12 | 0.623 | 1014.9 | 2.50 | 759 | 0.65 | 300.4 | 5.956 | 61.06 | 9.902 |
+| 2.8 GHz | 9 | 0.428 | 1232.3 | 12.07 | 707 | 0.50 | 343.8 | 7.027 | 60.07 | 12.070 |
+| 2.8 GHz | 10 | 0.641 | 1025.3 | 2.55 | 683 | 0.50 | 350.7 | 6.047 | 61.65 | 9.994 |
+| 3.2 GHz | 7 | 0.428 | 1087.5 | 2.40 | 631 | 0.55 | 392.4 | 6.280 | 61.66 | 10.440 |
+| 3.2 GHz | 8 | 0.635 | 925.2 | 2.16 | 571 | 0.50 | 399.9 | 5.518 | 62.93 | 8.839 |
 
-The bandwidth misses fall in the slower band of a pair, which locks below vmid where Kvco falls
-(section 6.4). The margin's miss at fast is the band with the highest Kvco.
+The filter bench (`signoff sim signoff/powcal.toml filter --corner CORNER`) measures the filter at the
+corner and gives the same bandwidth and margin in the loop of the corner's stored fits
+(`model/corner_fits`, made by `make fits`); at fast it gave 4.227-7.027 MHz and 57.22° or more on
+commit 19c6f39's working tree.
 
 ### 5.3 Search, lock and hops (model with the logic)
 
 Search and lock at each point is timed from the sequencer's start until the later of the declared
 lock and the start of the ring's stay within 100 ppm that lasts until the sequencer moves on. The table
-gives that time and the time to ready, from `blocks` at the corner in the CI run of commit 6239328
-(powcal_ctrl in Icarus around the model fitted at the corner). The limit is 4 µs.
+gives that time and the time to ready, from `blocks` at the corner in the CI run of commit 19c6f39
+(powcal_ctrl in Icarus around the model fitted at the corner). The limit is 4 µs; the corner's worst
+is in bold.
 
 | point | typ locked / ready (µs) | slow locked / ready (µs) | fast locked / ready (µs) |
 |---|---|---|---|
-| 0 (1.6 GHz) | 3.355 / 13.205 | 2.495 / 12.755 | 3.055 / 12.605 |
-| 1 (2.0 GHz) | 2.825 / 12.395 | **3.545** / 12.935 | **3.205** / 13.065 |
-| 2 (2.4 GHz) | **3.445** / 13.185 | 3.275 / 12.605 | 3.045 / 12.935 |
-| 3 (2.8 GHz) | 2.965 / 12.195 | 3.295 / 12.415 | 2.845 / 12.195 |
-| 4 (3.2 GHz) | 3.325 / 12.895 | 3.355 / 12.515 | 3.185 / 12.945 |
+| 0 (1.6 GHz) | **2.955** / 12.615 | **3.125** / 12.715 | **2.835** / 12.705 |
+| 1 (2.0 GHz) | 2.615 / 12.145 | 3.015 / 12.515 | 2.765 / 12.445 |
+| 2 (2.4 GHz) | 2.895 / 12.635 | 2.835 / 12.335 | 2.625 / 12.005 |
+| 3 (2.8 GHz) | 2.815 / 12.335 | 2.865 / 12.335 | 2.605 / 12.055 |
+| 4 (3.2 GHz) | 2.515 / 12.155 | 2.965 / 12.425 | 2.625 / 12.035 |
 
 Each hop between two stored points is timed until the ring settles within 100 ppm. The slowest and
 fastest of the 20 ordered hops at each corner are listed below, from the same `blocks` runs. The limit
@@ -257,22 +264,24 @@ is 2 µs.
 
 | corner | slowest hop | slowest (µs) | fastest (µs) |
 |---|---|---|---|
-| typ | 2.4 and 3.2 → 1.6 GHz | 1.21 | 0.26 |
-| slow | 3.2 → 1.6 GHz | 1.36 | 0.94 |
-| fast | 3.2 → 2.0 GHz | 1.01 | 0.59 |
+| typ | 2.4, 2.8 and 3.2 → 1.6 GHz | 0.83 | 0.50 |
+| slow | 3.2 → 1.6 GHz | 1.01 | 0.72 |
+| fast | 2.0, 2.4, 2.8 and 3.2 → 1.6 GHz | 0.71 | 0.22 |
 
 For DR-1 the same runs scale the model's ring so that each point's target crosses one band step (21
-placements a point, 105 a corner). At typ, slow and fast all placements lock inside 0.4-1.1 V
-(`dr1_outside` = 0).
+placements a point, 105 a corner). At typ and fast all placements lock inside the lock range
+0.37-0.87 V (`dr1_outside` = 0). At slow one of 105 does not: 2.8 GHz with the ring × 1.018 locks band 5
+at 0.904 V (`dr1_outside` = 1, listed as `dr_open`).
 
 ### 5.4 Behavioural loop and the swaps
 
 The behavioural views are fitted at the corner from the ring's sweep (a third-order polynomial per band
 about vmid, with fmin, fmax and Cin, `model/ringfit.py`) and from the pump's bench (source and sink
 lines about 0.75 V, output resistances and the output current's rise time, `model/cpfit.py`). Each step
-starts like the whole loop (band 4, trimmed vctrl, 1 ns phase error) and runs 800 ns. The table gives
-the steps of `make behav` (benches/behav.py, typ, schematic with behavioural views). These runs were
-made before the detector's drivers were re-sized for DR-12 and before the output buffer's pre-driver,
+started like the whole loop of its time (band 4 of the ring before the re-plan, trimmed vctrl, 1 ns
+phase error) and ran 800 ns. The table gives the steps of `make behav` (benches/behav.py, typ,
+schematic with behavioural views). Steps 1-3 were made before the detector's drivers were re-sized for
+DR-12, before the output buffer's pre-driver and before the ring's re-plan and the filter's re-sizing,
 and have not been repeated since.
 
 | step | blocks on transistors | phase error, last 20 cycles | settled within 50 ps after | run |
@@ -280,25 +289,23 @@ and have not been repeated since.
 | 1 | detector, filter, bias (ring, dividers and pump behavioural) | 8.5 ps | 160 ns | `make behav` |
 | 2 | + pump | 6.4 ps | 80 ns | `make behav` |
 | 3 | + dividers | 34.9 ps | 90 ns | an earlier `make behav`, before the ring's re-sizing and the counter's output buffer |
-| 4 | + ring: the whole transistor loop | 31.4 ps | 470 ns | `loop` in the CI run of commit 6bee08a (section 5.1) |
+| 4 | + ring: the whole transistor loop | 10.52 ps | 170 ns | `loop` in the CI run of commit 19c6f39 (section 5.1), on the re-planned ring and re-sized filter |
 
 The larger error of step 3 appears with the transistor dividers. Its cause is not shown yet.
 
 ### 5.5 Open
 
-- Bandwidth below 2.5 MHz in the slower band of 1.6 and 3.2 GHz at typ (1.94 and 1.75 MHz) and of
-  1.6, 2.0, 2.4 and 2.8 GHz at slow (2.46, 2.47, 2.23 and 1.65 MHz) (`powcal:spec:bandwidth`, DR-21).
-- Phase margin 54.83° at fast, 2.0 GHz in band 14 (`powcal:spec:phase_margin`, `ring_kvco_fast`).
 - Jitter and the reference spur are not built (`powcal:spec:jitter`, `powcal:spec:ref_spur`,
   `spur_bench`).
-- The ten-cycle runs give 1 wrong-sign cycle at slow (`powcal:spec:lock_sign`).
-- The whole loop at fast takes 1,860 s of CPU for 700 ns, over the 30 minutes of one thread asked for
+- At slow the ten-cycle runs show a static offset of about +5 ps (`loop_offset_slow`, DR-32).
+- DR-1: one of 105 placements at slow locks outside the lock range (section 5.3, `dr_open`).
+- The whole loop at fast takes 1,884 s of CPU for 550 ns, over the 30 minutes of one thread asked for
   (docs/failures.md).
 
 ## 6 Ring
 
 The ring is a three-stage npn13G2 CML oscillator with 16 bands (`spice/ring.spice`, ports `vdda vssa vctrl
-b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit CIREF
+b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit 19c6f39
 (benches/ring_tune.sp on all 16 codes, benches/ring_push.sp and benches/ring_reach.sp, schematic with the
 estimated wiring) at the corner named. Every ring bench drives the ring from the bias cell, as the core
 does, and loads its tap with the real first div2 and output buffer through their wires.
@@ -457,21 +464,21 @@ of about 47 µA included).
 ### 7.2 The chain on the ring at 3.2 GHz
 
 The chain driven by the ring's tap at the band and vctrl of 3.2 GHz (section 4), with the output
-buffer on the same tap, is given below from `blocks` in the CI run of commit 6239328
-(benches/div_chain.sp in the model's fits, schematic). Delays are output crossings after the input's
-falling crossing.
+buffer on the same tap, is given below from `blocks` at each corner on commit 8ebaed0 (`make fits`,
+benches/div_chain.sp in the model's fits, schematic; the CI run of 19c6f39 ran the same deck and gave
+the same divider delays in its fits). Delays are output crossings after the input's falling crossing.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| ring frequency (GHz) | 3.225 | 3.177 | 3.274 |
-| ratio at the counter's clock (first stage) | 4.000 (2.000) | 4.000 (2.000) | 4.000 (2.000) |
-| t_div1 / t_div2 (ps) | 55.6 / 33.2 | 59.6 / 42.0 | 51.0 / 26.8 |
-| cml2cmos delay (ps) | 216 | 315 | 143 |
-| counter clock 20-80 % rise / fall (ps) | 41.4 / 33.2 | 56.9 / 47.3 | 30.4 / 25.3 |
-| duty at the counter's clock | 0.508 | 0.509 | 0.509 |
+| ring frequency (GHz) | 3.213 | 3.219 | 3.217 |
+| ratio at the counter's clock | 4.000 | 4.000 | 4.000 |
+| t_div1 / t_div2 (ps) | 54.0 / 33.5 | 58.6 / 42.1 | 48.7 / 26.9 |
+| cml2cmos delay (ps) | 215 | 315 | 143 |
+| counter clock 20-80 % rise / fall (ps) | 41.5 / 33.1 | 57.1 / 47.8 | 30.2 / 24.7 |
+| duty at the counter's clock | 0.508 | 0.509 | 0.510 |
 | div2 #1 / #2 current (mA) | 1.08 / 0.72 | 0.93 / 0.63 | 1.23 / 0.81 |
-| div2 #1 / #2 output CM (V) | 1.359 / 1.356 | 1.292 / 1.286 | 1.428 / 1.428 |
-| cml2cmos power (µW) | 106 | 87 | 139 |
+| div2 #1 / #2 output CM (V) | 1.359 / 1.356 | 1.292 / 1.286 | 1.428 / 1.427 |
+| cml2cmos power (µW) | 105 | 88 | 137 |
 
 ### 7.3 Division over frequency (sine source)
 
@@ -628,8 +635,12 @@ inputs have switched. A reset that ends while an input is still high leaves its 
 output is not set again. inwin comes from two TSPC flip-flops clocked about 450 ps after ref and after
 fb through four-inverter delay lines. They store "up high, dn low" and "dn high, up low" (stage 1 is
 NAND(up, dnb) and NAND(dn, upb)), and inwin is low while either is set. Each is updated once a cycle.
-Devices: 82 sg13_lv_nmos/pmos (34 in the two halves, 4 in the reset, 16 in the delay lines, 22 in the
-window flip-flops, 6 at the inwin output).
+ref and fb reach the halves through matched input buffers (DR-38): two inverters each, the first with
+a weak pull-up so that it switches about 0.16 V below mid-swing. Its lag grows as the input edge
+slows and the earlier threshold takes that lag back, so that a slow reference edge and the counter's
+fast edge are seen at about the same time. Devices: 90 sg13_lv_nmos/pmos (8 in the input buffers, 34 in
+the two halves, 4 in the reset, 16 in the delay lines, 22 in the window flip-flops, 6 at the inwin
+output).
 
 The detector alone is given below from the `blocks` runs of commit 10cd86a (signoff sim
 signoff/powcal.toml blocks --corner CORNER, benches/pfd_gain.sp at dt = −20, 0 and +20 ps and
@@ -645,9 +656,25 @@ Skew is the largest of the up/upb and dn/dnb 50 % crossing differences.
 | in-window threshold, the narrower side (ps) | 237 | 338 | 163 |
 | power, bench loads (µW) | 41.8 | 36.9 | 47.7 |
 
-The CI run of commit 6239328 fits the model's detector from the detector driving the pump instead
-(benches/pfd_cp.sp, section 11) and does not run benches/pfd_gain.sp. Its in-window thresholds are the
-same as those above.
+The model's detector is fitted from the detector driving the pump instead (benches/pfd_cp.sp, section
+11); the CI run of commit 19c6f39 does not run benches/pfd_gain.sp. Its in-window thresholds are 238 /
+337 / 163 ps at typ / slow / fast (`fit_pfd`, `blocks`), against the 300 ps planned (`pfd_window`).
+
+The lock offset against the reference's edge rate (DR-38) is given below from `make edges`
+(benches/pfd_edges.py, detector into the pump code 8 and the filter from 0.62 V, schematic) on commit
+19c6f39: the reference edge minus the counter's edge at which the pump's net charge is zero, for a
+reference edge of 50 to 400 ps (20-80 %) against the counter's own (about 38 ps). The aim is ±10 ps at
+every corner.
+
+| reference edge (ps) | typ (ps) | slow (ps) | fast (ps) |
+|---|---|---|---|
+| 50 | −3.07 | −0.06 | −4.33 |
+| 100 | −7.36 | −6.84 | −5.62 |
+| 200 | −7.95 | **−10.77** | −1.46 |
+| 400 | +3.06 | −4.12 | **+17.06** |
+
+Typ meets the aim; slow misses it at 200 ps by 0.8 ps and fast at 400 ps by 7 ps (`pfd_edge_offset`): a
+fixed input threshold cannot follow the first inverter's lag over the corners.
 
 ### 8.3 Detector into the pump
 
@@ -655,17 +682,18 @@ The detector drives the real pump (code 8, enabled, reference current from the b
 loop filter through the core's wires, and the net charge per reference cycle is taken against dt from
 −500 to +500 ps. The curve must rise at every step, and its slope between adjacent points from −50 to
 +50 ps must lie within 20 % of Icp, taken from the outer points. The summary is given below from
-`make deadzone` in the CI run of commit 6239328 (`signoff sim signoff/powcal.toml deadzone --corner
-CORNER`, benches/deadzone.py on benches/pfd_cp.sp, schematic of bias, pfd, cp and lpf).
+`make deadzone` in the CI run of commit 19c6f39 (`signoff sim signoff/powcal.toml deadzone --corner
+CORNER`, benches/deadzone.py on benches/pfd_cp.sp, schematic of bias, pfd, cp and lpf, filter from
+vmid 0.62 V).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| Iup from the slope (µA) | 330.4 | 303.9 | 366.0 |
-| Idn from the slope (µA) | 345.2 | 311.8 | 384.9 |
-| reset pulse at dt = 0 (ps) | 256.1 | 360.7 | 186.6 |
-| offset (fC) | −0.90 | −1.03 | −0.98 |
-| offset (ps) | −2.67 | −3.35 | −2.60 |
-| largest slope error, −50 to +50 ps | 7.1 % | 6.5 % | 8.5 % |
+| Iup from the slope (µA) | 294.0 | 285.7 | 316.1 |
+| Idn from the slope (µA) | 325.5 | 300.4 | 359.1 |
+| reset pulse at dt = 0 (ps) | 256.3 | 361.0 | 186.8 |
+| offset (fC) | −0.34 | −0.23 | −0.58 |
+| offset (ps) | −1.10 | −0.78 | −1.73 |
+| largest slope error, −50 to +50 ps | 9.3 % | 7.3 % | 10.6 % |
 | monotonic rise | pass | pass | pass |
 | verdict | PASS | PASS | PASS |
 
@@ -673,14 +701,14 @@ The slope between adjacent dt points, as a multiple of Icp, is given below from 
 
 | dt span (ps) | typ | slow | fast |
 |---|---|---|---|
-| −50 to −20 | 1.046 | 1.046 | 1.041 |
-| −20 to −10 | 1.067 | 1.057 | 1.069 |
-| −10 to −5 | 1.071 | 1.063 | 1.085 |
-| −5 to 0 | 1.071 | 1.064 | 1.074 |
-| 0 to +5 | 1.069 | 1.065 | 1.073 |
-| +5 to +10 | 1.068 | 1.065 | 1.067 |
-| +10 to +20 | 1.053 | 1.059 | 1.032 |
-| +20 to +50 | 1.006 | 1.040 | 0.976 |
+| −50 to −20 | 1.075 | 1.065 | 1.058 |
+| −20 to −10 | 1.093 | 1.072 | 1.084 |
+| −10 to −5 | 1.092 | 1.073 | 1.091 |
+| −5 to 0 | 1.080 | 1.070 | 1.072 |
+| 0 to +5 | 1.069 | 1.065 | 1.049 |
+| +5 to +10 | 1.054 | 1.058 | 1.032 |
+| +10 to +20 | 1.019 | 1.042 | 0.972 |
+| +20 to +50 | 0.946 | 1.002 | 0.894 |
 
 ### 8.4 Open
 
@@ -702,8 +730,9 @@ The pump is `spice/cp.spice` and the bias cell `spice/bias.spice`. Benches are `
 
 The pump steers current. The sink has binary legs (1, 2, 4 and 8 units, a unit being the iref diode,
 sg13_lv_nmos w=8u l=2u, 8 fingers) on node ns, steered by an NMOS switch to out (dn) or to the dummy
-node vd (dnb). The source is one PMOS (w=48u l=0.5u) on node ps, steered to out (up) or vd (upb). Legs
-and source stay on, and only the steering switches (8 µm, 2 fingers each) move.
+node vd (dnb). The source is one PMOS (w=256u l=0.5u, 64 fingers, Vdsat about 0.19 V at slow; DR-31)
+on node ps, steered to out (up) or vd (upb) by switches in their own n-well tied to ps. Legs and
+source stay on, and only the steering switches (8 µm, 2 fingers each) move.
 
 - Replica loop (A1): a quarter-size copy of the whole path (source, switches and legs on their own code
   lines) is always on. A1 sets the source gate vbp so that the copy's midpoint equals v(out), and the
@@ -720,47 +749,50 @@ and source stay on, and only the steering switches (8 µm, 2 fingers each) move.
 - Level shifters: up/upb and dn/dnb each drive one cross-coupled shifter to vdda. Each switch gate is
   driven through three stages with equal loads (a pass gate on the up side where the dn side has an
   inverter), and the up and dn delays match.
-- Devices: 120 MOS (about 35 static, for code and enable), 7 cap_cmim and 3 rppd.
+- Devices: 118 MOS (about 35 static, for code and enable), 6 cap_cmim and 3 rppd.
 
-The currents against the output voltage are given below from benches/cp_sweep.sp (code 8, iref 48 µA
-from the bench). Iup and Idn are averages over the last 5 ns of 20 ns pulses driven by 1.2 V pulses with
-30 ps edges behind 100 ohm.
+The figures below are from the pump's runs inside `blocks` at each corner (benches/cp_sweep.sp,
+codes 8, 6 and 5, iref 48 µA from the bench, output swept over the lock range 0.37-0.87 V) in the CI
+run of commit 19c6f39, schematic. Iup and Idn are averages over the last 5 ns of 20 ns pulses driven
+by 1.2 V pulses with 30 ps edges behind 100 ohm. The currents at code 8:
 
 | v(out) V | typ Iup / Idn µA | slow Iup / Idn µA | fast Iup / Idn µA |
 |---|---|---|---|
-| 0.40 | 372.0 / 373.0 | 365.1 / 372.0 | 376.8 / 375.9 |
-| 0.50 | 383.1 / 381.3 | 376.1 / 382.9 | 389.0 / 385.5 |
-| 0.60 | 390.2 / 387.9 | 384.1 / 386.5 | 397.3 / 393.7 |
-| 0.75 | 397.9 / 395.6 | 389.5 / 390.5 | 408.0 / 403.8 |
-| 0.90 | 400.1 / 398.9 | 390.7 / 390.8 | 412.9 / 410.3 |
-| 1.00 | 399.8 / 399.5 | 390.8 / 390.2 | 412.7 / 412.1 |
-| 1.10 | 400.3 / 400.1 | 389.8 / 390.1 | 412.9 / 412.8 |
+| 0.370 | 369.3 / 370.6 | 361.9 / 369.5 | 374.0 / 372.9 |
+| 0.453 | 379.5 / 377.8 | 372.6 / 381.8 | 384.7 / 381.3 |
+| 0.537 | 386.2 / 383.8 | 381.2 / 384.7 | 392.2 / 388.6 |
+| 0.620 | 391.2 / 389.0 | 385.8 / 386.8 | 398.5 / 395.2 |
+| 0.703 | 395.1 / 393.3 | 388.0 / 388.6 | 403.8 / 400.9 |
+| 0.787 | 397.5 / 396.5 | 388.8 / 389.4 | 408.0 / 405.6 |
+| 0.870 | 398.7 / 398.3 | 389.1 / 389.6 | 410.8 / 409.2 |
 
-The output is 3-4 % above 8 × 48 µA at 0.75 V, because the legs see 0.7 V and the reference diode
-0.5 V.
+The pump against its budget at codes 8, 6 and 5 over 0.37-0.87 V. The margin is Vds − Vdsat of the
+source (at the range's top) and of the sink's legs (at its bottom); the aim is 100 mV at slow (DR-31).
 
-The pump against its budget at codes 8 and 4 is given below from benches/cp_sweep.sp.
+| figure | aim | typ c8 | slow c8 | fast c8 | typ c6 | slow c6 | fast c6 | typ c5 | slow c5 | fast c5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| max abs(Iup−Idn)/mean (%) | 3 | 0.6 | 2.4 | 0.9 | 0.6 | 1.3 | 0.8 | 0.6 | 0.8 | 0.7 |
+| max Iup deviation from 0.62 V (%) | 10 | 5.6 | 6.2 | 6.1 | 5.4 | 5.9 | 6.0 | 5.3 | 5.5 | 5.9 |
+| max Idn deviation from 0.62 V (%) | 10 | 4.7 | 4.5 | 5.6 | 4.9 | 4.5 | 5.7 | 5.0 | 4.5 | 5.7 |
+| source margin at 0.37 / 0.87 V (mV) | 100 | 537 / 322 | 381 / 176 | 693 / 455 | 597 / 366 | 449 / 230 | 746 / 491 | 630 / 390 | 487 / 258 | 776 / 511 |
+| sink margin at 0.37 / 0.87 V (mV) | 100 | 91 / 449 | **−2.5** / 297 | 143 / 556 | 99 / 479 | **10** / 332 | 150 / 579 | 103 / 495 | **16** / 351 | 153 / 592 |
 
-| figure | limit | typ c8 | slow c8 | fast c8 | typ c4 | slow c4 | fast c4 |
-|---|---|---|---|---|---|---|---|
-| max abs(Iup−Idn)/mean, 0.4-1.1 V (%) | 3 | 0.59 | 1.88 | 1.02 | 0.51 | 0.34 | 0.72 |
-| max Iup deviation from 0.75 V (%) | 10 | 6.5 | 6.3 | 7.6 | 6.4 | 5.6 | 7.4 |
-| max Idn deviation from 0.75 V (%) | 10 | 5.7 | 4.7 | 6.9 | 6.1 | 5.2 | 7.0 |
-| idle leakage (en=1, up=dn=0) at 0.4 / 0.75 / 1.1 V (nA) | 1 at 125 °C | 0.010 / 0.000 / 0.010 | 0.78 / 0.52 / 0.26 | 0.027 / 0.002 / 0.018 | 0.010 / 0.000 / 0.010 | 0.78 / 0.52 / 0.26 | 0.027 / 0.002 / 0.018 |
-| disabled leakage (en=0) at 0.4 / 1.1 V (nA) | | 0.27 / 0.88 | 2.84 / 0.41 | 0.03 / 0.13 | 0.27 / 0.88 | 2.84 / 0.41 | 0.03 / 0.13 |
-| power, idle (mW) | 1.3 | 0.94 | 0.87 | 1.02 | 0.57 | 0.53 | 0.62 |
-| power, bench pattern, 2/3 of the time one-sided (mW) | | 1.15 | 1.06 | 1.24 | 0.68 | 0.63 | 0.73 |
-| delay up on / dn on (ps) | matched | 159 / 157 | 214 / 209 | 121 / 120 | 161 / 161 | 216 / 214 | 123 / 121 |
-| delay up off / dn off (ps) | matched | 152 / 147 | 209 / 194 | 113 / 79 | 174 / 95 | 213 / 206 | 136 / 65 |
+At code 8 the same runs give:
+
+| figure | limit | typ | slow | fast |
+|---|---|---|---|---|
+| idle leakage (en=1, up=dn=0) at 0.37 / 0.62 / 0.87 V (nA) | 1 at 125 °C | 0.012 / 0.003 / 0.003 | 0.38 / 0.24 / 0.15 | 0.030 / 0.010 / 0.005 |
+| disabled leakage (en=0) at 0.37 / 0.87 V (nA) | about 1 | 0.15 / 0.25 | **2.91** / 1.41 | 0.03 / 0.09 |
+| power, idle (mW) | 1.3 | 0.92 | 0.86 | 0.99 |
+| power, bench pattern, 2/3 of the time one-sided (mW) | | 1.13 | 1.06 | 1.21 |
+| delay up on / dn on (ps) | matched | 160.5 / 160.6 | 213.6 / 215.2 | 122.9 / 121.3 |
+| delay up off / dn off (ps) | matched | 148.4 / 116.0 | 206.5 / 201.8 | 109.4 / 71.0 |
 
 Power is vdda + vddd of the pump. The 48 µA of iref (0.07 mW) is counted in the bias cell. The bench
-holds iref at 48 µA at all corners. With the bias cell's iref (42.5 µA slow, 54.3 µA fast) the
-currents and power scale by the same ratio (fast idle about 1.15 mW at code 8). Delay is from the
-input's 50 % to the output current's 50 %, at 0.75 V. At typ, code 1 gives a mismatch of 1.8 % and an
-Iup deviation of 7.7 %, and code 15 a mismatch of 1.8 %, an Iup deviation of 7.1 % and an idle power of
-1.56 mW. With the bias cell feeding iref (a scratch operating point, code 8, out at 0.75 V, up on), Iup
-is 394.7 / 343.7 / 453.6 µA at typ / slow / fast, which is 48 µA × 260/Rsh × 8 × 1.03, and Icp·R1 holds
-over the corners.
+holds iref at 48 µA at all corners; with the bias cell's iref the currents and power scale by the same
+ratio. Delay is from the input's 50 % to the output current's 50 %. The sink's legs leave saturation
+at the lock range's bottom at slow (`cp_headroom`): a cascoded sink needs a bias rail that the bias
+cell does not have yet (docs/failures.md, Pump). The disabled pump leaks 2.9 nA at slow (`cp_disabled_leak`).
 
 ### 9.2 bias
 
@@ -795,12 +827,14 @@ reads 50.4 / 49.8 / 49.0 µA and vmid 0.751 / 0.751 / 0.754 V at −40 / 27 / 12
 
 ### 9.3 Open
 
-- Disabled (en=0) leakage is 2.8 nA at 0.4 V at slow (`cp_disabled_leak`). Idle leakage (en=1) is
+- The sink keeps −2.5 / 10 / 16 mV beyond saturation at 0.37 V at slow (codes 8 / 6 / 5) against
+  100 mV (`cp_headroom`, DR-31); the source keeps 176 mV or more at 0.87 V.
+- Disabled (en=0) leakage is 2.9 nA at 0.37 V at slow (`cp_disabled_leak`). Idle leakage (en=1) is
   within 1 nA everywhere.
-- The off edges differ: dn turns off 5 ps (typ) to 34 ps (fast) before up at code 8, and 79 ps before
-  up at typ code 4. The PMOS switch turns off when its gate passes ps − |Vtp|, and ps sits lower at low
-  codes. In lock the dn pulse is shorter than the up pulse by that much, a static phase offset and a
-  reference-spur term for the spur bench (`spur_bench`).
+- The off edges differ: dn turns off 5 ps (slow) to 38 ps (fast) before up at code 8 (table above).
+  The PMOS switch turns off when its gate passes ps − |Vtp|, and ps sits lower at low codes. In lock
+  the dn pulse is shorter than the up pulse by that much, a static phase offset and a reference-spur
+  term for the spur bench (`spur_bench`).
 - After a long one-sided pulse vd takes about 10 ns to return to v(out). In lock the one-sided time is
   short and vd moves less than 40 mV per 100 ps.
 - The pump's iref diode sits at 0.50 / 0.54 / 0.46 V (typ / slow / fast), below the stated 0.5-0.7 V at
@@ -815,22 +849,22 @@ schematic without wire loads inside the blocks.
 
 `.subckt lpf vdda vssa in vctrl preset vmid`
 
-The filter's values as built are given below from benches/lpf_preset.sp (AC part, preset low): R3 and
-C1+C2 at 1 kHz, R1·C1 from v(n1)/v(in) at 500 kHz, C2 at 1 GHz and C3 from an AC source on vctrl.
-`blocks` fits the same values to three digits at each corner (fit_lpf, model).
+The filter's values as built are given below from benches/lpf_values.sp (AC, preset low: R3 and C1+C2
+at 1 kHz, R1·C1 from v(n1)/v(in) at 500 kHz, C2 at 1 GHz and C3 from an AC source on vctrl), as
+`blocks` fits them at each corner (`fit_lpf`) in the CI run of commit 19c6f39. The values were chosen
+with `python3 -m model.size` on the three corners' fits of the re-planned ring (section 5.2).
 
-| corner | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (fF) | MIM area (mm²) |
-|---|---|---|---|---|---|---|
-| typ | 4.31 | 70.1 | 1.20 | 1.05 | 102 | 0.0476 |
-| slow | 4.82 | 77.1 | 1.32 | 1.16 | 112 | 0.0476 |
-| fast | 3.85 | 63.1 | 1.08 | 0.94 | 92 | 0.0476 |
+| corner | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (fF) |
+|---|---|---|---|---|---|
+| typ | 3.998 | 45.07 | 1.270 | 0.512 | 102.2 |
+| slow | 4.473 | 49.59 | 1.397 | 0.560 | 112.2 |
+| fast | 3.576 | 40.57 | 1.143 | 0.468 | 92.2 |
 
-C3 includes the switches' capacitance on vctrl, and the ring's input adds to it. The MIM area is the
-measured capacitance over the kit's 1.5 fF/µm². With the resistors (about 0.002 mm² of rppd and rhigh)
-and the driver (about 0.003 mm²) the block is about 0.053 mm² before spacing. Devices: R1 rppd w=1u
-l=16.5u, C1 10 × cap_cmim 68.3 × 68.3 µm, C2 28.2 µm square, R3 rppd w=1u l=3.8u and C3 8.1 µm
-square. There are 55 instances in all (44 MOS, 11 passive of which 5 are in the filter and 6 in the
-driver).
+C3 includes the switches' capacitance on vctrl, and the ring's input adds to it. Devices: R1 rppd w=1u
+l=15.29u, C1 6 × cap_cmim 70.7 × 70.7 µm, C2 29.0 µm square, R3 rppd w=1u l=1.72u and C3 8.1 µm square:
+0.0309 mm² of MIM as drawn. With the resistors (about 0.002 mm² of rppd and rhigh) and the driver
+(about 0.003 mm²) the block is about 0.036 mm² before spacing. There are 55 instances in all (44 MOS,
+11 passive of which 5 are in the filter and 6 in the driver).
 
 ### 10.2 Preset driver
 
@@ -843,27 +877,32 @@ transmission gate (about 200 ohm), which puts the switch's resistance inside the
 follow through gates of about 2 kohm. Start-up kick MIMs sit on the bias nodes, and P and N have rhigh
 shunts (about 90 kohm) to their own replica diodes for the gate-node pole.
 
-The preset's settling is given below from benches/lpf_preset.sp in its earlier form, with vmid from
-0.75 V behind 50 kohm and 3 pF, 30 fF of pump output on `in` and a 0.5 pF MIM stand-in for the ring on
-vctrl. The deck has since been given the ring's input and the bias cell's vmid (DR-18). Each capacitor
-node starts at v0 and the preset edge is at 5 ns. Settling is the last time a node is more than 1 mV
-from 0.75 V, counted from the preset edge, and "not settled" means still outside at the end of the
-100 ns run.
+The preset's settling is given below from benches/lpf_preset.sp on the re-sized filter (commit
+19c6f39, `benches/blockbench.py`'s preset and leak runs alone, schematic): the bias cell gives vmid
+(0.62 V) and the ring in band 15 oscillates on vctrl; the bias is enabled at 5 ns and preset rises at
+165 ns, and every capacitor node holds v0 until then. Settling is the last time `in`, n1 or vctrl (seen
+through 1 ns) is more than 1 mV from the run's final vmid, counted from the preset edge, and "not
+settled" means still outside at the end of the 100 ns run.
 
-| corner | v0 (V) | settle in / n1 / vctrl (ns) | n1 − 0.75 V at 95-100 ns (mV) | source peak (mA) | sink peak (mA) | standing (µA) | vmid disturbed (mV p-p) |
-|---|---|---|---|---|---|---|---|
-| typ | 0.3 | 47.0 / 55.7 / 46.1 | +0.53 | 2.96 | 0.57 | 113 | 0.63 |
-| typ | 1.2 | 45.1 / 41.3 / 45.1 | +0.12 | 0.21 | 2.66 | 114 | 0.22 |
-| slow | 0.3 | not settled | −1.37 | 1.77 | 0.14 | 76 | 0.50 |
-| slow | 1.2 | not settled | −2.64 | 0.21 | 1.77 | 79 | 0.18 |
-| fast | 0.3 | not settled | +1.53 | 4.60 | 1.02 | 166 | 0.76 |
-| fast | 1.2 | not settled | +1.12 | 0.14 | 3.56 | 166 | 0.27 |
+| corner | v0 (V) | settle in / n1 / vctrl (ns) | n1 − vmid at 95-100 ns (mV) | source peak (mA) | sink peak (mA) | standing (µA) | vmid disturbed (mV p-p) | vctrl ripple (mV p-p) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0.30 | not settled | +1.53 | 2.86 | 0.75 | 95 | 14.6 | 4.9 |
+| typ | 1.2 | no figures: the run's small-signal part after the transient found no operating point in 20 minutes and was stopped | | | | | | |
+| slow | 0.30 | 88.9 / 75.6 / 91.2 | +0.57 | 1.73 | 0.42 | 63 | 11.1 | 1.3 |
+| slow | 1.15 | not settled | +2.62 | 1.58 | 1.72 | 51 | 8.1 | 26.9 |
+| fast | 0.31 | not settled | +2.27 | 4.41 | 1.10 | 139 | 18.8 | 5.1 |
+| fast | 1.14 | not settled | +2.27 | 3.59 | 3.33 | 139 | 12.9 | 5.1 |
 
-The limit is 1 mV within 60 ns from 0.3-1.2 V at every corner, met at typ only. With a source like the
-bias cell's vmid (94 kohm and 0.2 pF, the same deck edited in its run folder, typ) the preset settled in
-48.7 ns from 0.3 V and 44.9 ns from 1.2 V. vmid was kicked by 2.3-5.4 mV and recovered in about 10 ns.
-A decoupling capacitor on vmid would make the kick smaller and its recovery far slower, and the block
-has none.
+The limit is 1 mV within 60 ns from 0.3-1.2 V at every corner; no case meets it on this deck. n1 ends
+1.5-2.6 mV from vmid (the driver's static offset against a vmid that the kick moves by 8-19 mV) in every
+case but one, and the ring's ripple on vctrl is 1.3-27 mV (`lpf_preset_settle`). The earlier form of
+the deck (vmid from an ideal 0.75 V source behind 50 kohm, a MIM stand-in for the ring, the filter
+before the re-sizing) settled at typ in 41-56 ns.
+
+At typ the deck's small-signal part after the transient (a second filter's values at the bias cell's
+operating point) found no operating point: "Timestep too small" at the bias cell's npn in the run from
+0.3 V, whose transient figures above stand, and no end within 20 minutes in the run from 1.2 V, which
+was stopped. The filter's values are those of benches/lpf_values.sp (section 10.1).
 
 The driver's loop gain is given below from a development check in a run folder, not a project bench
 (the n1 follower's gate broken with 1 MH and 1 F, preset high, DC operating point at 0.75 V).
@@ -876,12 +915,14 @@ The driver's loop gain is given below from a development check in a run folder, 
 
 The current into the held filter is given below from benches/lpf_leak.sp (preset low, `in` held at
 0.4 V and 1.1 V, DC). Positive current flows into the filter and pushes vctrl up. The supply current
-with preset low is that of the two always-on input followers.
+with preset low is that of the two always-on input followers. The slow row is from the run of commit
+19c6f39 named above, on the re-sized filter; typ and fast are from an earlier run on the filter before
+it (the switches and followers are the same).
 
 | corner | into the filter at 0.4 V (nA) | at 1.1 V (nA) | supply current, preset low (µA) |
 |---|---|---|---|
 | typ | 0.02 | −0.006 | 6.2 |
-| slow | 2.82 | 1.14 | 5.3 |
+| slow | 2.82 | 1.14 | 7.7 |
 | fast | 0.04 | −0.01 | 9.4 |
 
 ### 10.3 outbuf
@@ -919,13 +960,11 @@ current is above the buffer's 1.8 mA budget at fast.
 
 ### 10.4 Open
 
-- The preset driver settles to 1 mV in 60 ns at typ only, slow and fast keep about 1.2 mV, and the slow
-  peak is 1.77 mA against 2 mA (`lpf_preset_settle`, DR-8).
-- The preset driver stands at 76-166 µA in preset against about 20 µA, and two followers stay on
-  (5-9 µA) with preset low (`lpf_preset_standing`).
+- The preset driver does not settle to 1 mV in 60 ns at any corner on the deck with the bias cell's
+  vmid and the ring (section 10.2, `lpf_preset_settle`, DR-8).
+- The preset driver stands at 51-139 µA in preset against about 20 µA, and the two followers draw
+  7.7 µA at slow with preset low (`lpf_preset_standing`).
 - The held filter leaks 2.8 nA at 125 °C against about 1 nA (`lpf_leak_hot`).
-- The preset runs above have not been repeated on the deck with the ring's input and the bias cell's
-  vmid (no pending key).
 - The output buffer draws 1.93 mA at fast against 1.8 mA (no pending key). Its input swing is the
   ring's (`ring_swing`).
 
@@ -938,126 +977,134 @@ the pump from benches/cp_sweep.sp at codes 5, 6 and 8 with codes 4 and 7 scaled 
 from benches/div_chain.sp and benches/tspc_codes.sp, and the filter from its bench. The detector's gain
 and offset are the slope and intercept of a line through the net charge that the detector makes the
 real pump (code 8) deliver into the filter at dt = −20, 0 and +20 ps, each divided by the mean of the
-pump's fitted code-8 source and sink currents. The fitted values are given below from `blocks` at the
-corner in the CI run of commit 6239328.
+pump's fitted code-8 source and sink currents. Each band's cubic is taken about the point's lock
+voltage over the window that the loop uses, and the model carries the ring's measured lag (DR-27). The
+fitted values are given below from `blocks` at the corner in the CI run of commit 19c6f39.
 
 | fit | typ | slow | fast |
 |---|---|---|---|
-| detector gain | 0.9208 | 0.8486 | 0.9949 |
-| detector offset (ps) | −2.36 | −2.67 | −2.63 |
-| detector reset (ps) | 256.1 | 360.7 | 186.6 |
-| detector window (ps) | 237 | 338 | 163 |
-| pump code 4, ip / in (µA) | 196.3 / 195.8 | 192.4 / 193.1 | 201.0 / 200.0 |
-| pump code 8, ip / in (µA) | 391.9 / 390.9 | 383.7 / 386.2 | 401.4 / 399.2 |
-| pump code 8, sink output resistance (kohm) | 26.4 | 47.2 | 18.8 |
-| pump output rise time, codes 4 to 8 (ps) | 66.8-74.0 | 87.0-97.3 | 53.5-59.7 |
-| divider delay, ring to fb (ps) | 480.0 | 660.3 | 352.5 |
-| filter R1 / C1 / C2 / R3 / C3 | 4.309 kohm / 70.10 pF / 1.201 pF / 1.046 kohm / 102.3 fF | 4.822 kohm / 77.13 pF / 1.321 pF / 1.159 kohm / 112.3 fF | 3.853 kohm / 63.09 pF / 1.082 pF / 0.945 kohm / 92.4 fF |
+| detector gain | 0.8354 | 0.8011 | 0.8705 |
+| detector offset (ps) | −1.15 | −0.69 | −1.86 |
+| detector reset (ps) | 256.3 | 361.0 | 186.8 |
+| detector window (ps) | 238 | 337 | 163 |
+| pump code 4, ip / in (µA) | 198.2 / 197.5 | 194.3 / 194.5 | 203.0 / 201.8 |
+| pump code 8, ip / in (µA) | 395.6 / 394.3 | 387.8 / 388.8 | 405.4 / 402.8 |
+| pump code 8, sink output resistance (kohm) | 17.96 | 29.34 | 13.74 |
+| pump output rise time, codes 4 to 8 (ps) | 71.4-79.5 | 92.0-103.8 | 58.2-64.3 |
+| divider delay, ring to fb (ps) | 482.1 | 664.6 | 353.0 |
+| filter R1 / C1 / C2 / R3 / C3 | 3.998 kohm / 45.07 pF / 1.270 pF / 0.512 kohm / 102.2 fF | 4.473 kohm / 49.59 pF / 1.397 pF / 0.560 kohm / 112.2 fF | 3.576 kohm / 40.57 pF / 1.143 pF / 0.468 kohm / 92.2 fF |
 
-The rows that the model gives are those of sections 5.2 and 5.3. Its noise sum is not built
-(`powcal:spec:jitter`). Its agreement with the whole loop after the same phase step is 7.6 / 15.7 /
-8.0 % of the step at typ / slow / fast (section 5.1, the loop bench's own fits at each corner).
+`make fits` stores each corner's fits as `model/corner_fits/CORNER.json` with the digests of the files
+that they come from. The loop bench's model and the filter bench read them and refuse them once such
+a file has changed. The rows that the model gives are those of sections 5.2 and 5.3. Its noise sum is
+not built (`powcal:spec:jitter`). Its agreement with the whole loop after the same phase step is 8.02 /
+12.32 / 9.63 % of the step at typ / slow / fast (section 5.1). A unit test holds the model's Kvco within 5 % of the
+local slope on a curve with a C-V step, and another compares its open-loop gain, crossover and margin
+with fracpll's (PyPI) for the same loop in the continuous-time limit, within 1 % and 0.5°
+(`tests/test_ringfit.py`, `tests/test_fracpll.py`).
 
 ## 12 Logic
 
 `powcal_ctrl` (`rtl/powcal_ctrl.sv`) is clocked by the reference. Its ports, registers, states, band
-search and hand-over rules are in `docs/logic.md`. The cases of its cocotb bench are listed below with
-their results from `make logic` (`signoff sim signoff/powcal.toml logic --corner typ`, RTL in Icarus
-around the cycle-stepped model with the typ fits of `tests/cases/fits_typ.json`) on commit dca94fe.
+search, acquisition, reference watchdog and clock domains are in `docs/logic.md`. Since the second
+review it restarts the counter on the reference edge that releases the preset, gives an end band a
+second acquisition before PARK, searches a stored code at once when its first count is off by three or
+more, keeps a failed bit a point (set at PARK, cleared by a lock, kept out of ready and shown in the
+status register) and watches the reference from the fb domain: no reference edge within about 64 fb
+edges clears locked and ready, turns the pump off and sets a sticky ref_lost bit (DR-34 to DR-36).
+
+The cases of its cocotb bench are listed below with their results from `logic` in the CI run of commit
+19c6f39 (RTL in Icarus around the cycle-stepped model). The bench uses the typ fits of
+`tests/cases/fits_typ.json`, taken from a ring before the re-plan; `blocks` runs the start-up and hop
+cases on each corner's own fits (section 5.3).
 
 | case | result | figures |
 |---|---|---|
-| startup_point0 | pass | locked 2.935 µs, within 100 ppm from 3.345 µs, ready 13.145 µs |
-| startup_point1 | pass | locked 2.445 µs, within 100 ppm from 2.795 µs, ready 12.385 µs |
-| startup_point2 | pass | locked 3.025 µs, within 100 ppm from 3.435 µs, ready 13.125 µs |
-| startup_point3 | pass | locked 2.485 µs, within 100 ppm from 2.965 µs, ready 12.165 µs |
-| startup_point4 | pass | locked 2.905 µs, within 100 ppm from 3.315 µs, ready 12.845 µs |
-| hops | pass | slowest of 20 hops 1.190 µs, fastest 0.230 µs |
+| startup_point0 to 4 | pass | locked 2.945 / 2.555 / 2.825 / 2.735 / 2.565 µs, ready 13.075 / 12.245 / 12.795 / 12.575 / 12.245 µs |
+| hops | pass | slowest of 20 hops 1.250 µs |
+| ring_speeds | pass | ring × 0.78-1.25 at every point: slowest lock 3.045 µs, slowest hop 1.290 µs; at × 0.78 3.2 GHz is out of reach and parks |
 | loss_of_lock | pass | search 64 ns after the ring moved |
 | illegal_writes | pass | checked in LOCKED, pump code 5 untrimmed and 6 with trim +1 |
-| unreachable_point | pass | ring × 0.7, parked 3.685 µs after the sequencer's start, code 0 |
-| livelock | pass | acquired on codes 4 and 3, then parked at 5.265 µs |
-| end_band | pass | ring × 0.8105, locked on band 0 at 2.955 µs, vctrl 1.000 V |
-| hop_during_search | pass | write at 7.225 µs, point 2 stored and hop at 8.215 µs, ready on point 1 at 14.575 µs |
-| stale_code | pass | point 0 searched twice as the ring slowed to 0.90, ready again on band 13; point 4 tried bands 4 and 3, searched afresh, locked on band 2 5.730 µs after the write |
-| write_in_park | pass | locked 2.430 µs after the write, code 4 |
-| unset_code | pass | point 4 locked 3.760 µs after the write, ready at 12.485 µs |
-| unset_code_after_park | pass | ring × 0.7, point 0 locked 2.600 µs after the write, code 10 |
+| unreachable_point | pass | ring × 0.7, parked 5.285 µs after the sequencer's start, code 0 |
+| livelock | pass | acquired on codes 4 and 3, then parked at 5.285 µs |
+| end_band | pass | ring × 0.8105, locked on band 0 at 2.925 µs, vctrl 1.000 V |
+| hop_during_search | pass | write at 7.235 µs, point 2 stored and hop at 8.225 µs, ready on point 1 at 14.115 µs |
+| stale_code | pass | ring to × 0.90: first count 31 on the stored code (inside the three-count rule), bands 4 and 3 tried, locked on band 2 5.680 µs after the write (`logic_stale_small`) |
+| stale_code_far | pass | first count 29: searched 0.440 µs after the write, locked on band 1 3.130 µs after it |
+| parked_point_again | pass | a parked point selected again: ready 2.420 µs after the write |
+| reference_stop | pass | reference stopped 2 µs in lock: locked and ready low, pump off 710 ns after the stop, ring −5.62 % at its end; ready 0.490 µs after the reference's return (`logic_ref_drift`) |
+| write_in_park, unset_code, unset_code_after_park | pass | locked 2.390 / 3.510 / 2.870 µs after the write |
 
-The bench gives `failures` = 0 and the reset test `reset_unknown` = 0. The stored codes at typ are 14,
-11, 9, 6 and 4 for points 0 to 4.
+The bench gives `failures` = 0 over 20 cases and the reset test `reset_unknown` = 0.
 
-The routed logic is listed below, from `make flow` (`signoff sim signoff/powcal.toml flow --corner
-typ`) on commit 2b654cd. `flow/config.mk` runs the stock OpenROAD-flow-scripts Makefile
-(PLATFORM ihp-sg13g2, CORNERS slow fast, synthesis with read_slang); `flow/sta.tcl` then times
-`6_final.odb` with its SPEF at each corner with the constraints of `flow/powcal_ctrl.sdc`: ref_clk at
-10 ns, fb at 3.1 ns and asynchronous to it, the Gray count into the first synchroniser stage bounded by
-3.1 ns, a derate of 0.95 early and 1.05 late, 0.1 ns of clock uncertainty.
+The routed logic is listed below, from `flow` in the same CI run. `flow/config.mk` runs the stock
+OpenROAD-flow-scripts Makefile (PLATFORM ihp-sg13g2, CORNERS slow fast, synthesis with read_slang);
+`flow/sta.tcl` then times `6_final.odb` with its SPEF at each corner with the constraints of
+`flow/powcal_ctrl.sdc`: ref_clk at 10 ns, fb at 3.1 ns and asynchronous to it, the Gray count into the
+first synchroniser stage bounded by 3.1 ns, a derate of 0.95 early and 1.05 late, 0.1 ns of clock
+uncertainty.
 
 | figure | value |
 |---|---|
-| cells after synthesis | 1,932 (25,924 µm², 35 % of it flip-flops) |
-| die, utilisation | 307 × 307 µm, 36 % (26,566 µm² of cells in the flow's final report) |
-| setup slack, slow: ref_clk / fb | 2.181 / 1.234 ns (385 / 31 endpoints) |
-| setup slack, fast: ref_clk / fb | 2.883 / 2.303 ns |
-| hold slack, slow: ref_clk / fb | 0.271 / 0.353 ns |
-| hold slack, fast: ref_clk / fb | 0.049 / 0.085 ns |
+| cells after synthesis | 2,311 (31,575 µm², 36 % of it flip-flops) |
+| utilisation | 38 % (33,666 µm² in the flow's final report) |
+| setup slack, slow: ref_clk / fb | 2.140 / 1.256 ns |
+| setup slack, fast: ref_clk / fb | 2.747 / 2.310 ns |
+| hold slack, slow: ref_clk / fb | 0.288 / 0.287 ns |
+| hold slack, fast: ref_clk / fb | 0.069 / 0.084 ns |
 | router violations, antenna nets and pins | 0, 0, 0 |
-| run time | 258 s on 4 cores at nice 10, alone (the detailed router 186 s) |
+| run time | 432 s inside the CI run, beside the other benches (the detailed router 276 s) |
 
-Tracks on the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5, `flow/make_tracks.tcl`) and
-30 % of each layer held back in global routing (`flow/fastroute.tcl`) cut the detailed router to 172-186 s
-on 4 cores (two runs), from 344 s on 8 cores with the platform's own tracks (one run).
-
-Open: DR-6 and DR-7 held on the typ fits only (`dr_open`).
+Open: DR-6 and DR-7 hold on the typ fits only (`dr_open`); a code stale by 10 % is tried on two bands
+before its search (`logic_stale_small`, DR-35); with the reference stopped, vctrl falls below 0.3 V
+before the watchdog turns the pump off (`logic_ref_drift`, DR-36).
 
 ## 13 Runs behind the figures
 
-The runs behind this page are listed below. `blocks`, `loop`, `logic` and `deadzone` are benches of
-`signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner CORNER`. A CI run
-is `make test` on a clean clone: the unit tests, `signoff run signoff/powcal.toml` (the benches
-`blocks` and `loop` at typ, slow and fast, and `logic`, then the planted faults), `signoff run
-signoff/ring.toml` and `make deadzone` at each corner. The CI run of commit 6239328 took 41.8 minutes
-on this machine's 8 cores, with the whole loop at typ alone. The CI run of commit 6bee08a, with the
-whole loop at every corner and four planted faults, took 62.2 minutes. The CI run of commit 7ddf9d2
-(the logic's second search after a loss of lock, the loop decks run in batch with progress lines) took
-64.9 minutes and gave the same figures at the three corners for the range, band overlap, bandwidth,
-phase margin, hop, search, lock, lock_settle, lock_count, lock_sign, power and model_agreement rows
-(compared one by one), with `logic` at failures 0; the whole loop's CPU there was 1,588 / 1,696 / 1,855 s at typ / slow / fast.
-The CI run of commit 35bbe77, with the flow bench beside the others, took 75.2 minutes, gave the same
-figures for those rows, met flow_setup, flow_hold and flow_violations with the figures of section 12,
-and the whole loop's CPU rose to 2,013 / 2,173 / 2,286 s.
+The runs behind this page are listed below. `blocks`, `loop`, `logic`, `flow`, `filter` and `deadzone`
+are benches of `signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner
+CORNER`. A CI run is `make test` on a clean clone: `make layout`, the unit tests, `signoff run
+signoff/powcal.toml` (the benches `blocks` and `loop` at typ, slow and fast, `logic` and `flow`, then
+the planted faults), `signoff run signoff/ring.toml` and `make deadzone` at each corner. The CI run of commit 19c6f39 took 53.6 minutes
+of wall time and 337 minutes of CPU on this machine's 8 cores (the sign-off's benches 48.9 minutes,
+its planted faults 3.3). The CI run of commit 9866425, whose loop bench still swept six bands for its
+search, took 55.6 minutes and 348 minutes of CPU and gave the same figures for every bench of
+`signoff/powcal.toml` (compared name by name, CPU times aside) and the same dead-zone figures.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
-| `blocks` | the CI run of commit 6239328 (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 7.2, 8.2 (window), 11 |
+| `blocks` | the CI run of commit 19c6f39 (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 8.2 (window), 9.1, 10.1, 11 |
+| `loop` | the CI run of commit 19c6f39 (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ, slow, fast | 5.1 |
+| `logic`, `flow` | the CI run of commit 19c6f39 | RTL in Icarus around the model (typ fits); routed logic, OpenSTA at slow and fast | none; slow and fast (their own) | 12 |
+| faults | the CI run of commit 19c6f39 | faulted copies of the project | as each check runs | 14 |
+| `make fits` | `signoff sim signoff/powcal.toml blocks --corner CORNER` on commit 8ebaed0, stored by `python3 -m model.store_fits` | as `blocks` | typ, slow, fast | 11 (`model/corner_fits`) |
+| `filter` | `signoff sim signoff/powcal.toml filter --corner fast` | schematic filter in the model's loop | fast | 5.2 |
+| `make edges` | benches/pfd_edges.py on commit 19c6f39 | schematic of pfd, cp and lpf | typ, slow, fast | 8.2 |
 | `blocks` of commit 10cd86a | `signoff sim signoff/powcal.toml blocks --corner CORNER` | schematic, benches/pfd_gain.sp | typ, slow, fast | 8.2 |
-| `loop` | the CI run of commit 6bee08a (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ, slow, fast | 5.1 |
-| faults | the CI run of commit 6bee08a; the runs named in section 14 | faulted copies of the project | as each check runs | 14 |
-| `deadzone` | `make deadzone`, in the CI run of commit 6239328 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
-| `flow` | `make flow` on commit 2b654cd | routed logic, OpenSTA at slow and fast | slow, fast (its own) | 12 |
-| `logic` | `make logic` on commit dca94fe | RTL in Icarus around the model (typ fits) | none | 12 |
-| block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9, 10 |
+| `deadzone` | `make deadzone`, in the CI run of commit 19c6f39 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
+| ring layout | `signoff extract signoff/ring.toml` on commit f130f49 | extracted stage and band unit | typ | 6.5 |
+| block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9.2, 10.2, 10.3 |
 | behavioural loop | `make behav` | schematic with behavioural views | typ | 5.4 |
 
-Several block figures are from earlier forms of their decks and have not been rerun. These are the
-sine-driven runs of div_chain.sp (sections 7.1, 7.3 to 7.5), the counter before its three-inverter
-output (8.1), bias_start.sp before the decoder's gate load (9.2), lpf_preset.sp before the ring's input
-and the bias cell's vmid (10.2) and the behavioural swaps (5.4). The earlier per-dt tables of
-benches/pfd_gain.sp were of the detector before its DR-12 drivers and are replaced by sections 8.2
-and 8.3. The earlier buffer table, from a sine-driven one-stage buffer, is replaced by section 10.3. The
-earlier whole-loop figures (a 500 ns run at typ) are replaced by section 5.1.
+Several block figures are from earlier forms of their decks or of the blocks and have not been rerun.
+These are the sine-driven runs of div_chain.sp (sections 7.1, 7.3 to 7.5), the counter before its
+three-inverter output (8.1), bias_start.sp before the decoder's gate load (9.2), the detector alone
+before its input buffers (8.2, the first table), and the behavioural swaps
+(5.4).
 
 ## 14 Planted faults
 
 Each fault below is a slip that a designer could make, kept as a patch in `tests/faults/` and applied
 by `signoff run` to a copy of the project (its `faults` check). A fault is caught when the named check
-passes on the project and fails on the copy. All four were caught in the CI run of commit 6bee08a,
-whose fault check printed the figures below.
+passes on the project and fails on the copy. All four were caught in the CI run of commit 19c6f39.
 
 | fault | slip | caught by | with the fault |
 |---|---|---|---|
-| `lpf_c1_doubled` | the filter's C1 drawn with twenty plates for ten (140 pF) | `hop_settle` (model, `blocks` at every corner) | slowest hop 2.25 µs at slow against 2; 1.74 to 2.25 µs over the corners |
-| `ring_replica_load_doubled` | the ring's replica of the tap's load drawn at 10.9 µm for 7.7 µm (twice the area) | `ring_reach` on the schematic (`signoff/ring.toml`) | 2.575 GHz at slow against 3.2; 2.58 to 3.83 GHz over the corners |
+| `lpf_r1_half_width` | the filter's R1 drawn at half its width (w=0.5u for 1u): 8 kohm for 4 | the filter bench at fast (`signoff sim signoff/powcal.toml filter --corner fast`: the filter measured at the corner in the loop of its stored fits) | bandwidth to 10.8 MHz and margin to 36° at fast: 8 cases' bandwidth over 8 MHz and 9 cases' margin under 55°, exit 1 |
+| `ring_loads_at_divider_width` | the ring's six stage loads drawn at the dividers' rppd width (w=1u for 2u) | `ring_reach` on the schematic (`signoff/ring.toml`) | band 0 at 1.2 V reaches 2.71 / 2.29 / 3.20 GHz at typ / slow / fast against 3.2 |
 | `pfd_reset_from_nand` | the detector's reset taken from the NAND nodes, ahead of its loaded outputs | the dead-zone bench at typ | exit 1, "dead zone or gain error" |
 | `logic_loss_armed_in_acquire` | loss of lock armed in ACQUIRE | the logic bench's hops and loss-of-lock cases | exit 3, "logic bench: checks missed" |
+
+The filter's slip was caught until commit 8ebaed0 by the bandwidth row itself, rerunning `blocks` at
+every corner (about 80 minutes of CPU); the filter bench catches it in seconds at the corner where the
+crossover moves furthest.

@@ -529,6 +529,11 @@ iunit=48u, schematic, slow unless said).
 - lpf, leakage into the held filter 2.8 nA at 125 C (0.4 V): longer output devices (l=0.2u) changed
   it little (2.3 nA), so it is mostly junction leakage of the transmission gates' PMOS diffusions
   (n-well at vdda) into the filter. Still off.
+- **lpf_preset.sp's small-signal part fails at typ on the re-sized filter** (benches/blockbench.py's
+  preset runs on 19c6f39). After the transient, the deck's AC runs of a second filter take an
+  operating point with the bias cell running; at typ it stops at the bias cell's npn ("Timestep too
+  small", from 0.3 V) or does not end within 20 minutes (from 1.2 V, stopped). Not mended: the
+  filter's values come from benches/lpf_values.sp, and the transient figures of the 0.3 V run stand.
 
 ## Model and logic (model/, rtl/, tb/)
 
@@ -659,6 +664,15 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   model.size) settles the 1.06 ns start within 50 ps in 330 / 430 / 280 ns at typ / slow / fast; the
   runs are 600 / 700 / 550 ns. The transistor loops of the CI run of 1c9e583 settled within 50 ps at
   170 / 380 / 160 ns and ended at 10.5 / 33.9 / 6.8 ps over their last 20 cycles.
+- **CI over its aim of 55 minutes and 300 of CPU: 83 minutes and 550 of CPU** (clean clone of
+  1c9e583). Causes: the filter's planted slip reran `blocks` at every corner (about 80 minutes of CPU)
+  to move the bandwidth row, and the loop bench swept all 16 bands again (and six more for its search)
+  for fits that `blocks` makes from the same decks. Attempt 1 (commit 9866425): `make fits` stores each
+  corner's fits with the digests of their sources (model/store_fits.py), the loop bench's model reads
+  them, and the new `filter` bench judges the filter in their loop in seconds, which the planted slip
+  runs at fast: 55.6 minutes, 348 of CPU, the same figures. Attempt 2 (commit 19c6f39): the loop
+  bench's search reads the stored curves too: 53.6 minutes (met), 337 of CPU (not met). What is left is
+  mostly the three transistor loops and their closed-loop runs (154 minutes of CPU); listed as ci_time.
 
 ## Logic (rtl/, tb/, the counter's restart in spice/tspc_div.spice)
 
