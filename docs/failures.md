@@ -279,7 +279,8 @@ benches/div_chain.sp (unless said), at the corner named.
 6. **ngspice "Timestep too small ... npn13g2" at 1.2-1.6 GHz in (typ and fast).**
    Cause: with a maximum step of 1/(50 fin) (12-17 ps) the kit's VBIC with self-heating
    (selft=1) hits "The temperature limiting function received NaN" and aborts; gear fails too
-   (a known kit/ngspice limitation, IHP-Open-PDK issues 674 and 765).
+   (a limitation of the kit's VBIC model with self-heating in ngspice, also reported on the kit's
+   public tracker).
    Fix: the bench limits the step to min(5 ps, 1/(50 fin)); 6.25 ps (the loop deck's step)
    also runs at fast 1.2 GHz and typ 3.2 GHz. Not fixed in the models: a loop deck with a
    longer step will abort.
@@ -631,9 +632,9 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   cause: (1) the detector into the pump alone (`make deadzone`) gives -1.04 fC at dt = 0 with the
   filter at 0.75 V; (2) a copy of benches/pfd_cp.sp with its filter started at slow's lock voltage,
   0.925 V, gave -0.70 fC; (3) the late ten-cycle run at slow with the detector on its own ideal 1.2 V
-  supply (a copy of powcal_core, run by hand) gave the same cycles (+2.14 ps, +1.70 fC), so the
+  supply (a copy of powcal_core run once with ngspice in a scratch folder; the copy is not kept) gave the same cycles (+2.14 ps, +1.70 fC), so the
   counter's current on vddd is not the cause. (4) The ring's vctrl pin at its operating point at slow
-  (band 0, pin held at 0.925 V behind 1 kohm, a copy of benches/ring_tune.sp with `.op`, run by hand)
+  (band 0, pin held at 0.925 V behind 1 kohm, a copy of benches/ring_tune.sp with `.op`, run once with ngspice in a scratch folder and not kept)
   draws 74 pA out of the filter (typ: -7 pA at 0.79 V, fast: -171 pA at 0.75 V): 0.74 aC a cycle, not
   0.74 fC, and no part of the offset. Cause found: the detector's view of the ideal reference edge
   against the counter's (section "Counter and detector", entry 9); still 1 at slow.
@@ -706,7 +707,7 @@ Figures are from the model around the RTL with `tests/cases/fits_typ.json`, from
 
 ## Logic flow (flow/)
 
-- **Inside CI the flow had not finished routing after 24 minutes (stopped by hand).** Alone it takes
+- **Inside CI the flow had not finished routing after 24 minutes (the run was stopped with kill at 25 minutes).** Alone it takes
   4.3 minutes on 4 cores. In CI it ran at nice 10 beside the blocks and loop benches at three corners,
   whose niced ngspice runs kept the load at 27 on 8 cores: placement took 5.5 minutes, and the detailed
   router was in its fourth pass 14 minutes after it began, against the bench's 30 minutes. Fix: the flow
