@@ -10,7 +10,8 @@
                                     placements across a band step (dr1_outside)
     python3 benches/pll.py loop     the 3.2 GHz band found on a few bands of the corner's stored curves
                                     (model/corner_fits, the ring bench's, made by `make fits`), the pump's
-                                    fit and the divider's delay, then side by side the settling run
+                                    code-8 fit from the same fits and the divider's delay, then side by
+                                    side the settling run
                                     (settle_phase_err_ps), two ten-cycle runs of the whole core started
                                     in lock (cycles_count_err, cycles_wrong_sign) and the whole
                                     transistor loop (phase_err_ps, power_mw), each with its CPU time,
@@ -918,13 +919,13 @@ def closed_loop(out, whole=True):
         # bench's critical path where the whole loop runs.
         critical = 0 if whole else None
         # The corner's stored fits (make fits, from the blocks bench on these sources): the search reads
-        # their curves, and the model runs on them with this run's divider delay at the locked band.
+        # their curves, the settling run their code-8 pump, and the model runs on them with this run's
+        # divider delay at the locked band.
         model_fits = stored_fits(corner)
         seed = pool.submit(core_seed, out, critical)
         stored = {band["code"]: band for band in model_fits["ring"]["bands"]}
         curves, code, vlock = search_band(out, pool, critical, stored)
         curve = curves[code]
-        cp8 = pool.submit(modelfits.pump_run, out, 8, critical)
         delay = pool.submit(divider_delay, out, code, vlock, critical)
         print(f"loop_band = {code}")
         say("loop_vlock_bench_v", vlock)
@@ -935,7 +936,7 @@ def closed_loop(out, whole=True):
         tdiv, stages = delay.result()
         print("divider_delay: " + ", ".join(f"{s*1e12:.1f}" for s in stages) + f" ps, total {tdiv*1e12:.1f} ps")
         say("divider_delay_ps", tdiv * 1e12)
-        pump = cp8.result()[1]
+        pump = model_fits["pump"]["codes"]["8"]   # the same bench's code-8 fit, stored
 
         runs = {"settle": pool.submit(timed, behavioural_settle, out, curve, code, vlock, pump, tdiv, behav, tstop),
                 "cycles": pool.submit(ten_cycle_runs, deck, out, code, v0, fb_locked)}
