@@ -100,11 +100,11 @@ Each command installs the Python packages it needs; figures print as `name = val
   on every configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
-CI run takes 54 minutes of wall time and 337 minutes of CPU (3,216 s of wall time and 20,225 s of user and
-system time for the clean-clone run of commit 19c6f39, under an empty HOME: 49 minutes of the sign-off's
-benches, then 3.3 minutes of planted faults, then the ring's checks). Its hard limit is 120 minutes;
-the aim of 55 minutes is met and the aim of 300 minutes of CPU is not (`ci_time` in
-`signoff/pending`). The loop bench's
+CI run takes 50 minutes of wall time and 312 minutes of CPU (2,976 s of wall time and 18,694 s of user
+and system time for the clean-clone run of commit 4491b10, under an empty HOME: 45 minutes of the
+sign-off's benches, then 3.2 minutes of planted faults, then the ring's checks; every figure the same
+as in the run of 19c6f39 that the table above quotes). Its hard limit is 120 minutes; the aim of 55
+minutes is met and the aim of 300 minutes of CPU is not (`ci_time` in `signoff/pending`). The loop bench's
 closed-loop runs print a line per 100 ns simulated (read from the raw file that ngspice fills as it
 goes) and each run's CPU time; the ring sweep prints a line per band.
 

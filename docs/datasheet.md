@@ -1069,7 +1069,10 @@ the planted faults), `signoff run signoff/ring.toml` and `make deadzone` at each
 of wall time and 337 minutes of CPU on this machine's 8 cores (the sign-off's benches 48.9 minutes,
 its planted faults 3.3). The CI run of commit 9866425, whose loop bench still swept six bands for its
 search, took 55.6 minutes and 348 minutes of CPU and gave the same figures for every bench of
-`signoff/powcal.toml` (compared name by name, CPU times aside) and the same dead-zone figures.
+`signoff/powcal.toml` (compared name by name, CPU times aside) and the same dead-zone figures. The CI run of
+commit 4491b10, whose loop bench also takes its code-8 pump fit from the stored fits, took 49.6
+minutes and 312 minutes of CPU and gave the same figures again (its loop bench no longer prints the
+code-8 pump margins, which `blocks` prints).
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|

@@ -673,7 +673,9 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   them, and the new `filter` bench judges the filter in their loop in seconds, which the planted slip
   runs at fast: 55.6 minutes, 348 of CPU, the same figures. Attempt 2 (commit 19c6f39): the loop
   bench's search reads the stored curves too: 53.6 minutes (met), 337 of CPU (not met). What is left is
-  mostly the three transistor loops and their closed-loop runs (154 minutes of CPU); listed as ci_time.
+  mostly the three transistor loops and their closed-loop runs (154 minutes of CPU). Attempt 3 (commit
+  4491b10): the settling run's code-8 pump fit from the stored fits instead of a third pump run:
+  49.6 minutes, 312 of CPU (not met), the same figures; listed as ci_time.
 
 ## Logic (rtl/, tb/, the counter's restart in spice/tspc_div.spice)
 
