@@ -11,6 +11,7 @@ The run folder gets run.sp and run.log; the deck writes its waveforms there (wrd
 error lines, or a missing log, fail the run (exit 1).
 """
 import argparse
+import fcntl
 import os
 import re
 import subprocess
@@ -127,6 +128,56 @@ def compose(deck_text, header, netlists, params, thermal=True):
 NICE = int(os.environ.get("POWCAL_NICE", "10"))
 
 
+# ---------------------------------------------------------------- run slots
+
+# ngspice runs of every bench process on the machine share one slot a core (lock files in SLOTS_DIR),
+# so that they never outnumber the cores: twenty runs on eight cores cost each about 40 % more CPU
+# than eight do. The last RESERVED slots take critical runs (nice 0, the whole loop's path, one a
+# corner) only. A run waits for its slot before its time-out starts.
+SLOTS_DIR = Path(os.environ.get("POWCAL_SLOTS_DIR", ROOT / "build" / "slots"))
+RESERVED = 3
+SLOT_POLL = {True: 0.2, False: 1.0}    # seconds between tries, critical runs first
+
+
+def slot_count():
+    """Slots on this machine: $POWCAL_SLOTS, or one a core."""
+    count = int(os.environ.get("POWCAL_SLOTS", "0")) or os.cpu_count() or 1
+    if count < 1:
+        raise RuntimeError(f"POWCAL_SLOTS must be 1 or more, got {count}")
+    return count
+
+
+def slot_order(count, critical):
+    """The slots a run may take, in the order it tries them: critical runs the reserved ones first."""
+    reserved = min(RESERVED, count - 1)
+    shared = list(range(count - reserved))
+    return list(range(count - reserved, count)) + shared if critical else shared
+
+
+def try_slot(critical, count=None, where=None):
+    """An open, locked slot file, or None when every slot this run may take is held."""
+    where = Path(where or SLOTS_DIR)
+    where.mkdir(parents=True, exist_ok=True)
+    for k in slot_order(count or slot_count(), critical):
+        handle = open(where / f"slot{k}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
+
+
+def take_slot(critical):
+    """A slot, waiting as long as it takes (the bench's own time-out bounds the wait): (handle, seconds)."""
+    started = time.monotonic()
+    while True:
+        handle = try_slot(critical)
+        if handle:
+            return handle, time.monotonic() - started
+        time.sleep(SLOT_POLL[critical])
+
+
 RAW = "run.raw"
 
 
@@ -176,8 +227,13 @@ def run(deck, folder, header=None, netlist=None, params=None, extra=(), timeout=
     text = compose(text, Path(header).resolve(), netlists, params or {}, thermal)
     (folder / "run.sp").write_text(text)
     (folder / RAW).unlink(missing_ok=True)
-    returncode, cpu, out = ngspice(folder, deck, timeout, NICE if nice is None else nice, raw, progress)
-    log = out + f"\nngspice CPU time (seconds) = {cpu:.2f}\n"
+    nice = NICE if nice is None else nice
+    handle, waited = take_slot(nice == 0)
+    try:
+        returncode, cpu, out = ngspice(folder, deck, timeout, nice, raw, progress)
+    finally:
+        handle.close()
+    log = out + f"\nngspice CPU time (seconds) = {cpu:.2f}\nslot wait (seconds) = {waited:.1f}\n"
     (folder / "run.log").write_text(log)
     bad = [m.group(0) for m in ERROR.finditer(log)]
     if returncode != 0 or bad:
