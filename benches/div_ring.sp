@@ -42,7 +42,8 @@ Con on 0 50f
 * rshunt: 1 Tohm from every node to ground lets the operating point converge (1 pA a volt)
 .option method=trap rshunt=1e12
 .control
-tran 5p 130n 0 5p
+* the measures end by 70 ns at 3.2 GHz (the counter's sixth edge after 40 ns, at slow)
+tran 5p 80n 0 5p
 let mid = vdig / 2
 let rd = v(rp) - v(rn)
 let d1d = v(d1p) - v(d1n)

@@ -4,7 +4,8 @@
 """The model's parameters at one corner, each from a block bench that the same run makes there.
 
     ring   benches/ring_tune.sp, 16 bands (the sweep of benches/pll.py); each band's lag behind its
-           control pin from the step at the end of the bench's hold
+           control pin from the step at the end of the bench's hold, and its static curve from the
+           ramp's moved back by that lag
     pump   benches/cp_sweep.sp at codes 5, 6 and 8
     pfd    benches/pfd_cp.sp (the detector into the pump and filter) at dt = -20, 0, +20 ps;
            benches/pfd_window.sp with fb late and early, the narrower window kept
@@ -72,12 +73,30 @@ def need(found, names, where):
 # ------------------------------------------------------------------------------------------------
 
 def read_ring_band(folder, code):
-    """One band's tuning curve and capacitance from its ring_tune.txt, as benches/pll.py reads it."""
+    """One band's tuning curve and capacitance from its ring_tune.txt, as benches/pll.py reads it. The
+    curve is the ring's static one: the ramp's, moved back by the ring's lag (static_voltages)."""
     t, (vp, vn, vc, ic) = measure.read_wrdata(Path(folder) / "ring_tune.txt", 4)
     ramp = t >= ringfit.RAMP_START
     v, f = measure.freq_vs_control(t[ramp], vp[ramp], vn[ramp], vc[ramp])
-    return {"code": code, "v": v.tolist(), "f": f.tolist(), "cap": ringfit.capacitance_curve(t, ic, vc),
-            "i_hold_a": ringfit.hold_current(t, ic), "lag_s": ring_lag(t, vp, vn, vc, v, f)}
+    lag = ring_lag(t, vp, vn, vc, v, f)
+    return {"code": code, "v": static_voltages(t, vc, v, lag).tolist(), "f": f.tolist(),
+            "cap": ringfit.capacitance_curve(t, ic, vc), "i_hold_a": ringfit.hold_current(t, ic), "lag_s": lag}
+
+
+def ramp_rate(t, vc):
+    """The control pin's slope over the bench's ramp (V/s)."""
+    t, vc = np.asarray(t, float), np.asarray(vc, float)
+    ramp = (t >= ringfit.RAMP_START) & (t <= ringfit.RAMP_T1)
+    if ramp.sum() < 10:
+        raise measure.MeasureError("the ramp holds too few samples for its slope")
+    return float(np.polyfit(t[ramp], vc[ramp], 1)[0])
+
+
+def static_voltages(t, vc, v, lag):
+    """The ramp's tuning-curve voltages as a held pin would give them: a period's frequency answers to
+    the pin as it was one lag earlier, so each voltage moves back by the ramp's rate times the lag (at
+    22 mV/ns and 0.5 ns, 11 mV). The model carries the lag itself (zdomain)."""
+    return np.asarray(v, float) - ramp_rate(t, vc) * lag
 
 
 def ring_lag(t, vp, vn, vc, v, f):
@@ -96,8 +115,7 @@ def ring_lag(t, vp, vn, vc, v, f):
         raise measure.MeasureError(f"{step.sum()} ring periods in the step window; eight or more needed")
     if np.ptp(np.interp(mid[step], t, vc)) < 0.1:
         raise measure.MeasureError("the control pin did not step in the lag window")
-    ramp = (t >= ringfit.RAMP_START) & (t <= ringfit.RAMP_T1)
-    rate = np.polyfit(t[ramp], vc[ramp], 1)[0]
+    rate = ramp_rate(t, vc)
     measured = 1.0 / period[step]
 
     # the pin voltage on a uniform grid up to the window's end, lagged by a one-pole filter

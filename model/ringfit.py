@@ -13,7 +13,7 @@ span the loop uses there (DR-27).
 
 The bench benches/ring_tune.sp holds vctrl at vmid until HOLD_END (start-up and leakage), steps it to
 VLO, then ramps it from VLO to VHI between RAMP_T0 and RAMP_T1, slowly enough that the ring follows
-(quasi-static). These times are the deck's.
+with its lag alone; model/fits.py moves the ramp's curve back by that lag. These times are the deck's.
 """
 import numpy as np
 
@@ -22,8 +22,8 @@ import measure
 VF0 = 0.62               # vmid: the polynomial's centre
 WINDOW = (0.3, 1.2)
 HOLD_END = 6e-9          # hold at vmid from 0
-RAMP_T0, RAMP_T1 = 12e-9, 62e-9    # ramp from VLO to VHI
-VLO, VHI = 0.2, 1.3
+RAMP_T0, RAMP_T1 = 12e-9, 59.5e-9  # ramp from VLO to VHI, about 22 mV/ns
+VLO, VHI = 0.24, 1.28
 RAMP_START = RAMP_T0 + 1e-9   # the first ns of the ramp is left for the ring to follow
 
 # The span of a lock fit runs from vmid (the preset) to the lock voltage and LOOP_SWING beyond both:

@@ -294,6 +294,27 @@ def test_ring_lag_needs_a_step():
         fits.ring_lag(t, vp, vn, np.where(t < ringfit.RAMP_T0, ringfit.VF0, pin), v, f)
 
 
+@pytest.mark.parametrize("lag", [0.5e-9, 1.2e-9])
+def test_static_curve_of_a_lagged_ring(lag):
+    """The ring of lagged_ring holds f = 2.4 GHz + 0.5 GHz/V (v - 0.75) at a steady pin: the moved-back
+    curve lies on that line, and the ramp's own lies rate x lag (11 or 26 mV) to the right of it."""
+    from model import ringfit
+    t, vp, vn, pin, v, f = lagged_ring(lag)
+    static = fits.static_voltages(t, pin, v, lag)
+    want = 0.75 + (np.asarray(f) - 2.4e9) / 5e8
+    inside = (static > 0.3) & (static < 1.2)
+    assert np.max(np.abs(static[inside] - want[inside])) < 2e-3
+    rate = fits.ramp_rate(t, pin)
+    assert rate == pytest.approx((ringfit.VHI - ringfit.VLO) / (ringfit.RAMP_T1 - ringfit.RAMP_T0), rel=1e-3)
+    assert np.median(np.asarray(v)[inside] - want[inside]) == pytest.approx(rate * lag, rel=0.1)
+
+
+def test_ramp_rate_needs_the_ramp():
+    t = np.linspace(0, 10e-9, 200)
+    with pytest.raises(measure.MeasureError):
+        fits.ramp_rate(t, np.full_like(t, 0.62))
+
+
 # ------------------------------------------------------------------------------------------------
 # assembling
 # ------------------------------------------------------------------------------------------------
