@@ -72,7 +72,9 @@ X4 vdg4 0 ck 0 0 0 fb tspc_div
 .csparam fnom={fnom}
 .csparam vdig={vdig}
 .csparam vdd={vdd}
-.option method=trap
+* rshunt: 1 Tohm from every node to ground (1 pA a volt) lets the operating point converge: without
+* it the operating point failed at fast on band 8 at 0.6216 V (and converged at 0.635 V)
+.option method=trap rshunt=1e12
 .control
 * cml2cmos's self-bias settles with ~16 ns (rhigh x MIM): measure from 40 ns on
 let tstart = 40e-9
