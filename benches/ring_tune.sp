@@ -2,11 +2,12 @@
 *-----------------------------------------------------------------------------------------------
 * ring_tune.sp  tuning curve of one band on the bias cell
 *-----------------------------------------------------------------------------------------------
-* The runner gives `code` (0-15). vctrl is held at vmid to 6 ns, steps to 0.24 V by 8 ns (the lag
-* is read from this step) and ramps from 0.24 to 1.28 V between 12 and 59.5 ns, through 1 kohm as the
+* The runner gives `code` (0-15). vctrl is held at vmid to 6 ns, steps to 0.2 V by 8 ns (the lag
+* is read from this step) and ramps from 0.2 to 1.28 V between 12 and 61 ns, through 1 kohm as the
 * filter's R3. The 0 V source vim reads the pin's current, so C(v) is its mean over the ramp's slope.
-* The ramp covers what the fits read: the window 0.3-1.2 V and a Kvco span of 30 mV beyond each end,
-* after the ramp's first ns and once the curve is moved back by the ring's lag (up to 1.2 ns, 26 mV). The step stays at 5 ps: at the whole loop's 6.25 ps the bias cell's npn13G2
+* The ramp covers what the fits read once the curve is moved back by the ring's lag (up to 1.2 ns,
+* 26 mV) and its first ns and periods are left out: the window 0.3-1.2 V with a Kvco span of 30 mV
+* beyond each end, and the search's window one count below 1.6 GHz in band 15 at fast (0.27 V). The step stays at 5 ps: at the whole loop's 6.25 ps the bias cell's npn13G2
 * stops the run at fast with "Timestep too small" 69 ps in (band 1).
 
 .param b3v={vdig*floor(code/8)}
@@ -41,7 +42,7 @@ rw_iref_100u   iref_cp iref_cp_cp 50
 XMref iref_cp_cp iref_cp_cp 0 0 sg13_lv_nmos w=8u l=2u ng=8
 
 * control voltage
-Vctl  vcs 0 pwl 0 0.62 6n 0.62 8n 0.24 12n 0.24 59.5n 1.28
+Vctl  vcs 0 pwl 0 0.62 6n 0.62 8n 0.2 12n 0.2 61n 1.28
 Rctl  vcs vcr 1k
 Vim   vcr vctrl 0
 
@@ -81,7 +82,7 @@ Cbon  bon 0 50f
 .option method=trap
 
 .control
-tran 1p 59.5n 0 5p
+tran 1p 61n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata ring_tune.txt v(outp) v(outn) v(vctrl) i(vim)

@@ -22,8 +22,8 @@ import measure
 VF0 = 0.62               # vmid: the polynomial's centre
 WINDOW = (0.3, 1.2)
 HOLD_END = 6e-9          # hold at vmid from 0
-RAMP_T0, RAMP_T1 = 12e-9, 59.5e-9  # ramp from VLO to VHI, about 22 mV/ns
-VLO, VHI = 0.24, 1.28
+RAMP_T0, RAMP_T1 = 12e-9, 61e-9    # ramp from VLO to VHI, about 22 mV/ns
+VLO, VHI = 0.2, 1.28
 RAMP_START = RAMP_T0 + 1e-9   # the first ns of the ramp is left for the ring to follow
 
 # The span of a lock fit runs from vmid (the preset) to the lock voltage and LOOP_SWING beyond both:

@@ -16,6 +16,15 @@ is still open). Figures are from the schematic, at the corner and bench named in
   `resume` in a batch control block cut the run short (a third of its points). Fix: the loop decks
   have no control block; the runner runs them with `ngspice -b -r run.raw`, which ngspice fills point
   by point, and prints a line each time the last whole point passes 100 ns more (`make lock`).
+- **Twenty ngspice runs on eight cores cost each about 40 % more CPU than when run alone.** In the CI
+  run of 4491b10, 17-21 ngspice runs ran side by side for its first 32 minutes (three `blocks` corners
+  at four runs each, three loop corners at three each), beside the flow and the dead-zone bench. A band
+  of benches/ring_tune.sp took 89.8 s of CPU there and 63.9 s alone; the ten-cycle pre-run 404 s
+  there and 289 s alone (typ, copies of the CI run's decks run with ngspice in a scratch folder). Eight
+  copies side by side cost 7 % more each than one, sixteen 21 % more (a 45 ns cut of the pre-run: 103,
+  110 and 125 s). Fix: run slots (run_deck.take_slot): every ngspice run takes one of one slot a core,
+  held as a lock file in build/slots for the length of the run; the last three slots take only the
+  whole loop's critical runs (nice 0). tests/test_slots.py.
 
 ## Whole loop (benches/loop.sp, benches/loop_behav.sp)
 
@@ -206,6 +215,16 @@ not kept; the figures below name the runs that were.
 - **The first sweep of the committed ring did not cover the control window.** Cause: the ramp ran from
   0.25 to 1.25 V and its first nanosecond is left out, so the curves began at 0.303 V. Fix: the ramp
   runs from 0.2 to 1.3 V (22 mV/ns).
+- **The ramp's curve carried the ring's lag as a static offset.** A period's frequency answers to the
+  pin as it was one lag earlier, so at 22 mV/ns and 0.4-1.2 ns every curve lay 9-26 mV to the right of
+  the held ring's, and the lock voltages with it (part of `ring_vlock_trim`), while the model adds the
+  lag again. Fix: model/fits.py moves each band's curve back by the ramp's rate times its measured lag
+  (tests/test_fits.py, a ring with a known pole). Ramping over only what the fits read (first 0.24-1.25 V) then
+  first ended 2 mV short of the window at slow (curve to 1.198 V after the move), and left band 15 at
+  fast without the search's window one count below 1.6 GHz (its curve began at 1.553 GHz, 0.272 V);
+  the ramp now runs from 0.2 to 1.28 V (61 ns a band, against 62 before). A cap of 6.25 ps on the sweep's step (the whole loop's) stopped band 1 at fast with "Timestep
+  too small" in the bias cell's npn13G2 69 ps into the run (`signoff sim ... blocks --corner fast` on
+  commit cd48c43); the cap stays 5 ps.
 - **The replica fault no longer applies.** With the tap buffered, the inner stages carry an 8 fF
   replica, and doubling it moves band 0 by a few per cent (an estimate, not run). The planted slip is
   now the stage loads drawn at the dividers' rppd width (tests/faults/ring_loads_at_divider_width.patch).
@@ -242,6 +261,11 @@ not kept; the figures below name the runs that were.
 
 Each entry: what failed, its cause, its fix. Figures are from the schematic, bench
 benches/div_chain.sp (unless said), at the corner named.
+
+- **div_chain.sp's operating point failed at fast on band 8 at 0.6216 V** (`signoff sim ... blocks
+  --corner fast` on commit 3b5a7d3, "Transient op failed", the ring's npn13G2 at its initial
+  timepoint); a copy of the same deck at 0.635 V converged. Fix: 1 Tohm from every node to ground
+  (`rshunt`, 1 pA a volt), as div_ring.sp has; the copy at 0.6216 V then converged.
 
 1. **Tail in triode, swing 0.23 V instead of 0.3 V (typ, first cut).**
    Cause: clock gates biased at vdda - 0.71 V with 8 um clock switches left the tail node at
