@@ -61,8 +61,8 @@ def points(run):
     for corner in CORNERS:
         text = log(run, "blocks", corner)
         for point in POINTS:
-            m = line(text, rf"^kvco_{point}: band (\d+), vlock = {NUMBER} V", f"blocks {corner}")
-            cells[corner, point] = f"{m.group(1)}, {float(m.group(2)):.3f} V"
+            m = line(text, rf"^kvco_{point}: (band (\d+), vlock = {NUMBER} V|no band locks)", f"blocks {corner}")
+            cells[corner, point] = f"{m.group(2)}, {float(m.group(3)):.3f} V" if m.group(2) else "none in the lock range"
     rows = [[k, f"{p / 10:.1f}", p, k, 4 + k] + [cells[c, p] for c in CORNERS] for k, p in enumerate(POINTS)]
     return table(["point", "f (GHz)", "ratio", "counter code n", "pump code i", "band, vlock typ", "band, vlock slow",
                   "band, vlock fast"], rows)
