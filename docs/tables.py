@@ -161,7 +161,7 @@ def loop_tables(run):
 
 # ---------------------------------------------------------------- section 5.2 and 5.3
 
-MODEL = re.compile(rf"^model_(\d+)_band_(\d+): \S+ GHz, band \d+, vlock = {NUMBER} V, Kvco = {NUMBER} MHz/V \(cubic about "
+MODEL = re.compile(rf"^model_(\d+)_band_(\d+): \S+ GHz, band \d+, vlock = {NUMBER} V( \(outside the lock range [^,]*, [^)]*\) V\))?, Kvco = {NUMBER} MHz/V \(cubic about "
                    rf"vlock, residual {NUMBER} MHz rms\), Cin = {NUMBER} fF, lag = {NUMBER} ns, Icp = {NUMBER} uA, "
                    rf"delay = (\d+) ps: bw {NUMBER} MHz, pm {NUMBER} deg, closed-loop -3 dB {NUMBER} MHz", re.M)
 
@@ -172,14 +172,15 @@ def model_tables(run):
         found = MODEL.findall(log(run, "blocks", corner))
         if not found:
             raise Missing(f"blocks {corner}: no model_ lines")
-        low_bw = min(float(row[9]) for row in found)
-        low_pm = min(float(row[10]) for row in found)
+        low_bw = min(float(row[10]) for row in found)
+        low_pm = min(float(row[11]) for row in found)
         rows = []
-        for point, band, vlock, kv, resid, cin, lag, icp, delay, bw, pm, cl in found:
+        for point, band, vlock, outside, kv, resid, cin, lag, icp, delay, bw, pm, cl in found:
+            vlock = f"{vlock} (outside the lock range)" if outside else vlock
             bw_s = f"**{float(bw):.3f}**" if float(bw) == low_bw else f"{float(bw):.3f}"
             pm_s = f"**{float(pm):.2f}**" if float(pm) == low_pm else f"{float(pm):.2f}"
             rows.append([f"{int(point) / 10:.1f} GHz", int(band), vlock, kv, resid, f"{float(cin):.0f}", lag, icp, bw_s, pm_s, cl])
-        out.append(f"At {corner} the loop delay is {found[0][8]} ps.\n\n" + table(
+        out.append(f"At {corner} the loop delay is {found[0][9]} ps.\n\n" + table(
             ["point", "band", "vlock (V)", "Kvco (MHz/V)", "fit residual (MHz rms)", "Cin (fF)", "lag (ns)", "Icp (µA)",
              "bw (MHz)", "pm (°)", "closed-loop (MHz)"], rows))
     return "\n\n".join(out)

@@ -28,6 +28,14 @@ def test_model_table_marks_the_lowest_of_each(tmp_path):
     assert "At slow the loop delay is 738 ps." in text
 
 
+def test_model_table_keeps_a_lock_outside_the_range(tmp_path):
+    line = MODEL.format(p=16, b=15, f="1.6", bw="4.196", pm="58.30").replace(
+        "vlock = 0.500 V,", "vlock = 0.362 V (outside the lock range (0.37, 0.87) V),")
+    for corner in tables.CORNERS:
+        write(tmp_path, corner, line + "\n")
+    assert "| 0.362 (outside the lock range) |" in tables.model_tables(tmp_path)
+
+
 def test_slowest_hops_are_named_together(tmp_path):
     hops = [f"hop_{a}_{b}: {fa} -> {fb} GHz, settled {t} us" for a, b, fa, fb, t in
             [(a, b, f"{1.6 + 0.4 * a:.1f}", f"{1.6 + 0.4 * b:.1f}", "0.900" if b == 0 and a in (2, 4) else "0.500")
