@@ -548,8 +548,10 @@ class LoopDeck:
 
 
 # The start's operating point alone: the transient's first point (.ic included), every vector written.
-# "save all": the deck's .save line would keep only its few vectors.
-START_POINT = "save all\nset filetype=ascii\ntran 1p 1p\nwrite start.raw\n"
+# "save all": the deck's .save line would keep only its few vectors. Two steps at the whole loop's
+# 6.25 ps: a lone 1 ps step stopped at typ ("Timestep too small" at 1e-16 s in the bias cell's
+# npn13G2, v0 0.6563 V) where the whole loop from the same start ran.
+START_POINT = "save all\nset filetype=ascii\ntran 6.25p 12.5p 0 6.25p\nwrite start.raw\n"
 NODESET_CORNERS = ("typ",)
 
 

@@ -49,8 +49,8 @@ The table below lists every finding with its covering run.
      - high
      - Filter sized with the ring's measured input; ring input to be cut (DR-14).
      - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
-     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` 60.25 / 63.33 / 57.22° or more at typ / slow / fast, CI run of 19c6f39); the
-       input is still 0.96-1.28 pF against 0.6 pF (``ring_vctrl_cap``, DR-28).
+     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` 60.76 / 63.06 / 57.45° or more at typ / slow / fast, CI run of 83db921); the
+       input is still 0.96-1.48 pF against 0.6 pF (``ring_vctrl_cap``, DR-28).
    * - DR-3
      - Kvco flat at typ is not flat at the corners.
      - high
@@ -139,7 +139,7 @@ The table below lists every finding with its covering run.
      - The model's ``bw_mhz`` and ``pm_deg`` at every point and corner.
      - Open: a ring on a copy with PMOS varactors gave 0.52-0.85 pF but lost Kvco at 1.1 V (three
        attempts, ``docs/failures.md``); the re-planned ring meets the margin at every corner (57.22° or
-       more, DR-26 to DR-28) with its input at 0.96-1.28 pF (``ring_vctrl_cap``).
+       more, DR-26 to DR-28) with its input at 0.96-1.48 pF (``ring_vctrl_cap``).
    * - DR-15
      - The loop's zero at 0.53 MHz leaves a 260 ns tail in the lock run and the hop.
      - medium
@@ -186,8 +186,8 @@ The table below lists every finding with its covering run.
      - low
      - Each figure names its run or goes.
      - Reading the README and the datasheet.
-     - Partly: the README's figures and the datasheet's sections name their runs (mostly the CI run of
-       commit 19c6f39, and the runs named beside them); sections 7.1, 7.3-7.5, 8.1, 9.2, 10.2-10.3 and
+     - Partly: the README's figures and the datasheet's sections name their runs (mostly the CI runs of
+       commits 83db921 and 19c6f39, and the runs named beside them); sections 7.1, 7.3-7.5, 8.1, 9.2, 10.2-10.3 and
        5.4 still quote runs of earlier decks or blocks, listed in the datasheet's section 13.
    * - DR-21
      - The search can leave 1.6 GHz in band 13 at 0.53 V (Kvco 237 MHz/V): bandwidth 2.2 MHz.
@@ -195,7 +195,7 @@ The table below lists every finding with its covering run.
      - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
      - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
      - Met on the re-planned ring: ``bw_mhz`` within 2.5-8 MHz at every corner, point and bracketing
-       band (3.535-5.513 / 3.289-4.411 / 4.227-7.027 MHz at typ / slow / fast, CI run of 19c6f39).
+       band (3.535-5.499 / 3.283-4.400 / 4.196-7.001 MHz at typ / slow / fast, CI run of 83db921).
    * - DR-22
      - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
      - high
@@ -227,8 +227,8 @@ The table below lists every finding with its covering run.
      - Five gate rails about 0.15 V apart from a regulated ladder over a threshold replica, each unit's
        varactor split over rails; vmid 0.62 V and the lock range 0.37-0.87 V.
      - ``blocks`` prints ``kvco_ratio`` over every lock voltage the search can leave at every corner.
-     - Open at fast: 1.93 / 2.10 / 3.56 to 1 at typ / slow / fast (``ring_kvco_spread``); the loop rows
-       are met.
+     - Open at fast: 1.92 / 2.11 / 3.70 to 1 at typ / slow / fast (``ring_kvco_spread``, CI run of 83db921);
+       the loop rows are met. At fast 1.6 GHz locks below the lock range (``ring_lock_range_fast``).
    * - DR-27
      - The model's cubic overstated Kvco at low lock voltages.
      - medium
@@ -241,7 +241,7 @@ The table below lists every finding with its covering run.
      - high
      - Channels on one line behind 580 ohm, gates on rails; the model carries the measured lag.
      - ``blocks`` prints ``ring_lag_ns`` and ``ring_cin_max_pf``.
-     - Lag met (1.1 / 1.2 / 1.1 ns); input open, 1.16 / 0.96 / 1.28 pF (``ring_vctrl_cap``).
+     - Lag met (1.1 / 1.2 / 1.1 ns); input open, 1.16 / 0.96 / 1.48 pF (``ring_vctrl_cap``).
    * - DR-29
      - The ring's benches ran on an ideal bias.
      - high

@@ -99,6 +99,10 @@ Each command installs the Python packages it needs; figures print as `name = val
 - `make test` is the test command: `make layout`, the measurement tests (`pytest`), then `signoff run`
   on every configuration in `signoff/` beside the dead-zone bench, then it prints `signoff/pending`.
 
+Every ngspice run of every bench takes one slot of one a core (lock files in `build/slots`;
+`POWCAL_SLOTS` sets another count), so that runs side by side never outnumber the cores; the last three
+slots are kept for the whole loop's critical runs.
+
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
 CI run takes 50 minutes of wall time and 312 minutes of CPU (2,976 s of wall time and 18,694 s of user
 and system time for the clean-clone run of commit 4491b10, under an empty HOME: 45 minutes of the

@@ -65,16 +65,17 @@ The ports of `powcal_core` are listed below. The logic's ports and registers are
 
 The five operating points are given below with the band that the ring bench finds nearest each point
 (the bracketing band whose lock voltage lies nearest vmid, 0.62 V) and its lock voltage, from `blocks`
-in the CI run of commit 19c6f39 (benches/ring_tune.sp on all 16 bands, schematic). The pump code is the
-logic's default, before trim.
+in the CI run of commit 83db921 (benches/ring_tune.sp on all 16 bands, schematic; each curve moved back
+by the band's measured lag, section 6). The pump code is the logic's default, before trim. At fast no
+band locks 1.6 GHz inside the lock range: band 15 reaches it at 0.362 V (section 5.2).
 
 | point | f (GHz) | ratio | counter code n | pump code i | band, vlock typ | band, vlock slow | band, vlock fast |
 |---|---|---|---|---|---|---|---|
-| 0 | 1.6 | 16 | 0 | 4 | 14, 0.512 V | 12, 0.573 V | 15, 0.387 V |
-| 1 | 2.0 | 20 | 1 | 5 | 12, 0.663 V | 9, 0.552 V | 14, 0.576 V |
-| 2 | 2.4 | 24 | 2 | 6 | 9, 0.532 V | 7, 0.729 V | 12, 0.623 V |
-| 3 | 2.8 | 28 | 3 | 7 | 7, 0.587 V | 4, 0.743 V | 10, 0.641 V |
-| 4 | 3.2 | 32 | 4 | 8 | 5, 0.680 V | 0, 0.527 V | 8, 0.635 V |
+| 0 | 1.6 | 16 | 0 | 4 | 15, 0.718 V | 12, 0.556 V | none in the lock range |
+| 1 | 2.0 | 20 | 1 | 5 | 12, 0.649 V | 9, 0.539 V | 14, 0.554 V |
+| 2 | 2.4 | 24 | 2 | 6 | 9, 0.520 V | 7, 0.716 V | 12, 0.608 V |
+| 3 | 2.8 | 28 | 3 | 7 | 7, 0.574 V | 4, 0.732 V | 10, 0.630 V |
+| 4 | 3.2 | 32 | 4 | 8 | 5, 0.669 V | 0, 0.517 V | 8, 0.624 V |
 
 The control window of the range rows is 0.3-1.2 V of vctrl. The search keeps the lock voltage inside
 the lock range 0.37-0.87 V, about vmid 0.62 V.
@@ -187,76 +188,77 @@ run, with every bench of `signoff/powcal.toml` side by side on 8 cores.
 
 The sampled loop's open-loop crossover (bw), phase margin (pm) and closed-loop −3 dB bandwidth are
 given at each point in both bands that bracket it. Each table is from `blocks` at the corner in the CI
-run of commit 19c6f39, model fitted at the corner: each band's cubic is taken about the point's lock
+run of commit 83db921, model fitted at the corner: each band's cubic is taken about the point's lock
 voltage over the window that the loop uses (its residual beside it), and the model carries the ring's
 measured lag. The filter is R1 4.0 kΩ, C1 45 pF, C2 1.26 pF, R3 0.51 kΩ and the pump 48 µA a count
 (section 10.1), sized with `python3 -m model.size` on the three corners' fits. The limits are 2.5-8 MHz
-and ≥ 55°; every case meets them. The corner's lowest bandwidth and margin are in bold.
+and ≥ 55°; every case meets them. The corner's lowest bandwidth and margin are in bold. At fast,
+1.6 GHz has one bracketing band, and its lock voltage lies below the lock range (0.362 V).
 
-At typ the loop delay is 738 ps.
-
-| point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 14 | 0.512 | 762.1 | 1.94 | 1052 | 1.00 | 194.4 | 4.600 | **60.25** | 7.610 |
-| 1.6 GHz | 15 | 0.743 | 719.6 | 2.10 | 912 | 1.10 | 197.8 | 4.461 | 61.18 | 7.277 |
-| 2.0 GHz | 11 | 0.435 | 826.1 | 1.52 | 805 | 0.60 | 242.2 | 5.003 | 61.70 | 8.184 |
-| 2.0 GHz | 12 | 0.663 | 735.9 | 1.19 | 594 | 0.65 | 246.5 | 4.614 | 63.49 | 7.294 |
-| 2.4 GHz | 9 | 0.532 | 814.1 | 0.91 | 566 | 0.55 | 292.4 | 5.023 | 63.31 | 8.043 |
-| 2.4 GHz | 10 | 0.797 | 545.3 | 1.80 | 480 | 0.55 | 298.2 | **3.535** | 64.53 | 5.291 |
-| 2.8 GHz | 7 | 0.587 | 896.0 | 0.82 | 543 | 0.55 | 342.2 | 5.513 | 62.77 | 8.996 |
-| 2.8 GHz | 8 | 0.858 | 648.3 | 1.73 | 374 | 0.55 | 349.0 | 4.183 | 65.16 | 6.343 |
-| 3.2 GHz | 4 | 0.490 | 878.8 | 2.48 | 516 | 0.45 | 387.7 | 5.382 | 63.28 | 8.691 |
-| 3.2 GHz | 5 | 0.680 | 645.6 | 0.46 | 463 | 0.50 | 393.0 | 4.096 | 64.75 | 6.238 |
-
-At slow the loop delay is 1026 ps.
+At typ the loop delay is 739 ps.
 
 | point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 12 | 0.573 | 638.6 | 0.61 | 630 | 0.75 | 192.7 | 4.155 | **63.33** | 6.623 |
-| 1.6 GHz | 13 | 0.756 | 671.2 | 2.20 | 502 | 0.90 | 194.4 | 4.411 | 63.56 | 7.059 |
-| 2.0 GHz | 9 | 0.552 | 606.0 | 0.41 | 519 | 0.60 | 240.8 | 3.977 | 64.44 | 6.196 |
-| 2.0 GHz | 10 | 0.842 | 484.8 | 3.60 | 384 | 0.65 | 244.8 | 3.296 | 65.61 | 4.920 |
-| 2.4 GHz | 6 | 0.530 | 610.6 | 1.39 | 522 | 0.55 | 288.3 | 3.997 | 64.45 | 6.229 |
-| 2.4 GHz | 7 | 0.729 | 487.7 | 0.23 | 401 | 0.60 | 291.4 | **3.289** | 65.57 | 4.910 |
-| 2.8 GHz | 3 | 0.489 | 663.9 | 3.81 | 444 | 0.50 | 335.8 | 4.329 | 64.54 | 6.795 |
-| 2.8 GHz | 4 | 0.743 | 501.7 | 2.15 | 335 | 0.50 | 340.1 | 3.385 | 65.99 | 5.034 |
-| 3.2 GHz | 0 | 0.527 | 577.0 | 1.34 | 410 | 0.50 | 384.5 | 3.810 | 65.37 | 5.813 |
-| 3.2 GHz | 1 | 0.760 | 510.8 | 2.95 | 318 | 0.45 | 388.5 | 3.444 | 66.11 | 5.120 |
+| 1.6 GHz | 14 | 0.489 | 763.3 | 2.30 | 965 | 1.00 | 194.1 | 4.619 | **60.76** | 7.599 |
+| 1.6 GHz | 15 | 0.718 | 721.8 | 1.03 | 880 | 1.10 | 197.4 | 4.473 | 61.36 | 7.280 |
+| 2.0 GHz | 11 | 0.422 | 826.5 | 1.45 | 742 | 0.60 | 241.9 | 5.015 | 62.09 | 8.167 |
+| 2.0 GHz | 12 | 0.649 | 735.7 | 0.69 | 610 | 0.65 | 246.2 | 4.605 | 63.39 | 7.288 |
+| 2.4 GHz | 9 | 0.520 | 813.6 | 0.94 | 564 | 0.55 | 292.1 | 5.017 | 63.33 | 8.029 |
+| 2.4 GHz | 10 | 0.784 | 546.3 | 1.47 | 508 | 0.55 | 297.9 | **3.535** | 64.40 | 5.303 |
+| 2.8 GHz | 7 | 0.574 | 894.6 | 0.83 | 547 | 0.55 | 341.8 | 5.499 | 62.75 | 8.972 |
+| 2.8 GHz | 8 | 0.846 | 647.8 | 1.71 | 382 | 0.55 | 348.7 | 4.175 | 65.12 | 6.335 |
+| 3.2 GHz | 4 | 0.480 | 878.9 | 2.84 | 520 | 0.45 | 387.5 | 5.379 | 63.25 | 8.687 |
+| 3.2 GHz | 5 | 0.669 | 649.9 | 0.53 | 434 | 0.50 | 392.7 | 4.123 | 64.89 | 6.270 |
+
+At slow the loop delay is 1025 ps.
+
+| point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 12 | 0.556 | 638.7 | 0.69 | 632 | 0.75 | 192.5 | 4.152 | 63.31 | 6.619 |
+| 1.6 GHz | 13 | 0.736 | 672.6 | 1.99 | 578 | 0.90 | 194.3 | 4.400 | **63.06** | 7.090 |
+| 2.0 GHz | 9 | 0.539 | 605.6 | 0.41 | 527 | 0.60 | 240.6 | 3.970 | 64.40 | 6.189 |
+| 2.0 GHz | 10 | 0.827 | 485.1 | 3.13 | 387 | 0.65 | 244.6 | 3.296 | 65.60 | 4.920 |
+| 2.4 GHz | 6 | 0.518 | 610.5 | 1.45 | 524 | 0.55 | 288.1 | 3.993 | 64.44 | 6.223 |
+| 2.4 GHz | 7 | 0.716 | 487.3 | 0.25 | 406 | 0.60 | 291.2 | **3.283** | 65.54 | 4.903 |
+| 2.8 GHz | 3 | 0.478 | 668.8 | 4.28 | 450 | 0.50 | 335.6 | 4.356 | 64.46 | 6.850 |
+| 2.8 GHz | 4 | 0.732 | 501.2 | 2.01 | 331 | 0.50 | 339.9 | 3.381 | 66.01 | 5.025 |
+| 3.2 GHz | 0 | 0.517 | 575.8 | 1.42 | 413 | 0.45 | 384.3 | 3.801 | 65.40 | 5.794 |
+| 3.2 GHz | 1 | 0.750 | 510.4 | 2.67 | 337 | 0.45 | 388.3 | 3.438 | 66.01 | 5.119 |
 
 At fast the loop delay is 540 ps.
 
 | point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 15 | 0.387 | 734.2 | 3.08 | 1279 | 1.10 | 195.7 | **4.227** | 59.11 | 6.892 |
-| 2.0 GHz | 14 | 0.576 | 1172.8 | 5.02 | 1079 | 0.95 | 249.5 | 6.634 | **57.22** | 11.578 |
-| 2.0 GHz | 15 | 0.844 | 884.1 | 7.62 | 813 | 1.10 | 255.8 | 5.324 | 60.84 | 8.764 |
-| 2.4 GHz | 11 | 0.422 | 1036.5 | 5.55 | 861 | 0.55 | 294.7 | 5.938 | 60.53 | 9.919 |
-| 2.4 GHz | 12 | 0.623 | 1014.9 | 2.50 | 759 | 0.65 | 300.4 | 5.956 | 61.06 | 9.902 |
-| 2.8 GHz | 9 | 0.428 | 1232.3 | 12.07 | 707 | 0.50 | 343.8 | 7.027 | 60.07 | 12.070 |
-| 2.8 GHz | 10 | 0.641 | 1025.3 | 2.55 | 683 | 0.50 | 350.7 | 6.047 | 61.65 | 9.994 |
-| 3.2 GHz | 7 | 0.428 | 1087.5 | 2.40 | 631 | 0.55 | 392.4 | 6.280 | 61.66 | 10.440 |
-| 3.2 GHz | 8 | 0.635 | 925.2 | 2.16 | 571 | 0.50 | 399.9 | 5.518 | 62.93 | 8.839 |
+| 1.6 GHz | 15 | 0.362 (outside the lock range) | 735.5 | 3.06 | 1445 | 1.10 | 195.2 | **4.196** | 58.30 | 6.904 |
+| 2.0 GHz | 14 | 0.554 | 1172.0 | 6.88 | 1050 | 0.95 | 249.0 | 6.631 | **57.45** | 11.557 |
+| 2.0 GHz | 15 | 0.820 | 868.5 | 6.24 | 867 | 1.10 | 255.2 | 5.213 | 60.63 | 8.580 |
+| 2.4 GHz | 12 | 0.608 | 1009.4 | 2.58 | 742 | 0.65 | 299.9 | 5.924 | 61.21 | 9.823 |
+| 2.4 GHz | 13 | 0.838 | 933.7 | 5.63 | 693 | 0.90 | 306.4 | 5.628 | 61.55 | 9.239 |
+| 2.8 GHz | 9 | 0.416 | 1227.7 | 8.92 | 696 | 0.50 | 343.4 | 7.001 | 60.20 | 12.006 |
+| 2.8 GHz | 10 | 0.630 | 1022.5 | 2.59 | 668 | 0.50 | 350.3 | 6.031 | 61.78 | 9.949 |
+| 3.2 GHz | 7 | 0.416 | 1087.8 | 2.16 | 627 | 0.55 | 392.0 | 6.277 | 61.69 | 10.430 |
+| 3.2 GHz | 8 | 0.624 | 922.0 | 2.02 | 578 | 0.50 | 399.5 | 5.493 | 62.91 | 8.796 |
 
 The filter bench (`signoff sim signoff/powcal.toml filter --corner CORNER`) measures the filter at the
 corner and gives the same bandwidth and margin in the loop of the corner's stored fits
-(`model/corner_fits`, made by `make fits`); at fast it gave 4.227-7.027 MHz and 57.22° or more on
-commit 19c6f39's working tree.
+(`model/corner_fits`, made by `make fits`); at fast it gave 4.196-7.001 MHz and 57.45° or more with the
+stored fits of 83db921.
 
 ### 5.3 Search, lock and hops (model with the logic)
 
 Search and lock at each point is timed from the sequencer's start until the later of the declared
 lock and the start of the ring's stay within 100 ppm that lasts until the sequencer moves on. The table
-gives that time and the time to ready, from `blocks` at the corner in the CI run of commit 19c6f39
+gives that time and the time to ready, from `blocks` at the corner in the CI run of commit 83db921
 (powcal_ctrl in Icarus around the model fitted at the corner). The limit is 4 µs; the corner's worst
 is in bold.
 
 | point | typ locked / ready (µs) | slow locked / ready (µs) | fast locked / ready (µs) |
 |---|---|---|---|
-| 0 (1.6 GHz) | **2.955** / 12.615 | **3.125** / 12.715 | **2.835** / 12.705 |
-| 1 (2.0 GHz) | 2.615 / 12.145 | 3.015 / 12.515 | 2.765 / 12.445 |
-| 2 (2.4 GHz) | 2.895 / 12.635 | 2.835 / 12.335 | 2.625 / 12.005 |
-| 3 (2.8 GHz) | 2.815 / 12.335 | 2.865 / 12.335 | 2.605 / 12.055 |
-| 4 (3.2 GHz) | 2.515 / 12.155 | 2.965 / 12.425 | 2.625 / 12.035 |
+| 0 (1.6 GHz) | **2.885** / 12.505 | 3.075 / 12.575 | 2.755 / 12.635 |
+| 1 (2.0 GHz) | 2.595 / 12.085 | **3.115** / 12.755 | **2.795** / 12.475 |
+| 2 (2.4 GHz) | **2.885** / 12.575 | 2.925 / 12.365 | 2.695 / 12.265 |
+| 3 (2.8 GHz) | 2.855 / 12.355 | 2.905 / 12.375 | 2.425 / 12.015 |
+| 4 (3.2 GHz) | 2.565 / 12.125 | 2.875 / 12.375 | 2.585 / 12.125 |
 
 Each hop between two stored points is timed until the ring settles within 100 ppm. The slowest and
 fastest of the 20 ordered hops at each corner are listed below, from the same `blocks` runs. The limit
@@ -264,14 +266,14 @@ is 2 µs.
 
 | corner | slowest hop | slowest (µs) | fastest (µs) |
 |---|---|---|---|
-| typ | 2.4, 2.8 and 3.2 → 1.6 GHz | 0.83 | 0.50 |
-| slow | 3.2 → 1.6 GHz | 1.01 | 0.72 |
-| fast | 2.0, 2.4, 2.8 and 3.2 → 1.6 GHz | 0.71 | 0.22 |
+| typ | 2.0 and 2.8 → 1.6 GHz | 0.81 | 0.46 |
+| slow | 2.8 and 3.2 → 2.0 GHz | 0.98 | 0.71 |
+| fast | 1.6 → 2.0 GHz | 0.69 | 0.19 |
 
 For DR-1 the same runs scale the model's ring so that each point's target crosses one band step (21
 placements a point, 105 a corner). At typ and fast all placements lock inside the lock range
-0.37-0.87 V (`dr1_outside` = 0). At slow one of 105 does not: 2.8 GHz with the ring × 1.018 locks band 5
-at 0.904 V (`dr1_outside` = 1, listed as `dr_open`).
+0.37-0.87 V (`dr1_outside` = 0). At slow one of 105 does not: 2.8 GHz with the ring × 1.0155 locks band 5
+at 0.915 V (`dr1_outside` = 1, listed as `dr_open`).
 
 ### 5.4 Behavioural loop and the swaps
 
@@ -305,9 +307,10 @@ The larger error of step 3 appears with the transistor dividers. Its cause is no
 ## 6 Ring
 
 The ring is a three-stage npn13G2 CML oscillator with 16 bands (`spice/ring.spice`, ports `vdda vssa vctrl
-b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit 19c6f39
+b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit 83db921
 (benches/ring_tune.sp on all 16 codes, benches/ring_push.sp and benches/ring_reach.sp, schematic with the
-estimated wiring) at the corner named. Every ring bench drives the ring from the bias cell, as the core
+estimated wiring) at the corner named. Each tuning curve is the sweep's ramp (0.2-1.28 V at 22 mV/ns)
+moved back by the band's measured lag, 9-26 mV, so that it is the curve of a held pin. Every ring bench drives the ring from the bias cell, as the core
 does, and loads its tap with the real first div2 and output buffer through their wires.
 
 ### 6.1 Topology
@@ -340,22 +343,22 @@ capacitance, lag the frequency's delay behind a step of the pin).
 
 | band | f(0.3 V) GHz | f(0.62 V) GHz | f(1.2 V) GHz | Kvco 0.37 / 0.62 / 0.87 V (MHz/V) | Cin 0.37 / 0.62 / 0.87 V (fF) | lag (ns) |
 |---|---|---|---|---|---|---|
-| 0 | 3.689 | 3.915 | 4.208 | 691 / 641 / 732 | 463 / 401 / 323 | 0.45 |
-| 1 | 3.536 | 3.777 | 4.050 | 774 / 627 / 662 | 421 / 404 / 309 | 0.40 |
-| 2 | 3.377 | 3.630 | 3.886 | 798 / 622 / 614 | 444 / 416 / 338 | 0.40 |
-| 3 | 3.220 | 3.463 | 3.724 | 761 / 575 / 670 | 477 / 425 / 334 | 0.45 |
-| 4 | 3.053 | 3.300 | 3.557 | 757 / 695 / 590 | 515 / 452 / 314 | 0.45 |
-| 5 | 2.907 | 3.155 | 3.431 | 748 / 685 / 649 | 517 / 452 / 382 | 0.50 |
-| 6 | 2.707 | 2.956 | 3.215 | 801 / 642 / 604 | 555 / 480 / 368 | 0.50 |
-| 7 | 2.557 | 2.822 | 3.093 | 733 / 831 / 567 | 614 / 529 / 379 | 0.55 |
-| 8 | 2.394 | 2.634 | 2.915 | 715 / 732 / 636 | 599 / 514 / 370 | 0.55 |
-| 9 | 2.213 | 2.461 | 2.730 | 788 / 684 / 653 | 582 / 555 / 352 | 0.55 |
-| 10 | 2.043 | 2.283 | 2.584 | 673 / 763 / 614 | 771 / 657 / 405 | 0.55 |
-| 11 | 1.910 | 2.152 | 2.453 | 681 / 786 / 583 | 771 / 732 / 414 | 0.60 |
-| 12 | 1.738 | 1.962 | 2.295 | 628 / 763 / 789 | 742 / 646 / 415 | 0.65 |
-| 13 | 1.607 | 1.821 | 2.232 | 596 / 682 / 1010 | 898 / 666 / 511 | 0.85 |
-| 14 | 1.472 | 1.678 | 2.071 | 552 / 736 / 985 | 1069 / 943 / 554 | 1.00 |
-| 15 | 1.302 | 1.509 | 1.974 | 595 / 706 / 1098 | 1159 / 1004 / 597 | 1.10 |
+| 0 | 3.693 | 3.923 | 4.210 | 734 / 634 / 696 | 462 / 404 / 328 | 0.45 |
+| 1 | 3.540 | 3.784 | 4.051 | 826 / 617 / 649 | 418 / 381 / 336 | 0.40 |
+| 2 | 3.382 | 3.637 | 3.888 | 848 / 606 / 603 | 444 / 392 / 321 | 0.40 |
+| 3 | 3.225 | 3.470 | 3.725 | 827 / 553 / 643 | 479 / 428 / 333 | 0.45 |
+| 4 | 3.058 | 3.308 | 3.558 | 806 / 682 / 554 | 516 / 446 / 342 | 0.45 |
+| 5 | 2.912 | 3.163 | 3.432 | 783 / 674 / 616 | 517 / 450 / 378 | 0.50 |
+| 6 | 2.712 | 2.964 | 3.216 | 836 / 630 / 586 | 550 / 480 / 367 | 0.50 |
+| 7 | 2.562 | 2.834 | 3.094 | 803 / 819 / 541 | 616 / 524 / 381 | 0.55 |
+| 8 | 2.399 | 2.644 | 2.916 | 756 / 730 / 626 | 603 / 518 / 370 | 0.55 |
+| 9 | 2.218 | 2.471 | 2.731 | 840 / 679 / 644 | 578 / 504 / 398 | 0.55 |
+| 10 | 2.048 | 2.293 | 2.585 | 727 / 736 / 627 | 768 / 657 / 411 | 0.55 |
+| 11 | 1.917 | 2.162 | 2.454 | 718 / 764 / 584 | 767 / 726 / 435 | 0.60 |
+| 12 | 1.744 | 1.974 | 2.295 | 664 / 749 / 764 | 742 / 645 / 415 | 0.65 |
+| 13 | 1.615 | 1.835 | 2.233 | 657 / 659 / 1009 | 896 / 665 / 503 | 0.85 |
+| 14 | 1.482 | 1.695 | 2.072 | 598 / 670 / 976 | 1073 / 944 / 551 | 1.00 |
+| 15 | 1.313 | 1.528 | 1.976 | 647 / 645 / 1082 | 1159 / 996 / 692 | 1.10 |
 
 ### 6.3 Range, gain and supply at the corners
 
@@ -365,19 +368,22 @@ frequency against vdda at its lock voltage (±75 mV).
 
 | figure | typ | slow | fast | aim |
 |---|---|---|---|---|
-| fmin, band 15 at 0.3 V (GHz) | 1.302 | 1.104 | 1.552 | ≤ 1.6 (row) |
-| fmax, band 0 at 1.2 V (GHz) | 4.208 | 3.437 | 5.139 | ≥ 3.2 (row), 3.45 at slow |
-| worst adjacent overlap (%) | 60.7 | 53.0 | 66.4 | ≥ 10 (row) |
-| largest band step at vmid (MHz) | 198.6 | 170.4 | 243.2 | 140 at typ |
-| Kvco spread | 1.93 | 2.10 | 3.56 | ≤ 2.2 |
+| fmin, band 15 at 0.3 V (GHz) | 1.313 | 1.115 | 1.562 | ≤ 1.6 (row) |
+| fmax, band 0 at 1.2 V (GHz) | 4.209 | 3.438 | 5.141 | ≥ 3.2 (row), 3.45 at slow |
+| worst adjacent overlap (%) | 60.4 | 52.5 | 66.2 | ≥ 10 (row) |
+| largest band step at vmid (MHz) | 199.1 | 170.7 | 245.9 | 140 at typ |
+| Kvco spread | 1.92 | 2.11 | 3.70 | ≤ 2.2 |
 | lag (ns) | 1.1 | 1.2 | 1.1 | ≤ 1.2 |
-| largest input capacitance (pF) | 1.159 | 0.963 | 1.281 | ≤ 0.6 |
-| supply pushing at 3.2 GHz (MHz/V) | −135.7 | −118.1 | −210.7 | ≤ 50 |
-| vctrl for 3.2 GHz (V) | 0.680 | 0.527 | 0.635 | |
+| largest input capacitance (pF) | 1.159 | 0.963 | 1.477 | ≤ 0.6 |
+| supply pushing at 3.2 GHz (MHz/V) | −134.1 | −122.0 | −202.2 | ≤ 50 |
+| vctrl for 3.2 GHz (V) | 0.669 | 0.517 | 0.624 |  |
 
-At fast, 1.6 GHz locks in band 15, and one count below it the lock voltage reaches 0.294 V, under the
-lowest rail's step. Without that case the fast corner spreads 1.6:1. The rails still rise about 0.29 V
-per volt of vdda, through the reference current's simple mirrors, which sets the pushing.
+At fast, 1.6 GHz locks in band 15 at 0.362 V, below the lock range, and one count below it the lock
+voltage reaches 0.269 V, under the lowest rail's step, where Kvco falls to 347 MHz/V. The input
+capacitance is read from the pin's current over 50 mV bins of the ramp, and a bin moves by up to 17 %
+between two sweeps of the same ring whose ramps end differently (band 15 at fast, 0.35-0.40 V: 1.279 pF
+on commit 4491b10, 1.497 pF on 83db921). The rails still rise about 0.29 V per volt of vdda, through the
+reference current's simple mirrors, which sets the pushing.
 
 ### 6.4 Kvco across the lock range at slow and fast
 
@@ -385,22 +391,22 @@ Kvco in MHz/V at vctrl 0.37, 0.62 and 0.87 V in every band is listed below, from
 
 | band | slow 0.37 / 0.62 / 0.87 V | fast 0.37 / 0.62 / 0.87 V |
 |---|---|---|
-| 0 | 565 / 501 / 421 | 731 / 905 / 1095 |
-| 1 | 637 / 481 / 392 | 811 / 907 / 976 |
-| 2 | 653 / 467 / 351 | 831 / 1003 / 938 |
-| 3 | 641 / 448 / 357 | 795 / 919 / 1108 |
-| 4 | 619 / 526 / 319 | 836 / 943 / 1030 |
-| 5 | 623 / 522 / 390 | 772 / 998 / 986 |
-| 6 | 647 / 482 / 366 | 835 / 959 / 927 |
-| 7 | 644 / 606 / 355 | 877 / 1122 / 912 |
-| 8 | 598 / 566 / 414 | 752 / 965 / 881 |
-| 9 | 608 / 530 / 405 | 957 / 881 / 990 |
-| 10 | 554 / 567 / 503 | 674 / 1122 / 680 |
-| 11 | 516 / 598 / 457 | 799 / 1123 / 707 |
-| 12 | 488 / 611 / 517 | 793 / 1015 / 1136 |
-| 13 | 508 / 547 / 713 | 608 / 1123 / 982 |
-| 14 | 441 / 523 / 672 | 722 / 1077 / 1328 |
-| 15 | 456 / 549 / 739 | 674 / 1102 / 1005 |
+| 0 | 584 / 502 / 401 | 795 / 874 / 1125 |
+| 1 | 655 / 477 / 380 | 870 / 878 / 1008 |
+| 2 | 684 / 462 / 333 | 905 / 936 / 959 |
+| 3 | 662 / 444 / 334 | 861 / 872 / 1127 |
+| 4 | 662 / 521 / 302 | 897 / 906 / 1032 |
+| 5 | 649 / 517 / 379 | 840 / 955 / 1009 |
+| 6 | 674 / 476 / 356 | 933 / 917 / 962 |
+| 7 | 672 / 588 / 340 | 948 / 1081 / 891 |
+| 8 | 628 / 559 / 402 | 860 / 931 / 908 |
+| 9 | 666 / 523 / 382 | 1059 / 860 / 994 |
+| 10 | 595 / 542 / 505 | 774 / 1080 / 707 |
+| 11 | 554 / 578 / 456 | 874 / 1089 / 717 |
+| 12 | 518 / 606 / 502 | 900 / 966 / 1146 |
+| 13 | 550 / 550 / 693 | 705 / 1024 / 1117 |
+| 14 | 487 / 519 / 634 | 757 / 962 / 1383 |
+| 15 | 472 / 555 / 717 | 788 / 982 / 1166 |
 
 ### 6.5 Drawn stage and band unit
 
@@ -426,10 +432,11 @@ the earlier plan split over five rails, not the re-planned unit, which the whole
 
 ### 6.6 Open
 
-- Kvco spreads 3.56:1 at fast (`ring_kvco_spread`, DR-26).
-- The input reaches 0.96-1.28 pF against 0.6 pF (`ring_vctrl_cap`, DR-28).
-- Supply pushing is 118-211 MHz/V against 50 (`ring_push`, DR-39).
-- Band 0 at 1.2 V reaches 3.437 GHz at slow, 13 MHz short of the 3.45 GHz aim (`ring_band0_room`, DR-30).
+- Kvco spreads 3.70:1 at fast (`ring_kvco_spread`, DR-26), and 1.6 GHz locks there at 0.362 V, below
+  the lock range (`ring_lock_range_fast`).
+- The input reaches 0.96-1.48 pF against 0.6 pF (`ring_vctrl_cap`, DR-28).
+- Supply pushing is 122-202 MHz/V against 50 (`ring_push`, DR-39).
+- Band 0 at 1.2 V reaches 3.438 GHz at slow on the ring bench, 12 MHz short of the 3.45 GHz aim (`ring_band0_room`, DR-30).
 - Band steps reach 199 MHz at typ against 140 (`ring_band_step`); the swing is 111-193 mV a side (`ring_swing`).
 - The whole ring is not drawn (`ring_layout`, `ring:spec:ring_reach`).
 
