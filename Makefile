@@ -58,10 +58,13 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
+# The dead-zone bench runs beside the sign-off on one run slot of its own (benches/run_deck.py): in the
+# shared slots its short runs waited behind the sign-off's and passed the bench's 20 minutes.
 test: deps layout
 	$(MAKE) --no-print-directory unit
 	@mkdir -p build; status=0; \
-	( $(MAKE) --no-print-directory deadzone > build/deadzone.log 2>&1; echo $$? > build/deadzone.status ) & \
+	( POWCAL_SLOTS=1 POWCAL_SLOTS_DIR=$(CURDIR)/build/slots-deadzone $(MAKE) --no-print-directory deadzone \
+	    > build/deadzone.log 2>&1; echo $$? > build/deadzone.status ) & \
 	$(MAKE) --no-print-directory signoff || status=1; wait; \
 	echo "== the detector-into-pump dead-zone bench at each corner =="; cat build/deadzone.log; \
 	[ "$$(cat build/deadzone.status)" = 0 ] || status=1; \

@@ -471,18 +471,18 @@ of about 47 µA included).
 ### 7.2 The chain on the ring at 3.2 GHz
 
 The chain driven by the ring's tap at the band and vctrl of 3.2 GHz (section 4), with the output
-buffer on the same tap, is given below from `blocks` at each corner on commit 8ebaed0 (`make fits`,
-benches/div_chain.sp in the model's fits, schematic; the CI run of 19c6f39 ran the same deck and gave
-the same divider delays in its fits). Delays are output crossings after the input's falling crossing.
+buffer on the same tap, is given below from `blocks` at each corner on commit 7a0cf64 (`make fits`,
+benches/div_chain.sp in the model's fits, schematic, with its 1 Tohm shunts). Delays are output
+crossings after the input's falling crossing.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| ring frequency (GHz) | 3.213 | 3.219 | 3.217 |
+| ring frequency (GHz) | 3.205 | 3.213 | 3.206 |
 | ratio at the counter's clock | 4.000 | 4.000 | 4.000 |
-| t_div1 / t_div2 (ps) | 54.0 / 33.5 | 58.6 / 42.1 | 48.7 / 26.9 |
+| t_div1 / t_div2 (ps) | 54.0 / 33.6 | 58.6 / 42.1 | 48.6 / 27.0 |
 | cml2cmos delay (ps) | 215 | 315 | 143 |
-| counter clock 20-80 % rise / fall (ps) | 41.5 / 33.1 | 57.1 / 47.8 | 30.2 / 24.7 |
-| duty at the counter's clock | 0.508 | 0.509 | 0.510 |
+| counter clock 20-80 % rise / fall (ps) | 41.5 / 33.1 | 57.0 / 47.9 | 30.2 / 25.0 |
+| duty at the counter's clock | 0.510 | 0.508 | 0.510 |
 | div2 #1 / #2 current (mA) | 1.08 / 0.72 | 0.93 / 0.63 | 1.23 / 0.81 |
 | div2 #1 / #2 output CM (V) | 1.359 / 1.356 | 1.292 / 1.286 | 1.428 / 1.427 |
 | cml2cmos power (µW) | 105 | 88 | 137 |
@@ -986,7 +986,7 @@ and offset are the slope and intercept of a line through the net charge that the
 real pump (code 8) deliver into the filter at dt = −20, 0 and +20 ps, each divided by the mean of the
 pump's fitted code-8 source and sink currents. Each band's cubic is taken about the point's lock
 voltage over the window that the loop uses, and the model carries the ring's measured lag (DR-27). The
-fitted values are given below from `blocks` at the corner in the CI run of commit 19c6f39.
+fitted values are given below from `blocks` at the corner in the CI run of commit 83db921.
 
 | fit | typ | slow | fast |
 |---|---|---|---|
@@ -998,7 +998,7 @@ fitted values are given below from `blocks` at the corner in the CI run of commi
 | pump code 8, ip / in (µA) | 395.6 / 394.3 | 387.8 / 388.8 | 405.4 / 402.8 |
 | pump code 8, sink output resistance (kohm) | 17.96 | 29.34 | 13.74 |
 | pump output rise time, codes 4 to 8 (ps) | 71.4-79.5 | 92.0-103.8 | 58.2-64.3 |
-| divider delay, ring to fb (ps) | 482.1 | 664.6 | 353.0 |
+| divider delay, ring to fb (ps) | 482.3 | 664.5 | 353.1 |
 | filter R1 / C1 / C2 / R3 / C3 | 3.998 kohm / 45.07 pF / 1.270 pF / 0.512 kohm / 102.2 fF | 4.473 kohm / 49.59 pF / 1.397 pF / 0.560 kohm / 112.2 fF | 3.576 kohm / 40.57 pF / 1.143 pF / 0.468 kohm / 92.2 fF |
 
 `make fits` stores each corner's fits as `model/corner_fits/CORNER.json` with the digests of the files

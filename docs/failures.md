@@ -25,6 +25,10 @@ is still open). Figures are from the schematic, at the corner and bench named in
   110 and 125 s). Fix: run slots (run_deck.take_slot): every ngspice run takes one of one slot a core,
   held as a lock file in build/slots for the length of the run; the last three slots take only the
   whole loop's critical runs (nice 0). tests/test_slots.py.
+- **With run slots, the dead-zone bench passed its 20 minutes at typ in CI** (clean-clone run of
+  185ce97): `make test` runs it beside the sign-off, and each of its short runs waited for a shared
+  slot behind the blocks' sweeps; alone it takes 3.4 minutes a corner. Fix: `make test` gives it one
+  slot of its own (POWCAL_SLOTS=1 in build/slots-deadzone), as it had a core before the slots.
 
 ## Whole loop (benches/loop.sp, benches/loop_behav.sp)
 
@@ -699,7 +703,16 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   bench's search reads the stored curves too: 53.6 minutes (met), 337 of CPU (not met). What is left is
   mostly the three transistor loops and their closed-loop runs (154 minutes of CPU). Attempt 3 (commit
   4491b10): the settling run's code-8 pump fit from the stored fits instead of a third pump run:
-  49.6 minutes, 312 of CPU (not met), the same figures; listed as ci_time.
+  49.6 minutes, 312 of CPU (not met), the same figures; listed as ci_time. Attempt 4 (commits 4498012 to
+  83db921): run slots (section Bench runner), so that ngspice runs never outnumber the cores, and
+  div_ring.sp ends at 80 ns after its last measure: the clean-clone run of 83db921 took 44.8 minutes and
+  260 minutes of CPU (15,534 s user, 77 s system), but ended SIGNOFF FAIL (next entry).
+- **The DR-17 start check stopped the loop bench at typ** (CI run of 83db921): the whole core's start
+  with the thermal nodesets, taken as a 1 ps transient, stopped with "Timestep too small" at 1e-16 s in
+  the bias cell's npn13G2 (v0 0.6563 V; at 0.6571 V on 4491b10 it had run), while the whole loop from
+  the same start ran 600 ns. The bench exits 1 when any of its runs fails, so every loop row at typ had
+  no value. Fix: the check takes two steps at the whole loop's 6.25 ps (benches/pll.py START_POINT); a
+  copy of the failed deck with that line ran (scratch folder, not kept).
 
 ## Logic (rtl/, tb/, the counter's restart in spice/tspc_div.spice)
 
