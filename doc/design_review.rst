@@ -49,7 +49,7 @@ The table below lists every finding with its covering run.
      - high
      - Filter sized with the ring's measured input; ring input to be cut (DR-14).
      - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
-     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` 60.76 / 63.06 / 57.45° or more at typ / slow / fast, CI run of 83db921); the
+     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` 60.76 / 63.06 / 57.45° or more at typ / slow / fast, CI run of a650277); the
        input is still 0.96-1.48 pF against 0.6 pF (``ring_vctrl_cap``, DR-28).
    * - DR-3
      - Kvco flat at typ is not flat at the corners.
@@ -103,8 +103,8 @@ The table below lists every finding with its covering run.
      - The divider chain driven by the ring at fast (-40 °C) and slow (125 °C).
      - Met at both ends: ``benches/div_chain.sp`` on the ring divides by 4 at 3.2 GHz at slow and
        fast (``blocks``, the model's divider fit), and the whole core's ten-cycle runs there count 32
-       ring periods in every divider period (``loop``, lock_count). ``benches/div_ring.sp``'s operating point still
-       fails at slow (``div_ring_op``).
+       ring periods in every divider period (``loop``, lock_count). ``benches/div_ring.sp`` on the ring
+       divides by 4 and 16 at every corner (``loop``, CI run of a650277).
    * - DR-11
      - The loop's first divider edge reaches the detector 10.6 ns before the first reference edge.
      - high
@@ -124,7 +124,7 @@ The table below lists every finding with its covering run.
      - Fixed on the bench: slope within 9.3 / 7.3 / 10.6 % of Icp from -50 to +50 ps, monotonic, offset
        -1.1 / -0.8 / -1.7 ps at typ / slow / fast (``make deadzone`` in the CI run of 19c6f39); reset
        pulse 256 / 361 / 187 ps. The ten-cycle runs show no wrong-sign cycle at any corner
-       (``lock_sign`` met); at slow the charge still crosses zero near +5.4 ps (``loop_offset_slow``).
+       (``lock_sign`` met); at slow the charge still crosses zero near +5.5 ps (``loop_offset_slow``).
    * - DR-13
      - The ring swings 160 mV; the output buffer misses 40 ps (42.8 ps typ, 51.6 ps slow).
      - medium
@@ -164,9 +164,10 @@ The table below lists every finding with its covering run.
      - ``div_ring`` and the loop at every corner; DR-10 at -40 and 125 °C.
      - Partly: the runner writes a nodeset of 0 on every thermal node of every deck, and the whole
        core converges from them at every corner (the loop bench's trims, whole loops and ten-cycle
-       runs). At typ the whole loop's start, solved with and without them, differs by at most 1.58 µV
-       over 3,340 node voltages (``nodeset_diff_uv``, ``loop`` at typ). DR-10 is shown at both ends by
-       the divider chain on the ring (row DR-10). div_ring still fails at slow (``div_ring_op``).
+       runs). At typ the whole loop's start, solved with and without them, differs by at most 0.45 µV
+       over 4,225 node voltages (``nodeset_diff_uv``, ``loop`` at typ, CI run of a650277). DR-10 is shown
+       at both ends by the divider chain on the ring (row DR-10); div_ring's operating point converges
+       at every corner (CI run of a650277).
    * - DR-18
      - Benches drive or load their block with stand-ins (bias, preset, dividers, buffer).
      - medium
@@ -187,7 +188,7 @@ The table below lists every finding with its covering run.
      - Each figure names its run or goes.
      - Reading the README and the datasheet.
      - Partly: the README's figures and the datasheet's sections name their runs (mostly the CI runs of
-       commits 83db921 and 19c6f39, and the runs named beside them); sections 7.1, 7.3-7.5, 8.1, 9.2, 10.2-10.3 and
+       commits a650277 and 19c6f39, and the runs named beside them); sections 7.1, 7.3-7.5, 8.1, 9.2, 10.2-10.3 and
        5.4 still quote runs of earlier decks or blocks, listed in the datasheet's section 13.
    * - DR-21
      - The search can leave 1.6 GHz in band 13 at 0.53 V (Kvco 237 MHz/V): bandwidth 2.2 MHz.
@@ -195,7 +196,7 @@ The table below lists every finding with its covering run.
      - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
      - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
      - Met on the re-planned ring: ``bw_mhz`` within 2.5-8 MHz at every corner, point and bracketing
-       band (3.535-5.499 / 3.283-4.400 / 4.196-7.001 MHz at typ / slow / fast, CI run of 83db921).
+       band (3.535-5.499 / 3.283-4.400 / 4.196-7.001 MHz at typ / slow / fast, CI run of a650277).
    * - DR-22
      - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
      - high
@@ -227,7 +228,7 @@ The table below lists every finding with its covering run.
      - Five gate rails about 0.15 V apart from a regulated ladder over a threshold replica, each unit's
        varactor split over rails; vmid 0.62 V and the lock range 0.37-0.87 V.
      - ``blocks`` prints ``kvco_ratio`` over every lock voltage the search can leave at every corner.
-     - Open at fast: 1.92 / 2.11 / 3.70 to 1 at typ / slow / fast (``ring_kvco_spread``, CI run of 83db921);
+     - Open at fast: 1.92 / 2.11 / 3.70 to 1 at typ / slow / fast (``ring_kvco_spread``, CI run of a650277);
        the loop rows are met. At fast 1.6 GHz locks below the lock range (``ring_lock_range_fast``).
    * - DR-27
      - The model's cubic overstated Kvco at low lock voltages.
@@ -247,8 +248,9 @@ The table below lists every finding with its covering run.
      - high
      - ``ring_tune.sp``, ``ring_reach.sp`` and ``ring_push.sp`` on the bias cell.
      - ``blocks`` prints ``vlock_3g2_v``; ``loop`` prints the whole core's trimmed v0 beside it.
-     - Open: 0.6803 / 0.5273 / 0.6348 V on the ring bench against 0.6571 / 0.5167 / 0.6131 V trimmed in
-       the whole core, 23 / 11 / 22 mV apart against 10 (``ring_vlock_trim``, CI run of 19c6f39).
+     - Open: 0.6694 / 0.5172 / 0.6238 V on the ring bench (curves moved back by their lag) against
+       0.6563 / 0.5172 / 0.6131 V trimmed in the whole core, 13.1 / 0.0 / 10.7 mV apart against 10
+       (``ring_vlock_trim``, CI run of a650277; 23 / 11 / 22 mV before the lag was taken out).
    * - DR-30
      - The drawn ring would not reach 3.2 GHz at slow.
      - high
@@ -269,15 +271,15 @@ The table below lists every finding with its covering run.
      - One cause found: the detector's input NAND turned the ideal reference edge against the
        counter's edge into about 10 ps; matched input buffers.
      - ``lock_sign`` at slow (``loop``).
-     - ``lock_sign`` met at every corner (no wrong-sign cycle, CI run of 19c6f39); at slow the charge
-       still crosses zero near +5.4 ps of error, cause not found (``loop_offset_slow``).
+     - ``lock_sign`` met at every corner (no wrong-sign cycle, CI run of a650277); at slow the charge
+       still crosses zero near +5.5 ps of error, cause not found (``loop_offset_slow``).
    * - DR-33
      - The ten-cycle runs did not start where they were placed.
      - medium
      - A 12-cycle closed-loop pre-run; its end state starts the runs.
      - ``loop`` prints each run's placement and first error.
-     - Met: first cycles within 4.5 / 1.5 / 2.9 ps of their placement at typ / slow / fast (CI run of
-       19c6f39).
+     - Met: first cycles within 4.5 / 1.7 / 2.9 ps of their placement at typ / slow / fast (CI run of
+       a650277).
    * - DR-34
      - The first acquisition at an end band could park a reachable point.
      - high

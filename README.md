@@ -27,7 +27,7 @@ whole ring's layout is still to come (see *Not built yet*).
 
 Every row of the specification (`signoff/powcal.limits.toml`), with its limit, the figure, the corner,
 where the figure comes from and the run that made it. Every figure is from one CI run (`make test` on
-a clean clone of commit 19c6f39 on this machine's 8 cores), whose benches are those of
+a clean clone of commit a650277 on this machine's 8 cores), whose benches are those of
 `signoff sim signoff/powcal.toml BENCH --corner CORNER`. "schematic" means the transistor netlists of
 `spice/` with estimated wire loads; the whole ring is not drawn yet, so no row is from an extracted
 layout. "model" means the z-domain model (`model/`) fitted by `blocks` at the same corner (for
@@ -35,33 +35,35 @@ layout. "model" means the z-domain model (`model/`) fitted by `blocks` at the sa
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| range_low: lowest band's fmin | ≤ 1.6 GHz | 1.302 / 1.104 / 1.552 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
-| range_high: highest band's fmax | ≥ 3.2 GHz | 4.208 / 3.437 / 5.139 GHz | typ / slow / fast | schematic | `blocks` |
-| band_overlap: adjacent bands | ≥ 10 % | 60.7 / 53.0 / 66.4 % (worst pair) | typ / slow / fast | schematic | `blocks` |
-| bandwidth | 2.5–8 MHz | 3.535-5.513 / 3.289-4.411 / 4.227-7.027 MHz (every point in both bracketing bands) | typ / slow / fast | model | `blocks` |
-| phase_margin | ≥ 55° | 60.25 / 63.33 / 57.22° (worst) | typ / slow / fast | model | `blocks` |
-| hop_settle | ≤ 2 µs | 0.83 / 1.01 / 0.71 µs (slowest of the 20 hops) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
-| search_lock | ≤ 4 µs | 2.955 / 3.125 / 2.835 µs (worst of the five points) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
+| range_low: lowest band's fmin | ≤ 1.6 GHz | 1.313 / 1.115 / 1.562 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
+| range_high: highest band's fmax | ≥ 3.2 GHz | 4.209 / 3.438 / 5.141 GHz | typ / slow / fast | schematic | `blocks` |
+| band_overlap: adjacent bands | ≥ 10 % | 60.4 / 52.5 / 66.2 % (worst pair) | typ / slow / fast | schematic | `blocks` |
+| bandwidth | 2.5–8 MHz | 3.535-5.499 / 3.283-4.400 / 4.196-7.001 MHz (every point in both bracketing bands) | typ / slow / fast | model | `blocks` |
+| phase_margin | ≥ 55° | 60.76 / 63.06 / 57.45° (worst) | typ / slow / fast | model | `blocks` |
+| hop_settle | ≤ 2 µs | 0.81 / 0.98 / 0.69 µs (slowest of the 20 hops) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
+| search_lock | ≤ 4 µs | 2.885 / 3.115 / 2.795 µs (worst of the five points) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
 | jitter (10 kHz–10 MHz, 3.2 GHz) | ≤ 8 ps rms | pending: the model's noise estimate is not built | slow | model (estimate) | — |
 | jitter_stretch | ≤ 6 ps rms | pending, as jitter (stretch: gates nothing) | slow | model (estimate) | — |
 | ref_spur at 3.2 GHz | ≤ −35 dBc | pending: the spur bench is not built | slow | schematic | — |
-| lock_typ: phase error, last 20 cycles | ≤ 50 ps | 10.52 ps (600 ns run, within 50 ps from 170 ns) | typ | schematic (whole transistor loop) | `loop` |
-| lock: the same at every corner | ≤ 50 ps | 10.52 / 33.94 / 6.848 ps (600 / 700 / 550 ns runs, within 50 ps from 170 / 380 / 160 ns) | typ / slow / fast | schematic (whole transistor loop) | `loop` |
-| lock_settle: settling run, last 20 cycles | ≤ 50 ps | 23.28 / 26.98 / 16.37 ps | typ / slow / fast | ring and dividers behavioural (fitted at the corner), the rest schematic | `loop` |
+| lock_typ: phase error, last 20 cycles | ≤ 50 ps | 10.08 ps (600 ns run, within 50 ps from 160 ns) | typ | schematic (whole transistor loop) | `loop` |
+| lock: the same at every corner | ≤ 50 ps | 10.08 / 34.26 / 6.848 ps (600 / 700 / 550 ns runs, within 50 ps from 160 / 390 / 160 ns) | typ / slow / fast | schematic (whole transistor loop) | `loop` |
+| lock_settle: settling run, last 20 cycles | ≤ 50 ps | 23.51 / 27.22 / 16.48 ps | typ / slow / fast | ring and dividers behavioural (fitted at the corner), the rest schematic | `loop` |
 | lock_count: ten cycles started in lock | 0 | 0 / 0 / 0 | typ / slow / fast | schematic | `loop` |
 | lock_sign: cycles pumping the wrong way | 0 | 0 / 0 / 0 | typ / slow / fast | schematic | `loop` |
 | power at 3.2 GHz in lock | ≤ 16 mW | 9.781 mW (7.911 at slow, 11.92 at fast) | typ | schematic (whole transistor loop) | `loop` |
-| model_agreement | ≤ 20 % | 8.02 / 12.32 / 9.63 % (phase step of 1.06 ns) | typ / slow / fast | model vs schematic | `loop` |
+| model_agreement | ≤ 20 % | 8.13 / 11.91 / 9.33 % (phase step of 1.06 ns) | typ / slow / fast | model vs schematic | `loop` |
 | logic_bench | 0 | 0 | — | RTL with the model (typ fits) | `logic` |
 | logic_reset | 0 | 0 | — | RTL (Icarus) | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 1.256 ns (slow, fb), 0.069 ns (fast, ref_clk), 0 | slow and fast, 5 % derate | routed logic (stock OpenROAD flow) | `flow` |
 
 The whole loop starts with the pump on at the operating point, the counter in its start state and the
-detector as after its last reset, from the corner's 3.2 GHz band and a vctrl trimmed to within 5-77 ppm
+detector as after its last reset, from the corner's 3.2 GHz band and a vctrl trimmed to within 5-164 ppm
 of 3.2 GHz on the whole core, with the reference edge 1.06 ns ahead of the divider's locked edge. It
-took 1,621 / 1,509 / 1,884 s of CPU; the model runs the same step in 0.04-0.07 s. The ring's own
-figures (Kvco's spread 1.93 / 2.10 / 3.56 to 1, input 1.16 / 0.96 / 1.28 pF, lag 1.1 / 1.2 / 1.1 ns,
-pushing −136 / −118 / −211 MHz/V at typ / slow / fast) are in section 6 of the datasheet. The same CI
+took 1,801 / 1,581 / 2,145 s of CPU (1,520 / 1,411 / 1,768 s in the run of 185ce97, with the same
+figures); the model runs the same step in 0.04-0.07 s. The ring's own
+figures (Kvco's spread 1.92 / 2.11 / 3.70 to 1, input 1.16 / 0.96 / 1.48 pF, lag 1.1 / 1.2 / 1.1 ns,
+pushing −134 / −122 / −202 MHz/V at typ / slow / fast) are in section 6 of the datasheet; its curves
+are the sweep's, moved back by each band's measured lag. The same CI
 run drove the real pump from the real detector at each corner (`make deadzone`): no dead zone. Four
 planted slips, in the filter, the ring, the detector and the logic (`tests/faults/`), were each caught
 by the sign-off's fault check.
@@ -104,11 +106,12 @@ Every ngspice run of every bench takes one slot of one a core (lock files in `bu
 slots are kept for the whole loop's critical runs.
 
 CI (`.ci/run`) installs what the project uses and runs `make test`. On this machine's 8 cores a whole
-CI run takes 50 minutes of wall time and 312 minutes of CPU (2,976 s of wall time and 18,694 s of user
-and system time for the clean-clone run of commit 4491b10, under an empty HOME: 45 minutes of the
-sign-off's benches, then 3.2 minutes of planted faults, then the ring's checks; every figure the same
-as in the run of 19c6f39 that the table above quotes). Its hard limit is 120 minutes; the aim of 55
-minutes is met and the aim of 300 minutes of CPU is not (`ci_time` in `signoff/pending`). The loop bench's
+CI run takes 51.4 minutes of wall time and 327 minutes of CPU (3,083 s of wall time and 19,625 s of
+user and system time for the clean-clone run of commit a650277, under an empty HOME: 45.9 minutes of
+the sign-off's benches, then 3.7 minutes of planted faults, then the ring's checks). Its hard limit
+is 120 minutes; the aim of 55 minutes is met and the aim of 300 minutes of CPU is not (`ci_time` in
+`signoff/pending`; the run of 185ce97 took 45.6 minutes and 277 of CPU, while its dead-zone bench waited
+for a slot and timed out). The loop bench's
 closed-loop runs print a line per 100 ns simulated (read from the raw file that ngspice fills as it
 goes) and each run's CPU time; the ring sweep prints a line per band.
 

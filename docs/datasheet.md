@@ -7,7 +7,7 @@ with estimated wire loads, simulated by ngspice 45 on the kit's models), from th
 one ring stage and one band unit (section 6.5), or from the z-domain model (`model/`) fitted block by
 block at the corner. The whole ring is not drawn yet, so no row is from an extracted layout. Noise is
 not simulated, so no figure here is a random jitter. The figures of the benches `blocks`, `loop`,
-`logic` and `flow` and of the planted faults are from the CI run of commit 19c6f39 (section 13),
+`logic` and `flow` and of the planted faults are from the CI run of commit a650277 (section 13),
 unless a section names another run. The corners are listed below, and every figure names its corner
 and the run that made it.
 
@@ -65,7 +65,7 @@ The ports of `powcal_core` are listed below. The logic's ports and registers are
 
 The five operating points are given below with the band that the ring bench finds nearest each point
 (the bracketing band whose lock voltage lies nearest vmid, 0.62 V) and its lock voltage, from `blocks`
-in the CI run of commit 83db921 (benches/ring_tune.sp on all 16 bands, schematic; each curve moved back
+in the CI run of commit a650277 (benches/ring_tune.sp on all 16 bands, schematic; each curve moved back
 by the band's measured lag, section 6). The pump code is the logic's default, before trim. At fast no
 band locks 1.6 GHz inside the lock range: band 15 reaches it at 0.362 V (section 5.2).
 
@@ -85,7 +85,7 @@ the lock range 0.37-0.87 V, about vmid 0.62 V.
 ### 5.1 The transistor loop at 3.2 GHz
 
 The figures of this section are from the bench `loop` (benches/pll.py loop) at each corner in the CI
-run of commit 19c6f39. Each corner's run finds the 3.2 GHz band on the corner's stored ring curves
+run of commit a650277. Each corner's run finds the 3.2 GHz band on the corner's stored ring curves
 (band 5 at typ, 0 at slow and 8 at fast) and trims the starting vctrl on its own deck with the pump
 off, until the ring runs within 200 ppm of 3.2 GHz. The closed-loop runs then start with the pump on
 at the operating point, the counter in its start state and the detector as after its last reset.
@@ -108,87 +108,87 @@ the detector's inputs, at vdig/2.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 10.52 ps | 33.94 ps | 6.848 ps | whole loop |
+| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 10.08 ps | 34.26 ps | 6.848 ps | whole loop |
 | power from both supplies in lock (row at typ) | ≤ 16 mW | 9.781 mW | 7.911 mW | 11.92 mW | whole loop |
-| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 23.28 ps | 26.98 ps | 16.37 ps | settling run |
+| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 23.51 ps | 27.22 ps | 16.48 ps | settling run |
 | lock_count: ring periods in a divider period, against 32 | 0 | 0 | 0 | 0 | ten-cycle runs |
 | lock_sign: cycles of wrong sign | 0 | 0 | 0 | 0 | ten-cycle runs |
-| model_agreement: model against the whole loop after the same step | ≤ 20 % | 8.02 % | 12.32 % | 9.63 % | model and whole loop |
+| model_agreement: model against the whole loop after the same step | ≤ 20 % | 8.13 % | 11.91 % | 9.33 % | model and whole loop |
 
 The whole transistor loop at each corner is given below from the same runs. The model runs on the
 corner's stored fits (section 11) with the divider delay that this run measures.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, starting vctrl (trimmed on the loop deck) | 5, 0.6571 V | 0, 0.5167 V | 8, 0.6131 V |
-| ring at the starting vctrl, pump off | 3.20002 GHz (+5 ppm) | 3.19975 GHz (-77 ppm) | 3.20002 GHz (+5 ppm) |
-| phase error, first three cycles (ps) | -1030.1, -867.6, -655.0 | -1005.5, -928.5, -768.8 | -1042.4, -768.7, -492.4 |
-| largest overshoot | +65.7 ps, cycle 13 | +114.0 ps, cycle 17 | +94.9 ps, cycle 10 |
-| settled within 50 ps, from the first reference edge | 170 ns | 380 ns | 160 ns |
-| phase error, largest of the last 20 cycles | 10.52 ps | 33.94 ps | 6.848 ps |
-| phase error, last cycle | +7.6 ps | +20.9 ps | +0.9 ps |
-| frequency error, last 20 cycles | -16.18 ppm | -70.55 ppm | -32.62 ppm |
+| band, starting vctrl (trimmed on the loop deck) | 5, 0.6563 V | 0, 0.5172 V | 8, 0.6131 V |
+| ring at the starting vctrl, pump off | 3.19948 GHz (-164 ppm) | 3.20004 GHz (+12 ppm) | 3.20002 GHz (+5 ppm) |
+| phase error, first three cycles (ps) | -1030.0, -869.2, -658.3 | -1005.5, -927.6, -767.3 | -1042.4, -768.7, -492.4 |
+| largest overshoot | +61.5 ps, cycle 13 | +116.6 ps, cycle 17 | +94.9 ps, cycle 10 |
+| settled within 50 ps, from the first reference edge | 160 ns | 390 ns | 160 ns |
+| phase error, largest of the last 20 cycles | 10.08 ps | 34.26 ps | 6.848 ps |
+| phase error, last cycle | +7.3 ps | +21.0 ps | +0.9 ps |
+| frequency error, last 20 cycles | -14.47 ppm | -71.6 ppm | -32.62 ppm |
 | vctrl, mean of the last 200 ns | 0.6722 V | 0.5215 V | 0.6223 V |
 | power from both supplies, last 200 ns | 9.781 mW | 7.911 mW | 11.92 mW |
-| ring bench's 3.2 GHz voltage against the trimmed vctrl (DR-29) | 0.6803 / 0.6571 V | 0.5273 / 0.5167 V | 0.6348 / 0.6131 V |
-| model against the whole loop, largest difference cycle by cycle as a share of the step | 8.02 % | 12.32 % | 9.63 % |
-| model's CPU for the same run | 0.05 s | 0.07 s | 0.04 s |
+| ring bench's 3.2 GHz voltage against the trimmed vctrl (DR-29) | 0.6694 / 0.6563 V | 0.5172 / 0.5172 V | 0.6238 / 0.6131 V |
+| model against the whole loop, largest difference cycle by cycle as a share of the step | 8.129 % | 11.91 % | 9.33 % |
+| model's CPU for the same run | 0.07 s | 0.06 s | 0.04 s |
 
 The whole loop's start was also solved with and without the thermal nodesets at typ (DR-17): the
-transient's first point, `.ic` included, differs by at most 3.16 µV over 4,225 node voltages
+transient's first point, `.ic` included, differs by at most 0.45 µV over 4,225 node voltages
 (`nodeset_diff_uv`, same run).
 
 The settling run at each corner is given below from the same runs. Its behavioural dividers take the
-divider delay that the run measures. At slow that delay is the sum of div_chain.sp's stages and the
-counter's, because div_ring's operating point fails there (section 7.6).
+divider delay that the run measures on the ring at its band and lock voltage (benches/div_ring.sp).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, starting vctrl (trimmed on the settling deck) | 5, 0.6790 V | 0, 0.5334 V | 8, 0.6422 V |
-| divider delay, ring to fb (ps) | 472.8 | 653.8 | 343.9 |
-| phase error, first three cycles (ps) | -1053.6, -851.0, -619.4 | -1057.2, -913.5, -728.3 | -1047.5, -762.1, -477.7 |
-| largest overshoot | +143.3 ps, cycle 13 | +148.2 ps, cycle 16 | +142.6 ps, cycle 10 |
+| band, starting vctrl (trimmed on the settling deck) | 5, 0.6675 V | 0, 0.5235 V | 8, 0.6306 V |
+| divider delay, ring to fb (ps) | 472.7 | 653.8 | 343.9 |
+| phase error, first three cycles (ps) | -1053.6, -852.8, -623.0 | -1057.2, -913.9, -729.7 | -1047.5, -763.4, -480.4 |
+| largest overshoot | +143.3 ps, cycle 13 | +148.7 ps, cycle 16 | +142.5 ps, cycle 10 |
 | settled within 50 ps, from the first reference edge (ns) | 300 | 390 | 240 |
-| phase error, largest of the last 20 cycles (ps) | 23.28 | 26.98 | 16.37 |
-| frequency error, last 20 cycles (ppm) | -93.04 | -84.1 | -79.32 |
-| vctrl, mean of the last 200 ns (V) | 0.6788 | 0.5327 | 0.6417 |
+| phase error, largest of the last 20 cycles (ps) | 23.51 | 27.22 | 16.48 |
+| frequency error, last 20 cycles (ppm) | -93.81 | -84.42 | -79.91 |
+| vctrl, mean of the last 200 ns (V) | 0.6674 | 0.5227 | 0.6301 |
 
 The ten-cycle runs at each corner are given below from the same runs. Every divider period of every run
 counted 32 ring periods. The charge is the net pump charge of a reference cycle, positive into the
 filter, and a cycle is of wrong sign when its error and its charge have the same sign. The first
-cycle lies within 4.5 / 1.5 / 2.9 ps of its placement at typ / slow / fast. The 12-cycle pre-run ends
-−96.0 / −48.0 / −73.6 ps off, so both runs drift towards that error while the loop still settles.
+cycle lies within 4.5 / 1.7 / 2.9 ps of its placement at typ / slow / fast. The 12-cycle pre-run ends
+−101.0 / −44.7 / −73.6 ps off, so both runs drift towards that error while the loop still settles.
 
 | corner, run | first cycle: error (ps), charge (fC) | largest error (ps) | tenth cycle: error (ps), charge (fC) | wrong-sign cycles |
 |---|---|---|---|---|
-| typ, early | -25.48, +8.99 | -89.75 (cycle 8) | -86.81, +27.22 | 0 |
-| typ, late | +34.42, -10.65 | -94.65 (cycle 9) | -94.36, +29.44 | 0 |
-| slow, early | -28.46, +10.17 | -39.36 (cycle 7) | -35.78, +11.85 | 0 |
-| slow, late | +31.53, -5.85 | -39.96 (cycle 10) | -39.96, +12.87 | 0 |
+| typ, early | -25.49, +9.08 | -92.85 (cycle 8) | -90.09, +28.16 | 0 |
+| typ, late | +34.39, -10.65 | -97.87 (cycle 9) | -97.57, +30.42 | 0 |
+| slow, early | -28.35, +10.08 | -37.55 (cycle 6) | -33.43, +11.26 | 0 |
+| slow, late | +31.56, -5.94 | -37.81 (cycle 10) | -37.81, +12.29 | 0 |
 | fast, early | -27.13, +7.88 | -56.60 (cycle 6) | -47.50, +14.08 | 0 |
 | fast, late | +32.66, -13.30 | -61.98 (cycle 8) | -57.85, +17.12 | 0 |
 
 The late run's charge crosses zero between two successive cycles (interpolated, 0.29-0.34 fC a ps): near
-+0.3 ps of error at typ (cycles 2-3), +5.4 ps at slow (cycles 3-4) and −2.0 ps at fast (cycles 2-3).
++0.2 ps of error at typ (cycles 2-3), +5.5 ps at slow (cycles 3-4) and −2.0 ps at fast (cycles 2-3).
 The slow corner's static offset of about +5 ps (about +1.6 fC a cycle at zero error) remains after the
 detector's input buffers (DR-32); its cause is not found (`loop_offset_slow`).
 
 The CPU time of each run is given below as the bench printed it. The wall times are those of the CI
-run, with every bench of `signoff/powcal.toml` side by side on 8 cores.
+run, with every bench of `signoff/powcal.toml` side by side on 8 cores and its ngspice runs sharing one
+run slot a core (a wall time holds the wait for a slot).
 
 | run | typ | slow | fast |
 |---|---|---|---|
-| whole loop | 1621 s CPU, 96804 steps, 16.74 ms a step, 1623 s wall | 1509 s CPU, 112856 steps, 13.37 ms a step, 1513 s wall | 1884 s CPU, 88760 steps, 21.23 ms a step, 1886 s wall |
-| settling run | 366 s CPU, 96728 steps, 3.78 ms a step, 1607 s wall | 440 s CPU, 112848 steps, 3.90 ms a step, 1806 s wall | 334 s CPU, 88669 steps, 3.76 ms a step, 1490 s wall |
-| ten-cycle runs' closed pre-run | 424 s CPU, 2911 steps, 145.59 ms a step, 1578 s wall | 345 s CPU, 2905 steps, 118.92 ms a step, 1368 s wall | 511 s CPU, 2906 steps, 175.68 ms a step, 1638 s wall |
-| ten-cycle run, early | 271 s CPU, 17532 steps, 15.47 ms a step, 315 s wall | 258 s CPU, 17516 steps, 14.75 ms a step, 549 s wall | 347 s CPU, 17547 steps, 19.79 ms a step, 348 s wall |
-| ten-cycle run, late | 291 s CPU, 17541 steps, 16.56 ms a step, 291 s wall | 261 s CPU, 17525 steps, 14.89 ms a step, 261 s wall | 361 s CPU, 17554 steps, 20.55 ms a step, 361 s wall |
+| whole loop | 1801 s CPU, 96791 steps, 18.61 ms a step, 1802 s wall | 1581 s CPU, 112855 steps, 14.01 ms a step, 1583 s wall | 2145 s CPU, 88760 steps, 24.17 ms a step, 2146 s wall |
+| settling run | 356 s CPU, 96728 steps, 3.68 ms a step, 647 s wall | 411 s CPU, 112848 steps, 3.65 ms a step, 562 s wall | 303 s CPU, 88669 steps, 3.42 ms a step, 792 s wall |
+| ten-cycle runs' closed pre-run | 419 s CPU, 2908 steps, 144.01 ms a step, 1593 s wall | 330 s CPU, 2905 steps, 113.47 ms a step, 1244 s wall | 477 s CPU, 2906 steps, 164.06 ms a step, 854 s wall |
+| ten-cycle run, early | 321 s CPU, 17537 steps, 18.29 ms a step, 447 s wall | 290 s CPU, 17515 steps, 16.58 ms a step, 893 s wall | 405 s CPU, 17547 steps, 23.10 ms a step, 437 s wall |
+| ten-cycle run, late | 315 s CPU, 17549 steps, 17.94 ms a step, 315 s wall | 263 s CPU, 17525 steps, 15.03 ms a step, 263 s wall | 445 s CPU, 17554 steps, 25.37 ms a step, 447 s wall |
 
 ### 5.2 Bandwidth and phase margin (model)
 
 The sampled loop's open-loop crossover (bw), phase margin (pm) and closed-loop −3 dB bandwidth are
 given at each point in both bands that bracket it. Each table is from `blocks` at the corner in the CI
-run of commit 83db921, model fitted at the corner: each band's cubic is taken about the point's lock
+run of commit a650277, model fitted at the corner: each band's cubic is taken about the point's lock
 voltage over the window that the loop uses (its residual beside it), and the model carries the ring's
 measured lag. The filter is R1 4.0 kΩ, C1 45 pF, C2 1.26 pF, R3 0.51 kΩ and the pump 48 µA a count
 (section 10.1), sized with `python3 -m model.size` on the three corners' fits. The limits are 2.5-8 MHz
@@ -242,13 +242,13 @@ At fast the loop delay is 540 ps.
 The filter bench (`signoff sim signoff/powcal.toml filter --corner CORNER`) measures the filter at the
 corner and gives the same bandwidth and margin in the loop of the corner's stored fits
 (`model/corner_fits`, made by `make fits`); at fast it gave 4.196-7.001 MHz and 57.45° or more with the
-stored fits of 83db921.
+stored fits of a650277 (made on 7a0cf64).
 
 ### 5.3 Search, lock and hops (model with the logic)
 
 Search and lock at each point is timed from the sequencer's start until the later of the declared
 lock and the start of the ring's stay within 100 ppm that lasts until the sequencer moves on. The table
-gives that time and the time to ready, from `blocks` at the corner in the CI run of commit 83db921
+gives that time and the time to ready, from `blocks` at the corner in the CI run of commit a650277
 (powcal_ctrl in Icarus around the model fitted at the corner). The limit is 4 µs; the corner's worst
 is in bold.
 
@@ -291,7 +291,7 @@ and have not been repeated since.
 | 1 | detector, filter, bias (ring, dividers and pump behavioural) | 8.5 ps | 160 ns | `make behav` |
 | 2 | + pump | 6.4 ps | 80 ns | `make behav` |
 | 3 | + dividers | 34.9 ps | 90 ns | an earlier `make behav`, before the ring's re-sizing and the counter's output buffer |
-| 4 | + ring: the whole transistor loop | 10.52 ps | 170 ns | `loop` in the CI run of commit 19c6f39 (section 5.1), on the re-planned ring and re-sized filter |
+| 4 | + ring: the whole transistor loop | 10.08 ps | 160 ns | `loop` in the CI run of commit a650277 (section 5.1), on the re-planned ring and re-sized filter |
 
 The larger error of step 3 appears with the transistor dividers. Its cause is not shown yet.
 
@@ -301,13 +301,13 @@ The larger error of step 3 appears with the transistor dividers. Its cause is no
   `spur_bench`).
 - At slow the ten-cycle runs show a static offset of about +5 ps (`loop_offset_slow`, DR-32).
 - DR-1: one of 105 placements at slow locks outside the lock range (section 5.3, `dr_open`).
-- The whole loop at fast takes 1,884 s of CPU for 550 ns, over the 30 minutes of one thread asked for
-  (docs/failures.md).
+- The whole loop at fast takes 1,768-2,145 s of CPU for 550 ns (the CI runs of 185ce97 and a650277),
+  up to 36 minutes of one thread against the 30 asked for (docs/failures.md).
 
 ## 6 Ring
 
 The ring is a three-stage npn13G2 CML oscillator with 16 bands (`spice/ring.spice`, ports `vdda vssa vctrl
-b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit 83db921
+b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit a650277
 (benches/ring_tune.sp on all 16 codes, benches/ring_push.sp and benches/ring_reach.sp, schematic with the
 estimated wiring) at the corner named. Each tuning curve is the sweep's ramp (0.2-1.28 V at 22 mV/ns)
 moved back by the band's measured lag, 9-26 mV, so that it is the curve of a held pin. Every ring bench drives the ring from the bias cell, as the core
@@ -382,7 +382,7 @@ At fast, 1.6 GHz locks in band 15 at 0.362 V, below the lock range, and one coun
 voltage reaches 0.269 V, under the lowest rail's step, where Kvco falls to 347 MHz/V. The input
 capacitance is read from the pin's current over 50 mV bins of the ramp, and a bin moves by up to 17 %
 between two sweeps of the same ring whose ramps end differently (band 15 at fast, 0.35-0.40 V: 1.279 pF
-on commit 4491b10, 1.497 pF on 83db921). The rails still rise about 0.29 V per volt of vdda, through the
+on commit 4491b10, 1.497 pF on a650277). The rails still rise about 0.29 V per volt of vdda, through the
 reference current's simple mirrors, which sets the pushing.
 
 ### 6.4 Kvco across the lock range at slow and fast
@@ -571,7 +571,6 @@ and shifts out's edges by up to about 9 ps meanwhile. One chain run (typ, 3.2 GH
 ### 7.6 Open
 
 - The tails keep 0.30 V at slow, short of saturation plus 100 mV (`div_tail_headroom`).
-- benches/div_ring.sp's operating point fails at slow, and DR-10 hot is not shown (`div_ring_op`).
 - With steps above about 6.25 ps ngspice aborts in the kit's npn13G2 with self-heating. The benches cap
   the step at 5 ps.
 - The fast-corner currents are 3-4 % above the typical budgets (no pending key).
@@ -986,7 +985,7 @@ and offset are the slope and intercept of a line through the net charge that the
 real pump (code 8) deliver into the filter at dt = −20, 0 and +20 ps, each divided by the mean of the
 pump's fitted code-8 source and sink currents. Each band's cubic is taken about the point's lock
 voltage over the window that the loop uses, and the model carries the ring's measured lag (DR-27). The
-fitted values are given below from `blocks` at the corner in the CI run of commit 83db921.
+fitted values are given below from `blocks` at the corner in the CI run of commit a650277.
 
 | fit | typ | slow | fast |
 |---|---|---|---|
@@ -1004,8 +1003,8 @@ fitted values are given below from `blocks` at the corner in the CI run of commi
 `make fits` stores each corner's fits as `model/corner_fits/CORNER.json` with the digests of the files
 that they come from. The loop bench's model and the filter bench read them and refuse them once such
 a file has changed. The rows that the model gives are those of sections 5.2 and 5.3. Its noise sum is
-not built (`powcal:spec:jitter`). Its agreement with the whole loop after the same phase step is 8.02 /
-12.32 / 9.63 % of the step at typ / slow / fast (section 5.1). A unit test holds the model's Kvco within 5 % of the
+not built (`powcal:spec:jitter`). Its agreement with the whole loop after the same phase step is 8.13 /
+11.91 / 9.33 % of the step at typ / slow / fast (section 5.1). A unit test holds the model's Kvco within 5 % of the
 local slope on a curve with a C-V step, and another compares its open-loop gain, crossover and margin
 with fracpll's (PyPI) for the same loop in the continuous-time limit, within 1 % and 0.5°
 (`tests/test_ringfit.py`, `tests/test_fracpll.py`).
@@ -1072,26 +1071,25 @@ The runs behind this page are listed below. `blocks`, `loop`, `logic`, `flow`, `
 are benches of `signoff/powcal.toml` and run through `signoff sim signoff/powcal.toml BENCH --corner
 CORNER`. A CI run is `make test` on a clean clone: `make layout`, the unit tests, `signoff run
 signoff/powcal.toml` (the benches `blocks` and `loop` at typ, slow and fast, `logic` and `flow`, then
-the planted faults), `signoff run signoff/ring.toml` and `make deadzone` at each corner. The CI run of commit 19c6f39 took 53.6 minutes
-of wall time and 337 minutes of CPU on this machine's 8 cores (the sign-off's benches 48.9 minutes,
-its planted faults 3.3). The CI run of commit 9866425, whose loop bench still swept six bands for its
-search, took 55.6 minutes and 348 minutes of CPU and gave the same figures for every bench of
-`signoff/powcal.toml` (compared name by name, CPU times aside) and the same dead-zone figures. The CI run of
-commit 4491b10, whose loop bench also takes its code-8 pump fit from the stored fits, took 49.6
-minutes and 312 minutes of CPU and gave the same figures again (its loop bench no longer prints the
-code-8 pump margins, which `blocks` prints).
+the planted faults), `signoff run signoff/ring.toml` and `make deadzone` at each corner beside them.
+The CI run of commit a650277 took 51.4 minutes of wall time and 327 minutes of CPU on this
+machine's 8 cores (the sign-off's benches 45.9 minutes, its planted faults 3.7), its ngspice
+runs sharing one run slot a core and the dead-zone bench on a slot of its own. The CI run of commit 185ce97 gave the same figures for every bench of
+`signoff/powcal.toml` (45.6 minutes, 277 of CPU), but its dead-zone bench, then in the shared slots,
+passed its 20 minutes at typ (docs/failures.md). Sections 8.2 and 10.2 still quote runs on commit
+19c6f39 (`make edges`, the preset and leak benches), whose decks and blocks have not changed since.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
-| `blocks` | the CI run of commit 19c6f39 (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 8.2 (window), 9.1, 10.1, 11 |
-| `loop` | the CI run of commit 19c6f39 (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ, slow, fast | 5.1 |
-| `logic`, `flow` | the CI run of commit 19c6f39 | RTL in Icarus around the model (typ fits); routed logic, OpenSTA at slow and fast | none; slow and fast (their own) | 12 |
-| faults | the CI run of commit 19c6f39 | faulted copies of the project | as each check runs | 14 |
-| `make fits` | `signoff sim signoff/powcal.toml blocks --corner CORNER` on commit 8ebaed0, stored by `python3 -m model.store_fits` | as `blocks` | typ, slow, fast | 11 (`model/corner_fits`) |
+| `blocks` | the CI run of commit a650277 (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus | typ, slow, fast | 4, 5.2, 5.3, 6.2-6.4, 8.2 (window), 9.1, 10.1, 11 |
+| `loop` | the CI run of commit a650277 (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model | typ, slow, fast | 5.1 |
+| `logic`, `flow` | the CI run of commit a650277 | RTL in Icarus around the model (typ fits); routed logic, OpenSTA at slow and fast | none; slow and fast (their own) | 12 |
+| faults | the CI run of commit a650277 | faulted copies of the project | as each check runs | 14 |
+| `make fits` | `signoff sim signoff/powcal.toml blocks --corner CORNER` on commit 7a0cf64, stored by `python3 -m model.store_fits` | as `blocks` | typ, slow, fast | 7.2, 11 (`model/corner_fits`) |
 | `filter` | `signoff sim signoff/powcal.toml filter --corner fast` | schematic filter in the model's loop | fast | 5.2 |
 | `make edges` | benches/pfd_edges.py on commit 19c6f39 | schematic of pfd, cp and lpf | typ, slow, fast | 8.2 |
 | `blocks` of commit 10cd86a | `signoff sim signoff/powcal.toml blocks --corner CORNER` | schematic, benches/pfd_gain.sp | typ, slow, fast | 8.2 |
-| `deadzone` | `make deadzone`, in the CI run of commit 19c6f39 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
+| `deadzone` | `make deadzone`, in the CI run of commit a650277 | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
 | ring layout | `signoff extract signoff/ring.toml` on commit f130f49 | extracted stage and band unit | typ | 6.5 |
 | block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9.2, 10.2, 10.3 |
 | behavioural loop | `make behav` | schematic with behavioural views | typ | 5.4 |
@@ -1106,7 +1104,7 @@ before its input buffers (8.2, the first table), and the behavioural swaps
 
 Each fault below is a slip that a designer could make, kept as a patch in `tests/faults/` and applied
 by `signoff run` to a copy of the project (its `faults` check). A fault is caught when the named check
-passes on the project and fails on the copy. All four were caught in the CI run of commit 19c6f39.
+passes on the project and fails on the copy. All four were caught in the CI run of commit a650277.
 
 | fault | slip | caught by | with the fault |
 |---|---|---|---|

@@ -706,7 +706,12 @@ MHz/V. The committed ring is unchanged; ring_vctrl_cap, ring_swing and ring_kvco
   49.6 minutes, 312 of CPU (not met), the same figures; listed as ci_time. Attempt 4 (commits 4498012 to
   83db921): run slots (section Bench runner), so that ngspice runs never outnumber the cores, and
   div_ring.sp ends at 80 ns after its last measure: the clean-clone run of 83db921 took 44.8 minutes and
-  260 minutes of CPU (15,534 s user, 77 s system), but ended SIGNOFF FAIL (next entry).
+  260 minutes of CPU (15,534 s user, 77 s system), but ended SIGNOFF FAIL (next entry). The run of
+  185ce97 took 45.6 minutes and 277 of CPU with the same figures, but its dead-zone bench timed out
+  (section Bench runner). The run of a650277, the dead-zone bench on a slot of its own, ended exit 0
+  in 51.4 minutes and 327 minutes of CPU (19,523 s user, 102 s system): not met. The same runs took
+  up to a fifth more CPU than in the run of 185ce97 (the whole loop at fast 2,145 s against 1,768 s),
+  so the CPU time of a run here varies with what runs beside it; listed as ci_time.
 - **The DR-17 start check stopped the loop bench at typ** (CI run of 83db921): the whole core's start
   with the thermal nodesets, taken as a 1 ps transient, stopped with "Timestep too small" at 1e-16 s in
   the bias cell's npn13G2 (v0 0.6563 V; at 0.6571 V on 4491b10 it had run), while the whole loop from
