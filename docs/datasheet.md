@@ -1076,8 +1076,11 @@ The CI run of commit a650277 took 51.4 minutes of wall time and 327 minutes of C
 machine's 8 cores (the sign-off's benches 45.9 minutes, its planted faults 3.7), its ngspice
 runs sharing one run slot a core and the dead-zone bench on a slot of its own. The CI run of commit 185ce97 gave the same figures for every bench of
 `signoff/powcal.toml` (45.6 minutes, 277 of CPU), but its dead-zone bench, then in the shared slots,
-passed its 20 minutes at typ (docs/failures.md). Sections 8.2 and 10.2 still quote runs on commit
-19c6f39 (`make edges`, the preset and leak benches), whose decks and blocks have not changed since.
+passed its 20 minutes at typ (docs/failures.md). Sections 8.2, 8.3, 9.1, 10.1, 10.2 and 12 still
+name runs on commit 19c6f39, whose decks and blocks have not changed since; in the run of a650277 the
+dead-zone summary, the pump's fits and margins, the filter's fit, the logic bench's stale-code and
+reference-stop lines and the flow's slacks are the same (read line by line); `make edges` and the
+preset and leak benches were not rerun.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
