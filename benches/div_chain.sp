@@ -44,7 +44,9 @@ Ibb vddb vbb {50u*260/rsh_rppd}
 XMbb vbb vbb 0 0 sg13_lv_nmos w=2u l=1u
 
 * The ring and its tap's wires.
-Xring vdda 0 vctrl b3 b2 b1 b0 vbr rp rn ring
+* the pump on, as in lock: the ring's bias filter in
+Vcpen cpen 0 {vdig}
+Xring vdda 0 vctrl b3 b2 b1 b0 vbr cpen rp rn ring
 Rwdp rp rinp 30
 Rwdn rn rinn 30
 Cwdp rinp 0 12f

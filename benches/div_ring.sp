@@ -24,7 +24,9 @@ Ib vdda vbd {50u*260/rsh_rppd}
 XMbd vbd vbd 0 0 sg13_lv_nmos w=2u l=1u
 Vctl vcs 0 {vc}
 Rctl vcs vctrl 1k
-Xring vdda 0 vctrl b3 b2 b1 b0 vbd rp rn ring
+* the pump on, as in lock: the ring's bias filter in
+Vcpen cpen 0 {vdig}
+Xring vdda 0 vctrl b3 b2 b1 b0 vbd cpen rp rn ring
 X1 vdda 0 vbd rp rn d1p d1n div2 mt=8 mk=3
 X2 vdda 0 vbd d1p d1n d2p d2n div2 mt=5 mk=2
 X3 vdda 0 vddd 0 d2p d2n ck cml2cmos

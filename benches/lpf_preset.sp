@@ -44,7 +44,9 @@ VB1 b1 0 {b1v}
 VB0 b0 0 {b0v}
 RWV vctrl vctrl_r 50
 CWV vctrl 0 20f
-XRING vddn 0 vctrl_r b3 b2 b1 b0 vb_ring rp rn ring
+* the pump off in preset: the ring's bias filter bypassed
+VCPEN cpen 0 0
+XRING vddn 0 vctrl_r b3 b2 b1 b0 vb_ring cpen rp rn ring
 XCTP rp 0 cap_cmim w=7.7u l=7.7u
 XCTN rn 0 cap_cmim w=7.6u l=7.6u
 XDUT vdda vssa in vctrl preset vmid lpf

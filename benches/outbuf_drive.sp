@@ -35,7 +35,9 @@ Ibb vddr vbb {50u*260/rsh_rppd}
 XMbb vbb vbb 0 0 sg13_lv_nmos w=2u l=1u
 
 * ring and its tap's load
-Xring vdda 0 vctrl b3 b2 b1 b0 vbr rp rn ring
+* the pump on, as in lock: the ring's bias filter in
+Vcpen cpen 0 {vdig}
+Xring vdda 0 vctrl b3 b2 b1 b0 vbr cpen rp rn ring
 Rwdp rp ldp 30
 Rwdn rn ldn 30
 Cwdp ldp 0 12f

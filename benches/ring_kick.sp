@@ -18,6 +18,7 @@
 * supplies
 Vdda  vdda 0 {vdd}
 Ven   en   0 {vdig}
+Vcpen cpen 0 {vdig}
 
 * band code behind 100 ohm
 Vb3   b3s 0 {b3v}

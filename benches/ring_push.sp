@@ -39,7 +39,9 @@ Vctl  vcs 0 {vc}
 Rctl  vcs vctrl 1k
 
 * ring under test
-Xring vdda 0 vctrl b3 b2 b1 b0 vb_ring outp outn ring
+* the pump on, as in lock: the ring's bias filter in
+Vcpen cpen 0 {vdig}
+Xring vdda 0 vctrl b3 b2 b1 b0 vb_ring cpen outp outn ring
 
 * tap load: first div2 and output buffer, each behind 60 um of wire
 Rwdp  outp ldp 30

@@ -35,7 +35,7 @@ cw_vmid_100u vmid vssa 20f
 rw_iref_100u iref_cp iref_cp_cp 50
 
 * ring: vctrl arrives 100 um from the filter
-xring vdda vssa vctrl_r b3 b2 b1 b0 vb_ring ro_p ro_n ring
+xring vdda vssa vctrl_r b3 b2 b1 b0 vb_ring cpen ro_p ro_n ring
 rw_vctrl_100u vctrl vctrl_r 50
 cw_vctrl_100u vctrl vssa 20f
 

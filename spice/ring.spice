@@ -1,35 +1,35 @@
 *--------------------------------------------------------------------------------------------------------------
 * ring.spice  three-stage CML ring with 16 varactor bands
 *--------------------------------------------------------------------------------------------------------------
-.subckt ring vdda vssa vctrl b3 b2 b1 b0 vb outp outn
+.subckt ring vdda vssa vctrl b3 b2 b1 b0 vb cpen outp outn
 
 * stage 0 (the ring's inversion: it takes stage 2 crossed)
 XRLp0   vdda p0 vssa                rppd          w=2u l=5.42u                 ; 730 ohm: 0.3 V drop at the tail's 0.41 mA
 XRLn0   vdda n0 vssa                rppd          w=2u l=5.42u
 XQp0    n0 n2w e0 vssa              npn13G2       Nx=1                         ; Nx=1 at 0.4 mA, below its peak-fT current
 XQn0    p0 p2w e0 vssa              npn13G2       Nx=1
-XMT0    e0 vb vssa vssa             sg13_lv_nmos  w=16.4u l=1u ng=2            ; 8.2 x the 50 uA diode
+XMT0    e0 vbf vssa vssa            sg13_lv_nmos  w=16.4u l=1u ng=2            ; 8.2 x the 50 uA diode
 
 * stage 1
 XRLp1   vdda p1 vssa                rppd          w=2u l=5.42u
 XRLn1   vdda n1 vssa                rppd          w=2u l=5.42u
 XQp1    n1 p0w e1 vssa              npn13G2       Nx=1
 XQn1    p1 n0w e1 vssa              npn13G2       Nx=1
-XMT1    e1 vb vssa vssa             sg13_lv_nmos  w=16.4u l=1u ng=2
+XMT1    e1 vbf vssa vssa            sg13_lv_nmos  w=16.4u l=1u ng=2
 
 * stage 2
 XRLp2   vdda p2 vssa                rppd          w=2u l=5.42u
 XRLn2   vdda n2 vssa                rppd          w=2u l=5.42u
 XQp2    n2 p1w e2 vssa              npn13G2       Nx=1
 XQn2    p2 n1w e2 vssa              npn13G2       Nx=1
-XMT2    e2 vb vssa vssa             sg13_lv_nmos  w=16.4u l=1u ng=2
+XMT2    e2 vbf vssa vssa            sg13_lv_nmos  w=16.4u l=1u ng=2
 
 * tap buffer
 XQBp    outn p2w eb vssa            npn13G2       Nx=1
 XQBn    outp n2w eb vssa            npn13G2       Nx=1
 XRBp    vdda outp vssa              rppd          w=2u l=2.06u                 ; 300 ohm x 0.5 mA into div2, outbuf and their wires
 XRBn    vdda outn vssa              rppd          w=2u l=2.06u
-XMTB    eb vb vssa vssa             sg13_lv_nmos  w=20u l=1u ng=4              ; 10 x the 50 uA diode
+XMTB    eb vbf vssa vssa            sg13_lv_nmos  w=20u l=1u ng=4              ; 10 x the 50 uA diode
 
 * replica of the buffer input
 * The buffer's pair loads stage 2 with about 8 fF a side; stages 0 and 1 carry the same as MIM.
@@ -62,12 +62,24 @@ cw_p2_40u        p2w vssa       8f
 rw_n2_40u        n2 n2w         20
 cw_n2_40u        n2w vssa       8f
 
+* bias filter
+* The tails and the rails' reference current take vb through an RC filter with its corner near
+* 200 kHz, which takes out the bias cell's noise inside the loop's bandwidth. With the pump off
+* (cpen low: bias, every search step, every preset) a switch bypasses the resistor, so that a start or
+* a code step settles in nanoseconds instead of the filter's 0.8 us. The band decoder's mirrors take
+* vb ahead of the filter.
+XNBY    byp cpen vssa vssa          sg13_lv_nmos  w=1u l=0.13u                 ; byp = not cpen at vdda: ratioed against XPBY, as cpen is 1.2 V logic
+XPBY    byp vssa vdda vdda          sg13_lv_pmos  w=0.15u l=8u                 ; weak load, about 1 uA with cpen high
+XRVB    vb vbf vssa                 rhigh         w=0.5u l=100u                ; ~300 kohm
+XCVB    vbf vssa                    cap_cmim      w=42u l=42u                  ; 2.65 pF
+XSVB    vb byp vbf vssa             sg13_lv_nmos  w=2u l=0.13u                 ; bypass: its gate at vdda, 2.65 pF settles in nanoseconds
+
 * gate rails
 * A PMOS-input amplifier holds the ladder's bottom (s0) at vref, a copy of the bias current into
 * rppd, through the pass XPP; the diode XMRP is a replica of the varactors' threshold, so that
 * rail_k = vref + Vgs + k x 0.15 V follows the C-V step at every corner. The pass keeps the top
 * rail (1.33 V) regulated down to 80 mV of headroom, where a plain mirror would push it with vdda.
-XNRR    rpd vb vssa vssa            sg13_lv_nmos  w=0.4u l=1u                  ; 10 uA: a fifth of the 50 uA diode
+XNRR    rpd vbf vssa vssa           sg13_lv_nmos  w=0.4u l=1u                  ; 10 uA: a fifth of the 50 uA diode
 XPRD    rpd rpd vdda vdda           sg13_lv_pmos  w=8u l=2u                    ; long for a flat mirror ratio
 XPRF    rref rpd vdda vdda          sg13_lv_pmos  w=8u l=2u
 XRREF   rref vssa vssa              rppd          w=0.5u l=69.5u               ; vref ~0.36 V, a ratio of rppd

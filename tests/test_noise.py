@@ -215,7 +215,7 @@ def test_the_ring_devices_are_found_by_model_and_connection():
     kinds = [kind for _, _, _, kind in ring.devices()]
     assert kinds.count("collector") == 6 and kinds.count("tail") == 3 and kinds.count("load") == 6
     assert kinds.count("channel") == 1 and kinds.count("gate") >= 5
-    assert ring.tail_gate == "vb"
+    assert ring.tail_gate == "vbf"
 
 
 def test_a_split_ring_with_a_filtered_tail_gate_is_found():

@@ -1,6 +1,6 @@
 * ring_split.spice: a test netlist (not a design) of a ring whose pieces are halved into p and n
 * pieces, whose tails take vb through an RC with a bypass, and whose rails' reference is filtered
-.subckt ring vdda vssa vctrl b3 b2 b1 b0 vb outp outn
+.subckt ring vdda vssa vctrl b3 b2 b1 b0 vb cpen outp outn
 XRLp0   vdda p0 vssa      rppd w=2u l=5.42u
 XRLn0   vdda n0 vssa      rppd w=2u l=5.42u
 XQp0    n0 n2w e0 vssa    npn13G2 Nx=1
