@@ -455,6 +455,19 @@ def lock_case(fits):
     return case
 
 
+def lock_point(entries, window=modelfits.WINDOW):
+    """The same point from the ring's band entries alone (modelfits.ring_entries), before the other
+    blocks' fits exist: (band, vlock, the ring's input capacitance there)."""
+    pick = ringfit.pick_band(entries, F0, LOCK_RANGE)
+    if pick is None:
+        raise measure.MeasureError("no band of the ring's sweep locks 3.2 GHz inside the lock range")
+    band = next(b for b in entries if b["code"] == pick[0])
+    vlock = zdomain.band_lock_voltage(zdomain.lock_fit(band, RATIO), F0, window)
+    if vlock is None:
+        raise measure.MeasureError(f"band {pick[0]}'s fit does not reach 3.2 GHz")
+    return band["code"], vlock, zdomain.ring_capacitance(band, vlock)
+
+
 def submit_kicks(ring, out, pool, code, vlock):
     return {node: pool.submit(kick_run, ring, Path(out, f"kick_{node or 'none'}"), code, vlock, node)
             for node in (None,) + STAGES}
@@ -549,28 +562,29 @@ NAMES = {"collector": "ring npn collectors (shot, rb)", "base": "ring npn bases 
          "reference": "reference (stated floor)", "detector": "detector and divider (stated floor)"}
 
 
-def estimate(fits, out):
-    """The estimate on the run's fits: prints the figures and writes noise_spectra.json; returns
-    jitter in ps."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
+def ring_of_netlist():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise measure.MeasureError("no cell netlist ($SIGNOFF_NETLIST) to find the ring's devices in")
-    ring = Ring(*ring_cell(Path(netlist).read_text()))
-    case = lock_case(fits)
-    code, vlock = case["band"], case["vlock"]
-    log(f"jitter_point: 3.2 GHz in band {code} at {vlock:.4f} V (the fits' lock), Kvco {case['kvco']/1e6:.1f} MHz/V, "
-        f"Icp {case['icp']*1e6:.1f} uA, loop bw {case['bw']/1e6:.3f} MHz")
+    return Ring(*ring_cell(Path(netlist).read_text()))
+
+
+def simulate(bands, out, vmid=modelfits.VMID, window=modelfits.WINDOW):
+    """Every run of the estimate, at the 3.2 GHz point of the ring's swept bands (the ring bench's
+    results, before the other blocks' fits exist): a dict for estimate()."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    ring = ring_of_netlist()
+    code, vlock, cin = lock_point(modelfits.ring_entries(bands, vmid, window), window)
+    log(f"jitter_runs: 3.2 GHz in band {code} at {vlock:.4f} V (the ring's sweep), input {cin*1e12:.3f} pF")
     log(f"jitter_devices: {len(ring.devices())} noise outputs a bias point: {len(ring.pairs)} pairs, "
         f"{len(ring.bases)} buffer bases, {len(ring.tails)} tails, {len(ring.loads)} loads, "
         f"{len(ring.gate_resistors)} varactor gate resistors, {len(ring.channel_resistors)} channel resistor")
-
     # Every run is submitted at once: the run slots (benches/run_deck.py) bound how many run together.
     with ThreadPoolExecutor(RUN_THREADS) as pool:
         kicks = submit_kicks(ring, out, pool, code, vlock)
         steps = submit_gains(ring, out, pool, code, vlock)
-        filter_job = pool.submit(filter_noise, out, vlock, case["cin"])
+        filter_job = pool.submit(filter_noise, out, vlock, cin)
         pump_job = pool.submit(pump_noise, out, vlock)
         h_points, t_ref, ref, times, phases, period, isf_lines = sensitivities(kicks)
         f_dev, devices, spectra, currents = device_spectra(ring, out, pool, t_ref, ref, times)
@@ -578,6 +592,31 @@ def estimate(fits, out):
         f_bias, bias_together, bias_lines = bias_noise(ring, out, code, vlock, k)
         f_lpf, lpf_density = filter_job.result()
         f_cp, cp_density = pump_job.result()
+    return {"ring": ring, "code": code, "vlock": vlock, "h_points": h_points, "period": period,
+            "isf_lines": isf_lines, "f_dev": f_dev, "devices": devices, "spectra": spectra, "currents": currents,
+            "k": k, "f_bias": f_bias, "bias_together": bias_together, "bias_lines": bias_lines,
+            "f_lpf": f_lpf, "lpf_density": lpf_density, "f_cp": f_cp, "cp_density": cp_density}
+
+
+def estimate(fits, out, runs=None):
+    """The estimate on the run's fits and the runs of simulate() (made here when not given): prints
+    the figures and writes noise_spectra.json; returns jitter in ps."""
+    out = Path(out)
+    case = lock_case(fits)
+    code, vlock = case["band"], case["vlock"]
+    if runs is None:
+        runs = simulate([{key: band[key] for key in ("code", "v", "f", "cap", "lag_s")}
+                         for band in fits["ring"]["bands"]], out, fits["vmid"], tuple(fits["window"]))
+    if runs["code"] != code or abs(runs["vlock"] - vlock) > 1e-6:
+        raise measure.MeasureError(f"the runs' point (band {runs['code']} at {runs['vlock']:.4f} V) is not the "
+                                   f"fits' (band {code} at {vlock:.4f} V)")
+    log(f"jitter_point: 3.2 GHz in band {code} at {vlock:.4f} V (the fits' lock), Kvco {case['kvco']/1e6:.1f} MHz/V, "
+        f"Icp {case['icp']*1e6:.1f} uA, loop bw {case['bw']/1e6:.3f} MHz")
+    ring, k, isf_lines, period = runs["ring"], runs["k"], runs["isf_lines"], runs["period"]
+    f_dev, devices, spectra, currents = runs["f_dev"], runs["devices"], runs["spectra"], runs["currents"]
+    f_bias, bias_together, bias_lines = runs["f_bias"], runs["bias_together"], runs["bias_lines"]
+    f_lpf, lpf_density, f_cp, cp_density = runs["f_lpf"], runs["lpf_density"], runs["f_cp"], runs["cp_density"]
+    h_points = runs["h_points"]
     for line in isf_lines:
         log(line)
     log(f"jitter_ring_frequency: {1/period/1e9:.4f} GHz in the run without kicks at {vlock:.4f} V")
@@ -648,7 +687,7 @@ def main():
     try:
         estimate(modelfits.load(args.fits), args.out)
     except (RuntimeError, measure.MeasureError) as exc:
-        log(f"error: {exc}", file=sys.stderr)
+        print(f"error: {exc}", file=sys.stderr)
         return 1
     return 0
 

@@ -222,7 +222,12 @@ def block_sweep(out):
     block_jobs = longest_first(modelfits.block_jobs(out) + div2_sens.jobs(out))
     # One a core: the run slots bound the machine's runs, and a blocks bench left alone (the filter's
     # planted fault reruns it at the three corners once the other benches end) then fills every core.
-    results = modelfits.run_jobs(ring_jobs + block_jobs, BLOCK_JOBS or os.cpu_count() or 1, [chain])
+    then = [chain]
+    if jitter_corner():
+        # The jitter estimate's runs need the ring's bands alone: they start beside the block benches.
+        names = [name for name, _ in ring_jobs]
+        then.append(("jitter_runs", names, lambda results: jitter_runs([results[name] for name in names], out)))
+    results = modelfits.run_jobs(ring_jobs + block_jobs, BLOCK_JOBS or os.cpu_count() or 1, then)
     bands = [results[f"ring{c:02d}"] for c in range(16)]
     fits = modelfits.assemble(os.environ.get("SIGNOFF_CORNER") or corner_name(), bands, results)
     Path(out, "fits.json").write_text(json.dumps(fits, indent=1))
@@ -1021,11 +1026,25 @@ def jitter_corner():
     return (os.environ.get("SIGNOFF_CORNER") or corner_name()) == JITTER_CORNER
 
 
-def jitter_estimate(fits, out):
-    """benches/jitter.py on this run's fits, beside the model's reports: its problems as a list."""
+def jitter_runs(bands, out):
+    """benches/jitter.py's runs at the 3.2 GHz point of this run's ring sweep: (runs, None), or
+    (None, the problem), so that the block benches beside them go on."""
     import jitter
     try:
-        jitter.estimate(fits, Path(out, "jitter"))
+        return jitter.simulate(bands, Path(out, "jitter")), None
+    except (RuntimeError, measure.MeasureError) as exc:
+        return None, f"jitter estimate: {exc}"
+
+
+def jitter_estimate(fits, out, runs):
+    """benches/jitter.py on this run's fits and its runs, beside the model's reports: its problems as
+    a list."""
+    import jitter
+    made, problem = runs
+    if problem:
+        return [problem]
+    try:
+        jitter.estimate(fits, Path(out, "jitter"), made)
     except (RuntimeError, measure.MeasureError) as exc:
         return [f"jitter estimate: {exc}"]
     return []
@@ -1053,7 +1072,7 @@ def main():
         if args.bench == "blocks":
             bands, fits, results = block_sweep(out)
             with ThreadPoolExecutor(1) as pool:
-                estimate = pool.submit(jitter_estimate, fits, out) if jitter_corner() else None
+                estimate = pool.submit(jitter_estimate, fits, out, results["jitter_runs"]) if jitter_corner() else None
                 report_ring(bands, out)
                 report_push(out, bands)
                 report_fits(fits)

@@ -232,3 +232,38 @@ def test_a_ring_without_pairs_fails():
     text = (CASES / "ring_split.spice").read_text().replace("npn13G2", "npn13G2x")
     with pytest.raises(measure.MeasureError):
         jitter.Ring(*jitter.ring_cell(text))
+
+
+# ---------------------------------------------------------------- the runs' point
+
+FITS_TYP = Path(__file__).parent / "cases" / "fits_typ.json"
+
+
+def swept(fits):
+    return [{key: band[key] for key in ("code", "v", "f", "cap", "lag_s")} for band in fits["ring"]["bands"]]
+
+
+def test_the_runs_point_is_the_fits_lock():
+    from model import fits as modelfits
+    fits = modelfits.load(FITS_TYP)
+    case = jitter.lock_case(fits)
+    code, vlock, cin = jitter.lock_point(modelfits.ring_entries(swept(fits), fits["vmid"], tuple(fits["window"])))
+    assert (code, vlock) == (case["band"], pytest.approx(case["vlock"], abs=1e-9))
+    assert cin == pytest.approx(case["cin"], rel=1e-9)
+
+
+def test_runs_at_another_point_fail():
+    from model import fits as modelfits
+    fits = modelfits.load(FITS_TYP)
+    case = jitter.lock_case(fits)
+    for code, vlock in ((case["band"] + 1, case["vlock"]), (case["band"], case["vlock"] + 0.01)):
+        with pytest.raises(measure.MeasureError, match="not the fits'"):
+            jitter.estimate(fits, "/nonexistent", {"code": code, "vlock": vlock})
+
+
+def test_a_sweep_that_cannot_reach_the_point_fails():
+    from model import fits as modelfits
+    fits = modelfits.load(FITS_TYP)
+    slow = [dict(band, f=[value * 0.5 for value in band["f"]]) for band in swept(fits)]
+    with pytest.raises(measure.MeasureError, match="locks 3.2 GHz"):
+        jitter.lock_point(modelfits.ring_entries(slow, fits["vmid"], tuple(fits["window"])))
