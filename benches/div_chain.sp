@@ -70,6 +70,9 @@ X4 vdg4 0 ck 0 0 0 fb tspc_div
 .nodeset v(xring.rref)=0.36 v(xring.s0)=0.36 v(xring.rgate)=0.9 v(xring.rtail)=0.8 v(xring.rpd)=0.9
 .nodeset v(xring.rmir)=0.5 v(xring.rail0)=0.72 v(xring.rail1)=0.87 v(xring.rail2)=1.02
 .nodeset v(xring.rail3)=1.17 v(xring.rail4)=1.32
+* the bias filter's bypass gate (byp = not cpen): left to Newton, the operating point fails at
+* slow (div_chain, 'Timestep too small' in gmin and source stepping)
+.nodeset v(xring.byp)=0
 .ic v(rp)={vdd} v(rn)={vdd-0.3} v(xring.p2)={vdd} v(xring.n2)={vdd-0.3}
 .csparam fnom={fnom}
 .csparam vdig={vdig}

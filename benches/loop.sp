@@ -69,6 +69,9 @@ Cloadn outn 0 50f
 .nodeset v(xcore.xring.rref)=0.36 v(xcore.xring.s0)=0.36 v(xcore.xring.rgate)=0.9 v(xcore.xring.rtail)=0.8 v(xcore.xring.rpd)=0.9
 .nodeset v(xcore.xring.rmir)=0.5 v(xcore.xring.rail0)=0.72 v(xcore.xring.rail1)=0.87 v(xcore.xring.rail2)=1.02
 .nodeset v(xcore.xring.rail3)=1.17 v(xcore.xring.rail4)=1.32
+* the bias filter's bypass gate (byp = not cpen): left to Newton, the operating point fails at
+* slow (div_chain, 'Timestep too small' in gmin and source stepping)
+.nodeset v(xcore.xring.byp)={(1-cpen)*vdd}
 .ic v(vctrl)={v0} v(xcore.vctrl_r)={v0} v(xcore.icp_f)={v0} v(xcore.icp)={v0} v(xcore.xlpf.n1)={v0}
 * a kick that starts the ring from its balanced operating point
 .ic v(xcore.ro_p)={vdd} v(xcore.ro_n)={vdd-0.3} v(xcore.xring.p2)={vdd} v(xcore.xring.n2)={vdd-0.3}

@@ -62,6 +62,9 @@ XCLN outn 0 cap_cmim w=5.7u l=5.7u
 .nodeset v(xring.rref)=0.36 v(xring.s0)=0.36 v(xring.rgate)=0.9 v(xring.rtail)=0.8 v(xring.rpd)=0.9
 .nodeset v(xring.rmir)=0.5 v(xring.rail0)=0.72 v(xring.rail1)=0.87 v(xring.rail2)=1.02
 .nodeset v(xring.rail3)=1.17 v(xring.rail4)=1.32
+* the bias filter's bypass gate (byp = not cpen): left to Newton, the operating point fails at
+* slow (div_chain, 'Timestep too small' in gmin and source stepping)
+.nodeset v(xring.byp)=0
 .ic v(rp)=1.5 v(rn)=1.2 v(xring.p2)=1.5 v(xring.n2)=1.2
 .csparam tmax=2e-12
 .option method=trap
