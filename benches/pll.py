@@ -806,14 +806,17 @@ def cycle_figures(t, waves, skew, tag, first_start=None):
 
 
 def ten_cycle_runs(deck, out, code, v0, fb_locked):
-    """The pre-run, then the early and the late ten-cycle runs from its state, one after another so that
-    the bench keeps to its count of runs: {tag: (figures, cpu, wall)}."""
+    """The pre-run, then the early and the late ten-cycle runs from its state side by side (the run
+    slots bound the machine's runs): {tag: (figures, cpu, wall)}."""
     (start, wall) = timed(warm_start, deck, out, code, v0, fb_locked)
     runs = {"prerun": (start[2], start[3], wall)}
-    for tag, skew in (("cycles_early", -CYCLE_SKEW), ("cycles_late", CYCLE_SKEW)):
-        (cycles, cpu), wall = timed(cycles_run, deck, out, code, v0, start, skew, tag)
-        cycles["placed"] = skew
-        runs[tag] = (cycles, cpu, wall)
+    skews = {"cycles_early": -CYCLE_SKEW, "cycles_late": CYCLE_SKEW}
+    with ThreadPoolExecutor(len(skews)) as pool:
+        jobs = {tag: pool.submit(timed, cycles_run, deck, out, code, v0, start, skew, tag) for tag, skew in skews.items()}
+        for tag, job in jobs.items():
+            (cycles, cpu), wall = job.result()
+            cycles["placed"] = skews[tag]
+            runs[tag] = (cycles, cpu, wall)
     return runs
 
 
