@@ -155,6 +155,31 @@ def slope_at(v, f, v0, half_width=0.08):
     return float(np.polyfit(v[near], f[near], 1)[0])
 
 
+def swing(t, v, t0, t1):
+    """Peak-to-peak of v over the samples in [t0, t1]."""
+    t, v = _arrays(t, v)
+    inside = (t >= t0) & (t <= t1)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two samples in {t0:.4g}..{t1:.4g} s")
+    return float(v[inside].max() - v[inside].min())
+
+
+def tone_amplitude(t, v, freq, t0, t1, per_period=64):
+    """Amplitude of v's Fourier term at freq, taken over the whole periods of freq that fit in
+    [t0, t1] on a uniform grid of per_period points a period."""
+    t, v = _arrays(t, v)
+    if not np.isfinite(freq) or freq <= 0:
+        raise MeasureError(f"no frequency to take the tone at: {freq!r}")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    count = int(np.floor((t1 - t0) * freq * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"no whole period of {freq:.4g} Hz in {t0:.4g}..{t1:.4g} s")
+    grid = t0 + np.arange(count * per_period) / (per_period * freq)
+    term = 2 * np.mean(np.interp(grid, t, v) * np.exp(-2j * np.pi * freq * grid))
+    return float(abs(term))
+
+
 def ramp_capacitance(t, i, v, t0, t1):
     """Capacitance seen by a source that ramps v, from the charge it delivers: C = dQ/dV over [t0, t1]."""
     t, i, v = _arrays(t, i, v)

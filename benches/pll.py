@@ -97,13 +97,23 @@ def jobs():
 
 # ---------------------------------------------------------------- ring sweep
 
-def ring_band(code, out, nice=None):
+# The balance is read over the hold from 2 ns: in 4-6 ns band 15 at slow (1.33 GHz) gives only two
+# rising edges for its frequency, and the swings have settled within 2 % by 2 ns.
+BALANCE_WINDOW = (2e-9, 6e-9)
+
+
+def ring_band(code, out, nice=None, wire_margin=0.0):
     """One band's quasi-static tuning curve (v, f), the vctrl capacitance against v, the pin's current
-    at the end of the start-up hold and the ring's lag behind its pin (model/fits.py reads them)."""
-    folder = Path(out, "ring", f"code{code:02d}")
-    run_deck.run(ROOT / "benches/ring_tune.sp", folder, params={"code": code}, nice=nice)
+    at the end of the start-up hold and the ring's lag behind its pin (model/fits.py reads them), and
+    the stages' balance over the hold. wire_margin (F) loads every stage node beyond the wiring estimate."""
+    name = f"code{code:02d}" + (f"_wire{wire_margin*1e15:.0f}f" if wire_margin else "")
+    folder = Path(out, "ring", name)
+    run_deck.run(ROOT / "benches/ring_tune.sp", folder, params={"code": code, "wire_margin": f"{wire_margin:.4g}"},
+                 nice=nice)
     band = modelfits.read_ring_band(folder, code)
-    print(f"ring sweep: band {code} swept", flush=True)
+    band["balance"] = modelfits.read_ring_balance(folder, BALANCE_WINDOW)
+    print(f"ring sweep: band {code} swept{f' with {wire_margin*1e15:.0f} fF a node more' if wire_margin else ''}",
+          flush=True)
     return band
 
 
@@ -129,6 +139,7 @@ def report_ring(bands, out):
         print(f"ring_band_{c:02d}: f(0.3V) = {spans[c][0]/1e9:.4f} GHz, f({VMID}V) = {fit['f0']/1e9:.4f} GHz, "
               f"f(1.2V) = {spans[c][1]/1e9:.4f} GHz, {window}, lag = {b['lag_s']*1e9:.2f} ns, "
               f"i_hold = {b['i_hold_a']*1e9:.3g} nA")
+    report_balance(bands)
     steps = np.diff([fit["f0"] for fit in fits])
     say("band_step_max_mhz", float(np.max(np.abs(steps))) / 1e6)
     say("ring_lag_ns", max(b["lag_s"] for b in bands) * 1e9)
@@ -136,6 +147,65 @@ def report_ring(bands, out):
     report_search_kvco(bands)
     Path(out, "ring_fit.json").write_text(json.dumps({"bands": fits}, indent=1))
     return fits
+
+
+def report_balance(bands):
+    """Each band's stage swings on p and n and the ring-frequency ripple on vc and vctrl at vmid, then
+    the worst of each over the bands."""
+    worst = {"imbalance": 0.0, "vc": 0.0, "vctrl": 0.0}
+    for b in bands:
+        balance = b["balance"]
+        swings = balance["swing_v"]
+        pairs = ", ".join(f"p{k}/n{k} = {swings[f'p{k}']*1e3:.1f}/{swings[f'n{k}']*1e3:.1f} mV" for k in range(3))
+        imbalance = max(abs(swings[f"p{k}"] - swings[f"n{k}"]) / (0.5 * (swings[f"p{k}"] + swings[f"n{k}"]))
+                        for k in range(3))
+        print(f"ring_balance_{b['code']:02d}: at {balance['f_hz']/1e9:.4f} GHz, {pairs}, "
+              f"vc {balance['vc_ripple_v']*1e3:.3f} mV, vctrl {balance['vctrl_ripple_v']*1e3:.3f} mV at the ring frequency")
+        worst["imbalance"] = max(worst["imbalance"], imbalance)
+        worst["vc"] = max(worst["vc"], balance["vc_ripple_v"])
+        worst["vctrl"] = max(worst["vctrl"], balance["vctrl_ripple_v"])
+    say("ring_swing_min_mv", min(s for b in bands for s in b["balance"]["swing_v"].values()) * 1e3)
+    say("ring_swing_imbalance_pct", worst["imbalance"] * 100)
+    say("ring_vc_ripple_mv", worst["vc"] * 1e3)
+    say("ring_vctrl_ripple_mv", worst["vctrl"] * 1e3)
+
+
+# DR-40: the room for the drawn ring at both ends of the range
+ROOM_MARGIN = 15e-15       # beyond the wiring estimate on every stage node
+ROOM_FAST_GHZ = 3.2
+ROOM_SLOW_GHZ = 1.6
+
+
+def crossing_voltage(band, target):
+    """The lowest control voltage at which the band's curve reaches target, or None."""
+    v, f = np.asarray(band["v"], float), np.asarray(band["f"], float)
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    above = np.nonzero(f >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        return None if len(above) == 0 else float(v[0])
+    k = above[0]
+    return float(v[k - 1] + (target - f[k - 1]) * (v[k] - v[k - 1]) / (f[k] - f[k - 1]))
+
+
+def report_room(bands, wired=None):
+    """DR-40's two cases: band 15 at 1.6 GHz on the estimate alone (aim: at or above the lock range's
+    bottom), and, where it ran (slow), band 0 with ROOM_MARGIN more on every stage node at 3.2 GHz
+    (aim: at or below the lock range's top)."""
+    slow = crossing_voltage(bands[15], ROOM_SLOW_GHZ * 1e9)
+    print(f"ring_room_band_15: {ROOM_SLOW_GHZ} GHz " + (f"at {slow:.3f} V" if slow is not None else "not reached in the sweep")
+          + f" (aim: at least {LOCK_RANGE[0]} V)")
+    if slow is not None:
+        say("ring_room_v1g6_v", slow)
+    if wired is None:
+        return
+    at = float(np.interp(LOCK_RANGE[1], *zip(*sorted(zip(wired["v"], wired["f"])))))
+    fast = crossing_voltage(wired, ROOM_FAST_GHZ * 1e9)
+    print(f"ring_room_band_00: {ROOM_MARGIN*1e15:.0f} fF a stage node beyond the estimate, "
+          f"{at/1e9:.4f} GHz at {LOCK_RANGE[1]} V, {ROOM_FAST_GHZ} GHz "
+          + (f"at {fast:.3f} V" if fast is not None else "not reached in the sweep") + f" (aim: at most {LOCK_RANGE[1]} V)")
+    if fast is not None:
+        say("ring_room_v3g2_v", fast)
 
 
 def cin_at(band, v):
@@ -224,6 +294,8 @@ def block_sweep(out):
     # planted fault reruns it at the three corners once the other benches end) then fills every core.
     then = [chain]
     if jitter_corner():
+        # DR-40's room at slow: band 0 again with ROOM_MARGIN more on every stage node
+        block_jobs = [("ring00_room", lambda: ring_band(0, out, wire_margin=ROOM_MARGIN))] + block_jobs
         # The jitter estimate's runs need the ring's bands alone: they start beside the block benches.
         names = [name for name, _ in ring_jobs]
         then.append(("jitter_runs", names, lambda results: jitter_runs([results[name] for name in names], out)))
@@ -1077,6 +1149,7 @@ def main():
             with ThreadPoolExecutor(1) as pool:
                 estimate = pool.submit(jitter_estimate, fits, out, results["jitter_runs"]) if jitter_corner() else None
                 report_ring(bands, out)
+                report_room(bands, results.get("ring00_room"))
                 report_push(out, bands)
                 report_fits(fits)
                 problems = report_div2(out, results)

@@ -2,7 +2,7 @@
 *-----------------------------------------------------------------------------------------------
 * ring_tune.sp  tuning curve of one band on the bias cell
 *-----------------------------------------------------------------------------------------------
-* The runner gives `code` (0-15). vctrl is held at vmid to 6 ns, steps to 0.2 V by 8 ns (the lag
+* The runner gives `code` (0-15) and `wire_margin` (F added to every stage node). vctrl is held at vmid to 6 ns, steps to 0.2 V by 8 ns (the lag
 * is read from this step) and ramps from 0.2 to 1.28 V between 12 and 61 ns, through 1 kohm as the
 * filter's R3. The 0 V source vim reads the pin's current, so C(v) is its mean over the ramp's slope.
 * The ramp covers what the fits read once the curve is moved back by the ring's lag (up to 1.2 ns,
@@ -51,6 +51,14 @@ Vim   vcr vctrl 0
 Vcpen cpen 0 {vdig}
 Xring vdda 0 vctrl b3 b2 b1 b0 vb_ring cpen outp outn ring
 
+* DR-40's room: wire_margin beyond the ring's wiring estimate on every stage node (0 in the sweep)
+Cwm_p0 xring.p0 0 {wire_margin}
+Cwm_n0 xring.n0 0 {wire_margin}
+Cwm_p1 xring.p1 0 {wire_margin}
+Cwm_n1 xring.n1 0 {wire_margin}
+Cwm_p2 xring.p2 0 {wire_margin}
+Cwm_n2 xring.n2 0 {wire_margin}
+
 * tap load: first div2 and output buffer, each behind 60 um of wire
 Rwdp  outp ldp 30
 Rwdn  outn ldn 30
@@ -88,6 +96,7 @@ tran 1p 61n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata ring_tune.txt v(outp) v(outn) v(vctrl) i(vim)
+wrdata ring_nodes.txt v(xring.p0) v(xring.n0) v(xring.p1) v(xring.n1) v(xring.p2) v(xring.n2) v(xring.vc) v(vctrl) v(outp) v(outn)
 meas tran idd_vmid avg i(vdda) from=4n to=6n
 meas tran vhi max v(outp) from=4n to=6n
 meas tran vlo min v(outp) from=4n to=6n

@@ -85,6 +85,25 @@ def read_ring_band(folder, code):
             "cap": ringfit.capacitance_curve(t, ic, vc), "i_hold_a": ringfit.hold_current(t, ic), "lag_s": lag}
 
 
+# the hold at vmid before the step, where the balance is read
+BALANCE_WINDOW = (4e-9, 6e-9)
+STAGE_NODES = ("p0", "n0", "p1", "n1", "p2", "n2")
+
+
+def read_ring_balance(folder, window=BALANCE_WINDOW):
+    """Each stage node's swing and the Fourier terms of vc and vctrl at the ring's frequency, over the
+    hold at vmid of one band's ring_nodes.txt: {"f_hz", "swing_v": {node: V}, "vc_ripple_v",
+    "vctrl_ripple_v"}."""
+    t, waves = measure.read_wrdata(Path(folder) / "ring_nodes.txt", 10)
+    nodes = dict(zip(STAGE_NODES + ("vc", "vctrl", "outp", "outn"), waves))
+    t0, t1 = window
+    inside = (t >= t0) & (t <= t1)
+    f = measure.frequency(t[inside], nodes["outp"][inside] - nodes["outn"][inside], skip=0)
+    return {"f_hz": f, "swing_v": {node: measure.swing(t, nodes[node], t0, t1) for node in STAGE_NODES},
+            "vc_ripple_v": measure.tone_amplitude(t, nodes["vc"], f, t0, t1),
+            "vctrl_ripple_v": measure.tone_amplitude(t, nodes["vctrl"], f, t0, t1)}
+
+
 def ramp_rate(t, vc):
     """The control pin's slope over the bench's ramp (V/s)."""
     t, vc = np.asarray(t, float), np.asarray(vc, float)

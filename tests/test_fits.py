@@ -360,3 +360,34 @@ def test_refit_centres_the_vmid_fit_on_the_fits_own_vmid():
     assert band["vf0"] == 0.62
     v, f = np.array(band["v"]), np.array(band["f"])
     assert band["f0"] == pytest.approx(np.interp(0.62, v, f), abs=5e6)
+
+
+# ---------------------------------------------------------------- the ring's balance
+
+def write_nodes(folder, swings, vc_ripple, vctrl_ripple, f=3.0e9):
+    t = np.linspace(0, 8e-9, 16001)
+    phase = 2 * np.pi * f * t
+    columns = [1.3 + swings[k] / 2 * np.sin(phase + k * np.pi / 3) for k in range(6)]
+    columns += [0.62 + vc_ripple * np.sin(phase), 0.62 + vctrl_ripple * np.cos(phase),
+                1.4 + 0.08 * np.sin(phase), 1.4 - 0.08 * np.sin(phase)]
+    np.savetxt(folder / "ring_nodes.txt", np.column_stack([t] + columns))
+
+
+def test_ring_balance_reads_each_node_and_the_ripple_at_the_ring_frequency(tmp_path):
+    write_nodes(tmp_path, [0.20, 0.10, 0.18, 0.18, 0.06, 0.12], 5.5e-3, 2.1e-3)
+    balance = fits.read_ring_balance(tmp_path)
+    assert balance["f_hz"] == pytest.approx(3.0e9, rel=1e-3)
+    assert balance["swing_v"]["p0"] == pytest.approx(0.20, rel=0.01)
+    assert balance["swing_v"]["n0"] == pytest.approx(0.10, rel=0.01)
+    assert balance["swing_v"]["p2"] == pytest.approx(0.06, rel=0.01)
+    assert balance["swing_v"]["n2"] == pytest.approx(0.12, rel=0.01)
+    assert balance["vc_ripple_v"] == pytest.approx(5.5e-3, rel=0.02)
+    assert balance["vctrl_ripple_v"] == pytest.approx(2.1e-3, rel=0.02)
+
+
+def test_ring_balance_fails_without_its_waveforms(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        fits.read_ring_balance(tmp_path)
+    (tmp_path / "ring_nodes.txt").write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(measure.MeasureError):
+        fits.read_ring_balance(tmp_path)

@@ -159,3 +159,34 @@ def test_read_wrdata_single_scale_with_names(tmp_path):
     assert list(t) == [0, 1] and list(a) == [1, 3] and list(b) == [2, 4]
     with pytest.raises(m.MeasureError):
         m.read_wrdata(path, 3)
+
+
+# ---------------------------------------------------------------- swing and tone (ring balance)
+
+def test_swing_reads_peak_to_peak_inside_the_window_only():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 1.3 + 0.08 * np.sin(2 * np.pi * 3e9 * t) + np.where(t < 2e-9, 0.5, 0.0)
+    assert m.swing(t, v, 4e-9, 6e-9) == pytest.approx(0.16, rel=1e-3)
+    assert m.swing(t, v, 0, 6e-9) > 0.6
+
+
+def test_swing_fails_on_an_empty_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(m.MeasureError):
+        m.swing(t, np.zeros_like(t), 2e-9, 3e-9)
+
+
+def test_tone_amplitude_picks_its_own_frequency():
+    t = np.linspace(0, 6e-9, 6001)
+    v = 0.62 + 2.0e-3 * np.sin(2 * np.pi * 3.2e9 * t + 0.4) + 5.0e-3 * np.sin(2 * np.pi * 6.4e9 * t)
+    assert m.tone_amplitude(t, v, 3.2e9, 4e-9, 6e-9) == pytest.approx(2.0e-3, rel=0.02)
+    assert m.tone_amplitude(t, v, 6.4e9, 4e-9, 6e-9) == pytest.approx(5.0e-3, rel=0.02)
+
+
+def test_tone_amplitude_ignores_a_constant_and_fails_without_a_whole_period():
+    t = np.linspace(0, 6e-9, 6001)
+    assert m.tone_amplitude(t, np.full_like(t, 0.62), 3e9, 4e-9, 6e-9) < 1e-9
+    with pytest.raises(m.MeasureError):
+        m.tone_amplitude(t, np.zeros_like(t), 3e8, 4e-9, 6e-9)
+    with pytest.raises(m.MeasureError):
+        m.tone_amplitude(t, np.zeros_like(t), 3e9, 4e-9, 7e-9)

@@ -71,3 +71,12 @@ def test_the_filter_bench_from_its_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(pll.modelfits.run_deck, "run", lambda *args, **kwargs: log.replace("lpf_r3_ohm", "lpf_r"))
     with pytest.raises(measure.MeasureError):
         pll.filter_check(tmp_path)
+
+
+def test_crossing_voltage_is_the_lowest_voltage_reaching_the_target_in_either_order():
+    band = {"v": [0.3, 0.5, 0.7, 0.9], "f": [3.0e9, 3.1e9, 3.3e9, 3.4e9]}
+    assert pll.crossing_voltage(band, 3.2e9) == pytest.approx(0.6)
+    backwards = {"v": band["v"][::-1], "f": band["f"][::-1]}
+    assert pll.crossing_voltage(backwards, 3.2e9) == pytest.approx(0.6)
+    assert pll.crossing_voltage(band, 3.5e9) is None
+    assert pll.crossing_voltage(band, 2.9e9) == pytest.approx(0.3)
