@@ -27,8 +27,8 @@ XMT2    e2 vbf vssa vssa            sg13_lv_nmos  w=16.4u l=1u ng=2
 * tap buffer
 XQBp    outn p2w eb vssa            npn13G2       Nx=1
 XQBn    outp n2w eb vssa            npn13G2       Nx=1
-XRBp    vdda outp vssa              rppd          w=2u l=2.06u                 ; 300 ohm x 0.5 mA into div2, outbuf and their wires
-XRBn    vdda outn vssa              rppd          w=2u l=2.06u
+XRBp    vdda outp vssa              rppd          w=2u l=2.83u                 ; 400 ohm x 0.5 mA: twice div2's least swing at 3.5 GHz at slow (DR-44)
+XRBn    vdda outn vssa              rppd          w=2u l=2.83u
 XMTB    eb vbf vssa vssa            sg13_lv_nmos  w=20u l=1u ng=4              ; 10 x the 50 uA diode
 
 * replica of the buffer input
