@@ -194,7 +194,7 @@ def report_room(bands, wired=None):
     (aim: at or below the lock range's top)."""
     slow = crossing_voltage(bands[15], ROOM_SLOW_GHZ * 1e9)
     print(f"ring_room_band_15: {ROOM_SLOW_GHZ} GHz " + (f"at {slow:.3f} V" if slow is not None else "not reached in the sweep")
-          + f" (aim: at least {LOCK_RANGE[0]} V)")
+          + f" (aim: at least {LOCK_RANGE[0]} V)", flush=True)
     if slow is not None:
         say("ring_room_v1g6_v", slow)
     if wired is None:
@@ -203,7 +203,7 @@ def report_room(bands, wired=None):
     fast = crossing_voltage(wired, ROOM_FAST_GHZ * 1e9)
     print(f"ring_room_band_00: {ROOM_MARGIN*1e15:.0f} fF a stage node beyond the estimate, "
           f"{at/1e9:.4f} GHz at {LOCK_RANGE[1]} V, {ROOM_FAST_GHZ} GHz "
-          + (f"at {fast:.3f} V" if fast is not None else "not reached in the sweep") + f" (aim: at most {LOCK_RANGE[1]} V)")
+          + (f"at {fast:.3f} V" if fast is not None else "not reached in the sweep") + f" (aim: at most {LOCK_RANGE[1]} V)", flush=True)
     if fast is not None:
         say("ring_room_v3g2_v", fast)
 

@@ -54,7 +54,7 @@ The ports of `powcal_core` are listed below. The logic's ports and registers are
 | n2..n0 | in | counter code, counter ratio − 4 |
 | i3..i0 | in | pump current code, 48 µA a count at typ |
 | en | in | bias enable |
-| cpen | in | pump enable |
+| cpen | in | pump enable; while low it also bypasses the ring's bias filter (section 6.1) |
 | preset | in | holds every filter node at vmid |
 | outp, outn | out | tile clock, CML, 50 fF a side outside |
 | fb | out | divider output to the detector (1.2 V), brought out for the logic |
@@ -366,7 +366,7 @@ row's limit is −35 dBc; every sample meets it.
 ## 6 Ring
 
 The ring is a three-stage npn13G2 CML oscillator with 16 bands (`spice/ring.spice`, ports `vdda vssa vctrl
-b3 b2 b1 b0 vb outp outn`). The figures of this section are from `blocks` in the CI run of commit 6af8f4c
+b3 b2 b1 b0 vb cpen outp outn`). The figures of this section are from `blocks` in the CI run of commit 6af8f4c
 (benches/ring_tune.sp on all 16 codes, benches/ring_push.sp and benches/ring_reach.sp, schematic with the
 estimated wiring) at the corner named. Each tuning curve is the sweep's ramp (0.2-1.28 V at 22 mV/ns)
 moved back by the band's measured lag, 9-26 mV, so that it is the curve of a held pin. Every ring bench drives the ring from the bias cell, as the core
@@ -376,11 +376,17 @@ does, and loads its tap with the real first div2 and output buffer through their
 
 - Core: three differential npn13G2 pairs (Nx=1) with rppd loads of 730 ohm (w=2u l=5.42u) and NMOS
   tails of 0.41 mA (8.2 times the bias cell's 50 µA diode).
-- Tap: a CML buffer (300 ohm, 0.5 mA) on stage 2 drives the first div2 and the output buffer, so that
+- Tap: a CML buffer (400 ohm, 0.5 mA) on stage 2 drives the first div2 and the output buffer, so that
   stages 0 and 1 carry only an 8 fF MIM replica of the buffer's input. No base MIM is used.
 - Wiring: every stage node carries 12 fF for its share of the band units' bus and 20 ohm and 8 fF for
   the 40 um pair wire to the next stage, labelled as estimates (section 6.5 compares them with a drawn
   stage and unit).
+- Bias filter: the three tails, the tap buffer's tail and the rails' reference current take vb through
+  300 kohm of rhigh (w=0.5u l=100u) into a 2.65 pF MIM, a corner near 200 kHz, so that the bias cell's
+  mirror flicker does not reach the tails inside the loop's bandwidth (DR-41, DR-42). While cpen is
+  low (bias, every search step, every preset) an NMOS switch bypasses the resistor, and a start or a
+  code step settles in nanoseconds rather than the filter's 0.8 µs. The band decoder's mirrors take vb
+  ahead of the filter (DR-49).
 - Gate rails: five rails about 0.15 V apart (0.72-1.33 V at typ) from a ladder whose bottom a PMOS-input
   amplifier holds at a copy of the bias current into rppd, over a diode-connected replica (l=0.5u) of the
   varactors' threshold. The C-V step of a varactor then falls at the same vctrl at every corner.

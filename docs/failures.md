@@ -877,6 +877,11 @@ The ring stage and one band unit are drawn alone and checked with `make layout` 
   needs 74.4 mV at 3.5 GHz (rising ramp), 83.6 mV at 3.2 GHz and 104.4 mV at 1.6 GHz, where the tap
   gives 1.26 times it. At typ the margin is 2.20. The sine-like tap's slower edges at low
   frequencies raise the least swing there (blocks at slow and typ, commit 7ef1748).
+- **Attempt: the tap buffer's loads 300 -> 400 ohm (commit 6ea039a, adopted; the aim is still
+  missed).** XRBp/XRBn l 2.06 -> 2.83 um at the same 0.5 mA. `blocks` at slow: 145.7 mV a side at
+  band 0's top (3.439 GHz), 1.96 times the least swing (1.64 times at 1.6 GHz); jitter 6.287 ps,
+  fmax 3.44 GHz, overlap 52.54 %, bandwidth 3.29-4.41 MHz, margin 62.99 deg, all as before or better.
+  A larger load would slow the tap's edges into the divider; the rest wants more tail current.
 
 ## Ring rework for the drawing (branch ring, 450dbdd to 307069b, not adopted)
 
