@@ -43,15 +43,17 @@ The table below lists every finding with its covering run.
        a failed acquisition tries the neighbour once, then parks.
      - ``tb/`` cases ``livelock`` and ``end_band`` (bench ``logic``); the model's search over target
        placements at every corner.
-     - Met in the model: 105 placements a corner across band steps, each locking inside 0.4-1.1 V
-       (``dr1_outside = 0`` at typ, slow and fast, ``blocks``); the logic cases pass.
+     - Met in the model at typ and fast: of 105 placements a corner across band steps, each locks inside
+       the lock range 0.37-0.87 V there; at slow one locks band 5 at 0.917 V (``dr1_outside`` = 0 / 1 /
+       0, ``blocks``, CI run of 8bec93b; ``dr_open``). The logic cases pass.
    * - DR-2
      - The ring's vctrl capacitance broke the phase margin.
      - high
      - Filter sized with the ring's measured input; ring input to be cut (DR-14).
      - ``blocks`` prints Cin per band (``ring_tune.sp``); the model's ``pm_deg`` rows.
-     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` 60.76 / 63.06 / 57.45° or more at typ / slow / fast, CI run of a650277); the
-       input is still 0.96-1.48 pF against 0.6 pF (``ring_vctrl_cap``, DR-28).
+     - Margin met on the re-planned ring and re-sized filter (``pm_deg`` 60.72 / 62.99 / 57.24° or more at
+       typ / slow / fast, CI run of 8bec93b); the input is still 0.97-1.30 pF against 0.6 pF
+       (``ring_vctrl_cap``, DR-28).
    * - DR-3
      - Kvco flat at typ is not flat at the corners.
      - high
@@ -63,8 +65,9 @@ The table below lists every finding with its covering run.
      - high
      - The selected point is searched first and timed alone (DR-25).
      - ``tb/`` cases ``startup_point0`` to ``4`` (bench ``logic``); the model's ``search_lock_us``.
-     - Met: search and lock within 3.45 / 3.55 / 3.21 µs at typ / slow / fast, the worst of the five
-       points (``blocks``: powcal_ctrl in Icarus around the model fitted at the corner).
+     - Met: search and lock within 2.915 / 3.105 / 2.785 µs at typ / slow / fast, the worst of the five
+       points (``blocks``: powcal_ctrl in Icarus around the model fitted at the corner, CI run of
+       8bec93b).
    * - DR-5
      - The counter's ratio could not be written; registers took breaking values.
      - high
@@ -76,8 +79,8 @@ The table below lists every finding with its covering run.
      - high
      - Hand-over rules in ``docs/logic.md`` (a write during a search waits for its store).
      - ``tb/`` cases ``hops``, ``hop_during_search``, ``loss_of_lock``; the model's ``hop_settle_us``.
-     - Met: slowest of the 20 hops 1.21 / 1.36 / 1.01 µs at typ / slow / fast (``blocks``); the
-       hand-over cases pass on the typ fits (``logic``).
+     - Met: slowest of the 20 hops 1.13 / 1.34 / 1.04 µs at typ / slow / fast (``blocks``, CI run of
+       8bec93b); the hand-over cases pass on the typ fits (``logic``).
    * - DR-7
      - cal_fail was judged at vmid.
      - medium
@@ -115,17 +118,18 @@ The table below lists every finding with its covering run.
        reference edge, the pump is on at the operating point and the detector starts as after its
        last reset (at fast an operating point with its dn arm node high had sunk 1.5 pC before the
        first reference edge); the loop bench prints the first three cycles' errors (first cycle
-       -1036.6 / -1030.9 / -1044.9 ps in the whole loop at typ / slow / fast) and
+       -1041.9 / -1017.6 / -1053.1 ps in the whole loop at typ / slow / fast, CI run of 8bec93b) and
        ``tests/test_loop_start.py`` holds the start.
    * - DR-12
      - Detector into the real pump: no net charge from -15 to +45 ps (typ).
      - high
      - Drivers sized for the pump's shifters; reset taken from the loaded outputs.
      - Detector-into-pump charge against dt at every corner, judged for slope and monotony.
-     - Fixed on the bench: slope within 9.3 / 7.3 / 10.6 % of Icp from -50 to +50 ps, monotonic, offset
-       -1.1 / -0.8 / -1.7 ps at typ / slow / fast (``make deadzone`` in the CI run of 19c6f39); reset
-       pulse 256 / 361 / 187 ps. The ten-cycle runs show no wrong-sign cycle at any corner
-       (``lock_sign`` met); at slow the charge still crosses zero near +5.5 ps (``loop_offset_slow``).
+     - Fixed on the bench: slope within 9.35 / 7.38 / 10.55 % of Icp from -50 to +50 ps, monotonic,
+       offset -1.17 / -0.87 / -1.82 ps at typ / slow / fast (``make deadzone`` in the CI run of
+       8bec93b); reset pulse 256 / 361 / 187 ps. In the ten-cycle runs the charge crosses zero near
+       +5.4 ps of error at slow, and one cycle there is of wrong sign (DR-32,
+       ``powcal:spec:lock_sign``).
    * - DR-13
      - The ring swings 160 mV; the output buffer misses 40 ps (42.8 ps typ, 51.6 ps slow).
      - medium
@@ -139,25 +143,25 @@ The table below lists every finding with its covering run.
      - Ring input toward 0.5 pF, Kvco within 0.7-1.3 × 500 MHz/V, filter re-sized with the model.
      - The model's ``bw_mhz`` and ``pm_deg`` at every point and corner.
      - Open: a ring on a copy with PMOS varactors gave 0.52-0.85 pF but lost Kvco at 1.1 V (three
-       attempts, ``docs/failures.md``); the re-planned ring meets the margin at every corner (57.22° or
-       more, DR-26 to DR-28) with its input at 0.96-1.48 pF (``ring_vctrl_cap``).
+       attempts, ``docs/failures.md``); the re-planned ring meets the margin at every corner (57.24° or
+       more, CI run of 8bec93b, DR-26 to DR-28) with its input at 0.97-1.30 pF (``ring_vctrl_cap``).
    * - DR-15
      - The loop's zero at 0.53 MHz leaves a 260 ns tail in the lock run and the hop.
      - medium
      - Zero and C1 chosen with the model for hop and margin together.
      - The model's ``hop_settle_us`` and ``pm_deg``; the lock run's length from its settling.
-     - Open: hops settle in 1.0-1.4 µs and the whole loop within 50 ps from 470 ns; the zero is
-       unchanged.
+     - Open: hops settle in 0.54-1.34 µs and the whole loop within 50 ps from 80 / 400 / 150 ns at typ /
+       slow / fast (CI run of 8bec93b); the zero is unchanged.
    * - DR-16
      - The whole loop costs 15-18 ms of CPU a step (32-39 minutes for 800 ns).
      - medium
      - Fewer devices in static parts; the run's length from its settling; two shorter runs.
      - The loop bench prints CPU per step and in total.
-     - Printed: the whole loop takes 12.6 / 10.6 / 16.5 ms of CPU a step at typ / slow / fast,
-       1,626 / 1,714 / 1,860 s for runs of 800 / 1000 / 700 ns set from each corner's settling; the
-       settling run 3.6-3.7 ms a step, the ten-cycle runs 14-20 ms. Runs off the whole loop's path are
-       niced. At fast the whole loop is over 30 minutes of one thread (docs/failures.md); CI takes 62
-       minutes on 8 cores here.
+     - Printed: the whole loop takes 20.38 / 17.90 / 27.39 ms of CPU a step at typ / slow / fast,
+       1,972 / 2,020 / 2,430 s for runs of 600 / 700 / 550 ns set from each corner's settling; the
+       settling run 4.5-4.8 ms a step, the ten-cycle runs 19-28 ms (CI run of 8bec93b). Runs off the
+       whole loop's path are niced. At fast the whole loop is over 40 minutes of one thread
+       (docs/failures.md); the CI run of 8bec93b took CI-TIME minutes on 8 cores here.
    * - DR-17
      - The whole core does not converge at slow and fast (NaN from the npn13G2 thermal node).
      - high
@@ -165,10 +169,10 @@ The table below lists every finding with its covering run.
      - ``div_ring`` and the loop at every corner; DR-10 at -40 and 125 °C.
      - Partly: the runner writes a nodeset of 0 on every thermal node of every deck, and the whole
        core converges from them at every corner (the loop bench's trims, whole loops and ten-cycle
-       runs). At typ the whole loop's start, solved with and without them, differs by at most 0.45 µV
-       over 4,225 node voltages (``nodeset_diff_uv``, ``loop`` at typ, CI run of a650277). DR-10 is shown
+       runs). At typ the whole loop's start, solved with and without them, differs by at most 11.1 µV
+       over 4,347 node voltages (``nodeset_diff_uv``, ``loop`` at typ, CI run of 8bec93b). DR-10 is shown
        at both ends by the divider chain on the ring (row DR-10); div_ring's operating point converges
-       at every corner (CI run of a650277).
+       at every corner (CI run of 8bec93b).
    * - DR-18
      - Benches drive or load their block with stand-ins (bias, preset, dividers, buffer).
      - medium
@@ -188,16 +192,17 @@ The table below lists every finding with its covering run.
      - low
      - Each figure names its run or goes.
      - Reading the README and the datasheet.
-     - Partly: the README's figures and the datasheet's sections name their runs (mostly the CI runs of
-       commits a650277 and 19c6f39, and the runs named beside them); sections 7.1, 7.3-7.5, 8.1, 9.2, 10.2-10.3 and
-       5.4 still quote runs of earlier decks or blocks, listed in the datasheet's section 13.
+     - Partly: the README's figures and the datasheet's sections name their runs (mostly the CI run of
+       8bec93b, the runs of 19c6f39 and the runs named beside them); sections 7.1, 7.3-7.5, 8.1, 9.2,
+       10.2-10.3 and 5.4 still quote runs of earlier decks or blocks, listed in the datasheet's section
+       13.
    * - DR-21
      - The search can leave 1.6 GHz in band 13 at 0.53 V (Kvco 237 MHz/V): bandwidth 2.2 MHz.
      - high
      - Kvco held over 0.4-1.1 V in every band; ties keep the slower band; rows in both bands.
      - Ring bench Kvco at 0.4 / 0.75 / 1.1 V; the model's rows in both bracketing bands.
      - Met on the re-planned ring: ``bw_mhz`` within 2.5-8 MHz at every corner, point and bracketing
-       band (3.535-5.499 / 3.283-4.400 / 4.196-7.001 MHz at typ / slow / fast, CI run of a650277).
+       band (3.593-5.512 / 3.290-4.409 / 4.236-7.067 MHz at typ / slow / fast, CI run of 8bec93b).
    * - DR-22
      - A drawn ring's wiring slows band 0 more than band 15; the range spare is gone at 0.89 of speed.
      - high
@@ -229,7 +234,7 @@ The table below lists every finding with its covering run.
      - Five gate rails about 0.15 V apart from a regulated ladder over a threshold replica, each unit's
        varactor split over rails; vmid 0.62 V and the lock range 0.37-0.87 V.
      - ``blocks`` prints ``kvco_ratio`` over every lock voltage the search can leave at every corner.
-     - Open at fast: 1.92 / 2.11 / 3.70 to 1 at typ / slow / fast (``ring_kvco_spread``, CI run of a650277);
+     - Open at fast: 1.93 / 2.11 / 3.59 to 1 at typ / slow / fast (``ring_kvco_spread``, CI run of 8bec93b);
        the loop rows are met. At fast 1.6 GHz locks below the lock range (``ring_lock_range_fast``).
    * - DR-27
      - The model's cubic overstated Kvco at low lock voltages.
@@ -243,44 +248,48 @@ The table below lists every finding with its covering run.
      - high
      - Channels on one line behind 580 ohm, gates on rails; the model carries the measured lag.
      - ``blocks`` prints ``ring_lag_ns`` and ``ring_cin_max_pf``.
-     - Lag met (1.1 / 1.2 / 1.1 ns); input open, 1.16 / 0.96 / 1.48 pF (``ring_vctrl_cap``).
+     - Lag met (1.1 / 1.2 / 1.1 ns); input open, 1.16 / 0.97 / 1.30 pF (``ring_vctrl_cap``, CI run of
+       8bec93b).
    * - DR-29
      - The ring's benches ran on an ideal bias.
      - high
      - ``ring_tune.sp``, ``ring_reach.sp`` and ``ring_push.sp`` on the bias cell.
      - ``blocks`` prints ``vlock_3g2_v``; ``loop`` prints the whole core's trimmed v0 beside it.
-     - Open: 0.6694 / 0.5172 / 0.6238 V on the ring bench (curves moved back by their lag) against
-       0.6563 / 0.5172 / 0.6131 V trimmed in the whole core, 13.1 / 0.0 / 10.7 mV apart against 10
-       (``ring_vlock_trim``, CI run of a650277; 23 / 11 / 22 mV before the lag was taken out).
+     - Open: 0.6701 / 0.5144 / 0.6245 V on the ring bench (curves moved back by their lag) against
+       0.6539 / 0.5123 / 0.6113 V trimmed in the whole core, 16.2 / 2.1 / 13.2 mV apart against 10
+       (``ring_vlock_trim``, CI run of 8bec93b; 23 / 11 / 22 mV before the lag was taken out).
    * - DR-30
      - The drawn ring would not reach 3.2 GHz at slow.
      - high
      - Buffered tap (8 fF replica), no base MIM, estimated wiring on every node; one stage and one
        band unit drawn and extracted (``layout/ring.py``).
      - ``ring_reach`` at every corner; the extracted stage and unit (``signoff/ring.toml``).
-     - Row met (3.44 GHz at slow); the 3.45 GHz aim missed by 15 MHz (``ring_band0_room``).
+     - Row met (3.440 GHz at slow, CI run of 8bec93b); the 3.45 GHz aim missed by 10 MHz
+       (``ring_band0_room``).
    * - DR-31
      - The pump's source left saturation at slow.
      - medium
      - Source widened (256 um), its switches' wells on ps.
      - ``blocks`` prints each code's source and sink margin at the lock range's ends.
      - Open at slow: the sink keeps -2.5 / 10.2 / 16.4 mV at 0.37 V (codes 8 / 6 / 5), the source
-       176-258 mV at 0.87 V (``cp_headroom``, ``blocks`` at slow, CI run of 19c6f39).
+       176-258 mV at 0.87 V (``cp_headroom``, ``blocks`` at slow, CI run of 8bec93b).
    * - DR-32
      - The offset behind lock_sign at slow was misattributed.
      - high
      - One cause found: the detector's input NAND turned the ideal reference edge against the
        counter's edge into about 10 ps; matched input buffers.
      - ``lock_sign`` at slow (``loop``).
-     - ``lock_sign`` met at every corner (no wrong-sign cycle, CI run of a650277); at slow the charge
-       still crosses zero near +5.5 ps of error, cause not found (``loop_offset_slow``).
+     - Open: ``lock_sign`` is 1 at slow (the late run's third cycle, +4.41 ps of error with +0.28 fC;
+       ``loop`` at slow, CI run of 8bec93b) and 0 at typ and fast. At slow the charge crosses zero near
+       +5.4 ps of error, against +0.2 ps at typ and -2.0 ps at fast, and a cycle that lands between 0
+       and +5.4 ps counts; the cause is not found (``powcal:spec:lock_sign``).
    * - DR-33
      - The ten-cycle runs did not start where they were placed.
      - medium
      - A 12-cycle closed-loop pre-run; its end state starts the runs.
      - ``loop`` prints each run's placement and first error.
-     - Met: first cycles within 4.5 / 1.7 / 2.9 ps of their placement at typ / slow / fast (CI run of
-       a650277).
+     - Met: first cycles within 4.8 / 1.3 / 2.5 ps of their placement at typ / slow / fast (CI run of
+       8bec93b).
    * - DR-34
      - The first acquisition at an end band could park a reachable point.
      - high
@@ -318,67 +327,84 @@ The table below lists every finding with its covering run.
      - high
      - Rails and ladder current from the bandgap through a regulated ladder.
      - ``blocks`` prints ``ring_push_mhz_v`` at every corner.
-     - Open: -134.1 / -122.0 / -202.2 MHz/V in the CI run of 6af8f4c (``ring_push``).
+     - Open: -125.7 / -119.6 / -189.8 MHz/V at typ / slow / fast in the CI run of 8bec93b
+       (``ring_push``).
    * - DR-40
      - The slow corner has no room for the drawn ring, and fast has none at 1.6 GHz.
      - high
      - Wider band span: more tail current at lower load resistance, units scaled.
-     - ``blocks`` prints the two room cases (ring rework, 450dbdd).
-     - Open: tried on 450dbdd and not adopted; band 15 at fast reached 1.6 GHz at 0.395 V (``ring_rework``).
+     - ``blocks`` prints the two room cases: ``ring_room_band_15`` at every corner, ``ring_room_band_00``
+       (band 0 with 15 fF more on every stage node) at slow.
+     - Open: band 15 reaches 1.6 GHz at 0.719 V at typ, not within the sweep at slow and at 0.365 V at
+       fast against 0.37 V; at slow band 0 with 15 fF more gives 2.992 GHz at 0.87 V and does not
+       reach 3.2 GHz within the sweep (CI run of 8bec93b; ``ring_lock_range_fast``,
+       ``ring_band0_room``). The wider span was tried on 450dbdd and not adopted (``ring_rework``).
    * - DR-41
      - The tail bias line is the largest noise source and nothing filters it.
      - high
      - RC on the tail line at the ring, bypassed while the pump is off; larger mirror units.
      - ``blocks`` at slow, ``jitter_ps`` with each source's share.
-     - Open: the tail gate and rails give 6.13 ps of 8.712 ps (CI run of 6af8f4c). The RC and bypass alone, on branch quiet (89c41e6), give 6.277 ps with the bias lines at 0.97 ps (benches/jitter.py on that run's fits); not adopted yet (``powcal:spec:jitter``).
+     - Met by the filter: the tails and the rails' reference current take vb through 300 kohm and
+       2.65 pF (a corner near 200 kHz), bypassed while cpen is low. The jitter estimate at slow is
+       6.287 ps against 8 ps, with the bias lines at 0.972 ps (2.4 % of the variance; model estimate
+       from simulated sensitivities and device noise, ``blocks`` at slow, CI run of 8bec93b). The
+       larger mirror units were not adopted (``ring_rework``), and the stretch row's 6 ps is missed
+       (``jitter_stretch_aim``).
    * - DR-42
      - The gate rails carry the bias cell's flicker and the supply into the frequency.
      - high
      - Filtered ladder reference with a bypass, regulated rails, cascoded reference copy.
      - ``jitter_ps`` lists each rail; ``ring_push_mhz_v``.
-     - Open: rails -20 to -172 MHz/V in the estimate; pushing met on the rework at typ and fast only.
+     - Met for the jitter by the same filter on the rails' reference current: the estimate at slow is
+       6.287 ps, each rail alone 0.03-0.18 ps in the loop at -19.5 to -178 MHz/V (model estimate,
+       ``blocks`` at slow, CI run of 8bec93b). The supply's noise is not counted, and pushing stays
+       open (``ring_push``, DR-39); it was met on the unadopted rework at typ and fast only.
    * - DR-43
      - One-sided varactor pieces unbalance the stages, and a peak-to-peak spur reading would count the ring's ripple.
      - medium
      - Pieces paired within each stage; the spur bench takes the Fourier term at 100 MHz.
-     - ``tests/test_spur.py``; ring bench's swings and ripple (rework).
-     - Spur reading fixed (-64.40 dBc worst of five at slow, CI run of 6af8f4c); pairing on the unadopted rework.
+     - ``tests/test_spur.py``; the ring bench's swings and ripple in every band (``ring_balance_NN``).
+     - Spur reading fixed (-64.37 dBc worst of five at slow, CI run of 8bec93b). Unbalance open: p and n
+       of stage 2 differ by up to 29.2 / 27.2 / 31.8 % at typ / slow / fast, and vc carries up to
+       17.25 mV at the ring's frequency (same run, ``ring_swing``); pairing is on the unadopted rework.
    * - DR-44
      - The first divider has little input margin at slow.
      - medium
      - A larger tap swing or a lighter divider input.
      - ``blocks`` prints ``div2_margin`` (benches/div2_sens.py).
-     - Open: 1.62 at slow, 2.20 at typ, 2.72 at fast (CI run of 6af8f4c, ``div2_margin``).
+     - Open: with the tap's loads at 400 ohm, 1.96 at slow, 2.69 at typ and 3.35 at fast (CI run of
+       8bec93b, ``div2_margin``).
    * - DR-45
      - A stale code is tried with the pump on, and a retry can step the wrong way.
      - medium
      - First count in the preset at vmid with the pump off; retry from the pump's sign.
      - ``logic`` cases ``stale_drift`` and ``stale_code``.
-     - Met on the typ fits: 10 % stale at point 4 locks 2.88-2.95 us after the write (CI run of 6af8f4c).
+     - Met on the typ fits: 10 % stale at point 4 locks 2.88-2.95 us after the write (CI run of 8bec93b).
    * - DR-46
      - A point write just after the reference returns is lost.
      - medium
      - The watchdog acts on the return's edge.
      - ``logic`` case ``write_after_return``.
-     - Met: writes 3, 8 and 13 cycles after the return kept (CI run of 6af8f4c).
+     - Met: writes 3, 8 and 13 cycles after the return kept (CI run of 8bec93b).
    * - DR-47
      - The model has no pump compliance.
      - medium
      - The model's pump current falls to zero at its rails.
      - ``tests/test_loop.py``; ``reference_stop``.
-     - Met: vctrl stays at or above 0.017 V (CI run of 6af8f4c).
+     - Met: vctrl stays at or above 0.017 V (CI run of 8bec93b).
    * - DR-48
      - The loop bench's model is not fitted in the run that judges it.
      - medium
      - The loop bench runs its band, pump, detector, window, filter and divider benches itself.
      - ``loop`` log names each fit's runs; ``tests/test_loop_bench.py``.
-     - Met: model_err_pct 8.101 / 11.93 / 9.296 at typ / slow / fast (CI run of 6af8f4c).
+     - Met: model_err_pct 8.943 / 13.59 / 11.24 at typ / slow / fast (CI run of 8bec93b).
    * - DR-49
      - A filtered tail line bypassed only in BIAS corrupts the search.
      - high
      - Bypass closed whenever the pump is off; decoder mirrors biased ahead of the filter.
      - Search at slow on transistors.
-     - Open: built on the unadopted rework only; its test is not run.
+     - Open: the bypass on cpen and the decoder's mirrors ahead of the filter are built (datasheet
+       6.1); the search at slow on transistors is not run.
    * - DR-50
      - An off-by-three test at the point's own ratio rejects good codes and passes bad ones.
      - medium

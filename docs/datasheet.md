@@ -4,11 +4,11 @@ Powcal makes a tile clock of 1.6, 2.0, 2.4, 2.8 or 3.2 GHz from a 100 MHz refere
 charge-pump loop around a three-stage npn13G2 CML ring with sixteen switched-varactor bands, on IHP
 SG13G2. Each figure on this page is either from the schematic (the transistor netlists of `spice/`
 with estimated wire loads, simulated by ngspice 45 on the kit's models), from the extracted layout of
-one ring stage and one band unit (section 6.5), or from the z-domain model (`model/`) fitted block by
+one ring stage and one band unit (section 6.6), or from the z-domain model (`model/`) fitted block by
 block at the corner. The whole ring is not drawn yet, so no row is from an extracted layout. The
 jitter is an estimate from simulated sensitivities and device noise (section 5.5), not a simulated
 random jitter. The figures of the benches `blocks`, `loop`, `spur`, `logic` and `flow` and of the
-planted faults are from the CI run of commit 6af8f4c (section 13), unless a section names another run. The corners are listed below, and every figure names its corner
+planted faults are from the CI run of 8bec93b (section 13), unless a section names another run. The corners are listed below, and every figure names its corner
 and the run that made it.
 
 | corner | process | temperature | vdd / vdig | res, cap, hbt |
@@ -65,17 +65,17 @@ The ports of `powcal_core` are listed below. The logic's ports and registers are
 
 The five operating points are given below with the band that the ring bench finds nearest each point
 (the bracketing band whose lock voltage lies nearest vmid, 0.62 V) and its lock voltage, from `blocks`
-in the CI run of commit 6af8f4c (benches/ring_tune.sp on all 16 bands, schematic; each curve moved back
+in the CI run of 8bec93b (benches/ring_tune.sp on all 16 bands, schematic; each curve moved back
 by the band's measured lag, section 6). The pump code is the logic's default, before trim. At fast no
-band locks 1.6 GHz inside the lock range: band 15 reaches it at 0.362 V (section 5.2).
+band locks 1.6 GHz inside the lock range: band 15 reaches it at 0.365 V (section 5.2).
 
 | point | f (GHz) | ratio | counter code n | pump code i | band, vlock typ | band, vlock slow | band, vlock fast |
 |---|---|---|---|---|---|---|---|
-| 0 | 1.6 | 16 | 0 | 4 | 15, 0.718 V | 12, 0.556 V | none in the lock range |
-| 1 | 2.0 | 20 | 1 | 5 | 12, 0.649 V | 9, 0.539 V | 14, 0.554 V |
-| 2 | 2.4 | 24 | 2 | 6 | 9, 0.520 V | 7, 0.716 V | 12, 0.608 V |
-| 3 | 2.8 | 28 | 3 | 7 | 7, 0.574 V | 4, 0.732 V | 10, 0.630 V |
-| 4 | 3.2 | 32 | 4 | 8 | 5, 0.669 V | 0, 0.517 V | 8, 0.624 V |
+| 0 | 1.6 | 16 | 0 | 4 | 15, 0.719 V | 12, 0.558 V | none in the lock range |
+| 1 | 2.0 | 20 | 1 | 5 | 12, 0.651 V | 9, 0.539 V | 14, 0.556 V |
+| 2 | 2.4 | 24 | 2 | 6 | 9, 0.521 V | 7, 0.716 V | 12, 0.610 V |
+| 3 | 2.8 | 28 | 3 | 7 | 7, 0.576 V | 4, 0.730 V | 10, 0.632 V |
+| 4 | 3.2 | 32 | 4 | 8 | 5, 0.670 V | 0, 0.514 V | 8, 0.625 V |
 
 The control window of the range rows is 0.3-1.2 V of vctrl. The search keeps the lock voltage inside
 the lock range 0.37-0.87 V, about vmid 0.62 V.
@@ -85,7 +85,7 @@ the lock range 0.37-0.87 V, about vmid 0.62 V.
 ### 5.1 The transistor loop at 3.2 GHz
 
 The figures of this section are from the bench `loop` (benches/pll.py loop) at each corner in the CI
-run of commit 6af8f4c. Each corner's run finds the 3.2 GHz band by its own ring runs (three bands a
+run of 8bec93b. Each corner's run finds the 3.2 GHz band by its own ring runs (three bands a
 round: band 5 at typ, 0 at slow and 8 at fast), fits its model from its own block runs, and trims the starting vctrl on its own deck with the pump
 off, until the ring runs within 200 ppm of 3.2 GHz. The closed-loop runs then start with the pump on
 at the operating point, the counter in its start state and the detector as after its last reset.
@@ -108,70 +108,71 @@ the detector's inputs, at vdig/2.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 10.08 ps | 34.26 ps | 6.848 ps | whole loop |
-| power from both supplies in lock (row at typ) | ≤ 16 mW | 9.781 mW | 7.911 mW | 11.92 mW | whole loop |
-| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 23.51 ps | 27.22 ps | 16.48 ps | settling run |
+| lock: phase error, largest of the last 20 cycles | ≤ 50 ps | 15.47 ps | 36.8 ps | 10.31 ps | whole loop |
+| power from both supplies in lock (row at typ) | ≤ 16 mW | 9.775 mW | 7.914 mW | 11.91 mW | whole loop |
+| lock_settle: phase error, largest of the last 20 cycles | ≤ 50 ps | 23.3 ps | 26.95 ps | 16.25 ps | settling run |
 | lock_count: ring periods in a divider period, against 32 | 0 | 0 | 0 | 0 | ten-cycle runs |
-| lock_sign: cycles of wrong sign | 0 | 0 | 0 | 0 | ten-cycle runs |
-| model_agreement: model against the whole loop after the same step | ≤ 20 % | 8.13 % | 11.91 % | 9.33 % | model and whole loop |
+| lock_sign: cycles of wrong sign | 0 | 0 | **1, not met** | 0 | ten-cycle runs |
+| model_agreement: model against the whole loop after the same step | ≤ 20 % | 8.943 % | 13.59 % | 11.24 % | model and whole loop |
 
 The whole transistor loop at each corner is given below from the same runs. The model runs on the
 corner's stored fits (section 11) with the divider delay that this run measures.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, starting vctrl (trimmed on the loop deck) | 5, 0.6563 V | 0, 0.5172 V | 8, 0.6131 V |
-| ring at the starting vctrl, pump off | 3.19948 GHz (-162 ppm) | 3.20004 GHz (+12 ppm) | 3.20002 GHz (+5 ppm) |
-| phase error, first three cycles (ps) | -1030.1, -869.4, -658.3 | -1005.5, -927.7, -767.3 | -1042.4, -768.8, -492.5 |
-| largest overshoot | +61.3 ps, cycle 13 | +116.5 ps, cycle 17 | +94.7 ps, cycle 10 |
-| settled within 50 ps, from the first reference edge | 160 ns | 390 ns | 160 ns |
-| phase error, largest of the last 20 cycles | 10.03 ps | 34.14 ps | 6.867 ps |
-| phase error, last cycle | +7.2 ps | +20.9 ps | +0.9 ps |
-| frequency error, last 20 cycles | -15.45 ppm | -71.58 ppm | -33.25 ppm |
-| vctrl, mean of the last 200 ns | 0.6722 V | 0.5215 V | 0.6223 V |
-| power from both supplies, last 200 ns | 9.783 mW | 7.913 mW | 11.93 mW |
-| ring bench's 3.2 GHz voltage against the trimmed vctrl (DR-29) | 0.6694 / 0.6563 V | 0.5172 / 0.5172 V | 0.6238 / 0.6131 V |
-| model against the whole loop, largest difference cycle by cycle as a share of the step | 8.101 % | 11.93 % | 9.296 % |
-| model's CPU for the same run | 0.07 s | 0.10 s | 0.05 s |
+| band, starting vctrl (trimmed on the loop deck) | 5, 0.6539 V | 0, 0.5123 V | 8, 0.6113 V |
+| ring at the starting vctrl, pump off | 3.20001 GHz (+2 ppm) | 3.19993 GHz (-22 ppm) | 3.20002 GHz (+7 ppm) |
+| phase error, first three cycles (ps) | -1041.9, -877.4, -669.9 | -1017.6, -933.5, -775.9 | -1053.1, -781.0, -509.7 |
+| largest overshoot | +48.7 ps, cycle 14 | +107.0 ps, cycle 18 | +77.2 ps, cycle 11 |
+| settled within 50 ps, from the first reference edge | 80 ns | 400 ns | 150 ns |
+| phase error, largest of the last 20 cycles | 15.47 ps | 36.8 ps | 10.31 ps |
+| phase error, last cycle | +12.6 ps | +23.6 ps | +4.9 ps |
+| frequency error, last 20 cycles | -14.74 ppm | -70.84 ppm | -29.3 ppm |
+| vctrl, mean of the last 200 ns | 0.6701 V | 0.5175 V | 0.6214 V |
+| power from both supplies, last 200 ns | 9.775 mW | 7.914 mW | 11.91 mW |
+| ring bench's 3.2 GHz voltage against the trimmed vctrl (DR-29) | 0.6701 / 0.6539 V | 0.5144 / 0.5123 V | 0.6245 / 0.6113 V |
+| model against the whole loop, largest difference cycle by cycle as a share of the step | 8.943 % | 13.59 % | 11.24 % |
+| model's CPU for the same run | 0.09 s | 0.08 s | 0.10 s |
 
 The whole loop's start was also solved with and without the thermal nodesets at typ (DR-17): the
-transient's first point, `.ic` included, differs by at most 0.45 µV over 4,225 node voltages
-(`nodeset_diff_uv`, same run).
+transient's first point, `.ic` included, differs by at most 11.1 µV over 4,347 node voltages, at a
+node inside the detector (`nodeset_diff_uv`, same run).
 
 The settling run at each corner is given below from the same runs. Its behavioural dividers take the
 divider delay that the run measures on the ring at its band and lock voltage (benches/div_ring.sp).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, starting vctrl (trimmed on the settling deck) | 5, 0.6675 V | 0, 0.5235 V | 8, 0.6306 V |
-| divider delay, ring to fb (ps) | 472.7 | 653.8 | 343.9 |
-| phase error, first three cycles (ps) | -1053.6, -852.8, -623.0 | -1057.2, -913.9, -729.7 | -1047.5, -763.4, -480.4 |
-| largest overshoot | +143.1 ps, cycle 13 | +148.4 ps, cycle 16 | +142.3 ps, cycle 10 |
+| band, starting vctrl (trimmed on the settling deck) | 5, 0.6683 V | 0, 0.5207 V | 8, 0.6312 V |
+| divider delay, ring to fb (ps) | 473.6 | 655.3 | 344.6 |
+| phase error, first three cycles (ps) | -1053.6, -852.4, -622.3 | -1057.2, -913.7, -729.2 | -1047.5, -762.6, -479.2 |
+| largest overshoot | +143.1 ps, cycle 13 | +148.3 ps, cycle 16 | +142.2 ps, cycle 10 |
 | settled within 50 ps, from the first reference edge (ns) | 300 | 390 | 240 |
-| phase error, largest of the last 20 cycles (ps) | 23.33 | 27 | 16.3 |
-| frequency error, last 20 cycles (ppm) | -93.68 | -84.27 | -79.81 |
-| vctrl, mean of the last 200 ns (V) | 0.6674 | 0.5227 | 0.6301 |
+| phase error, largest of the last 20 cycles (ps) | 23.3 | 26.95 | 16.25 |
+| frequency error, last 20 cycles (ppm) | -93.55 | -83.87 | -79.57 |
+| vctrl, mean of the last 200 ns (V) | 0.6681 | 0.5199 | 0.6307 |
 
 The ten-cycle runs at each corner are given below from the same runs. Every divider period of every run
 counted 32 ring periods. The charge is the net pump charge of a reference cycle, positive into the
 filter, and a cycle is of wrong sign when its error and its charge have the same sign. The first
-cycle lies within 4.5 / 1.7 / 2.9 ps of its placement at typ / slow / fast. The 12-cycle pre-run ends
-−101.0 / −44.7 / −73.6 ps off, so both runs drift towards that error while the loop still settles.
+cycle lies within 4.8 / 1.3 / 2.5 ps of its placement at typ / slow / fast. The 12-cycle pre-run ends
+−118.4 / −61.7 / −89.4 ps off, so both runs drift towards that error while the loop still settles.
 
 | corner, run | first cycle: error (ps), charge (fC) | largest error (ps) | tenth cycle: error (ps), charge (fC) | wrong-sign cycles |
 |---|---|---|---|---|
-| typ, early | -25.32, +8.97 | -92.71 (cycle 8) | -89.99, +28.19 | 0 |
-| typ, late | +34.55, -10.69 | -97.86 (cycle 9) | -97.61, +30.40 | 0 |
-| slow, early | -28.35, +10.06 | -37.60 (cycle 6) | -33.50, +11.26 | 0 |
-| slow, late | +31.55, -5.97 | -37.89 (cycle 10) | -37.89, +12.29 | 0 |
-| fast, early | -27.27, +8.01 | -56.62 (cycle 6) | -47.55, +14.22 | 0 |
-| fast, late | +32.47, -13.22 | -61.86 (cycle 8) | -57.70, +17.07 | 0 |
+| typ, early | -25.16, +9.01 | -98.42 (cycle 8) | -94.52, +29.49 | 0 |
+| typ, late | +34.80, -10.62 | -103.11 (cycle 9) | -102.23, +31.76 | 0 |
+| slow, early | -28.71, +10.47 | -44.05 (cycle 7) | -40.30, +13.01 | 0 |
+| slow, late | +31.25, -5.51 | -44.57 (cycle 10) | -44.57, +13.99 | 1 |
+| fast, early | -27.54, +7.98 | -59.95 (cycle 6) | -49.29, +14.63 | 0 |
+| fast, late | +32.32, -13.23 | -64.55 (cycle 7) | -58.91, +17.56 | 0 |
 
-In the CI run of commit a650277, whose ten-cycle figures differ from those below by 0.3 ps and 0.1 fC at
-most, the late run's charge crossed zero between two successive cycles (interpolated, 0.29-0.34 fC a ps): near
-+0.2 ps of error at typ (cycles 2-3), +5.5 ps at slow (cycles 3-4) and −2.0 ps at fast (cycles 2-3).
-The slow corner's static offset of about +5 ps (about +1.6 fC a cycle at zero error) remains after the
-detector's input buffers (DR-32); its cause is not found (`loop_offset_slow`).
+In the late runs the charge crosses zero between the second and the third cycle (interpolated,
+0.28-0.33 fC a ps): near +0.2 ps of error at typ, +5.4 ps at slow and −2.0 ps at fast. At slow the
+late run's third cycle lands at +4.41 ps with +0.28 fC, between zero and that crossing, and is of wrong
+sign. lock_sign is therefore 1 at slow and not met (`powcal:spec:lock_sign`, DR-32). The slow corner's
+static offset of about +5.4 ps (about +1.5 fC a cycle at zero error) remains after the detector's input
+buffers, and its cause is not found. Earlier runs met the row only because no cycle landed in that span.
 
 The CPU time of each run is given below as the bench printed it. The wall times are those of the CI
 run, with every bench of `signoff/powcal.toml` side by side on 8 cores and its ngspice runs sharing one
@@ -179,66 +180,66 @@ run slot a core (a wall time holds the wait for a slot).
 
 | run | typ | slow | fast |
 |---|---|---|---|
-| whole loop | 2188 s CPU, 96784 steps, 22.61 ms a step, 2192 s wall | 2385 s CPU, 112855 steps, 21.13 ms a step, 2390 s wall | 2801 s CPU, 88787 steps, 31.54 ms a step, 2803 s wall |
-| settling run | 483 s CPU, 96728 steps, 4.99 ms a step, 715 s wall | 549 s CPU, 112848 steps, 4.87 ms a step, 814 s wall | 453 s CPU, 88669 steps, 5.11 ms a step, 685 s wall |
-| ten-cycle runs' closed pre-run | 594 s CPU, 2910 steps, 204.07 ms a step, 904 s wall | 484 s CPU, 2905 steps, 166.54 ms a step, 3306 s wall | 634 s CPU, 2908 steps, 218.00 ms a step, 1066 s wall |
-| ten-cycle run, early | 389 s CPU, 17528 steps, 22.21 ms a step, 1050 s wall | 394 s CPU, 17515 steps, 22.49 ms a step, 504 s wall | 585 s CPU, 17552 steps, 33.35 ms a step, 683 s wall |
-| ten-cycle run, late | 442 s CPU, 17543 steps, 25.17 ms a step, 444 s wall | 365 s CPU, 17525 steps, 20.83 ms a step, 365 s wall | 550 s CPU, 17557 steps, 31.35 ms a step, 551 s wall |
+| whole loop | 1972 s CPU, 96773 steps, 20.38 ms a step, 1992 s wall | 2020 s CPU, 112855 steps, 17.90 ms a step, 2034 s wall | 2430 s CPU, 88742 steps, 27.39 ms a step, 2442 s wall |
+| settling run | 438 s CPU, 96728 steps, 4.53 ms a step, 781 s wall | 543 s CPU, 112848 steps, 4.81 ms a step, 838 s wall | 403 s CPU, 88669 steps, 4.54 ms a step, 1290 s wall |
+| ten-cycle runs' closed pre-run | 444 s CPU, 2905 steps, 152.97 ms a step, 639 s wall | 386 s CPU, 2905 steps, 132.92 ms a step, 1751 s wall | 585 s CPU, 2905 steps, 201.22 ms a step, 1830 s wall |
+| ten-cycle run, early | 353 s CPU, 17538 steps, 20.14 ms a step, 1263 s wall | 346 s CPU, 17518 steps, 19.77 ms a step, 453 s wall | 489 s CPU, 17540 steps, 27.90 ms a step, 680 s wall |
+| ten-cycle run, late | 350 s CPU, 17550 steps, 19.97 ms a step, 633 s wall | 336 s CPU, 17527 steps, 19.16 ms a step, 1128 s wall | 496 s CPU, 17567 steps, 28.25 ms a step, 627 s wall |
 
 ### 5.2 Bandwidth and phase margin (model)
 
 The sampled loop's open-loop crossover (bw), phase margin (pm) and closed-loop −3 dB bandwidth are
 given at each point in both bands that bracket it. Each table is from `blocks` at the corner in the CI
-run of commit 6af8f4c, model fitted at the corner: each band's cubic is taken about the point's lock
+run of 8bec93b, model fitted at the corner: each band's cubic is taken about the point's lock
 voltage over the window that the loop uses (its residual beside it), and the model carries the ring's
 measured lag. The filter is R1 4.0 kΩ, C1 45 pF, C2 1.26 pF, R3 0.51 kΩ and the pump 48 µA a count
 (section 10.1), sized with `python3 -m model.size` on the three corners' fits. The limits are 2.5-8 MHz
 and ≥ 55°; every case meets them. The corner's lowest bandwidth and margin are in bold. At fast,
-1.6 GHz has one bracketing band, and its lock voltage lies below the lock range (0.362 V).
+1.6 GHz has one bracketing band, and its lock voltage lies below the lock range (0.365 V).
 
 At typ the loop delay is 739 ps.
 
 | point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 14 | 0.489 | 763.3 | 2.30 | 965 | 1.00 | 194.1 | 4.626 | **60.75** | 7.612 |
-| 1.6 GHz | 15 | 0.718 | 721.8 | 1.03 | 880 | 1.10 | 197.4 | 4.479 | 61.35 | 7.294 |
-| 2.0 GHz | 11 | 0.422 | 826.5 | 1.45 | 742 | 0.60 | 241.9 | 5.023 | 62.08 | 8.182 |
-| 2.0 GHz | 12 | 0.649 | 735.7 | 0.69 | 610 | 0.65 | 246.2 | 4.612 | 63.39 | 7.301 |
-| 2.4 GHz | 9 | 0.520 | 813.6 | 0.94 | 564 | 0.55 | 292.1 | 5.024 | 63.32 | 8.044 |
-| 2.4 GHz | 10 | 0.784 | 546.3 | 1.47 | 508 | 0.55 | 297.9 | **3.541** | 64.41 | 5.312 |
-| 2.8 GHz | 7 | 0.574 | 894.6 | 0.83 | 547 | 0.55 | 341.8 | 5.508 | 62.74 | 8.989 |
-| 2.8 GHz | 8 | 0.846 | 647.8 | 1.71 | 382 | 0.55 | 348.7 | 4.181 | 65.12 | 6.346 |
-| 3.2 GHz | 4 | 0.480 | 878.9 | 2.84 | 520 | 0.45 | 387.5 | 5.387 | 63.24 | 8.704 |
-| 3.2 GHz | 5 | 0.669 | 649.9 | 0.53 | 434 | 0.50 | 392.7 | 4.130 | 64.89 | 6.281 |
+| 1.6 GHz | 14 | 0.491 | 763.3 | 2.30 | 969 | 1.00 | 194.1 | 4.625 | **60.72** | 7.614 |
+| 1.6 GHz | 15 | 0.719 | 724.1 | 1.16 | 878 | 1.15 | 197.4 | 4.492 | 61.28 | 7.328 |
+| 2.0 GHz | 11 | 0.424 | 827.3 | 1.40 | 749 | 0.60 | 242.0 | 5.027 | 62.03 | 8.194 |
+| 2.0 GHz | 12 | 0.651 | 735.9 | 0.68 | 608 | 0.65 | 246.2 | 4.614 | 63.40 | 7.304 |
+| 2.4 GHz | 9 | 0.521 | 814.1 | 1.01 | 564 | 0.55 | 292.1 | 5.027 | 63.31 | 8.050 |
+| 2.4 GHz | 10 | 0.787 | 554.2 | 1.57 | 473 | 0.55 | 298.0 | **3.593** | 64.60 | 5.384 |
+| 2.8 GHz | 7 | 0.576 | 895.3 | 0.82 | 547 | 0.55 | 341.9 | 5.512 | 62.73 | 8.998 |
+| 2.8 GHz | 8 | 0.847 | 648.5 | 1.71 | 382 | 0.55 | 348.7 | 4.186 | 65.12 | 6.354 |
+| 3.2 GHz | 4 | 0.481 | 880.2 | 2.86 | 519 | 0.45 | 387.5 | 5.394 | 63.23 | 8.718 |
+| 3.2 GHz | 5 | 0.670 | 646.3 | 0.38 | 429 | 0.50 | 392.7 | 4.109 | 64.93 | 6.242 |
 
-At slow the loop delay is 1025 ps.
-
-| point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 12 | 0.556 | 638.7 | 0.69 | 632 | 0.75 | 192.5 | 4.155 | 63.31 | 6.624 |
-| 1.6 GHz | 13 | 0.736 | 672.6 | 1.99 | 578 | 0.90 | 194.3 | 4.403 | **63.05** | 7.096 |
-| 2.0 GHz | 9 | 0.539 | 605.6 | 0.41 | 527 | 0.60 | 240.6 | 3.973 | 64.39 | 6.194 |
-| 2.0 GHz | 10 | 0.827 | 485.1 | 3.13 | 387 | 0.65 | 244.6 | 3.298 | 65.60 | 4.924 |
-| 2.4 GHz | 6 | 0.518 | 610.5 | 1.45 | 524 | 0.55 | 288.1 | 3.996 | 64.43 | 6.228 |
-| 2.4 GHz | 7 | 0.716 | 487.3 | 0.25 | 406 | 0.60 | 291.2 | **3.285** | 65.54 | 4.906 |
-| 2.8 GHz | 3 | 0.478 | 668.8 | 4.28 | 450 | 0.50 | 335.6 | 4.359 | 64.46 | 6.855 |
-| 2.8 GHz | 4 | 0.732 | 501.2 | 2.01 | 331 | 0.50 | 339.9 | 3.383 | 66.01 | 5.029 |
-| 3.2 GHz | 0 | 0.517 | 575.8 | 1.42 | 413 | 0.45 | 384.3 | 3.804 | 65.40 | 5.799 |
-| 3.2 GHz | 1 | 0.750 | 510.4 | 2.67 | 337 | 0.45 | 388.3 | 3.440 | 66.01 | 5.123 |
-
-At fast the loop delay is 540 ps.
+At slow the loop delay is 1027 ps.
 
 | point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.6 GHz | 15 | 0.362 (outside the lock range) | 735.5 | 3.06 | 1445 | 1.10 | 195.2 | **4.207** | 58.29 | 6.925 |
-| 2.0 GHz | 14 | 0.554 | 1172.0 | 6.88 | 1050 | 0.95 | 249.0 | 6.648 | **57.41** | 11.593 |
-| 2.0 GHz | 15 | 0.820 | 868.5 | 6.24 | 867 | 1.10 | 255.2 | 5.227 | 60.61 | 8.608 |
-| 2.4 GHz | 12 | 0.608 | 1009.4 | 2.58 | 742 | 0.65 | 299.9 | 5.940 | 61.19 | 9.856 |
-| 2.4 GHz | 13 | 0.838 | 933.7 | 5.63 | 693 | 0.90 | 306.4 | 5.644 | 61.53 | 9.270 |
-| 2.8 GHz | 9 | 0.416 | 1227.7 | 8.92 | 696 | 0.50 | 343.4 | 7.020 | 60.17 | 12.046 |
-| 2.8 GHz | 10 | 0.630 | 1022.5 | 2.59 | 668 | 0.50 | 350.3 | 6.048 | 61.76 | 9.982 |
-| 3.2 GHz | 7 | 0.416 | 1087.8 | 2.16 | 627 | 0.55 | 392.0 | 6.294 | 61.67 | 10.465 |
-| 3.2 GHz | 8 | 0.624 | 922.0 | 2.02 | 578 | 0.50 | 399.5 | 5.508 | 62.90 | 8.825 |
+| 1.6 GHz | 12 | 0.558 | 639.2 | 0.69 | 602 | 0.75 | 192.5 | 4.163 | 63.49 | 6.622 |
+| 1.6 GHz | 13 | 0.736 | 673.5 | 1.96 | 577 | 0.95 | 194.3 | 4.409 | **62.99** | 7.114 |
+| 2.0 GHz | 9 | 0.539 | 606.0 | 0.41 | 526 | 0.65 | 240.6 | 3.975 | 64.34 | 6.204 |
+| 2.0 GHz | 10 | 0.828 | 487.2 | 3.21 | 384 | 0.65 | 244.7 | 3.311 | 65.61 | 4.945 |
+| 2.4 GHz | 6 | 0.518 | 610.9 | 1.43 | 524 | 0.55 | 288.1 | 3.998 | 64.43 | 6.233 |
+| 2.4 GHz | 7 | 0.716 | 488.0 | 0.25 | 408 | 0.60 | 291.2 | **3.290** | 65.53 | 4.915 |
+| 2.8 GHz | 3 | 0.478 | 670.8 | 4.27 | 450 | 0.50 | 335.6 | 4.371 | 64.44 | 6.878 |
+| 2.8 GHz | 4 | 0.730 | 502.7 | 1.97 | 331 | 0.55 | 339.8 | 3.392 | 65.97 | 5.048 |
+| 3.2 GHz | 0 | 0.514 | 576.8 | 1.33 | 415 | 0.50 | 384.3 | 3.809 | 65.33 | 5.814 |
+| 3.2 GHz | 1 | 0.748 | 512.0 | 2.64 | 339 | 0.45 | 388.3 | 3.450 | 66.00 | 5.141 |
+
+At fast the loop delay is 541 ps.
+
+| point | band | vlock (V) | Kvco (MHz/V) | fit residual (MHz rms) | Cin (fF) | lag (ns) | Icp (µA) | bw (MHz) | pm (°) | closed-loop (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1.6 GHz | 15 | 0.365 (outside the lock range) | 736.0 | 3.02 | 1302 | 1.10 | 195.3 | **4.236** | 58.99 | 6.919 |
+| 2.0 GHz | 14 | 0.556 | 1175.5 | 6.99 | 1058 | 1.00 | 249.0 | 6.661 | **57.24** | 11.636 |
+| 2.0 GHz | 15 | 0.822 | 890.9 | 5.38 | 847 | 1.10 | 255.3 | 5.357 | 60.59 | 8.854 |
+| 2.4 GHz | 11 | 0.412 | 1039.5 | 4.96 | 852 | 0.55 | 294.5 | 5.968 | 60.55 | 9.973 |
+| 2.4 GHz | 12 | 0.610 | 1010.8 | 2.41 | 742 | 0.65 | 300.0 | 5.949 | 61.18 | 9.874 |
+| 2.8 GHz | 9 | 0.418 | 1236.7 | 9.57 | 699 | 0.50 | 343.5 | 7.067 | 60.06 | 12.150 |
+| 2.8 GHz | 10 | 0.632 | 1020.4 | 2.61 | 667 | 0.50 | 350.4 | 6.037 | 61.77 | 9.961 |
+| 3.2 GHz | 7 | 0.418 | 1097.1 | 2.38 | 626 | 0.55 | 392.0 | 6.345 | 61.60 | 10.572 |
+| 3.2 GHz | 8 | 0.625 | 909.7 | 2.26 | 575 | 0.55 | 399.6 | 5.439 | 62.91 | 8.698 |
 
 The filter bench (`signoff sim signoff/powcal.toml filter --corner CORNER`) measures the filter at the
 corner and gives the same bandwidth and margin in the loop of the corner's stored fits
@@ -249,17 +250,17 @@ stored fits of a650277 (made on 7a0cf64).
 
 Search and lock at each point is timed from the sequencer's start until the later of the declared
 lock and the start of the ring's stay within 100 ppm that lasts until the sequencer moves on. The table
-gives that time and the time to ready, from `blocks` at the corner in the CI run of commit 6af8f4c
+gives that time and the time to ready, from `blocks` at the corner in the CI run of 8bec93b
 (powcal_ctrl in Icarus around the model fitted at the corner). The limit is 4 µs; the corner's worst
 is in bold.
 
 | point | typ locked / ready (µs) | slow locked / ready (µs) | fast locked / ready (µs) |
 |---|---|---|---|
-| 0 (1.6 GHz) | **2.885** / 12.865 | 3.075 / 12.975 | 2.765 / 12.975 |
-| 1 (2.0 GHz) | 2.595 / 12.415 | **3.115** / 13.115 | **2.795** / 12.845 |
-| 2 (2.4 GHz) | **2.885** / 12.905 | 2.925 / 12.665 | 2.695 / 12.595 |
-| 3 (2.8 GHz) | 2.855 / 12.745 | 2.905 / 12.695 | 2.425 / 12.355 |
-| 4 (3.2 GHz) | 2.565 / 12.445 | 2.875 / 12.655 | 2.585 / 12.355 |
+| 0 (1.6 GHz) | **2.915** / 12.885 | 3.075 / 12.945 | **2.785** / 12.995 |
+| 1 (2.0 GHz) | 2.495 / 12.425 | **3.105** / 13.095 | **2.785** / 12.835 |
+| 2 (2.4 GHz) | 2.905 / 12.915 | 2.935 / 12.725 | 2.695 / 12.585 |
+| 3 (2.8 GHz) | 2.805 / 12.685 | 2.785 / 12.665 | 2.455 / 12.355 |
+| 4 (3.2 GHz) | 2.465 / 12.435 | 2.935 / 12.695 | 2.495 / 12.345 |
 
 Each hop between two stored points is timed until the ring settles within 100 ppm. The slowest and
 fastest of the 20 ordered hops at each corner are listed below, from the same `blocks` runs. The limit
@@ -267,14 +268,14 @@ is 2 µs.
 
 | corner | slowest hop | slowest (µs) | fastest (µs) |
 |---|---|---|---|
-| typ | 2.4 and 3.2 → 1.6 GHz | 1.12 | 0.81 |
-| slow | 2.8 → 2.0 GHz | 1.34 | 0.97 |
-| fast | 2.4 → 2.0 GHz | 1.04 | 0.55 |
+| typ | 1.6 and 2.0 → 2.4 GHz | 1.13 | 0.85 |
+| slow | 3.2 → 2.0 GHz | 1.34 | 0.96 |
+| fast | 2.4, 2.8 and 3.2 → 2.0 GHz | 1.04 | 0.54 |
 
 For DR-1 the same runs scale the model's ring so that each point's target crosses one band step (21
 placements a point, 105 a corner). At typ and fast all placements lock inside the lock range
-0.37-0.87 V (`dr1_outside` = 0). At slow one of 105 does not: 2.8 GHz with the ring × 1.0155 locks band 5
-at 0.915 V (`dr1_outside` = 1, listed as `dr_open`).
+0.37-0.87 V (`dr1_outside` = 0). At slow one of 105 does not: 2.8 GHz with the ring × 1.0152 locks band 5
+at 0.917 V (`dr1_outside` = 1, listed as `dr_open`).
 
 ### 5.4 Behavioural loop and the swaps
 
@@ -299,41 +300,45 @@ The larger error of step 3 appears with the transistor dividers. Its cause is no
 ### 5.5 Jitter at 3.2 GHz, slow (model estimate)
 
 The jitter is an estimate from simulated sensitivities and device noise (benches/jitter.py, in
-`blocks` at slow in the CI run of commit 6af8f4c), not a simulated random jitter. The ring sits on the
-bias cell with the core's loads and its estimated wiring, in band 0 at 0.5172 V, the lock of the run's
-fits (Kvco 575.8 MHz/V, Icp 384.3 µA, loop bandwidth 3.804 MHz). Its impulse sensitivity comes from 20
-charge kicks of 1 fC on each stage node in one transient (trap, 200 steps a cycle); four of them carry
-half the charge, and give 0.69-1.16 of the full kicks' sensitivity at their phases. Its devices' noise
+`blocks` at slow in the CI run of 8bec93b), not a simulated random jitter. The ring sits on the bias
+cell with the core's loads, its bias filter and its estimated wiring, in band 0 at 0.5144 V, the lock
+of the run's fits (Kvco 576.8 MHz/V, Icp 384.3 µA, loop bandwidth 3.809 MHz). Its impulse sensitivity
+comes from 20 charge kicks of 1 fC on each stage node in one transient (trap, 200 steps a cycle); four
+of them carry half the charge, and give 0.76-1.31 of the full kicks' sensitivity at their phases, apart
+from two kicks where the sensitivity is near zero (0.31 on p1, 1.92 on n2). Its devices' noise
 comes from `.noise` at 10 bias points over the cycle, each source taken as cyclostationary against the
 sensitivity of the node that it drives. The bias lines enter as the ring's gain in Hz/V (from ring runs
 at ± a step) times their `.noise` spectrum from the bias cell and the ladder; the pump as its `.noise`
 at the lock bias times its on-time. Each source is shaped by the model's loop at slow and integrated
 from 10 kHz to 10 MHz; sources are taken as uncorrelated.
 
-The estimate is 8.712 ps against the row's 8 ps (and the stretch row's 6 ps); the row is not met
-(`powcal:spec:jitter`). Each source's share of the variance is given below.
+The estimate is 6.287 ps. It meets the row's 8 ps and misses the stretch row's 6 ps
+(`jitter_stretch_aim`). A stretch row gates nothing, and the sign-off's report calls this one "missed
+on the schematic", although the figure is the model's estimate. Each source's share of the variance is
+given below.
 
 | source | jitter (ps) | share |
 |---|---|---|
-| bias lines (tail gate and rails, together) | 6.131 | 49.5 % |
-| ring npn collectors (shot, rb) | 4.863 | 31.2 % |
-| ring loads | 2.993 | 11.8 % |
-| ring tails | 1.543 | 3.1 % |
-| pump (both switches on, times the on-time) | 1.319 | 2.3 % |
-| varactor gate resistors | 1.116 | 1.6 % |
-| ring npn bases (the tap buffer's too) | 0.460 | 0.3 % |
-| filter at vctrl (R1, R3) | 0.204 | 0.1 % |
-| detector and divider (a stated −150 dBc/Hz floor) | 0.188 | 0.0 % |
-| reference (a stated −150 dBc/Hz floor) | 0.188 | 0.0 % |
-| channel line resistor (vctrl to vc) | 0.077 | 0.0 % |
+| ring npn collectors (shot, rb) | 4.886 | 60.4 % |
+| ring loads | 3.006 | 22.9 % |
+| ring tails | 1.532 | 5.9 % |
+| pump (both switches on, times the on-time) | 1.320 | 4.4 % |
+| varactor gate resistors | 1.121 | 3.2 % |
+| bias lines (tail gate and rails, together) | 0.972 | 2.4 % |
+| ring npn bases (the tap buffer's too) | 0.458 | 0.5 % |
+| filter at vctrl (R1, R3) | 0.207 | 0.1 % |
+| detector and divider (a stated −150 dBc/Hz floor) | 0.188 | 0.1 % |
+| reference (a stated −150 dBc/Hz floor) | 0.188 | 0.1 % |
+| channel line resistor (vctrl to vc) | 0.078 | 0.0 % |
 
-The tail gate moves the ring by +2,320 MHz/V and carries 115.3 nV/√Hz at 1 MHz, the bias cell's mirror
-flicker; alone in the loop it gives 5.98 ps. The rails move it by −20 to −172 MHz/V and vctrl by
-+640 MHz/V. Not counted: the supply's noise (its spectrum is not specified), the band decoder and unit
-switches, the varactors' own channel noise, and the dividers' and buffer's loading noise; the
-varactor gate resistors' charge is taken to reach the stage node whole, an upper bound. The detector and
-divider are a stated floor, not benched. `docs/phase_noise_slow.png` (`make plots`) draws the phase
-noise by source from this run.
+Behind the bias filter (section 6.1) the tail gate carries 19.4 nV/√Hz at 1 MHz, against 115.3 nV/√Hz
+of the bias cell's mirror flicker without the filter in the CI run of 6af8f4c. It moves the ring by
++2,305 MHz/V and alone in the loop gives 0.905 ps. The ring's npn collectors and loads now give 83 % of
+the variance. The rails move the ring by −19.5 to −178 MHz/V and vctrl by +648 MHz/V. Not counted: the
+supply's noise (its spectrum is not specified), the band decoder and unit switches, the varactors' own
+channel noise, and the dividers' and buffer's loading noise. The varactor gate resistors' charge is
+taken to reach the stage node whole, an upper bound. The detector and divider are a stated floor, not
+benched. `docs/phase_noise_slow.png` (`make plots`) draws the phase noise by source from this run.
 
 ![phase noise by source](phase_noise_slow.png)
 
@@ -344,32 +349,34 @@ The spur bench (benches/spur.py, the bench `spur`) holds the detector, pump and 
 samples. Its ring runs find the band and the lock voltage and measure Kvco, the input capacitance and
 the pin's leakage there. fb's phase is trimmed for zero net charge a cycle; vctrl's linear trend is
 removed, and its Fourier term at exactly 100 MHz over whole reference cycles gives
-ref_spur = 20·log10(Kvco·V1/(2·f_ref)). The figures below are from the CI run of commit 6af8f4c. The
+ref_spur = 20·log10(Kvco·V1/(2·f_ref)). The figures below are from the CI run of 8bec93b. The
 row's limit is −35 dBc; every sample meets it.
 
 | sample | band, vlock | Kvco (MHz/V) | ring input (pF) | fb trim (ps) | V1 at 100 MHz (µV) | spur at 100 MHz (dBc) | term at 200 MHz (dBc) |
 |---|---|---|---|---|---|---|---|
-| 1 | 0, 0.5358 V | 477.3 | 0.371 | −4.25 | 174.0 | −67.63 | −73.73 |
-| 2 | 1, 0.7447 V | 422.0 | 0.323 | +18.13 | 204.6 | −67.29 | −73.62 |
-| 3 | 1, 0.7358 V | 421.2 | 0.324 | −6.50 | 286.1 | −64.40 | −70.63 |
-| 4 | 0, 0.5565 V | 430.4 | 0.374 | −4.30 | 267.2 | −64.81 | −71.03 |
-| 5 | 0, 0.5223 V | 500.4 | 0.383 | +4.84 | 105.2 | −71.60 | −77.76 |
+| 1 | 0, 0.5584 V | 438.2 | 0.372 | −3.94 | 177.3 | −68.21 | −74.31 |
+| 2 | 1, 0.7431 V | 418.4 | 0.325 | +18.05 | 204.0 | −67.40 | −73.69 |
+| 3 | 1, 0.7272 V | 411.3 | 0.326 | −6.49 | 285.7 | −64.62 | −70.86 |
+| 4 | 0, 0.5530 V | 453.5 | 0.375 | −4.39 | 266.7 | −64.37 | −70.59 |
+| 5 | 1, 0.7380 V | 398.3 | 0.328 | +7.47 | 125.3 | −72.06 | −78.46 |
 
 ### 5.7 Open
 
-- The jitter estimate misses the row at slow (`powcal:spec:jitter`, section 5.5).
-- At slow the ten-cycle runs show a static offset of about +5 ps (`loop_offset_slow`, DR-32).
+- The jitter estimate meets the row but misses the stretch row's 6 ps at slow (6.287 ps,
+  `jitter_stretch_aim`, section 5.5).
+- At slow one of the twenty cycles of the ten-cycle runs is of wrong sign, from a static offset of
+  about +5.4 ps (`powcal:spec:lock_sign`, DR-32, section 5.1).
 - DR-1: one of 105 placements at slow locks outside the lock range (section 5.3, `dr_open`).
-- The whole loop at fast takes 2,801 s of CPU for 550 ns in the CI run of 6af8f4c, 47 minutes of one
+- The whole loop at fast takes 2,430 s of CPU for 550 ns in the CI run of 8bec93b, 41 minutes of one
   thread (docs/failures.md).
 
 ## 6 Ring
 
 The ring is a three-stage npn13G2 CML oscillator with 16 bands (`spice/ring.spice`, ports `vdda vssa vctrl
-b3 b2 b1 b0 vb cpen outp outn`). The figures of this section are from `blocks` in the CI run of commit 6af8f4c
+b3 b2 b1 b0 vb cpen outp outn`). The figures of this section are from `blocks` in the CI run of 8bec93b
 (benches/ring_tune.sp on all 16 codes, benches/ring_push.sp and benches/ring_reach.sp, schematic with the
 estimated wiring) at the corner named. Each tuning curve is the sweep's ramp (0.2-1.28 V at 22 mV/ns)
-moved back by the band's measured lag, 9-26 mV, so that it is the curve of a held pin. Every ring bench drives the ring from the bias cell, as the core
+moved back by the band's measured lag, 8-26 mV, so that it is the curve of a held pin. Every ring bench drives the ring from the bias cell, as the core
 does, and loads its tap with the real first div2 and output buffer through their wires.
 
 ### 6.1 Topology
@@ -377,9 +384,11 @@ does, and loads its tap with the real first div2 and output buffer through their
 - Core: three differential npn13G2 pairs (Nx=1) with rppd loads of 730 ohm (w=2u l=5.42u) and NMOS
   tails of 0.41 mA (8.2 times the bias cell's 50 µA diode).
 - Tap: a CML buffer (400 ohm, 0.5 mA) on stage 2 drives the first div2 and the output buffer, so that
-  stages 0 and 1 carry only an 8 fF MIM replica of the buffer's input. No base MIM is used.
+  stages 0 and 1 carry only an 8 fF MIM replica of the buffer's input. No base MIM is used. The loads
+  are 400 ohm for the first div2's input margin (DR-44): at 3.5 GHz the tap swings 177.7 / 145.7 /
+  197.5 mV a side at typ / slow / fast (at slow band 0's top, 3.439 GHz; section 7.6).
 - Wiring: every stage node carries 12 fF for its share of the band units' bus and 20 ohm and 8 fF for
-  the 40 um pair wire to the next stage, labelled as estimates (section 6.5 compares them with a drawn
+  the 40 um pair wire to the next stage, labelled as estimates (section 6.6 compares them with a drawn
   stage and unit).
 - Bias filter: the three tails, the tap buffer's tail and the rails' reference current take vb through
   300 kohm of rhigh (w=0.5u l=100u) into a 2.65 pF MIM, a corner near 200 kHz, so that the bias cell's
@@ -408,22 +417,22 @@ capacitance, lag the frequency's delay behind a step of the pin).
 
 | band | f(0.3 V) GHz | f(0.62 V) GHz | f(1.2 V) GHz | Kvco 0.37 / 0.62 / 0.87 V (MHz/V) | Cin 0.37 / 0.62 / 0.87 V (fF) | lag (ns) |
 |---|---|---|---|---|---|---|
-| 0 | 3.693 | 3.923 | 4.210 | 734 / 634 / 696 | 462 / 404 / 328 | 0.45 |
-| 1 | 3.540 | 3.784 | 4.051 | 826 / 617 / 649 | 418 / 381 / 336 | 0.40 |
-| 2 | 3.382 | 3.637 | 3.888 | 848 / 606 / 603 | 444 / 392 / 321 | 0.40 |
-| 3 | 3.225 | 3.470 | 3.725 | 827 / 553 / 643 | 479 / 428 / 333 | 0.45 |
-| 4 | 3.058 | 3.308 | 3.558 | 806 / 682 / 554 | 516 / 446 / 342 | 0.45 |
-| 5 | 2.912 | 3.163 | 3.432 | 783 / 674 / 616 | 517 / 450 / 378 | 0.50 |
-| 6 | 2.712 | 2.964 | 3.216 | 836 / 630 / 586 | 550 / 480 / 367 | 0.50 |
-| 7 | 2.562 | 2.834 | 3.094 | 803 / 819 / 541 | 616 / 524 / 381 | 0.55 |
-| 8 | 2.399 | 2.644 | 2.916 | 756 / 730 / 626 | 603 / 518 / 370 | 0.55 |
-| 9 | 2.218 | 2.471 | 2.731 | 840 / 679 / 644 | 578 / 504 / 398 | 0.55 |
-| 10 | 2.048 | 2.293 | 2.585 | 727 / 736 / 627 | 768 / 657 / 411 | 0.55 |
-| 11 | 1.917 | 2.162 | 2.454 | 718 / 764 / 584 | 767 / 726 / 435 | 0.60 |
-| 12 | 1.744 | 1.974 | 2.295 | 664 / 749 / 764 | 742 / 645 / 415 | 0.65 |
-| 13 | 1.615 | 1.835 | 2.233 | 657 / 659 / 1009 | 896 / 665 / 503 | 0.85 |
-| 14 | 1.482 | 1.695 | 2.072 | 598 / 670 / 976 | 1073 / 944 / 551 | 1.00 |
-| 15 | 1.313 | 1.528 | 1.976 | 647 / 645 / 1082 | 1159 / 996 / 692 | 1.10 |
+| 0 | 3.693 | 3.923 | 4.210 | 732 / 629 / 698 | 463 / 399 / 326 | 0.45 |
+| 1 | 3.540 | 3.784 | 4.051 | 825 / 619 / 652 | 418 / 381 / 333 | 0.40 |
+| 2 | 3.382 | 3.638 | 3.888 | 849 / 601 / 592 | 445 / 395 / 318 | 0.45 |
+| 3 | 3.224 | 3.470 | 3.725 | 824 / 552 / 639 | 477 / 424 / 335 | 0.45 |
+| 4 | 3.057 | 3.308 | 3.558 | 809 / 682 / 555 | 516 / 450 / 342 | 0.45 |
+| 5 | 2.911 | 3.163 | 3.432 | 783 / 676 / 611 | 518 / 449 / 376 | 0.50 |
+| 6 | 2.712 | 2.964 | 3.216 | 839 / 629 / 586 | 550 / 485 / 367 | 0.50 |
+| 7 | 2.561 | 2.833 | 3.093 | 804 / 819 / 540 | 612 / 524 / 378 | 0.55 |
+| 8 | 2.398 | 2.643 | 2.915 | 756 / 732 / 625 | 600 / 513 / 367 | 0.55 |
+| 9 | 2.217 | 2.470 | 2.730 | 840 / 679 / 644 | 583 / 509 / 397 | 0.55 |
+| 10 | 2.047 | 2.292 | 2.584 | 728 / 736 / 628 | 768 / 656 / 410 | 0.55 |
+| 11 | 1.915 | 2.161 | 2.452 | 719 / 763 / 585 | 762 / 665 / 435 | 0.60 |
+| 12 | 1.743 | 1.973 | 2.294 | 664 / 748 / 769 | 743 / 645 / 410 | 0.65 |
+| 13 | 1.614 | 1.834 | 2.232 | 657 / 659 / 1010 | 892 / 666 / 511 | 0.85 |
+| 14 | 1.481 | 1.694 | 2.070 | 598 / 685 / 976 | 1073 / 947 / 550 | 1.00 |
+| 15 | 1.312 | 1.527 | 1.975 | 648 / 644 / 1083 | 1161 / 850 / 616 | 1.15 |
 
 ### 6.3 Range, gain and supply at the corners
 
@@ -433,21 +442,21 @@ frequency against vdda at its lock voltage (±75 mV).
 
 | figure | typ | slow | fast | aim |
 |---|---|---|---|---|
-| fmin, band 15 at 0.3 V (GHz) | 1.313 | 1.115 | 1.562 | ≤ 1.6 (row) |
-| fmax, band 0 at 1.2 V (GHz) | 4.209 | 3.438 | 5.141 | ≥ 3.2 (row), 3.45 at slow |
-| worst adjacent overlap (%) | 60.4 | 52.5 | 66.2 | ≥ 10 (row) |
-| largest band step at vmid (MHz) | 199.1 | 170.7 | 245.9 | 140 at typ |
-| Kvco spread | 1.92 | 2.11 | 3.70 | ≤ 2.2 |
+| fmin, band 15 at 0.3 V (GHz) | 1.312 | 1.114 | 1.561 | ≤ 1.6 (row) |
+| fmax, band 0 at 1.2 V (GHz) | 4.210 | 3.440 | 5.141 | ≥ 3.2 (row), 3.45 at slow |
+| worst adjacent overlap (%) | 60.5 | 52.5 | 66.3 | ≥ 10 (row) |
+| largest band step at vmid (MHz) | 199.2 | 170.9 | 244.6 | 140 at typ |
+| Kvco spread | 1.93 | 2.11 | 3.59 | ≤ 2.2 |
 | lag (ns) | 1.1 | 1.2 | 1.1 | ≤ 1.2 |
-| largest input capacitance (pF) | 1.159 | 0.963 | 1.477 | ≤ 0.6 |
-| supply pushing at 3.2 GHz (MHz/V) | −134.1 | −122.0 | −202.2 | ≤ 50 |
-| vctrl for 3.2 GHz (V) | 0.669 | 0.517 | 0.624 |  |
+| largest input capacitance (pF) | 1.161 | 0.966 | 1.303 | ≤ 0.6 |
+| supply pushing at 3.2 GHz (MHz/V) | −125.7 | −119.6 | −189.8 | ≤ 50 |
+| vctrl for 3.2 GHz (V) | 0.670 | 0.514 | 0.625 |  |
 
-At fast, 1.6 GHz locks in band 15 at 0.362 V, below the lock range, and one count below it the lock
-voltage reaches 0.269 V, under the lowest rail's step, where Kvco falls to 347 MHz/V. The input
+At fast, 1.6 GHz locks in band 15 at 0.365 V, below the lock range, and one count below it the lock
+voltage reaches 0.274 V, under the lowest rail's step, where Kvco falls to 345 MHz/V. The input
 capacitance is read from the pin's current over 50 mV bins of the ramp, and a bin moves by up to 17 %
 between two sweeps of the same ring whose ramps end differently (band 15 at fast, 0.35-0.40 V: 1.279 pF
-on commit 4491b10, 1.497 pF on a650277). The rails still rise about 0.29 V per volt of vdda, through the
+on commit 4491b10, 1.497 pF on a650277, 1.303 pF in the CI run of 8bec93b). The rails still rise about 0.29 V per volt of vdda, through the
 reference current's simple mirrors, which sets the pushing.
 
 ### 6.4 Kvco across the lock range at slow and fast
@@ -456,24 +465,57 @@ Kvco in MHz/V at vctrl 0.37, 0.62 and 0.87 V in every band is listed below, from
 
 | band | slow 0.37 / 0.62 / 0.87 V | fast 0.37 / 0.62 / 0.87 V |
 |---|---|---|
-| 0 | 584 / 502 / 401 | 795 / 874 / 1125 |
-| 1 | 655 / 477 / 380 | 870 / 878 / 1008 |
-| 2 | 684 / 462 / 333 | 905 / 936 / 959 |
-| 3 | 662 / 444 / 334 | 861 / 872 / 1127 |
-| 4 | 662 / 521 / 302 | 897 / 906 / 1032 |
-| 5 | 649 / 517 / 379 | 840 / 955 / 1009 |
-| 6 | 674 / 476 / 356 | 933 / 917 / 962 |
-| 7 | 672 / 588 / 340 | 948 / 1081 / 891 |
-| 8 | 628 / 559 / 402 | 860 / 931 / 908 |
-| 9 | 666 / 523 / 382 | 1059 / 860 / 994 |
-| 10 | 595 / 542 / 505 | 774 / 1080 / 707 |
-| 11 | 554 / 578 / 456 | 874 / 1089 / 717 |
-| 12 | 518 / 606 / 502 | 900 / 966 / 1146 |
-| 13 | 550 / 550 / 693 | 705 / 1024 / 1117 |
-| 14 | 487 / 519 / 634 | 757 / 962 / 1383 |
-| 15 | 472 / 555 / 717 | 788 / 982 / 1166 |
+| 0 | 586 / 504 / 395 | 787 / 886 / 1136 |
+| 1 | 656 / 479 / 382 | 873 / 878 / 1017 |
+| 2 | 686 / 460 / 335 | 900 / 932 / 960 |
+| 3 | 672 / 444 / 327 | 866 / 869 / 1142 |
+| 4 | 663 / 520 / 300 | 876 / 908 / 1049 |
+| 5 | 649 / 518 / 381 | 842 / 954 / 1007 |
+| 6 | 673 / 476 / 356 | 941 / 913 / 962 |
+| 7 | 673 / 590 / 342 | 946 / 1094 / 892 |
+| 8 | 629 / 560 / 403 | 857 / 922 / 911 |
+| 9 | 684 / 524 / 382 | 1058 / 857 / 996 |
+| 10 | 596 / 543 / 505 | 742 / 1081 / 717 |
+| 11 | 554 / 578 / 457 | 876 / 1090 / 720 |
+| 12 | 518 / 606 / 502 | 899 / 979 / 1152 |
+| 13 | 550 / 550 / 693 | 704 / 1026 / 1124 |
+| 14 | 487 / 519 / 634 | 778 / 962 / 1387 |
+| 15 | 473 / 556 / 717 | 789 / 980 / 1175 |
 
-### 6.5 Drawn stage and band unit
+### 6.5 Stage balance, ripple and room (DR-40)
+
+The ring bench reads each stage node's swing (peak to peak, a side) and the Fourier terms of vc and
+vctrl at the ring's frequency over the hold at vmid (4-6 ns) in every band. The worst of the 16 bands
+at each corner is given below, from the same runs. The imbalance is the difference between p and n of
+a stage as a share of their mean.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| smallest swing a side (mV) | 133.8 (p2, band 9) | 117.0 (p2, band 9) | 139.1 (p2, band 15) |
+| largest swing a side (mV) | 195.2 (n2, band 11) | 169.3 (n0, band 15) | 211.5 (n2, band 11) |
+| largest imbalance of p and n (%) | 29.2 (stage 2, band 9) | 27.2 (stage 2, band 9) | 31.8 (stage 2, band 9) |
+| vc at the ring's frequency (mV) | 16.43 (band 14) | 14.40 (band 14) | 17.25 (band 14) |
+| vctrl at the ring's frequency (mV) | 10.37 (band 14) | 8.778 (band 14) | 11.26 (band 14) |
+
+In stage 2, which carries the tap buffer, n2 swings above p2 in every band, by 17-32 % over the
+corners. Stage 2 is the least balanced stage in bands 0 to 13, and stage 1 is in bands 14 and 15 at
+typ and slow and in band 15 at fast (up to 27.6 %). Stage 0 stays within 11 %.
+
+DR-40's room is read on the same sweeps. Band 15 must reach 1.6 GHz at or above the lock range's
+bottom (0.37 V) at every corner, and at slow band 0 with 15 fF more on every stage node than the wiring
+estimate must reach 3.2 GHz at or below the lock range's top (0.87 V). The bench's lines are given
+below.
+
+| case | typ | slow | fast | aim |
+|---|---|---|---|---|
+| band 15 at 1.6 GHz (`ring_room_band_15`) | 0.719 V | not reached in the sweep (1.581 GHz at 1.2 V) | 0.365 V | ≥ 0.37 V |
+| band 0 with 15 fF more a node at 3.2 GHz (`ring_room_band_00`) | not run | not reached in the sweep (2.992 GHz at 0.87 V) | not run | ≤ 0.87 V |
+
+At slow band 15 stays below 1.6 GHz over the whole sweep, which meets its case, and 1.6 GHz lies in
+bands 12 and 13 there (section 5.2). Fast misses band 15's case by 5 mV, and slow misses band 0's case, so DR-40 is
+still open (`ring_lock_range_fast`, `ring_band0_room`).
+
+### 6.6 Drawn stage and band unit
 
 One stage and one band unit are drawn by `layout/ring.py` with the kit's PCells (`make layout`), and
 checked and extracted through `signoff/ring.toml` (zero DRC errors and an LVS match for both, and for two
@@ -495,14 +537,17 @@ the earlier plan split over five rails, not the re-planned unit, which the whole
 
 ![stage](layout_ring_stage.png) ![unit](layout_ring_unit.png)
 
-### 6.6 Open
+### 6.7 Open
 
-- Kvco spreads 3.70:1 at fast (`ring_kvco_spread`, DR-26), and 1.6 GHz locks there at 0.362 V, below
+- Kvco spreads 3.59:1 at fast (`ring_kvco_spread`, DR-26), and 1.6 GHz locks there at 0.365 V, below
   the lock range (`ring_lock_range_fast`).
-- The input reaches 0.96-1.48 pF against 0.6 pF (`ring_vctrl_cap`, DR-28).
-- Supply pushing is 122-202 MHz/V against 50 (`ring_push`, DR-39).
-- Band 0 at 1.2 V reaches 3.438 GHz at slow on the ring bench, 12 MHz short of the 3.45 GHz aim (`ring_band0_room`, DR-30).
-- Band steps reach 199 MHz at typ against 140 (`ring_band_step`); the swing is 111-193 mV a side (`ring_swing`).
+- The input reaches 0.97-1.30 pF against 0.6 pF (`ring_vctrl_cap`, DR-28).
+- Supply pushing is 120-190 MHz/V against 50 (`ring_push`, DR-39).
+- Band 0 at 1.2 V reaches 3.440 GHz at slow on the ring bench, 10 MHz short of the 3.45 GHz aim, and
+  with 15 fF more on every stage node it does not reach 3.2 GHz within the sweep (`ring_band0_room`,
+  DR-30, DR-40).
+- Band steps reach 199 MHz at typ against 140 (`ring_band_step`). The swing is 117-212 mV a side, and
+  p and n differ by up to 32 % in stage 2 (`ring_swing`).
 - The whole ring is not drawn (`ring_layout`, `ring:spec:ring_reach`).
 
 ## 7 Dividers
@@ -636,22 +681,24 @@ and shifts out's edges by up to about 9 ps meanwhile. One chain run (typ, 3.2 GH
 ### 7.6 Input margin on the ring's tap (DR-44)
 
 The first div2's least input swing that still divides, against frequency, is given below from its
-sensitivity bench (benches/div2_sens/div2_sens.sp in `blocks`, the CI run of commit 6af8f4c), with the
-ring's tap swing a side in the band nearest each frequency from the same run's sweep. The least swing
+sensitivity bench (benches/div2_sens/div2_sens.sp in `blocks`, the CI run of 8bec93b), with the
+ring's tap swing a side on its 400 ohm loads in the band nearest each frequency from the same run's
+sweep. The least swing
 is the larger of a falling and a rising ramp of the input's amplitude. The aim is a tap of at least
-twice the least swing at 3.5 GHz at every corner; slow misses it (`div2_margin`).
+twice the least swing at 3.5 GHz at every corner. Slow gives 1.96 times it and misses the aim
+(`div2_margin`).
 
 | frequency | typ: least / tap (mV), ratio | slow: least / tap (mV), ratio | fast: least / tap (mV), ratio |
 |---|---|---|---|
-| 1.6 GHz | 81.5 / 151.9, 1.86 | 104.4 / 132.0, 1.26 | 73.0 / 164.9, 2.26 |
-| 2.4 GHz | 70.3 / 149.0, 2.12 | 89.6 / 127.3, 1.42 | 67.3 / 158.7, 2.36 |
-| 3.2 GHz | 62.8 / 146.5, 2.34 | 83.6 / 122.5, 1.47 | 61.0 / 160.6, 2.63 |
-| 3.5 GHz | 66.0 / 145.2, 2.20 | 74.4 / 120.3 (band 0's top, 3.437 GHz), 1.62 | 58.9 / 160.4, 2.72 |
+| 1.6 GHz | 81.5 / 197.1, 2.42 | 104.4 / 170.9, 1.64 | 73.0 / 213.5, 2.92 |
+| 2.4 GHz | 70.3 / 188.6, 2.68 | 89.6 / 160.2, 1.79 | 67.3 / 202.9, 3.02 |
+| 3.2 GHz | 62.8 / 181.0, 2.88 | 83.6 / 149.5, 1.79 | 61.0 / 199.3, 3.27 |
+| 3.5 GHz | 66.0 / 177.7, 2.69 | 74.4 / 145.7 (band 0's top, 3.439 GHz), 1.96 | 58.9 / 197.5, 3.35 |
 
 ### 7.7 Open
 
-- At slow the tap gives 1.62 times the least swing at 3.5 GHz and 1.26 times it at 1.6 GHz
-  (`div2_margin`).
+- At slow the tap gives 1.96 times the least swing at 3.5 GHz and 1.64 times it at 1.6 GHz
+  (`div2_margin`, DR-44).
 - The tails keep 0.30 V at slow, short of saturation plus 100 mV (`div_tail_headroom`).
 - With steps above about 6.25 ps ngspice aborts in the kit's npn13G2 with self-heating. The benches cap
   the step at 5 ps.
@@ -770,18 +817,18 @@ The detector drives the real pump (code 8, enabled, reference current from the b
 loop filter through the core's wires, and the net charge per reference cycle is taken against dt from
 −500 to +500 ps. The curve must rise at every step, and its slope between adjacent points from −50 to
 +50 ps must lie within 20 % of Icp, taken from the outer points. The summary is given below from
-`make deadzone` in the CI run of commit 19c6f39 (`signoff sim signoff/powcal.toml deadzone --corner
+`make deadzone` in the CI run of 8bec93b (`signoff sim signoff/powcal.toml deadzone --corner
 CORNER`, benches/deadzone.py on benches/pfd_cp.sp, schematic of bias, pfd, cp and lpf, filter from
 vmid 0.62 V).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | Iup from the slope (µA) | 294.0 | 285.7 | 316.1 |
-| Idn from the slope (µA) | 325.5 | 300.4 | 359.1 |
-| reset pulse at dt = 0 (ps) | 256.3 | 361.0 | 186.8 |
-| offset (fC) | −0.34 | −0.23 | −0.58 |
-| offset (ps) | −1.10 | −0.78 | −1.73 |
-| largest slope error, −50 to +50 ps | 9.3 % | 7.3 % | 10.6 % |
+| Idn from the slope (µA) | 325.6 | 300.4 | 359.1 |
+| reset pulse at dt = 0 (ps) | 256.2 | 360.8 | 186.7 |
+| offset (fC) | −0.36 | −0.25 | −0.61 |
+| offset (ps) | −1.17 | −0.87 | −1.82 |
+| largest slope error, −50 to +50 ps | 9.35 % | 7.38 % | 10.55 % |
 | monotonic rise | pass | pass | pass |
 | verdict | PASS | PASS | PASS |
 
@@ -789,14 +836,14 @@ The slope between adjacent dt points, as a multiple of Icp, is given below from 
 
 | dt span (ps) | typ | slow | fast |
 |---|---|---|---|
-| −50 to −20 | 1.075 | 1.065 | 1.058 |
-| −20 to −10 | 1.093 | 1.072 | 1.084 |
-| −10 to −5 | 1.092 | 1.073 | 1.091 |
-| −5 to 0 | 1.080 | 1.070 | 1.072 |
-| 0 to +5 | 1.069 | 1.065 | 1.049 |
-| +5 to +10 | 1.054 | 1.058 | 1.032 |
-| +10 to +20 | 1.019 | 1.042 | 0.972 |
-| +20 to +50 | 0.946 | 1.002 | 0.894 |
+| −50 to −20 | 1.075 | 1.065 | 1.059 |
+| −20 to −10 | 1.094 | 1.072 | 1.085 |
+| −10 to −5 | 1.090 | 1.074 | 1.097 |
+| −5 to 0 | 1.083 | 1.070 | 1.069 |
+| 0 to +5 | 1.069 | 1.066 | 1.054 |
+| +5 to +10 | 1.056 | 1.059 | 1.029 |
+| +10 to +20 | 1.020 | 1.043 | 0.973 |
+| +20 to +50 | 0.946 | 1.002 | 0.895 |
 
 ### 8.4 Open
 
@@ -939,7 +986,7 @@ schematic without wire loads inside the blocks.
 
 The filter's values as built are given below from benches/lpf_values.sp (AC, preset low: R3 and C1+C2
 at 1 kHz, R1·C1 from v(n1)/v(in) at 500 kHz, C2 at 1 GHz and C3 from an AC source on vctrl), as
-`blocks` fits them at each corner (`fit_lpf`) in the CI run of commit 19c6f39. The values were chosen
+`blocks` fits them at each corner (`fit_lpf`) in the CI run of 8bec93b. The values were chosen
 with `python3 -m model.size` on the three corners' fits of the re-planned ring (section 5.2).
 
 | corner | R1 (kohm) | C1 (pF) | C2 (pF) | R3 (kohm) | C3 (fF) |
@@ -1067,7 +1114,7 @@ and offset are the slope and intercept of a line through the net charge that the
 real pump (code 8) deliver into the filter at dt = −20, 0 and +20 ps, each divided by the mean of the
 pump's fitted code-8 source and sink currents. Each band's cubic is taken about the point's lock
 voltage over the window that the loop uses, and the model carries the ring's measured lag (DR-27). The
-fitted values are given below from `blocks` at the corner in the CI run of commit 6af8f4c.
+fitted values are given below from `blocks` at the corner in the CI run of 8bec93b.
 
 | fit | typ | slow | fast |
 |---|---|---|---|
@@ -1079,7 +1126,7 @@ fitted values are given below from `blocks` at the corner in the CI run of commi
 | pump code 8, ip / in (µA) | 395.6 / 394.3 | 387.8 / 388.8 | 405.4 / 402.8 |
 | pump code 8, sink output resistance (kohm) | 17.96 | 29.34 | 13.74 |
 | pump output rise time, codes 4 to 8 (ps) | 71.4-79.5 | 92.0-103.8 | 58.2-64.3 |
-| divider delay, ring to fb (ps) | 482.3 | 664.5 | 353.1 |
+| divider delay, ring to fb (ps) | 483.1 | 666.3 | 353.9 |
 | filter R1 / C1 / C2 / R3 / C3 | 3.998 kohm / 45.07 pF / 1.270 pF / 0.512 kohm / 102.2 fF | 4.473 kohm / 49.59 pF / 1.397 pF / 0.560 kohm / 112.2 fF | 3.576 kohm / 40.57 pF / 1.143 pF / 0.468 kohm / 92.2 fF |
 
 The loop bench fits its own model in its run (DR-48): the 3.2 GHz band and its neighbours from a few
@@ -1087,8 +1134,8 @@ ring runs, the pump at code 8, the detector and its window, the filter and the d
 ring, at the corner. `make fits` stores each corner's `blocks` fits as `model/corner_fits/CORNER.json`
 (generated, with the digests of the files that they come from) for the sizing script and the filter
 bench alone; no row reads them. The rows that the model gives are those of sections 5.2, 5.3 and the
-jitter estimate (5.5). Its agreement with the whole loop after the same phase step is 8.101 / 11.93 /
-9.296 % of the step at typ / slow / fast (section 5.1). A unit test holds the model's Kvco within 5 % of the
+jitter estimate (5.5). Its agreement with the whole loop after the same phase step is 8.943 / 13.59 /
+11.24 % of the step at typ / slow / fast (section 5.1). A unit test holds the model's Kvco within 5 % of the
 local slope on a curve with a C-V step, and another compares its open-loop gain, crossover and margin
 with fracpll's (PyPI) for the same loop in the continuous-time limit, within 1 % and 0.5°
 (`tests/test_ringfit.py`, `tests/test_fracpll.py`).
@@ -1105,8 +1152,8 @@ pump drove (DR-53). A point write after the reference returns is kept. The last 
 stored count are read in register 5, COUNTS ([7:0] the hop's count, [15:8] the stored count, [16] the
 stored count is valid).
 
-The cases of its cocotb bench are listed below with their results from `logic` in the CI run of commit
-6af8f4c (RTL in Icarus around the cycle-stepped model). The bench uses the stored typ fits of
+The cases of its cocotb bench are listed below with their results from `logic` in the CI run of
+8bec93b (RTL in Icarus around the cycle-stepped model). The bench uses the stored typ fits of
 `tests/cases/fits_typ.json` (generated by `blocks` at typ; `logic_fits`); `blocks` runs the start-up
 and hop cases on each corner's own fits (section 5.3).
 
@@ -1114,7 +1161,7 @@ and hop cases on each corner's own fits (section 5.3).
 |---|---|---|
 | startup_point0 to 4 | pass | locked 2.945 / 2.555 / 2.825 / 2.735 / 2.565 µs after the sequencer's start |
 | hops | pass | slowest of 20 hops 1.590 µs |
-| ring_speeds | pass | ring × 0.78-1.234 at every point; at × 0.78 3.2 GHz is out of reach and parks |
+| ring_speeds | pass | ring × 0.78-1.25 at every point; at × 0.78 3.2 GHz is out of reach and parks |
 | loss_of_lock, illegal_writes | pass | illegal writes checked in LOCKED: pump code 5 untrimmed, 6 with trim +1 |
 | unreachable_point, livelock | pass | ring × 0.7: acquired on codes 4 and 3, then parked at 5.285 µs |
 | end_band | pass | ring × 0.8105: band 0 gives 3.0908 GHz at vmid; locked on band 0 at 2.925 µs, vctrl 1.000 V |
@@ -1147,7 +1194,7 @@ uncertainty.
 | hold slack, slow: ref_clk / fb | 0.269 / 0.288 ns |
 | hold slack, fast: ref_clk / fb | 0.050 / 0.079 ns |
 | router violations, antenna nets and pins | 0, 0, 0 |
-| run time | 418 s inside the CI run, beside the other benches (the detailed router 272 s) |
+| run time | 360 s inside the CI run, beside the other benches (the detailed router 226 s) |
 
 Open: DR-6, DR-7, DR-45, DR-46, DR-50 and DR-53 hold on the stored typ fits only (`dr_open`,
 `logic_fits`); with the reference stopped, vctrl falls below 0.3 V before the watchdog turns the pump
@@ -1160,26 +1207,26 @@ The runs behind this page are listed below. `blocks`, `loop`, `spur`, `logic`, `
 --corner CORNER`. A CI run is `make test` on a clean clone: `make layout`, the unit tests, `signoff run
 -j 16 signoff/powcal.toml` (the benches `blocks` and `loop` at typ, slow and fast, `spur` at slow on
 five mismatch samples, `logic` and `flow`, all started at once, then the planted faults), `signoff run
-signoff/ring.toml` and `make deadzone` at each corner beside them. The CI run of commit 6af8f4c took
-117.7 minutes of wall time and 719 minutes of CPU on this machine's 8 cores (the sign-off's benches
-80.4 minutes, its planted faults 35.0), its ngspice runs sharing one run slot a core and the dead-zone
-bench on a slot of its own. Sections 8.2, 8.3, 9.1, 10.1 and 10.2 still name runs on commit 19c6f39,
+signoff/ring.toml` and `make deadzone` at each corner beside them. The CI run of 8bec93b took
+CI-TIME minutes of wall time and CI-TIME minutes of CPU on this machine's 8 cores (the sign-off's
+benches CI-TIME minutes, its planted faults CI-TIME), its ngspice runs sharing one run slot a core and
+the dead-zone bench on a slot of its own. Sections 8.2, 9.1 and 10.2 still name runs on commit 19c6f39,
 whose decks and blocks have not changed since; `make edges` and the preset and leak benches were not
 rerun.
 
 | run | command | kind | corners | sections |
 |---|---|---|---|---|
-| `blocks` | the CI run of commit 6af8f4c (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus, the jitter estimate at slow (model) | typ, slow, fast | 4, 5.2, 5.3, 5.5, 6.2-6.4, 7.6, 8.2 (window), 9.1, 10.1, 11 |
-| `loop` | the CI run of commit 6af8f4c (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model fitted in the same run | typ, slow, fast | 5.1 |
-| `spur` | the CI run of commit 6af8f4c | schematic of bias, pfd, cp and lpf with the ring's measured gain and input | slow, five samples | 5.6 |
-| `logic`, `flow` | the CI run of commit 6af8f4c | RTL in Icarus around the model (typ fits); routed logic, OpenSTA at slow and fast | none; slow and fast (their own) | 12 |
-| faults | the CI run of commit 6af8f4c | faulted copies of the project | as each check runs | 14 |
+| `blocks` | the CI run of 8bec93b (`make blocks` runs typ alone) | schematic ring sweep and block benches, model fitted at the corner, powcal_ctrl in Icarus, the jitter estimate at slow (model) | typ, slow, fast | 4, 5.2, 5.3, 5.5, 6.2-6.5, 7.6, 8.2 (window), 9.1, 10.1, 11 |
+| `loop` | the CI run of 8bec93b (`make lock` runs typ alone) | schematic (whole loop, ten-cycle runs), schematic with behavioural ring and dividers (settling run), model fitted in the same run | typ, slow, fast | 5.1 |
+| `spur` | the CI run of 8bec93b | schematic of bias, pfd, cp and lpf with the ring's measured gain and input | slow, five samples | 5.6 |
+| `logic`, `flow` | the CI run of 8bec93b | RTL in Icarus around the model (typ fits); routed logic, OpenSTA at slow and fast | none; slow and fast (their own) | 12 |
+| faults | the CI run of 8bec93b | faulted copies of the project | as each check runs | 14 |
 | `make fits` | `signoff sim signoff/powcal.toml blocks --corner CORNER` on commit 7a0cf64, stored by `python3 -m model.store_fits` | as `blocks` | typ, slow, fast | 7.2, 11 (`model/corner_fits`) |
 | `filter` | `signoff sim signoff/powcal.toml filter --corner fast` | schematic filter in the model's loop | fast | 5.2 |
 | `make edges` | benches/pfd_edges.py on commit 19c6f39 | schematic of pfd, cp and lpf | typ, slow, fast | 8.2 |
 | `blocks` of commit 10cd86a | `signoff sim signoff/powcal.toml blocks --corner CORNER` | schematic, benches/pfd_gain.sp | typ, slow, fast | 8.2 |
-| `deadzone` | `make deadzone`, in the CI run of commit 6af8f4c | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
-| ring layout | `signoff extract signoff/ring.toml` on commit f130f49 | extracted stage and band unit | typ | 6.5 |
+| `deadzone` | `make deadzone`, in the CI run of 8bec93b | schematic of bias, pfd, cp and lpf | typ, slow, fast | 8.3 |
+| ring layout | `signoff extract signoff/ring.toml` on commit f130f49 | extracted stage and band unit | typ | 6.6 |
 | block benches | `make benches` (benches/blockbench.py) | schematic | as each table says | 7, 8.1, 9.2, 10.2, 10.3 |
 | behavioural loop | `make behav` | schematic with behavioural views | typ | 5.4 |
 
