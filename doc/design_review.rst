@@ -185,8 +185,8 @@ The table below lists every finding with its covering run.
      - high
      - Bands re-centred on the extracted curve.
      - ``ring_reach`` (``signoff/ring.toml``) on the drawn ring at every corner.
-     - Schematic meets it: 4.05 / 3.33 / 4.97 GHz (typ / slow / fast, ``benches/ring_reach.sp``). The
-       ring is not drawn (``ring:spec:ring_reach``).
+     - Schematic meets it: 4.21 / 3.44 / 5.14 GHz (typ / slow / fast, ``benches/ring_reach.sp``, CI run
+       of 8bec93b). The ring is not drawn (``ring:spec:ring_reach``).
    * - DR-20
      - Published figures without a run in the repository.
      - low
@@ -264,8 +264,8 @@ The table below lists every finding with its covering run.
      - Buffered tap (8 fF replica), no base MIM, estimated wiring on every node; one stage and one
        band unit drawn and extracted (``layout/ring.py``).
      - ``ring_reach`` at every corner; the extracted stage and unit (``signoff/ring.toml``).
-     - Row met (3.440 GHz at slow, CI run of 8bec93b); the 3.45 GHz aim missed by 10 MHz
-       (``ring_band0_room``).
+     - Row met (3.440 GHz at slow on the ring sweep, 3.438 GHz on ``benches/ring_reach.sp``, CI run of
+       8bec93b); the 3.45 GHz aim missed by 10-12 MHz (``ring_band0_room``).
    * - DR-31
      - The pump's source left saturation at slow.
      - medium
@@ -434,7 +434,7 @@ The table below lists every finding with its covering run.
      - low
      - ``fails = "spec:bandwidth"``; no project code reads the limits file.
      - The sign-off's fault check (``blocks`` at every corner).
-     - Met: caught in the CI run of 6af8f4c, bw 5.56-10.71 MHz, 11 of 29 cases outside 2.5-8 MHz.
+     - Met: caught in the CI run of 8bec93b, bw 5.565-10.76 MHz, 11 of 29 cases outside 2.5-8 MHz.
 
 3 Cases against the hand-over rules
 ===================================

@@ -26,8 +26,8 @@ whole ring's layout is still to come (see *Not built yet*).
 ## Results
 
 Every row of the specification (`signoff/powcal.limits.toml`), with its limit, the figure, the corner,
-where the figure comes from and the run that made it. Every figure is from one CI run (`make test` on
-a clean clone of commit 6af8f4c on this machine's 8 cores), whose benches are those of
+where the figure comes from and the run that made it. Every figure is from the CI run of 8bec93b
+(`make test` on a clean clone on this machine's 8 cores), whose benches are those of
 `signoff sim signoff/powcal.toml BENCH --corner CORNER`. "schematic" means the transistor netlists of
 `spice/` with estimated wire loads; the whole ring is not drawn yet, so no row is from an extracted
 layout. "model" means the z-domain model (`model/`) fitted at the same corner in the same bench run:
@@ -37,41 +37,50 @@ and device noise, not a simulated random jitter.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| range_low: lowest band's fmin | ≤ 1.6 GHz | 1.313 / 1.115 / 1.562 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
-| range_high: highest band's fmax | ≥ 3.2 GHz | 4.209 / 3.438 / 5.141 GHz | typ / slow / fast | schematic | `blocks` |
-| band_overlap: adjacent bands | ≥ 10 % | 60.4 / 52.5 / 66.2 % (worst pair) | typ / slow / fast | schematic | `blocks` |
-| bandwidth | 2.5–8 MHz | 3.541-5.508 / 3.285-4.403 / 4.207-7.020 MHz (every point in both bracketing bands) | typ / slow / fast | model | `blocks` |
-| phase_margin | ≥ 55° | 60.75 / 63.05 / 57.41° (worst) | typ / slow / fast | model | `blocks` |
-| hop_settle | ≤ 2 µs | 1.12 / 1.34 / 1.04 µs (slowest of the 20 hops) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
-| search_lock | ≤ 4 µs | 2.885 / 3.115 / 2.795 µs (worst of the five points) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
-| jitter (10 kHz–10 MHz, 3.2 GHz) | ≤ 8 ps rms | **8.712 ps, not met** (pending `powcal:spec:jitter`): the bias lines 6.13 ps, the ring's npn collectors 4.86, its loads 2.99 | slow | model: an estimate from simulated sensitivities and device noise | `blocks` (benches/jitter.py) |
-| jitter_stretch | ≤ 6 ps rms | 8.712 ps, not met (stretch: gates nothing) | slow | model (estimate) | `blocks` |
-| ref_spur at 3.2 GHz | ≤ −35 dBc | −64.40 dBc (worst of five mismatch samples: −67.63 / −67.29 / −64.40 / −64.81 / −71.60) | slow | schematic (detector, pump and filter; the ring's gain, input and leakage from its own runs) | `spur` (benches/spur.py) |
-| lock_typ: phase error, last 20 cycles | ≤ 50 ps | 10.03 ps (600 ns run, within 50 ps from 160 ns) | typ | schematic (whole transistor loop) | `loop` |
-| lock: the same at every corner | ≤ 50 ps | 10.03 / 34.14 / 6.867 ps (600 / 700 / 550 ns runs, within 50 ps from 160 / 390 / 160 ns) | typ / slow / fast | schematic (whole transistor loop) | `loop` |
-| lock_settle: settling run, last 20 cycles | ≤ 50 ps | 23.33 / 27.00 / 16.30 ps | typ / slow / fast | ring and dividers behavioural (fitted at the corner), the rest schematic | `loop` |
+| range_low: lowest band's fmin | ≤ 1.6 GHz | 1.312 / 1.114 / 1.561 GHz | typ / slow / fast | schematic | `blocks` (benches/ring_tune.sp, 16 bands) |
+| range_high: highest band's fmax | ≥ 3.2 GHz | 4.210 / 3.440 / 5.141 GHz | typ / slow / fast | schematic | `blocks` |
+| band_overlap: adjacent bands | ≥ 10 % | 60.5 / 52.5 / 66.3 % (worst pair) | typ / slow / fast | schematic | `blocks` |
+| bandwidth | 2.5–8 MHz | 3.593-5.512 / 3.290-4.409 / 4.236-7.067 MHz (every point in both bracketing bands) | typ / slow / fast | model | `blocks` |
+| phase_margin | ≥ 55° | 60.72 / 62.99 / 57.24° (worst) | typ / slow / fast | model | `blocks` |
+| hop_settle | ≤ 2 µs | 1.13 / 1.34 / 1.04 µs (slowest of the 20 hops) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
+| search_lock | ≤ 4 µs | 2.915 / 3.105 / 2.785 µs (worst of the five points) | typ / slow / fast | powcal_ctrl in Icarus around the model | `blocks` |
+| jitter (10 kHz–10 MHz, 3.2 GHz) | ≤ 8 ps rms | 6.287 ps: the ring's npn collectors 4.89 ps, its loads 3.01, its tails 1.53, the bias lines behind their filter 0.97 | slow | model: an estimate from simulated sensitivities and device noise | `blocks` (benches/jitter.py) |
+| jitter_stretch | ≤ 6 ps rms | 6.287 ps, not met (stretch: gates nothing; pending `jitter_stretch_aim`) | slow | model (estimate) | `blocks` |
+| ref_spur at 3.2 GHz | ≤ −35 dBc | −64.37 dBc (worst of five mismatch samples: −68.21 / −67.40 / −64.62 / −64.37 / −72.06) | slow | schematic (detector, pump and filter; the ring's gain, input and leakage from its own runs) | `spur` (benches/spur.py) |
+| lock_typ: phase error, last 20 cycles | ≤ 50 ps | 15.47 ps (600 ns run, within 50 ps from 80 ns) | typ | schematic (whole transistor loop) | `loop` |
+| lock: the same at every corner | ≤ 50 ps | 15.47 / 36.80 / 10.31 ps (600 / 700 / 550 ns runs, within 50 ps from 80 / 400 / 150 ns) | typ / slow / fast | schematic (whole transistor loop) | `loop` |
+| lock_settle: settling run, last 20 cycles | ≤ 50 ps | 23.30 / 26.95 / 16.25 ps | typ / slow / fast | ring and dividers behavioural (fitted at the corner), the rest schematic | `loop` |
 | lock_count: ten cycles started in lock | 0 | 0 / 0 / 0 | typ / slow / fast | schematic | `loop` |
-| lock_sign: cycles pumping the wrong way | 0 | 0 / 0 / 0 | typ / slow / fast | schematic | `loop` |
-| power at 3.2 GHz in lock | ≤ 16 mW | 9.783 mW (7.913 at slow, 11.93 at fast) | typ | schematic (whole transistor loop) | `loop` |
-| model_agreement | ≤ 20 % | 8.101 / 11.93 / 9.296 % (phase step of 1.06 ns) | typ / slow / fast | model fitted in the same run vs schematic | `loop` |
+| lock_sign: cycles pumping the wrong way | 0 | 0 / **1, not met** / 0 (pending `powcal:spec:lock_sign`) | typ / slow / fast | schematic | `loop` |
+| power at 3.2 GHz in lock | ≤ 16 mW | 9.775 mW (7.914 at slow, 11.91 at fast) | typ | schematic (whole transistor loop) | `loop` |
+| model_agreement | ≤ 20 % | 8.943 / 13.59 / 11.24 % (phase step of 1.06 ns) | typ / slow / fast | model fitted in the same run vs schematic | `loop` |
 | logic_bench | 0 | 0 | — | RTL with the model (typ fits) | `logic` |
 | logic_reset | 0 | 0 | — | RTL (Icarus) | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 1.131 ns (slow, ref_clk), 0.050 ns (fast, ref_clk), 0 | slow and fast, 5 % derate | routed logic (stock OpenROAD flow) | `flow` |
 
 The whole loop starts with the pump on at the operating point, the counter in its start state and the
-detector as after its last reset, from the corner's 3.2 GHz band and a vctrl trimmed to within 5-162 ppm
+detector as after its last reset, from the corner's 3.2 GHz band and a vctrl trimmed to within 2-22 ppm
 of 3.2 GHz on the whole core, with the reference edge 1.06 ns ahead of the divider's locked edge. It
-took 2,188 / 2,385 / 2,801 s of CPU; the model runs the same step in 0.05-0.10 s. The ring's own
-figures (Kvco's spread 1.92 / 2.11 / 3.70 to 1, input 1.16 / 0.96 / 1.48 pF, lag 1.1 / 1.2 / 1.1 ns,
-pushing −134 / −122 / −202 MHz/V at typ / slow / fast) are in section 6 of the datasheet; its curves
-are the sweep's, moved back by each band's measured lag. The jitter row is an estimate (datasheet
-5.5): the bias lines, which nothing filters yet, give half its variance; a filter on the tail line
-gives 6.28 ps in the same estimate on a branch not yet adopted (`signoff/pending`). The sign-off's
-report calls the missed stretch row "missed on the schematic"; the figure is the model's estimate.
+took 1,972 / 2,020 / 2,430 s of CPU; the model runs the same step in 0.08-0.10 s. The ring's own
+figures (Kvco's spread 1.93 / 2.11 / 3.59 to 1, input 1.16 / 0.97 / 1.30 pF, lag 1.1 / 1.2 / 1.1 ns,
+pushing −126 / −120 / −190 MHz/V at typ / slow / fast) are in section 6 of the datasheet; its curves
+are the sweep's, moved back by each band's measured lag.
+
+lock_sign is not met at slow. One of the twenty cycles started in lock (the late run's third, +4.41 ps
+of error with +0.28 fC) pumps the wrong way, because the pump's charge crosses zero near +5.4 ps of
+error at slow (DR-32). The row stands in `signoff/pending` as `powcal:spec:lock_sign`, and the
+sign-off's verdict on this commit is SIGNOFF OPEN.
+
+The jitter row is an estimate (datasheet 5.5) and is met. The ring's tails and the rails' reference
+current now take their bias through an RC filter (300 kohm of rhigh into 2.65 pF, a corner near
+200 kHz), which is bypassed while cpen is low, and the bias lines, which gave half the variance before
+it, now give 2.4 % of it. The stretch row's 6 ps is not met (`jitter_stretch_aim`). The sign-off's
+report calls it "missed on the schematic", although the figure is the model's estimate.
+
 The same CI run drove the real pump from the real detector at each corner (`make deadzone`): no dead
 zone. Four planted slips, in the filter, the ring, the detector and the logic (`tests/faults/`),
 were each caught by the sign-off's fault check; the filter's by the bandwidth row itself, `blocks`
-rerun at every corner (10.71 MHz at fast, 11 of 29 cases outside 2.5-8 MHz).
+rerun at every corner (10.76 MHz at fast, 11 of 29 cases outside 2.5-8 MHz).
 
 What stands open, and why, is `signoff/pending` (printed by `make test`); the review findings and
 their runs are `doc/design_review.rst`; the blocks' own figures are `docs/datasheet.md`.
@@ -95,7 +104,7 @@ Each command installs the Python packages it needs; figures print as `name = val
   (benches/spur.py, about 7 minutes of CPU): `ref_spur_dbc` and the 200 MHz term beside it.
 - `make lock` runs the loop bench at typ: its own ring, pump, detector, filter and divider runs for the
   model's fits, the settling run, the ten-cycle runs (each after a 12-cycle closed-loop pre-run) and the
-  whole transistor loop locking at 3.2 GHz (about 45 minutes; the whole loop alone is 36 minutes of one
+  whole transistor loop locking at 3.2 GHz (about 45 minutes; the whole loop alone is 33 minutes of one
   thread). The sign-off runs the same bench at slow and fast too.
 - `make layout` draws one ring stage and one band unit (`layout/ring.py`) into `build/gds/` and their
   pictures into `docs/`; `signoff run signoff/ring.toml` checks and extracts them.
@@ -116,15 +125,16 @@ run (the whole loop's path) that waits holds the others back, and the last slot 
 `make signoff` starts every bench process at once
 (`signoff run -j 16`), and the slots alone bound the runs.
 
-CI (`.ci/run`) installs what the project uses and runs `make test`. The clean-clone run of commit
-6af8f4c, under an empty HOME on this machine's 8 cores, took 117.7 minutes of wall time and 719 minutes
-of CPU (7,062 s of wall time, 43,123 s of user and system time): 80.4 minutes of the sign-off's benches,
-then 35.0 minutes of planted faults (the filter's slip reruns `blocks` at three corners), then the
-ring's checks. Its hard limit is 120 minutes; the aim of 75 minutes is not met (`ci_time` in
-`signoff/pending`): the CPU alone needs 90 minutes of the 8 cores. Since that run the run slots give a
-waiting critical run the next free slot and keep one slot for such runs rather than three (two stood
-idle while one whole loop ran, and three through the faults' reruns); no whole CI run has been made on
-that change (its tests are `tests/test_slots.py`). The loop bench's closed-loop runs print a line per
+CI (`.ci/run`) installs what the project uses and runs `make test`. The CI run of 8bec93b, under an
+empty HOME on this machine's 8 cores, took CI-TIME minutes of wall time and CI-TIME minutes of CPU
+(CI-TIME s of wall time, CI-TIME s of user and system time): CI-TIME minutes of the sign-off's
+benches, then CI-TIME minutes of planted faults (the filter's slip reruns `blocks` at three corners),
+then the ring's checks. Its hard limit is 120 minutes; the aim of 75 minutes is not met (`ci_time` in
+`signoff/pending`), and in the CI run of 6af8f4c the CPU alone needed 90 minutes of the 8 cores. The
+run slots give a waiting critical run the next free slot and keep one slot for such runs rather than
+three (in the CI run of 6af8f4c two stood idle while one whole loop ran, and three through the faults'
+reruns). The CI run of 8bec93b is the first whole CI run on that change (its tests are
+`tests/test_slots.py`). The loop bench's closed-loop runs print a line per
 100 ns simulated (read from the raw file that ngspice fills as it goes) and each run's CPU time; the
 ring sweep prints a line per band.
 
@@ -157,7 +167,7 @@ the logic's description and plots · `Makefile` · `.ci/run`.
 
 The whole ring's layout (`layout/` holds one stage and one band unit), the planted layout slip, which
 needs it, the ring made ready to draw (its first rework was not adopted) and the corner crossings.
-Each is a row of `signoff/pending`, beside the rows that are built and not met (the jitter among them).
+Each is a row of `signoff/pending`, beside the rows that are built and not met (lock_sign at slow among them).
 
 ## Logic
 

@@ -1171,7 +1171,7 @@ and hop cases on each corner's own fits (section 5.3).
 | stale_drift, point 0 (stored count 30) | pass | 2 / 4 % slower: counts 30 / 29, the stored band 14 tried and locked 1.280 / 1.350 µs after the write; 7 / 10 %: counts 28 / 27, searched 0.400 µs after the write, locked on band 13 2.920 / 3.150 µs after it |
 | stale_drift, point 4 (stored count 63) | pass | 2 %: count 62, band 4 tried and locked 1.060 µs after the write; 4 / 7 / 10 %: counts 61 / 59 / 56, searched 0.400 µs after the write, locked on band 3 / 3 / 2 2.660 / 3.090 / 2.880 µs after it |
 | railed_band | pass | the retry steps to band 3 (the last 32-cycle count 32), locked on band 3 at 4.275 µs |
-| parked_point_again | pass | ring × 0.7: point 0 parked with every code stored at 16.715 µs; point 4 ready 2.420 µs after its write |
+| parked_point_again | pass | ring × 0.7: point 0 locked with every code stored at 16.715 µs, ready low; point 4 ready 2.420 µs after its write |
 | reference_stop | pass | stopped 2 µs in lock at point 4 / 0: pump off 710 / 760 ns after the stop, ring −5.62 / −11.28 % at its end, vctrl at 0.017 / 0.035 V at its lowest; ready 0.810 / 1.190 µs after the return (`logic_ref_drift`) |
 | write_after_return | pass | writes 3, 8 and 13 cycles after the reference's return kept: ready 1.180 / 1.050 / 0.700 µs after the write |
 | write_in_park, unset_code, unset_code_after_park | pass | locked 2.300 / 3.510 / 2.830 µs after the write |
@@ -1240,14 +1240,14 @@ before its input buffers (8.2, the first table), and the behavioural swaps
 
 Each fault below is a slip that a designer could make, kept as a patch in `tests/faults/` and applied
 by `signoff run` to a copy of the project (its `faults` check). A fault is caught when the named check
-passes on the project and fails on the copy. All four were caught in the CI run of commit 6af8f4c.
+passes on the project and fails on the copy. All four were caught in the CI run of 8bec93b.
 
 | fault | slip | caught by | with the fault |
 |---|---|---|---|
-| `lpf_r1_half_width` | the filter's R1 drawn at half its width (w=0.5u for 1u): 8 kohm for 4 | the bandwidth row, `blocks` rerun at every corner (DR-54) | bandwidth 5.56-10.71 MHz over the 29 cases of the three corners, 11 outside 2.5-8 MHz (10.71 MHz at fast) |
-| `ring_loads_at_divider_width` | the ring's six stage loads drawn at the dividers' rppd width (w=1u for 2u) | `ring_reach` on the schematic (`signoff/ring.toml`) | band 0 at 1.2 V falls below 3.2 GHz |
-| `pfd_reset_from_nand` | the detector's reset taken from the NAND nodes, ahead of its loaded outputs | the dead-zone bench at typ | exit 1, "dead zone or gain error" |
-| `logic_loss_armed_in_acquire` | loss of lock armed in ACQUIRE | the logic bench's hops and loss-of-lock cases | exit 3, "logic bench: checks missed" |
+| `lpf_r1_half_width` | the filter's R1 drawn at half its width (w=0.5u for 1u): 8 kohm for 4 | the bandwidth row, `blocks` rerun at every corner (DR-54) | bandwidth 5.565-10.76 MHz over the 29 cases of the three corners, 11 outside 2.5-8 MHz (10.76 MHz at fast) |
+| `ring_loads_at_divider_width` | the ring's six stage loads drawn at the dividers' rppd width (w=1u for 2u) | `ring_reach` on the schematic (`signoff/ring.toml`) | band 0 at 1.2 V reaches 2.709 / 2.288 / 3.197 GHz at typ / slow / fast, below 3.2 GHz at every corner |
+| `pfd_reset_from_nand` | the detector's reset taken from the NAND nodes, ahead of its loaded outputs | the dead-zone bench at typ | exit 1, "dead zone or gain error" (slope 2.49 × Icp from −50 to −20 ps) |
+| `logic_loss_armed_in_acquire` | loss of lock armed in ACQUIRE | the logic bench's hops and loss-of-lock cases | exit 3, "logic bench: checks missed" (47 failed checks) |
 
-The filter's slip costs the CI run its longest stretch: 35.0 minutes of the run of 6af8f4c, as the
+The filter's slip costs the CI run its longest stretch: CI-TIME minutes of the CI run of 8bec93b, as the
 three `blocks` runs (the jitter estimate at slow among them) share the machine alone.
