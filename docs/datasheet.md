@@ -407,8 +407,8 @@ does, and loads its tap with the real first div2 and output buffer through their
 - Decoder: a binary current DAC and 15 current comparators (as before), each driving an inverter
   supplied from every rail its unit uses.
 - Kvco is positive. vmid is 0.62 V and the search keeps the lock voltage within 0.37-0.87 V.
-- Devices: 34 rfmode=1 varactors among 164 MOS, 8 npn13G2. The ring and bias cell are 2,618 equations
-  against 1,755 for the ring they replace.
+- Devices: 34 rfmode=1 varactors among 167 MOS, 8 npn13G2. Before the bias filter the ring and bias
+  cell were 2,618 equations against 1,755 for the ring they replaced.
 
 ### 6.2 Bands at typ
 
