@@ -161,7 +161,7 @@ The table below lists every finding with its covering run.
        1,972 / 2,020 / 2,430 s for runs of 600 / 700 / 550 ns set from each corner's settling; the
        settling run 4.5-4.8 ms a step, the ten-cycle runs 19-28 ms (CI run of 8bec93b). Runs off the
        whole loop's path are niced. At fast the whole loop is over 40 minutes of one thread
-       (docs/failures.md); the CI run of 8bec93b took CI-TIME minutes on 8 cores here.
+       (docs/failures.md); the CI run of 8bec93b took 87.8 minutes on 8 cores here.
    * - DR-17
      - The whole core does not converge at slow and fast (NaN from the npn13G2 thermal node).
      - high

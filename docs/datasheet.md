@@ -1208,8 +1208,8 @@ The runs behind this page are listed below. `blocks`, `loop`, `spur`, `logic`, `
 -j 16 signoff/powcal.toml` (the benches `blocks` and `loop` at typ, slow and fast, `spur` at slow on
 five mismatch samples, `logic` and `flow`, all started at once, then the planted faults), `signoff run
 signoff/ring.toml` and `make deadzone` at each corner beside them. The CI run of 8bec93b took
-CI-TIME minutes of wall time and CI-TIME minutes of CPU on this machine's 8 cores (the sign-off's
-benches CI-TIME minutes, its planted faults CI-TIME), its ngspice runs sharing one run slot a core and
+87.8 minutes of wall time and 619 minutes of CPU on this machine's 8 cores (the sign-off's
+benches 61.1 minutes, its planted faults 24.7), its ngspice runs sharing one run slot a core and
 the dead-zone bench on a slot of its own. Sections 8.2, 9.1 and 10.2 still name runs on commit 19c6f39,
 whose decks and blocks have not changed since; `make edges` and the preset and leak benches were not
 rerun.
@@ -1249,5 +1249,5 @@ passes on the project and fails on the copy. All four were caught in the CI run 
 | `pfd_reset_from_nand` | the detector's reset taken from the NAND nodes, ahead of its loaded outputs | the dead-zone bench at typ | exit 1, "dead zone or gain error" (slope 2.49 × Icp from −50 to −20 ps) |
 | `logic_loss_armed_in_acquire` | loss of lock armed in ACQUIRE | the logic bench's hops and loss-of-lock cases | exit 3, "logic bench: checks missed" (47 failed checks) |
 
-The filter's slip costs the CI run its longest stretch: CI-TIME minutes of the CI run of 8bec93b, as the
+The filter's slip costs the CI run its longest stretch after the benches: 24.7 minutes of the CI run of 8bec93b, as the
 three `blocks` runs (the jitter estimate at slow among them) share the machine alone.

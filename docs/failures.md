@@ -54,8 +54,9 @@ is still open). Figures are from the schematic, at the corner and bench named in
   critical runs' faster polling did not put them first: with twenty niced runs waiting, one of those
   tries a freed slot sooner, and the loop at fast began its whole-loop run 35 minutes in. Fix: a
   waiting critical run holds a marker locked, and no other run takes a slot while one is held; one
-  slot is reserved instead of three (tests/test_slots.py; commit 37d9af7). It has not had a whole CI
-  run yet. The 719 minutes of CPU alone need 90 minutes of the 8 cores (`ci_time`).
+  slot is reserved instead of three (tests/test_slots.py; commit 37d9af7). The clean-clone run of
+  8bec93b then took 87.8 minutes (61.1 of benches, 24.7 of planted faults) and 619 minutes of CPU,
+  which alone need 77 minutes of the 8 cores, so the 75-minute aim needs less CPU (`ci_time`).
 
 ## Whole loop (benches/loop.sp, benches/loop_behav.sp)
 
